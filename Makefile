@@ -1,0 +1,67 @@
+# esker-scan receive lane: netlists, channel, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= .venv/bin/python
+CORNERS := tt ss_hot ss_cold ff_cold
+LIMITS := signoff/rx_lane.limits.toml
+
+LEAVES := $(patsubst xschem/leaves/%.sch,%,$(wildcard xschem/leaves/*.sch))
+LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CORNER_HEADERS := $(CORNERS:%=build/corners/%.spice) $(CORNERS:%=build/corners/%_wire2x.spice)
+SYMBOLS := $(wildcard xschem/symbols/*.sym)
+
+.PHONY: all netlists corners channel venv test lane signoff clean
+.DELETE_ON_ERROR:
+
+all: venv netlists corners channel build/spiceinit
+
+venv: .venv/.stamp
+.venv/.stamp: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# leaves
+netlists: $(LEAF_NETLISTS)
+
+build/xschem/%.spice: xschem/leaves/%.sch xschem/xschemrc $(SYMBOLS)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; exit 1; }
+
+# corner headers for block testbenches
+corners: $(CORNER_HEADERS)
+
+build/corners/%_wire2x.spice: scripts/corner_header.py $(LIMITS)
+	@mkdir -p build/corners
+	python3 scripts/corner_header.py $(LIMITS) $* $@ --wire-scale 2
+
+build/corners/%.spice: scripts/corner_header.py $(LIMITS)
+	@mkdir -p build/corners
+	python3 scripts/corner_header.py $(LIMITS) $* $@
+
+# channel
+channel: build/channel/channel.sp
+
+build/channel/channel.sp: model/channel.py .venv/.stamp
+	@mkdir -p build/channel
+	$(PYTHON) -m model.channel --spice $@
+
+build/spiceinit:
+	@mkdir -p build
+	printf 'set num_threads=1\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > $@
+
+# lane at tt: the README's first command
+lane: all
+	signoff sim signoff/rx_lane.toml lane --corner tt
+
+# tests, then the whole sign-off: the README's second command
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/rx_lane.toml | tee build/signoff.log
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)'
+
+clean:
+	rm -rf build

@@ -1,0 +1,294 @@
+"""Transistor lane bench: PRBS7 through the channel and the whole lane in ngspice."""
+import argparse
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import resource
+import tomllib
+
+from model.prbs import prbs
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+UI = 80e-12
+RUN_UI = 224
+IDLE_UI = 8
+LEVELS_ABOVE = ["ctle.sp", "dfe.sp", "deser.sp", "rx_lane.sp"]
+
+# transmitter: 800 mVppd into 100 ohm, so 1.6 V open circuit
+TX_SWING = 0.4
+TX_CM = 0.35
+TX_EDGE_2080 = 20e-12
+CLOCK_EDGE_2080 = 15e-12
+DATA_LOAD = 1e-15
+
+
+def signed_to_sign_magnitude(value, bits):
+    magnitude = abs(int(value))
+    if magnitude >= 1 << (bits - 1):
+        raise ValueError(f"code {value} does not fit {bits} bits of sign and magnitude")
+    return magnitude | ((1 << (bits - 1)) if value < 0 else 0)
+
+
+def code_bits(settings):
+    """Lane code pins and their logic levels, from the signed settings."""
+    fields = {
+        "pole": (settings["pole"], 2, False),
+        "mix": (settings["mix"], 3, False),
+        "tap": (settings["tap"], 6, True),
+        "trim_i": (settings["trim_i"], 6, True),
+        "trim_q": (settings["trim_q"], 6, True),
+        "trim_e": (settings["trim_e"], 6, True),
+        "m": (settings["margin"], 7, True),
+    }
+    pins = {}
+    for name, (value, bits, signed) in fields.items():
+        code = signed_to_sign_magnitude(value, bits) if signed else int(value)
+        if not 0 <= code < (1 << bits):
+            raise ValueError(f"{name} code {value} out of range")
+        for bit in range(bits):
+            pins[f"{name}{bit}"] = (code >> bit) & 1
+    pins["cal_en"] = int(settings.get("cal_en", 0))
+    return pins
+
+
+def nrz_pwl(bits, start, level_high, level_low, rest, edge_2080):
+    """Points of a linear-edged NRZ leg that rests at `rest` until `start`."""
+    ramp = edge_2080 / 0.6
+    points = [(0.0, rest)]
+    previous = rest
+    for index, bit in enumerate(bits):
+        level = level_high if bit else level_low
+        edge = start + index * UI
+        if level != previous:
+            points.append((edge - ramp / 2, previous))
+            points.append((edge + ramp / 2, level))
+            previous = level
+    points.append((start + len(bits) * UI + RUN_UI * UI, previous))
+    return points
+
+
+def clock_pwl(phase, stop, high, low, invert):
+    ramp = CLOCK_EDGE_2080 / 0.6
+    period = 2 * UI
+    first, second = (low, high) if not invert else (high, low)
+    points = [(0.0, first)]
+    edge = phase
+    level = first
+    while edge < stop:
+        target = second if level == first else first
+        points.append((edge - ramp / 2, level))
+        points.append((edge + ramp / 2, target))
+        level = target
+        edge += period / 2
+    points.append((stop + period, level))
+    return points
+
+
+def pwl_line(name, plus, minus, points):
+    body = " ".join(f"{t:.4e} {v:.5f}" for t, v in points)
+    return f"{name} {plus} {minus} pwl({body})"
+
+
+def wrap(line, width=100):
+    words = line.split(" ")
+    lines, current = [], ""
+    for word in words:
+        if current and len(current) + len(word) + 1 > width:
+            lines.append(current)
+            current = "+ " + word
+        else:
+            current = f"{current} {word}" if current else word
+    lines.append(current)
+    return "\n".join(lines)
+
+
+def lane_ports():
+    text = (ROOT / "netlist" / "rx_lane.sp").read_text()
+    match = re.search(r"^\.subckt\s+rx_lane\s+(.*?)(?=^\*|^x|^c)", text, re.S | re.M | re.I)
+    if not match:
+        raise RuntimeError("netlist/rx_lane.sp has no rx_lane subcircuit")
+    return match.group(1).replace("+", " ").split()
+
+
+def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew):
+    sent = prbs(7, RUN_UI - IDLE_UI)
+    aggressor = prbs(9, RUN_UI - IDLE_UI + 1)
+    t0 = IDLE_UI * UI
+    stop = RUN_UI * UI
+    lines = [f"* lane bench, {config}"]
+    lines += [f".include {header}", f".include {cells}"]
+    lines += [f".include {path}" for path in levels]
+
+    lines.append("* supplies and reference")
+    lines.append(f"vsupply vdd 0 {vdd}")
+    lines.append("viref_sense iref_src iref 0")
+    lines.append("iiref 0 iref_src 20u")
+    # a bare current into a diode can leave Newton far off at ff_cold
+    lines.append(".nodeset v(iref)=0.33")
+
+    lines.append("* transmitters, 50 ohm a side, zero differential until t0")
+    for leg, high, low in (("p", TX_CM + TX_SWING, TX_CM - TX_SWING), ("n", TX_CM - TX_SWING, TX_CM + TX_SWING)):
+        lines.append(wrap(pwl_line(f"vtx_v{leg}", f"tx_v{leg}", "0", nrz_pwl(sent, t0, high, low, TX_CM, TX_EDGE_2080))))
+        lines.append(f"rtx_v{leg} tx_v{leg} ch_v{leg} 50")
+        lines.append(wrap(pwl_line(f"vtx_a{leg}", f"tx_a{leg}", "0",
+                                   nrz_pwl(aggressor, t0 + aggressor_skew, high, low, TX_CM, TX_EDGE_2080))))
+        lines.append(f"rtx_a{leg} tx_a{leg} ch_a{leg} 50")
+    lines.append("xchannel ch_vp ch_vn ch_ap ch_an rxp rxn far_ap far_an channel")
+    lines.append("rfar_ap far_ap 0 50")
+    lines.append("rfar_an far_an 0 50")
+
+    lines.append("* clocks, 50 ohm a side")
+    lines.append(wrap(pwl_line("vck_p", "ck_src_p", "0", clock_pwl(phase, stop, vdd, 0.0, False))))
+    lines.append(wrap(pwl_line("vck_n", "ck_src_n", "0", clock_pwl(phase, stop, vdd, 0.0, True))))
+    lines.append("rck_p ck_src_p ckp 50")
+    lines.append("rck_n ck_src_n ckn 50")
+
+    lines.append("* codes")
+    pins = code_bits(codes)
+    ports = lane_ports()
+    for pin, level in pins.items():
+        lines.append(f"vcode_{pin} {pin} 0 {vdd if level else 0}")
+    outputs = [f"data{k}" for k in range(16)] + [f"err{k}" for k in range(8)] + ["word_clk"]
+    for net in outputs:
+        lines.append(f"cload_{net} {net} 0 {DATA_LOAD}")
+    lines.append(wrap("xlane " + " ".join("0" if port == "vss" else port for port in ports) + " rx_lane"))
+
+    probes = {
+        "word_clk": "v(word_clk)",
+        "ck_i": "v(xlane.ck_i)",
+        "ck_ib": "v(xlane.ck_ib)",
+        "sum_i": "v(xlane.xdfe.sum_i_p)-v(xlane.xdfe.sum_i_n)",
+        "sum_q": "v(xlane.xdfe.sum_q_p)-v(xlane.xdfe.sum_q_n)",
+        "cin": "v(xlane.xctle.cinp)-v(xlane.xctle.cinn)",
+        "pair_ctle_buffer": "v(xlane.xctle.cinp)-v(xlane.xctle.cinn)",
+        "pair_summer_highpass": "v(xlane.xctle.hpp)-v(xlane.xctle.hpn)",
+        "pair_summer_buffer": "v(xlane.xctle.bfp)-v(xlane.xctle.bfn)",
+        "pair_dfe_main": "v(xlane.ctlep)-v(xlane.ctlen)",
+        "v_vdd": "v(vdd)",
+        "i_vdd": "-i(vsupply)",
+        "v_iref": "v(iref)",
+        "i_iref": "i(viref_sense)",
+    }
+    probes.update({net: f"v({net})" for net in outputs if net != "word_clk"})
+    saves = sorted({token for expression in probes.values()
+                    for token in re.findall(r"[vi]\([^)]*\)", expression)})
+
+    lines.append(".control")
+    lines.append("set wr_singlescale")
+    lines.append("set wr_vecnames")
+    lines.append(wrap("save " + " ".join(saves)))
+    lines.append(f"tran 1p {stop:.4e} 0 1p")
+    for name, expression in probes.items():
+        lines.append(f"let {name} = {expression}")
+    lines.append(wrap("wrdata lane.dat " + " ".join(probes)))
+    lines.append(".endc")
+    lines.append(".end")
+
+    run = {"ui_s": UI, "vdd": vdd, "t0_s": t0, "sent": [int(b) for b in sent],
+           "first_compared_bit": 4, "phase_s": phase, "aggressor_skew_s": aggressor_skew,
+           "codes": codes}
+    return "\n".join(lines) + "\n", run
+
+
+def corner_inputs(args):
+    """Header, cells and vdd: signoff's when it runs us, else the project's build."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return (os.environ["SIGNOFF_CORNER"], pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+                pathlib.Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
+                pathlib.Path(os.environ["SIGNOFF_DIR"]))
+    corner = args.corner
+    header = ROOT / "build" / "corners" / f"{corner}.spice"
+    header_text = header.read_text()
+    vdd = float(re.search(r"^\.param vdd=([0-9.]+)", header_text, re.M).group(1))
+    run_dir = pathlib.Path(args.run_dir or ROOT / "build" / "runs" / f"lane-{corner}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cells = run_dir / "cells.spice"
+    leaves = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    keep = {name.lower() for name in args.keep}
+    stand_ins = []
+    for path in args.leaves:
+        blocks = re.findall(r"^(\.subckt\s+(\S+).*?^\.ends.*?$)", pathlib.Path(path).read_text(),
+                            re.M | re.I | re.S)
+        stand_ins += [(name.lower(), text) for text, name in blocks if name.lower() not in keep]
+    replaced = {name for name, _ in stand_ins}
+    parts = [leaf.read_text() for leaf in leaves if leaf.stem.lower() not in replaced]
+    cells.write_text("\n".join(parts + [text for _, text in stand_ins]) + "\n")
+    return corner, header, cells, vdd, run_dir
+
+
+def run_ngspice(run_dir, deck_text):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RuntimeError("PDK_ROOT is not set")
+    (run_dir / ".spiceinit").write_text(
+        f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    (run_dir / "lane.sp").write_text(deck_text)
+    data = run_dir / "lane.dat"
+    if data.exists():
+        data.unlink()
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = used.ru_utime + used.ru_stime
+    with open(run_dir / "lane.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run_dir, stdout=log,
+                                stderr=subprocess.STDOUT)
+    log_text = (run_dir / "lane.log").read_text()
+    problems = [line for line in log_text.splitlines()
+                if re.search(r"^\s*error\b|fatal|timestep too small|aborted|interrupted", line, re.I)]
+    if result.returncode != 0 or problems or not data.exists():
+        sys.stderr.write("".join(line + "\n" for line in problems[:10]))
+        raise RuntimeError(f"ngspice failed in {run_dir} (exit {result.returncode})")
+    last = data.read_text().rstrip().rsplit("\n", 1)[-1].split()
+    if not last or float(last[0]) < 0.999 * RUN_UI * UI:
+        raise RuntimeError(f"the transient in {run_dir} stopped before the end of the run")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime - started
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--codes", default=str(ROOT / "benches" / "lane_codes.toml"))
+    parser.add_argument("--run-dir")
+    parser.add_argument("--phase-ps", type=float, help="overrides the codes file's sampling phase")
+    parser.add_argument("--set", action="append", default=[], metavar="CODE=VALUE",
+                        help="overrides one code of the codes file")
+    parser.add_argument("--leaves", action="append", default=[], metavar="FILE",
+                        help="a netlist whose subcircuits replace the leaves of the same names")
+    parser.add_argument("--keep", action="append", default=[], metavar="LEAF",
+                        help="a transistor leaf kept although --leaves has a stand-in for it")
+    parser.add_argument("--level", action="append", default=[], metavar="FILE",
+                        help="a file that replaces the level above (or channel) of the same file name")
+    args = parser.parse_args()
+
+    with open(args.codes, "rb") as handle:
+        settings = tomllib.load(handle)
+    codes = dict(settings["codes"])
+    for item in args.set:
+        name, value = item.split("=")
+        codes[name] = int(value)
+    phase = (args.phase_ps if args.phase_ps is not None else settings["clock"]["phase_ps"]) * 1e-12
+    skew = settings["aggressor"]["skew_ps"] * 1e-12
+
+    corner, header, cells, vdd, run_dir = corner_inputs(args)
+    own = {pathlib.Path(path).name: pathlib.Path(path) for path in args.level}
+    levels = [own.get(name, ROOT / "netlist" / name) for name in LEVELS_ABOVE]
+    levels.append(own.get("channel.sp", ROOT / "build" / "channel" / "channel.sp"))
+    deck, run = build_deck(corner, header, cells, levels, vdd, phase, codes, skew)
+    (run_dir / "lane.json").write_text(json.dumps(run))
+    cpu = run_ngspice(run_dir, deck)
+
+    from benches.measure import measure_lane
+    figures = measure_lane(run_dir / "lane.dat", run_dir / "lane.json")
+    for name, value in figures.items():
+        if isinstance(value, (int, float)):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"# {name}: {value}")
+    print(f"lane_cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

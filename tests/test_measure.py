@@ -1,0 +1,506 @@
+import json
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import measure  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+
+UI = 80e-12
+VDD = 0.7
+T0 = 160e-12
+SENT_BITS = 224
+FIRST_COMPARED = 48
+RAMP = 10e-12
+HOLD = 15e-12
+FIRST_WORD_SLOT = 7
+CLOCK_PHASE = 0.55
+
+
+def prbs7(count):
+    state, bits = 0x7F, []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+SENT = np.array(prbs7(SENT_BITS))
+
+
+@dataclass
+class Lane:
+    """A lane whose figures are known: every signal is piecewise linear, so the table holds it exactly."""
+
+    latency: int = 37
+    sum_latency: int = 20
+    cin_latency: int = 19
+    height_i: float = 0.100
+    height_q: float = 0.070
+    isi: float = 0.010
+    cin_offset: float = 0.003
+    cin_swing: float = 0.050
+    vdd_current: float = 10e-3
+    iref_voltage: float = 0.5
+    iref_current: float = 1e-3
+    word_phase: float = 0.5
+    word_jitter: float = 0.0
+    first_compared: int = FIRST_COMPARED
+    pairs: dict = field(default_factory=lambda: {"pair_ctle": (0.120, 0.300), "pair_dfe_i": (-0.140, 0.050)})
+
+    def run(self):
+        return measure.Run(ui=UI, vdd=VDD, sent=SENT.copy(), t0=T0, first_compared_bit=self.first_compared)
+
+    def description(self):
+        return {"ui_s": UI, "vdd": VDD, "sent": SENT.tolist(), "t0_s": T0, "first_compared_bit": self.first_compared}
+
+    @property
+    def end(self):
+        return T0 + (SENT_BITS + 2) * UI
+
+    def word_slots(self):
+        return np.arange(FIRST_WORD_SLOT, SENT_BITS - 8, 16)
+
+    def word_times(self):
+        slots = self.word_slots()
+        jitter = self.word_jitter * (-1) ** np.arange(slots.size)
+        return T0 + (slots + self.word_phase + jitter) * UI
+
+    def expected_words(self):
+        words = []
+        for slot in self.word_slots():
+            index = slot - 15 + np.arange(16) - self.latency
+            valid = (index >= 0) & (index < SENT_BITS)
+            words.append(np.where(valid, SENT[np.clip(index, 0, SENT_BITS - 1)], 0))
+        return np.array(words)
+
+    def sent_bit(self, index):
+        return SENT[index] if 0 <= index < SENT_BITS else 0
+
+    def knots(self):
+        signals = {}
+        signals["word_clk"] = clock_knots(self.word_times(), 8 * UI)
+        words = self.expected_words()
+        changes = self.word_times() - 8 * UI
+        for bit in range(16):
+            signals[f"data{bit}"] = step_knots(changes, VDD * words[:, bit])
+        for bit in range(8):
+            signals[f"err{bit}"] = step_knots(changes, VDD * words[:, 2 * bit])
+
+        slots = np.arange(SENT_BITS + 2)
+        times = T0 + (slots + CLOCK_PHASE) * UI
+        signals["ck_i"] = clock_knots(times[0::2], UI)
+        signals["ck_ib"] = clock_knots(times[1::2], UI)
+
+        def level(slot, latency):
+            return 2 * self.sent_bit(slot - latency) - 1
+
+        def summer(height, own_parity):
+            values = []
+            for slot in slots:
+                now, before = level(slot, self.sum_latency), level(slot - 1, self.sum_latency)
+                if slot % 2 == own_parity:
+                    values.append(height * now + self.isi * before)
+                else:
+                    # the other phase's instant: a closed eye, so a sample taken on the wrong edge shows
+                    values.append(0.2 * height * now + 0.5 * height * before)
+            return held_knots(times, values)
+
+        signals["sum_i"] = summer(self.height_i, 0)
+        signals["sum_q"] = summer(self.height_q, 1)
+        signals["cin"] = held_knots(
+            times, [self.cin_offset + self.cin_swing * level(slot, self.cin_latency) for slot in slots]
+        )
+
+        signals["v_vdd"] = constant_knots(VDD)
+        signals["i_vdd"] = constant_knots(self.vdd_current)
+        signals["v_iref"] = constant_knots(self.iref_voltage)
+        signals["i_iref"] = constant_knots(self.iref_current)
+
+        # each pair: a peak after the first compared bit and a larger one before it, which must be ignored
+        start = T0 + self.first_compared * UI
+        for name, (late, early) in self.pairs.items():
+            signals[name] = (
+                np.array([start - 40 * UI, start - 30 * UI, start - 20 * UI, start + 30 * UI, start + 40 * UI, start + 50 * UI]),
+                np.array([0.0, early, 0.0, 0.0, late, 0.0]),
+            )
+        return signals
+
+    def columns(self):
+        signals = self.knots()
+        grid = {0.0, self.end}
+        for times, _ in signals.values():
+            grid.update(times[(times > 0) & (times < self.end)].tolist())
+        time = np.array(sorted(grid))
+        columns = {"time": time}
+        for name, (times, values) in signals.items():
+            columns[name] = np.interp(time, times, values)
+        return columns
+
+    def table(self):
+        return measure.Table(self.columns())
+
+
+def clock_knots(rising, high):
+    times, values = [0.0], [0.0]
+    for edge in rising:
+        times += [edge - RAMP / 2, edge + RAMP / 2, edge + high - RAMP / 2, edge + high + RAMP / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    return np.array(times), np.array(values)
+
+
+def step_knots(changes, values):
+    times, levels, previous = [0.0], [0.0], 0.0
+    for change, value in zip(changes, values):
+        times += [change - RAMP / 2, change + RAMP / 2]
+        levels += [previous, value]
+        previous = value
+    return np.array(times), np.array(levels)
+
+
+def held_knots(centres, values):
+    times, levels = [], []
+    for centre, value in zip(centres, values):
+        times += [centre - HOLD, centre + HOLD]
+        levels += [value, value]
+    return np.array(times), np.array(levels)
+
+
+def constant_knots(value):
+    return np.array([0.0, 1.0]), np.array([value, value])
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(f"{name:<16}" for name in names)]
+    lines += [" ".join(f"{value: .9e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_lane(tmp_path, lane=None, columns=None):
+    lane = lane or Lane()
+    table = write_table(tmp_path / "lane.txt", columns or lane.columns())
+    run = tmp_path / "run.json"
+    run.write_text(json.dumps(lane.description()))
+    return table, run
+
+
+def errors_of(lane, columns=None):
+    table = measure.Table(columns) if columns else lane.table()
+    return measure.bit_errors(table, lane.run())
+
+
+# words and bit errors
+
+def test_words_are_read_at_the_word_clock_edges():
+    lane = Lane()
+    words = measure.received_words(lane.table(), lane.run())
+    assert np.array_equal(words.bits, lane.expected_words())
+    assert np.allclose(words.times, lane.word_times(), atol=1e-18, rtol=0)
+
+
+@pytest.mark.parametrize("latency", [0, 37, 101])
+def test_clean_stream_has_no_errors_at_its_latency(latency):
+    lane = Lane(latency=latency)
+    result = errors_of(lane)
+    assert result.bit_errors == 0
+    assert result.latency_ui == latency
+    assert result.bits_checked > 0 and result.bits_checked % 16 == 0
+
+
+def test_only_whole_words_inside_the_compared_bits_count():
+    lane = Lane(latency=37)
+    result = errors_of(lane)
+    # edges in slots 7 + 16 w: a word is whole from slot 48 + 15 + 37 = 100, so words 6 to 13
+    assert result.bits_checked == 8 * 16
+    assert np.allclose(result.word_times, lane.word_times()[6:14], atol=1e-18, rtol=0)
+
+
+def test_three_planted_errors_are_counted_exactly():
+    lane = Lane()
+    columns = lane.columns()
+    word_times = lane.word_times()
+    for word, bit in ((7, 3), (9, 10), (12, 15), (2, 5)):
+        # word 2 is before the compared bits, so its error must not count
+        inside = np.abs(columns["time"] - word_times[word]) < 4 * UI
+        columns[f"data{bit}"][inside] = VDD - columns[f"data{bit}"][inside]
+    result = errors_of(lane, columns)
+    assert result.bit_errors == 3
+    assert result.latency_ui == lane.latency
+
+
+def test_swapped_i_and_q_in_the_word_give_errors():
+    lane = Lane()
+    columns = lane.columns()
+    for bit in range(0, 16, 2):
+        columns[f"data{bit}"], columns[f"data{bit + 1}"] = columns[f"data{bit + 1}"], columns[f"data{bit}"]
+    result = errors_of(lane, columns)
+    assert result.bit_errors >= result.bits_checked // 8
+
+
+def test_inverted_data_is_never_a_pass():
+    lane = Lane()
+    columns = lane.columns()
+    for bit in range(16):
+        columns[f"data{bit}"] = VDD - columns[f"data{bit}"]
+    result = errors_of(lane, columns)
+    assert result.bit_errors >= result.bits_checked // 3
+
+
+def test_word_clock_on_a_unit_boundary_keeps_one_latency():
+    # edges alternate 0.16 ps either side of a UI boundary, where a plain floor would slip a bit
+    lane = Lane(word_phase=0.0, word_jitter=0.002)
+    result = errors_of(lane)
+    assert result.bit_errors == 0
+    assert result.bits_checked == 128
+    # the edges sit on the boundary, so either neighbouring slot is a fair reading, but one for all words
+    assert result.latency_ui in (lane.latency - 1, lane.latency)
+
+
+# eye height
+
+@pytest.mark.parametrize("height_i, height_q", [(0.100, 0.070), (0.070, 0.100)])
+def test_eye_reports_the_worse_phase(height_i, height_q):
+    lane = Lane(height_i=height_i, height_q=height_q)
+    eye = measure.eye_height(lane.table(), lane.run())
+    assert eye.eye_height_i_mv == pytest.approx(2e3 * (height_i - lane.isi), abs=1e-6)
+    assert eye.eye_height_q_mv == pytest.approx(2e3 * (height_q - lane.isi), abs=1e-6)
+    assert eye.eye_height_mv == pytest.approx(2e3 * (min(height_i, height_q) - lane.isi), abs=1e-6)
+
+
+def test_summer_of_swapped_sign_shows_a_closed_eye():
+    lane = Lane()
+    columns = lane.columns()
+    columns["sum_q"] = -columns["sum_q"]
+    eye = measure.eye_height(measure.Table(columns), lane.run())
+    assert eye.eye_height_q_mv < 0
+    assert eye.eye_height_mv == eye.eye_height_q_mv
+    assert eye.eye_height_i_mv == pytest.approx(180.0, abs=1e-6)
+
+
+def test_sampling_on_the_falling_edge_changes_the_eye():
+    lane = Lane()
+    right = measure.eye_height(lane.table(), lane.run())
+    columns = lane.columns()
+    columns["ck_i"] = VDD - columns["ck_i"]
+    columns["ck_ib"] = VDD - columns["ck_ib"]
+    wrong = measure.eye_height(measure.Table(columns), lane.run())
+    assert right.eye_height_i_mv == pytest.approx(180.0, abs=1e-6)
+    assert right.eye_height_q_mv == pytest.approx(120.0, abs=1e-6)
+    # the other instant carries 0.5 h of the bit before and 0.2 h of its own, so 2 (0.5 - 0.2) h
+    assert wrong.eye_height_i_mv == pytest.approx(60.0, abs=1e-6)
+    assert wrong.eye_height_q_mv == pytest.approx(42.0, abs=1e-6)
+
+
+def test_sample_latency_never_turns_a_sample_round():
+    run = Lane().run()
+    slots = np.arange(40, SENT_BITS, 2)
+    values = 0.1 * (2 * SENT[slots - 20] - 1)
+    assert measure.sample_latency(slots, values, run) == 20
+    assert measure.sample_latency(slots, -values, run) != 20
+
+
+# energy
+
+def test_energy_of_a_constant_supply_and_reference():
+    lane = Lane(vdd_current=10e-3, iref_voltage=0.5, iref_current=1e-3)
+    energy = measure.energy_per_bit(lane.table(), lane.run())
+    # (0.7 V * 10 mA + 0.5 V * 1 mA) * 80 ps
+    assert energy == pytest.approx(0.600, rel=1e-9)
+
+
+def test_energy_takes_only_the_compared_words():
+    lane = Lane(iref_current=0.0)
+    columns = lane.columns()
+    word_times = lane.word_times()
+    # compared words are 6 to 13; double the current outside their edges
+    outside = (columns["time"] < word_times[6] - 8 * UI) | (columns["time"] > word_times[13] + 8 * UI)
+    columns["i_vdd"] = np.where(outside, 2 * lane.vdd_current, lane.vdd_current)
+    energy = measure.energy_per_bit(measure.Table(columns), lane.run())
+    assert energy == pytest.approx(VDD * lane.vdd_current * UI * 1e12, rel=1e-9)
+
+
+# CTLE input baseline
+
+def test_ctle_baseline_is_the_offset_whatever_the_pattern_balance():
+    lane = Lane(cin_offset=0.003, cin_swing=0.050)
+    baseline = measure.ctle_input_baseline(lane.table(), lane.run())
+    assert baseline == pytest.approx(3.0, abs=1e-9)
+
+    # a plain mean over the period would be off by the swing / 127
+    window = SENT[FIRST_COMPARED : FIRST_COMPARED + 127]
+    plain = 1e3 * np.mean(lane.cin_offset + lane.cin_swing * (2 * window - 1))
+    assert abs(plain - baseline) > 0.3
+
+
+def test_ctle_baseline_needs_a_whole_period():
+    lane = Lane(first_compared=SENT_BITS - 100)
+    with pytest.raises(MeasureError):
+        measure.ctle_input_baseline(lane.table(), lane.run())
+
+
+# pair peak
+
+def test_pair_peak_takes_the_largest_magnitude_after_the_first_compared_bit():
+    lane = Lane(pairs={"pair_ctle": (0.120, 0.300), "pair_dfe_i": (-0.140, 0.050)})
+    assert measure.pair_peak(lane.table(), lane.run()) == (pytest.approx(140.0), "pair_dfe_i")
+
+    lane = Lane(pairs={"pair_ctle": (0.150, 0.010), "pair_dfe_i": (-0.140, 0.300)})
+    assert measure.pair_peak(lane.table(), lane.run()) == (pytest.approx(150.0), "pair_ctle")
+
+
+def test_pair_peak_needs_a_pair_column():
+    lane = Lane(pairs={})
+    with pytest.raises(MeasureError):
+        measure.pair_peak(lane.table(), lane.run())
+
+
+# whole lane from files
+
+def test_measure_lane_from_files(tmp_path):
+    figures = measure.measure_lane(*write_lane(tmp_path))
+    assert figures["bit_errors"] == 0
+    assert figures["bits_checked"] == 128
+    assert figures["latency_ui"] == 37
+    assert figures["eye_height_mv"] == pytest.approx(120.0, abs=1e-5)
+    assert figures["energy_pj_per_bit"] == pytest.approx(0.600, rel=1e-6)
+    assert figures["ctle_in_mean_mv"] == pytest.approx(3.0, abs=1e-5)
+    assert figures["pair_peak_mv"] == pytest.approx(140.0, abs=1e-5)
+    assert figures["pair_peak_column"] == "pair_dfe_i"
+
+
+def test_command_prints_figures(tmp_path):
+    table, run = write_lane(tmp_path)
+    result = subprocess.run(
+        [sys.executable, "-m", "benches.measure", str(table), str(run)],
+        cwd=ROOT, capture_output=True, text=True, check=False,
+    )
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        if line.startswith("#"):
+            assert "=" not in line
+            continue
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    assert figures["bit_errors"] == 0
+    assert figures["eye_height_mv"] == pytest.approx(120.0, rel=1e-5)
+    assert "# pair_peak_column pair_dfe_i" in result.stdout
+
+
+def test_command_fails_on_a_missing_table(tmp_path):
+    _, run = write_lane(tmp_path)
+    result = subprocess.run(
+        [sys.executable, "-m", "benches.measure", str(tmp_path / "absent.txt"), str(run)],
+        cwd=ROOT, capture_output=True, text=True, check=False,
+    )
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+# broken inputs
+
+def test_missing_column_raises(tmp_path):
+    columns = Lane().columns()
+    del columns["i_iref"]
+    with pytest.raises(MeasureError, match="i_iref"):
+        measure.measure_lane(*write_lane(tmp_path, columns=columns))
+
+
+def test_missing_files_raise(tmp_path):
+    table, run = write_lane(tmp_path)
+    with pytest.raises(MeasureError):
+        measure.measure_lane(tmp_path / "absent.txt", run)
+    with pytest.raises(MeasureError):
+        measure.measure_lane(table, tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("garbage", ["0.3x5", "nan", "NaN", "inf", "-"])
+def test_garbled_number_raises(tmp_path, garbage):
+    table, run = write_lane(tmp_path)
+    lines = table.read_text().splitlines()
+    fields = lines[40].split()
+    fields[5] = garbage
+    lines[40] = " ".join(fields)
+    table.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="line 41"):
+        measure.measure_lane(table, run)
+
+
+def test_truncated_table_raises(tmp_path):
+    table, run = write_lane(tmp_path)
+    lines = table.read_text().splitlines()
+    # the file stops in the middle of a row
+    table.write_text("\n".join(lines[:500] + [lines[500][:60]]) + "\n")
+    with pytest.raises(MeasureError, match="line 501"):
+        measure.measure_lane(table, run)
+
+
+def test_table_without_header_raises(tmp_path):
+    table, run = write_lane(tmp_path)
+    lines = table.read_text().splitlines()
+    table.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(MeasureError, match="name the columns"):
+        measure.measure_lane(table, run)
+
+
+def test_empty_table_raises(tmp_path):
+    table, run = write_lane(tmp_path)
+    table.write_text("")
+    with pytest.raises(MeasureError, match="empty"):
+        measure.measure_lane(table, run)
+
+
+def test_time_running_backwards_raises():
+    columns = Lane().columns()
+    columns["time"][10], columns["time"][11] = columns["time"][11], columns["time"][10]
+    with pytest.raises(MeasureError, match="backwards"):
+        measure.Table(columns)
+
+
+def test_empty_compared_span_raises():
+    lane = Lane(first_compared=SENT_BITS - 10)
+    with pytest.raises(MeasureError, match="compared"):
+        errors_of(lane)
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        {"ui_s": None},
+        {"ui_s": 0},
+        {"vdd": "0.7"},
+        {"sent": []},
+        {"sent": [0, 1, 2]},
+        {"t0_s": float("nan")},
+        {"first_compared_bit": SENT_BITS},
+        {"first_compared_bit": 1.5},
+    ],
+)
+def test_bad_run_description_raises(tmp_path, change):
+    description = Lane().description()
+    for key, value in change.items():
+        if value is None:
+            del description[key]
+        else:
+            description[key] = value
+    with pytest.raises(MeasureError):
+        measure.run_from_description(description)
+
+
+def test_run_description_that_is_not_json_raises(tmp_path):
+    path = tmp_path / "run.json"
+    path.write_text('{"ui_s": 8e-11,')
+    with pytest.raises(MeasureError, match="JSON"):
+        measure.read_run(path)
