@@ -1,6 +1,7 @@
 """Transistor lane bench: PRBS7 through the channel and the whole lane in ngspice."""
 import argparse
 import json
+import math
 import os
 import pathlib
 import re
@@ -23,6 +24,10 @@ TX_CM = 0.35
 TX_EDGE_2080 = 20e-12
 CLOCK_EDGE_2080 = 15e-12
 DATA_LOAD = 1e-15
+# Below this temperature the operating point takes node sets from one solved here first:
+# at ss and 25 C or colder, Newton from scratch runs off through nodes that only leakage
+# defines (doc/failures/lane-ss-cold-operating-point.md).
+SEED_TEMPERATURE_C = 35.0
 
 
 def signed_to_sign_magnitude(value, bits):
@@ -113,7 +118,8 @@ def lane_ports():
     return match.group(1).replace("+", " ").split()
 
 
-def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew):
+def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
+               nodesets=None, operating_point_only=False):
     sent = prbs(7, RUN_UI - IDLE_UI)
     aggressor = prbs(9, RUN_UI - IDLE_UI + 1)
     t0 = IDLE_UI * UI
@@ -126,8 +132,11 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew)
     lines.append(f"vsupply vdd 0 {vdd}")
     lines.append("viref_sense iref_src iref 0")
     lines.append("iiref 0 iref_src 20u")
-    # a bare current into a diode can leave Newton far off at ff_cold
-    lines.append(".nodeset v(iref)=0.33")
+    if nodesets is None:
+        # a bare current into a diode can leave Newton far off at ff_cold
+        lines.append(".nodeset v(iref)=0.33")
+    else:
+        lines.append(f".include {nodesets}")
 
     lines.append("* transmitters, 50 ohm a side, zero differential until t0")
     for leg, high, low in (("p", TX_CM + TX_SWING, TX_CM - TX_SWING), ("n", TX_CM - TX_SWING, TX_CM + TX_SWING)):
@@ -177,6 +186,9 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew)
                     for token in re.findall(r"[vi]\([^)]*\)", expression)})
 
     lines.append(".control")
+    if operating_point_only:
+        lines += ["op", f"print all > {SEED_TABLE}", ".endc", ".end"]
+        return "\n".join(lines) + "\n", None
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
     lines.append(wrap("save " + " ".join(saves)))
@@ -191,6 +203,52 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew)
            "first_compared_bit": 4, "phase_s": phase, "aggressor_skew_s": aggressor_skew,
            "codes": codes}
     return "\n".join(lines) + "\n", run
+
+
+SEED_TABLE = "seed_op.txt"
+
+
+def header_at(header_text, temperature):
+    """The corner header with its .temp line set to `temperature`."""
+    text, count = re.subn(r"^\.temp\s+\S+[ \t]*$", f".temp {temperature:g}", header_text, flags=re.M | re.I)
+    if count != 1:
+        raise RuntimeError(f"the corner header has {count} .temp lines, not one")
+    return text
+
+
+def header_temperature(header_text):
+    found = re.findall(r"^\.temp\s+(\S+)[ \t]*$", header_text, re.M | re.I)
+    if len(found) != 1:
+        raise RuntimeError(f"the corner header has {len(found)} .temp lines, not one")
+    return float(found[0])
+
+
+def nodeset_lines(op_text):
+    """.nodeset lines for every node voltage of an ngspice `print all` after `op`.
+
+    Branch currents are left out. A line that isn't `name = number`, or a value that
+    isn't finite, raises: a partial or failed seed must never pass for a solved one.
+    """
+    lines = []
+    for raw in op_text.splitlines():
+        if not raw.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", raw)
+        if not match:
+            raise RuntimeError(f"unparsed line in the seed operating point: {raw!r}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise RuntimeError(f"no number in the seed operating point: {raw!r}") from None
+        if not math.isfinite(value):
+            raise RuntimeError(f"the seed operating point holds {text} at {name}")
+        if name.endswith("#branch"):
+            continue
+        lines.append(f".nodeset v({name})={value:.6e}")
+    if not lines:
+        raise RuntimeError("the seed operating point holds no node voltage")
+    return lines
 
 
 def corner_inputs(args):
@@ -219,27 +277,31 @@ def corner_inputs(args):
     return corner, header, cells, vdd, run_dir
 
 
-def run_ngspice(run_dir, deck_text):
+def run_ngspice(run_dir, deck_text, name="lane", data_name="lane.dat"):
+    """Run one deck in run_dir; return the CPU seconds of ngspice. Any error line fails."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise RuntimeError("PDK_ROOT is not set")
     (run_dir / ".spiceinit").write_text(
         f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-    (run_dir / "lane.sp").write_text(deck_text)
-    data = run_dir / "lane.dat"
+    (run_dir / f"{name}.sp").write_text(deck_text)
+    data = run_dir / data_name
     if data.exists():
         data.unlink()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = used.ru_utime + used.ru_stime
-    with open(run_dir / "lane.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run_dir, stdout=log,
+    with open(run_dir / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, stdout=log,
                                 stderr=subprocess.STDOUT)
-    log_text = (run_dir / "lane.log").read_text()
+    log_text = (run_dir / f"{name}.log").read_text()
     problems = [line for line in log_text.splitlines()
                 if re.search(r"^\s*error\b|fatal|timestep too small|aborted|interrupted", line, re.I)]
     if result.returncode != 0 or problems or not data.exists():
         sys.stderr.write("".join(line + "\n" for line in problems[:10]))
-        raise RuntimeError(f"ngspice failed in {run_dir} (exit {result.returncode})")
+        raise RuntimeError(f"ngspice failed on {name}.sp in {run_dir} (exit {result.returncode})")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if data_name != "lane.dat":
+        return used.ru_utime + used.ru_stime - started
     last = data.read_text().rstrip().rsplit("\n", 1)[-1].split()
     if not last or float(last[0]) < 0.999 * RUN_UI * UI:
         raise RuntimeError(f"the transient in {run_dir} stopped before the end of the run")
@@ -276,9 +338,21 @@ def main():
     own = {pathlib.Path(path).name: pathlib.Path(path) for path in args.level}
     levels = [own.get(name, ROOT / "netlist" / name) for name in LEVELS_ABOVE]
     levels.append(own.get("channel.sp", ROOT / "build" / "channel" / "channel.sp"))
-    deck, run = build_deck(corner, header, cells, levels, vdd, phase, codes, skew)
+    cpu = 0.0
+    nodesets = None
+    header_text = header.read_text()
+    if header_temperature(header_text) < SEED_TEMPERATURE_C:
+        seed_header = run_dir / "seed_header.spice"
+        seed_header.write_text(header_at(header_text, SEED_TEMPERATURE_C))
+        seed_deck, _ = build_deck(corner, seed_header, cells, levels, vdd, phase, codes, skew,
+                                  operating_point_only=True)
+        cpu += run_ngspice(run_dir, seed_deck, name="seed", data_name=SEED_TABLE)
+        nodesets = run_dir / "nodeset.inc"
+        nodesets.write_text("\n".join(nodeset_lines((run_dir / SEED_TABLE).read_text())) + "\n")
+        print(f"# operating point seeded at {SEED_TEMPERATURE_C:g} C")
+    deck, run = build_deck(corner, header, cells, levels, vdd, phase, codes, skew, nodesets=nodesets)
     (run_dir / "lane.json").write_text(json.dumps(run))
-    cpu = run_ngspice(run_dir, deck)
+    cpu += run_ngspice(run_dir, deck)
 
     from benches.measure import measure_lane
     figures = measure_lane(run_dir / "lane.dat", run_dir / "lane.json")

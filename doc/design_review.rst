@@ -29,7 +29,7 @@ Review of the plan
      - high
      - A transmitter that starts on a data level charges the coupling capacitors in the operating point, and the baseline does not recover within a run.
      - Both transmitters hold zero differential through the operating point and the first 8 UI.
-     - The lane bench does so and prints ``ctle_in_mean_mv`` (covered).
+     - The lane bench does so and prints ``ctle_in_mean_mv``, the midpoint of the CTLE input's mean on sent ones and on sent zeros over one PRBS7 period from the first compared bit. It reads 1.4 to 1.9 mV over the four corners against the review's under 1 mV (open, on signoff/pending as ``ctle_in_baseline``); the case of 230 to 360 mV is gone.
    * - R4
      - medium
      - 170 UI runs cannot give 127 compared bits after channel flight and deserialiser latency.
@@ -97,7 +97,7 @@ Second reading
      - medium
      - The DFE loop's 40 ps slicer delay was budgeted without an input level. A StrongARM resolving 10 mV after a large opposite bit is slower than one driven with 100 mV.
      - The slicer's clock-to-output and dfe_settle are both taken at 10 mV differential after a large opposite bit, for both decision polarities.
-     - ``benches/blocks/sa_slicer_tcq.sp`` and ``benches/blocks/dfe_summer_settle.sp`` use that input (covered at block level). The sign-off bench dfe_settle is not built yet.
+     - ``benches/blocks/sa_slicer_tcq.sp`` and ``benches/blocks/dfe_summer_settle.sp`` use that input (covered at block level): the slicer's worst clock to output over both polarities is 28.7 ps at tt and 38.6 ps at ss_hot, inside the 40 ps budget (schematic, 2026-12-20). The sign-off bench dfe_settle is not built yet and is on the pending list.
    * - S4
      - medium
      - A correct PRBS7 contains a run of seven ones once a period, so a checker that flags any run of seven equal bits loses lock on a clean stream.

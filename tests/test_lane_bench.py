@@ -56,3 +56,42 @@ def test_clock_period_and_phase():
     assert np.diff(rising) == pytest.approx(160e-12, abs=0.1e-12)
     inverted = level_at(lane.clock_pwl(40e-12, 2e-9, 0.7, 0.0, True), times)
     assert inverted + level == pytest.approx(0.7)
+
+
+# the warm seed of the operating point
+
+HEADER = "* ss_cold\n.include /models/ss.pm\n.option seed=1\n.temp -10\n.param vdd=0.665\n"
+
+
+def test_header_temperature_is_read_and_moved():
+    assert lane.header_temperature(HEADER) == -10.0
+    warm = lane.header_at(HEADER, 35.0)
+    assert lane.header_temperature(warm) == 35.0
+    assert warm.replace(".temp 35", ".temp -10") == HEADER
+
+
+@pytest.mark.parametrize("header", ["* no temperature\n.param vdd=0.7\n", ".temp 25\n.temp 105\n"])
+def test_header_without_one_temperature_fails(header):
+    with pytest.raises(RuntimeError):
+        lane.header_temperature(header)
+    with pytest.raises(RuntimeError):
+        lane.header_at(header, 35.0)
+
+
+def test_nodesets_take_node_voltages_and_skip_branches():
+    text = "iref = 3.593601e-01\nxlane.xdfe.sum_i_p = 5.0e-01\n\nvsupply#branch = -1.2e-03\n"
+    assert lane.nodeset_lines(text) == [".nodeset v(iref)=3.593601e-01",
+                                        ".nodeset v(xlane.xdfe.sum_i_p)=5.000000e-01"]
+
+
+@pytest.mark.parametrize("text", [
+    "iref = nan\n",
+    "iref = -nan\nvdd = 0.7\n",
+    "iref = 0.36\nDC solution failed -\n",
+    "iref = 0.3x6\n",
+    "vsupply#branch = 1e-3\n",
+    "",
+])
+def test_garbled_or_failed_seed_fails(text):
+    with pytest.raises(RuntimeError):
+        lane.nodeset_lines(text)

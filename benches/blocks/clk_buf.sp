@@ -21,6 +21,8 @@ xdes dck_i dck_ib 0 0 0
 + e0 e1 e2 e3 e4 e5 e6 e7 word_clk vdd_des 0 deser
 
 .control
+* ss_cold can defeat gmin and source stepping; the transient fallback then needs ps steps, not its default 100 ns
+optran 1 1 1 5p 1n 0
 let vh = 0
 tran 1p 1600p
 let vh = v(vdd_clk)[0]/2

@@ -92,6 +92,8 @@ cw15 w15 0 {5f*cap_scale}
 .ic v(x15.as)=0 v(x15.bs)=0 v(x15.cs)=0 v(x15.es)=0
 
 .control
+* ss_cold can defeat gmin and source stepping; the transient fallback then needs ps steps, not its default 100 ns
+optran 1 1 1 5p 1n 0
 let vhalf = 0
 let ok = 0
 let settled = 0

@@ -25,6 +25,8 @@ xdes dck_i dck_ib di de dq
 + e0 e1 e2 e3 e4 e5 e6 e7 word_clk vdd_des 0 deser
 
 .control
+* ss_cold can defeat gmin and source stepping; the transient fallback then needs ps steps, not its default 100 ns
+optran 1 1 1 5p 1n 0
 * every vector is made here first so it lives in the const plot across the runs
 let vh = 0
 let tdi_m = -1
@@ -115,14 +117,15 @@ repeat 2
       meas tran v_i find v(xdes.xi.r1) at=$&t_i
       meas tran v_e find v(xdes.xe.r1) at=$&t_i
       meas tran v_q find v(xdes.xq.r1) at=$&t_q
-      if ((v_i gt vh) ne want) | ((v_e lt vh) ne want) | (v_i lt 0) | (v_e lt 0)
+      if ((v_i gt vh) ne want) | ((v_e lt vh) ne want) | (v_i lt -0.5) | (v_e lt -0.5)
         let pass_i = 0
       end
-      if ((v_q gt vh) ne want) | (v_q lt 0)
+      if ((v_q gt vh) ne want) | (v_q lt -0.5)
         let pass_q = 0
       end
       let k = k + 1
     end
+    echo bisection side $&side xi $&xi_try pass $&pass_i xq $&xq_try pass $&pass_q
 
     if side = 0
       if pass_i

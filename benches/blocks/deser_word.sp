@@ -50,6 +50,8 @@ ce7 e7 0 1f
 cword word_clk 0 5f
 
 .control
+* ss_cold can defeat gmin and source stepping; the transient fallback then needs ps steps, not its default 100 ns
+optran 1 1 1 5p 1n 0
 set wr_singlescale
 set wr_vecnames
 let vhalf = 0

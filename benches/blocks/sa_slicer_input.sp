@@ -6,11 +6,12 @@ vaux vaux 0 {vdd}
 vbias vbias 0 {vdd}
 iref vbias vbn 20u
 nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
-.nodeset v(vbn)=0.33
+* the eight-high DAC references need more Newton steps at ss_cold
+.options itl1=500
 
 * capacitance: small-signal drive on inp with inn held, clock held low (reset) or high (decided)
 .param clk_level=0
-vclk clka 0 {clk_level*vdd}
+vclk clka 0 dc {clk_level*vdd} ac 0
 vina ina 0 dc {vdd-0.15+0.005} ac 1
 vinb inb 0 dc {vdd-0.15-0.005}
 xac ina inb clka qa qba xpa xna vdd 0 sa_slicer
@@ -49,6 +50,18 @@ reset
 ac lin 1 6.25g 6.25g
 let cin_eval_ff = 1e15*abs(imag(i(vina)))/(2*pi*6.25e9)
 print cin_eval_ff
+alter vina acmag=0
+alter vclk acmag=1
+ac lin 1 6.25g 6.25g
+let cclk_high_ff = 1e15*abs(imag(i(vclk)))/(2*pi*6.25e9)
+print cclk_high_ff
+alterparam clk_level=0
+reset
+alter vina acmag=0
+alter vclk acmag=1
+ac lin 1 6.25g 6.25g
+let cclk_low_ff = 1e15*abs(imag(i(vclk)))/(2*pi*6.25e9)
+print cclk_low_ff
 alterparam clk_level=0
 reset
 tran 0.5p 1060p

@@ -7,7 +7,8 @@ vaux vaux 0 {vdd}
 vbias vbias 0 {vdd}
 iref vbias vbn 20u
 nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
-.nodeset v(vbn)=0.33
+* the eight-high DAC references need more Newton steps at ss_cold
+.options itl1=500
 
 * clock: 15 ps source edges through 50 ohm, then a two-stage buffer for each slicer
 vck ck_src 0 pulse(0 {vdd} 92.5p 15p 15p 65p 160p)

@@ -133,16 +133,18 @@ def mismatch_run(bench, seeds):
         bench.run_dir.mkdir(parents=True, exist_ok=True)
         bench.mismatch = bench.run_dir / "mismatch.spice"
         write_mismatch(bench.mismatch, seed, bench.slicer)
-        offset = 1e3 * bench.threshold(0, 0, 0.0, width=0.03)
+        offset = 1e3 * bench.threshold(0, 0, 0.0, width=0.025, resolution=2e-4)
 
         code = max(-31, min(31, -round(offset / TRIM_GUESS_MV)))
-        found = {code: 1e3 * bench.threshold(code, 0, (offset + code * TRIM_GUESS_MV) * 1e-3, width=0.006)}
+        guess = (offset + code * TRIM_GUESS_MV) * 1e-3
+        found = {code: 1e3 * bench.threshold(code, 0, guess, width=0.006, resolution=2e-4)}
         for _ in range(8):
             step = -1 if found[code] > 0 else 1
             if not -31 <= code + step <= 31:
                 break
             guess = found[code] + step * TRIM_GUESS_MV
-            found[code + step] = 1e3 * bench.threshold(code + step, 0, guess * 1e-3, width=0.006)
+            found[code + step] = 1e3 * bench.threshold(code + step, 0, guess * 1e-3, width=0.006,
+                                                         resolution=2e-4)
             if (found[code + step] > 0) != (found[code] > 0):
                 break
             code += step
@@ -176,7 +178,9 @@ def main():
     parser.add_argument("--mismatch-seeds", type=int, nargs=2, metavar=("FIRST", "LAST"),
                         help="offset before and after trim for each seed of the range")
     args = parser.parse_args()
-    if args.slicer == "i" and args.margin_codes and not args.margin_sweep:
+    if args.slicer == "i":
+        if args.margin_sweep:
+            parser.error("slicer i carries no margin DAC")
         args.margin_codes = []
 
     run_dir = ROOT / "build" / "runs" / f"slicer_threshold-{args.slicer}-{args.corner}"
@@ -193,7 +197,9 @@ def main():
     margin = {}
     if 0 in trim:
         margin[0] = trim[0]
-    if args.margin_sweep:
+    if args.slicer == "i":
+        codes = []
+    elif args.margin_sweep:
         codes = list(range(0, 64)) + list(range(-1, -64, -1))
     else:
         codes = ([0] if 0 not in margin else []) + args.margin_codes

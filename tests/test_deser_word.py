@@ -132,17 +132,17 @@ def test_stopped_word_clock_fails():
         check(waves, sent, VDD, TDI)
 
 
-def test_garbled_and_missing_tables_fail(tmp_path):
+@pytest.mark.parametrize("text", [
+    None,                                          # absent
+    "time v(word_clk)\n0 0.1\n1e-12 oops\n",       # garbled number
+    "time v(word_clk) v(d0)\n0 0.1\n",             # one row short of a table
+])
+def test_garbled_and_missing_tables_fail(tmp_path, text):
+    table = tmp_path / "waves.dat"
+    if text is not None:
+        table.write_text(text)
     with pytest.raises(CheckError):
-        read_waves(tmp_path / "absent.dat")
-    garbled = tmp_path / "garbled.dat"
-    garbled.write_text("time v(word_clk)\n0 0.1\n1e-12 oops\n")
-    with pytest.raises(CheckError):
-        read_waves(garbled)
-    short = tmp_path / "short.dat"
-    short.write_text("time v(word_clk) v(d0)\n0 0.1\n")
-    with pytest.raises(CheckError):
-        read_waves(short)
+        read_waves(table)
 
 
 def test_stimulus_follows_the_slicer_timing():

@@ -15,7 +15,22 @@ It is a pre-layout design on the kit's predictive models: leaves are xschem sche
 
 ## Results
 
-RESULTS_TABLE
+All lane figures are from the schematic, run by `signoff run signoff/rx_lane.toml` on 2026-12-20 (bench `lane`, 224 UI a corner, 160 bits compared at each); the channel figures are from the model. doc/datasheet.md has every corner, the doubled wire load and the block benches.
+
+| Figure | Limit | Result | Source |
+|---|---|---|---|
+| PRBS7 bit errors at tt / at every corner | 0 | 0 of 160 / 0 of 160 at each of tt, ss_hot, ss_cold, ff_cold | schematic, signoff run, lane |
+| bits compared | ≥ 127 | 160 at every corner | schematic, signoff run, lane |
+| eye height at the DFE summer output, worse of I and Q | ≥ 40 mV at ss_hot and ss_cold | 109.9 mV (ss_hot), 185.5 mV (ss_cold), 161.7 mV (tt) | schematic, signoff run, lane |
+| eye height with every wire load doubled (stretch) | ≥ 40 mV at ss_hot and ss_cold | 106.9 mV (ss_hot, but 37 of 160 bits wrong in the word), 185.4 mV (ss_cold) | schematic, signoff run, lane |
+| energy at tt | ≤ 1.0 pJ/bit | 0.162 pJ/bit | schematic, signoff run, lane |
+| ngspice CPU time of one lane run | | 1157 s at tt, six runs sharing eight cores | schematic, signoff run, lane |
+| channel Sdd21 / far-end crosstalk at 6.25 GHz | −14 ± 0.3 dB / −28 ± 0.5 dB | −14.00 dB / −28.00 dB | model, `make channel` |
+| CTLE boost, statistical eye width, DFE settling, slicer offset, margin DAC, controller | see the lock | not yet measured by sign-off benches | `signoff/pending` |
+
+![tt eye at the DFE summer outputs](doc/eye_tt.png)
+
+The eye above is the tt run of that sign-off, folded on the slicer clocks by `benches/plot_eye.py`; the dashed line is the sampling instant.
 
 The lane runs 224 UI (PRBS7, 800 mVppd, 20 ps edges) through the project's channel of 14 dB loss at 6.25 GHz with a PRBS9 aggressor at −28 dB far-end crosstalk, half a UI from the victim. A run of this length shows that the lane carries data. It proves no low error rate, and ngspice's devices carry no noise in a transient.
 
@@ -37,7 +52,7 @@ make test    # unit tests, then signoff run on signoff/rx_lane.toml, then signof
 | xschem/leaves | one schematic for each leaf, with the reason for each size beside the device |
 | xschem/symbols | the nmos_lvt and pmos_lvt symbols |
 | netlist | the levels above the leaves: ctle, dfe, deser and rx_lane |
-| benches | the lane bench (`lane.py`), its measurements (`measure.py`), the code sweep and the lane's fixed codes |
+| benches | the lane bench (`lane.py`), its measurements (`measure.py`), the code sweep, the lane's fixed codes and the eye plot (`plot_eye.py`, `make eye` after a signoff run) |
 | benches/blocks | block testbenches, run by `scripts/run_deck.sh DECK CORNER` |
 | model | the channel (scikit-rf) and the PRBS generators; the statistical-eye model is still to come |
 | signoff | the sign-off configuration, the locked limits and the pending list |

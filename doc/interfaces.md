@@ -12,6 +12,8 @@ The supply is 0.7 V at tt, 0.665 V at the ss corners and 0.735 V at ff_cold. A C
 
 `bias_gen` sinks the 20 µA of `iref` in an nmos_lvt diode of 4 fins, so `vbn` is the gate voltage that gives 5 µA per fin at l = 20 nm. A block takes a tail of I by an nmos_lvt of I / 5 µA fins with its gate on `vbn`. Block testbenches make `vbn` the same way, from an ideal 20 µA into a 4-fin diode.
 
+slicer_trim and margin_dac are the exception: their unit currents come from a local reference in each DAC, a PMOS diode fed by eight nmos_lvt in series with their gates at vdd, whose current follows the NMOS strength as the slicer's threshold shift per µA does. Only their bleeds mirror `vbn` (doc/failures/slicer_trim-vbn-step-spread.md).
+
 | Reference | Level at tt | Made as |
 |---|---|---|
 | vbn | about 0.34 V | iref into a 4-fin nmos_lvt diode |
