@@ -40,7 +40,7 @@ Same run, with every wire capacitance doubled (`wire_scale = 2`), at the corners
 | bit errors / bits compared | **37 / 160** | 0 / 160 |
 | energy (pJ/bit) | 0.148 | 0.146 |
 
-At ss_hot with doubled wires the summer eye stays open but 37 of 160 bits leave the word wrong. That is a failure of the path from the slicers to data[15:0], not of the equaliser; it is on `signoff/pending` as `lane_ss_hot_wire2x_errors`, with its analysis in doc/failures/lane-ss-hot-wire2x-word-errors.md. A separate tt run with doubled wires (`signoff sim signoff/rx_lane.toml lane --corner tt`, 2026-12-20, made before the bench seeded its operating point at 35 °C) gave 0 errors in 160 bits and a 161.0 mV eye.
+At ss_hot with doubled wires the summer eye stays open but 37 of 160 bits leave the word wrong. The slicers decide every bit right there; the deserialiser's enable flops lose ones at the parallel load, because ld_i rises only about 55 ps before the loading edge. It is on `signoff/pending` as `lane_ss_hot_wire2x_errors`, with its analysis in doc/failures/lane-ss-hot-wire2x-word-errors.md. A separate tt run with doubled wires (`signoff sim signoff/rx_lane.toml lane --corner tt`, 2026-12-20, made before the bench seeded its operating point at 35 °C) gave 0 errors in 160 bits and a 161.0 mV eye.
 
 ## Channel (model)
 

@@ -1,14 +1,17 @@
 # lane: word errors at ss_hot with doubled wire loads
 
-In the signoff run of 2026-12-20 the lane at ss_hot with every wire load doubled left 37 of 160 bits wrong in data[15:0], while its eye at the DFE summer outputs was 106.9 mV. The same corner at the normal wire load, and ss_cold, tt and ff_cold at both loads, had no error.
+In the signoff run of 2026-12-20 the lane at ss_hot with every wire load doubled left 37 of 160 bits wrong in data[15:0], while its eye at the DFE summer outputs was 106.9 mV. The same corner at the normal wire load, and ss_cold, tt and ff_cold at both loads, had no error. Every wrong bit is a 1 read as 0, in the I, Q and E registers alike.
 
-A rerun of that deck with the slicer outputs, the deserialiser clocks and the load pulses saved (outside sign-off) showed:
+## What was run
 
-- the I and Q slicers decided all 93 compared bits of each phase right, with their outputs at the rails when the deserialiser samples them (331 mV or more from vdd/2);
-- dck_ib rises 128 ps after ck_i, and slicer I's output changes 20 to 30 ps after ck_i, so the first register stage samples well inside the slicer's window;
-- ld_i is high for 164 ps around one rise of dck_ib, 51 ps after its own rise and 113 ps before its fall;
-- every wrong bit is a 1 read as 0, spread over both the I and the Q registers and most bit positions.
+- The lane deck of that run again, with the slicer outputs, the deserialiser clocks and the load pulses saved (outside sign-off): the I and Q slicers decided all 93 compared bits of each phase right, and their outputs sat at the rails when the first register stage sampled them (dck_ib rises 128 ps after ck_i; slicer I's output moves 20 to 30 ps after ck_i).
+- `benches/blocks/deser_word.py` (slicer-like inputs, clk_buf and the deser alone): 64 of 264 bits wrong at ss_hot with doubled wires, all 1 read as 0; no error at ss_hot with the normal load and none at tt with doubled wires. `benches/blocks/des_margin.sp` at ss_hot with doubled wires: 72 to 75 ps of setup and 56 to 60 ps of hold on the first stage, so the first stage is not the cause.
+- deser_word again with the nets of the I register saved: the shift chain r1 to r8 carries every bit, and the enable flops lose them.
 
-So the decisions are right and the loss is inside the deserialiser registers, in the shift chain or the parallel load, and only for ones. The block bench `benches/blocks/des_margin.sp` at ss_hot with doubled wires gave setup margins of 72 to 75 ps and hold margins of 56 to 60 ps on the first stage, so that stage is not the cause.
+## Cause
 
-Not fixed yet: the row it touches (eye_height_wire2x) is a stretch row and is met; the errors stand on signoff/pending as lane_ss_hot_wire2x_errors.
+An enable flop takes r8 through its load transmission gate while ld is high at the rising edge of its clock. ld_i comes out of clk_div8 on dck_i and rises only about 55 ps before the dck_ib edge that loads I and E. In that time the mux node x0 must rise through the load gate, against the hold gate that stays on until the local inverter has pulled ldb down (about 15 ps, while r8 sags from 0.67 to 0.50 V), and then the master latch's own loop must follow. At ss_hot with doubled wires, x0 reached 0.53 V and the master node 0.47 V at the clock edge; the keeper loop had not caught up, so the latch fell back to 0. A 0 wins the same race because its NMOS paths are stronger, which is why only ones are lost, and an enable flop that holds 0 then keeps it through later loads.
+
+## Fix
+
+Not made yet. The load has too little setup against its clock. Either ld must come earlier (retimed so that it spans the loading edge with most of a period before it, as ld_q already does for the Q register), or the load path must be faster (a stronger r8 driver and load gate, and a faster ldb so that the hold gate lets go sooner). Each needs deser_word at every corner and both wire loads, then the lane again.
