@@ -12,6 +12,8 @@ In the signoff run of 2026-12-20 the lane at ss_hot with every wire load doubled
 
 An enable flop takes r8 through its load transmission gate while ld is high at the rising edge of its clock. ld_i comes out of clk_div8 on dck_i and rises only about 55 ps before the dck_ib edge that loads I and E. In that time the mux node x0 must rise through the load gate, against the hold gate that stays on until the local inverter has pulled ldb down (about 15 ps, while r8 sags from 0.67 to 0.50 V), and then the master latch's own loop must follow. At ss_hot with doubled wires, x0 reached 0.53 V and the master node 0.47 V at the clock edge; the keeper loop had not caught up, so the latch fell back to 0. A 0 wins the same race because its NMOS paths are stronger, which is why only ones are lost, and an enable flop that holds 0 then keeps it through later loads.
 
-## Fix
+## Fix tried, held back
 
-Not made yet. The load has too little setup against its clock. Either ld must come earlier (retimed so that it spans the loading edge with most of a period before it, as ld_q already does for the Q register), or the load path must be faster (a stronger r8 driver and load gate, and a faster ldb so that the hold gate lets go sooner). Each needs deser_word at every corner and both wire loads, then the lane again.
+A faster load path in des_1to8 won the race: the ldb inverter from 2 to 6 fins, so the hold gate lets go sooner; the load gates from 1 to 2 fins, since they pass a 1 through their NMOS alone until ldb falls; and the output inverters of r1 to r8, which drive those gates, from 1 to 2 fins. With it, deser_word gave 0 errors in 264 bits at tt, ss_hot, ss_cold and ff_cold at both wire loads (enable-flop clock to output 34.6 ps at worst, ss_hot with doubled wires, against 78 ps before), and a whole signoff run gave 0 errors in 160 bits at ss_hot with doubled wires. In that same run, though, the lane found no operating point at ss_cold from its 35 °C seed (doc/failures/lane-ss-cold-operating-point.md), so the change is not in the lane yet: it needs a more robust operating point first.
+
+ld still rises only about 55 ps before the loading edge. Retiming it so that it spans that edge with most of a period before it would remove the race rather than win it, and is the other candidate.
