@@ -300,13 +300,13 @@ def run_ngspice(run_dir, deck_text, name="lane", data_name="lane.dat"):
         sys.stderr.write("".join(line + "\n" for line in problems[:10]))
         raise RuntimeError(f"ngspice failed on {name}.sp in {run_dir} (exit {result.returncode})")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if data_name != "lane.dat":
-        return used.ru_utime + used.ru_stime - started
+    return used.ru_utime + used.ru_stime - started
+
+
+def check_run_length(data, run_dir):
     last = data.read_text().rstrip().rsplit("\n", 1)[-1].split()
     if not last or float(last[0]) < 0.999 * RUN_UI * UI:
         raise RuntimeError(f"the transient in {run_dir} stopped before the end of the run")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime - started
 
 
 def main():
@@ -353,6 +353,7 @@ def main():
     deck, run = build_deck(corner, header, cells, levels, vdd, phase, codes, skew, nodesets=nodesets)
     (run_dir / "lane.json").write_text(json.dumps(run))
     cpu += run_ngspice(run_dir, deck)
+    check_run_length(run_dir / "lane.dat", run_dir)
 
     from benches.measure import measure_lane
     figures = measure_lane(run_dir / "lane.dat", run_dir / "lane.json")

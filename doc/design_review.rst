@@ -29,7 +29,7 @@ Review of the plan
      - high
      - A transmitter that starts on a data level charges the coupling capacitors in the operating point, and the baseline does not recover within a run.
      - Both transmitters hold zero differential through the operating point and the first 8 UI.
-     - The lane bench does so and prints ``ctle_in_mean_mv``, the midpoint of the CTLE input's mean on sent ones and on sent zeros over one PRBS7 period from the first compared bit. It reads 1.4 to 1.9 mV over the four corners against the review's under 1 mV (open, on signoff/pending as ``ctle_in_baseline``); the case of 230 to 360 mV is gone.
+     - The lane bench does so and prints ``ctle_in_mean_mv``, the midpoint of the CTLE input's mean on sent ones and on sent zeros over one PRBS7 period from the first compared bit. It reads 1.4 to 1.9 mV over the four corners (schematic, signoff run of 2026-12-20) against the review's under 1 mV (open, on signoff/pending as ``ctle_in_baseline``); the case of 230 to 360 mV is gone.
    * - R4
      - medium
      - 170 UI runs cannot give 127 compared bits after channel flight and deserialiser latency.

@@ -95,3 +95,12 @@ def test_nodesets_take_node_voltages_and_skip_branches():
 def test_garbled_or_failed_seed_fails(text):
     with pytest.raises(RuntimeError):
         lane.nodeset_lines(text)
+
+
+def test_short_transient_fails(tmp_path):
+    data = tmp_path / "lane.dat"
+    data.write_text(f"time v\n0 0\n{0.5 * lane.RUN_UI * lane.UI:.6e} 0\n")
+    with pytest.raises(RuntimeError):
+        lane.check_run_length(data, tmp_path)
+    data.write_text(f"time v\n0 0\n{lane.RUN_UI * lane.UI:.6e} 0\n")
+    lane.check_run_length(data, tmp_path)
