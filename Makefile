@@ -1,5 +1,6 @@
 # esker-scan receive lane: netlists, channel, tests and sign-off
 
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= .venv/bin/python
 CORNERS := tt ss_hot ss_cold ff_cold
@@ -63,10 +64,11 @@ eye: .venv/.stamp
 # tests, then the whole sign-off: the README's second command
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/rx_lane.toml | tee build/signoff.log
-	@echo "--- signoff/pending"
-	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)'
+	set -o pipefail; signoff run signoff/rx_lane.toml | tee build/signoff.log; status=$$?; \
+	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
+
+# controller, model and bench targets, one fragment a part
+include $(wildcard mk/*.mk)

@@ -8,7 +8,6 @@ import re
 import subprocess
 import sys
 import resource
-import tomllib
 
 from model.prbs import prbs
 
@@ -24,10 +23,22 @@ TX_CM = 0.35
 TX_EDGE_2080 = 20e-12
 CLOCK_EDGE_2080 = 15e-12
 DATA_LOAD = 1e-15
-# Below this temperature the operating point takes node sets from one solved here first:
-# at ss and 25 C or colder, Newton from scratch runs off through nodes that only leakage
-# defines (doc/failures/lane-ss-cold-operating-point.md).
+# The lane never solves its operating point at the corner: at ss and 25 C or colder Newton
+# runs off through nodes that only leakage defines, and whether it converges differs from
+# machine to machine (doc/failures/lane-ss-cold-operating-point.md). The transient starts
+# with uic from the same deck solved at this temperature instead.
 SEED_TEMPERATURE_C = 35.0
+# Bias nodes that settle over tens of ns (vbn 20 ns, vcm_in 28 ns, the coupled CTLE input
+# 41 ns) start from a bias_gen operating point at the corner itself.
+SLOW_NODES = {
+    "xlane.vbn": "vbn",
+    "xlane.vcm_in": "vcm_in",
+    "xlane.vcm_sum": "vcm_sum",
+    "xlane.xctle.xinput.coupledp": "vcm_in",
+    "xlane.xctle.xinput.coupledn": "vcm_in",
+    "xlane.xctle.cinp": "vcm_in",
+    "xlane.xctle.cinn": "vcm_in",
+}
 
 
 def signed_to_sign_magnitude(value, bits):
@@ -93,7 +104,7 @@ def clock_pwl(phase, stop, high, low, invert):
 
 
 def pwl_line(name, plus, minus, points):
-    body = " ".join(f"{t:.4e} {v:.5f}" for t, v in points)
+    body = " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
     return f"{name} {plus} {minus} pwl({body})"
 
 
@@ -119,7 +130,7 @@ def lane_ports():
 
 
 def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
-               nodesets=None, operating_point_only=False):
+               initial=None, operating_point_only=False):
     sent = prbs(7, RUN_UI - IDLE_UI)
     aggressor = prbs(9, RUN_UI - IDLE_UI + 1)
     t0 = IDLE_UI * UI
@@ -132,11 +143,11 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
     lines.append(f"vsupply vdd 0 {vdd}")
     lines.append("viref_sense iref_src iref 0")
     lines.append("iiref 0 iref_src 20u")
-    if nodesets is None:
+    if initial is None:
         # a bare current into a diode can leave Newton far off at ff_cold
         lines.append(".nodeset v(iref)=0.33")
     else:
-        lines.append(f".include {nodesets}")
+        lines.append(f".include {initial}")
 
     lines.append("* transmitters, 50 ohm a side, zero differential until t0")
     for leg, high, low in (("p", TX_CM + TX_SWING, TX_CM - TX_SWING), ("n", TX_CM - TX_SWING, TX_CM + TX_SWING)):
@@ -172,6 +183,7 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
         "sum_i": "v(xlane.xdfe.sum_i_p)-v(xlane.xdfe.sum_i_n)",
         "sum_q": "v(xlane.xdfe.sum_q_p)-v(xlane.xdfe.sum_q_n)",
         "cin": "v(xlane.xctle.cinp)-v(xlane.xctle.cinn)",
+        "cin_cm_error": "(v(xlane.xctle.cinp)+v(xlane.xctle.cinn))/2-v(xlane.vcm_in)",
         "pair_ctle_buffer": "v(xlane.xctle.cinp)-v(xlane.xctle.cinn)",
         "pair_summer_highpass": "v(xlane.xctle.hpp)-v(xlane.xctle.hpn)",
         "pair_summer_buffer": "v(xlane.xctle.bfp)-v(xlane.xctle.bfn)",
@@ -192,7 +204,7 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
     lines.append(wrap("save " + " ".join(saves)))
-    lines.append(f"tran 1p {stop:.4e} 0 1p")
+    lines.append(f"tran 1p {stop:.4e} 0 1p{' uic' if initial is not None else ''}")
     for name, expression in probes.items():
         lines.append(f"let {name} = {expression}")
     lines.append(wrap("wrdata lane.dat " + " ".join(probes)))
@@ -206,6 +218,7 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
 
 
 SEED_TABLE = "seed_op.txt"
+BIAS_TABLE = "bias_op.txt"
 
 
 def header_at(header_text, temperature):
@@ -216,39 +229,70 @@ def header_at(header_text, temperature):
     return text
 
 
-def header_temperature(header_text):
-    found = re.findall(r"^\.temp\s+(\S+)[ \t]*$", header_text, re.M | re.I)
-    if len(found) != 1:
-        raise RuntimeError(f"the corner header has {len(found)} .temp lines, not one")
-    return float(found[0])
+def operating_point(op_text):
+    """Node voltages of an ngspice `print all` after `op`, branch currents left out.
 
-
-def nodeset_lines(op_text):
-    """.nodeset lines for every node voltage of an ngspice `print all` after `op`.
-
-    Branch currents are left out. A line that isn't `name = number`, or a value that
-    isn't finite, raises: a partial or failed seed must never pass for a solved one.
+    A line that isn't `name = number`, or a value that isn't finite, raises: a partial or
+    failed solve must never pass for a solved one.
     """
-    lines = []
+    voltages = {}
     for raw in op_text.splitlines():
         if not raw.strip():
             continue
         match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", raw)
         if not match:
-            raise RuntimeError(f"unparsed line in the seed operating point: {raw!r}")
+            raise RuntimeError(f"unparsed line in the operating point: {raw!r}")
         name, text = match.groups()
         try:
             value = float(text)
         except ValueError:
-            raise RuntimeError(f"no number in the seed operating point: {raw!r}") from None
+            raise RuntimeError(f"no number in the operating point: {raw!r}") from None
         if not math.isfinite(value):
-            raise RuntimeError(f"the seed operating point holds {text} at {name}")
-        if name.endswith("#branch"):
+            raise RuntimeError(f"the operating point holds {text} at {name}")
+        if "#" in name:
+            # branch currents, and the devices' internal nodes, which .ic can't reach
             continue
-        lines.append(f".nodeset v({name})={value:.6e}")
-    if not lines:
-        raise RuntimeError("the seed operating point holds no node voltage")
-    return lines
+        voltages[name.lower()] = value
+    if not voltages:
+        raise RuntimeError("the operating point holds no node voltage")
+    return voltages
+
+
+def initial_condition_lines(seed, bias):
+    """.ic lines: every node of the seed solve, the slow bias nodes from the corner's bias solve."""
+    voltages = dict(seed)
+    for node, reference in SLOW_NODES.items():
+        if node not in voltages:
+            raise RuntimeError(f"the seed operating point has no node {node}")
+        if reference not in bias:
+            raise RuntimeError(f"the bias operating point has no node {reference}")
+        voltages[node] = bias[reference]
+    return [f".ic v({name})={value:.6e}" for name, value in voltages.items()]
+
+
+def bias_deck(header, cells, vdd):
+    """bias_gen alone at the corner, with the lane's reference current."""
+    return "\n".join([
+        "* bias_gen at the corner, for the lane's initial conditions",
+        f".include {header}", f".include {cells}",
+        f"vsupply vdd 0 {vdd}",
+        "iiref 0 iref 20u",
+        ".nodeset v(iref)=0.33",
+        "xbias iref vbn vcm_in vcm_sum vdd 0 bias_gen",
+        ".control", "op", f"print v(vbn) v(vcm_in) v(vcm_sum) > {BIAS_TABLE}", ".endc", ".end",
+    ]) + "\n"
+
+
+def bias_voltages(table_text):
+    """vbn, vcm_in and vcm_sum from the bias deck's print, which names them v(node)."""
+    found = {}
+    for name, value in operating_point(table_text).items():
+        match = re.fullmatch(r"v\((\w+)\)", name)
+        found[match.group(1) if match else name] = value
+    missing = {"vbn", "vcm_in", "vcm_sum"} - set(found)
+    if missing:
+        raise RuntimeError(f"the bias operating point lacks {' '.join(sorted(missing))}")
+    return found
 
 
 def corner_inputs(args):
@@ -256,12 +300,12 @@ def corner_inputs(args):
     if os.environ.get("SIGNOFF_HEADER"):
         return (os.environ["SIGNOFF_CORNER"], pathlib.Path(os.environ["SIGNOFF_HEADER"]),
                 pathlib.Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
-                pathlib.Path(os.environ["SIGNOFF_DIR"]))
+                pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve())
     corner = args.corner
     header = ROOT / "build" / "corners" / f"{corner}.spice"
     header_text = header.read_text()
     vdd = float(re.search(r"^\.param vdd=([0-9.]+)", header_text, re.M).group(1))
-    run_dir = pathlib.Path(args.run_dir or ROOT / "build" / "runs" / f"lane-{corner}")
+    run_dir = pathlib.Path(args.run_dir or ROOT / "build" / "runs" / f"lane-{corner}").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     cells = run_dir / "cells.spice"
     leaves = sorted((ROOT / "build" / "xschem").glob("*.spice"))
@@ -309,14 +353,40 @@ def check_run_length(data, run_dir):
         raise RuntimeError(f"the transient in {run_dir} stopped before the end of the run")
 
 
+def sampling_phase(centre_s, clock_delay_s):
+    """First rising crossing of the ckp source that puts ck_i on the model's eye centre.
+
+    The model's time starts where bit 0's edge starts at the transmitter, half an edge
+    before its 50 % crossing at t0; the clock path's delay comes off the instant.
+    """
+    instant = IDLE_UI * UI - TX_EDGE_2080 / 0.6 / 2 + centre_s
+    phase = (instant - clock_delay_s) % (2 * UI)
+    return phase + 2 * UI if phase < CLOCK_EDGE_2080 else phase
+
+
+def e_threshold_mv(params, codes):
+    """Slicer E's threshold set by its margin and trim codes, from the characterised steps."""
+    return codes["margin"] * params.margin_mv_per_lsb + codes["trim_e"] * params.trim_mv_per_lsb["e"]
+
+
+def model_summer(params, codes, run, skew, centre_s):
+    """The model's summer waveform for the bench's own bits, as a function of lane time."""
+    from model import pulse
+
+    sent = run["sent"]
+    aggressor = prbs(9, RUN_UI - IDLE_UI + 1)
+    origin = run["t0_s"] - TX_EDGE_2080 / 0.6 / 2
+
+    def model(time):
+        return pulse.waveform(params, codes, sent, aggressor, skew, time - origin, phase_s=centre_s)
+
+    return model
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--codes", default=str(ROOT / "benches" / "lane_codes.toml"))
+    parser.add_argument("--corner", default="tt", help="a corner of build/corners when not run by signoff")
     parser.add_argument("--run-dir")
-    parser.add_argument("--phase-ps", type=float, help="overrides the codes file's sampling phase")
-    parser.add_argument("--set", action="append", default=[], metavar="CODE=VALUE",
-                        help="overrides one code of the codes file")
     parser.add_argument("--leaves", action="append", default=[], metavar="FILE",
                         help="a netlist whose subcircuits replace the leaves of the same names")
     parser.add_argument("--keep", action="append", default=[], metavar="LEAF",
@@ -325,44 +395,56 @@ def main():
                         help="a file that replaces the level above (or channel) of the same file name")
     args = parser.parse_args()
 
-    with open(args.codes, "rb") as handle:
-        settings = tomllib.load(handle)
-    codes = dict(settings["codes"])
-    for item in args.set:
-        name, value = item.split("=")
-        codes[name] = int(value)
-    phase = (args.phase_ps if args.phase_ps is not None else settings["clock"]["phase_ps"]) * 1e-12
-    skew = settings["aggressor"]["skew_ps"] * 1e-12
+    from benches import agreement, training
+    from benches.measure import measure_lane, read_run, read_table
 
     corner, header, cells, vdd, run_dir = corner_inputs(args)
+    params, codes, skew, eye, cpu = training.trained(run_dir / "model", args.corner)
+    training.print_eye(codes, skew, eye)
+    print(f"model_cpu_s = {cpu:.1f}")
+    phase = sampling_phase(eye.centre_s, params.clock_delay_s)
+    print(f"clock_delay_ps = {params.clock_delay_s * 1e12:.6g}")
+    print(f"sampling_phase_ps = {phase * 1e12:.6g}")
+    codes = dict(codes, cal_en=0)
+
     own = {pathlib.Path(path).name: pathlib.Path(path) for path in args.level}
     levels = [own.get(name, ROOT / "netlist" / name) for name in LEVELS_ABOVE]
     levels.append(own.get("channel.sp", ROOT / "build" / "channel" / "channel.sp"))
-    cpu = 0.0
-    nodesets = None
     header_text = header.read_text()
-    if header_temperature(header_text) < SEED_TEMPERATURE_C:
-        seed_header = run_dir / "seed_header.spice"
-        seed_header.write_text(header_at(header_text, SEED_TEMPERATURE_C))
-        seed_deck, _ = build_deck(corner, seed_header, cells, levels, vdd, phase, codes, skew,
-                                  operating_point_only=True)
-        cpu += run_ngspice(run_dir, seed_deck, name="seed", data_name=SEED_TABLE)
-        nodesets = run_dir / "nodeset.inc"
-        nodesets.write_text("\n".join(nodeset_lines((run_dir / SEED_TABLE).read_text())) + "\n")
-        print(f"# operating point seeded at {SEED_TEMPERATURE_C:g} C")
-    deck, run = build_deck(corner, header, cells, levels, vdd, phase, codes, skew, nodesets=nodesets)
+    seed_header = run_dir / "seed_header.spice"
+    seed_header.write_text(header_at(header_text, SEED_TEMPERATURE_C))
+    seed_deck, _ = build_deck(corner, seed_header, cells, levels, vdd, phase, codes, skew,
+                              operating_point_only=True)
+    lane_cpu = run_ngspice(run_dir, seed_deck, name="seed", data_name=SEED_TABLE)
+    lane_cpu += run_ngspice(run_dir, bias_deck(header, cells, vdd), name="bias", data_name=BIAS_TABLE)
+    initial = run_dir / "initial.inc"
+    initial.write_text("\n".join(initial_condition_lines(
+        operating_point((run_dir / SEED_TABLE).read_text()),
+        bias_voltages((run_dir / BIAS_TABLE).read_text()))) + "\n")
+    print(f"# transient from initial conditions: the deck solved at {SEED_TEMPERATURE_C:g} C, "
+          "bias nodes from bias_gen at the corner")
+    deck, run = build_deck(corner, header, cells, levels, vdd, phase, codes, skew, initial=initial)
+    run["e_threshold_mv"] = e_threshold_mv(params, codes)
     (run_dir / "lane.json").write_text(json.dumps(run))
-    cpu += run_ngspice(run_dir, deck)
+    lane_cpu += run_ngspice(run_dir, deck)
     check_run_length(run_dir / "lane.dat", run_dir)
 
-    from benches.measure import measure_lane
     figures = measure_lane(run_dir / "lane.dat", run_dir / "lane.json")
     for name, value in figures.items():
         if isinstance(value, (int, float)):
             print(f"{name} = {value:.6g}")
         else:
             print(f"# {name}: {value}")
-    print(f"lane_cpu_s = {cpu:.1f}")
+    match = agreement.model_agreement(read_table(run_dir / "lane.dat"), read_run(run_dir / "lane.json"),
+                                      model_summer(params, codes, run, skew, eye.centre_s),
+                                      figures["eye_height_mv"])
+    print(f"alignment_ps = {match.alignment_ps:.6g}")
+    print(f"model_eye_height_mv = {match.model_eye_height_mv:.6g}")
+    print(f"model_eye_height_i_mv = {match.model_eye_height_i_mv:.6g}")
+    print(f"model_eye_height_q_mv = {match.model_eye_height_q_mv:.6g}")
+    print(f"model_error_pct = {match.model_error_pct:.6g}")
+    print(f"model_error_signed_pct = {match.model_error_signed_pct:.6g}")
+    print(f"lane_cpu_s = {lane_cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ DATA_COLUMNS = tuple(f"data{bit}" for bit in range(WORD_BITS))
 ERROR_COLUMNS = tuple(f"err{bit}" for bit in range(WORD_BITS // 2))
 LANE_COLUMNS = (
     "time", "word_clk", *DATA_COLUMNS, *ERROR_COLUMNS, "ck_i", "ck_ib",
-    "sum_i", "sum_q", "cin", "v_vdd", "i_vdd", "v_iref", "i_iref",
+    "sum_i", "sum_q", "cin", "cin_cm_error", "v_vdd", "i_vdd", "v_iref", "i_iref",
 )
 PAIR_PREFIX = "pair_"
 
@@ -33,6 +33,7 @@ class Run:
     sent: np.ndarray
     t0: float
     first_compared_bit: int
+    e_threshold_mv: float = 0.0
 
 
 class Table:
@@ -170,7 +171,9 @@ def run_from_description(description, source: str = "run") -> Run:
     if not 0 <= first < len(sent):
         raise MeasureError(f"{source}: first_compared_bit {first} is outside the {len(sent)} sent bits")
 
-    return Run(ui=ui, vdd=vdd, sent=np.array(sent, dtype=int), t0=t0, first_compared_bit=first)
+    threshold = number("e_threshold_mv") if "e_threshold_mv" in description else 0.0
+    return Run(ui=ui, vdd=vdd, sent=np.array(sent, dtype=int), t0=t0, first_compared_bit=first,
+               e_threshold_mv=threshold)
 
 
 # sampling
@@ -235,6 +238,7 @@ class Words:
     times: np.ndarray
     slots: np.ndarray
     bits: np.ndarray
+    errors: np.ndarray | None = None
 
 
 def received_words(table: Table, run: Run) -> Words:
@@ -243,10 +247,13 @@ def received_words(table: Table, run: Run) -> Words:
     times = rising_crossings(table.time, table["word_clk"], threshold)
     if times.size == 0:
         raise MeasureError(f"{table.source}: word_clk never rises through vdd/2")
-    bits = np.column_stack(
-        [np.interp(times, table.time, table[name]) >= threshold for name in DATA_COLUMNS]
-    ).astype(int)
-    return Words(times=times, slots=unit_slots(times, run), bits=bits)
+    def sampled(names):
+        return np.column_stack(
+            [np.interp(times, table.time, table[name]) >= threshold for name in names]
+        ).astype(int)
+
+    errors = sampled(ERROR_COLUMNS) if all(name in table.names for name in ERROR_COLUMNS) else None
+    return Words(times=times, slots=unit_slots(times, run), bits=sampled(DATA_COLUMNS), errors=errors)
 
 
 @dataclass(frozen=True)
@@ -255,6 +262,7 @@ class BitErrors:
     bits_checked: int
     latency_ui: int
     word_times: np.ndarray
+    word_index: np.ndarray | None = None
 
 
 def bit_errors(table: Table, run: Run, words: Words | None = None) -> BitErrors:
@@ -283,7 +291,8 @@ def bit_errors(table: Table, run: Run, words: Words | None = None) -> BitErrors:
         raise MeasureError("no whole received word falls inside the compared bits")
 
     _, errors, checked, latency, whole = best
-    return BitErrors(bit_errors=errors, bits_checked=checked, latency_ui=latency, word_times=words.times[whole])
+    return BitErrors(bit_errors=errors, bits_checked=checked, latency_ui=latency, word_times=words.times[whole],
+                     word_index=np.nonzero(whole)[0])
 
 
 @dataclass(frozen=True)
@@ -293,25 +302,143 @@ class EyeHeight:
     eye_height_q_mv: float
 
 
-def eye_height(table: Table, run: Run) -> EyeHeight:
+@dataclass(frozen=True)
+class PhaseSamples:
+    """Summer samples of one phase at its clock's rising crossings, and the sent bit of each."""
+    name: str
+    times: np.ndarray
+    values: np.ndarray
+    sent_index: np.ndarray
+
+
+def phase_samples(table: Table, run: Run, delay: float = 0.0) -> tuple:
+    """I and Q summer samples `delay` after each rising vdd/2 crossing of ck_i and ck_ib.
+
+    The latency of each phase is found on the samples at the crossing itself, so a
+    sample taken later in the aperture is still matched to the same sent bit.
+    """
     table.require(("ck_i", "ck_ib", "sum_i", "sum_q"))
     i_times, i_values = _clock_samples(table, run, "ck_i", "sum_i")
     q_times, q_values = _clock_samples(table, run, "ck_ib", "sum_q")
 
     # one phase reference for both clocks keeps I and Q slots interleaved
     slots = unit_slots(np.concatenate([i_times, q_times]), run)
-    heights = []
-    for phase, phase_slots, values in (("I", slots[: i_times.size], i_values), ("Q", slots[i_times.size :], q_values)):
+    phases = []
+    for name, times, column, phase_slots, values in (
+        ("I", i_times, "sum_i", slots[: i_times.size], i_values),
+        ("Q", q_times, "sum_q", slots[i_times.size :], q_values),
+    ):
         latency = sample_latency(phase_slots, values, run)
         index = phase_slots - latency
         inside = _sent_index_range(run, index)
-        bits = run.sent[index[inside]]
-        chosen = values[inside]
-        if not np.any(bits == 1) or not np.any(bits == 0):
-            raise MeasureError(f"the compared {phase} samples don't hold both bit values")
-        heights.append(float(1e3 * (chosen[bits == 1].min() - chosen[bits == 0].max())))
+        if delay:
+            if times[inside].max() + delay > table.time[-1]:
+                raise MeasureError(f"{table.source}: the table ends inside the aperture")
+            values = np.interp(times + delay, table.time, table[column])
+        phases.append(PhaseSamples(name, times[inside] + delay, values[inside], index[inside]))
+    return tuple(phases)
 
+
+def _opening_mv(phase: PhaseSamples, run: Run) -> float:
+    bits = run.sent[phase.sent_index]
+    if not np.any(bits == 1) or not np.any(bits == 0):
+        raise MeasureError(f"the compared {phase.name} samples don't hold both bit values")
+    return float(1e3 * (phase.values[bits == 1].min() - phase.values[bits == 0].max()))
+
+
+def eye_height(table: Table, run: Run, delay: float = 0.0) -> EyeHeight:
+    heights = [_opening_mv(phase, run) for phase in phase_samples(table, run, delay)]
     return EyeHeight(eye_height_mv=min(heights), eye_height_i_mv=heights[0], eye_height_q_mv=heights[1])
+
+
+APERTURE = 10e-12
+APERTURE_STEP = 1e-12
+
+
+def eye_height_aperture(table: Table, run: Run) -> EyeHeight:
+    """Worst opening from each slicer clock's 50 % crossing to APERTURE after it."""
+    delays = np.arange(0.0, APERTURE + APERTURE_STEP / 2, APERTURE_STEP)
+    eyes = [eye_height(table, run, delay) for delay in delays]
+    return EyeHeight(eye_height_mv=min(eye.eye_height_mv for eye in eyes),
+                     eye_height_i_mv=min(eye.eye_height_i_mv for eye in eyes),
+                     eye_height_q_mv=min(eye.eye_height_q_mv for eye in eyes))
+
+
+def rise_time_ps(table: Table, run: Run, column: str, start: float) -> float:
+    """Mean 10-90 % rise time of a rail-to-rail clock over its edges from `start` on."""
+    low = rising_crossings(table.time, table[column], 0.1 * run.vdd)
+    high = rising_crossings(table.time, table[column], 0.9 * run.vdd)
+    low = low[low >= start]
+    if low.size == 0:
+        raise MeasureError(f"{table.source}: {column} has no rising edge after {start:.3e} s")
+    after = np.searchsorted(high, low)
+    if np.any(after >= high.size):
+        raise MeasureError(f"{table.source}: {column} ends inside a rising edge")
+    rise = high[after] - low
+    period = 2 * run.ui
+    if np.any(rise <= 0) or np.any(rise >= period / 2):
+        raise MeasureError(f"{table.source}: {column} has a rise time outside (0, UI)")
+    return float(1e12 * rise.mean())
+
+
+def clock_rise_ps(table: Table, run: Run) -> float:
+    """The slower of the slicer clocks' mean 10-90 % rise times, from the first compared bit on."""
+    table.require(("ck_i", "ck_ib"))
+    start = run.t0 + run.first_compared_bit * run.ui
+    return max(rise_time_ps(table, run, "ck_i", start), rise_time_ps(table, run, "ck_ib", start))
+
+
+def ctle_input_cm_error(table: Table, run: Run) -> float:
+    """CTLE input common mode less vcm_in, in mV, at the I or Q sample of the first compared bit."""
+    table.require(("cin_cm_error",))
+    phases = phase_samples(table, run)
+    first = [(phase.times[np.argmin(phase.sent_index)], phase.sent_index.min()) for phase in phases]
+    time = min(first, key=lambda entry: entry[1])[0]
+    return float(1e3 * np.interp(time, table.time, table["cin_cm_error"]))
+
+
+ERR_GUARD = 10e-3
+
+
+@dataclass(frozen=True)
+class ErrCheck:
+    err_errors: int
+    err_compared_above: int
+    err_compared_below: int
+
+
+def err_check(table: Table, run: Run, words: Words, errors: BitErrors) -> ErrCheck:
+    """Compare err[k] of each compared word with slicer E's expected decision on data[2k]'s I sample.
+
+    Slicer E decides 1 when the I summer sample is above its threshold. Only samples at
+    least ERR_GUARD from that threshold are compared; the rest sit where the decision
+    belongs to the slicer's own offset and noise.
+    """
+    if words.errors is None:
+        raise MeasureError(f"{table.source}: no err columns")
+    if errors.word_index is None or errors.word_index.size == 0:
+        raise MeasureError("no compared word for the err check")
+    phase_i = phase_samples(table, run)[0]
+    sample_of = dict(zip(phase_i.sent_index.tolist(), phase_i.values.tolist()))
+    threshold = 1e-3 * run.e_threshold_mv
+
+    wrong = above = below = 0
+    for word in errors.word_index:
+        for k in range(WORD_BITS // 2):
+            sent = int(words.slots[word] - (WORD_BITS - 1) + 2 * k - errors.latency_ui)
+            if sent not in sample_of:
+                raise MeasureError(f"err{k} of the word at {words.times[word]:.4e} s has no I sample: "
+                                   "the even data bits are not the I samples")
+            value = sample_of[sent]
+            if abs(value - threshold) < ERR_GUARD:
+                continue
+            expected = int(value > threshold)
+            above += expected
+            below += 1 - expected
+            wrong += int(words.errors[word, k] != expected)
+    if above + below == 0:
+        raise MeasureError("no I sample lies outside the err guard band")
+    return ErrCheck(err_errors=wrong, err_compared_above=above, err_compared_below=below)
 
 
 def energy_per_bit(table: Table, run: Run, errors: BitErrors | None = None) -> float:
@@ -376,8 +503,11 @@ def measure_lane(table_path, run_path) -> dict:
     table = read_table(table_path)
     table.require(LANE_COLUMNS)
 
-    errors = bit_errors(table, run)
+    words = received_words(table, run)
+    errors = bit_errors(table, run, words)
     eye = eye_height(table, run)
+    aperture = eye_height_aperture(table, run)
+    err = err_check(table, run, words, errors)
     peak, peak_column = pair_peak(table, run)
     return {
         "bit_errors": errors.bit_errors,
@@ -386,8 +516,16 @@ def measure_lane(table_path, run_path) -> dict:
         "eye_height_mv": eye.eye_height_mv,
         "eye_height_i_mv": eye.eye_height_i_mv,
         "eye_height_q_mv": eye.eye_height_q_mv,
+        "eye_height_aperture_mv": aperture.eye_height_mv,
+        "eye_height_aperture_i_mv": aperture.eye_height_i_mv,
+        "eye_height_aperture_q_mv": aperture.eye_height_q_mv,
+        "err_errors": err.err_errors,
+        "err_compared_above": err.err_compared_above,
+        "err_compared_below": err.err_compared_below,
+        "ck_rise_ps": clock_rise_ps(table, run),
         "energy_pj_per_bit": energy_per_bit(table, run, errors),
         "ctle_in_mean_mv": ctle_input_baseline(table, run),
+        "ctle_in_cm_error_mv": ctle_input_cm_error(table, run),
         "pair_peak_mv": peak,
         "pair_peak_column": peak_column,
     }

@@ -58,30 +58,27 @@ def test_clock_period_and_phase():
     assert inverted + level == pytest.approx(0.7)
 
 
-# the warm seed of the operating point
+# initial conditions of the transient
 
 HEADER = "* ss_cold\n.include /models/ss.pm\n.option seed=1\n.temp -10\n.param vdd=0.665\n"
 
 
-def test_header_temperature_is_read_and_moved():
-    assert lane.header_temperature(HEADER) == -10.0
+def test_header_temperature_is_moved():
     warm = lane.header_at(HEADER, 35.0)
-    assert lane.header_temperature(warm) == 35.0
+    assert ".temp 35\n" in warm
     assert warm.replace(".temp 35", ".temp -10") == HEADER
 
 
 @pytest.mark.parametrize("header", ["* no temperature\n.param vdd=0.7\n", ".temp 25\n.temp 105\n"])
 def test_header_without_one_temperature_fails(header):
     with pytest.raises(RuntimeError):
-        lane.header_temperature(header)
-    with pytest.raises(RuntimeError):
         lane.header_at(header, 35.0)
 
 
-def test_nodesets_take_node_voltages_and_skip_branches():
-    text = "iref = 3.593601e-01\nxlane.xdfe.sum_i_p = 5.0e-01\n\nvsupply#branch = -1.2e-03\n"
-    assert lane.nodeset_lines(text) == [".nodeset v(iref)=3.593601e-01",
-                                        ".nodeset v(xlane.xdfe.sum_i_p)=5.000000e-01"]
+def test_operating_point_takes_node_voltages_and_skips_branches():
+    text = ("iref = 3.593601e-01\nXLANE.xdfe.sum_i_p = 5.0e-01\n\nvsupply#branch = -1.2e-03\n"
+            "n.xlane.xbias.n1#t = 3.5e-01\n")
+    assert lane.operating_point(text) == {"iref": 0.3593601, "xlane.xdfe.sum_i_p": 0.5}
 
 
 @pytest.mark.parametrize("text", [
@@ -92,9 +89,37 @@ def test_nodesets_take_node_voltages_and_skip_branches():
     "vsupply#branch = 1e-3\n",
     "",
 ])
-def test_garbled_or_failed_seed_fails(text):
+def test_garbled_or_failed_operating_point_fails(text):
     with pytest.raises(RuntimeError):
-        lane.nodeset_lines(text)
+        lane.operating_point(text)
+
+
+def seed_voltages():
+    seed = {node: 0.5 for node in lane.SLOW_NODES}
+    seed["xlane.xdfe.sum_i_p"] = 0.55
+    return seed
+
+
+def test_slow_nodes_start_at_the_corner_bias():
+    bias = lane.bias_voltages("v(vbn) = 3.1e-01\nv(vcm_in) = 5.2e-01\nv(vcm_sum) = 5.7e-01\n")
+    lines = lane.initial_condition_lines(seed_voltages(), bias)
+    values = dict(line[len(".ic v("):].split(")=") for line in lines)
+    assert float(values["xlane.xdfe.sum_i_p"]) == pytest.approx(0.55)
+    assert float(values["xlane.vbn"]) == pytest.approx(0.31)
+    assert float(values["xlane.vcm_sum"]) == pytest.approx(0.57)
+    for node in ("xlane.vcm_in", "xlane.xctle.cinp", "xlane.xctle.cinn",
+                 "xlane.xctle.xinput.coupledp", "xlane.xctle.xinput.coupledn"):
+        assert float(values[node]) == pytest.approx(0.52)
+
+
+def test_missing_bias_or_seed_node_fails():
+    with pytest.raises(RuntimeError):
+        lane.bias_voltages("v(vbn) = 3.1e-01\nv(vcm_in) = 5.2e-01\n")
+    bias = {"vbn": 0.31, "vcm_in": 0.52, "vcm_sum": 0.57}
+    seed = seed_voltages()
+    del seed["xlane.xctle.cinn"]
+    with pytest.raises(RuntimeError):
+        lane.initial_condition_lines(seed, bias)
 
 
 def test_short_transient_fails(tmp_path):
@@ -104,3 +129,31 @@ def test_short_transient_fails(tmp_path):
         lane.check_run_length(data, tmp_path)
     data.write_text(f"time v\n0 0\n{lane.RUN_UI * lane.UI:.6e} 0\n")
     lane.check_run_length(data, tmp_path)
+
+
+# sampling phase and slicer E threshold from the model
+
+def test_sampling_phase_puts_the_clock_on_the_model_centre():
+    # bit 0 edge starts 16.67 ps before t0 = 640 ps; centre 2113.82 ps after that, less 24 ps of clock path
+    phase = lane.sampling_phase(2113.82e-12, 24e-12)
+    assert phase == pytest.approx((640 - 20 / 0.6 / 2 + 2113.82 - 24 - 16 * 160) * 1e-12, abs=1e-15)
+    later = lane.sampling_phase(2113.82e-12 + 10e-12, 24e-12)
+    assert later - phase == pytest.approx(10e-12, abs=1e-15)
+    slower = lane.sampling_phase(2113.82e-12, 34e-12)
+    assert phase - slower == pytest.approx(10e-12, abs=1e-15)
+
+
+def test_sampling_phase_never_starts_inside_the_first_edge():
+    centre = (160 * 20 - 640 + 20 / 0.6 / 2 + 24 + 5) * 1e-12
+    assert lane.sampling_phase(centre, 24e-12) == pytest.approx(165e-12, abs=1e-15)
+
+
+class Steps:
+    margin_mv_per_lsb = 2.5
+    trim_mv_per_lsb = {"i": 2.8, "q": 2.9, "e": 3.0}
+
+
+def test_e_threshold_adds_margin_and_trim():
+    codes = {"margin": 20, "trim_e": -2}
+    assert lane.e_threshold_mv(Steps(), codes) == pytest.approx(20 * 2.5 - 2 * 3.0)
+    assert lane.e_threshold_mv(Steps(), {"margin": -20, "trim_e": 0}) == pytest.approx(-50.0)

@@ -42,7 +42,8 @@ class Lane:
     """A lane whose figures are known: every signal is piecewise linear, so the table holds it exactly."""
 
     latency: int = 37
-    sum_latency: int = 20
+    # odd, so that the even data bits of the words (latency 37) are the I samples, as in the lane
+    sum_latency: int = 21
     cin_latency: int = 19
     height_i: float = 0.100
     height_q: float = 0.070
@@ -52,16 +53,22 @@ class Lane:
     vdd_current: float = 10e-3
     iref_voltage: float = 0.5
     iref_current: float = 1e-3
+    cm_error_start: float = -0.008
+    cm_error_slope: float = 1e6
+    e_threshold_mv: float = 0.0
+    ck_ib_ramp: float = RAMP
     word_phase: float = 0.5
     word_jitter: float = 0.0
     first_compared: int = FIRST_COMPARED
     pairs: dict = field(default_factory=lambda: {"pair_ctle": (0.120, 0.300), "pair_dfe_i": (-0.140, 0.050)})
 
     def run(self):
-        return measure.Run(ui=UI, vdd=VDD, sent=SENT.copy(), t0=T0, first_compared_bit=self.first_compared)
+        return measure.Run(ui=UI, vdd=VDD, sent=SENT.copy(), t0=T0, first_compared_bit=self.first_compared,
+                           e_threshold_mv=self.e_threshold_mv)
 
     def description(self):
-        return {"ui_s": UI, "vdd": VDD, "sent": SENT.tolist(), "t0_s": T0, "first_compared_bit": self.first_compared}
+        return {"ui_s": UI, "vdd": VDD, "sent": SENT.tolist(), "t0_s": T0, "first_compared_bit": self.first_compared,
+                "e_threshold_mv": self.e_threshold_mv}
 
     @property
     def end(self):
@@ -99,7 +106,7 @@ class Lane:
         slots = np.arange(SENT_BITS + 2)
         times = T0 + (slots + CLOCK_PHASE) * UI
         signals["ck_i"] = clock_knots(times[0::2], UI)
-        signals["ck_ib"] = clock_knots(times[1::2], UI)
+        signals["ck_ib"] = clock_knots(times[1::2], UI, self.ck_ib_ramp)
 
         def level(slot, latency):
             return 2 * self.sent_bit(slot - latency) - 1
@@ -121,6 +128,9 @@ class Lane:
             times, [self.cin_offset + self.cin_swing * level(slot, self.cin_latency) for slot in slots]
         )
 
+        # common-mode error: a straight line, so its value at any instant is known
+        signals["cin_cm_error"] = (np.array([0.0, self.end]),
+                                   np.array([self.cm_error_start, self.cm_error_start + self.cm_error_slope * self.end]))
         signals["v_vdd"] = constant_knots(VDD)
         signals["i_vdd"] = constant_knots(self.vdd_current)
         signals["v_iref"] = constant_knots(self.iref_voltage)
@@ -150,10 +160,10 @@ class Lane:
         return measure.Table(self.columns())
 
 
-def clock_knots(rising, high):
+def clock_knots(rising, high, ramp=RAMP):
     times, values = [0.0], [0.0]
     for edge in rising:
-        times += [edge - RAMP / 2, edge + RAMP / 2, edge + high - RAMP / 2, edge + high + RAMP / 2]
+        times += [edge - ramp / 2, edge + ramp / 2, edge + high - ramp / 2, edge + high + ramp / 2]
         values += [0.0, VDD, VDD, 0.0]
     return np.array(times), np.array(values)
 
@@ -378,6 +388,10 @@ def test_measure_lane_from_files(tmp_path):
     assert figures["ctle_in_mean_mv"] == pytest.approx(3.0, abs=1e-5)
     assert figures["pair_peak_mv"] == pytest.approx(140.0, abs=1e-5)
     assert figures["pair_peak_column"] == "pair_dfe_i"
+    assert figures["eye_height_aperture_mv"] == pytest.approx(120.0, abs=1e-5)
+    assert figures["err_errors"] == 0
+    assert figures["err_compared_above"] + figures["err_compared_below"] == 64
+    assert figures["ck_rise_ps"] == pytest.approx(8.0, abs=1e-6)
 
 
 def test_command_prints_figures(tmp_path):
@@ -504,3 +518,139 @@ def test_run_description_that_is_not_json_raises(tmp_path):
     path.write_text('{"ui_s": 8e-11,')
     with pytest.raises(MeasureError, match="JSON"):
         measure.read_run(path)
+
+
+# aperture, slicer clocks, CTLE input common mode and slicer E
+
+def test_aperture_takes_the_worst_opening_within_ten_ps():
+    lane = Lane()
+    columns = lane.columns()
+    plain = measure.eye_height(measure.Table(columns), lane.run())
+    times = T0 + (np.arange(SENT_BITS + 2) + CLOCK_PHASE) * UI
+    # a spike that shrinks every I sample by 30 mV at 6 ps after its crossing, and one of 50 mV at 12 ps
+    for delay, depth in ((6e-12, 0.030), (12e-12, 0.050)):
+        for centre in times[0::2]:
+            near = np.abs(columns["time"] - (centre + delay)) < 0.25e-12
+            columns["sum_i"][near] -= depth * np.sign(columns["sum_i"][near])
+    table = measure.Table(columns)
+    grid = np.unique(np.concatenate([columns["time"], (times[0::2, None] + np.array([5.75, 6, 6.25, 11.75, 12, 12.25])[None, :] * 1e-12).ravel()]))
+    dense = measure.Table({name: np.interp(grid, columns["time"], values) if name != "time" else grid
+                           for name, values in lane.columns().items()})
+    for delay, depth in ((6e-12, 0.030), (12e-12, 0.050)):
+        for centre in times[0::2]:
+            dense.columns["sum_i"][np.isclose(grid, centre + delay, atol=1e-16, rtol=0)] *= 1 - depth / 0.11
+    aperture = measure.eye_height_aperture(dense, lane.run())
+    at_crossing = measure.eye_height(dense, lane.run())
+    assert at_crossing.eye_height_i_mv == pytest.approx(plain.eye_height_i_mv, abs=1e-6)
+    assert aperture.eye_height_i_mv < at_crossing.eye_height_i_mv - 20
+    assert aperture.eye_height_q_mv == pytest.approx(at_crossing.eye_height_q_mv, abs=1e-6)
+    del table
+
+
+@pytest.mark.parametrize("i_ramp, ib_ramp", [(10e-12, 20e-12), (20e-12, 10e-12)])
+def test_clock_rise_is_the_slower_clock(i_ramp, ib_ramp):
+    lane = Lane(ck_ib_ramp=ib_ramp)
+    columns = lane.columns()
+    slots = np.arange(SENT_BITS + 2)
+    times = T0 + (slots + CLOCK_PHASE) * UI
+    knots = clock_knots(times[0::2], UI, i_ramp)
+    columns["ck_i"] = np.interp(columns["time"], *knots)
+    grid = np.unique(np.concatenate([columns["time"], knots[0]]))
+    table = measure.Table({name: grid if name == "time" else np.interp(grid, columns["time"], values)
+                           for name, values in columns.items()})
+    table.columns["ck_i"] = np.interp(grid, *knots)
+    assert measure.clock_rise_ps(table, lane.run()) == pytest.approx(16.0, abs=1e-6)
+
+
+def test_clock_without_edges_fails():
+    lane = Lane()
+    columns = lane.columns()
+    columns["ck_ib"] = np.zeros_like(columns["ck_ib"])
+    with pytest.raises(MeasureError):
+        measure.clock_rise_ps(measure.Table(columns), lane.run())
+
+
+def test_cm_error_is_read_at_the_first_compared_bit():
+    lane = Lane()
+    table = lane.table()
+    phases = measure.phase_samples(table, lane.run())
+    first = min((phase.sent_index.min(), phase.times[np.argmin(phase.sent_index)]) for phase in phases)[1]
+    expected = 1e3 * (lane.cm_error_start + lane.cm_error_slope * first)
+    assert measure.ctle_input_cm_error(table, lane.run()) == pytest.approx(expected, abs=1e-6)
+    # bit 48 is sampled in slot 48 + 21 after t0: -8 mV + 1 mV/ns x 5.72 ns
+    assert expected == pytest.approx(-8.0 + 1e9 * (T0 + (FIRST_COMPARED + 21 + CLOCK_PHASE) * UI), abs=1e-6)
+
+
+def err_of(lane, columns=None):
+    table = measure.Table(columns) if columns else lane.table()
+    run = lane.run()
+    words = measure.received_words(table, run)
+    return measure.err_check(table, run, words, measure.bit_errors(table, run, words))
+
+
+def test_err_matches_slicer_e_at_threshold_zero():
+    result = err_of(Lane())
+    assert result.err_errors == 0
+    assert result.err_compared_above > 10 and result.err_compared_below > 10
+
+
+@pytest.mark.parametrize("threshold_mv, wrong_bit", [(125.0, 1), (-125.0, 0), (100.5, None)])
+def test_err_against_a_raised_or_lowered_threshold(threshold_mv, wrong_bit):
+    """I samples are 90 or 110 mV either side of zero and err[k] is data[2k].
+
+    Above every sample (125 mV) slicer E should say 0 for each 1 sent, below every
+    sample each 0 sent is a miss; at 100.5 mV the 110 mV samples lie inside the guard
+    band and the 90 mV ones are misses.
+    """
+    lane = Lane(e_threshold_mv=threshold_mv)
+    table = lane.table()
+    run = lane.run()
+    words = measure.received_words(table, run)
+    result = measure.bit_errors(table, run, words)
+    expected = compared = 0
+    for word in result.word_index:
+        for k in range(8):
+            sent = int(words.slots[word] - 15 + 2 * k - result.latency_ui)
+            ones_after_zero = SENT[sent] == 1 and SENT[sent - 1] == 0
+            if wrong_bit is None:
+                guarded = SENT[sent] == 1 and SENT[sent - 1] == 1
+                compared += not guarded
+                expected += ones_after_zero
+            else:
+                compared += 1
+                expected += SENT[sent] == wrong_bit
+    assert expected > 0
+    check = measure.err_check(table, run, words, result)
+    assert check.err_errors == expected
+    assert check.err_compared_above + check.err_compared_below == compared
+
+
+def test_err_planted_flip_is_counted():
+    lane = Lane()
+    columns = lane.columns()
+    result = errors_of(lane, columns)
+    word_times = lane.word_times()
+    word = int(np.argmin(np.abs(word_times - result.word_times[2])))
+    inside = np.abs(columns["time"] - word_times[word]) < 4 * UI
+    columns["err3"][inside] = VDD - columns["err3"][inside]
+    assert err_of(lane, columns).err_errors == 1
+
+
+def test_err_of_q_samples_is_caught():
+    lane = Lane()
+    columns = lane.columns()
+    for k in range(8):
+        columns[f"err{k}"] = columns[f"data{2 * k + 1}"].copy()
+    check = err_of(lane, columns)
+    assert check.err_errors > 10
+
+
+def test_missing_err_columns_fail():
+    lane = Lane()
+    columns = lane.columns()
+    del columns["err5"]
+    table = measure.Table(columns)
+    run = lane.run()
+    words = measure.received_words(table, run)
+    with pytest.raises(MeasureError):
+        measure.err_check(table, run, words, measure.bit_errors(table, run, words))

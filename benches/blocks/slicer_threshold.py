@@ -78,12 +78,15 @@ class Bench:
         deck = self.run_dir / "sa_slicer_threshold.sp"
         write_deck(deck, vdiff, trim, margin, self.slicer, self.mismatch)
         env = dict(os.environ, RUN_DIR=str(self.run_dir))
+        # a run that writes no log must not pass on the last run's decisions
+        log_path = self.run_dir / "run.log"
+        log_path.unlink(missing_ok=True)
         result = subprocess.run([str(ROOT / "scripts" / "run_deck.sh"), str(deck), self.corner],
                                 capture_output=True, text=True, env=env)
         self.runs += 1
         if result.returncode != 0:
             sys.exit(f"slicer_threshold: run failed at {vdiff} V\n{result.stdout}{result.stderr}")
-        log = (self.run_dir / "run.log").read_text()
+        log = log_path.read_text()
         figures = {name: float(value) for name, value in FIGURE.findall(log)}
         count = 0.0
         for cycle in CYCLES:

@@ -1,0 +1,90 @@
+"""Characterise the blocks at the corner, train rx_ctrl on the model, and take the eye at its codes."""
+
+import json
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+from model import params as model_params
+from model import stateye
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CODE_NAMES = ("pole", "mix", "tap", "trim_i", "trim_q", "trim_e", "margin")
+TRAINING_SEED = 1
+
+
+def child_cpu_s():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def run_step(name, argv, run_dir):
+    """Run one step in the project's root; its output goes to NAME.log and its figures are echoed."""
+    log = run_dir / f"{name}.log"
+    result = subprocess.run(argv, cwd=ROOT, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.stderr.write(result.stderr[-4000:])
+        raise RuntimeError(f"{name} failed (exit {result.returncode}); see {log}")
+    return result.stdout.splitlines()
+
+
+def echo(name, lines):
+    """Echo a step's lines as comments, so that none of its names is read as one of the bench's figures."""
+    for line in lines:
+        text = line.lstrip("# ").rstrip()
+        if text:
+            print(f"# {name}: {text}")
+
+
+def characterise(run_dir, corner=None):
+    """model.characterise at signoff's corner, or at a corner of build/corners when run by hand."""
+    output = run_dir / "params.json"
+    argv = [sys.executable, "-m", "model.characterise", "--out", str(output)]
+    if not os.environ.get("SIGNOFF_HEADER"):
+        argv += ["--corner", corner]
+    echo("characterise", run_step("characterise", argv, run_dir))
+    return model_params.load(output)
+
+
+def train(params_path, run_dir):
+    """rx_ctrl in Icarus around the model until train_done; returns the codes it applied."""
+    codes_path = run_dir / "codes.json"
+    argv = [sys.executable, "-m", "benches.train", "--params", str(params_path), "--out", str(codes_path),
+            "--trace", str(run_dir / "trace.csv"), "--seed", str(TRAINING_SEED),
+            "--build-dir", str(run_dir / "train")]
+    echo("train", run_step("train", argv, run_dir))
+    codes = json.loads(codes_path.read_text())
+    missing = [name for name in CODE_NAMES if name not in codes]
+    if missing:
+        raise RuntimeError(f"the trained codes lack {' '.join(missing)}")
+    for flag in ("cal_fail", "scan_fail"):
+        if codes.get(flag):
+            raise RuntimeError(f"training ended with {flag}: the lane has no trained codes")
+    return {name: int(codes[name]) for name in CODE_NAMES}
+
+
+def trained(run_dir, corner=None):
+    """Parameters, trained codes and the model's eye at the aggressor's worst skew."""
+    run_dir = pathlib.Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    start = child_cpu_s()
+    params = characterise(run_dir, corner)
+    codes = train(run_dir / "params.json", run_dir)
+    skew, eye = stateye.worst_skew(params, codes)
+    return params, codes, skew, eye, child_cpu_s() - start
+
+
+def print_eye(codes, skew, eye):
+    for name in CODE_NAMES:
+        print(f"code_{name} = {codes[name]}")
+    print(f"# model assumptions: {eye.assumptions()}")
+    print(f"eye_width_ui = {eye.width_ui:.6g}")
+    print(f"model_eye_height_1e12_mv = {eye.height_mv:.6g}")
+    print(f"eye_centre_ps = {eye.centre_s * 1e12:.6g}")
+    print(f"worst_skew_ps = {skew * 1e12:.6g}")
+    print(f"rj_rms_ps = {eye.rj_rms_s * 1e12:.6g}")
+    print(f"dj_pp_ps = {eye.dj_pp_s * 1e12:.6g}")
+    print(f"noise_rms_mv = {eye.noise_rms_mv:.6g}")

@@ -1,0 +1,245 @@
+"""Word-by-word simulation of the lane on the model, for training and long runs."""
+
+import argparse
+import sys
+import time
+
+import numpy
+
+from model import params as lane_params
+from model import pulse, stateye
+from model.prbs import prbs
+
+WORD_BITS = 16
+COUNT_PRE = 4
+SPAN = 127                          # cursors a sample, one PRBS7 period
+NOISE_BLOCK = 4096                  # words of noise drawn at once
+MAX_TABLE = 1 << 17                 # samples in one combined table
+RANGES = {"pole": (0, 3), "mix": (0, 7), "tap": (-31, 31), "trim_i": (-31, 31), "trim_q": (-31, 31),
+          "trim_e": (-31, 31), "margin": (-63, 63), "cal_en": (0, 1)}
+PATTERNS = {"prbs7": 7, "prbs9": 9}
+
+
+def check_codes(codes):
+    for name, (low, high) in RANGES.items():
+        if name not in codes:
+            raise ValueError(f"codes: missing '{name}'")
+        value = codes[name]
+        if isinstance(value, bool) or not isinstance(value, (int, numpy.integer)) or not low <= value <= high:
+            raise ValueError(f"codes: {name} = {value!r} is outside {low}..{high}")
+
+
+def pattern_bits(pattern):
+    """One period of a named PRBS or of the bits given."""
+    if isinstance(pattern, str):
+        if pattern not in PATTERNS:
+            raise ValueError(f"no pattern {pattern!r}; one of {', '.join(PATTERNS)} or a bit sequence")
+        order = PATTERNS[pattern]
+        return prbs(order, (1 << order) - 1)
+    bits = numpy.asarray(pattern, dtype=numpy.uint8)
+    if bits.ndim != 1 or len(bits) == 0 or numpy.any(bits > 1):
+        raise ValueError("a pattern is a non-empty sequence of 0 and 1")
+    return bits
+
+
+def periodic_sum(cursors, symbols, count_pre):
+    """sum over k of cursor[k] * symbol[n - k] for every n of a periodic pattern."""
+    result = numpy.zeros(len(symbols))
+    for index, value in enumerate(cursors):
+        result += value * numpy.roll(symbols, index - count_pre)
+    return result
+
+
+EVEN_BITS = [sum(((value >> (2 * k)) & 1) << k for k in range(4)) for value in range(256)]
+
+# The 48 comparisons of a word: every sample after a 1 and after a 0, then
+# slicer E on the even samples after a 1 and after a 0.
+_SAMPLES = numpy.concatenate([numpy.arange(WORD_BITS)] * 2 + [numpy.arange(0, WORD_BITS, 2)] * 2)
+_TAP_SIGNS = numpy.concatenate([-numpy.ones(WORD_BITS), numpy.ones(WORD_BITS),
+                                -numpy.ones(WORD_BITS // 2), numpy.ones(WORD_BITS // 2)])
+_SLICERS = numpy.zeros((len(_SAMPLES), 3))
+_SLICERS[0:2 * WORD_BITS:2, 0] = 1
+_SLICERS[1:2 * WORD_BITS:2, 1] = 1
+_SLICERS[2 * WORD_BITS:, 2] = 1
+
+
+def decide(voltage_mv, tap_mv, threshold_i, threshold_q, threshold_e, previous):
+    """DFE decisions of one word with the tap from the previous decision.
+
+    The summer output is voltage - tap when the previous bit was decided 1
+    and voltage + tap when it was 0. Even samples go to slicer I, odd ones to
+    slicer Q. Returns the decisions and slicer E's decisions on the even
+    samples as bit masks, and the last decision.
+    """
+    flags = voltage_mv[_SAMPLES] + _TAP_SIGNS * tap_mv > _SLICERS @ (threshold_i, threshold_q, threshold_e)
+    masks = int.from_bytes(numpy.packbits(flags, bitorder="little").tobytes(), "little")
+    full = (1 << WORD_BITS) - 1
+    after_one, after_zero = masks & full, masks >> WORD_BITS & full
+    error_one, error_zero = masks >> 2 * WORD_BITS & 0xFF, masks >> (5 * WORD_BITS // 2) & 0xFF
+
+    data = after_one & after_zero
+    depends = after_one ^ after_zero
+    if depends:
+        # only the bits whose decision follows the tap need the previous one
+        last = previous
+        for index in range(WORD_BITS):
+            bit = 1 << index
+            if depends & bit and (after_one if last else after_zero) & bit:
+                data |= bit
+            last = data & bit
+
+    # slicer E sees the tap of the Q decision just before each I sample
+    before = (data << 1) | int(bool(previous))
+    before_even = EVEN_BITS[before & 0xFF] | EVEN_BITS[before >> 8 & 0xFF] << 4
+    errors = (error_one & before_even) | (error_zero & ~before_even & 0xFF)
+    return data, errors, bool(data >> (WORD_BITS - 1) & 1)
+
+
+class LaneSim:
+    """The lane on the model, one 16-bit word a call.
+
+    Sample n decides victim bit n at phase_s + n UI, and victim and aggressor
+    patterns run on across words. Without phase_s each (pole, mix) code is
+    sampled at its own eye centre with the first post-cursor cancelled, as
+    stateye.centre_phase gives it. skew_s defaults to 0 (aggressor bits
+    aligned with the victim's at the transmitters), and aggressor=None
+    silences the aggressor. Voltages are in mV at the summer output, and the
+    offsets are referred to the slicer inputs, where the trims cancel them.
+    """
+
+    def __init__(self, params, *, seed=1, phase_s=None, skew_s=None, offsets_mv=None, offset_fn=None,
+                 noise_rms_mv=None, victim="prbs7", aggressor="prbs9"):
+        self.params = params
+        self.phase_s = phase_s
+        self.skew_s = 0.0 if skew_s is None else float(skew_s)
+        self.offsets_mv = self._check_offsets(offsets_mv or {"i": 0.0, "q": 0.0, "e": 0.0})
+        self.offset_fn = offset_fn
+        self.noise_rms_mv = noise_rms_mv
+        self.victim = pattern_bits(victim)
+        self.aggressor = None if aggressor is None else pattern_bits(aggressor)
+        self.position = 0
+        self.previous = bool(self.victim[-1])       # as if the pattern had been running
+        self.phases = {}
+        self._tables = {}
+        self._random = numpy.random.default_rng(seed)
+        self._noise = numpy.empty((0, WORD_BITS))
+        self._noise_index = 0
+        self._checked = None
+
+    @staticmethod
+    def _check_offsets(offsets):
+        if set(offsets) != {"i", "q", "e"}:
+            raise ValueError("offsets_mv needs exactly the keys i, q and e")
+        return {name: float(value) for name, value in offsets.items()}
+
+    # per code
+
+    def phase(self, pole, mix):
+        if self.phase_s is not None:
+            return self.phase_s
+        if (pole, mix) not in self.phases:
+            self.phases[(pole, mix)] = stateye.centre_phase(self.params, pole, mix, self.skew_s)
+        return self.phases[(pole, mix)]
+
+    def _table(self, pole, mix):
+        """Linear part of every sample (mV) over the patterns' common period, each part wrapped by a word."""
+        key = (pole, mix)
+        if key not in self._tables:
+            phase = self.phase(pole, mix)
+            victim = pulse.cursors(self.params, pole, mix, phase, COUNT_PRE, SPAN - 1 - COUNT_PRE) * 1e3
+            parts = [periodic_sum(victim, 2.0 * self.victim - 1.0, COUNT_PRE)]
+            if self.aggressor is not None:
+                aggressor = pulse.cursors(self.params, pole, mix, phase, COUNT_PRE + 1, SPAN - 2 - COUNT_PRE,
+                                          aggressor=True, skew_s=self.skew_s) * 1e3
+                parts.append(periodic_sum(aggressor, 2.0 * self.aggressor - 1.0, COUNT_PRE + 1))
+            period = int(numpy.lcm.reduce([len(part) for part in parts]))
+            if period <= MAX_TABLE:
+                parts = [sum(numpy.tile(part, period // len(part)) for part in parts)]
+            self._tables[key] = [(len(part), numpy.resize(part, len(part) + WORD_BITS)) for part in parts]
+        return self._tables[key]
+
+    def _linear(self, pole, mix):
+        parts = self._table(pole, mix)
+        length, values = parts[0]
+        start = self.position % length
+        result = values[start:start + WORD_BITS]
+        for length, values in parts[1:]:
+            start = self.position % length
+            result = result + values[start:start + WORD_BITS]
+        return result
+
+    def _standard_noise(self):
+        if self._noise_index >= len(self._noise):
+            self._noise = self._random.standard_normal((NOISE_BLOCK, WORD_BITS))
+            self._noise_index = 0
+        row = self._noise[self._noise_index]
+        self._noise_index += 1
+        return row
+
+    # one word
+
+    def word(self, codes):
+        values = tuple(codes.get(name) for name in RANGES)
+        if values != self._checked:
+            check_codes(codes)
+            self._checked = values
+        params = self.params
+        pole, mix = codes["pole"], codes["mix"]
+        offsets = self._check_offsets(self.offset_fn(codes)) if self.offset_fn else self.offsets_mv
+        noise = self.noise_rms_mv if self.noise_rms_mv is not None else params.noise_mv(pole, mix)
+
+        voltage = noise * self._standard_noise()
+        tap_mv = 0.0
+        if not codes["cal_en"]:
+            voltage = voltage + self._linear(pole, mix)
+            tap_mv = codes["tap"] * params.tap_mv_per_lsb
+
+        trims = params.trim_mv_per_lsb
+        threshold_i = offsets["i"] + codes["trim_i"] * trims["i"]
+        threshold_q = offsets["q"] + codes["trim_q"] * trims["q"]
+        threshold_e = offsets["e"] + codes["trim_e"] * trims["e"] + codes["margin"] * params.margin_mv_per_lsb
+        data, errors, self.previous = decide(voltage, tap_mv, threshold_i, threshold_q, threshold_e, self.previous)
+        self.position += WORD_BITS
+        return data, errors
+
+
+# speed
+
+BENCHMARK_WORDS = 20000
+
+
+def benchmark(params, words=BENCHMARK_WORDS):
+    """Bits a second of word() at a fixed code, over a fixed count of words after set-up."""
+    pole, mix = 0, 4
+    simulation = LaneSim(params, seed=1)
+    tap = stateye.best_tap(params, pole, mix, simulation.phase(pole, mix))
+    codes = {"pole": pole, "mix": mix, "tap": tap, "trim_i": 0, "trim_q": 0, "trim_e": 0, "margin": 20,
+             "cal_en": 0}
+    simulation.word(codes)
+    start = time.perf_counter()
+    for _ in range(words):
+        simulation.word(codes)
+    return words * WORD_BITS / (time.perf_counter() - start)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m model.bitsim")
+    parser.add_argument("--benchmark", action="store_true", help="print the speed of word()")
+    parser.add_argument("--params", metavar="FILE", help="parameters file (default: the synthetic stand-in)")
+    parser.add_argument("--words", type=int, default=BENCHMARK_WORDS)
+    arguments = parser.parse_args(argv)
+    if not arguments.benchmark:
+        parser.error("nothing to do")
+    try:
+        params = lane_params.load(arguments.params) if arguments.params else lane_params.example()
+    except lane_params.ParamsError as error:
+        print(error, file=sys.stderr)
+        return 1
+    speed = benchmark(params, arguments.words)
+    print(f"bitsim_words = {arguments.words}")
+    print(f"bitsim_bits_per_s = {speed:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+"""Statistical eye on cursors with closed-form answers, and on the stand-in."""
+
+import pathlib
+import subprocess
+import sys
+
+import numpy
+import pytest
+import scipy.stats
+
+from model import params, stateye
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+UI = 80e-12
+STEP = 0.5e-12
+BER = 1e-12
+
+
+def triangle(amplitude=100.0, half_width=80e-12):
+    phases = numpy.arange(-100e-12, 100e-12 + STEP / 2, STEP)
+    main = amplitude * numpy.maximum(1 - numpy.abs(phases) / half_width, 0.0)
+    return phases, main
+
+
+def rectangle(amplitude=100.0, half_width=30e-12):
+    phases = numpy.arange(-60e-12, 60e-12 + STEP / 2, STEP)
+    main = numpy.where(numpy.abs(phases) <= half_width + STEP / 4, amplitude, 0.0)
+    return phases, main
+
+
+# distributions
+
+def test_isi_distribution_of_two_levels():
+    start, probability = stateye.isi_distribution([1.0, -2.0, 0.01], 1.0)
+    values = start + numpy.arange(len(probability))
+    occupied = probability > 0
+    assert list(values[occupied]) == [-3.0, -1.0, 1.0, 3.0]
+    assert numpy.allclose(probability[occupied], 0.25)
+
+
+def test_jitter_weights_are_the_dual_dirac():
+    offsets, weights = stateye.jitter_weights(STEP, 0.0, 4e-12)
+    assert list(offsets) == [-4, 4] and numpy.allclose(weights, 0.5)
+    offsets, weights = stateye.jitter_weights(STEP, 0.5e-12, 4e-12)
+    mean = numpy.sum(offsets * weights) * STEP
+    spread = numpy.sum((offsets * STEP) ** 2 * weights)
+    assert abs(mean) < 1e-18
+    assert spread == pytest.approx((2e-12) ** 2 + (0.5e-12) ** 2, rel=0.05)
+
+
+# closed forms
+
+def test_one_cursor_without_noise_or_jitter():
+    phases, main = triangle()
+    isi = numpy.full((len(phases), 1), 20.0)
+    result = stateye.eye_from_cursors(phases, main, isi, 0.0, UI, rj_rms_s=0.0, dj_pp_s=0.0)
+    # open where the main cursor exceeds the other cursor
+    assert result.height_mv == pytest.approx(2 * (100 - 20), abs=0.01)
+    assert result.width_ui == pytest.approx(2 * 80e-12 * (1 - 20 / 100) / UI, abs=STEP / UI)
+    assert result.centre_s == pytest.approx(0.0, abs=STEP / 2)
+
+
+def test_two_cursors_and_noise():
+    phases, main = triangle()
+    isi = numpy.column_stack([numpy.full(len(phases), 15.0), numpy.full(len(phases), -5.0)])
+    noise = 2.0
+    result = stateye.eye_from_cursors(phases, main, isi, noise, UI, rj_rms_s=0.0, dj_pp_s=0.0)
+
+    # the worst quarter of the data holds main - 20 mV; its Gaussian tail sets the contour
+    depth = -scipy.stats.norm.ppf(4 * BER)
+    assert result.height_mv == pytest.approx(2 * (100 - 20 - depth * noise), abs=0.05)
+    opening = 20 + depth * noise
+    assert result.width_ui == pytest.approx(2 * 80e-12 * (1 - opening / 100) / UI, abs=0.004)
+
+
+@pytest.mark.parametrize("rj, dj", [(0.5e-12, 4e-12), (1e-12, 0.0), (0.5e-12, 8e-12)])
+def test_jitter_narrows_a_square_eye(rj, dj):
+    phases, main = rectangle()
+    isi = numpy.zeros((len(phases), 1))
+    result = stateye.eye_from_cursors(phases, main, isi, 0.0, UI, rj_rms_s=rj, dj_pp_s=dj)
+
+    # each edge is where a quarter (half the Diracs, half the bits) of the Gaussian tail meets the target
+    edge = 30e-12 + STEP / 2
+    depth = -scipy.stats.norm.ppf(4 * BER if dj > 0 else 2 * BER)
+    expected = (2 * edge - dj - 2 * rj * depth) / UI
+    assert result.width_ui == pytest.approx(expected, abs=0.3e-12 / UI)
+    assert result.height_mv == pytest.approx(200.0, abs=0.01)
+
+
+def test_bathtub_is_the_clean_one_shifted_by_the_diracs():
+    phases, main = rectangle()
+    isi = numpy.zeros((len(phases), 1))
+    clean = stateye.eye_from_cursors(phases, main, isi, 0.0, UI, rj_rms_s=0.0, dj_pp_s=0.0)
+    jittered = stateye.eye_from_cursors(phases, main, isi, 0.0, UI, rj_rms_s=0.0, dj_pp_s=4e-12)
+    assert clean.width_ui - jittered.width_ui == pytest.approx(4e-12 / UI, abs=2 * STEP / UI)
+    assert jittered.ber.max() == pytest.approx(0.5)
+
+
+def test_closed_eye_has_no_width():
+    phases, main = triangle(amplitude=30.0)
+    isi = numpy.full((len(phases), 2), 20.0)
+    result = stateye.eye_from_cursors(phases, main, isi, 1.0, UI)
+    assert result.width_ui == 0.0
+    assert result.height_mv < 0
+
+
+def test_garbled_cursors_fail():
+    phases, main = triangle()
+    isi = numpy.zeros((len(phases), 1))
+    with pytest.raises(ValueError):
+        stateye.eye_from_cursors(phases, main[:-1], isi, 1.0, UI)
+    with pytest.raises(ValueError):
+        stateye.eye_from_cursors(phases, main, isi, 1.0, UI, ber=0.7)
+    with pytest.raises(ValueError):
+        stateye.eye_from_cursors(phases, main, isi, -1.0, UI)
+    bent = phases.copy()
+    bent[10] += 0.2e-12
+    with pytest.raises(ValueError):
+        stateye.eye_from_cursors(bent, main, isi, 1.0, UI)
+    broken = main.copy()
+    broken[3] = numpy.nan
+    with pytest.raises(ValueError):
+        stateye.eye_from_cursors(phases, broken, isi, 1.0, UI)
+    with pytest.raises(ValueError):
+        stateye.eye_from_cursors(phases[:20], main[:20], isi[:20], 1.0, UI)
+
+
+# worst pick
+
+def fake(width, height):
+    return stateye.EyeResult(width, height, 0.0, numpy.zeros(1), numpy.zeros(1), BER, 0.0, 0.0, 0.0, 1.0)
+
+
+def test_pick_worst_in_both_orders():
+    results = [fake(0.6, 100.0), fake(0.5, 120.0), fake(0.5, 110.0), fake(0.7, 50.0)]
+    assert stateye.pick_worst(results) == 2
+    assert stateye.pick_worst(results[::-1]) == 1
+    narrow_but_tall = [fake(0.4, 300.0), fake(0.6, 20.0)]
+    assert stateye.pick_worst(narrow_but_tall) == 0
+    assert stateye.pick_worst(narrow_but_tall[::-1]) == 1
+
+
+# stand-in
+
+@pytest.fixture(scope="module")
+def stand_in():
+    return params.example("tt")
+
+
+def test_tap_that_cancels_the_post_cursor_opens_the_eye(stand_in):
+    heights = {tap: stateye.eye(stand_in, {"pole": 0, "mix": 4, "tap": tap}, 0.0).height_mv
+               for tap in (-17, 0, 17)}
+    assert heights[17] > heights[0] + 50 > heights[-17] + 100
+
+
+def test_worst_skew_is_the_narrowest_eye(stand_in):
+    codes = {"pole": 0, "mix": 4, "tap": 17}
+    skew, worst = stateye.worst_skew(stand_in, codes, steps=4)
+    widths = [stateye.eye(stand_in, codes, step * UI / 4).width_ui for step in range(4)]
+    assert skew in [step * UI / 4 for step in range(4)]
+    assert worst.width_ui == min(widths)
+    assert max(widths) > min(widths)
+    assert worst.skew_s == skew
+    assert "4 ps peak to peak" in worst.assumptions()
+
+
+def test_command_prints_figures_and_draws_the_bathtub(stand_in, tmp_path):
+    path = tmp_path / "tt.json"
+    params.save(stand_in, path)
+    png = tmp_path / "bathtub.png"
+    result = subprocess.run([sys.executable, "-m", "model.stateye", str(path), "--pole", "0", "--mix", "4",
+                             "--tap", "17", "--steps", "2", "--plot", str(png)],
+                            cwd=ROOT, capture_output=True, text=True, check=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"eye_width_ui", "eye_height_mv", "centre_ps", "worst_skew_ps", "rj_rms_ps",
+                            "dj_pp_ps", "noise_rms_mv"}
+    assert 0.3 < float(figures["eye_width_ui"]) < 1.0
+    assert float(figures["rj_rms_ps"]) == 0.5 and float(figures["dj_pp_ps"]) == 4.0
+    data = png.read_bytes()
+    assert data[:4] == b"\x89PNG"
+    assert int.from_bytes(data[16:20], "big") == 640 and int.from_bytes(data[20:24], "big") == 360
+    assert b"model/stateye.py" in data
+
+
+def test_command_fails_on_a_garbled_file(tmp_path):
+    path = tmp_path / "bad.json"
+    path.write_text('{"schema": 1}')
+    result = subprocess.run([sys.executable, "-m", "model.stateye", str(path), "--pole", "0", "--mix", "4",
+                             "--tap", "0"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "front_end" in result.stderr
+    assert "eye_width_ui" not in result.stdout

@@ -1,18 +1,127 @@
 # Controller
 
-The controller `rx_ctrl` is not built yet. This page holds the rules that its RTL and its bench must follow, so that they are fixed before the code is written. It runs on word_clk with an asynchronous active-low reset released synchronously, and holds five parts: offset calibration, the DFE tap's sign-sign LMS loop, a PRBS7 checker, a register block and the margin scan.
+The controller `rx_ctrl` (rtl/) trains the lane and then keeps it tuned. It runs on word_clk, takes each 16-bit data word and its eight slicer E decisions, and drives the lane codes (CTLE pole and mix, DFE tap, the three slicer trims, the margin of slicer E and cal_en). After reset it trains by itself. It calibrates the slicer offsets at the reset codes, scans the 32 CTLE codes for the largest vertical opening, calibrates again at the code it picked and adapts the tap and the margin one last time. From then on the sign-sign LMS loop keeps adapting tap and margin while `control.lms_run` is set, and a PRBS7 checker watches the data.
+
+Reset is asynchronous and active low on `rst_n`. A two-flop synchroniser in rx_ctrl releases it on word_clk, so every flop leaves reset on the second rising edge after `rst_n` rises.
+
+| File | Module | Contents |
+|---|---|---|
+| rtl/rx_ctrl.sv | rx_ctrl | top: reset synchroniser, code multiplexers, guard word |
+| rtl/offset_cal.sv | offset_cal | trim search of slicers I, Q and E |
+| rtl/dfe_lms.sv | dfe_lms | sign-sign LMS of tap and margin |
+| rtl/margin_scan.sv | margin_scan | training sequence and the scan over the 32 codes |
+| rtl/prbs7_check.sv | prbs7_check | PRBS7 checker, error count and lock |
+| rtl/regs.sv | regs | register block |
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| word_clk | in | 1 | word clock, every flop on its rising edge |
+| rst_n | in | 1 | asynchronous assert, released synchronously inside |
+| data | in | 16 | lane word, bit 0 received first; I samples are the even bits, Q the odd bits |
+| err | in | 8 | slicer E's decision on the I sample data[2k] |
+| ctle_pole | out | 2 | CTLE pole code |
+| ctle_mix | out | 3 | CTLE mix code |
+| dfe_tap | out | 6 | DFE tap, sign (bit 5) and magnitude |
+| trim_i, trim_q, trim_e | out | 6 | slicer trims, sign (bit 5) and magnitude |
+| margin | out | 7 | slicer E threshold, sign (bit 6) and magnitude |
+| cal_en | out | 1 | isolates the CTLE input and shorts it to its common mode |
+| reg_addr | in | 4 | register address |
+| reg_wdata | in | 8 | write data |
+| reg_write | in | 1 | write strobe, taken on the rising edge |
+| reg_rdata | out | 8 | combinational read of reg_addr |
+| train_done | out | 1 | training over (also after cal_fail or scan_fail) |
+| cal_fail | out | 1 | the last calibration failed |
+| scan_fail | out | 1 | no code of the scan was valid |
+| prbs_lock | out | 1 | PRBS7 checker locked |
+
+Every output is driven from flops through logic only, except `reg_rdata`, which also follows `reg_addr`. The codes that training drives are never negative zero, while override codes go out as written.
+
+## Registers
+
+Sixteen 8-bit registers, written on the rising edge of word_clk when `reg_write` is high and read combinationally. Writes to read-only registers and to unused bits are ignored.
+
+| Addr | Name | Bits | Reset |
+|---|---|---|---|
+| 0 | control | [0] start: writing 1 restarts training (self-clearing); [1] override: the lane codes come from registers 2 to 7; [2] lms_run; [3] prbs_clear: writing 1 clears the PRBS error count (self-clearing) | 0x04 |
+| 1 | status (read only) | [0] train_done, [1] cal_done, [2] cal_fail, [3] scan_done, [4] scan_fail, [5] prbs_lock, [6] busy | |
+| 2 | ctle | [1:0] pole, [4:2] mix | pole 0, mix 4 |
+| 3 | tap | [5:0] dfe_tap | 0 |
+| 4 | trim_i | [5:0] | 0 |
+| 5 | trim_q | [5:0] | 0 |
+| 6 | trim_e | [5:0] | 0 |
+| 7 | margin | [6:0] | 0 |
+| 8 | prbs_count_lo | PRBS error count [7:0] (read only, saturating 16-bit count) | 0 |
+| 9 | prbs_count_hi | [15:8] (read only) | 0 |
+| 10 | scan_margin | vertical margin of the picked code in margin LSB (read only, saturating at 255) | 0 |
+| 11 | scan_code | [1:0] pole, [4:2] mix of the picked code (read only) | 0 |
+| 12 | lms_shift | [3:0] step size of the LMS loop as a right shift of its accumulators | 5 |
+| 13 | cal_words_lo | words taken by the last calibration [7:0] (read only, saturating) | 0 |
+| 14 | cal_words_hi | [15:8] | 0 |
+| 15 | id | reads 0x5A | |
+
+Reads of 2 to 7 return the codes in use, that is the outputs. Writes to them set the override values, which reach the outputs only while `override` is set. The start and prbs_clear bits read back as 1 for the one cycle in which they act. `cal_done` is set when a calibration ends without failure and cleared when the next one starts. `scan_done` is set when the scan has run through all 32 codes, whatever it found, and `busy` is set until training is over.
+
+While `override` is set, training and the LMS loop hold where they are (no state, count or time-out moves), cal_en is low and the PRBS checker counts. When `override` is cleared, training goes on from where it was held. A start written while override is set takes effect once it is cleared.
+
+## Training sequence
+
+| Step | Codes | Ends | Words in the test lane |
+|---|---|---|---|
+| launch | reset codes: pole 0, mix 4, tap 0, margin 0 | next word | 1 |
+| calibration | cal_en set, tap and margin forced to 0 | seventh count agreed, or cal_fail | 120 |
+| scan | each of the 32 codes in turn | last code | 50,440 (about 1,870 for a code with edges at ±44) |
+| apply | the picked code, or the reset codes if none was valid | next word | 1 |
+| calibration again | at the picked code | as above | 120 |
+| last adaptation | tap and margin adapt from 0 | 2048 words | 2,048 |
+| done | LMS runs while lms_run is set | start or reset | |
+
+The figures of the last column come from the behavioural lane of `tests/test_rtl_training.py::test_whole_training` (Icarus, not the Python model), with a main cursor of 110 mV at the best code and 33 to 80 mV at the others, a first post-cursor of 20 mV and 0.9 mV rms noise. Training took 52,732 words there, 67.5 µs at 781.25 MHz. A scan code takes 64 + 1024 words to settle and adapt, then 9 words a margin step (8 counted and one after the change), so the scan time grows with the eye.
+
+After cal_fail the scan is skipped and training ends with train_done and cal_fail. If the scan finds no valid code, scan_fail is set and training ends at the reset codes, with tap and margin at 0 and the trims of the first calibration. If the second calibration fails, training ends at the picked code with cal_fail. The LMS loop runs after training only when training succeeded. The sequence starts again after reset or a write of control.start, which clears train_done, cal_fail, scan_done, scan_fail and the scan results.
+
+## The word after a code change
+
+The controller takes the word sampled at a rising edge to have been formed with the codes it drove after the previous edge. A word that follows any change of a lane code (pole, mix, tap, trims, margin or cal_en, including a change by override) is therefore the one in which the DACs may still be switching, and no count or adaptation uses it. rx_ctrl flags it by comparing the codes with those of the previous word. The PRBS checker is the only consumer that still sees it.
 
 ## Offset calibration
 
-With cal_en set, dfe_tap and margin forced to zero and the LMS loop frozen, each trim is found by a binary search on the ones-count of 64 samples, then counted once more at the final code. A count is repeated until two counts agree on the side of 32. A saturated code that still leaves the count unbalanced ends in cal_fail, and so does a time-out of 4096 words. Calibration runs again at the code that the scan picks, before the tap adapts for the last time.
+With cal_en set every slicer sees its own offset and noise only. offset_cal searches the three trims at once on the same words, each on the ones-count of 64 of its own samples (eight words). Slicer I counts the even data bits, slicer Q the odd bits and slicer E the err bits. A count above 32 means the threshold is too low, so the trim must rise.
 
-## PRBS7 checker
+The search is a successive approximation in sign and magnitude. The first count, at code 0, gives the sign. The next five test the magnitude bits 16, 8, 4, 2 and 1 in turn, each kept if the count still asks for a larger magnitude. A seventh count is then taken at the final code. For example, an offset of +7.3 mV (the threshold 7.3 mV high, with 2.8 mV a trim LSB) reads few ones at code 0, so the sign is negative, and the search ends at −2 or −3.
 
-The checker is self-synchronising on x⁷ + x⁶ + 1 and counts an error wherever a bit differs from the XOR of the bits six and seven places back. A correct PRBS7 contains one run of seven ones in every 127 bits and no run of more than six zeros, so only a run of seven or more zeros counts as an error and drops lock. That guard is needed because the recurrence sees no error on an all-zero stream, while a stream stuck at one already fails the recurrence (1 ⊕ 1 = 0). The bench runs several whole error-free periods and expects lock with a count of zero, and runs all-zero and all-one streams and expects errors and no lock.
+A count is taken only when two counts in a row fall on the same side of 32, so each step costs at least 16 words. A count of exactly 32 has no side, which breaks the row, so the count is repeated. A slicer that chatters at its null (exactly half ones, or a side that alternates from count to count) therefore never settles and ends in the time-out. A search that reaches a saturated code (±31) fails only if its seventh count is still clearly on the far side, above 48 at +31 or below 16 at −31. A count within 16 to 48 means the offset lies within about two thirds of a noise sigma of the end, and the code is kept.
+
+Calibration ends in cal_fail on a saturated code that fails that test, or when 4096 words have passed since its start. `cal_words` holds the words it took, about 120 when no count has to be repeated (119 in the test lane).
+
+## Tap and margin loop
+
+dfe_lms adapts on the I samples decided as 1. For each such sample, sign(err) is +1 when err = 1 (the sample is above slicer E's threshold) and −1 otherwise. The margin moves by sign(err), so it settles at the median level of the ones, and the tap moves by sign(err)·d(k−1), with d(k−1) = +1 when the previous bit (the other phase's decision, data[15] of the previous word for data[0]) was 1. A positive post-cursor lifts the ones that follow a one, so the tap rises and cancels it.
+
+The signs of a word are summed into an accumulator for each code. A code steps by one when its accumulator reaches +2^lms_shift or −2^lms_shift, and the accumulator is then cleared. Tap and margin stop at ±31 and ±63. At the reset shift of 5 the loop reaches a 100 mV level (margin 40) from 0 in about 500 words and a 150 mV level in about 600, within the 1024 words of a scan code. Once adapted, the codes still step about once in ten words, between the two codes on either side of the level. At shift 4 they step twice as often, and at shift 6 a large eye is not reached within 1024 words. These figures come from `tests/test_rtl_lms.py` with dfe_lms alone in Icarus.
+
+The loop runs only while training asks for it (the adapt phase of each scan code and the last adaptation) and after a successful training while lms_run is set. It never runs during a calibration.
 
 ## Margin scan
 
-For each of the 32 (pole, mix) codes the scan settles 64 words, adapts the tap for 1024 words and freezes it, then steps margin up over data = 1 samples and down over data = 0 samples until a miss in 8 words or the end code, which is then taken as the edge. The vertical margin is the upper minus the lower code. A step that sees no qualifying sample in 256 words, or a code that takes over 4096 words, times out and marks the code invalid. After cal_fail the scan is skipped, and if every code is invalid, scan_fail is set and the reset codes stay. Samples of slicer E in the word after any change of margin or tap are ignored, to keep DAC switching glitches out of the counts.
+The scan takes the codes in the order index = pole·8 + mix. For each code it clears tap and margin and waits 64 words, then lets the LMS loop adapt both for 1024 words and freezes the tap. It then steps the margin up from 0. At each step it watches eight words for a miss, which is err = 0 on an I sample decided as 1. The first code that shows a miss, or +63 if none does, is the upper edge. It then steps down from 0 over the samples decided as 0, where a miss is err = 1, and takes the lower edge the same way, ending at −63. The vertical margin is the upper minus the lower code.
+
+A step ends after eight counted words, but only once it has seen at least one qualifying sample. A step that sees no qualifying sample in 256 words, or a code that takes 4096 words from its start, leaves the code invalid. The valid code with the largest vertical margin is picked, and the first of equal ones. With slicer I stuck, every code times out on its first step and the scan fails. With slicer E stuck at 1, no step up misses and the first step down does, so every code reads 63 and the first code is picked.
+
+## PRBS7 checker
+
+prbs7_check is self-synchronising on x⁷ + x⁶ + 1. Each bit must equal the XOR of the bits six and seven places back, with the last seven bits of the previous word as history. A correct PRBS7 holds one run of seven ones in every 127 bits and no run of more than six zeros. An all-zero stream passes the recurrence, so a zero that closes a run of seven or more zeros (across word boundaries too) is counted as an error as well. A stream stuck at one already fails the recurrence.
+
+A bit error in a clean stream counts three times, at the bit and at the two later bits that use it as history. The count saturates at 65535 and is cleared by prbs_clear. The lock flag sets after 64 checked bits in a row without error and drops at any error. The checker holds while cal_en is set, because the data is then noise. It drops lock there and leaves the count alone, and after cal_en falls it checks the first word's bits 7 to 15 only, since their history is not yet valid. A bench should write prbs_clear after training, because the scan's poor codes leave errors in the count.
+
+## Checks
+
+`make rtl` lints rx_ctrl and its modules with `verilator --lint-only -Wall` and synthesises it with Yosys (`read_slang`, `synth -top rx_ctrl`), writing build/rtl/. It fails if either tool is missing or reports an error. The one waiver is bit 7 of the register write data, which no register uses. The generic synthesis gives 2785 cells (`make rtl`, Yosys 0.69), 329 of them flops.
+
+`.venv/bin/python -m benches.logic_reset` runs the reset test in Icarus. It drives random data, err and register writes from a fixed seed, holds rst_n low for 8 words and counts the unknown output bits over the 512 words after release. It prints `unknown_outputs = 0` and `cycles_checked = 512`. It takes no corner and ignores the SIGNOFF_* corner variables, using only SIGNOFF_DIR as its run folder. With the override register left without reset (tests/faults/reset_override_unreset.patch, applied to a copy) it reports 132.
+
+The directed tests run the RTL in Icarus with pytest. `tests/test_rtl_prbs.py`, `tests/test_rtl_regs.py`, `tests/test_rtl_lms.py` and `tests/test_rtl_scan.py` test one module or the register bus each, in 4 s or less a test. `tests/test_rtl_training.py` runs rx_ctrl through whole trainings in a behavioural lane written in SystemVerilog, and its four long cases take 8 to 17 s each.
 
 ## Bench cases
 
