@@ -7,6 +7,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 import resource
 
 from model.prbs import prbs
@@ -130,7 +131,7 @@ def lane_ports():
 
 
 def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
-               initial=None, operating_point_only=False):
+               initial=None, operating_point_only=False, max_step=1e-12):
     sent = prbs(7, RUN_UI - IDLE_UI)
     aggressor = prbs(9, RUN_UI - IDLE_UI + 1)
     t0 = IDLE_UI * UI
@@ -204,14 +205,14 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
     lines.append(wrap("save " + " ".join(saves)))
-    lines.append(f"tran 1p {stop:.4e} 0 1p{' uic' if initial is not None else ''}")
+    lines.append(f"tran 1p {stop:.4e} 0 {max_step:.4e}{' uic' if initial is not None else ''}")
     for name, expression in probes.items():
         lines.append(f"let {name} = {expression}")
     lines.append(wrap("wrdata lane.dat " + " ".join(probes)))
     lines.append(".endc")
     lines.append(".end")
 
-    run = {"ui_s": UI, "vdd": vdd, "t0_s": t0, "sent": [int(b) for b in sent],
+    run = {"ui_s": UI, "vdd": vdd, "t0_s": t0, "sent": [int(b) for b in sent], "max_step_s": max_step,
            "first_compared_bit": 4, "phase_s": phase, "aggressor_skew_s": aggressor_skew,
            "codes": codes}
     return "\n".join(lines) + "\n", run
@@ -293,6 +294,27 @@ def bias_voltages(table_text):
     if missing:
         raise RuntimeError(f"the bias operating point lacks {' '.join(sorted(missing))}")
     return found
+
+
+STEP_TABLE = ROOT / "benches" / "lane_step.toml"
+
+
+def corner_key(corner, wire_scale):
+    """The step table's name for a corner: its own name, with _wire2x for doubled wires."""
+    if wire_scale == 1:
+        return corner
+    if wire_scale == 2:
+        return f"{corner}_wire2x"
+    raise RuntimeError(f"no step table entry can serve wire_scale {wire_scale}")
+
+
+def max_step_for(key, table_text):
+    """Maximum transient step (s) of a corner: 2 ps only where the table holds it, else 1 ps."""
+    table = tomllib.loads(table_text).get("max_step_ps", {})
+    step = table.get(key, 1)
+    if step not in (1, 2):
+        raise RuntimeError(f"the step table gives {step!r} ps at {key}; only 1 and 2 are shown")
+    return step * 1e-12
 
 
 def corner_inputs(args):
@@ -387,6 +409,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="a corner of build/corners when not run by signoff")
     parser.add_argument("--run-dir")
+    parser.add_argument("--max-step-ps", type=float, choices=(1.0, 2.0),
+                        help="overrides the step table (benches/lane_step.toml), for the step comparison")
     parser.add_argument("--leaves", action="append", default=[], metavar="FILE",
                         help="a netlist whose subcircuits replace the leaves of the same names")
     parser.add_argument("--keep", action="append", default=[], metavar="LEAF",
@@ -399,6 +423,14 @@ def main():
     from benches.measure import measure_lane, read_run, read_table
 
     corner, header, cells, vdd, run_dir = corner_inputs(args)
+    if args.max_step_ps is not None:
+        max_step = args.max_step_ps * 1e-12
+    elif os.environ.get("SIGNOFF_HEADER"):
+        key = corner_key(corner, float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")))
+        max_step = max_step_for(key, STEP_TABLE.read_text())
+    else:
+        max_step = max_step_for(args.corner, STEP_TABLE.read_text())
+    print(f"max_step_ps = {max_step * 1e12:g}")
     params, codes, skew, eye, cpu = training.trained(run_dir / "model", args.corner)
     training.print_eye(codes, skew, eye)
     print(f"model_cpu_s = {cpu:.1f}")
@@ -423,7 +455,8 @@ def main():
         bias_voltages((run_dir / BIAS_TABLE).read_text()))) + "\n")
     print(f"# transient from initial conditions: the deck solved at {SEED_TEMPERATURE_C:g} C, "
           "bias nodes from bias_gen at the corner")
-    deck, run = build_deck(corner, header, cells, levels, vdd, phase, codes, skew, initial=initial)
+    deck, run = build_deck(corner, header, cells, levels, vdd, phase, codes, skew, initial=initial,
+                           max_step=max_step)
     run["e_threshold_mv"] = e_threshold_mv(params, codes)
     (run_dir / "lane.json").write_text(json.dumps(run))
     lane_cpu += run_ngspice(run_dir, deck)

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -157,3 +159,40 @@ def test_e_threshold_adds_margin_and_trim():
     codes = {"margin": 20, "trim_e": -2}
     assert lane.e_threshold_mv(Steps(), codes) == pytest.approx(20 * 2.5 - 2 * 3.0)
     assert lane.e_threshold_mv(Steps(), {"margin": -20, "trim_e": 0}) == pytest.approx(-50.0)
+
+
+# transient step
+
+def test_step_table_gives_two_ps_only_where_listed():
+    table = "[max_step_ps]\ntt = 2\nss_hot_wire2x = 1\n"
+    assert lane.max_step_for("tt", table) == 2e-12
+    assert lane.max_step_for("ss_hot_wire2x", table) == 1e-12
+    assert lane.max_step_for("ff_cold", table) == 1e-12
+    assert lane.max_step_for("tt", "") == 1e-12
+
+
+@pytest.mark.parametrize("table", ["[max_step_ps]\ntt = 3\n", "[max_step_ps]\ntt = 0.5\n", "[max_step_ps\n"])
+def test_step_table_refuses_unshown_or_garbled_steps(table):
+    with pytest.raises(Exception):
+        lane.max_step_for("tt", table)
+
+
+def test_corner_key_names_doubled_wires():
+    assert lane.corner_key("ss_hot", 1.0) == "ss_hot"
+    assert lane.corner_key("ss_hot", 2.0) == "ss_hot_wire2x"
+    with pytest.raises(RuntimeError):
+        lane.corner_key("ss_hot", 1.5)
+
+
+CODES = {"pole": 0, "mix": 4, "tap": 10, "trim_i": 0, "trim_q": 0, "trim_e": 0, "margin": 0, "cal_en": 0}
+
+
+def deck(**options):
+    return lane.build_deck("tt", "header.spice", "cells.spice", ["rx_lane.sp"], 0.7, 160e-12, CODES, 40e-12,
+                           initial="initial.inc", **options)
+
+
+def test_deck_carries_its_maximum_step():
+    text, run = deck(max_step=2e-12)
+    assert re.search(r"^tran 1p \S+ 0 2\.0000e-12 uic$", text, re.M)
+    assert run["max_step_s"] == 2e-12

@@ -1,0 +1,201 @@
+"""Closed loop of rx_ctrl in Icarus around the lane model, one word per word_clk cycle."""
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly
+from cocotb.types import LogicArray
+
+from benches.logic.hooks import HookedLane
+
+WORD_CLOCK_PS = 1280
+RESET_CODES = {"pole": 0, "mix": 4, "tap": 0, "trim_i": 0, "trim_q": 0, "trim_e": 0,
+               "margin": 0, "cal_en": 0}
+FLAG_PORTS = ["train_done", "cal_fail", "scan_fail", "prbs_lock"]
+
+# lane_out of rx_ctrl_bench.sv from bit 0 up: name, port, width, sign and magnitude
+LANE_OUT = [("prbs_lock", "prbs_lock", 1, False), ("scan_fail", "scan_fail", 1, False),
+            ("cal_fail", "cal_fail", 1, False), ("train_done", "train_done", 1, False),
+            ("cal_en", "cal_en", 1, False), ("margin", "margin", 7, True),
+            ("trim_e", "trim_e", 6, True), ("trim_q", "trim_q", 6, True),
+            ("trim_i", "trim_i", 6, True), ("tap", "dfe_tap", 6, True),
+            ("mix", "ctle_mix", 3, False), ("pole", "ctle_pole", 2, False)]
+
+# register map
+CONTROL, STATUS, CTLE, TAP, TRIM_I, TRIM_Q, TRIM_E, MARGIN = range(8)
+PRBS_COUNT_LO, PRBS_COUNT_HI, SCAN_MARGIN, SCAN_CODE, LMS_SHIFT = range(8, 13)
+CAL_WORDS_LO, CAL_WORDS_HI, ID = range(13, 16)
+START, OVERRIDE, LMS_RUN, PRBS_CLEAR = 1, 2, 4, 8
+STATUS_BITS = ["train_done", "cal_done", "cal_fail", "scan_done", "scan_fail", "prbs_lock", "busy"]
+
+
+def to_sign_magnitude(value, bits):
+    magnitude = abs(int(value))
+    if magnitude >= 1 << (bits - 1):
+        raise ValueError(f"{value} does not fit {bits} bits of sign and magnitude")
+    return magnitude | ((1 << (bits - 1)) if value < 0 else 0)
+
+
+def from_sign_magnitude(raw, bits):
+    magnitude = raw & ((1 << (bits - 1)) - 1)
+    return -magnitude if raw >> (bits - 1) else magnitude
+
+
+def unpack_lane_out(raw):
+    """Codes and flags from the packed lane_out vector."""
+    fields = {}
+    for name, _, bits, signed in LANE_OUT:
+        value = raw & ((1 << bits) - 1)
+        fields[name] = from_sign_magnitude(value, bits) if signed else value
+        raw >>= bits
+    return fields
+
+
+def decode_status(raw):
+    return {name: (raw >> bit) & 1 for bit, name in enumerate(STATUS_BITS)}
+
+
+_clock = None
+
+
+class UnknownOutput(AssertionError):
+    pass
+
+
+class Harness:
+    """Drives rx_ctrl from a (hooked) LaneSim and its register bus.
+
+    At each falling edge of word_clk we read the codes that the controller put
+    out at the rising edge before, ask the model for the word those codes give,
+    and drive data and err. The controller samples that word at the next rising
+    edge, so the loop has exactly one word of latency.
+    """
+
+    def __init__(self, dut, make_lane, hooks=(), offsets_mv=None, trace=None):
+        self.dut = dut
+        self.lane = HookedLane(make_lane, hooks, offsets_mv)
+        self.trace = trace
+        self.words = 0
+        self.codes = dict(RESET_CODES)
+        self.flags = dict.fromkeys(FLAG_PORTS, 0)
+        self.status = None
+
+    def read_port(self, name):
+        value = getattr(self.dut, name).value
+        if isinstance(value, LogicArray):
+            if not value.is_resolvable:
+                raise UnknownOutput(f"{name} is {value} at word {self.words}")
+            return value.to_unsigned()
+        try:
+            return int(value)
+        except ValueError:
+            raise UnknownOutput(f"{name} is {value} at word {self.words}") from None
+
+    def read_outputs(self):
+        """Codes and flags in one read of lane_out; an unknown bit is named by its port."""
+        value = self.dut.lane_out.value
+        if not value.is_resolvable:
+            text = str(value)[::-1]
+            position = 0
+            unknown = []
+            for _, port, bits, _ in LANE_OUT:
+                field = text[position:position + bits][::-1]
+                if any(bit not in "01" for bit in field):
+                    unknown.append(f"{port} = {field}")
+                position += bits
+            raise UnknownOutput(f"{', '.join(unknown)} at word {self.words}")
+        fields = unpack_lane_out(value.to_unsigned())
+        self.codes = {name: fields[name] for name in RESET_CODES}
+        self.flags = {name: fields[name] for name in FLAG_PORTS}
+
+    async def reset(self, cycles=4):
+        global _clock
+        dut = self.dut
+
+        # one clock a test: cocotb ends the last test's, and a second harness in a test reuses it
+        if _clock is None or _clock.done():
+            _clock = Clock(dut.word_clk, WORD_CLOCK_PS, unit="ps", impl="gpi").start()
+        else:
+            await FallingEdge(dut.word_clk)
+        dut.rst_n.value = 0
+        dut.data.value = 0
+        dut.err.value = 0
+        dut.reg_addr.value = STATUS
+        dut.reg_wdata.value = 0
+        dut.reg_write.value = 0
+        for _ in range(cycles):
+            await FallingEdge(dut.word_clk)
+        dut.rst_n.value = 1
+        self.words = 0
+        self.codes = dict(RESET_CODES)
+
+    async def next_word(self):
+        """Codes and flags at the falling edge, and the model's word for them."""
+        dut = self.dut
+        await FallingEdge(dut.word_clk)
+        self.read_outputs()
+        data, err = self.lane.word(self.codes)
+        dut.data.value = data
+        dut.err.value = err
+        if self.trace is not None:
+            self.trace(self)
+        self.words += 1
+
+    async def step(self, address=STATUS, write=None):
+        """One word with a bus cycle: a write lands at the next rising edge, a read returns reg_rdata."""
+        dut = self.dut
+        await self.next_word()
+        dut.reg_addr.value = address
+        dut.reg_write.value = 1 if write is not None else 0
+        dut.reg_wdata.value = write if write is not None else 0
+        if write is not None:
+            return None
+        await ReadOnly()
+        value = self.read_port("reg_rdata")
+        if address == STATUS:
+            self.status = decode_status(value)
+        return value
+
+    async def quiet_step(self):
+        """One word with no bus traffic, the fast path."""
+        await self.next_word()
+        self.dut.reg_write.value = 0
+
+    async def run(self, words):
+        for _ in range(words):
+            await self.quiet_step()
+
+    async def run_until(self, condition, limit, poll_status=False):
+        """Words until condition(self) holds; False when the limit is reached first."""
+        start = self.words
+        while self.words - start < limit:
+            if poll_status:
+                await self.step(STATUS)
+            else:
+                await self.quiet_step()
+            if condition(self):
+                return True
+        return False
+
+    async def read(self, address):
+        return await self.step(address)
+
+    async def write(self, address, value):
+        await self.step(address, write=value & 0xFF)
+
+    async def read_codes_by_bus(self):
+        ctle = await self.read(CTLE)
+        codes = {"pole": ctle & 3, "mix": (ctle >> 2) & 7}
+        for name, address, bits in (("tap", TAP, 6), ("trim_i", TRIM_I, 6), ("trim_q", TRIM_Q, 6),
+                                    ("trim_e", TRIM_E, 6), ("margin", MARGIN, 7)):
+            codes[name] = from_sign_magnitude(await self.read(address), bits)
+        return codes
+
+    async def read_summary(self):
+        """Codes, flags and scan result as the register bus gives them."""
+        summary = await self.read_codes_by_bus()
+        status = decode_status(await self.read(STATUS))
+        summary.update(status)
+        summary["scan_margin"] = await self.read(SCAN_MARGIN)
+        scan_code = await self.read(SCAN_CODE)
+        summary["scan_pole"], summary["scan_mix"] = scan_code & 3, (scan_code >> 2) & 7
+        summary["prbs_count"] = await self.read(PRBS_COUNT_LO) | (await self.read(PRBS_COUNT_HI)) << 8
+        summary["cal_words"] = await self.read(CAL_WORDS_LO) | (await self.read(CAL_WORDS_HI)) << 8
+        return summary

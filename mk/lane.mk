@@ -1,0 +1,31 @@
+# lane at a 2 ps against a 1 ps maximum step, one pair of runs a corner (outside CI; make -j8 lane-step)
+STEP_CORNERS := $(CORNERS) ss_hot_wire2x ss_cold_wire2x
+LANE_INPUTS := benches/lane.py benches/measure.py benches/training.py benches/train.py model/characterise.py \
+  $(wildcard rtl/*.sv) $(wildcard netlist/*.sp) $(LEAF_NETLISTS) build/channel/channel.sp
+
+.PHONY: lane-step
+
+lane-step: $(STEP_CORNERS:%=build/step/%.txt)
+	@for corner in $(STEP_CORNERS); do echo "== $$corner"; cat build/step/$$corner.txt; done
+
+build/step/%-fine.txt: build/corners/%.spice $(LANE_INPUTS) .venv/.stamp
+	@mkdir -p build/step
+	$(PYTHON) -m benches.lane --corner $* --max-step-ps 1 --run-dir build/runs/step-$*-fine > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+build/step/%-coarse.txt: build/corners/%.spice $(LANE_INPUTS) .venv/.stamp
+	@mkdir -p build/step
+	$(PYTHON) -m benches.lane --corner $* --max-step-ps 2 --run-dir build/runs/step-$*-coarse > $@ 2>&1 || { tail -20 $@; exit 1; }
+
+build/step/%.txt: build/step/%-fine.txt build/step/%-coarse.txt
+	$(PYTHON) -m benches.step_check build/runs/step-$*-fine build/runs/step-$*-coarse > $@
+	@grep -h '^lane_cpu_s' $^ | sed 's/^/# /' >> $@
+
+# bathtub and training trace of the tt lane run of the last signoff run
+LANE_TT := build/signoff/rx_lane/spec/lane/tt
+.PHONY: plots
+plots: eye .venv/.stamp
+	set -- $$($(PYTHON) -c 'import json,sys; c=json.load(open(sys.argv[1])); print(c["pole"], c["mix"], c["tap"])' \
+	  $(LANE_TT)/model/codes.json) && \
+	  $(PYTHON) -m model.stateye $(LANE_TT)/model/params.json --pole $$1 --mix $$2 --tap $$3 --plot doc/bathtub_tt.png
+	$(PYTHON) -m benches.plot_training $(LANE_TT)/model/trace.csv doc/training_tt.png \
+	  --title "rx_ctrl training on the model at tt, signoff run $$(date -r build/signoff/rx_lane/report.json +%F), bench lane"
