@@ -1,0 +1,1024 @@
+"""Block simulations that give the lane model its parameters at one corner."""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import threading
+import time as clock
+
+import numpy
+
+from benches import lane
+from model import params as model_params
+from model import pulse as model_pulse
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+UI = 80e-12
+TX_CM = lane.TX_CM
+TX_EDGE = 20e-12 / 0.6
+GRID_STEP = model_params.GRID_STEP_HZ
+GRID_POINTS = int(round(model_params.GRID_STOP_HZ / GRID_STEP))
+DC_HZ = 1e8
+NYQUIST_HZ = 6.25e9
+NOISE_POINTS = 1000
+CPU_BUDGET_S = 200.0
+JOBS = 2
+END_MARK = "characterise_end"
+
+# ngspice log lines that mean a run or one of its analyses failed
+LOG_PROBLEM = re.compile(
+    r"error|fatal|abort|interrupt|timestep too small|no such vector|not found|"
+    r"can't|cannot|unknown|no convergence|failed to converge|nan\b", re.I)
+
+TAP_CODES = (0, 16, 31, -16)
+SLICER_CASES = {
+    # name: slicer, trim code, margin code
+    "i_0": ("i", 0, 0), "i_p16": ("i", 16, 0), "i_m16": ("i", -16, 0),
+    "e_0": ("e", 0, 0), "e_margin_p16": ("e", 0, 16), "e_margin_m16": ("e", 0, -16),
+    "e_trim_p16": ("e", 16, 0), "e_trim_m16": ("e", -16, 0),
+}
+TRIM_GUESS_MV = 2.8
+MARGIN_GUESS_MV = 2.1
+THRESHOLD_WIDTH = 0.008
+THRESHOLD_RESOLUTION = 5e-4
+
+# large-signal pulses: bit start, run length after it, baseline window
+PULSE_START = 50e-12
+PULSE_RUN = 3.0e-9
+BASELINE_END = 1.0e-9
+AMPLITUDES = (0.8, 0.4)
+
+CLOCK_PHASE = 100e-12
+CLOCK_EDGES = 2
+
+# decks that do not solve below this temperature are solved or checked here instead
+SEED_TEMPERATURE_C = 35.0
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    process: str
+    header: pathlib.Path
+    cells: pathlib.Path
+    run_dir: pathlib.Path
+    vdd: float
+    temp_c: float
+    res_scale: float
+    cap_scale: float
+    wire_scale: float
+
+
+# corner inputs
+
+def header_figures(text):
+    """.temp, the .param numbers and the process of a corner header."""
+    temperatures = re.findall(r"^\.temp\s+(\S+)\s*$", text, re.M | re.I)
+    if len(temperatures) != 1:
+        raise CharacteriseError(f"the corner header has {len(temperatures)} .temp lines, not one")
+    figures = {"temp": float(temperatures[0])}
+    for line in re.findall(r"^\.param\s+(.*)$", text, re.M | re.I):
+        for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", line):
+            figures[name.lower()] = float(value)
+    models = re.findall(r"7nm_(\w+)\.pm", text, re.I)
+    if models:
+        figures["process"] = models[0].lower()
+    return figures
+
+
+def corner_setup(name):
+    """Header, leaves and run folder: signoff's when it runs us, else the project's build."""
+    signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+    if signoff:
+        run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "characterise"
+    else:
+        if not name:
+            raise CharacteriseError("no corner: give --corner outside signoff")
+        run_dir = ROOT / "build" / "runs" / f"characterise-{name}"
+        if not (ROOT / "build" / "corners" / f"{name}.spice").exists():
+            raise CharacteriseError(f"no corner header build/corners/{name}.spice (make corners)")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    arguments = argparse.Namespace(corner=name, run_dir=str(run_dir), leaves=[], keep=[])
+    corner, header, cells, vdd, _ = lane.corner_inputs(arguments)
+    for path in (header, cells):
+        if not pathlib.Path(path).exists():
+            raise CharacteriseError(f"missing input {path}")
+    figures = header_figures(pathlib.Path(header).read_text())
+
+    def scale(key):
+        variable = os.environ.get(f"SIGNOFF_{key.upper()}")
+        if signoff and variable:
+            return float(variable)
+        if key not in figures:
+            raise CharacteriseError(f"the corner header sets no {key}")
+        return figures[key]
+
+    process = os.environ.get("SIGNOFF_PROCESS") if signoff else None
+    process = process or figures.get("process")
+    if not process:
+        raise CharacteriseError("the corner header names no process model")
+    # decks run inside the run folder, so every path they include must be absolute
+    return Corner(name=corner, process=process, header=pathlib.Path(header).resolve(),
+                  cells=pathlib.Path(cells).resolve(), run_dir=run_dir.resolve(), vdd=float(vdd),
+                  temp_c=figures["temp"], res_scale=scale("res_scale"), cap_scale=scale("cap_scale"),
+                  wire_scale=scale("wire_scale"))
+
+
+def warm_copy(corner):
+    """The corner with its header at 35 C, for node sets where the corner itself does not solve."""
+    header = corner.run_dir / "warm_header.spice"
+    header.write_text(lane.header_at(corner.header.read_text(), SEED_TEMPERATURE_C))
+    return dataclasses.replace(corner, header=header, temp_c=SEED_TEMPERATURE_C)
+
+
+# ngspice runs
+
+DECK_CPU = {}
+SLOTS = threading.BoundedSemaphore(JOBS)
+INIT_LOCK = threading.Lock()
+
+
+def log_problems(text):
+    return [line for line in text.splitlines() if LOG_PROBLEM.search(line)]
+
+
+def run_deck(corner, name, text, outputs):
+    """Run one deck in the corner's folder; any error line, a missing end mark or output fails."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise CharacteriseError("PDK_ROOT is not set")
+    folder = corner.run_dir
+    init = f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+    # decks start side by side, so never rewrite the file while another ngspice may read it
+    with INIT_LOCK:
+        path = folder / ".spiceinit"
+        if not path.exists() or path.read_text() != init:
+            temporary = folder / ".spiceinit.new"
+            temporary.write_text(init)
+            temporary.replace(path)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    with SLOTS, open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    DECK_CPU[name] = usage.ru_utime + usage.ru_stime
+    log_text = (folder / f"{name}.log").read_text()
+    problems = log_problems(log_text)
+    missing = [output for output in outputs if not (folder / output).exists()]
+    if process.returncode != 0 or problems or END_MARK not in log_text or missing:
+        detail = "; ".join(problems[:5]) or (f"missing {', '.join(missing[:3])}" if missing else "no end mark")
+        raise CharacteriseError(f"ngspice failed on {folder / name}.sp (exit {process.returncode}): {detail}")
+    return log_text
+
+
+# output parsers
+
+def read_table(path, names):
+    """wrdata table with wr_vecnames and wr_singlescale: the scale column, then `names` in order."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise CharacteriseError(f"missing output {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise CharacteriseError(f"{path} is empty")
+    header = lines[0].split()
+    if [token.lower() for token in header[1:]] != [name.lower() for name in names]:
+        raise CharacteriseError(f"{path}: columns {header[1:]}, expected {names}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise CharacteriseError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise CharacteriseError(f"{path}:{number}: unparsed line {line!r}") from None
+    table = numpy.array(rows)
+    if table.size == 0 or not numpy.all(numpy.isfinite(table)):
+        raise CharacteriseError(f"{path}: no rows or a non-finite value")
+    return table
+
+
+def read_complex(path, names):
+    """Scale and one complex column per name, from a wrdata table of complex vectors."""
+    table = read_table(path, [name for name in names for _ in (0, 1)])
+    return table[:, 0], [table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(len(names))]
+
+
+def check_grid(frequency, path):
+    expected = GRID_STEP * numpy.arange(1, GRID_POINTS + 1)
+    if len(frequency) != GRID_POINTS or numpy.max(numpy.abs(frequency - expected)) > 1e-3 * GRID_STEP:
+        raise CharacteriseError(f"{path}: not the {GRID_POINTS}-point grid of {GRID_STEP:g} Hz steps")
+
+
+def operating_point(path):
+    """Every `name = number` of an ngspice `print all`, each checked as read_values does."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise CharacteriseError(f"missing output {path}")
+    names = [line.split("=")[0].strip() for line in path.read_text().splitlines() if line.strip()]
+    if not names:
+        raise CharacteriseError(f"{path} holds no operating point")
+    return read_values(path, names)
+
+
+def read_values(path, names):
+    """`name = number` lines of an ngspice print; every name must be there exactly once."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise CharacteriseError(f"missing output {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise CharacteriseError(f"{path}: unparsed line {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise CharacteriseError(f"{path}: no number in {line!r}") from None
+        if not math.isfinite(value) or match.group(1).lower() in values:
+            raise CharacteriseError(f"{path}: bad or repeated value in {line!r}")
+        values[match.group(1).lower()] = value
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise CharacteriseError(f"{path}: no value for {', '.join(missing)}")
+    return {name: values[name.lower()] for name in names}
+
+
+# measurements
+
+def fit_pad_load(frequency, admittance):
+    """Shunt R and C per side to ground that best match the per-side admittance (least squares)."""
+    omega = 2 * math.pi * numpy.asarray(frequency)
+    admittance = numpy.asarray(admittance)
+    conductance = float(numpy.mean(admittance.real))
+    farad = float(numpy.sum(omega * admittance.imag) / numpy.sum(omega ** 2))
+    if conductance <= 0 or farad < 0:
+        raise CharacteriseError(f"pad admittance fits no shunt R and C (G {conductance:g} S, C {farad:g} F)")
+    model = conductance + 1j * omega * farad
+    error = float(numpy.max(numpy.abs(admittance - model) / numpy.abs(model)))
+    return 1 / conductance, farad, error
+
+
+def value_at(frequency, response, target):
+    index = int(numpy.argmin(numpy.abs(frequency - target)))
+    if abs(frequency[index] - target) > 1e-3 * GRID_STEP:
+        raise CharacteriseError(f"the grid has no point at {target:g} Hz")
+    return response[index]
+
+
+def boost_db(frequency, response):
+    low = abs(value_at(frequency, response, DC_HZ))
+    high = abs(value_at(frequency, response, NYQUIST_HZ))
+    return 20 * math.log10(high / low), 20 * math.log10(low), 20 * math.log10(high)
+
+
+def boost_extremes(boosts):
+    """Codes of the largest and the smallest boost, from {code: (boost, ...)}."""
+    if not boosts:
+        raise CharacteriseError("no boost figures")
+    ranked = sorted(boosts, key=lambda code: boosts[code][0])
+    return ranked[-1], ranked[0]
+
+
+def noise_rms(frequency, density):
+    """Root of the trapezoid integral of a density in V/sqrt(Hz) over its grid."""
+    frequency = numpy.asarray(frequency)
+    density = numpy.asarray(density)
+    if len(frequency) < 2 or numpy.any(numpy.diff(frequency) <= 0) or numpy.any(density < 0):
+        raise CharacteriseError("noise spectrum is not a rising grid of non-negative densities")
+    power = density ** 2
+    return math.sqrt(float(numpy.sum(0.5 * (power[1:] + power[:-1]) * numpy.diff(frequency))))
+
+
+def tap_lsb(outputs):
+    """Tap LSB in volts from {(code, decision): summer output}, with its sign checked.
+
+    A positive code must move the output down when the other phase decided 1
+    and up when it decided 0, so output(1) - output(0) = -2 code LSB.
+    """
+    codes = sorted({code for code, _ in outputs})
+    if len(codes) < 2 or any((code, decision) not in outputs for code in codes for decision in (0, 1)):
+        raise CharacteriseError("tap outputs need both decisions at two codes or more")
+    steps = numpy.array([outputs[(code, 1)] - outputs[(code, 0)] for code in codes])
+    slope, intercept = numpy.polyfit(codes, steps, 1)
+    lsb = -slope / 2
+    if lsb <= 0:
+        raise CharacteriseError(f"tap sign reversed: output(1) - output(0) rises {slope * 1e3:+.3f} mV a code")
+    worst = float(numpy.max(numpy.abs(steps - (slope * numpy.array(codes) + intercept))))
+    return lsb, worst
+
+
+def bisect_thresholds(evaluate, guesses, width, resolution, expansions=6, rounds=30):
+    """Input levels where each case's decision flips, by bisection of all cases at once.
+
+    `evaluate` takes {case: level} and returns {case: True when the decision is 1};
+    a decision must be 0 below the threshold and 1 above it.
+    """
+    low = {case: guess - width for case, guess in guesses.items()}
+    high = {case: guess + width for case, guess in guesses.items()}
+    span = {case: width for case in guesses}
+    open_cases = set(guesses)
+    for _ in range(expansions):
+        levels = {(case, "low"): low[case] for case in open_cases}
+        levels.update({(case, "high"): high[case] for case in open_cases})
+        decisions = evaluate(levels)
+        for case in list(open_cases):
+            below, above = decisions[(case, "low")], decisions[(case, "high")]
+            if not below and above:
+                open_cases.discard(case)
+                continue
+            if below:
+                low[case] -= 2 * span[case]
+            if not above:
+                high[case] += 2 * span[case]
+            span[case] *= 2
+        if not open_cases:
+            break
+    else:
+        raise CharacteriseError(f"no bracket for {', '.join(sorted(map(str, open_cases)))}")
+
+    for _ in range(rounds):
+        pending = [case for case in guesses if high[case] - low[case] > resolution]
+        if not pending:
+            return {case: 0.5 * (low[case] + high[case]) for case in guesses}
+        decisions = evaluate({case: 0.5 * (low[case] + high[case]) for case in pending})
+        for case in pending:
+            middle = 0.5 * (low[case] + high[case])
+            if decisions[case]:
+                high[case] = middle
+            else:
+                low[case] = middle
+    raise CharacteriseError("bisection did not reach its resolution")
+
+
+def crossings(time, value, level, direction):
+    """Interpolated instants where `value` crosses `level`, rising (+1) or falling (-1)."""
+    time = numpy.asarray(time)
+    above = numpy.asarray(value) - level
+    index = numpy.nonzero((above[:-1] < 0) & (above[1:] >= 0) if direction > 0
+                          else (above[:-1] >= 0) & (above[1:] < 0))[0]
+    fraction = above[index] / (above[index] - above[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edge_delay(time, source, target, level, after, period):
+    """Delay from the first rising crossing of `source` after `after` to the next crossing of `target`.
+
+    The next crossing of the target must be rising and come within half a
+    period: an inverted or missing edge fails instead of passing as a long delay.
+    """
+    starts = crossings(time, source, level, +1)
+    starts = starts[starts > after]
+    if not len(starts):
+        raise CharacteriseError("the clock source has no rising edge to measure from")
+    start = starts[0]
+    rising = crossings(time, target, level, +1)
+    falling = crossings(time, target, level, -1)
+    rising, falling = rising[rising > start], falling[falling > start]
+    if not len(rising) or (len(falling) and falling[0] < rising[0]):
+        raise CharacteriseError("the clock's next edge after the source's rise is not rising")
+    delay = rising[0] - start
+    if delay >= period / 2:
+        raise CharacteriseError(f"clock delay {delay * 1e12:.1f} ps is half a period or more")
+    return float(delay)
+
+
+def rise_time(time, value, low, high, middle, after):
+    """Rise from `low` to `high` around the first rising crossing of `middle` after `after`.
+
+    The start is the last crossing of `low` before the middle one, so a bump
+    at the foot of the edge does not stretch the figure.
+    """
+    centres = crossings(time, value, middle, +1)
+    centres = centres[centres > after]
+    if not len(centres):
+        raise CharacteriseError("no rising edge for the rise time")
+    starts = crossings(time, value, low, +1)
+    starts = starts[starts <= centres[0]]
+    ends = crossings(time, value, high, +1)
+    ends = ends[ends >= centres[0]]
+    falls = crossings(time, value, middle, -1)
+    falls = falls[falls > centres[0]]
+    if not len(starts) or not len(ends) or (len(falls) and falls[0] < ends[0]):
+        raise CharacteriseError("the rising edge does not span its levels")
+    return float(ends[0] - starts[-1])
+
+
+def pulse_figures(time, tran_800, tran_400, model_time, model_800):
+    """Peak ratio of the two transient pulses and the worst gap to the model's, in % of its peak."""
+    peak_800, peak_400 = float(numpy.max(tran_800)), float(numpy.max(tran_400))
+    if peak_400 <= 0 or peak_800 <= 0:
+        raise CharacteriseError("a transient pulse has no positive peak")
+    model = numpy.interp(time, model_time, model_800)
+    peak_model = float(numpy.max(model))
+    if peak_model <= 0:
+        raise CharacteriseError("the model pulse has no positive peak")
+    gap = float(numpy.max(numpy.abs(tran_800 - model))) / peak_model
+    return peak_800 / peak_400, 100 * gap, peak_800, peak_model
+
+
+# deck pieces
+
+def deck_head(corner, title, levels, extra=()):
+    lines = [f"* {title}, corner {corner.name} (written by model/characterise.py)",
+             f".include {corner.header}", f".include {corner.cells}"]
+    lines += [f".include {path}" for path in list(extra) + list(levels)]
+    lines += [f"vsupply vdd 0 {corner.vdd}", "iiref 0 iref 20u", ".nodeset v(iref)=0.33",
+              "xbias iref vbn vcm_in vcm_sum vdd 0 bias_gen"]
+    lines += [f"cw_{net} {net} 0 {{0.15f*wire_scale*cap_scale}}"
+              for net in ("vbn", "vcm_in", "vcm_sum", "ctlep", "ctlen")]
+    return lines
+
+
+def dfe_without_dacs(corner):
+    """The dfe level with the slicers' trim and margin DACs left off, as subcircuit dfe_bare."""
+    text = (ROOT / "netlist" / "dfe.sp").read_text()
+    kept, dropped = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() in ("slicer_trim", "margin_dac"):
+            dropped += 1
+            continue
+        kept.append(line)
+    if dropped != 6:
+        raise CharacteriseError(f"netlist/dfe.sp: expected 6 DAC instances, found {dropped}")
+    result = "\n".join(kept) + "\n"
+    result, count = re.subn(r"^(\.subckt\s+)dfe\b", r"\1dfe_bare", result, flags=re.M | re.I)
+    if count != 1:
+        raise CharacteriseError("netlist/dfe.sp has no dfe subcircuit")
+    path = corner.run_dir / "dfe_bare.sp"
+    path.write_text("* generated by model/characterise.py from netlist/dfe.sp, DACs left off\n" + result)
+    return path
+
+
+def front_end_lines(corner, dfe, drive):
+    """CTLE and both DFE summers with their slicers, slicer clocks low, decisions and codes from sources.
+
+    drive "ac" puts an ideal differential source on the pads (vdrive, 1 V);
+    drive "channel" leaves rxp and rxn to the caller.
+    """
+    vdd = corner.vdd
+    lines = []
+    if drive == "ac":
+        lines += [f"vcm cm 0 {TX_CM}", "vdrive drive 0 dc 0 ac 1",
+                  "epad_p rxp cm drive 0 0.5", "epad_n rxn cm drive 0 -0.5"]
+    lines.append("xterm rxp rxn 0 rx_term")
+    lines.append("vcal cal_en 0 0")
+    for pin in ("pole0", "pole1", "mix0", "mix1", "mix2", "tap0", "tap1", "tap2", "tap3", "tap4", "tap5"):
+        lines.append(f"v{pin} {pin} 0 0")
+    lines.append("xctle rxp rxn ctlep ctlen vcm_in vcm_sum vbn cal_en pole0 pole1 mix0 mix1 mix2 vdd 0 ctle")
+    # Slicers held in reset, and their latched decisions forced, so that the summers
+    # see a fixed linear load and a defined tap state.
+    lines += ["vck_i ck_i 0 0", "vck_ib ck_ib 0 0"]
+    for net, level in (("di", vdd), ("dib", 0), ("dq", vdd), ("dqb", 0), ("de", vdd), ("deb", 0)):
+        lines.append(f"v{net} {net} 0 {level}")
+    zeros = " ".join(["0"] * 25)
+    lines.append(f"xdfe ctlep ctlen ck_i ck_ib tap0 tap1 tap2 tap3 tap4 tap5 {zeros} "
+                 f"vbn di dib dq dqb de deb vdd 0 {dfe}")
+    return lines
+
+
+def code_alters(vdd, pole, mix):
+    lines = []
+    for pin, bit in (("pole0", pole & 1), ("pole1", pole >> 1 & 1), ("mix0", mix & 1),
+                     ("mix1", mix >> 1 & 1), ("mix2", mix >> 2 & 1)):
+        lines.append(f"alter v{pin} dc = {vdd if bit else 0}")
+    return lines
+
+
+def key(pole, mix):
+    return model_params.code_key(pole, mix)
+
+
+def ac_deck(corner, dfe_level, codes, points, start, stop, prefix):
+    lines = deck_head(corner, "front end small-signal response", [ROOT / "netlist" / "ctle.sp", dfe_level])
+    lines.insert(3, ".options klu")
+    lines += front_end_lines(corner, "dfe_bare" if "bare" in dfe_level.name else "dfe", "ac")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    outputs = []
+    for pole, mix in codes:
+        name = f"{prefix}_{key(pole, mix)}.dat"
+        lines += code_alters(corner.vdd, pole, mix)
+        lines += ["destroy all", f"ac lin {points} {start:g} {stop:g}",
+                  "let h = v(xdfe.sum_i_p) - v(xdfe.sum_i_n)",
+                  # per-side admittance: the pads carry +/-0.5 V, so I(p) - I(n) is Y per side
+                  "let y = i(epad_n) - i(epad_p)",
+                  f"wrdata {name} h y"]
+        outputs.append(name)
+    lines += [f"echo {END_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", outputs
+
+
+def noise_deck(corner, dfe_level, codes):
+    lines = deck_head(corner, "front end noise", [ROOT / "netlist" / "ctle.sp", dfe_level])
+    lines += front_end_lines(corner, "dfe_bare", "ac")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    outputs = []
+    for pole, mix in codes:
+        name = f"noise_{key(pole, mix)}.dat"
+        lines += code_alters(corner.vdd, pole, mix)
+        # after destroy all the plot numbers start again, so the spectrum is noise1 every time
+        lines += ["destroy all",
+                  f"noise v(xdfe.sum_i_p,xdfe.sum_i_n) vdrive lin {NOISE_POINTS} {GRID_STEP:g} "
+                  f"{model_params.GRID_STOP_HZ:g}",
+                  "setplot noise1",
+                  f"wrdata {name} onoise_spectrum inoise_spectrum"]
+        outputs.append(name)
+    lines += [f"echo {END_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", outputs
+
+
+def tap_deck(corner, dfe_level):
+    lines = deck_head(corner, "tap step and sign", [ROOT / "netlist" / "ctle.sp", dfe_level])
+    lines += front_end_lines(corner, "dfe_bare", "ac")
+    lines += [".control"]
+    outputs = []
+    vdd = corner.vdd
+    for code in TAP_CODES:
+        magnitude = abs(code)
+        bits = [(magnitude >> k) & 1 for k in range(5)] + [1 if code < 0 else 0]
+        lines += [f"alter vtap{k} dc = {vdd if bit else 0}" for k, bit in enumerate(bits)]
+        for decision in (1, 0):
+            name = f"tap_{code:+d}_{decision}.txt".replace("+", "p").replace("-", "m")
+            lines += [f"alter vdq dc = {vdd if decision else 0}", f"alter vdqb dc = {0 if decision else vdd}",
+                      "destroy all", "op", "let out = v(xdfe.sum_i_p) - v(xdfe.sum_i_n)", f"print out > {name}"]
+            outputs.append((code, decision, name))
+    lines += [f"echo {END_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", outputs
+
+
+def pulse_pwl(amplitude_leg, sign):
+    """One transmitter leg: rest at the common mode, one bit of +/- amplitude_leg, rest again."""
+    level = TX_CM + sign * amplitude_leg
+    points = [(0.0, TX_CM), (PULSE_START, TX_CM), (PULSE_START + TX_EDGE, level),
+              (PULSE_START + UI, level), (PULSE_START + UI + TX_EDGE, TX_CM),
+              (PULSE_START + PULSE_RUN, TX_CM)]
+    return " ".join(f"{t:.5e} {v:.5f}" for t, v in points)
+
+
+def pulse_deck(corner, dfe_level, channel, pole, mix, amplitude, name):
+    lines = deck_head(corner, f"front end pulse through the channel, {amplitude * 1e3:.0f} mVppd",
+                      [ROOT / "netlist" / "ctle.sp", dfe_level, channel])
+    lines += front_end_lines(corner, "dfe_bare", "channel")
+    # the open-circuit differential is the amplitude, so each leg carries half of it
+    lines += [f"vtx_p tx_p 0 pwl({pulse_pwl(amplitude / 2, +1)})",
+              f"vtx_n tx_n 0 pwl({pulse_pwl(amplitude / 2, -1)})",
+              "rtx_p tx_p ch_p 50", "rtx_n tx_n ch_n 50",
+              "rnear_ap near_ap 0 50", "rnear_an near_an 0 50",
+              "xchannel ch_p ch_n near_ap near_an rxp rxn far_ap far_an channel",
+              "rfar_ap far_ap 0 50", "rfar_an far_an 0 50"]
+    stop = PULSE_START + PULSE_RUN
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += code_alters(corner.vdd, pole, mix)
+    # a 4 ps step moved the tt pulse by 0.2 mV of 128 mV against 2 ps, at 0.4 of the CPU time
+    lines += [f"tran 1p {stop:.4e} 0 4p",
+              "let out = v(xdfe.sum_i_p) - v(xdfe.sum_i_n)",
+              f"wrdata {name} out", f"echo {END_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", [name]
+
+
+def clock_deck(corner, dfe_bare):
+    # The slicers' DACs hang on the integration nodes, not on the clock. With the bare dfe level
+    # the delay was within 0.01 ps and the rise time within 0.4 ps of the whole level at tt.
+    lines = deck_head(corner, "clock path delay at the real load", [dfe_bare, ROOT / "netlist" / "deser.sp"])
+    vdd = corner.vdd
+    stop = CLOCK_PHASE + CLOCK_EDGES * 2 * UI
+    # the summers see a fixed 50 mV so that every slicer decides the same way each cycle
+    lines += [f"vin_p ctlep 0 {vdd - 0.15 + 0.025}", f"vin_n ctlen 0 {vdd - 0.15 - 0.025}"]
+    for leg, invert in (("p", False), ("n", True)):
+        points = lane.clock_pwl(CLOCK_PHASE, stop, vdd, 0.0, invert)
+        lines.append(lane.wrap(lane.pwl_line(f"vck_{leg}", f"ck_src_{leg}", "0", points)))
+    lines += ["rck_p ck_src_p ckp 50", "rck_n ck_src_n ckn 50",
+              "xclk ckp ckn ck_i ck_ib dck_i dck_ib vdd 0 clk_buf"]
+    zeros = " ".join(["0"] * 31)
+    lines.append(f"xdfe ctlep ctlen ck_i ck_ib {zeros} vbn di dib dq dqb de deb vdd 0 dfe_bare")
+    outputs = [f"data{k}" for k in range(16)] + [f"err{k}" for k in range(8)] + ["word_clk"]
+    lines.append(lane.wrap("xdeser dck_i dck_ib di de dq " + " ".join(outputs) + " vdd 0 deser"))
+    lines += [f"cload_{net} {net} 0 {lane.DATA_LOAD}" for net in outputs]
+    lines += [f"cw_{net} {net} 0 {{0.15f*wire_scale*cap_scale}}"
+              for net in ("ck_i", "ck_ib", "dck_i", "dck_ib", "di", "dib", "dq", "dqb", "de", "deb")]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop + 40e-12:.4e} 0 2p",
+              "let ckp_pad = v(ckp)", "let cki = v(ck_i)", "let ckib = v(ck_ib)",
+              "wrdata clock.dat ckp_pad cki ckib", f"echo {END_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", ["clock.dat"]
+
+
+def slicer_copy(tag, slicer, trim, margin, level, vdd):
+    """One slicer with its DACs, bias and clock buffer, fed from a 230 ohm summer output model."""
+    def bits(code, count):
+        magnitude = abs(code)
+        values = [(magnitude >> k) & 1 for k in range(count - 1)] + [1 if code < 0 else 0]
+        return " ".join("vdd" if value else "0" for value in values)
+
+    lines = [f"* {tag}",
+             f"iiref_{tag} 0 iref_{tag} 20u",
+             f"xbias_{tag} iref_{tag} vbn_{tag} vcmi_{tag} vcms_{tag} vdd 0 bias_gen",
+             f"vdp_{tag} sp_{tag} cm {level / 2:.7e}", f"vdn_{tag} cm sn_{tag} {level / 2:.7e}",
+             f"rsp_{tag} sp_{tag} inp_{tag} 230", f"rsn_{tag} sn_{tag} inn_{tag} 230",
+             f"rck_{tag} ck_src ckin_{tag} 50",
+             f"nck1p_{tag} ckmid_{tag} ckin_{tag} vdd vdd pmos_lvt l=20n nfin=3",
+             f"nck1n_{tag} ckmid_{tag} ckin_{tag} 0 0 nmos_lvt l=20n nfin=3",
+             f"nck2p_{tag} clk_{tag} ckmid_{tag} vdd vdd pmos_lvt l=20n nfin=12",
+             f"nck2n_{tag} clk_{tag} ckmid_{tag} 0 0 nmos_lvt l=20n nfin=12",
+             f"xslicer_{tag} inp_{tag} inn_{tag} clk_{tag} q_{tag} qb_{tag} xp_{tag} xn_{tag} vdd 0 sa_slicer",
+             f"xtrim_{tag} xp_{tag} xn_{tag} {bits(trim, 6)} vbn_{tag} vdd 0 slicer_trim",
+             f"cwxp_{tag} xp_{tag} 0 {{0.15f*wire_scale*cap_scale}}",
+             f"cwxn_{tag} xn_{tag} 0 {{0.15f*wire_scale*cap_scale}}",
+             f"cq_{tag} q_{tag} 0 3f", f"cqb_{tag} qb_{tag} 0 2f"]
+    if slicer == "e":
+        lines.append(f"xmargin_{tag} xp_{tag} xn_{tag} {bits(margin, 7)} vbn_{tag} vdd 0 margin_dac")
+    return lines
+
+
+SLICER_EDGE = 20e-12
+SLICER_READ = 85e-12
+
+
+def slicer_tag(case, side=""):
+    return f"s{list(SLICER_CASES).index(case)}{side}"
+
+
+def slicer_deck(corner, levels, name, nodesets=None):
+    """One decision of each slicer copy, the clock rising once from the reset state.
+
+    levels maps (case, side) to the input level; side is "" or a letter that
+    tells two copies of one case apart. Without node sets the deck only solves
+    its operating point and prints it.
+    """
+    lines = [f"* slicer thresholds, corner {corner.name} (written by model/characterise.py)",
+             f".include {corner.header}", f".include {corner.cells}",
+             f"vsupply vdd 0 {corner.vdd}", f"vcm cm 0 {corner.vdd - 0.15}",
+             f"vck ck_src 0 pwl(0 0 {SLICER_EDGE:.3e} 0 {SLICER_EDGE + 25e-12:.3e} {corner.vdd})",
+             ".options itl1=500"]
+    if nodesets:
+        lines.append(f".include {nodesets}")
+    tags = {}
+    for (case, side), level in levels.items():
+        slicer, trim, margin = SLICER_CASES[case]
+        tag = slicer_tag(case, side)
+        tags[(case, side)] = tag
+        lines += slicer_copy(tag, slicer, trim, margin, level, corner.vdd)
+    probes = [f"d{tag}" for tag in tags.values()]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    if nodesets is None:
+        lines += ["op", f"print all > {name}"]
+    else:
+        lines += [f"tran 1p {SLICER_READ + 5e-12:.4e} 0 1p"]
+        lines += [f"let d{tag} = v(xslicer_{tag}.outp) - v(xslicer_{tag}.outn)" for tag in tags.values()]
+        lines += [lane.wrap(f"wrdata {name} " + " ".join(probes))]
+    lines += [f"echo {END_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", tags, probes
+
+
+def slicer_nodesets(values, tags):
+    """Node sets for every copy from the operating point of one copy a case (tags: copy -> case tag)."""
+    lines = []
+    for name, value in values.items():
+        if "#" in name:
+            continue
+        found = re.search(r"_(s\d+)(?=\.|$)", name)
+        if not found:
+            lines.append(f".nodeset v({name})={value:.6e}")
+            continue
+        for copy, case in tags.items():
+            if case == found.group(1):
+                lines.append(f".nodeset v({name[:found.start(1)]}{copy}{name[found.end(1):]})={value:.6e}")
+    return lines
+
+
+# the parts
+
+def front_end_response(corner, dfe_bare):
+    text, outputs = ac_deck(corner, dfe_bare, model_params.CODES, GRID_POINTS, GRID_STEP,
+                            model_params.GRID_STOP_HZ, "ac")
+    run_deck(corner, "front_end_ac", text, outputs)
+    response, admittance = {}, None
+    for (pole, mix), output in zip(model_params.CODES, outputs):
+        frequency, (gain, pad) = read_complex(corner.run_dir / output, ["h", "y"])
+        check_grid(frequency, output)
+        response[key(pole, mix)] = gain
+        if (pole, mix) == (0, 4):
+            admittance = (frequency, pad)
+    return frequency, response, admittance
+
+
+def dac_load_check(corner, dfe_bare):
+    """Worst gap between the front end with and without the slicers' DACs, on every tenth grid point.
+
+    Below 35 C the dfe level with its DACs has no operating point, so both
+    run at 35 C there (doc/failures/characterise-ss-cold-operating-point.md).
+    """
+    check = warm_copy(corner) if corner.temp_c < SEED_TEMPERATURE_C else corner
+    gains = {}
+    for prefix, level in (("full", ROOT / "netlist" / "dfe.sp"), ("bare", dfe_bare)):
+        text, outputs = ac_deck(check, level, [(0, 4)], GRID_POINTS // 10, 10 * GRID_STEP,
+                                model_params.GRID_STOP_HZ, prefix)
+        run_deck(corner, f"front_end_ac_{prefix}", text, outputs)
+        _, (gains[prefix], _) = read_complex(corner.run_dir / outputs[0], ["h", "y"])
+    return float(numpy.max(numpy.abs(gains["full"] - gains["bare"])) / numpy.max(numpy.abs(gains["bare"]))), \
+        check.temp_c
+
+
+def front_end_noise(corner, dfe_bare):
+    text, outputs = noise_deck(corner, dfe_bare, model_params.CODES)
+    run_deck(corner, "front_end_noise", text, outputs)
+    output_mv, input_uv = {}, {}
+    for (pole, mix), output in zip(model_params.CODES, outputs):
+        table = read_table(corner.run_dir / output, ["onoise_spectrum", "inoise_spectrum"])
+        if len(table) != NOISE_POINTS or abs(table[0, 0] - GRID_STEP) > 1 or \
+                abs(table[-1, 0] - model_params.GRID_STOP_HZ) > 1e3:
+            raise CharacteriseError(f"{output}: not {NOISE_POINTS} points from 10 MHz to 40 GHz")
+        output_mv[key(pole, mix)] = 1e3 * noise_rms(table[:, 0], table[:, 1])
+        input_uv[key(pole, mix)] = 1e6 * noise_rms(table[:, 0], table[:, 2])
+    return output_mv, input_uv
+
+
+def tap_step(corner, dfe_bare):
+    text, outputs = tap_deck(corner, dfe_bare)
+    run_deck(corner, "tap_step", text, [name for _, _, name in outputs])
+    results = {(code, decision): read_values(corner.run_dir / name, ["out"])["out"]
+               for code, decision, name in outputs}
+    return results
+
+
+def slicer_thresholds(corner, cases):
+    guesses = {}
+    for case in cases:
+        _, trim, margin = SLICER_CASES[case]
+        guesses[case] = 1e-3 * (trim * TRIM_GUESS_MV + margin * MARGIN_GUESS_MV)
+
+    # One operating point of every case gives the node sets of its copies in every round:
+    # from scratch, each round spent most of its time in gmin stepping. Seeds of another
+    # code left ss_cold without an operating point.
+    # Each copy runs in a deck of its own, with node sets from its case solved once: at
+    # ss_cold several copies in one deck found no operating point even from exact node
+    # sets, and from scratch every round spent most of its time in gmin stepping.
+    solved = {}
+    for case, level in guesses.items():
+        name = f"slicer_op_{slicer_tag(case)}"
+        text, _, _ = slicer_deck(corner, {(case, ""): level}, f"{name}.txt")
+        run_deck(corner, name, text, [f"{name}.txt"])
+        solved[case] = operating_point(corner.run_dir / f"{name}.txt")
+    rounds = []
+
+    def decide(copy, level, name):
+        case, side = copy
+        tag = slicer_tag(case, side)
+        nodesets = corner.run_dir / f"{name}_nodeset.inc"
+        nodesets.write_text("\n".join(slicer_nodesets(solved[case], {tag: slicer_tag(case)})) + "\n")
+        text, _, probes = slicer_deck(corner, {copy: level}, f"{name}.dat", nodesets)
+        run_deck(corner, name, text, [f"{name}.dat"])
+        table = read_table(corner.run_dir / f"{name}.dat", probes)
+        if table[-1, 0] < SLICER_READ:
+            raise CharacteriseError(f"{name}: transient stopped at {table[-1, 0]:g} s")
+        return float(numpy.interp(SLICER_READ, table[:, 0], table[:, 1])) >= 0
+
+    def evaluate(levels):
+        index = len(rounds)
+        rounds.append(index)
+        copies = {case: (case, "") if isinstance(case, str) else (case[0], case[1][0]) for case in levels}
+        with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+            jobs = {case: pool.submit(decide, copy, levels[case], f"slicer_{index}_{slicer_tag(*copy)}")
+                    for case, copy in copies.items()}
+            return {case: job.result() for case, job in jobs.items()}
+
+    return bisect_thresholds(evaluate, guesses, THRESHOLD_WIDTH, THRESHOLD_RESOLUTION), len(rounds)
+
+
+def clock_path(corner, dfe_bare):
+    text, outputs = clock_deck(corner, dfe_bare)
+    run_deck(corner, "clock_path", text, outputs)
+    table = read_table(corner.run_dir / "clock.dat", ["ckp_pad", "cki", "ckib"])
+    time, pad, clock_i, clock_ib = table.T
+    stop = CLOCK_PHASE + CLOCK_EDGES * 2 * UI
+    if time[-1] < stop:
+        raise CharacteriseError(f"clock transient stopped at {time[-1]:g} s")
+    half = corner.vdd / 2
+    period = 2 * UI
+    delays = [edge_delay(time, pad, clock_i, half, CLOCK_PHASE + k * period - UI / 2, period)
+              for k in (CLOCK_EDGES - 2, CLOCK_EDGES - 1)]
+    if abs(delays[1] - delays[0]) > 0.5e-12:
+        raise CharacteriseError(f"clock delay not settled: {delays[0] * 1e12:.2f} then {delays[1] * 1e12:.2f} ps")
+    last = CLOCK_PHASE + (CLOCK_EDGES - 1) * period - UI / 2
+    rise_i = rise_time(time, clock_i, 0.1 * corner.vdd, 0.9 * corner.vdd, half, last)
+    rise_ib = rise_time(time, clock_ib, 0.1 * corner.vdd, 0.9 * corner.vdd, half, last - UI)
+    return delays[1], rise_i, rise_ib
+
+
+def pulse_decks(corner, dfe_bare, codes):
+    channel = ROOT / "build" / "channel" / "channel.sp"
+    if not channel.exists():
+        raise CharacteriseError(f"missing channel {channel} (make channel)")
+    decks = []
+    for pole, mix in codes:
+        for amplitude in AMPLITUDES:
+            name = f"pulse_{key(pole, mix)}_{amplitude * 1e3:.0f}"
+            text, outputs = pulse_deck(corner, dfe_bare, channel, pole, mix, amplitude, f"{name}.dat")
+            decks.append((name, text, outputs))
+    return decks
+
+
+def pulse_result(corner, name):
+    table = read_table(corner.run_dir / f"{name}.dat", ["out"])
+    time, out = table[:, 0], table[:, 1]
+    if time[-1] < 0.999 * (PULSE_START + PULSE_RUN):
+        raise CharacteriseError(f"{name}: transient stopped at {time[-1]:g} s")
+    early = time <= PULSE_START + BASELINE_END
+    baseline = float(numpy.mean(out[early]))
+    if numpy.max(numpy.abs(out[early] - baseline)) > 2e-3:
+        raise CharacteriseError(f"{name}: the output moves before the pulse can arrive")
+    uniform = numpy.arange(0.0, PULSE_RUN, 0.5e-12)
+    return uniform, numpy.interp(uniform + PULSE_START, time, out) - baseline
+
+
+# the whole characterisation
+
+def characterise(corner):
+    started = clock.process_time()
+    DECK_CPU.clear()
+    dfe_bare = dfe_without_dacs(corner)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        thresholds = pool.submit(slicer_thresholds, corner, list(SLICER_CASES))
+        ac = front_end_response(corner, dfe_bare)
+        noise = pool.submit(front_end_noise, corner, dfe_bare)
+        frequency, response, admittance = ac
+        fit_band = admittance[0] <= 20e9
+        ohm, farad, fit_error = fit_pad_load(admittance[0][fit_band], admittance[1][fit_band])
+        boosts = {code: boost_db(frequency, response[key(*code)]) for code in model_params.CODES}
+        best, least = boost_extremes(boosts)
+        pulse_codes = [(0, 4)] + [code for code in (best, least) if code != (0, 4)]
+
+        draft = draft_params(corner, frequency, ohm, farad, response)
+        decks = pulse_decks(corner, dfe_bare, pulse_codes)
+        pulse_jobs = [pool.submit(run_deck, corner, name, text, outputs) for name, text, outputs in decks]
+        dac_error, dac_temp = dac_load_check(corner, dfe_bare)
+        taps = tap_step(corner, dfe_bare)
+        delay, rise_i, rise_ib = clock_path(corner, dfe_bare)
+        for job in pulse_jobs:
+            job.result()
+        noise_mv, noise_uv = noise.result()
+        found, rounds = thresholds.result()
+
+    figures = {}
+    info = ["slicer clocks held low in the front-end decks: each StrongARM sits in reset, the state in "
+            "which it loads the summer until its sampling edge, so the load is linear and fixed"]
+    gain_best = boosts[best]
+    info.append(f"pad load {ohm:.2f} ohm and {farad * 1e15:.1f} fF a side, fitted to 20 GHz, worst "
+                f"admittance error {100 * fit_error:.1f} %")
+    figures["pad_ohm_per_side"] = ohm
+    figures["pad_ff_per_side"] = farad * 1e15
+    figures["dac_load_ac_error_pct"] = 100 * dac_error
+    info.append(f"slicer DACs left off the front end: they move its response by {100 * dac_error:.2g} % "
+                f"at pole 0 mix 4 and {dac_temp:g} C")
+    if dac_error > 1e-3:
+        raise CharacteriseError(f"the slicer DACs move the front end by {100 * dac_error:.2g} %, "
+                                "too much to leave them off")
+    figures["dc_gain_db"] = gain_best[1]
+    figures["nyquist_gain_db"] = gain_best[2]
+    figures["boost_db"] = gain_best[0]
+    info.append(f"largest boost at pole {best[0]} mix {best[1]}, least at pole {least[0]} mix {least[1]} "
+                f"({boosts[least][0]:.2f} dB)")
+    reset = boosts[(0, 4)]
+    figures["boost_db_p0m4"] = reset[0]
+    figures["dc_gain_db_p0m4"] = reset[1]
+
+    entries = []
+    for pole, mix in pulse_codes:
+        runs = {amplitude: pulse_result(corner, f"pulse_{key(pole, mix)}_{amplitude * 1e3:.0f}")
+                for amplitude in AMPLITUDES}
+        time = runs[AMPLITUDES[0]][0]
+        model_time, model_v = model_pulse.pulse_response(draft, pole, mix)
+        ratio, gap, peak, model_peak = pulse_figures(time, runs[0.8][1], runs[0.4][1], model_time,
+                                                     model_v * AMPLITUDES[0] / model_pulse.TX_VOLT)
+        entries.append({"pole": pole, "mix": mix, "ratio_800_400": ratio, "ac_vs_tran_pct": gap})
+        figures[f"ratio_800_400_{key(pole, mix)}"] = ratio
+        figures[f"ac_vs_tran_pct_{key(pole, mix)}"] = gap
+        figures[f"pulse_peak_mv_{key(pole, mix)}"] = 1e3 * peak
+        figures[f"model_peak_mv_{key(pole, mix)}"] = 1e3 * model_peak
+
+    lsb, tap_residual = tap_lsb(taps)
+    figures["compression_pct_max"] = max(100 * (1 - entry["ratio_800_400"] / 2) for entry in entries)
+    info.append("large-signal pulses through build/channel/channel.sp at 800 and 400 mVppd, compared "
+                "with the pulse that model.pulse forms from the .ac response and the fitted pad load")
+
+    figures["tap_mv_per_lsb"] = 1e3 * lsb
+    figures["tap_fit_residual_mv"] = 1e3 * tap_residual
+
+    threshold_mv = {case: 1e3 * value for case, value in found.items()}
+    for case, value in threshold_mv.items():
+        figures[f"threshold_{case}_mv"] = value
+    trim_i = slope_per_lsb(threshold_mv["i_p16"], threshold_mv["i_0"], threshold_mv["i_m16"], "trim i")
+    trim_e = slope_per_lsb(threshold_mv["e_trim_p16"], threshold_mv["e_0"], threshold_mv["e_trim_m16"], "trim e")
+    margin = slope_per_lsb(threshold_mv["e_margin_p16"], threshold_mv["e_0"], threshold_mv["e_margin_m16"],
+                           "margin")
+    figures["trim_i_mv_per_lsb"] = trim_i
+    figures["trim_e_mv_per_lsb"] = trim_e
+    figures["margin_mv_per_lsb"] = margin
+    info.append(f"slicer thresholds by {rounds} bisection rounds; slicer Q is the circuit of slicer I "
+                f"(sa_slicer with slicer_trim), so its trim step is taken equal to I's")
+
+    figures["clock_delay_ps"] = 1e12 * delay
+    figures["slicer_clock_rise_i_ps"] = 1e12 * rise_i
+    figures["slicer_clock_rise_ib_ps"] = 1e12 * rise_ib
+    info.append(f"noise by .noise at all 32 codes on {NOISE_POINTS} points from 10 MHz to 40 GHz, "
+                "integrated by trapezoids")
+    figures["noise_rms_mv_max"] = max(noise_mv.values())
+    figures["noise_rms_mv_min"] = min(noise_mv.values())
+    figures["noise_rms_mv_p0m4"] = noise_mv[key(0, 4)]
+    figures["noise_input_rms_uv_p0m4"] = noise_uv[key(0, 4)]
+
+    result = dataclasses.replace(
+        draft,
+        large_signal=entries,
+        tap_mv_per_lsb=1e3 * lsb,
+        trim_mv_per_lsb={"i": trim_i, "q": trim_i, "e": trim_e},
+        margin_mv_per_lsb=margin,
+        clock_delay_s=delay,
+        noise_rms_mv=noise_mv,
+        noise_input_rms_uv=noise_uv,
+    )
+    cpu = clock.process_time() - started + sum(DECK_CPU.values())
+    groups = {}
+    for name, seconds in DECK_CPU.items():
+        group = re.match(r"slicer|pulse|[a-z_]+", name).group(0)
+        groups[group] = groups.get(group, 0.0) + seconds
+    info.append("CPU s by deck: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in groups.items()))
+    figures["characterise_cpu_s"] = cpu
+    return result, figures, info
+
+
+def slope_per_lsb(plus, zero, minus, what):
+    """mV per LSB from thresholds at +16, 0 and -16; a reversed or lopsided step fails."""
+    upper, lower = (plus - zero) / 16, (zero - minus) / 16
+    if upper <= 0 or lower <= 0:
+        raise CharacteriseError(f"{what}: threshold does not rise with the code "
+                                f"({upper:+.3f} and {lower:+.3f} mV a code)")
+    if abs(upper - lower) > 0.25 * (upper + lower):
+        raise CharacteriseError(f"{what}: steps above and below zero differ: {upper:.3f} and {lower:.3f} mV")
+    return (plus - minus) / 32
+
+
+def draft_params(corner, frequency, ohm, farad, response):
+    keys = model_params.KEYS
+    return model_params.Params(
+        corner=corner.name, process=corner.process, vdd=corner.vdd, temp_c=corner.temp_c,
+        res_scale=corner.res_scale, cap_scale=corner.cap_scale, wire_scale=corner.wire_scale, ui_s=UI,
+        front_end=model_params.FrontEnd(numpy.asarray(frequency), model_params.PadLoad(ohm, farad), response),
+        large_signal=[], tap_mv_per_lsb=1.0, trim_mv_per_lsb={"i": 1.0, "q": 1.0, "e": 1.0},
+        margin_mv_per_lsb=1.0, clock_delay_s=0.0, noise_rms_mv={k: 0.0 for k in keys},
+        noise_input_rms_uv={k: 0.0 for k in keys},
+        origin=f"model/characterise.py at corner {corner.name}, schematic leaves")
+
+
+def write_params(result, path):
+    """Save through a temporary file, so that a failure never leaves a partial file."""
+    path = pathlib.Path(path)
+    temporary = path.with_name(path.name + ".partial")
+    model_params.save(result, temporary)
+    model_params.load(temporary)
+    temporary.replace(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m model.characterise", description=__doc__)
+    parser.add_argument("--out", required=True, help="parameter file to write (JSON)")
+    parser.add_argument("--corner", help="corner name, from build/corners (tt, ss_hot_wire2x, ...)")
+    arguments = parser.parse_args(argv)
+    try:
+        corner = corner_setup(os.environ.get("SIGNOFF_CORNER") if os.environ.get("SIGNOFF_HEADER")
+                              else arguments.corner)
+        result, figures, info = characterise(corner)
+        for line in info:
+            print(f"# {line}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        if figures["characterise_cpu_s"] > CPU_BUDGET_S:
+            print(f"# characterisation took more than its {CPU_BUDGET_S:g} CPU s")
+        write_params(result, arguments.out)
+    except (CharacteriseError, model_params.ParamsError, OSError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    print(f"# parameters written to {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

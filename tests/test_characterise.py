@@ -1,0 +1,348 @@
+import math
+import pathlib
+
+import numpy
+import pytest
+
+from model import characterise as ch
+from model import params as model_params
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# ngspice output
+
+def test_table_known(tmp_path):
+    path = write(tmp_path / "a.dat", " time out\n 0.0 1.5e-3\n 1e-12 -2.0e-3\n")
+    table = ch.read_table(path, ["out"])
+    assert table[:, 1] == pytest.approx([1.5e-3, -2.0e-3])
+
+
+@pytest.mark.parametrize("text", [
+    " time out\n 0.0 1.5e-3\n 1e-12\n",                 # short row
+    " time out\n 0.0 1.5e-3\n 1e-12 ***\n",             # no number
+    " time out\n 0.0 nan\n",                             # not finite
+    " time other\n 0.0 1.0\n",                           # wrong column
+    " time\n 0.0\n",                                     # no column
+    " time out\n",                                       # no rows
+    "",
+])
+def test_table_garbled(tmp_path, text):
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_table(write(tmp_path / "a.dat", text), ["out"])
+
+
+def test_table_missing(tmp_path):
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_table(tmp_path / "none.dat", ["out"])
+
+
+def test_noise_table_short_row():
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_table(CASES / "characterise_noise_short_row.dat", ["onoise_spectrum", "inoise_spectrum"])
+
+
+def ac_file(path, frequency, gain, admittance):
+    lines = [" frequency h h y y"]
+    lines += [f" {f:.8e} {g.real:.8e} {g.imag:.8e} {y.real:.8e} {y.imag:.8e}"
+              for f, g, y in zip(frequency, gain, admittance)]
+    return write(path, "\n".join(lines) + "\n")
+
+
+def test_complex_and_grid(tmp_path):
+    frequency = ch.GRID_STEP * numpy.arange(1, ch.GRID_POINTS + 1)
+    gain = 0.5 * numpy.exp(-2j * math.pi * frequency * 30e-12)
+    admittance = 0.02 + 2j * math.pi * frequency * 2e-13
+    grid, (h, y) = ch.read_complex(ac_file(tmp_path / "ac.dat", frequency, gain, admittance), ["h", "y"])
+    ch.check_grid(grid, "ac.dat")
+    assert h[1000] == pytest.approx(gain[1000], rel=1e-6)
+    assert y[-1] == pytest.approx(admittance[-1], rel=1e-6)
+    with pytest.raises(ch.CharacteriseError):
+        ch.check_grid(numpy.delete(grid, 17), "ac.dat")
+    with pytest.raises(ch.CharacteriseError):
+        ch.check_grid(grid * 1.001, "ac.dat")
+
+
+def test_print_values():
+    assert ch.read_values(CASES / "characterise_print.txt", ["out"]) == {"out": pytest.approx(-5.58856e-2)}
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_values(CASES / "characterise_print_garbled.txt", ["out"])
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_values(CASES / "characterise_print.txt", ["out", "other"])
+
+
+def test_print_repeated(tmp_path):
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_values(write(tmp_path / "p.txt", "out = 1\nout = 2\n"), ["out"])
+
+
+def test_log_checks():
+    assert ch.log_problems((CASES / "characterise_clean.log").read_text()) == []
+    problems = ch.log_problems((CASES / "characterise_failed.log").read_text())
+    assert any("aborted" in line for line in problems)
+    assert any("no such vector" in line for line in problems)
+
+
+def test_header_figures():
+    text = (".include /models/7nm_SS.pm\n.temp -10\n.param vdd=0.665\n"
+            ".param res_scale=1.15\n.param cap_scale=1.1\n.param wire_scale=2.0\n")
+    figures = ch.header_figures(text)
+    assert figures["temp"] == -10 and figures["vdd"] == 0.665 and figures["wire_scale"] == 2.0
+    assert figures["process"] == "ss"
+    with pytest.raises(ch.CharacteriseError):
+        ch.header_figures(text + ".temp 25\n")
+
+
+# measurements
+
+@pytest.mark.parametrize("ohm, farad", [(50.0, 2e-13), (100.0, 1.5e-13), (25.0, 0.0)])
+def test_pad_fit(ohm, farad):
+    frequency = ch.GRID_STEP * numpy.arange(1, 2001)
+    admittance = 1 / ohm + 2j * math.pi * frequency * farad
+    fitted_ohm, fitted_farad, error = ch.fit_pad_load(frequency, admittance)
+    assert fitted_ohm == pytest.approx(ohm, rel=1e-6)
+    assert fitted_farad == pytest.approx(farad, rel=1e-6, abs=1e-20)
+    assert error < 1e-9
+
+
+def test_pad_fit_series_network():
+    # 50 ohm in series with 2 pF, beside 150 fF: near 50 ohm and 150 fF above a few GHz
+    frequency = ch.GRID_STEP * numpy.arange(1, 2001)
+    omega = 2 * math.pi * frequency
+    admittance = 1 / (50 + 1 / (1j * omega * 2e-12)) + 1j * omega * 150e-15
+    ohm, farad, error = ch.fit_pad_load(frequency[frequency > 2e9], admittance[frequency > 2e9])
+    assert ohm == pytest.approx(50, rel=0.1)
+    assert farad == pytest.approx(150e-15, rel=0.1)
+
+
+def test_pad_fit_refuses_negative():
+    frequency = ch.GRID_STEP * numpy.arange(1, 101)
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_pad_load(frequency, -0.02 + 0j * frequency)
+
+
+def test_boost():
+    frequency = ch.GRID_STEP * numpy.arange(1, ch.GRID_POINTS + 1)
+    response = numpy.where(frequency < 1e9, 0.25, 1.0) + 0j
+    boost, low, high = ch.boost_db(frequency, response)
+    assert boost == pytest.approx(20 * math.log10(4))
+    assert low == pytest.approx(20 * math.log10(0.25))
+    assert high == pytest.approx(0.0)
+
+
+def test_boost_extremes_both_orders():
+    boosts = {(0, 7): (15.6, -16.6, -1.0), (3, 0): (-1.1, -0.1, -1.2), (0, 4): (4.6, -5.4, -0.8)}
+    assert ch.boost_extremes(boosts) == ((0, 7), (3, 0))
+    assert ch.boost_extremes(dict(reversed(list(boosts.items())))) == ((0, 7), (3, 0))
+    with pytest.raises(ch.CharacteriseError):
+        ch.boost_extremes({})
+
+
+def test_noise_rms():
+    frequency = numpy.linspace(1e7, 4e10, 2000)
+    density = numpy.full_like(frequency, 10e-9)
+    assert ch.noise_rms(frequency, density) == pytest.approx(10e-9 * math.sqrt(4e10 - 1e7))
+    with pytest.raises(ch.CharacteriseError):
+        ch.noise_rms(frequency[::-1], density)
+    with pytest.raises(ch.CharacteriseError):
+        ch.noise_rms(frequency, -density)
+
+
+def tap_outputs(lsb, offset=1e-3):
+    return {(code, decision): offset - (2 * decision - 1) * code * lsb
+            for code in ch.TAP_CODES for decision in (0, 1)}
+
+
+def test_tap_lsb():
+    lsb, residual = ch.tap_lsb(tap_outputs(3.1e-3))
+    assert lsb == pytest.approx(3.1e-3)
+    assert residual < 1e-12
+
+
+def test_tap_sign_reversed():
+    with pytest.raises(ch.CharacteriseError):
+        ch.tap_lsb(tap_outputs(-3.1e-3))
+
+
+def test_tap_missing_decision():
+    outputs = tap_outputs(3e-3)
+    del outputs[(16, 0)]
+    with pytest.raises(ch.CharacteriseError):
+        ch.tap_lsb(outputs)
+
+
+def test_slope_per_lsb():
+    assert ch.slope_per_lsb(48.0, 0.0, -48.0, "trim") == pytest.approx(3.0)
+    with pytest.raises(ch.CharacteriseError):
+        ch.slope_per_lsb(-48.0, 0.0, 48.0, "trim")
+    with pytest.raises(ch.CharacteriseError):
+        ch.slope_per_lsb(48.0, 0.0, -10.0, "trim")
+
+
+def comparator(thresholds, calls=None):
+    def evaluate(levels):
+        if calls is not None:
+            calls.append(len(levels))
+        return {case: level >= thresholds[case if isinstance(case, str) else case[0]]
+                for case, level in levels.items()}
+    return evaluate
+
+
+def test_bisection_known():
+    thresholds = {"a": 3.3e-3, "b": -12.7e-3, "c": 47.9e-3}
+    calls = []
+    found = ch.bisect_thresholds(comparator(thresholds, calls), {"a": 0.0, "b": 0.0, "c": 44.8e-3},
+                                 8e-3, 1e-4)
+    for case, value in thresholds.items():
+        assert found[case] == pytest.approx(value, abs=1e-4)
+    assert len(calls) < 12
+
+
+def test_bisection_inverted():
+    def evaluate(levels):
+        return {case: level < 0.0 for case, level in levels.items()}
+    with pytest.raises(ch.CharacteriseError):
+        ch.bisect_thresholds(evaluate, {"a": 0.0}, 8e-3, 1e-4)
+
+
+def test_bisection_out_of_reach():
+    with pytest.raises(ch.CharacteriseError):
+        ch.bisect_thresholds(comparator({"a": 5.0}), {"a": 0.0}, 8e-3, 1e-4)
+
+
+def square(time, first_rise, period, edge, invert=False):
+    phase = numpy.mod(time - first_rise + edge / 2, period)
+    rising = numpy.clip(phase / edge, 0, 1)
+    falling = numpy.clip((phase - period / 2) / edge, 0, 1)
+    value = numpy.where(time < first_rise - edge / 2, 0.0, rising - falling)
+    return 0.7 * (1 - value if invert else value)
+
+
+def test_edge_delay_known():
+    time = numpy.arange(0, 600e-12, 0.25e-12)
+    source = square(time, 100e-12, 160e-12, 25e-12)
+    target = square(time, 122.5e-12, 160e-12, 12e-12)
+    delay = ch.edge_delay(time, source, target, 0.35, 180e-12, 160e-12)
+    assert delay == pytest.approx(22.5e-12, abs=0.1e-12)
+
+
+def test_edge_delay_swapped():
+    time = numpy.arange(0, 600e-12, 0.25e-12)
+    source = square(time, 100e-12, 160e-12, 25e-12)
+    target = square(time, 122.5e-12, 160e-12, 12e-12, invert=True)
+    with pytest.raises(ch.CharacteriseError):
+        ch.edge_delay(time, source, target, 0.35, 180e-12, 160e-12)
+
+
+def test_edge_delay_too_long():
+    time = numpy.arange(0, 800e-12, 0.25e-12)
+    source = square(time, 100e-12, 160e-12, 25e-12)
+    target = square(time, 185e-12, 160e-12, 12e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.edge_delay(time, source, target, 0.35, 50e-12, 160e-12)
+
+
+def test_rise_time_known():
+    time = numpy.arange(0, 400e-12, 0.1e-12)
+    value = square(time, 100e-12, 160e-12, 20e-12)
+    assert ch.rise_time(time, value, 0.07, 0.63, 0.35, 0.0) == pytest.approx(16e-12, abs=0.1e-12)
+
+
+def test_rise_time_with_foot_bump():
+    time = numpy.arange(0, 400e-12, 0.1e-12)
+    value = square(time, 100e-12, 160e-12, 20e-12)
+    value = value + 0.1 * numpy.exp(-((time - 60e-12) / 3e-12) ** 2)
+    assert ch.rise_time(time, value, 0.07, 0.63, 0.35, 0.0) == pytest.approx(16e-12, abs=0.1e-12)
+
+
+def test_pulse_figures():
+    time = numpy.arange(0, 3e-9, 0.5e-12)
+    pulse = 0.13 * numpy.exp(-((time - 2.1e-9) / 40e-12) ** 2)
+    ratio, gap, peak, model_peak = ch.pulse_figures(time, pulse, 0.5 * pulse, time, pulse / 0.95)
+    assert ratio == pytest.approx(2.0)
+    assert gap == pytest.approx(5.0, abs=0.01)
+    assert peak == pytest.approx(0.13, rel=1e-3)
+    ratio, _, _, _ = ch.pulse_figures(time, 0.9 * pulse, 0.5 * pulse, time, pulse)
+    assert ratio == pytest.approx(1.8)
+    # the worst gap, whichever side of the model it lies
+    _, gap, _, _ = ch.pulse_figures(time, pulse, 0.5 * pulse, time, pulse * 1.1)
+    assert gap == pytest.approx(100 * 0.1 / 1.1, abs=0.01)
+    with pytest.raises(ch.CharacteriseError):
+        ch.pulse_figures(time, -pulse, pulse, time, pulse)
+
+
+# decks
+
+def test_dfe_without_dacs(tmp_path):
+    corner = ch.Corner("tt", "tt", tmp_path / "h", tmp_path / "c", tmp_path, 0.7, 25.0, 1.0, 1.0, 1.0)
+    text = ch.dfe_without_dacs(corner).read_text()
+    assert ".subckt dfe_bare " in text
+    assert "slicer_trim" not in text and "margin_dac" not in text
+    assert text.count("sa_slicer") == 4
+
+
+def test_slicer_nodesets():
+    values = {"inp_s0": 0.55, "xslicer_s0.outp": 0.7, "vdd": 0.7, "n.xslicer_s0.n1#t": 0.3,
+              "inp_s1": 0.5}
+    lines = ch.slicer_nodesets(values, {"s0l": "s0", "s0h": "s0"})
+    assert ".nodeset v(inp_s0l)=5.500000e-01" in lines
+    assert ".nodeset v(xslicer_s0h.outp)=7.000000e-01" in lines
+    assert ".nodeset v(vdd)=7.000000e-01" in lines
+    assert not any("#" in line or "s1" in line for line in lines)
+
+
+def test_code_alters():
+    lines = ch.code_alters(0.7, 2, 5)
+    assert lines == ["alter vpole0 dc = 0", "alter vpole1 dc = 0.7", "alter vmix0 dc = 0.7",
+                     "alter vmix1 dc = 0", "alter vmix2 dc = 0.7"]
+
+
+def test_write_params_is_whole(tmp_path):
+    target = tmp_path / "tt.json"
+    ch.write_params(model_params.example("tt"), target)
+    assert model_params.load(target).corner == "tt"
+    broken = model_params.example("tt")
+    broken.tap_mv_per_lsb = float("nan")
+    with pytest.raises(ValueError):
+        ch.write_params(broken, tmp_path / "broken.json")
+    assert not (tmp_path / "broken.json").exists()
+
+
+# runner, on a two-resistor deck
+
+def divider_deck(control):
+    return "\n".join(["* divider", "v1 in 0 1", "r1 in out 1k", "r2 out 0 1k", ".control", *control,
+                      ".endc", ".end"]) + "\n"
+
+
+def bare_corner(tmp_path):
+    return ch.Corner("tt", "tt", tmp_path / "h", tmp_path / "c", tmp_path, 0.7, 25.0, 1.0, 1.0, 1.0)
+
+
+def test_run_deck_passes(tmp_path):
+    corner = bare_corner(tmp_path)
+    ch.run_deck(corner, "divider", divider_deck(["op", "print v(out) > out.txt", f"echo {ch.END_MARK}"]),
+                ["out.txt"])
+    assert ch.read_values(tmp_path / "out.txt", ["v(out)"])["v(out)"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("control", [
+    ["op", "print v(out) > out.txt"],                                   # no end mark
+    ["op", f"echo {ch.END_MARK}"],                                      # no output file
+])
+def test_run_deck_fails(tmp_path, control):
+    with pytest.raises(ch.CharacteriseError):
+        ch.run_deck(bare_corner(tmp_path), "divider", divider_deck(control), ["out.txt"])
+
+
+def test_missing_vector_fails(tmp_path):
+    # ngspice writes its complaint into the redirected file and exits 0, so the parser catches it
+    with pytest.raises(ch.CharacteriseError):
+        ch.run_deck(bare_corner(tmp_path), "divider",
+                    divider_deck(["op", "print v(nowhere) > out.txt", f"echo {ch.END_MARK}"]), ["out.txt"])
+        ch.read_values(tmp_path / "out.txt", ["v(nowhere)"])
