@@ -42,7 +42,8 @@ def echo(name, lines):
 def characterise(run_dir, corner=None):
     """model.characterise at signoff's corner, or at a corner of build/corners when run by hand."""
     output = run_dir / "params.json"
-    argv = [sys.executable, "-m", "model.characterise", "--out", str(output)]
+    argv = [sys.executable, "-m", "model.characterise", "--out", str(output),
+            "--run-dir", str(run_dir / "characterise")]
     if not os.environ.get("SIGNOFF_HEADER"):
         argv += ["--corner", corner]
     echo("characterise", run_step("characterise", argv, run_dir))
@@ -60,9 +61,11 @@ def train(params_path, run_dir):
     missing = [name for name in CODE_NAMES if name not in codes]
     if missing:
         raise RuntimeError(f"the trained codes lack {' '.join(missing)}")
+    # after a failed calibration or scan the controller keeps the codes it holds, and so does the lane
     for flag in ("cal_fail", "scan_fail"):
-        if codes.get(flag):
-            raise RuntimeError(f"training ended with {flag}: the lane has no trained codes")
+        if flag not in codes:
+            raise RuntimeError(f"the training result lacks {flag}")
+        print(f"{flag} = {int(codes[flag])}")
     return {name: int(codes[name]) for name in CODE_NAMES}
 
 

@@ -96,17 +96,20 @@ def header_figures(text):
     return figures
 
 
-def corner_setup(name):
+def corner_setup(name, work_dir=None):
     """Header, leaves and run folder: signoff's when it runs us, else the project's build."""
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
-    if signoff:
-        run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "characterise"
-    else:
+    if not signoff:
         if not name:
             raise CharacteriseError("no corner: give --corner outside signoff")
-        run_dir = ROOT / "build" / "runs" / f"characterise-{name}"
         if not (ROOT / "build" / "corners" / f"{name}.spice").exists():
             raise CharacteriseError(f"no corner header build/corners/{name}.spice (make corners)")
+    if work_dir:
+        run_dir = pathlib.Path(work_dir)
+    elif signoff:
+        run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "characterise"
+    else:
+        run_dir = ROOT / "build" / "runs" / f"characterise-{name}"
     run_dir.mkdir(parents=True, exist_ok=True)
     arguments = argparse.Namespace(corner=name, run_dir=str(run_dir), leaves=[], keep=[])
     corner, header, cells, vdd, _ = lane.corner_inputs(arguments)
@@ -1001,10 +1004,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model.characterise", description=__doc__)
     parser.add_argument("--out", required=True, help="parameter file to write (JSON)")
     parser.add_argument("--corner", help="corner name, from build/corners (tt, ss_hot_wire2x, ...)")
+    parser.add_argument("--run-dir", help="folder for the decks (default: build/runs/characterise-CORNER, "
+                                          "or $SIGNOFF_DIR/characterise under signoff)")
     arguments = parser.parse_args(argv)
     try:
         corner = corner_setup(os.environ.get("SIGNOFF_CORNER") if os.environ.get("SIGNOFF_HEADER")
-                              else arguments.corner)
+                              else arguments.corner, arguments.run_dir)
         result, figures, info = characterise(corner)
         for line in info:
             print(f"# {line}")

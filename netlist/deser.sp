@@ -3,8 +3,9 @@
 * di and de change 20 to 45 ps after ck_i rises and hold until the next rise, so the I and E
 * registers shift on dck_ib, which rises about 105 ps after ck_i (half a period plus the
 * longer clk_buf chain), in the middle of that window. dq follows ck_ib in the same way, so the
-* Q register shifts on dck_i. ld_q is ld_i retimed on dck_ib: Q loads 80 ps after I and E, so
-* each odd bit is the Q sample taken one UI after the even bit below it.
+* Q register shifts on dck_i. ld_i is launched on dck_ib a whole cycle before the edge that loads
+* I and E, and ld_q is ld_i retimed on dck_i: Q loads 80 ps after I and E, so each odd bit is
+* the Q sample taken one UI after the even bit below it.
 .subckt deser dck_i dck_ib di de dq
 + data0 data1 data2 data3 data4 data5 data6 data7
 + data8 data9 data10 data11 data12 data13 data14 data15

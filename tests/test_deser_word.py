@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches.blocks.deser_word import (
-    FIRST_EDGE, OUTPUTS, PERIOD, CheckError, check, read_waves, sent_bits, stimulus,
+    FIRST_EDGE, OUTPUTS, PERIOD, CheckError, check, load_timing, read_waves, sent_bits, stimulus,
 )
 
 VDD = 0.7
@@ -165,3 +165,73 @@ def test_stimulus_follows_the_slicer_timing():
             level = 1 if stop[1] == "{vdd}" else 0
             assert bits[edge] == level
             assert bits[edge - 1] != level
+
+
+IB_FIRST = 3.0e-9
+
+
+def load_waves(setups_i=(130e-12,), holds_i=(25e-12,), setup_q=120e-12, hold_q=30e-12):
+    """dck_ib rising at IB_FIRST + k*PERIOD, dck_i half a period later; one ld_i and one ld_q pulse a word."""
+    time = np.arange(0.0, STOP, STEP)
+    waves = {"time": time}
+    waves["dck_ib"] = clock_wave(time, IB_FIRST, PERIOD)
+    waves["dck_i"] = clock_wave(time, IB_FIRST + PERIOD / 2, PERIOD)
+    loads_i = IB_FIRST + 8 * PERIOD * np.arange(1, 1 + len(setups_i))
+    changes, values = [], []
+    for edge, setup, hold in zip(loads_i, setups_i, holds_i):
+        changes += [edge - setup, edge + hold]
+        values += [VDD, 0.0]
+    waves["ld_i"] = ramp_wave(time, changes, values)
+    changes, values = [], []
+    for edge in loads_i + PERIOD / 2:
+        changes += [edge - setup_q, edge + hold_q]
+        values += [VDD, 0.0]
+    waves["ld_q"] = ramp_wave(time, changes, values)
+    return waves
+
+
+def test_load_timing_known_answer():
+    timing = load_timing(load_waves(), VDD)
+    assert timing.setup_i == pytest.approx(130e-12, abs=1e-12)
+    assert timing.hold_i == pytest.approx(25e-12, abs=1e-12)
+    assert timing.setup_q == pytest.approx(120e-12, abs=1e-12)
+    assert timing.hold_q == pytest.approx(30e-12, abs=1e-12)
+    assert timing.loads == 1
+
+
+@pytest.mark.parametrize("setups, holds", [
+    ((140e-12, 110e-12), (20e-12, 35e-12)),
+    ((110e-12, 140e-12), (35e-12, 20e-12)),
+])
+def test_load_timing_takes_the_worst_load(setups, holds):
+    timing = load_timing(load_waves(setups_i=setups, holds_i=holds), VDD)
+    assert timing.setup_i == pytest.approx(110e-12, abs=1e-12)
+    assert timing.hold_i == pytest.approx(20e-12, abs=1e-12)
+    assert timing.loads == 2
+
+
+def test_late_load_window_reads_short_setup_and_long_hold():
+    # the old placement: ld_i rises 55 ps before the loading edge and falls 105 ps after it
+    timing = load_timing(load_waves(setups_i=(55e-12,), holds_i=(105e-12,)), VDD)
+    assert timing.setup_i == pytest.approx(55e-12, abs=1e-12)
+    assert timing.hold_i == pytest.approx(105e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("setup, hold", [(200e-12, 25e-12), (20e-12, -10e-12)])
+def test_load_window_on_two_or_no_edges_fails(setup, hold):
+    with pytest.raises(CheckError):
+        load_timing(load_waves(setups_i=(setup,), holds_i=(hold,)), VDD)
+
+
+def test_missing_load_trace_fails():
+    waves = load_waves()
+    del waves["ld_q"]
+    with pytest.raises(CheckError):
+        load_timing(waves, VDD)
+
+
+def test_no_load_after_settling_fails():
+    waves = load_waves()
+    waves["ld_i"] = np.zeros_like(waves["time"])
+    with pytest.raises(CheckError):
+        load_timing(waves, VDD)

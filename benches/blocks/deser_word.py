@@ -199,6 +199,56 @@ def check(waves: dict, sent: Sent, vdd: float, tdi: float, settle: float = SETTL
     )
 
 
+@dataclass(frozen=True)
+class LoadTiming:
+    setup_i: float
+    hold_i: float
+    setup_q: float
+    hold_q: float
+    loads: int
+
+
+def load_timing(waves: dict, vdd: float, settle: float = SETTLE) -> LoadTiming:
+    """Worst placement of the load windows around their loading edges after settling.
+
+    Each ld pulse must contain exactly one rising edge of the clock of its registers (dck_ib for
+    ld_i, dck_i for ld_q). Setup is that edge less the pulse's rising 50 % crossing, hold is the
+    falling crossing less the edge.
+    """
+    missing = [name for name in ("time", "dck_i", "dck_ib", "ld_i", "ld_q") if name not in waves]
+    if missing:
+        raise CheckError(f"waveforms lack {', '.join(missing)}")
+    time = waves["time"]
+    level = vdd / 2
+    worst = {}
+    counts = []
+    for load, clock in (("ld_i", "dck_ib"), ("ld_q", "dck_i")):
+        rises = crossings(time, waves[load], level, rising=True)
+        falls = crossings(time, waves[load], level, rising=False)
+        edges = crossings(time, waves[clock], level, rising=True)
+        setups, holds = [], []
+        for rise in rises[rises >= settle]:
+            after = falls[falls > rise]
+            if not after.size:
+                continue
+            inside = edges[(edges > rise) & (edges < after[0])]
+            if inside.size != 1:
+                raise CheckError(f"{load} pulse at {rise * 1e12:.1f} ps spans {inside.size} {clock} edges")
+            setups.append(inside[0] - rise)
+            holds.append(after[0] - inside[0])
+        if not setups:
+            raise CheckError(f"no whole {load} pulse after settling")
+        worst[load] = (min(setups), min(holds))
+        counts.append(len(setups))
+    return LoadTiming(
+        setup_i=float(worst["ld_i"][0]),
+        hold_i=float(worst["ld_i"][1]),
+        setup_q=float(worst["ld_q"][0]),
+        hold_q=float(worst["ld_q"][1]),
+        loads=min(counts),
+    )
+
+
 def figures(log: Path) -> dict:
     values = {}
     for line in log.read_text().splitlines():
@@ -235,7 +285,9 @@ def main(argv=None) -> int:
 
     values = figures(run / "run.log")
     try:
-        verdict = check(read_waves(run / "deser_word.dat"), sent, values["vdd_v"], values["tdi_ps"] * 1e-12)
+        waves = read_waves(run / "deser_word.dat")
+        verdict = check(waves, sent, values["vdd_v"], values["tdi_ps"] * 1e-12)
+        load = load_timing(waves, values["vdd_v"])
     except (CheckError, KeyError) as error:
         print(f"deser_word: {error}", file=sys.stderr)
         return 1
@@ -248,6 +300,11 @@ def main(argv=None) -> int:
     print(f"word_hold_ps = {verdict.hold * 1e12:.1f}")
     print(f"tcq_out_min_ps = {verdict.tcq_min * 1e12:.1f}")
     print(f"tcq_out_max_ps = {verdict.tcq_max * 1e12:.1f}")
+    print(f"loads_timed = {load.loads}")
+    print(f"ld_i_setup_ps = {load.setup_i * 1e12:.1f}")
+    print(f"ld_i_hold_ps = {load.hold_i * 1e12:.1f}")
+    print(f"ld_q_setup_ps = {load.setup_q * 1e12:.1f}")
+    print(f"ld_q_hold_ps = {load.hold_q * 1e12:.1f}")
     return 0 if verdict.word_errors == 0 else 2
 
 

@@ -14,7 +14,8 @@ rckp sckp ckp 50
 rckn sckn ckn 50
 xbuf ckp ckn ck_i ck_ib dck_i dck_ib vdd_clk 0 clk_buf
 
-* two slicer clock pins on each phase
+* 3 fF stands in for the two slicers of each phase to keep the run short. The slicer-like
+* inputs follow ck_i, which the real load (clk_buf.sp) delays by under 2 ps more.
 cck_i ck_i 0 3f
 cck_ib ck_ib 0 3f
 
@@ -83,7 +84,9 @@ let des_power_uw = -i_des*vdd_v*1e6
 echo "clk_power_uw = $&clk_power_uw"
 echo "des_power_uw = $&des_power_uw"
 
-wrdata deser_word.dat v(word_clk) v(dck_i) v(dck_ib) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7)
+let ld_i = v(xdes.ld_i)
+let ld_q = v(xdes.ld_q)
+wrdata deser_word.dat v(word_clk) v(dck_i) v(dck_ib) ld_i ld_q v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7)
 echo deser_word_done
 .endc
 .end

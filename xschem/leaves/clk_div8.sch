@@ -401,16 +401,17 @@ C {lab_pin.sym} 1380 -600 0 0 {name=l lab=ck_ib}
 C {lab_pin.sym} 1420 -570 0 1 {name=l lab=es}
 C {lab_pin.sym} 1420 -600 0 1 {name=l lab=vss}
 T {feedback TG, min} 1370 -670 0 0 0.15 0.15 {}
-T {load flop on I, takes the decode of state 0000 so ld_i is high for the count after it} -100 -500 0 0 0.2 0.2 {}
+T {load flop on IB: ld_i rises a whole cycle before the IB edge that loads I and E, and falls just after it} -100 -500 0 0 0.2 0.2 {}
+T {The decode of state 0000 reaches this flop half a cycle after the count changes. We accept that half-cycle path so that ld_i opens a whole cycle, not half of one, before the loading edge.} -100 -470 0 0 0.15 0.15 {}
 C {pfet.sym} 0 -400 0 0 {name=N65 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 -430 0 1 {name=l lab=ldd}
-C {lab_pin.sym} -20 -400 0 0 {name=l lab=ck_i}
+C {lab_pin.sym} -20 -400 0 0 {name=l lab=ck_ib}
 C {lab_pin.sym} 20 -370 0 1 {name=l lab=im}
 C {lab_pin.sym} 20 -400 0 1 {name=l lab=vdd}
 T {input TG, min} -30 -470 0 0 0.15 0.15 {}
 C {nfet.sym} 0 -200 0 0 {name=N66 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 -230 0 1 {name=l lab=ldd}
-C {lab_pin.sym} -20 -200 0 0 {name=l lab=ck_ib}
+C {lab_pin.sym} -20 -200 0 0 {name=l lab=ck_i}
 C {lab_pin.sym} 20 -170 0 1 {name=l lab=im}
 C {lab_pin.sym} 20 -200 0 1 {name=l lab=vss}
 T {input TG, min} -30 -270 0 0 0.15 0.15 {}
@@ -440,25 +441,25 @@ C {lab_pin.sym} 420 -200 0 1 {name=l lab=vss}
 T {keeper inv, min} 370 -270 0 0 0.15 0.15 {}
 C {pfet.sym} 600 -400 0 0 {name=N71 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 620 -430 0 1 {name=l lab=imf}
-C {lab_pin.sym} 580 -400 0 0 {name=l lab=ck_ib}
+C {lab_pin.sym} 580 -400 0 0 {name=l lab=ck_i}
 C {lab_pin.sym} 620 -370 0 1 {name=l lab=im}
 C {lab_pin.sym} 620 -400 0 1 {name=l lab=vdd}
 T {feedback TG, min} 570 -470 0 0 0.15 0.15 {}
 C {nfet.sym} 600 -200 0 0 {name=N72 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 620 -230 0 1 {name=l lab=imf}
-C {lab_pin.sym} 580 -200 0 0 {name=l lab=ck_i}
+C {lab_pin.sym} 580 -200 0 0 {name=l lab=ck_ib}
 C {lab_pin.sym} 620 -170 0 1 {name=l lab=im}
 C {lab_pin.sym} 620 -200 0 1 {name=l lab=vss}
 T {feedback TG, min} 570 -270 0 0 0.15 0.15 {}
 C {pfet.sym} 800 -400 0 0 {name=N73 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 -430 0 1 {name=l lab=imb}
-C {lab_pin.sym} 780 -400 0 0 {name=l lab=ck_ib}
+C {lab_pin.sym} 780 -400 0 0 {name=l lab=ck_i}
 C {lab_pin.sym} 820 -370 0 1 {name=l lab=is}
 C {lab_pin.sym} 820 -400 0 1 {name=l lab=vdd}
 T {slave TG, min} 770 -470 0 0 0.15 0.15 {}
 C {nfet.sym} 800 -200 0 0 {name=N74 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 -230 0 1 {name=l lab=imb}
-C {lab_pin.sym} 780 -200 0 0 {name=l lab=ck_i}
+C {lab_pin.sym} 780 -200 0 0 {name=l lab=ck_ib}
 C {lab_pin.sym} 820 -170 0 1 {name=l lab=is}
 C {lab_pin.sym} 820 -200 0 1 {name=l lab=vss}
 T {slave TG, min} 770 -270 0 0 0.15 0.15 {}
@@ -488,26 +489,26 @@ C {lab_pin.sym} 1220 -200 0 1 {name=l lab=vss}
 T {keeper inv, min} 1170 -270 0 0 0.15 0.15 {}
 C {pfet.sym} 1400 -400 0 0 {name=N79 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1420 -430 0 1 {name=l lab=lif}
-C {lab_pin.sym} 1380 -400 0 0 {name=l lab=ck_i}
+C {lab_pin.sym} 1380 -400 0 0 {name=l lab=ck_ib}
 C {lab_pin.sym} 1420 -370 0 1 {name=l lab=is}
 C {lab_pin.sym} 1420 -400 0 1 {name=l lab=vdd}
 T {feedback TG, min} 1370 -470 0 0 0.15 0.15 {}
 C {nfet.sym} 1400 -200 0 0 {name=N80 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1420 -230 0 1 {name=l lab=lif}
-C {lab_pin.sym} 1380 -200 0 0 {name=l lab=ck_ib}
+C {lab_pin.sym} 1380 -200 0 0 {name=l lab=ck_i}
 C {lab_pin.sym} 1420 -170 0 1 {name=l lab=is}
 C {lab_pin.sym} 1420 -200 0 1 {name=l lab=vss}
 T {feedback TG, min} 1370 -270 0 0 0.15 0.15 {}
-T {ld_i retimed on IB for the Q register} -100 -100 0 0 0.2 0.2 {}
+T {ld_i retimed on I for the Q register, which loads on the I edge 80 ps after I and E} -100 -100 0 0 0.2 0.2 {}
 C {pfet.sym} 0 0 0 0 {name=N81 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l lab=ld_i}
-C {lab_pin.sym} -20 0 0 0 {name=l lab=ck_ib}
+C {lab_pin.sym} -20 0 0 0 {name=l lab=ck_i}
 C {lab_pin.sym} 20 30 0 1 {name=l lab=qm}
 C {lab_pin.sym} 20 0 0 1 {name=l lab=vdd}
 T {input TG, min} -30 -70 0 0 0.15 0.15 {}
 C {nfet.sym} 0 200 0 0 {name=N82 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 170 0 1 {name=l lab=ld_i}
-C {lab_pin.sym} -20 200 0 0 {name=l lab=ck_i}
+C {lab_pin.sym} -20 200 0 0 {name=l lab=ck_ib}
 C {lab_pin.sym} 20 230 0 1 {name=l lab=qm}
 C {lab_pin.sym} 20 200 0 1 {name=l lab=vss}
 T {input TG, min} -30 130 0 0 0.15 0.15 {}
@@ -537,25 +538,25 @@ C {lab_pin.sym} 420 200 0 1 {name=l lab=vss}
 T {keeper inv, min} 370 130 0 0 0.15 0.15 {}
 C {pfet.sym} 600 0 0 0 {name=N87 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 620 -30 0 1 {name=l lab=qmf}
-C {lab_pin.sym} 580 0 0 0 {name=l lab=ck_i}
+C {lab_pin.sym} 580 0 0 0 {name=l lab=ck_ib}
 C {lab_pin.sym} 620 30 0 1 {name=l lab=qm}
 C {lab_pin.sym} 620 0 0 1 {name=l lab=vdd}
 T {feedback TG, min} 570 -70 0 0 0.15 0.15 {}
 C {nfet.sym} 600 200 0 0 {name=N88 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 620 170 0 1 {name=l lab=qmf}
-C {lab_pin.sym} 580 200 0 0 {name=l lab=ck_ib}
+C {lab_pin.sym} 580 200 0 0 {name=l lab=ck_i}
 C {lab_pin.sym} 620 230 0 1 {name=l lab=qm}
 C {lab_pin.sym} 620 200 0 1 {name=l lab=vss}
 T {feedback TG, min} 570 130 0 0 0.15 0.15 {}
 C {pfet.sym} 800 0 0 0 {name=N89 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 -30 0 1 {name=l lab=qmb}
-C {lab_pin.sym} 780 0 0 0 {name=l lab=ck_i}
+C {lab_pin.sym} 780 0 0 0 {name=l lab=ck_ib}
 C {lab_pin.sym} 820 30 0 1 {name=l lab=qs}
 C {lab_pin.sym} 820 0 0 1 {name=l lab=vdd}
 T {slave TG, min} 770 -70 0 0 0.15 0.15 {}
 C {nfet.sym} 800 200 0 0 {name=N90 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 170 0 1 {name=l lab=qmb}
-C {lab_pin.sym} 780 200 0 0 {name=l lab=ck_ib}
+C {lab_pin.sym} 780 200 0 0 {name=l lab=ck_i}
 C {lab_pin.sym} 820 230 0 1 {name=l lab=qs}
 C {lab_pin.sym} 820 200 0 1 {name=l lab=vss}
 T {slave TG, min} 770 130 0 0 0.15 0.15 {}
@@ -585,13 +586,13 @@ C {lab_pin.sym} 1220 200 0 1 {name=l lab=vss}
 T {keeper inv, min} 1170 130 0 0 0.15 0.15 {}
 C {pfet.sym} 1400 0 0 0 {name=N95 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1420 -30 0 1 {name=l lab=lqf}
-C {lab_pin.sym} 1380 0 0 0 {name=l lab=ck_ib}
+C {lab_pin.sym} 1380 0 0 0 {name=l lab=ck_i}
 C {lab_pin.sym} 1420 30 0 1 {name=l lab=qs}
 C {lab_pin.sym} 1420 0 0 1 {name=l lab=vdd}
 T {feedback TG, min} 1370 -70 0 0 0.15 0.15 {}
 C {nfet.sym} 1400 200 0 0 {name=N96 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1420 170 0 1 {name=l lab=lqf}
-C {lab_pin.sym} 1380 200 0 0 {name=l lab=ck_i}
+C {lab_pin.sym} 1380 200 0 0 {name=l lab=ck_ib}
 C {lab_pin.sym} 1420 230 0 1 {name=l lab=qs}
 C {lab_pin.sym} 1420 200 0 1 {name=l lab=vss}
 T {feedback TG, min} 1370 130 0 0 0.15 0.15 {}
