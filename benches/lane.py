@@ -386,11 +386,6 @@ def sampling_phase(centre_s, clock_delay_s):
     return phase + 2 * UI if phase < CLOCK_EDGE_2080 else phase
 
 
-def e_threshold_mv(params, codes):
-    """Slicer E's threshold set by its margin and trim codes, from the characterised steps."""
-    return codes["margin"] * params.margin_mv_per_lsb + codes["trim_e"] * params.trim_mv_per_lsb["e"]
-
-
 def model_summer(params, codes, run, skew, centre_s):
     """The model's summer waveform for the bench's own bits, as a function of lane time."""
     from model import pulse
@@ -437,6 +432,8 @@ def main():
     phase = sampling_phase(eye.centre_s, params.clock_delay_s)
     print(f"clock_delay_ps = {params.clock_delay_s * 1e12:.6g}")
     print(f"sampling_phase_ps = {phase * 1e12:.6g}")
+    e_threshold = training.threshold_mv(run_dir / "model", args.corner, "e", codes["trim_e"], codes["margin"])
+    print(f"e_threshold_mv = {e_threshold:.6g}")
     codes = dict(codes, cal_en=0)
 
     own = {pathlib.Path(path).name: pathlib.Path(path) for path in args.level}
@@ -457,7 +454,7 @@ def main():
           "bias nodes from bias_gen at the corner")
     deck, run = build_deck(corner, header, cells, levels, vdd, phase, codes, skew, initial=initial,
                            max_step=max_step)
-    run["e_threshold_mv"] = e_threshold_mv(params, codes)
+    run["e_threshold_mv"] = e_threshold
     (run_dir / "lane.json").write_text(json.dumps(run))
     lane_cpu += run_ngspice(run_dir, deck)
     check_run_length(run_dir / "lane.dat", run_dir)

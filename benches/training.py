@@ -50,6 +50,20 @@ def characterise(run_dir, corner=None):
     return model_params.load(output)
 
 
+def threshold_mv(run_dir, corner, slicer, trim, margin):
+    """A slicer's threshold at its trained codes, by characterisation's bisection at the corner."""
+    argv = [sys.executable, "-m", "model.characterise", "--threshold", f"{slicer},{trim},{margin}",
+            "--run-dir", str(run_dir / f"threshold_{slicer}")]
+    if not os.environ.get("SIGNOFF_HEADER"):
+        argv += ["--corner", corner]
+    lines = run_step(f"threshold_{slicer}", argv, run_dir)
+    echo(f"threshold_{slicer}", lines)
+    values = [line.split("=", 1)[1] for line in lines if line.startswith("threshold_mv =")]
+    if len(values) != 1:
+        raise RuntimeError(f"the threshold run printed {len(values)} thresholds, not one")
+    return float(values[0])
+
+
 def train(params_path, run_dir):
     """rx_ctrl in Icarus around the model until train_done; returns the codes it applied."""
     codes_path = run_dir / "codes.json"

@@ -805,6 +805,14 @@ def slicer_thresholds(corner, cases):
     return bisect_thresholds(evaluate, guesses, THRESHOLD_WIDTH, THRESHOLD_RESOLUTION), len(rounds)
 
 
+def threshold_at(corner, slicer, trim, margin):
+    """Threshold (V) of slicer I or E at one trim and margin code, by the same bisection."""
+    case = f"{slicer}_at"
+    SLICER_CASES[case] = (slicer, trim, margin)
+    found, rounds = slicer_thresholds(corner, [case])
+    return found[case], rounds
+
+
 def clock_path(corner, dfe_bare):
     text, outputs = clock_deck(corner, dfe_bare)
     run_deck(corner, "clock_path", text, outputs)
@@ -849,6 +857,31 @@ def pulse_result(corner, name):
         raise CharacteriseError(f"{name}: the output moves before the pulse can arrive")
     uniform = numpy.arange(0.0, PULSE_RUN, 0.5e-12)
     return uniform, numpy.interp(uniform + PULSE_START, time, out) - baseline
+
+
+# large-signal gain
+
+def compression_coefficient(model_peaks, transistor_peaks):
+    """a of the summer's gain 1 - a p^2 against the small-signal pulse peak p (V), by least squares.
+
+    Each measured code gives the ratio of the transistors' 800 mVppd pulse peak to the one
+    that the .ac response predicts; a weak third-order compression makes that ratio fall with
+    the square of the peak.
+    """
+    peaks = numpy.asarray(model_peaks, dtype=float)
+    shortfall = 1 - numpy.asarray(transistor_peaks, dtype=float) / peaks
+    if peaks.size == 0 or numpy.any(peaks <= 0):
+        raise CharacteriseError("no positive pulse peak to fit the compression to")
+    return float(numpy.sum(shortfall * peaks**2) / numpy.sum(peaks**4))
+
+
+def compressed(response, peak, coefficient):
+    """The front end's response at one code scaled by its large-signal gain at that code's pulse peak."""
+    gain = 1 - coefficient * peak**2
+    if not 0.5 <= gain <= 1.1:
+        raise CharacteriseError(f"large-signal gain {gain:.3f} at a {1e3 * peak:.1f} mV pulse peak is "
+                                "outside what a weak compression can describe")
+    return response * gain
 
 
 # the whole characterisation
@@ -921,6 +954,22 @@ def characterise(corner):
     figures["compression_pct_max"] = max(100 * (1 - entry["ratio_800_400"] / 2) for entry in entries)
     info.append("large-signal pulses through build/channel/channel.sp at 800 and 400 mVppd, compared "
                 "with the pulse that model.pulse forms from the .ac response and the fitted pad load")
+
+    # the model's front end at every code is scaled to its large-signal gain
+    measured_model = [figures[f"model_peak_mv_{key(pole, mix)}"] * 1e-3 for pole, mix in pulse_codes]
+    measured_tran = [figures[f"pulse_peak_mv_{key(pole, mix)}"] * 1e-3 for pole, mix in pulse_codes]
+    coefficient = compression_coefficient(measured_model, measured_tran)
+    figures["compression_per_v2"] = coefficient
+    scaled = {}
+    for pole, mix in model_params.CODES:
+        peak = float(numpy.max(model_pulse.pulse_response(draft, pole, mix)[1])) * AMPLITUDES[0] / model_pulse.TX_VOLT
+        scaled[key(pole, mix)] = compressed(response[key(pole, mix)], peak, coefficient)
+    draft = dataclasses.replace(draft, front_end=dataclasses.replace(draft.front_end, response=scaled))
+    for (pole, mix), model_peak, tran_peak in zip(pulse_codes, measured_model, measured_tran):
+        fitted = model_peak * (1 - coefficient * model_peak**2)
+        figures[f"large_signal_fit_error_pct_{key(pole, mix)}"] = 100 * (fitted - tran_peak) / tran_peak
+    info.append("front end at every code scaled by its large-signal gain 1 - a p^2, with p the code's "
+                ".ac pulse peak at 800 mVppd and a fitted to the transient pulses above")
 
     figures["tap_mv_per_lsb"] = 1e3 * lsb
     figures["tap_fit_residual_mv"] = 1e3 * tap_residual
@@ -1000,16 +1049,43 @@ def write_params(result, path):
     temporary.replace(path)
 
 
+def parse_threshold(text):
+    """SLICER,TRIM,MARGIN of --threshold: slicer i or e, signed trim and margin codes in range."""
+    parts = text.split(",")
+    if len(parts) != 3 or parts[0] not in ("i", "e"):
+        raise CharacteriseError(f"--threshold takes SLICER,TRIM,MARGIN with slicer i or e, not {text!r}")
+    try:
+        trim, margin = int(parts[1]), int(parts[2])
+    except ValueError:
+        raise CharacteriseError(f"--threshold codes must be whole numbers, not {text!r}") from None
+    if not -31 <= trim <= 31 or not -63 <= margin <= 63 or (parts[0] == "i" and margin):
+        raise CharacteriseError(f"--threshold codes out of range: {text!r}")
+    return parts[0], trim, margin
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model.characterise", description=__doc__)
-    parser.add_argument("--out", required=True, help="parameter file to write (JSON)")
+    parser.add_argument("--out", help="parameter file to write (JSON)")
+    parser.add_argument("--threshold", metavar="SLICER,TRIM,MARGIN",
+                        help="only measure the threshold of slicer i or e at these codes")
     parser.add_argument("--corner", help="corner name, from build/corners (tt, ss_hot_wire2x, ...)")
     parser.add_argument("--run-dir", help="folder for the decks (default: build/runs/characterise-CORNER, "
                                           "or $SIGNOFF_DIR/characterise under signoff)")
     arguments = parser.parse_args(argv)
+    if bool(arguments.out) == bool(arguments.threshold):
+        parser.error("give either --out or --threshold")
     try:
         corner = corner_setup(os.environ.get("SIGNOFF_CORNER") if os.environ.get("SIGNOFF_HEADER")
                               else arguments.corner, arguments.run_dir)
+        if arguments.threshold:
+            slicer, trim, margin = parse_threshold(arguments.threshold)
+            started = clock.process_time()
+            DECK_CPU.clear()
+            value, rounds = threshold_at(corner, slicer, trim, margin)
+            print(f"# slicer {slicer} at trim {trim} and margin {margin}, {rounds} bisection rounds")
+            print(f"threshold_mv = {1e3 * value:.6g}")
+            print(f"threshold_cpu_s = {clock.process_time() - started + sum(DECK_CPU.values()):.1f}")
+            return 0
         result, figures, info = characterise(corner)
         for line in info:
             print(f"# {line}")

@@ -346,3 +346,42 @@ def test_missing_vector_fails(tmp_path):
         ch.run_deck(bare_corner(tmp_path), "divider",
                     divider_deck(["op", "print v(nowhere) > out.txt", f"echo {ch.END_MARK}"]), ["out.txt"])
         ch.read_values(tmp_path / "out.txt", ["v(nowhere)"])
+
+
+# large-signal gain and threshold codes
+
+def test_compression_coefficient_recovers_a_known_cubic():
+    a = 4.0
+    peaks = [0.10, 0.12, 0.15]
+    measured = [p * (1 - a * p**2) for p in peaks]
+    assert ch.compression_coefficient(peaks, measured) == pytest.approx(a, rel=1e-9)
+    # twice the shortfall gives twice the coefficient
+    doubled = [p * (1 - 2 * a * p**2) for p in peaks]
+    assert ch.compression_coefficient(peaks, doubled) == pytest.approx(2 * a, rel=1e-9)
+    # a transistor pulse larger than the model's is an expansion, a negative coefficient
+    assert ch.compression_coefficient([0.1], [0.102]) < 0
+
+
+def test_compression_refuses_bad_peaks():
+    with pytest.raises(ch.CharacteriseError):
+        ch.compression_coefficient([], [])
+    with pytest.raises(ch.CharacteriseError):
+        ch.compression_coefficient([0.1, -0.1], [0.1, -0.1])
+
+
+def test_compressed_scales_the_response_by_its_gain():
+    response = numpy.array([1 + 1j, 2.0])
+    assert ch.compressed(response, 0.1, 5.0) == pytest.approx(response * 0.95)
+    with pytest.raises(ch.CharacteriseError):
+        ch.compressed(response, 0.5, 5.0)
+
+
+@pytest.mark.parametrize("text, expected", [("e,-2,61", ("e", -2, 61)), ("i,5,0", ("i", 5, 0))])
+def test_threshold_codes_are_parsed(text, expected):
+    assert ch.parse_threshold(text) == expected
+
+
+@pytest.mark.parametrize("text", ["q,0,0", "e,0", "e,x,1", "e,32,0", "e,0,64", "i,0,3", ""])
+def test_bad_threshold_codes_fail(text):
+    with pytest.raises(ch.CharacteriseError):
+        ch.parse_threshold(text)

@@ -150,17 +150,6 @@ def test_sampling_phase_never_starts_inside_the_first_edge():
     assert lane.sampling_phase(centre, 24e-12) == pytest.approx(165e-12, abs=1e-15)
 
 
-class Steps:
-    margin_mv_per_lsb = 2.5
-    trim_mv_per_lsb = {"i": 2.8, "q": 2.9, "e": 3.0}
-
-
-def test_e_threshold_adds_margin_and_trim():
-    codes = {"margin": 20, "trim_e": -2}
-    assert lane.e_threshold_mv(Steps(), codes) == pytest.approx(20 * 2.5 - 2 * 3.0)
-    assert lane.e_threshold_mv(Steps(), {"margin": -20, "trim_e": 0}) == pytest.approx(-50.0)
-
-
 # transient step
 
 def test_step_table_gives_two_ps_only_where_listed():
