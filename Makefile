@@ -11,7 +11,7 @@ LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNER_HEADERS := $(CORNERS:%=build/corners/%.spice) $(CORNERS:%=build/corners/%_wire2x.spice)
 SYMBOLS := $(wildcard xschem/symbols/*.sym)
 
-.PHONY: all netlists corners channel venv test lane eye signoff clean
+.PHONY: all netlists corners channel venv test lane signoff clean
 .DELETE_ON_ERROR:
 
 all: venv netlists corners channel build/spiceinit
@@ -56,13 +56,8 @@ build/spiceinit:
 lane: all
 	signoff sim signoff/rx_lane.toml lane --corner tt
 
-# doc/eye_tt.png from the tt lane run of the last signoff run
-eye: .venv/.stamp
-	$(PYTHON) -m benches.plot_eye build/signoff/rx_lane/spec/lane/tt doc/eye_tt.png \
-	  --title "tt, schematic, signoff run $$(date -r build/signoff/rx_lane/report.json +%F), bench lane (drawn by benches/plot_eye.py)"
-
 # tests, then the whole sign-off: the README's second command
-test: all
+test: all rtl
 	$(PYTHON) -m pytest -q tests
 	set -o pipefail; signoff run signoff/rx_lane.toml | tee build/signoff.log; status=$$?; \
 	  echo "--- signoff/pending"; cat signoff/pending; exit $$status

@@ -3,6 +3,7 @@
 import json
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -32,8 +33,13 @@ def run_step(name, argv, run_dir):
 
 
 def echo(name, lines):
-    """Echo a step's lines as comments, so that none of its names is read as one of the bench's figures."""
+    """Echo a step's lines: its figures under the step's name, so none can pass for the bench's own."""
     for line in lines:
+        match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)", line.strip())
+        if match and not line.startswith("#"):
+            figure = match.group(1)
+            print(f"{figure if figure.startswith(name) else f'{name}_{figure}'} = {match.group(2)}")
+            continue
         text = line.lstrip("# ").rstrip()
         if text:
             print(f"# {name}: {text}")

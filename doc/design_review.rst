@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who read only the requirements and the plan. They worked concrete cases through it by hand and reported the faults below, each with its failing case. The plan was fixed as stated and no requirement was eased. A second reading of the plan added the cases S1 to S4. The status column says what covers each case today: a test or run that exists and passes, one that runs and is still missed, or a part that is not built yet.
+The plan was reviewed before design work by reviewers who read only the requirements and the plan. They worked concrete cases through it by reading and calculation, with no simulation, and reported the faults below, each with its failing case. The plan was fixed as stated and no requirement was eased. A second reading of the plan added the cases S1 to S4. The first transistor lane was then read with its runs (L1 to L9), and the plan for training and corners once more (P1 to P5). The status column says what covers each case today: a test or run that exists and passes, one that runs and is still missed, or a part that is not built yet.
 
 Review of the plan
 ------------------
@@ -19,7 +19,7 @@ Review of the plan
      - high
      - ±400 mV at the pads reaches CML pairs whose linear range at 0.665 V is about ±0.2 V (±30 mV for a pair at one eighth of the tail), so the CTLE limits and the eye shrinks against the linear model.
      - A −8 dB capacitive divider in ctle_input (built as −9.2 dB), unit pairs in the summer so that each conducting pair keeps its current density, and a model built from large-signal responses.
-     - The lane bench prints ``pair_peak_mv``, the largest differential input of any CML pair (covered). The 800/400 mVppd pulse ratio of characterisation is not built yet, because the model is not.
+     - The lane bench prints ``pair_peak_mv``, the largest differential input of any CML pair (covered). Characterisation prints the 800/400 mVppd pulse ratio at three codes: 1.80 to 1.97, outside the 5 % band at most corners, because the DFE summer's main pair compresses (open, ``large_signal_ratio`` on signoff/pending, doc/failures/dfe_summer-large-signal-compression.md). The model's front end is scaled to the large-signal gain fitted to those pulses (fit within 0.4 % at tt).
    * - R2
      - high
      - With a shunt switch alone behind 1 pF coupling capacitors, 40 to 200 mV of live data stays at the CTLE input during calibration.
@@ -39,7 +39,7 @@ Review of the plan
      - medium
      - Trims found at the reset code go stale when the scan moves the mix code, and a live tap during calibration makes the I and Q slicers latch each other.
      - Calibration forces tap and margin to zero, freezes LMS, and runs again at the chosen code.
-     - Controller bench case, not built yet (the controller is not built).
+     - logic_bench case ``offset_follows_mix``: the residuals after the whole sequence are within one trim LSB (covered, passes).
    * - R6
      - medium
      - The scan picks codes of 4 to 6 dB boost, so a boost figure taken at the scan's code reads about 4 dB against the 8 dB row.
@@ -49,17 +49,17 @@ Review of the plan
      - medium
      - The margin scan stops a step only on a miss or a missing sample, so a stuck or badly offset slicer runs it past the DAC's end.
      - End codes, a 4096-word limit for each code, no scan after cal_fail, scan_fail when every code is invalid.
-     - Controller bench cases, not built yet.
+     - logic_bench cases ``slicer_e_stuck`` and ``slicer_i_stuck``: the scan ends, and with slicer I stuck every code is invalid and scan_fail keeps the reset codes (covered, passes). A stuck slicer E still gives a margin that looks valid; the scan ends but raises no flag, as the rule says.
    * - R8
      - medium
      - The PRBS7 recurrence sees no error on an all-zero stream.
      - A run of seven or more zeros counts as an error (narrowed by S4).
-     - Controller bench case, not built yet.
+     - logic_bench cases ``prbs7_zeros`` and ``prbs7_ones``: errors and no lock (covered, passes).
    * - R9
      - medium
      - The calibration's time-out can never fire, and the final code of the search is never measured.
      - A seventh count at the final code, and repeated counts bounded by the time-out.
-     - Controller bench cases, not built yet.
+     - logic_bench cases ``calibration_saturation`` and ``calibration_timeout`` (covered, pass). The time-out case needs a null that moves by 10 mV every 8 words: Gaussian noise alone, up to 60 mV rms, never made the counts disagree long enough.
    * - R10
      - medium
      - A two's-complement trim has its major carry at −1 to 0, where most offsets land.
@@ -69,7 +69,7 @@ Review of the plan
      - medium
      - Codes that change while the slicers run pass through far codes and give false misses.
      - Sign and magnitude, and slicer E samples of the word after a change are ignored.
-     - Controller bench case, not built yet.
+     - logic_bench case ``glitch_after_margin_change``: the picked code and its margin are the same as without the glitches (covered, passes).
 
 Second reading
 --------------
@@ -86,13 +86,13 @@ Second reading
    * - S1
      - high
      - An aggressor whose edges line up with the victim's puts its far-end crosstalk, which follows the aggressor's derivative, on the victim's edges and not at the sampling instant.
-     - The lane bench runs the aggressor half a UI from the victim, where its edges fall at the eye centre. The model's sweep of skew over one UI is still to come.
-     - Lane bench at every corner (covered at half a UI). The skew sweep is on the pending list until the model is built.
+     - The model sweeps the aggressor's skew over one UI in 16 steps and takes the narrowest eye; the lane runs the aggressor at that skew.
+     - Benches model and lane at every corner (covered).
    * - S2
      - medium
      - "Boost over DC" is undefined for an AC-coupled CTLE: the gain at 1 MHz is already attenuated by the coupling corner, so a flat CTLE could report its coupling loss as boost.
      - The DC gain is the gain at 100 MHz, far above the coupling corner and below the lowest pole.
-     - ``benches/blocks/ctle_ac.sp`` takes its DC gain at 100 MHz (covered outside sign-off). The sign-off bench ctle_ac and the model will use the same definition.
+     - ``benches/blocks/ctle_ac.sp`` and characterisation take the DC gain at 100 MHz (covered outside sign-off). The sign-off bench ctle_ac is not built yet.
    * - S3
      - medium
      - The DFE loop's 40 ps slicer delay was budgeted without an input level. A StrongARM resolving 10 mV after a large opposite bit is slower than one driven with 100 mV.
@@ -102,4 +102,100 @@ Second reading
      - medium
      - A correct PRBS7 contains a run of seven ones once a period, so a checker that flags any run of seven equal bits loses lock on a clean stream.
      - Only a run of seven or more zeros is an error; stuck ones already fail the recurrence.
-     - ``tests/test_prbs.py`` shows the run of seven ones and the longest run of six zeros. The rule is in ``doc/controller.md``; the checker and its bench are not built yet.
+     - ``tests/test_prbs.py`` shows the run of seven ones and the longest run of six zeros, and logic_bench's case ``prbs7_clean`` locks with no error over 16 periods (covered, passes).
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - L1
+     - high
+     - The lane's DC operating point at ss_cold solved on one machine and not on another, so the CI run ended SIGNOFF FAIL there.
+     - No operating point at the corner: the transient starts with ``uic`` from the same deck solved at 35 °C, with the slow bias nodes from bias_gen solved alone at the corner (doc/failures/lane-ss-cold-operating-point.md).
+     - Bench lane at every corner and both wire loads (covered: @L1@).
+   * - L2
+     - medium-high
+     - The slicer clocks rose in 26.0 ps (tt) and 35.1 ps (ss_hot) at their real load, against a slicer characterised with 10.8 ps edges.
+     - Four-stage slicer clock chains of 2, 5, 10 and 22 fins (doc/failures/clk_buf-slow-slicer-edges.md).
+     - ``benches/blocks/clk_buf.sp`` with the dfe level as load: 12.3 ps at ss_hot, 12.5 ps with doubled wires. The lane prints ``ck_rise_ps`` (@L2@). dfe_settle with the slicers clocked through clk_buf is not built yet.
+   * - L3
+     - medium
+     - The eye height is read at the clock's 50 % crossing, where the StrongARM's kickback starts.
+     - Faster clock edges (L2), and the lane also prints the worst opening from the crossing to 10 ps after it.
+     - Bench lane prints ``eye_height_aperture_mv`` (covered: @L3@).
+   * - L4
+     - low-medium
+     - The CTLE's boost comes only from cutting its DC gain, so the codes the scan picks carry little boost.
+     - Print the gain at 6.25 GHz and the DC gain beside each boost figure; raise the high-pass path's gain.
+     - Characterisation prints the DC and 6.25 GHz gains of the best code and of pole 0 mix 4. The sign-off bench ctle_ac and the change to the high-pass path are not built yet.
+   * - L5
+     - medium
+     - The summer's settling figure was the first crossing of 90 %, counted from the feedback edge.
+     - dfe_settle counts from the deciding slicer's clock crossing to the last entry into ±10 % of the tap step.
+     - dfe_settle, not built yet (on signoff/pending).
+   * - L6
+     - medium
+     - Slicer E, its register and margin_dac were never judged.
+     - The lane compares err[7:0] with the decisions expected at slicer E's threshold, measured at its trained trim and margin codes, over samples at least 10 mV from it.
+     - Bench lane prints ``err_errors`` and the samples compared above and below (@L6@).
+   * - L7
+     - medium
+     - At ss_hot with doubled wires 37 of 160 bits were wrong in the word, because ld_i rose only about 55 ps before the loading edge.
+     - ld_i launched on dck_ib a whole cycle before its loading edge, ld_q retimed on dck_i (doc/failures/lane-ss-hot-wire2x-word-errors.md).
+     - ``benches/blocks/deser_word.py``: 0 errors in 264 bits and at least 128.7 ps of load setup at every corner and both wire loads. Bench lane with doubled wires at ss_hot and ss_cold (@L7@).
+   * - L8
+     - medium
+     - Figures that no run reproduced, or named the wrong command; unmeasured rows missing from pending; signoff's verdict judged by a grep.
+     - Every figure names its command and run; pending lists the unmeasured stretch rows and the wire study; ``make test`` passes signoff's own exit status through ``pipefail``.
+     - Read at this landing (README.md, doc/datasheet.md, signoff/pending, Makefile).
+   * - L9
+     - low
+     - No tests for the channel's failure paths, its SPICE form's crosstalk and delay, the lane deck's polarities and supply signs, or slicer_threshold.py.
+     - Known-answer and garbled-input tests for each.
+     - ``tests/test_channel_failures.py``, ``tests/test_channel_spice.py`` (delay and crosstalk without peak alignment), ``tests/test_lane_deck.py``, ``tests/test_slicer_threshold.py`` (covered, pass).
+
+Review of the plan for training and corners
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - P1
+     - high
+     - From zero, the AC-coupled CTLE input on its 41 ns bias corner would sit 0.2 to 0.3 V low through the whole run.
+     - The CTLE input and the decoupled references start at their corner values (L1).
+     - Bench lane prints ``ctle_in_cm_error_mv`` at the first compared bit (@P1@).
+   * - P2
+     - medium-high
+     - The model's eye centre is in summer-output time, while the bench sets the phase of ckp.
+     - Characterisation measures the clock path's delay at its real load; the model is read at the transistor lane's own clock crossings after aligning the waveforms.
+     - Bench lane prints ``clock_delay_ps``, ``alignment_ps`` and ``model_error_pct`` (@P2@).
+   * - P3
+     - medium
+     - The CPU budget did not close.
+     - A 2 ps step where a recorded make target shows it against 1 ps; the 32 codes by ``.ac``; characterisation and training within 300 CPU s a corner.
+     - ``make lane-step`` (doc/lane_step.md, @P3@). Characterisation took 123 to 183 CPU s a corner and training about 50 s.
+   * - P4
+     - medium
+     - Comparing err[7:0] at the adapted margin, where half the samples lie, cannot pass reliably.
+     - Only samples at least 10 mV from slicer E's threshold are compared, and the bench prints how many in each polarity.
+     - Bench lane (L6).
+   * - P5
+     - low-medium
+     - A checker that counts any run of seven equal bits drops lock on clean PRBS7.
+     - Only seven or more zeros count (S4).
+     - logic_bench case ``prbs7_clean`` (covered, passes).

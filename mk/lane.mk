@@ -20,12 +20,16 @@ build/step/%.txt: build/step/%-fine.txt build/step/%-coarse.txt
 	$(PYTHON) -m benches.step_check build/runs/step-$*-fine build/runs/step-$*-coarse > $@
 	@grep -h '^lane_cpu_s' $^ | sed 's/^/# /' >> $@
 
-# bathtub and training trace of the tt lane run of the last signoff run
-LANE_TT := build/signoff/rx_lane/spec/lane/tt
+# eye, bathtub and training trace of one tt lane run (by default the last signoff run's)
+LANE_TT ?= build/signoff/rx_lane/spec/lane/tt
+PLOT_RUN ?= signoff run $$(date -r $(LANE_TT)/lane.dat +%F)
 .PHONY: plots
-plots: eye .venv/.stamp
+plots: .venv/.stamp
+	$(PYTHON) -m benches.plot_eye $(LANE_TT) doc/eye_tt.png \
+	  --title "tt, schematic, $(PLOT_RUN), bench lane (drawn by benches/plot_eye.py)"
 	set -- $$($(PYTHON) -c 'import json,sys; c=json.load(open(sys.argv[1])); print(c["pole"], c["mix"], c["tap"])' \
 	  $(LANE_TT)/model/codes.json) && \
 	  $(PYTHON) -m model.stateye $(LANE_TT)/model/params.json --pole $$1 --mix $$2 --tap $$3 --plot doc/bathtub_tt.png
 	$(PYTHON) -m benches.plot_training $(LANE_TT)/model/trace.csv doc/training_tt.png \
-	  --title "rx_ctrl training on the model at tt, signoff run $$(date -r build/signoff/rx_lane/report.json +%F), bench lane"
+	  --title "rx_ctrl training on the model at tt, $(PLOT_RUN), bench lane"
+.PRECIOUS: build/step/%-fine.txt build/step/%-coarse.txt
