@@ -46,7 +46,7 @@ def echo(name, lines):
 
 
 def characterise(run_dir, corner=None):
-    """model.characterise at signoff's corner, or at a corner of build/corners when run by hand."""
+    """model.characterise at signoff's corner, or at a corner of build/corners outside signoff."""
     output = run_dir / "params.json"
     argv = [sys.executable, "-m", "model.characterise", "--out", str(output),
             "--run-dir", str(run_dir / "characterise")]

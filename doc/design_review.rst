@@ -120,17 +120,17 @@ Review of the first lane
      - high
      - The lane's DC operating point at ss_cold solved on one machine and not on another, so the CI run ended SIGNOFF FAIL there.
      - No operating point at the corner: the transient starts with ``uic`` from the same deck solved at 35 °C, with the slow bias nodes from bias_gen solved alone at the corner (doc/failures/lane-ss-cold-operating-point.md).
-     - Bench lane at every corner and both wire loads (covered: @L1@).
+     - Bench lane at every corner and both wire loads (covered: ``make lane-step`` on 2026-12-20 started every corner and ss_hot and ss_cold with doubled wires, twice each, with no operating point at the corner; the CI run of this landing runs all six).
    * - L2
      - medium-high
      - The slicer clocks rose in 26.0 ps (tt) and 35.1 ps (ss_hot) at their real load, against a slicer characterised with 10.8 ps edges.
      - Four-stage slicer clock chains of 2, 5, 10 and 22 fins (doc/failures/clk_buf-slow-slicer-edges.md).
-     - ``benches/blocks/clk_buf.sp`` with the dfe level as load: 12.3 ps at ss_hot, 12.5 ps with doubled wires. The lane prints ``ck_rise_ps`` (@L2@). dfe_settle with the slicers clocked through clk_buf is not built yet.
+     - ``benches/blocks/clk_buf.sp`` with the dfe level as load: 12.3 ps at ss_hot, 12.5 ps with doubled wires. The lane prints ``ck_rise_ps`` (9.1 ps at tt, 12.4 ps at ss_hot, 12.5 ps at ss_hot with doubled wires, ``make lane-step``). dfe_settle with the slicers clocked through clk_buf is not built yet.
    * - L3
      - medium
      - The eye height is read at the clock's 50 % crossing, where the StrongARM's kickback starts.
      - Faster clock edges (L2), and the lane also prints the worst opening from the crossing to 10 ps after it.
-     - Bench lane prints ``eye_height_aperture_mv`` (covered: @L3@).
+     - Bench lane prints ``eye_height_aperture_mv`` (covered: the opening over 10 ps is 119.9 mV at ss_hot against 142.3 mV at the crossing, ``make lane-step``).
    * - L4
      - low-medium
      - The CTLE's boost comes only from cutting its DC gain, so the codes the scan picks carry little boost.
@@ -145,12 +145,12 @@ Review of the first lane
      - medium
      - Slicer E, its register and margin_dac were never judged.
      - The lane compares err[7:0] with the decisions expected at slicer E's threshold, measured at its trained trim and margin codes, over samples at least 10 mV from it.
-     - Bench lane prints ``err_errors`` and the samples compared above and below (@L6@).
+     - Bench lane prints ``err_errors`` and the samples compared above and below (0 errors at every corner and wire load, with 2 to 25 samples compared above the threshold and 43 to 65 below, ``make lane-step``).
    * - L7
      - medium
      - At ss_hot with doubled wires 37 of 160 bits were wrong in the word, because ld_i rose only about 55 ps before the loading edge.
      - ld_i launched on dck_ib a whole cycle before its loading edge, ld_q retimed on dck_i (doc/failures/lane-ss-hot-wire2x-word-errors.md).
-     - ``benches/blocks/deser_word.py``: 0 errors in 264 bits and at least 128.7 ps of load setup at every corner and both wire loads. Bench lane with doubled wires at ss_hot and ss_cold (@L7@).
+     - ``benches/blocks/deser_word.py``: 0 errors in 264 bits and at least 128.7 ps of load setup at every corner and both wire loads. Bench lane with doubled wires at ss_hot and ss_cold (0 errors in 160 bits at both, ``make lane-step``).
    * - L8
      - medium
      - Figures that no run reproduced, or named the wrong command; unmeasured rows missing from pending; signoff's verdict judged by a grep.
@@ -178,17 +178,17 @@ Review of the plan for training and corners
      - high
      - From zero, the AC-coupled CTLE input on its 41 ns bias corner would sit 0.2 to 0.3 V low through the whole run.
      - The CTLE input and the decoupled references start at their corner values (L1).
-     - Bench lane prints ``ctle_in_cm_error_mv`` at the first compared bit (@P1@).
+     - Bench lane prints ``ctle_in_cm_error_mv`` at the first compared bit (−4.8 to −6.1 mV at every corner and wire load, ``make lane-step``).
    * - P2
      - medium-high
      - The model's eye centre is in summer-output time, while the bench sets the phase of ckp.
      - Characterisation measures the clock path's delay at its real load; the model is read at the transistor lane's own clock crossings after aligning the waveforms.
-     - Bench lane prints ``clock_delay_ps``, ``alignment_ps`` and ``model_error_pct`` (@P2@).
+     - Bench lane prints ``clock_delay_ps``, ``alignment_ps`` and ``model_error_pct`` (alignment 0.00 to 0.26 ps, model error 0.3 to 12.6 %, ``make lane-step``).
    * - P3
      - medium
      - The CPU budget did not close.
      - A 2 ps step where a recorded make target shows it against 1 ps; the 32 codes by ``.ac``; characterisation and training within 300 CPU s a corner.
-     - ``make lane-step`` (doc/lane_step.md, @P3@). Characterisation took 123 to 183 CPU s a corner and training about 50 s.
+     - ``make lane-step`` (doc/lane_step.md, 2 ps shown at ss_hot and ss_cold at both wire loads, not at tt and ff_cold, which keep 1 ps). Characterisation took 123 to 183 CPU s a corner and training about 50 s.
    * - P4
      - medium
      - Comparing err[7:0] at the adapted margin, where half the samples lie, cannot pass reliably.

@@ -2,7 +2,7 @@
 
 esker-scan is the host-side receive lane of a 12.5 Gb/s NRZ retimer on ASAP7 low-threshold FinFETs at 0.7 V. It takes the signal from the pads through a two-path CTLE and a half-rate one-tap DFE to StrongARM slicers, and deserialises the decisions into a 16-bit word on a 781.25 MHz word clock. The CTLE is what sets it apart: a passive RC high-pass path with a switchable pole sits beside a delay-matched wideband buffer, and a CML summer mixes the two, so pole and mix ratio are separate codes. The technique follows Yong Fu et al., "A 3.75Gbps Configurable Continuous Time Linear Equalizer and 3-tap Decision Feedback Equalizer in 65nm CMOS", section Circuit Design, part B.
 
-It is a pre-layout design on the kit's predictive models: leaves are xschem schematics, the levels above are hand-written SPICE netlists, and every local net carries an estimated wire load instead of extracted parasitics.
+It is a pre-layout design on the kit's predictive models: leaves are xschem schematics, the levels above are hand-written SPICE netlists, and every local net carries an estimated wire load instead of extracted parasitics. A small SystemVerilog controller, rx_ctrl, calibrates the slicers, adapts the DFE tap and picks the CTLE codes by a vertical margin scan. At each corner it is trained in Icarus on a Python statistical model whose parameters come from the schematic's own block simulations at that corner, and the transistor lane then runs on the codes it found.
 
 ```
  rxp/rxn ─ rx_term ─ ctle_input ─┬─ ctle_hpf ────┐
@@ -15,24 +15,27 @@ It is a pre-layout design on the kit's predictive models: leaves are xschem sche
 
 ## Results
 
-All lane figures are from the schematic, run by `signoff run signoff/rx_lane.toml` on 2026-12-20 (bench `lane`, 224 UI a corner, 160 bits compared at each); the channel figures are from the model. doc/datasheet.md has every corner, the doubled wire load and the block benches.
+The lane and model figures below are from `make -j12 lane-step` on 2026-12-20 (bench `lane`, each corner characterised, trained and run: 224 UI a corner, 160 bits compared at each), at the step that sign-off uses at each corner; the logic figures are from `signoff sim` of their benches on the same day. doc/datasheet.md has every corner, the doubled wire load, the model's assumptions and the block benches.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| PRBS7 bit errors at tt / at every corner | 0 | 0 of 160 / 0 of 160 at each of tt, ss_hot, ss_cold, ff_cold | schematic, signoff run, lane |
-| bits compared | ≥ 127 | 160 at every corner | schematic, signoff run, lane |
-| eye height at the DFE summer output, worse of I and Q | ≥ 40 mV at ss_hot and ss_cold | 109.9 mV (ss_hot), 185.5 mV (ss_cold), 161.7 mV (tt) | schematic, signoff run, lane |
-| eye height with every wire load doubled (stretch) | ≥ 40 mV at ss_hot and ss_cold | 106.9 mV (ss_hot, but 37 of 160 bits wrong in the word), 185.4 mV (ss_cold) | schematic, signoff run, lane |
-| energy at tt | ≤ 1.0 pJ/bit | 0.162 pJ/bit | schematic, signoff run, lane |
-| ngspice CPU time of one lane run | | 1157 s at tt, six runs sharing eight cores | schematic, signoff run, lane |
-| channel Sdd21 / far-end crosstalk at 6.25 GHz | −14 ± 0.3 dB / −28 ± 0.5 dB | −14.00 dB / −28.00 dB | model, `make channel` |
-| CTLE boost, statistical eye width, DFE settling, slicer offset, margin DAC, controller | see the lock | not yet measured by sign-off benches | `signoff/pending` |
+| PRBS7 bit errors at tt / at every corner | 0 | 0 of 160 / 0 of 160 at each of tt, ss_hot, ss_cold, ff_cold | schematic, lane |
+| bits compared | ≥ 127 | 160 at every corner | schematic, lane |
+| eye height at the DFE summer output, worse of I and Q | ≥ 40 mV at ss_hot and ss_cold | 142.3 mV (ss_hot), 210.2 mV (ss_cold), 187.8 mV (tt) | schematic, lane |
+| eye height with every wire load doubled (stretch) | ≥ 40 mV at ss_hot and ss_cold | 136.9 mV (ss_hot), 205.8 mV (ss_cold), no bit error | schematic, lane |
+| model against transistors on eye height | ≤ 20 % | 0.3 % (tt), 11.4 % (ss_hot), 11.7 % (ss_cold), 7.0 % (ff_cold) | model and schematic, lane |
+| eye width at 1e-12 (0.5 ps rms RJ, 4 ps pp DJ, `.noise` at the corner) | ≥ 0.35 UI | 0.589 (tt) to 0.650 UI (ff_cold) | model, lane and model benches |
+| energy at tt | ≤ 1.0 pJ/bit | 0.174 pJ/bit | schematic, lane |
+| controller bench: failures / cases | 0 / ≥ 6 | 0 / 13 | RTL in Icarus around the model, logic_bench |
+| unknown outputs after reset | 0 | 0 in 512 cycles | RTL in Icarus, logic_reset |
+| channel Sdd21 / far-end crosstalk at 6.25 GHz | −14 ± 0.3 dB / −28 ± 0.5 dB | −14.00 dB / −28.00 dB | model, `python -m model.channel --figures` |
+| CTLE boost, DFE settling, slicer offset, margin DAC, controller flow | see the lock | not yet measured by sign-off benches | `signoff/pending` |
 
 ![tt eye at the DFE summer outputs](doc/eye_tt.png)
 
-The eye above is the tt run of that sign-off, folded on the slicer clocks by `benches/plot_eye.py`; the dashed line is the sampling instant.
+The eye above is the tt run of that table, folded on the slicer clocks by `benches/plot_eye.py` (`make plots`); the dashed line is the sampling instant.
 
-The lane runs 224 UI (PRBS7, 800 mVppd, 20 ps edges) through the project's channel of 14 dB loss at 6.25 GHz with a PRBS9 aggressor at −28 dB far-end crosstalk, half a UI from the victim. A run of this length shows that the lane carries data. It proves no low error rate, and ngspice's devices carry no noise in a transient.
+The lane runs 224 UI (PRBS7, 800 mVppd, 20 ps edges) through the project's channel of 14 dB loss at 6.25 GHz with a PRBS9 aggressor at −28 dB far-end crosstalk, at the skew the model finds worst. A run of this length shows that the lane carries data. It proves no low error rate, and ngspice's devices carry no noise in a transient; the error rate at 1e-12 is the model's estimate under the jitter and noise it states.
 
 ## Using it
 
@@ -43,7 +46,7 @@ make lane    # the lane at tt through signoff sim; prints its figures
 make test    # unit tests, then signoff run on signoff/rx_lane.toml, then signoff/pending
 ```
 
-`make test` is what `.ci/run` calls. The project needs these tools on the machine: ngspice 45 with OSDI, xschem, Python 3.11, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command that judges the figures against the locked limits in `signoff/rx_lane.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on `signoff/pending`, which CI prints.
+`make test` is what `.ci/run` calls; it also lints and synthesises the controller (`make rtl`). The project needs these tools on the machine: ngspice 45 with OSDI, xschem, Icarus Verilog, Verilator, Yosys with read_slang, Python 3.11, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command that judges the figures against the locked limits in `signoff/rx_lane.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on `signoff/pending`, which CI prints.
 
 ## Layout
 
@@ -52,9 +55,11 @@ make test    # unit tests, then signoff run on signoff/rx_lane.toml, then signof
 | xschem/leaves | one schematic for each leaf, with the reason for each size beside the device |
 | xschem/symbols | the nmos_lvt and pmos_lvt symbols |
 | netlist | the levels above the leaves: ctle, dfe, deser and rx_lane |
-| benches | the lane bench (`lane.py`), its measurements (`measure.py`), the code sweep, the lane's fixed codes and the eye plot (`plot_eye.py`, `make eye` after a signoff run) |
+| benches | the lane bench (`lane.py`), its measurements (`measure.py`, `agreement.py`), the training steps (`training.py`, `train.py`), the model bench, the controller's benches (`logic_bench.py`, `logic_reset.py`, `logic/`), the step comparison and the plots (`make plots`) |
 | benches/blocks | block testbenches, run by `scripts/run_deck.sh DECK CORNER` |
-| model | the channel (scikit-rf) and the PRBS generators; the statistical-eye model is still to come |
+| model | the channel (scikit-rf), the PRBS generators, and the statistical model: characterisation, pulse responses, the word-by-word `bitsim` and the statistical eye |
+| rtl | the controller rx_ctrl and its five parts |
+| mk | make fragments for the controller, the model and the benches |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | unit tests; `tests/cases` holds the project's own test inputs |
-| doc | interfaces, datasheet, design review, controller rules and design failures |
+| tests | unit tests; `tests/cases` holds the project's own test inputs and `tests/faults` the deliberate slips that signoff plants |
+| doc | interfaces, datasheet, design review, controller, clocks, the step comparison and design failures |

@@ -1,0 +1,20 @@
+# Lane transient step
+
+The lane bench runs its transient at a 2 ps maximum step where that step is shown against 1 ps on the same lane, and at 1 ps everywhere else. `make -j12 lane-step` runs the whole lane bench (characterisation, training on the model and the transistor lane) twice at each corner, once with `--max-step-ps 1` and once with `--max-step-ps 2`, and `benches/step_check.py` compares the two runs: every I and Q summer sample at its own slicer clock crossing, matched by the bit it belongs to, and every bit of every word. The step is shown when the samples agree within 3 mV and every bit is equal. `benches/lane_step.toml` lists the corners that run at 2 ps, and `benches/lane.py` reads it.
+
+The comparison is not part of CI. It must be run again after a change to the lane's circuits.
+
+## Results
+
+`make -j12 lane-step` on 2026-12-20, schematic, at the commit that added this page. Both runs of a corner trained to the same codes and sampling phase. Twelve runs shared eight cores, so the CPU times are inflated against a run alone.
+
+| Corner | largest summer sample difference (mV) | bits differing of 224 | lane CPU s, 1 ps / 2 ps | step used |
+|---|---|---|---|---|
+| tt | 4.04 | 0 | 1571 / 960 | 1 ps |
+| ss_hot | 2.11 | 0 | 1545 / 973 | 2 ps |
+| ss_cold | 2.58 | 0 | 1587 / 1010 | 2 ps |
+| ff_cold | 5.48 | 0 | 1582 / 960 | 1 ps |
+| ss_hot, doubled wires | 1.45 | 0 | 1464 / 895 | 2 ps |
+| ss_cold, doubled wires | 2.31 | 0 | 1530 / 924 | 2 ps |
+
+At tt and ff_cold the samples moved by more than 3 mV, so those corners keep 1 ps. The 2 ps runs took 0.61 to 0.64 of the CPU time of the 1 ps runs.
