@@ -37,7 +37,7 @@ def simulate(sources, top, work_dir, plusargs=()):
     image = work_dir / f"{top}.vvp"
 
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), "-s", top, *map(str, sources)],
+        ["iverilog", "-g2012", "-I", str(TESTBENCH.parent), "-o", str(image), "-s", top, *map(str, sources)],
         capture_output=True, text=True)
     if compiled.returncode != 0:
         raise SimulationError(f"iverilog failed:\n{compiled.stderr}")

@@ -6,35 +6,12 @@ module reset_tb;
   localparam int RESET_CYCLES = 8;
   localparam int OUTPUT_BITS  = 49;
 
-  logic        word_clk = 1'b0;
-  logic        rst_n = 1'b0;
-  logic [15:0] data = 16'd0;
-  logic [7:0]  err = 8'd0;
-  logic [3:0]  reg_addr = 4'd0;
-  logic [7:0]  reg_wdata = 8'd0;
-  logic        reg_write = 1'b0;
-  logic [1:0]  ctle_pole;
-  logic [2:0]  ctle_mix;
-  logic [5:0]  dfe_tap;
-  logic [5:0]  trim_i;
-  logic [5:0]  trim_q;
-  logic [5:0]  trim_e;
-  logic [6:0]  margin;
-  logic        cal_en;
-  logic [7:0]  reg_rdata;
-  logic        train_done;
-  logic        cal_fail;
-  logic        scan_fail;
-  logic        prbs_lock;
+  `include "rx_ctrl_dut.svh"
 
   logic [OUTPUT_BITS-1:0] outputs;
   integer seed;
   integer cycles;
   integer unknown;
-
-  rx_ctrl dut (.*);
-
-  always #5 word_clk = ~word_clk;
 
   assign outputs = {ctle_pole, ctle_mix, dfe_tap, trim_i, trim_q, trim_e, margin, cal_en,
                     reg_rdata, train_done, cal_fail, scan_fail, prbs_lock};
