@@ -427,7 +427,7 @@ def main():
         max_step = max_step_for(args.corner, STEP_TABLE.read_text())
     print(f"max_step_ps = {max_step * 1e12:g}")
     params, codes, skew, eye, cpu = training.trained(run_dir / "model", args.corner)
-    training.print_eye(codes, skew, eye)
+    training.print_eye(codes, skew, eye, params)
     print(f"model_cpu_s = {cpu:.1f}")
     phase = sampling_phase(eye.centre_s, params.clock_delay_s)
     print(f"clock_delay_ps = {params.clock_delay_s * 1e12:.6g}")

@@ -484,6 +484,32 @@ def ctle_input_baseline(table: Table, run: Run) -> float:
     return float(1e3 * (chosen[bits == 1].mean() + chosen[bits == 0].mean()) / 2)
 
 
+def ctle_input_offset(table: Table, run: Run, pre: int = 2, post: int = 40) -> float:
+    """Constant term in mV of cin fitted as c + sum of h_k (2 b[n - k] - 1), k = -pre..post.
+
+    Over a PRBS7 period the midpoint of the ones' and zeros' means carries the
+    ISI of the pattern, the sum of the h_k other than the main one over 126; the
+    fit takes it out, so c is the input's own baseline.
+    """
+    table.require(("ck_i", "ck_ib", "cin"))
+    i_times, i_values = _clock_samples(table, run, "ck_i", "cin")
+    q_times, q_values = _clock_samples(table, run, "ck_ib", "cin")
+    slots = unit_slots(np.concatenate([i_times, q_times]), run)
+    values = np.concatenate([i_values, q_values])
+    index = slots - sample_latency(slots, values, run)
+
+    window = (index >= max(run.first_compared_bit, post)) & (index < len(run.sent) - pre)
+    lags = np.arange(-pre, post + 1)
+    if np.count_nonzero(window) < PRBS7_PERIOD or np.count_nonzero(window) < 2 * (lags.size + 1):
+        raise MeasureError(f"too few cin samples ({np.count_nonzero(window)}) to fit {lags.size} cursors")
+    levels = 2.0 * np.asarray(run.sent, dtype=float) - 1.0
+    design = np.column_stack([np.ones(np.count_nonzero(window))] + [levels[index[window] - lag] for lag in lags])
+    solution, _, rank, _ = np.linalg.lstsq(design, values[window], rcond=None)
+    if rank < design.shape[1]:
+        raise MeasureError("the sent bits can't separate the cin offset from its cursors")
+    return float(1e3 * solution[0])
+
+
 def pair_peak(table: Table, run: Run) -> tuple:
     """Largest |v| in mV of any pair_* column from the first compared bit on, and that column."""
     names = [name for name in table.names if name.startswith(PAIR_PREFIX)]
@@ -525,6 +551,7 @@ def measure_lane(table_path, run_path) -> dict:
         "ck_rise_ps": clock_rise_ps(table, run),
         "energy_pj_per_bit": energy_per_bit(table, run, errors),
         "ctle_in_mean_mv": ctle_input_baseline(table, run),
+        "ctle_in_offset_mv": ctle_input_offset(table, run),
         "ctle_in_cm_error_mv": ctle_input_cm_error(table, run),
         "pair_peak_mv": peak,
         "pair_peak_column": peak_column,

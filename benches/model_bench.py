@@ -18,8 +18,8 @@ def main():
     else:
         run_dir = pathlib.Path(args.run_dir or ROOT / "build" / "runs" / f"model-{args.corner}").resolve()
     started = time.process_time()
-    _, codes, skew, eye, child_cpu = trained(run_dir, args.corner)
-    print_eye(codes, skew, eye)
+    params, codes, skew, eye, child_cpu = trained(run_dir, args.corner)
+    print_eye(codes, skew, eye, params)
     print(f"model_cpu_s = {child_cpu + time.process_time() - started:.1f}")
 
 

@@ -1,6 +1,7 @@
 """Characterise the blocks at the corner, train rx_ctrl on the model, and take the eye at its codes."""
 
 import json
+import math
 import os
 import pathlib
 import re
@@ -8,12 +9,16 @@ import resource
 import subprocess
 import sys
 
+import numpy
+
 from model import params as model_params
 from model import stateye
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODE_NAMES = ("pole", "mix", "tap", "trim_i", "trim_q", "trim_e", "margin")
 TRAINING_SEED = 1
+DC_HZ = 1e8
+NYQUIST_HZ = 6.25e9
 
 
 def child_cpu_s():
@@ -100,9 +105,28 @@ def trained(run_dir, corner=None):
     return params, codes, skew, eye, child_cpu_s() - start
 
 
-def print_eye(codes, skew, eye):
+def scan_code_gains(params, codes):
+    """Boost, DC gain and gain at 6.25 GHz in dB at the trained pole and mix, pads to I summer."""
+    frequency = params.front_end.freq_hz
+    response = params.response(codes["pole"], codes["mix"])
+    gains = []
+    for target in (DC_HZ, NYQUIST_HZ):
+        index = int(numpy.argmin(numpy.abs(frequency - target)))
+        if abs(frequency[index] - target) > 1e-3 * (frequency[1] - frequency[0]):
+            raise ValueError(f"the front end's grid has no point at {target:g} Hz")
+        gains.append(20 * math.log10(abs(response[index])))
+    return gains[1] - gains[0], gains[0], gains[1]
+
+
+def print_eye(codes, skew, eye, params=None):
     for name in CODE_NAMES:
         print(f"code_{name} = {codes[name]}")
+    if params is not None:
+        boost, low, high = scan_code_gains(params, codes)
+        print("# front end at the trained code, pads to I summer output, characterisation's .ac")
+        print(f"scan_boost_db = {boost:.6g}")
+        print(f"scan_dc_gain_db = {low:.6g}")
+        print(f"scan_nyquist_gain_db = {high:.6g}")
     print(f"# model assumptions: {eye.assumptions()}")
     print(f"eye_width_ui = {eye.width_ui:.6g}")
     print(f"model_eye_height_1e12_mv = {eye.height_mv:.6g}")

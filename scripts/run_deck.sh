@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Run one testbench deck at one corner: header and every leaf, then the deck (@ROOT@ is the project).
+# Run one testbench deck at one corner: header and every leaf, then the deck (@ROOT@ or $ROOT is the project, as under signoff).
 set -euo pipefail
 deck=$1
 corner=${2:-tt}
@@ -13,7 +13,7 @@ cp "$root/build/spiceinit" "$run/.spiceinit"
   head -n 1 "$deck"
   echo ".include $root/build/corners/$corner.spice"
   for leaf in "$root"/build/xschem/*.spice; do echo ".include $leaf"; done
-  tail -n +2 "$deck" | sed "s|@ROOT@|$root|g"
+  tail -n +2 "$deck" | sed -e "s|@ROOT@|$root|g" -e "s|\$ROOT|$root|g"
 } > "$run/run.sp"
 
 cd "$run"

@@ -50,6 +50,7 @@ class Lane:
     isi: float = 0.010
     cin_offset: float = 0.003
     cin_swing: float = 0.050
+    cin_isi: tuple = ()
     vdd_current: float = 10e-3
     iref_voltage: float = 0.5
     iref_current: float = 1e-3
@@ -125,7 +126,9 @@ class Lane:
         signals["sum_i"] = summer(self.height_i, 0)
         signals["sum_q"] = summer(self.height_q, 1)
         signals["cin"] = held_knots(
-            times, [self.cin_offset + self.cin_swing * level(slot, self.cin_latency) for slot in slots]
+            times, [self.cin_offset + self.cin_swing * level(slot, self.cin_latency)
+                    + sum(tap * level(slot - lag, self.cin_latency) for lag, tap in enumerate(self.cin_isi, 1))
+                    for slot in slots]
         )
 
         # common-mode error: a straight line, so its value at any instant is known
@@ -354,6 +357,27 @@ def test_ctle_baseline_is_the_offset_whatever_the_pattern_balance():
     assert abs(plain - baseline) > 0.3
 
 
+def test_ctle_baseline_midpoint_carries_the_isi_and_the_fit_does_not():
+    isi = (0.012, 0.006, -0.004, 0.003)
+    lane = Lane(cin_offset=0.0005, cin_swing=0.050, cin_isi=isi)
+    midpoint = measure.ctle_input_baseline(lane.table(), lane.run())
+    # over one PRBS7 period the midpoint adds sum(isi) / 126
+    assert midpoint - 0.5 == pytest.approx(1e3 * sum(isi) / 126, rel=0.02)
+    assert measure.ctle_input_offset(lane.table(), lane.run()) == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [0.002, -0.0015])
+def test_ctle_offset_keeps_its_sign(offset):
+    lane = Lane(cin_offset=offset, cin_isi=(-0.010, 0.004))
+    assert measure.ctle_input_offset(lane.table(), lane.run()) == pytest.approx(1e3 * offset, abs=1e-6)
+
+
+def test_ctle_offset_needs_enough_samples():
+    lane = Lane(first_compared=SENT_BITS - 100)
+    with pytest.raises(MeasureError):
+        measure.ctle_input_offset(lane.table(), lane.run())
+
+
 def test_ctle_baseline_needs_a_whole_period():
     lane = Lane(first_compared=SENT_BITS - 100)
     with pytest.raises(MeasureError):
@@ -386,6 +410,7 @@ def test_measure_lane_from_files(tmp_path):
     assert figures["eye_height_mv"] == pytest.approx(120.0, abs=1e-5)
     assert figures["energy_pj_per_bit"] == pytest.approx(0.600, rel=1e-6)
     assert figures["ctle_in_mean_mv"] == pytest.approx(3.0, abs=1e-5)
+    assert figures["ctle_in_offset_mv"] == pytest.approx(3.0, abs=1e-5)
     assert figures["pair_peak_mv"] == pytest.approx(140.0, abs=1e-5)
     assert figures["pair_peak_column"] == "pair_dfe_i"
     assert figures["eye_height_aperture_mv"] == pytest.approx(120.0, abs=1e-5)

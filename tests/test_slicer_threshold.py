@@ -339,3 +339,39 @@ def test_mismatch_figures(tmp_path, monkeypatch, capsys):
     assert figures["offset_sigma_mv"] == pytest.approx(numpy.std([7.3, -4.1], ddof=1), abs=0.1)
     assert figures["offset_max_mv"] == pytest.approx(7.3, abs=0.1)
     assert figures["residual_max_mv"] == pytest.approx(0.9, abs=0.1)
+
+
+def test_mismatch_from_a_netlist_of_every_leaf(tmp_path):
+    # a sign-off netlist: leaves in one file, continuation lines, lower-case device names
+    source = tmp_path / "netlist.spice"
+    leaves = {leaf: (ROOT / "build" / "xschem" / f"{leaf}.spice").read_text() for leaf in ("sa_slicer", "slicer_trim")}
+    trim = leaves["slicer_trim"].replace(" trim4 trim5 vbn", "\n+ trim4 trim5 vbn", 1)
+    slicer = re.sub(r"^N", "n", leaves["sa_slicer"], flags=re.M)
+    source.write_text(".subckt sa_slicer_spare a b\nN1 a b 0 0 nmos_lvt l=20n nfin=99\n.ends\n" + slicer + trim)
+    from_netlist = tmp_path / "netlist_mismatch.spice"
+    from_build = tmp_path / "build_mismatch.spice"
+    slicer_threshold.write_mismatch(from_netlist, 7, "i", source=source)
+    slicer_threshold.write_mismatch(from_build, 7, "i")
+    text = from_netlist.read_text()
+    assert re.search(r"^\.subckt sa_slicer_mismatch inp inn clk ", text, re.M)
+    assert re.search(r"^\.subckt slicer_trim_mismatch xp xn trim0 trim1 trim2 trim3 trim4 trim5 vbn vdd vss", text, re.M)
+    assert "nfin=99" not in text
+
+    def draws(path):
+        return [float(value) for value in re.findall(r"delvtrand=(\S+)", path.read_text())]
+
+    assert draws(from_netlist) == draws(from_build)
+    assert len(draws(from_build)) == sum(line[:1] in ("N", "n") for leaf in leaves.values() for line in leaf.splitlines())
+
+
+def test_mismatch_with_no_sigma_is_nominal(tmp_path):
+    path = tmp_path / "nominal.spice"
+    slicer_threshold.write_mismatch(path, 0, "i", sigma=0.0)
+    assert {float(value) for value in re.findall(r"delvtrand=(\S+)", path.read_text())} == {0.0}
+
+
+def test_mismatch_from_a_netlist_without_the_leaf_fails(tmp_path):
+    source = tmp_path / "netlist.spice"
+    source.write_text((ROOT / "build" / "xschem" / "sa_slicer.spice").read_text())
+    with pytest.raises(ValueError, match="slicer_trim"):
+        slicer_threshold.write_mismatch(tmp_path / "mismatch.spice", 1, "i", source=source)

@@ -1,5 +1,6 @@
 import json
 
+import numpy
 import pytest
 
 from benches import training
@@ -46,3 +47,31 @@ def test_training_result_needs_every_code_and_flag(monkeypatch, tmp_path):
     (tmp_path / "codes.json").write_text(json.dumps(codes))
     with pytest.raises(RuntimeError):
         training.train(tmp_path / "params.json", tmp_path)
+
+
+class FrontEndStub:
+    def __init__(self, frequency, responses):
+        self.front_end = type("FrontEnd", (), {"freq_hz": frequency})()
+        self.responses = responses
+
+    def response(self, pole, mix):
+        return self.responses[(pole, mix)]
+
+
+def test_scan_code_gains_read_the_trained_code():
+    frequency = numpy.arange(1, 4001) * 1e7
+    low = numpy.where(frequency < 1e9, 1.0, 0.5)
+    rising = numpy.where(frequency < 1e9, 0.25, 1.0)
+    stub = FrontEndStub(frequency, {(0, 4): rising, (1, 2): low})
+    boost, dc, nyquist = training.scan_code_gains(stub, {"pole": 0, "mix": 4})
+    assert boost == pytest.approx(12.041, abs=1e-3)
+    assert dc == pytest.approx(-12.041, abs=1e-3) and nyquist == pytest.approx(0.0, abs=1e-9)
+    boost, _, _ = training.scan_code_gains(stub, {"pole": 1, "mix": 2})
+    assert boost == pytest.approx(-6.021, abs=1e-3)
+
+
+def test_scan_code_gains_need_both_frequencies():
+    frequency = numpy.arange(1, 400) * 1e7
+    stub = FrontEndStub(frequency, {(0, 4): numpy.ones(len(frequency))})
+    with pytest.raises(ValueError, match="6.25"):
+        training.scan_code_gains(stub, {"pole": 0, "mix": 4})

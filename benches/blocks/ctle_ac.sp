@@ -1,6 +1,6 @@
 ctle small-signal response over the 32 pole and mix codes
 
-.include @ROOT@/netlist/ctle.sp
+.include $ROOT/netlist/ctle.sp
 
 Vdd vdd 0 {vdd}
 
@@ -41,6 +41,8 @@ set vsupply = $&vsupply
 set best = -100
 set best_pole = 0
 set best_mix = 0
+set best_dc = 0
+set best_nyquist = 0
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let index = floor($code / 8)
@@ -69,12 +71,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let boost = gain_nyq - gain_low
   let peak_ghz = peak_hz / 1e9
   echo "dc_gain_db_$tag = $&gain_low"
+  echo "nyquist_gain_db_$tag = $&gain_nyq"
   echo "boost_db_$tag = $&boost"
   echo "peak_ghz_$tag = $&peak_ghz"
   if boost > $best
     set best = $&boost
     set best_pole = $pole
     set best_mix = $mix
+    set best_dc = $&gain_low
+    set best_nyquist = $&gain_nyq
   end
 
   * path figures, once a pole code
@@ -118,8 +123,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   destroy all
 end
 
+* the row: largest boost over the codes, with its code and both gains beside it
 echo "boost_db = $best"
 echo "best_pole = $best_pole"
 echo "best_mix = $best_mix"
+echo "best_dc_gain_db = $best_dc"
+echo "best_nyquist_gain_db = $best_nyquist"
 .endc
 .end

@@ -18,6 +18,7 @@ TRIM_CODES = [0, 1, -1, 31, -31]
 MARGIN_CODES = [1, -1, 31, -31, 32, -32, 62, -62, 63, -63]
 TRIM_GUESS_MV = 2.8
 MARGIN_GUESS_MV = 2.3
+SIGMA_1FIN = 0.020
 
 
 def code_bits(code, magnitude_bits):
@@ -29,18 +30,29 @@ def code_bits(code, magnitude_bits):
     return bits + [1 if code < 0 else 0]
 
 
-def write_mismatch(path, seed, slicer):
-    """Copies of the leaves with a drawn delvtrand on every device, sigma 20 mV over sqrt(nfin)."""
+def leaf_text(leaf, source=None):
+    """One leaf's subcircuit, from build/xschem or from a netlist that holds every leaf."""
+    if source is None:
+        return (ROOT / "build" / "xschem" / f"{leaf}.spice").read_text()
+    text = re.sub(r"\n\+\s*", " ", pathlib.Path(source).read_text())
+    blocks = re.findall(rf"^\.subckt\s+{leaf}\s.*?^\.ends\b.*?$", text, re.M | re.I | re.S)
+    if len(blocks) != 1:
+        raise ValueError(f"{source} holds {len(blocks)} subcircuits {leaf}")
+    return blocks[0]
+
+
+def write_mismatch(path, seed, slicer, source=None, sigma=SIGMA_1FIN):
+    """Copies of the leaves with a drawn delvtrand on every device, sigma over sqrt(nfin)."""
     generator = numpy.random.default_rng(seed)
     leaves = ["sa_slicer", "slicer_trim"] + (["margin_dac"] if slicer == "e" else [])
     lines = []
     for leaf in leaves:
-        for line in (ROOT / "build" / "xschem" / f"{leaf}.spice").read_text().splitlines():
-            if line.startswith(".subckt ") or line.startswith(".ends"):
-                line = line.replace(leaf, f"{leaf}_mismatch")
-            elif line.startswith("N"):
-                fins = int(re.search(r"nfin=(\d+)", line).group(1))
-                line += f" delvtrand={generator.normal(0.0, 0.020 / fins ** 0.5):.6e}"
+        for line in leaf_text(leaf, source).splitlines():
+            if re.match(r"\.(subckt|ends)\b", line, re.I):
+                line = re.sub(rf"\b{leaf}\b", f"{leaf}_mismatch", line, flags=re.I)
+            elif line[:1] in ("N", "n"):
+                fins = int(re.search(r"nfin\s*=\s*(\d+)", line, re.I).group(1))
+                line += f" delvtrand={generator.normal(0.0, sigma / fins ** 0.5):.6e}"
             lines.append(line)
     path.write_text("\n".join(lines) + "\n")
 

@@ -24,75 +24,75 @@ C {lab_pin.sym} 200 -470 0 0 {name=l2 lab=outp}
 C {res.sym} 300 -500 0 0 {name=R2 value="\{470*res_scale\}" m=1}
 C {lab_pin.sym} 300 -530 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 -470 0 0 {name=l4 lab=outn}
-T {470 ohm at 320 uA a side drops 0.15 V, eight units always on} 180 -550 0 0 0.2 0.2 {}
+T {470 ohm drops 0.15 V at mix 0, eight buffer units, and 0.2 V at mix 7} 180 -550 0 0 0.2 0.2 {}
 T {high-pass unit on mix0} 180 -300 0 0 0.3 0.3 {}
-C {nfet.sym} 200 -200 0 0 {name=N1 model=nmos_lvt l=20n nfin=6}
+C {nfet.sym} 200 -200 0 0 {name=N1 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 220 -230 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=hpp}
 C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=tail_hp1}
 C {lab_pin.sym} 220 -200 0 0 {name=l8 lab=vss}
-C {nfet.sym} 300 -200 0 0 {name=N2 model=nmos_lvt l=20n nfin=6}
+C {nfet.sym} 300 -200 0 0 {name=N2 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 320 -230 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 280 -200 0 0 {name=l10 lab=hpn}
 C {lab_pin.sym} 320 -170 0 0 {name=l11 lab=tail_hp1}
 C {lab_pin.sym} 320 -200 0 0 {name=l12 lab=vss}
-C {nfet.sym} 200 -60 0 0 {name=N3 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 200 -60 0 0 {name=N3 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 220 -90 0 0 {name=l13 lab=tail_hp1}
 C {lab_pin.sym} 180 -60 0 0 {name=l14 lab=gate_hp1}
 C {lab_pin.sym} 220 -30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 220 -60 0 0 {name=l16 lab=vss}
-T {unit: 6 fins a side at 6.7 uA a fin for a gain near 1.7 with 8 units on, tail of 16 fins for 80 uA} 180 -270 0 0 0.2 0.2 {}
+T {1.5 buffer units: 9 fins a side, tail of 24 fins for 120 uA, so each mix step raises the gain at 6.25 GHz} 180 -270 0 0 0.2 0.2 {}
 T {high-pass units on mix1} 580 -300 0 0 0.3 0.3 {}
-C {nfet.sym} 600 -200 0 0 {name=N4 model=nmos_lvt l=20n nfin=12}
+C {nfet.sym} 600 -200 0 0 {name=N4 model=nmos_lvt l=20n nfin=18}
 C {lab_pin.sym} 620 -230 0 0 {name=l17 lab=outn}
 C {lab_pin.sym} 580 -200 0 0 {name=l18 lab=hpp}
 C {lab_pin.sym} 620 -170 0 0 {name=l19 lab=tail_hp2}
 C {lab_pin.sym} 620 -200 0 0 {name=l20 lab=vss}
-C {nfet.sym} 700 -200 0 0 {name=N5 model=nmos_lvt l=20n nfin=12}
+C {nfet.sym} 700 -200 0 0 {name=N5 model=nmos_lvt l=20n nfin=18}
 C {lab_pin.sym} 720 -230 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 680 -200 0 0 {name=l22 lab=hpn}
 C {lab_pin.sym} 720 -170 0 0 {name=l23 lab=tail_hp2}
 C {lab_pin.sym} 720 -200 0 0 {name=l24 lab=vss}
-C {nfet.sym} 600 -60 0 0 {name=N6 model=nmos_lvt l=20n nfin=32}
+C {nfet.sym} 600 -60 0 0 {name=N6 model=nmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 620 -90 0 0 {name=l25 lab=tail_hp2}
 C {lab_pin.sym} 580 -60 0 0 {name=l26 lab=gate_hp2}
 C {lab_pin.sym} 620 -30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 620 -60 0 0 {name=l28 lab=vss}
 T {two units} 580 -270 0 0 0.2 0.2 {}
 T {high-pass units on mix2} 980 -300 0 0 0.3 0.3 {}
-C {nfet.sym} 1000 -200 0 0 {name=N7 model=nmos_lvt l=20n nfin=24}
+C {nfet.sym} 1000 -200 0 0 {name=N7 model=nmos_lvt l=20n nfin=36}
 C {lab_pin.sym} 1020 -230 0 0 {name=l29 lab=outn}
 C {lab_pin.sym} 980 -200 0 0 {name=l30 lab=hpp}
 C {lab_pin.sym} 1020 -170 0 0 {name=l31 lab=tail_hp4}
 C {lab_pin.sym} 1020 -200 0 0 {name=l32 lab=vss}
-C {nfet.sym} 1100 -200 0 0 {name=N8 model=nmos_lvt l=20n nfin=24}
+C {nfet.sym} 1100 -200 0 0 {name=N8 model=nmos_lvt l=20n nfin=36}
 C {lab_pin.sym} 1120 -230 0 0 {name=l33 lab=outp}
 C {lab_pin.sym} 1080 -200 0 0 {name=l34 lab=hpn}
 C {lab_pin.sym} 1120 -170 0 0 {name=l35 lab=tail_hp4}
 C {lab_pin.sym} 1120 -200 0 0 {name=l36 lab=vss}
-C {nfet.sym} 1000 -60 0 0 {name=N9 model=nmos_lvt l=20n nfin=64}
+C {nfet.sym} 1000 -60 0 0 {name=N9 model=nmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 1020 -90 0 0 {name=l37 lab=tail_hp4}
 C {lab_pin.sym} 980 -60 0 0 {name=l38 lab=gate_hp4}
 C {lab_pin.sym} 1020 -30 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1020 -60 0 0 {name=l40 lab=vss}
 T {four units} 980 -270 0 0 0.2 0.2 {}
 T {high-pass dummy unit} 1380 -300 0 0 0.3 0.3 {}
-C {nfet.sym} 1400 -200 0 0 {name=N10 model=nmos_lvt l=20n nfin=6}
+C {nfet.sym} 1400 -200 0 0 {name=N10 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 1420 -230 0 0 {name=l41 lab=outn}
 C {lab_pin.sym} 1380 -200 0 0 {name=l42 lab=hpp}
 C {lab_pin.sym} 1420 -170 0 0 {name=l43 lab=tail_hpd}
 C {lab_pin.sym} 1420 -200 0 0 {name=l44 lab=vss}
-C {nfet.sym} 1500 -200 0 0 {name=N11 model=nmos_lvt l=20n nfin=6}
+C {nfet.sym} 1500 -200 0 0 {name=N11 model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 1520 -230 0 0 {name=l45 lab=outp}
 C {lab_pin.sym} 1480 -200 0 0 {name=l46 lab=hpn}
 C {lab_pin.sym} 1520 -170 0 0 {name=l47 lab=tail_hpd}
 C {lab_pin.sym} 1520 -200 0 0 {name=l48 lab=vss}
-C {nfet.sym} 1400 -60 0 0 {name=N12 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 1400 -60 0 0 {name=N12 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 1420 -90 0 0 {name=l49 lab=tail_hpd}
 C {lab_pin.sym} 1380 -60 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 1420 -30 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1420 -60 0 0 {name=l52 lab=vss}
-T {never on, gives both paths eight units of load} 1380 -270 0 0 0.2 0.2 {}
+T {never on, gives the high-pass path the load of eight of its units} 1380 -270 0 0 0.2 0.2 {}
 T {buffer unit, always on} 180 60 0 0 0.3 0.3 {}
 C {nfet.sym} 200 160 0 0 {name=N13 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 220 130 0 0 {name=l53 lab=outn}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l61 lab=tail_bf0}
 C {lab_pin.sym} 180 300 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 220 330 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 220 300 0 0 {name=l64 lab=vss}
-T {as the high-pass unit} 180 90 0 0 0.2 0.2 {}
+T {unit: 6 fins a side at 6.7 uA a fin for a gain near 1.7 with 8 units on, tail of 16 fins for 80 uA} 180 90 0 0 0.2 0.2 {}
 T {buffer unit off on mix0} 580 60 0 0 0.3 0.3 {}
 C {nfet.sym} 600 160 0 0 {name=N16 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 620 130 0 0 {name=l65 lab=outn}

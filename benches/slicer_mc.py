@@ -1,0 +1,398 @@
+"""Slicer I offset before and after trim over fixed mismatch seeds, trim found by offset_cal's search."""
+import argparse
+import ctypes
+import math
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy
+
+from benches.blocks import slicer_threshold
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SEEDS = 40
+TRIM_MAX = 31
+RESOLUTION = 1e-4
+# bracket guess a code, widened until the decision changes side
+STEP_GUESS = 4e-3
+INPUT_LIMIT = 0.3
+RESOLVED = 0.3
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+NODE = re.compile(r"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# gmin and source stepping print "failed" on the way to a solution, so only their end counts
+PROBLEM = re.compile(r"^\s*error\b|fatal|timestep too small|aborted|interrupted|iteration limit|"
+                     r"source stepping failed|no such vector|out of interval", re.I)
+
+# The first cycle after the operating point reads about 0.25 mV off the later ones, so
+# each run decides on its second cycle, after one cycle at the same input.
+CLOCK_DELAY = 10e-12
+CLOCK_PERIOD = 160e-12
+DECIDING_RISE = CLOCK_DELAY + CLOCK_PERIOD
+SAMPLE_AFTER = 80e-12
+LATE_SAMPLE_AFTER = 127.5e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+# ngspice in this process
+
+class Ngspice:
+    """libngspice driven by commands; each command's output is kept for the log."""
+
+    _library = None
+
+    def __init__(self, log_path):
+        self.log_path = log_path
+        self.output = []
+        self.exited = False
+        self.loaded = False
+        Ngspice._active = self
+        if Ngspice._library is None:
+            Ngspice._library = self._start()
+
+    @staticmethod
+    def _start():
+        library = ctypes.CDLL("libngspice.so")
+        text_callback = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        exit_callback = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                                         ctypes.c_int, ctypes.c_void_p)
+        thread_callback = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+        def text(line, _identity, _user):
+            Ngspice._active.output.append(line.decode(errors="replace"))
+            return 0
+
+        def status(_line, _identity, _user):
+            return 0
+
+        def leave(code, _unload, _quit, _identity, _user):
+            Ngspice._active.exited = True
+            Ngspice._active.output.append(f"stderr ngspice exit {code}")
+            return 0
+
+        def thread(_running, _identity, _user):
+            return 0
+
+        # callbacks must outlive the library
+        Ngspice._callbacks = (text_callback(text), text_callback(status), exit_callback(leave),
+                              thread_callback(thread))
+        library.ngSpice_Init(Ngspice._callbacks[0], Ngspice._callbacks[1], Ngspice._callbacks[2],
+                             None, None, Ngspice._callbacks[3], None)
+        return library
+
+    def command(self, text):
+        self.output = []
+        result = Ngspice._library.ngSpice_Command(text.encode())
+        lines = [re.sub(r"^(stdout|stderr) ?", "", line) for line in self.output]
+        with open(self.log_path, "a") as log:
+            log.write(f"ngspice -> {text}\n" + "".join(line + "\n" for line in lines))
+        problems = [line for line in lines if PROBLEM.search(line)]
+        if result != 0 or self.exited or problems:
+            raise BenchError(f"ngspice: {text}: " + "; ".join(problems[:3] or [f"returned {result}"]))
+        return lines
+
+    def load(self, deck):
+        if self.loaded:
+            self.command("remcirc")
+        self.command(f"source {deck}")
+        self.loaded = True
+
+
+def corner_inputs(corner, run_dir):
+    """Corner name, header and leaf netlist: signoff's when it runs us, else the project's build."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        for path in (header, cells):
+            if not path.exists():
+                raise BenchError(f"missing {path}")
+        return os.environ.get("SIGNOFF_CORNER", corner), header, cells
+    if not corner:
+        raise BenchError("no corner: give --corner outside signoff")
+    header = ROOT / "build" / "corners" / f"{corner}.spice"
+    if not header.exists():
+        raise BenchError(f"no corner header {header} (make corners)")
+    leaves = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not leaves:
+        raise BenchError("no leaves in build/xschem (make netlists)")
+    cells = run_dir / "cells.spice"
+    cells.write_text("".join(leaf.read_text() + "\n" for leaf in leaves))
+    return corner, header.resolve(), cells.resolve()
+
+
+def osdi_path():
+    pdk = os.environ.get("PDK_ROOT")
+    if pdk:
+        return f"{pdk}/asap7/models/osdi/bsimcmg.osdi"
+    spiceinit = ROOT / "build" / "spiceinit"
+    found = re.findall(r"^osdi\s+(\S+)", spiceinit.read_text(), re.M) if spiceinit.exists() else []
+    if not found:
+        raise BenchError("no OSDI model: set PDK_ROOT or make build/spiceinit")
+    return found[0]
+
+
+def write_deck(path, header, cells, mismatch, code, nodesets=None):
+    """The threshold deck for slicer I on its mismatch copies at one trim code, with no analysis."""
+    slicer_threshold.write_deck(path, 0.0, code, 0, "i", mismatch)
+    lines = path.read_text().splitlines()
+    start = lines.index(".control")
+    lines = lines[:1] + [f".include {header}", f".include {cells}"] + lines[1:start]
+    clock = [index for index, line in enumerate(lines) if line.startswith("vck ")]
+    if len(clock) != 1:
+        raise BenchError("the threshold deck has no single vck source")
+    lines[clock[0]] = re.sub(r"pulse\(0 \{vdd\} \S+ ", f"pulse(0 {{vdd}} {CLOCK_DELAY * 1e12:g}p ",
+                             lines[clock[0]])
+    lines.append(".options noinit")
+    if nodesets:
+        lines += [f".nodeset v({node})={value:.6e}" for node, value in sorted(nodesets.items())]
+    path.write_text("\n".join(lines + [".end"]) + "\n")
+
+
+def read_figure(lines, name):
+    """One printed number; missing, repeated or unreadable is an error."""
+    values = [match.group(2) for match in map(FIGURE.match, lines) if match and match.group(1) == name]
+    if len(values) != 1:
+        raise BenchError(f"{len(values)} values of {name} in the ngspice output")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise BenchError(f"unreadable {name} = {values[0]}") from None
+    if not numpy.isfinite(value):
+        raise BenchError(f"{name} = {values[0]}")
+    return value
+
+
+# one seed's slicer in the session
+
+class Slicer:
+    """One seed's slicer. Each trim code has its own deck, with node sets from its own operating point."""
+
+    def __init__(self, ngspice, deck, header, cells, mismatch, nodesets, step_ps):
+        self.ngspice = ngspice
+        self.deck = deck
+        self.inputs = (header, cells, mismatch)
+        self.nodesets = nodesets
+        self.step_ps = step_ps
+        self.code = None
+        self.cache = {}
+        self.runs = 0
+        self.late = 0
+
+    def set_code(self, code):
+        if code == self.code:
+            return
+        if code not in self.nodesets:
+            write_deck(self.deck, *self.inputs, code)
+            self.nodesets[code] = operating_point(self.ngspice, self.deck)
+        write_deck(self.deck, *self.inputs, code, self.nodesets[code])
+        self.ngspice.load(self.deck)
+        self.code = code
+
+    def sample(self, vdiff, after):
+        self.ngspice.command(f"alter vdp dc={vdiff / 2:.9e}")
+        self.ngspice.command(f"alter vdn dc={vdiff / 2:.9e}")
+        at = DECIDING_RISE + after
+        self.ngspice.command(f"tran {self.step_ps:g}p {(at * 1e12) + 2:.1f}p")
+        self.runs += 1
+        q = read_figure(self.ngspice.command(f"meas tran q_out find v(q) at={at:.4e}"), "q_out")
+        qb = read_figure(self.ngspice.command(f"meas tran qb_out find v(qb) at={at:.4e}"), "qb_out")
+        self.ngspice.command("destroy all")
+        return q - qb
+
+    def decide(self, vdiff, code):
+        """q = 1 on the second cycle at this input and trim code."""
+        key = (code, round(vdiff, 9))
+        if key not in self.cache:
+            self.set_code(code)
+            difference = self.sample(vdiff, SAMPLE_AFTER)
+            if abs(difference) < RESOLVED:
+                # still regenerating: read the latch after the clock has fallen
+                self.late += 1
+                difference = self.sample(vdiff, LATE_SAMPLE_AFTER)
+            self.cache[key] = difference > 0
+        return self.cache[key]
+
+
+# controller's search and the thresholds
+
+def signed_code(negative, magnitude):
+    return -magnitude if negative else magnitude
+
+
+def search_trim(decide):
+    """offset_cal's successive approximation on decisions at a shorted input.
+
+    Returns the final code, whether it is saturated and still unbalanced (cal_fail),
+    and the (code, q) of each count.
+    """
+    negative, magnitude = False, 0
+    counts = []
+    for step in range(6):
+        code = signed_code(negative, magnitude)
+        up = decide(0.0, code)
+        counts.append((code, up))
+        if step == 0:
+            negative, magnitude = not up, 16
+            continue
+        tested = 16 >> (step - 1)
+        if up == negative:
+            magnitude &= ~tested
+        if step < 5:
+            magnitude |= tested >> 1
+
+    code = signed_code(negative, magnitude)
+    up = decide(0.0, code)
+    counts.append((code, up))
+    failed = magnitude == TRIM_MAX and up != negative
+    return code, failed, counts
+
+
+def threshold(decide, code, inside, guess, resolution=RESOLUTION):
+    """Input where q turns to 1, by bisection from a decided level towards a guess beyond it.
+
+    The guess itself is decided only if the bisection never moved away from it.
+    """
+    inside_up = decide(inside, code)
+    near, outside = inside, guess
+    for _ in range(12):
+        if abs(outside) > INPUT_LIMIT:
+            break
+        far, far_decided = outside, False
+        while abs(far - near) > resolution * (1 + 1e-9):
+            middle = 0.5 * (near + far)
+            if decide(middle, code) == inside_up:
+                near = middle
+            else:
+                far, far_decided = middle, True
+        if far_decided or decide(far, code) != inside_up:
+            if (far < near) != inside_up:
+                raise BenchError(f"q falls as the input rises at trim code {code}")
+            return 0.5 * (near + far)
+        near, outside = outside, inside + 2 * (outside - inside)
+    raise BenchError(f"no change of decision within {INPUT_LIMIT} V at trim code {code}")
+
+
+def guess(span):
+    """A bracket of RESOLUTION times a power of two that covers span, so that no halving is wasted."""
+    return RESOLUTION * 2 ** math.ceil(math.log2(max(abs(span), RESOLUTION) / RESOLUTION))
+
+
+def seed_offsets(decide):
+    """Offset before trim, the trim code, offset after trim (V) and cal_fail for one slicer."""
+    code, failed, counts = search_trim(decide)
+    up_at_zero = counts[0][1]
+    before = threshold(decide, 0, 0.0, guess(STEP_GUESS * (abs(code) + 1)) * (-1 if up_at_zero else 1))
+    if code == 0:
+        return before, code, before, failed
+    # the search leaves at most about one step, which mismatch makes anything from 1.5 to 6 mV
+    step = max(abs(before) / abs(code), STEP_GUESS / 2)
+    up_at_code = counts[-1][1]
+    after = threshold(decide, code, 0.0, guess(1.5 * step) * (-1 if up_at_code else 1))
+    return before, code, after, failed
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign, and its index."""
+    if not values:
+        raise BenchError("no values")
+    index = max(range(len(values)), key=lambda k: abs(values[k]))
+    return values[index], index
+
+
+def summary(rows):
+    """Figures over the seeds from (seed, before, code, after, failed) rows in volts."""
+    before = [row[1] for row in rows]
+    after = [row[3] for row in rows]
+    worst_after, index = worst(after)
+    steps = [(row[3] - row[1]) / row[2] for row in rows if row[2] != 0]
+    figures = {
+        "offset_after_trim_mv": abs(worst_after) * 1e3,
+        "offset_after_worst_seed": rows[index][0],
+        "offset_before_trim_mv": abs(worst(before)[0]) * 1e3,
+    }
+    if len(rows) > 1:
+        figures["offset_before_sigma_mv"] = float(numpy.std(before, ddof=1)) * 1e3
+    # mean step over the seeds that trimmed, from their own two thresholds
+    if steps:
+        figures["trim_lsb_mv"] = float(numpy.mean(steps)) * 1e3
+    figures["seeds"] = len(rows)
+    figures["saturated_seeds"] = sum(abs(row[2]) == TRIM_MAX for row in rows)
+    figures["cal_fail_seeds"] = sum(bool(row[4]) for row in rows)
+    return figures
+
+
+def operating_point(ngspice, deck):
+    """Node voltages of the deck's operating point, for node sets."""
+    ngspice.load(deck)
+    ngspice.command("op")
+    voltages = {}
+    for line in ngspice.command("print all"):
+        match = NODE.match(line)
+        if match:
+            voltages[match.group(1)] = float(match.group(2))
+    ngspice.command("destroy all")
+    if not voltages:
+        raise BenchError("no node voltages from the operating point")
+    return voltages
+
+
+def run(corner, seeds, run_dir, step_ps):
+    run_dir.mkdir(parents=True, exist_ok=True)
+    corner, header, cells = corner_inputs(corner, run_dir)
+    log = run_dir / "ngspice.log"
+    log.unlink(missing_ok=True)
+    ngspice = Ngspice(log)
+    ngspice.command("set num_threads=1")
+    ngspice.command(f"osdi {osdi_path()}")
+
+    deck = run_dir / "slicer_mc.sp"
+    nodesets = {}
+    rows = []
+    table = ["seed,offset_before_mv,trim_code,offset_after_mv,cal_fail,runs"]
+    for seed in seeds:
+        mismatch = run_dir / f"mismatch_{seed}.spice"
+        slicer_threshold.write_mismatch(mismatch, seed, "i", source=cells)
+        slicer = Slicer(ngspice, deck, header, cells, mismatch, nodesets, step_ps)
+        before, code, after, failed = seed_offsets(slicer.decide)
+        rows.append((seed, before, code, after, failed))
+        table.append(f"{seed},{before * 1e3:.3f},{code},{after * 1e3:.3f},{int(failed)},{slicer.runs}")
+        (run_dir / "seeds.csv").write_text("\n".join(table) + "\n")
+        sys.stderr.write(f"slicer_mc {corner} seed {seed}: {before * 1e3:.3f} mV, code {code}, "
+                         f"{after * 1e3:.3f} mV, {slicer.runs} runs ({slicer.late} late)\n")
+    return corner, rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="a header of build/corners when not run by signoff")
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="seeds 1 to N of numpy's default_rng")
+    parser.add_argument("--run-dir")
+    parser.add_argument("--step-ps", type=float, default=2.0, help="transient step")
+    args = parser.parse_args()
+    if not 1 <= args.seeds <= SEEDS:
+        parser.error(f"--seeds takes 1 to {SEEDS}")
+
+    if args.run_dir:
+        run_dir = pathlib.Path(args.run_dir)
+    elif os.environ.get("SIGNOFF_DIR"):
+        run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    else:
+        run_dir = ROOT / "build" / "runs" / f"slicer_mc-{args.corner}"
+    started = time.process_time()
+    try:
+        corner, rows = run(args.corner, range(1, args.seeds + 1), run_dir.resolve(), args.step_ps)
+        figures = summary(rows)
+    except (BenchError, OSError) as error:
+        sys.exit(f"slicer_mc: {error}")
+    figures["cpu_s"] = time.process_time() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,74 @@
+# DFE loop settling
+
+The DFE is half rate with one tap fed back directly, so its loop must close within one UI. Slicer I decides on the rising edge of ck_i, its SR latch switches the tap pair of the Q summer, and the Q summer's output must settle before slicer Q samples it on ck_ib, 80 ps later. The same path runs from Q to I. The row `dfe_settle` holds this loop to 80 ps at every corner, with doubled wires as a stretch row (`dfe_settle_wire2x`).
+
+`benches/blocks/dfe_settle.sp` measures the loop on the schematic. It holds the whole dfe level of `netlist/dfe.sp` (both summers, slicers I, E, Q and the dummy E slicer, and their trim and margin DACs at code 0), bias_gen fed from 20 µA, and clk_buf driven by 6.25 GHz sources with 15 ps edges through 50 Ω, as in the lane. Each tap is driven by the other phase's SR latch outputs (di/dib, dq/dqb), wired as in the dfe level, and the nets between blocks carry the lane's wire capacitors.
+
+## Stimulus
+
+The summers' common input (ctlep, ctlen) comes from an ideal level source behind 470 Ω a side, which is the ctle_summer's load, at a common mode of vdd − 0.15 V. In each case one slicer decides on 10 mV after a large opposite bit:
+
+1. The deciding slicer's previous sample sees about 150 mV of the opposite sign (the pre level). The other slicer decides the same sign between the two, so both taps are known.
+2. Just after the other slicer's sample, the input moves to the hold level. This level leaves 10 mV at the deciding slicer's input at its clock crossing, tap included.
+3. The deciding slicer flips, its SR latch switches the other summer's tap, and the input stays put until the other slicer has sampled twice more (240 ps after the decision).
+
+| Case | Deciding slicer | Decision | Summer measured | Tap code |
+|---|---|---|---|---|
+| 1 | I | 1 | Q | 18 |
+| 2 | Q | 1 | I | 18 |
+| 3 | I | 0 | Q | 18 |
+| 4 | Q | 0 | I | 18 |
+| 5 | I | 1 | Q | 31 |
+| 6 | Q | 0 | I | 31 |
+
+The cases are 560 ps apart in one transient of 3.48 ns with a 1 ps maximum step, the first decision at about 442 ps. Code 18, the largest tap that the lane trains, is the row's code. Full scale (31) is printed beside it at the cost of two more cases. The code steps from 18 to 31 at 2.38 ns, 300 ps before the fifth decision.
+
+The levels that give 10 mV depend on the corner's summer gain, so the deck finds them itself. A short run of the first case (610 ps) at each code measures the deciding sample, and 160 ps later a second sample with 5 mV more at the summer input, which gives the gain near 10 mV. Both levels are corrected from it, and the other cases take the same levels, mirrored for a decision of 0. The whole transient is repeated with corrected levels until every deciding sample is within 1 mV of 10 mV, three times at most. One run was enough at every corner below.
+
+The previous sample of cases 1 to 4 came to 140 to 152 mV over the runs below. At full scale it reaches only 116 to 142 mV, because the main pair runs out of current against a tap of about 100 mV.
+
+## Measurement
+
+For each case the time is counted from the deciding slicer's clock crossing at 50 % of vdd, at its own pin (ck_i for I, ck_ib for Q). The tap step is the other summer's differential output 225 ps after that crossing (settled, just before the other slicer's second sample) less its value at the crossing. The settling time is the last entry of the output into ±10 % of the step around its final value, searched up to the other slicer's next clock crossing, where that slicer samples the summer. Its kickback after that crossing is thus left out.
+
+If the output is outside the band at the other slicer's crossing, the case has not settled. The deck then prints an error and no figures, and ngspice exits with status 1. It does the same when a case does not decide as intended, when a tap step has the wrong sign, or when a clock or output edge is missing.
+
+`settle_ps` is the worst of cases 1 to 4. The band measure and the worst of each code are in `benches/blocks/dfe_settle_measure.sp`, which `tests/test_dfe_settle.py` runs on waveforms of known settling: a ring that enters the band twice, both polarities, the worst case first and last, a kick after the window, and waveforms that never settle or step the wrong way, which must fail.
+
+| Figure | Meaning |
+|---|---|
+| settle_ps | worst settling time of cases 1 to 4 (the row) |
+| settle_i_to_q_one_ps, settle_q_to_i_one_ps, settle_i_to_q_zero_ps, settle_q_to_i_zero_ps | cases 1 to 4 |
+| tap_step_..._mv | the tap step of each case, signed |
+| tcq_ps, tcq_i_one_ps, ... | deciding slicer's clock crossing to the later 50 % crossing of its SR outputs q and qb |
+| ck_rise_ps | slowest 10–90 % rise of ck_i and ck_ib at the deciding edges |
+| sample_min_mv, sample_max_mv | smallest and largest deciding sample (magnitude), all six cases |
+| previous_min_mv | smallest previous sample of the deciding slicer (magnitude), cases 1 to 4 |
+| level_runs | whole transients run to set the levels |
+| settle_full_scale_ps, settle_full_scale_i_to_q_one_ps, settle_full_scale_q_to_i_zero_ps | cases 5 and 6 at code 31 |
+| tap_step_full_scale_..._mv, tcq_full_scale_ps, previous_full_scale_min_mv | step, clock to SR output and smallest previous sample of cases 5 and 6 |
+
+## Start-up
+
+The dfe level has no DC operating point at ss_cold: gmin stepping, source stepping and the transient fallback all fail, with trouble at node iref, as the lane did (doc/failures/lane-ss-cold-operating-point.md). Every run therefore starts with `uic` from a 100 ps ramp of vdd and iref. bias_gen filters vbn over 20 ns (20 kΩ and 1 pF), so the deck pulls vbn to the voltage of the iref diode through 10 Ω until 200 ps and then lets go. In a trial with the input held still at ss_cold and ff_cold, the summer outputs at every I sample from 282 ps on (the first case's previous sample) agreed within 0.01 mV. At tt, where the operating point solves, a start from it gave the same settle_ps within 0.01 ps.
+
+## Results
+
+`make -j2 dfe_settle_bench` on 2026-12-20, schematic. It runs `scripts/run_deck.sh benches/blocks/dfe_settle.sp CORNER` at tt, ss_hot, ss_cold and ff_cold and at each with doubled wires (`CORNER_wire2x`), and writes `build/blocks/dfe_settle-CORNER.txt`. The CPU time is the user time of the run (two short runs and one whole transient), with two runs sharing the machine with other work.
+
+| Corner | settle_ps | I to Q, 1 / 0 (ps) | Q to I, 1 / 0 (ps) | tap step (mV) | clock to SR output (ps) | ck_rise_ps | full scale (ps) | full-scale step (mV) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 26.6 | 26.5 / 26.6 | 26.5 / 26.5 | 124.9 | 23.1 | 9.1 | 27.3 | 205.9 | 104 |
+| ss_hot | 33.8 | 33.8 / 33.8 | 33.8 / 33.8 | 135.0 | 30.7 | 12.1 | 35.0 | 205.8 | 103 |
+| ss_cold | 32.3 | 32.3 / 32.3 | 32.3 / 32.3 | 136.6 | 28.5 | 9.9 | 33.3 | 217.5 | 118 |
+| ff_cold | 22.0 | 22.0 / 22.0 | 22.0 / 22.0 | 110.4 | 18.5 | 7.5 | 22.5 | 185.6 | 110 |
+| tt, doubled wires | 28.3 | 28.3 / 28.3 | 28.3 / 28.3 | 124.8 | 24.8 | 9.2 | 29.2 | 205.7 | 116 |
+| ss_hot, doubled wires | 36.7 | 36.7 / 36.7 | 36.7 / 36.7 | 134.9 | 33.5 | 12.4 | 37.8 | 205.7 | 121 |
+| ss_cold, doubled wires | 34.8 | 34.8 / 34.8 | 34.8 / 34.8 | 136.5 | 30.9 | 10.0 | 36.0 | 217.4 | 132 |
+| ff_cold, doubled wires | 23.3 | 23.3 / 23.3 | 23.3 / 23.3 | 110.2 | 19.7 | 7.6 | 23.8 | 185.4 | 132 |
+
+The row holds with at least 43 ps to spare at every corner and wire load, the worst being ss_hot with doubled wires (36.7 ps). Almost all of the time is the slicer's clock to SR output, and the summer reaches its band 3.1 to 3.9 ps after the later SR output crosses 50 %. The I and Q paths and both polarities agree within 0.01 ps, because the two phases are identical and their loads match (the dummy E slicer on Q). Full scale adds about 1 ps. A run takes 103 to 132 CPU s, and every corner needed only one whole transient.
+
+## Not covered
+
+The deserialiser's inputs are not on di, dq and de, which carry the lane's wire capacitors only. Each is a 1-fin transmission gate, against the 48 gate fins of a tap pair on the same net. The crossed corners have not been run, and neither has the bench under signoff.
