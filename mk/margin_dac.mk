@@ -1,0 +1,15 @@
+# slicer E threshold at every margin code, one corner at a time with two ngspice runs each
+MARGIN_DAC_INPUTS := benches/margin_dac.py benches/blocks/slicer_threshold.py benches/blocks/sa_slicer_threshold.sp \
+  $(LEAF_NETLISTS) build/spiceinit .venv/.stamp
+
+.PHONY: margin_dac_bench margin_dac_test
+
+margin_dac_bench: $(CORNERS:%=build/blocks/margin_dac-%.txt)
+	@grep -H -E '^(range_pos_mv|range_neg_mv|step_max_mv|step_error_mv|step_mean_mv|cpu_s) ' $^
+
+build/blocks/margin_dac-%.txt: build/corners/%.spice $(MARGIN_DAC_INPUTS)
+	@mkdir -p build/blocks
+	$(PYTHON) -m benches.margin_dac --corner $* --run-dir build/runs/margin_dac-$* > $@ || { cat $@; exit 1; }
+
+margin_dac_test: .venv/.stamp
+	$(PYTHON) -m pytest -q tests/test_margin_dac.py
