@@ -29,7 +29,7 @@ Review of the plan
      - high
      - A transmitter that starts on a data level charges the coupling capacitors in the operating point, and the baseline does not recover within a run.
      - Both transmitters hold zero differential through the operating point and the first 8 UI.
-     - The lane bench does so and prints ``ctle_in_mean_mv``, the midpoint of the CTLE input's mean on sent ones and on sent zeros over one PRBS7 period from the first compared bit. It reads 1.4 to 1.9 mV over the four corners (schematic, signoff run of 2026-12-20) against the review's under 1 mV (open, on signoff/pending as ``ctle_in_baseline``); the case of 230 to 360 mV is gone.
+     - The lane bench does so and prints ``ctle_in_mean_mv``, the midpoint of the CTLE input's mean on sent ones and on sent zeros over one PRBS7 period from the first compared bit. It reads 1.66 to 2.08 mV over the four corners and both wire loads (schematic, signoff run of 2026-12-20) against the review's under 1 mV. The case of 230 to 360 mV is gone. What is left is the coupling network's wander on the running disparity of PRBS7 from rest, with 1.33 to 1.66 mV left once the pattern's ISI is fitted out (``ctle_in_offset_mv``, doc/failures/ctle_input-baseline-wander.md). It is open, on signoff/pending as ``ctle_in_baseline``.
    * - R4
      - medium
      - 170 UI runs cannot give 127 compared bits after channel flight and deserialiser latency.
@@ -64,7 +64,7 @@ Review of the plan
      - medium
      - A two's-complement trim has its major carry at −1 to 0, where most offsets land.
      - Sign-and-magnitude trim, tap and margin codes, with the trim DAC's devices in the mismatch loop.
-     - The codes are sign and magnitude in the transistor DACs and the lane bench (``tests/test_lane_bench.py``). slicer_mc is not built yet.
+     - The codes are sign and magnitude in the transistor DACs and the lane bench (``tests/test_lane_bench.py``). Bench slicer_mc draws ``delvtrand`` on every device of sa_slicer and slicer_trim over 40 seeds and trims by offset_cal's own search: 4.2 to 5.4 mV left after trim at the four corners against 10 mV (covered, signoff run of 2026-12-20).
    * - R11
      - medium
      - Codes that change while the slicers run pass through far codes and give false misses.
@@ -92,12 +92,12 @@ Second reading
      - medium
      - "Boost over DC" is undefined for an AC-coupled CTLE: the gain at 1 MHz is already attenuated by the coupling corner, so a flat CTLE could report its coupling loss as boost.
      - The DC gain is the gain at 100 MHz, far above the coupling corner and below the lowest pole.
-     - ``benches/blocks/ctle_ac.sp`` and characterisation take the DC gain at 100 MHz (covered outside sign-off). The sign-off bench ctle_ac is not built yet.
+     - Bench ctle_ac (``benches/blocks/ctle_ac.sp``) and characterisation take the DC gain at 100 MHz (covered).
    * - S3
      - medium
      - The DFE loop's 40 ps slicer delay was budgeted without an input level. A StrongARM resolving 10 mV after a large opposite bit is slower than one driven with 100 mV.
      - The slicer's clock-to-output and dfe_settle are both taken at 10 mV differential after a large opposite bit, for both decision polarities.
-     - ``benches/blocks/sa_slicer_tcq.sp`` and ``benches/blocks/dfe_summer_settle.sp`` use that input (covered at block level): the slicer's worst clock to output over both polarities is 28.7 ps at tt and 38.6 ps at ss_hot, inside the 40 ps budget (schematic, 2026-12-20). The sign-off bench dfe_settle is not built yet and is on the pending list.
+     - Bench dfe_settle decides on 10 mV after about 150 mV of the opposite sign, both polarities, I to Q and Q to I, with the slicers clocked through clk_buf: the clock to SR output is 18.5 ps at ff_cold to 30.7 ps at ss_hot, and the loop settles in 22.0 to 33.8 ps against 80 ps (covered, signoff run of 2026-12-20).
    * - S4
      - medium
      - A correct PRBS7 contains a run of seven ones once a period, so a checker that flags any run of seven equal bits loses lock on a clean stream.
@@ -120,37 +120,37 @@ Review of the first lane
      - high
      - The lane's DC operating point at ss_cold solved on one machine and not on another, so the CI run ended SIGNOFF FAIL there.
      - No operating point at the corner: the transient starts with ``uic`` from the same deck solved at 35 °C, with the slow bias nodes from bias_gen solved alone at the corner (doc/failures/lane-ss-cold-operating-point.md).
-     - Bench lane at every corner and both wire loads (covered: ``make lane-step`` on 2026-12-20 started every corner and ss_hot and ss_cold with doubled wires, twice each, with no operating point at the corner; the CI run of this landing runs all six).
+     - Bench lane at every corner and both wire loads (covered: the signoff run of 2026-12-20 started every corner and ss_hot and ss_cold with doubled wires with no operating point at the corner, and so does the CI run of this landing).
    * - L2
      - medium-high
      - The slicer clocks rose in 26.0 ps (tt) and 35.1 ps (ss_hot) at their real load, against a slicer characterised with 10.8 ps edges.
      - Four-stage slicer clock chains of 2, 5, 10 and 22 fins (doc/failures/clk_buf-slow-slicer-edges.md).
-     - ``benches/blocks/clk_buf.sp`` with the dfe level as load: 12.3 ps at ss_hot, 12.5 ps with doubled wires. The lane prints ``ck_rise_ps`` (9.1 ps at tt, 12.4 ps at ss_hot, 12.5 ps at ss_hot with doubled wires, ``make lane-step``). dfe_settle with the slicers clocked through clk_buf is not built yet.
+     - ``benches/blocks/clk_buf.sp`` with the dfe level as load: 12.3 ps at ss_hot, 12.5 ps with doubled wires. The lane prints ``ck_rise_ps`` (9.1 ps at tt, 12.3 ps at ss_hot, 12.6 ps at ss_hot with doubled wires, signoff run of 2026-12-20). Bench dfe_settle clocks the slicers through clk_buf and drives the taps from their SR latches (covered, 22.0 to 33.8 ps at the four corners and 23.3 to 36.7 ps with doubled wires, signoff run of 2026-12-20).
    * - L3
      - medium
      - The eye height is read at the clock's 50 % crossing, where the StrongARM's kickback starts.
      - Faster clock edges (L2), and the lane also prints the worst opening from the crossing to 10 ps after it.
-     - Bench lane prints ``eye_height_aperture_mv`` (covered: the opening over 10 ps is 119.9 mV at ss_hot against 142.3 mV at the crossing, ``make lane-step``).
+     - Bench lane prints ``eye_height_aperture_mv`` (covered: the opening over 10 ps is 118.1 mV at ss_hot against 146.0 mV at the crossing, signoff run of 2026-12-20).
    * - L4
      - low-medium
      - The CTLE's boost comes only from cutting its DC gain, so the codes the scan picks carry little boost.
      - Print the gain at 6.25 GHz and the DC gain beside each boost figure; raise the high-pass path's gain.
-     - Characterisation prints the DC and 6.25 GHz gains of the best code and of pole 0 mix 4. The sign-off bench ctle_ac and the change to the high-pass path are not built yet.
+     - Each high-pass unit of ctle_summer now carries 1.5 times a buffer unit's current, so the gain at 6.25 GHz rises with mix (doc/failures/ctle_summer-boost-from-dc-cut.md). Bench ctle_ac prints the DC gain, the gain at 6.25 GHz and the boost at every code, and the lane and model benches print the boost at the scan's code (``scan_boost_db``). The datasheet gives both (covered).
    * - L5
      - medium
      - The summer's settling figure was the first crossing of 90 %, counted from the feedback edge.
      - dfe_settle counts from the deciding slicer's clock crossing to the last entry into ±10 % of the tap step.
-     - dfe_settle, not built yet (on signoff/pending).
+     - Bench dfe_settle (``benches/blocks/dfe_settle_measure.sp``, tests in ``tests/test_dfe_settle.py``) takes the last entry into ±10 % before the other slicer samples (covered).
    * - L6
      - medium
      - Slicer E, its register and margin_dac were never judged.
      - The lane compares err[7:0] with the decisions expected at slicer E's threshold, measured at its trained trim and margin codes, over samples at least 10 mV from it.
-     - Bench lane prints ``err_errors`` and the samples compared above and below (0 errors at every corner and wire load, with 2 to 25 samples compared above the threshold and 43 to 65 below, ``make lane-step``).
+     - Bench lane prints ``err_errors`` and the samples compared: 3 to 24 above the threshold and 43 to 60 below (signoff run of 2026-12-20). Bench margin_dac holds the margin DAC's range and steps at every code. It counts 1 miss at ff_cold and 2 at ss_cold with doubled wires and none elsewhere, on samples that the slicers' kickback pulls across slicer E's threshold within the aperture (open, on signoff/pending as ``err_check``, doc/failures/lane-err-kickback-aperture.md).
    * - L7
      - medium
      - At ss_hot with doubled wires 37 of 160 bits were wrong in the word, because ld_i rose only about 55 ps before the loading edge.
      - ld_i launched on dck_ib a whole cycle before its loading edge, ld_q retimed on dck_i (doc/failures/lane-ss-hot-wire2x-word-errors.md).
-     - ``benches/blocks/deser_word.py``: 0 errors in 264 bits and at least 128.7 ps of load setup at every corner and both wire loads. Bench lane with doubled wires at ss_hot and ss_cold (0 errors in 160 bits at both, ``make lane-step``).
+     - ``benches/blocks/deser_word.py``: 0 errors in 264 bits and at least 128.7 ps of load setup at every corner and both wire loads. Bench lane with doubled wires at ss_hot and ss_cold (0 errors in 160 bits at both, signoff run of 2026-12-20).
    * - L8
      - medium
      - Figures that no run reproduced, or named the wrong command; unmeasured rows missing from pending; signoff's verdict judged by a grep.
@@ -178,17 +178,17 @@ Review of the plan for training and corners
      - high
      - From zero, the AC-coupled CTLE input on its 41 ns bias corner would sit 0.2 to 0.3 V low through the whole run.
      - The CTLE input and the decoupled references start at their corner values (L1).
-     - Bench lane prints ``ctle_in_cm_error_mv`` at the first compared bit (−4.8 to −6.1 mV at every corner and wire load, ``make lane-step``).
+     - Bench lane prints ``ctle_in_cm_error_mv`` at the first compared bit (−4.6 to −5.5 mV at every corner and wire load, signoff run of 2026-12-20).
    * - P2
      - medium-high
      - The model's eye centre is in summer-output time, while the bench sets the phase of ckp.
      - Characterisation measures the clock path's delay at its real load; the model is read at the transistor lane's own clock crossings after aligning the waveforms.
-     - Bench lane prints ``clock_delay_ps``, ``alignment_ps`` and ``model_error_pct`` (alignment 0.00 to 0.26 ps, model error 0.3 to 12.6 %, ``make lane-step``).
+     - Bench lane prints ``clock_delay_ps``, ``alignment_ps`` and ``model_error_pct`` (alignment 0.02 to 0.26 ps, model error 7.4 to 13.4 %, signoff run of 2026-12-20).
    * - P3
      - medium
      - The CPU budget did not close.
      - A 2 ps step where a recorded make target shows it against 1 ps; the 32 codes by ``.ac``; characterisation and training within 300 CPU s a corner.
-     - ``make lane-step`` (doc/lane_step.md, 2 ps shown at ss_hot and ss_cold at both wire loads, not at tt and ff_cold, which keep 1 ps). Characterisation took 123 to 183 CPU s a corner and training about 50 s.
+     - ``make lane-step`` (doc/lane_step.md, 2 ps shown at ss_hot and ss_cold at both wire loads, not at tt and ff_cold, which keep 1 ps). In the signoff run of 2026-12-20 characterisation took 116 to 204 CPU s a corner and training 33 to 54 s.
    * - P4
      - medium
      - Comparing err[7:0] at the adapted margin, where half the samples lie, cannot pass reliably.

@@ -15,25 +15,30 @@ It is a pre-layout design on the kit's predictive models: leaves are xschem sche
 
 ## Results
 
-The lane and model figures below are from `make -j12 lane-step` on 2026-12-20 (bench `lane`, each corner characterised, trained and run: 224 UI a corner, 160 bits compared at each), at the step that sign-off uses at each corner; the logic figures are from `signoff sim` of their benches on the same day. doc/datasheet.md has every corner, the doubled wire load, the model's assumptions and the block benches.
+The figures below are from the signoff run of 2026-12-20 (`signoff run signoff/rx_lane.toml`, the run that `make test` makes). The lane bench characterises, trains and runs each corner: 224 UI a corner, 160 bits compared at each. doc/datasheet.md has every corner, the doubled wire load, the model's assumptions, the block benches and the crossed corners.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
 | PRBS7 bit errors at tt / at every corner | 0 | 0 of 160 / 0 of 160 at each of tt, ss_hot, ss_cold, ff_cold | schematic, lane |
 | bits compared | ≥ 127 | 160 at every corner | schematic, lane |
-| eye height at the DFE summer output, worse of I and Q | ≥ 40 mV at ss_hot and ss_cold | 142.3 mV (ss_hot), 210.2 mV (ss_cold), 187.8 mV (tt) | schematic, lane |
-| eye height with every wire load doubled (stretch) | ≥ 40 mV at ss_hot and ss_cold | 136.9 mV (ss_hot), 205.8 mV (ss_cold), no bit error | schematic, lane |
-| model against transistors on eye height | ≤ 20 % | 0.3 % (tt), 11.4 % (ss_hot), 11.7 % (ss_cold), 7.0 % (ff_cold) | model and schematic, lane |
-| eye width at 1e-12 (0.5 ps rms RJ, 4 ps pp DJ, `.noise` at the corner) | ≥ 0.35 UI | 0.589 (tt) to 0.650 UI (ff_cold) | model, lane and model benches |
-| energy at tt | ≤ 1.0 pJ/bit | 0.174 pJ/bit | schematic, lane |
+| eye height at the DFE summer output, worse of I and Q | ≥ 40 mV at ss_hot and ss_cold | 146.0 mV (ss_hot), 217.5 mV (ss_cold), 200.7 mV (tt) | schematic, lane |
+| eye height with every wire load doubled (stretch) | ≥ 40 mV at ss_hot and ss_cold | 144.2 mV (ss_hot), 217.2 mV (ss_cold), no bit error | schematic, lane |
+| model against transistors on eye height | ≤ 20 % | 7.4 % (tt), 13.0 % (ss_hot), 13.3 % (ss_cold), 13.4 % (ff_cold) | model and schematic, lane |
+| eye width at 1e-12 (0.5 ps rms RJ, 4 ps pp DJ, `.noise` at the corner) | ≥ 0.35 UI | 0.603 (ss_hot) to 0.653 UI (tt) | model, lane and model benches |
+| energy at tt | ≤ 1.0 pJ/bit | 0.181 pJ/bit | schematic, lane |
+| CTLE boost, largest over the 32 codes (stretch ≥ 11 dB) | ≥ 8 dB | 17.3 (ss_cold) to 18.4 dB (ss_hot); 17.2 to 18.2 dB with doubled wires | schematic, ctle_ac |
+| DFE loop settling | ≤ 80 ps | 22.0 (ff_cold) to 33.8 ps (ss_hot); 23.3 to 36.7 ps with doubled wires | schematic, dfe_settle |
+| slicer offset after trim, worst of 40 mismatch seeds | ≤ 10 mV | 4.2 (ss_cold) to 5.4 mV (ff_cold) | schematic, slicer_mc |
+| margin DAC range above / below code 0 | ≥ 80 mV each | 141.5 / 141.1 mV (ss_cold) to 168.5 / 168.3 mV (ff_cold) | schematic, margin_dac |
+| margin DAC largest step / largest step error | ≤ 5 mV / ≤ 2 mV | 3.81 / 1.31 mV, worst over the corners | schematic, margin_dac |
 | controller bench: failures / cases | 0 / ≥ 6 | 0 / 13 | RTL in Icarus around the model, logic_bench |
 | unknown outputs after reset | 0 | 0 in 512 cycles | RTL in Icarus, logic_reset |
 | channel Sdd21 / far-end crosstalk at 6.25 GHz | −14 ± 0.3 dB / −28 ± 0.5 dB | −14.00 dB / −28.00 dB | model, `python -m model.channel --figures` |
-| CTLE boost, DFE settling, slicer offset, margin DAC, controller flow | see the lock | not yet measured by sign-off benches | `signoff/pending` |
+| controller through the stock flow: slack, routing, derate | see the lock | not built yet | `signoff/pending` |
 
 ![tt eye at the DFE summer outputs](doc/eye_tt.png)
 
-The eye above is the tt run of that table, folded on the slicer clocks by `benches/plot_eye.py` (`make plots`); the dashed line is the sampling instant.
+The eye above is the tt run of that signoff run, folded on the slicer clocks by `benches/plot_eye.py` (`make plots`). The dashed line is the sampling instant.
 
 The lane runs 224 UI (PRBS7, 800 mVppd, 20 ps edges) through the project's channel of 14 dB loss at 6.25 GHz with a PRBS9 aggressor at −28 dB far-end crosstalk, at the skew the model finds worst. A run of this length shows that the lane carries data. It proves no low error rate, and ngspice's devices carry no noise in a transient; the error rate at 1e-12 is the model's estimate under the jitter and noise it states.
 
@@ -55,11 +60,12 @@ make test    # unit tests, then signoff run on signoff/rx_lane.toml, then signof
 | xschem/leaves | one schematic for each leaf, with the reason for each size beside the device |
 | xschem/symbols | the nmos_lvt and pmos_lvt symbols |
 | netlist | the levels above the leaves: ctle, dfe, deser and rx_lane |
-| benches | the lane bench (`lane.py`), its measurements (`measure.py`, `agreement.py`), the training steps (`training.py`, `train.py`), the model bench, the controller's benches (`logic_bench.py`, `logic_reset.py`, `logic/`), the step comparison and the plots (`make plots`) |
-| benches/blocks | block testbenches, run by `scripts/run_deck.sh DECK CORNER` |
+| benches | the lane bench (`lane.py`), its measurements (`measure.py`, `agreement.py`), the training steps (`training.py`, `train.py`), the model bench, the controller's benches (`logic_bench.py`, `logic_reset.py`, `logic/`), the block sign-off benches `slicer_mc.py` and `margin_dac.py`, the step comparison, the plots (`make plots`) and the crossed corners' list `crossed_corners.toml` |
+| benches/blocks | block testbenches, run by `scripts/run_deck.sh DECK CORNER`; ctle_ac and dfe_settle are sign-off decks |
+| scripts | the corner headers, the deck runner and the crossed-corner runner (`make crossed-corners`) |
 | model | the channel (scikit-rf), the PRBS generators, and the statistical model: characterisation, pulse responses, the word-by-word `bitsim` and the statistical eye |
 | rtl | the controller rx_ctrl and its five parts |
 | mk | make fragments for the controller, the model and the benches |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | unit tests; `tests/cases` holds the project's own test inputs and `tests/faults` the deliberate slips that signoff plants |
-| doc | interfaces, datasheet, design review, controller, clocks, the step comparison and design failures |
+| doc | interfaces, datasheet, design review, controller, clocks, block benches, crossed corners, the step comparison and design failures |

@@ -15,92 +15,159 @@ Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every fi
 
 ## Training
 
-The controller rx_ctrl trains the lane on the statistical model at each corner: offset calibration, the margin scan over the 32 pole and mix codes, calibration again at the picked code, and a last adaptation of 2048 words. The model's parameters come from block simulations of the schematic at the same corner (`model/characterise.py`). The codes below were found by `make -j12 lane-step` on 2026-12-20, in Icarus around the model (`benches/train.py`); both runs of each corner found the same codes.
+The controller rx_ctrl trains the lane on the statistical model at each corner: offset calibration, the margin scan over the 32 pole and mix codes, calibration again at the picked code, and a last adaptation of 2048 words. The model's parameters come from block simulations of the schematic at the same corner (`model/characterise.py`). The codes below were found in the signoff run of 2026-12-20 (`signoff run signoff/rx_lane.toml`, bench lane), in Icarus around the model (`benches/train.py`). The model bench of the same run found the same codes at the four corners.
 
 | Corner | pole | mix | tap | trim I / Q / E | margin | scan margin (LSB) | words to train_done | characterisation / training CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3 | 16 | 0 / 0 / 0 | 61 | 91 | 55001 | 188 / 35 |
-| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 51 | 77 | 51827 | 186 / 30 |
-| ss_cold | 0 | 4 | 18 | 0 / 0 / 0 | 63 | 123 | 61419 | 193 / 42 |
-| ff_cold | 0 | 4 | 14 | 0 / 0 / 0 | 53 | 87 | 53970 | 193 / 35 |
-| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 50 | 74 | 51495 | 185 / 32 |
-| ss_cold, doubled wires | 0 | 4 | 18 | 0 / 0 / 0 | 63 | 117 | 61734 | 192 / 39 |
+| tt | 0 | 3 | 17 | 0 / 0 / 0 | 63 | 100 | 56123 | 194 / 48 |
+| ss_hot | 0 | 3 | 14 | 0 / 0 / 0 | 55 | 83 | 52678 | 191 / 46 |
+| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 63 | 123 | 62893 | 203 / 54 |
+| ff_cold | 0 | 4 | 14 | 0 / 0 / 0 | 57 | 94 | 55547 | 204 / 50 |
+| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 53 | 84 | 52336 | 116 / 33 |
+| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 63 | 126 | 62957 | 126 / 40 |
 
-The trims are 0 because neither the model nor the transistor lane carries mismatch; slicer_mc, which will, is not built yet. The margin is the adapted data level. At ss_cold it sits on the DAC's end code: the median data = 1 level lies above slicer E's threshold at code 63 (139.4 mV, measured at the corner), so the margin saturates there and the scan's upper edges stop at the end code. The range still meets the ±80 mV that the specification asks; a wider one would let the scan see the whole eye at ss_cold. The CPU times are from twelve runs sharing eight cores.
+The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level. At tt and ss_cold it sits on the DAC's end code, because the median data = 1 level lies above slicer E's threshold at code 63 (154.2 mV at tt and 139.4 mV at ss_cold, measured at the corner). The scan's upper edges stop at the end code there too. The range still meets the ±80 mV that the specification asks, and a wider one would let the scan see the whole eye. The CPU times are from a run in which every bench shared eight cores.
 
 ![Training trace at tt](training_tt.png)
 
-The trace above is the tt training of that run (`make plots`, drawn by `benches/plot_training.py`): the tap and margin adapt and the margin is stepped up and down at each of the 32 codes in turn, then the picked code is adapted once more.
+The trace above is the tt training of that run (`make plots`, drawn by `benches/plot_training.py`). The tap and margin adapt and the margin is stepped up and down at each of the 32 codes in turn, then the picked code is adapted once more.
 
 ## Lane at the four corners (schematic)
 
-Run: `make -j12 lane-step` on 2026-12-20 (`benches/lane.py`), the run at the step that sign-off uses at each corner (1 ps at tt and ff_cold, 2 ps elsewhere, doc/lane_step.md). Each run is 224 UI: 8 UI of zero differential, then PRBS7 (800 mVppd, 20 ps edges) through the channel below, with a PRBS9 aggressor at the model's worst skew. The lane starts from initial conditions (doc/failures/lane-ss-cold-operating-point.md), runs on the codes above, and is clocked so that the slicer clocks cross at the model's eye centre. 160 bits compared at each corner (ten 16-bit words, more than one PRBS7 period). A run this short proves no low error rate, and ngspice's devices carry no noise in a transient.
+Run: the signoff run of 2026-12-20 (`benches/lane.py`), at the step that sign-off uses at each corner (1 ps at tt and ff_cold, 2 ps elsewhere, doc/lane_step.md). Each run is 224 UI: 8 UI of zero differential, then PRBS7 (800 mVppd, 20 ps edges) through the channel below, with a PRBS9 aggressor at the model's worst skew. The lane starts from initial conditions (doc/failures/lane-ss-cold-operating-point.md), runs on the codes above, and is clocked so that the slicer clocks cross at the model's eye centre. 160 bits are compared at each corner (ten 16-bit words, more than one PRBS7 period). A run this short proves no low error rate, and ngspice's devices carry no noise in a transient.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | bit errors / bits compared | 0 errors, ≥ 127 bits | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 |
-| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 187.8 | 142.3 | 210.2 | 178.9 |
-| eye height I / Q (mV) | | 187.8 / 191.8 | 149.1 / 142.3 | 224.7 / 210.2 | 180.4 / 178.9 |
-| worst opening from the crossing to 10 ps after it (mV) | | 160.7 | 119.9 | 170.1 | 146.1 |
-| model eye height on the same bits and crossings (mV) | | 188.3 | 158.5 | 234.7 | 191.3 |
-| model error against the transistors | ≤ 20 % | 0.3 % | 11.4 % | 11.7 % | 7.0 % |
-| model waveform alignment (ps) | within 2 ps | 0.26 | 0.02 | 0.00 | 0.26 |
-| err[7:0] errors / samples compared above and below slicer E's threshold | | 0 / 2 + 65 | 0 / 5 + 57 | 0 / 21 + 43 | 0 / 3 + 58 |
-| slicer E threshold at its trained codes (mV) | | 148.0 | 112.5 | 139.4 | 126.2 |
-| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at ss_hot (plan) | 9.1 | 12.4 | 9.8 | 7.5 |
+| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 200.7 | 146.0 | 217.5 | 184.9 |
+| eye height I / Q (mV) | | 209.9 / 200.7 | 161.5 / 146.0 | 222.2 / 217.5 | 184.9 / 191.0 |
+| worst opening from the crossing to 10 ps after it (mV) | | 168.1 | 118.1 | 172.6 | 151.0 |
+| model eye height on the same bits and crossings (mV) | | 215.6 | 164.9 | 246.4 | 209.7 |
+| model error against the transistors | ≤ 20 % | 7.4 % | 13.0 % | 13.3 % | 13.4 % |
+| model waveform alignment (ps) | within 2 ps | 0.26 | 0.19 | 0.22 | 0.26 |
+| err[7:0] errors / samples compared above and below slicer E's threshold | | 0 / 3 + 60 | 0 / 5 + 60 | 0 / 21 + 44 | 1 / 6 + 60 |
+| slicer E threshold at its trained codes (mV) | | 154.2 | 124.4 | 139.4 | 138.1 |
+| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at ss_hot (plan) | 9.1 | 12.3 | 10.1 | 7.5 |
 | clock path delay, ckp to ck_i (ps) | | 22.5 | 28.0 | 26.1 | 18.9 |
-| energy, vdd and iref over whole words (pJ/bit) | ≤ 1.0 at tt | 0.174 | 0.151 | 0.155 | 0.194 |
-| CTLE input common-mode error at the first compared bit (mV) | within 10 (plan) | −5.7 | −5.3 | −4.8 | −6.1 |
-| CTLE input baseline, R3 (mV) | under 1 (review) | 1.85 | 1.64 | 1.65 | 2.04 |
-| largest differential input of a CML pair (mV) | | 124.2 | 128.0 | 143.2 | 109.2 |
-| aggressor skew, the model's worst (ps) | | 0 | 0 | 0 | 0 |
+| energy, vdd and iref over whole words (pJ/bit) | ≤ 1.0 at tt | 0.181 | 0.156 | 0.156 | 0.203 |
+| CTLE input common-mode error at the first compared bit (mV) | within 10 (plan) | −5.5 | −5.1 | −4.6 | −5.0 |
+| CTLE input baseline, R3 (mV) | under 1 (review) | 1.83 | 1.66 | 1.66 | 2.08 |
+| CTLE input offset fitted without the pattern's ISI (mV) | | 1.49 | 1.33 | 1.35 | 1.66 |
+| largest differential input of a CML pair (mV) | | 131.2 | 128.1 | 131.4 | 116.2 |
+| aggressor skew, the model's worst (ps) | | 0 | 0 | 0 | 75 |
+| lane CPU s (ngspice) | | 1378 | 840 | 839 | 1472 |
 
-The model eye height in this table is noise-free, read on the lane's own bits at the transistor lane's clock crossings, so that it compares with the transistors'. Only a few samples lie above slicer E's threshold, because the trained margin is the median data = 1 level and samples within 10 mV of it are not compared.
+The model eye height in this table is noise-free, read on the lane's own bits at the transistor lane's clock crossings, so that it compares with the transistors'. Only a few samples lie above slicer E's threshold, because the trained margin is the median data = 1 level and samples within 10 mV of it are not compared. The one err miss at ff_cold is a sample 11.5 mV above that threshold at the crossing which the slicers' kickback pulls below it 2 ps later (doc/failures/lane-err-kickback-aperture.md). The CTLE input's baseline is the coupling network's wander on the pattern's running disparity (doc/failures/ctle_input-baseline-wander.md).
 
 ![tt eye at the DFE summer outputs](eye_tt.png)
 
-The eye above is the tt run of that table, folded on the slicer clocks by `benches/plot_eye.py` (`make plots`); the dashed line is the sampling instant.
+The eye above is the tt run of that table, folded on the slicer clocks by `benches/plot_eye.py` (`make plots`). The dashed line is the sampling instant, and the notch just after it is the slicers' kickback.
 
-### Doubled wire load (schematic)
+## Doubled wire load (schematic)
 
-Same runs, with every wire capacitance doubled (`wire_scale = 2`), at the corners where the lock asks for it; each trained on the model characterised with doubled wires.
+On ASAP7 nothing analog is drawn, so every wire capacitance doubled (`wire_scale = 2`) stands in for layout. The same benches ran with doubled wires in the signoff run of 2026-12-20, each lane trained on the model characterised with doubled wires. The lock asks for the lane with doubled wires at ss_hot and ss_cold only, and for the CTLE and the DFE loop at every corner. The change against the same corner with single wires is in brackets.
 
-| Figure | ss_hot | ss_cold |
-|---|---|---|
-| eye height, worse of I and Q (mV) | 136.9 (−5.4 against 1×) | 205.8 (−4.4) |
-| worst opening over 10 ps (mV) | 112.6 | 168.9 |
-| bit errors / bits compared | 0 / 160 | 0 / 160 |
-| model error | 12.5 % | 12.6 % |
-| energy (pJ/bit) | 0.156 | 0.158 |
-| slicer clock rise (ps) | 12.5 | 10.1 |
-| clock path delay (ps) | 30.9 | 28.8 |
-| largest boost over the 32 codes, characterisation (dB) | 15.62 (−0.15) | 14.81 (−0.21) |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| bits simulated in the lane (compared) | not run | 224 (160) | 224 (160) | not run |
+| bit errors | | 0 | 0 | |
+| eye height, worse of I and Q (mV) | | 144.2 (−1.9) | 217.2 (−0.4) | |
+| worst opening over 10 ps (mV) | | 116.6 (−1.5) | 172.3 (−0.3) | |
+| model error | | 13.2 % | 12.4 % | |
+| err[7:0] errors / compared | | 0 / 65 | 2 / 67 | |
+| energy (pJ/bit) | | 0.160 | 0.160 | |
+| slicer clock rise (ps) | | 12.6 | 10.2 | |
+| largest boost, ctle_ac (dB) | 17.40 (−0.11) | 18.22 (−0.13) | 17.18 (−0.13) | 17.31 (−0.17) |
+| boost at the scan's code, ctle_ac (dB) | | 4.16 (−0.13) | 5.02 (−0.10) | |
+| DFE settling, dfe_settle (ps) | 28.3 (+1.8) | 36.7 (+2.9) | 34.8 (+2.5) | 23.3 (+1.3) |
 
-The boost figures are characterisation's `.ac` over the 32 codes, not the sign-off bench ctle_ac, which is not built yet. DFE settling with doubled wires is not measured yet (dfe_settle is not built).
+Doubling the wires costs 0.1 to 0.2 dB of boost, 1 to 3 ps of DFE settling and under 2 mV of eye. The two err misses at ss_cold are samples that the slicers' kickback pulls across slicer E's threshold within the aperture, as at ff_cold above.
+
+## CTLE (ctle_ac, schematic)
+
+Bench ctle_ac (`benches/blocks/ctle_ac.sp`) runs `.ac` from the pads' differential voltage to the CTLE output at each of the 32 codes, with both DFE summers as load. The DC gain is taken at 100 MHz (S2). The row is the largest boost over the codes. The scan's code is the one that rx_ctrl picked at that corner on the model in the same sign-off run. The last row is characterisation's boost at that code, from the pads to the I summer's output, printed by the model bench as `scan_boost_db`.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| largest boost (dB) | ≥ 8, stretch ≥ 11 | 17.51 | 18.35 | 17.31 | 17.48 |
+| its code (pole, mix) | | 1, 7 | 2, 7 | 2, 7 | 0, 7 |
+| its DC gain / gain at 6.25 GHz (dB) | | −23.2 / −5.7 | −25.7 / −7.4 | −22.4 / −5.1 | −22.1 / −4.7 |
+| scan's code (pole, mix) | | 0, 3 | 0, 3 | 1, 4 | 0, 4 |
+| boost at the scan's code (dB) | | 4.02 | 4.30 | 5.12 | 5.92 |
+| DC gain / gain at 6.25 GHz at the scan's code (dB) | | −9.3 / −5.3 | −11.5 / −7.2 | −10.4 / −5.3 | −10.7 / −4.8 |
+| boost at the scan's code, pads to I summer (dB, model bench) | | 3.99 | 4.20 | 5.10 | 5.91 |
+| input divider at 100 MHz (dB) / coupling corner (MHz) | | −9.16 / 3.47 | −9.12 / 2.77 | −9.12 / 2.76 | −9.22 / 4.51 |
+
+Each high-pass unit of the summer carries 1.5 times a buffer unit's current, so the gain at 6.25 GHz rises with the mix code (at ss_hot from −7.9 dB at mix 0 to −6.2 dB at mix 7, pole 0) rather than staying put while the DC gain falls (doc/failures/ctle_summer-boost-from-dc-cut.md).
+
+## DFE loop (dfe_settle, schematic)
+
+Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) holds the whole dfe level with the slicers clocked through clk_buf and each tap driven by the other phase's SR latch. One slicer decides on 10 mV after about 150 mV of the opposite sign. The figure runs from its clock's 50 % crossing to the last entry of the other summer's output into ±10 % of the tap step, the worst of I to Q, Q to I and both polarities, at tap code 18 (the largest trained).
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| settling (ps) | ≤ 80 | 26.6 | 33.8 | 32.3 | 22.0 |
+| at full-scale tap, code 31 (ps) | | 27.3 | 35.0 | 33.3 | 22.5 |
+| slicer clock to SR output at 10 mV (ps) | 40 (budget) | 23.1 | 30.7 | 28.5 | 18.5 |
+| tap step at code 18 (mV) | | 124.9 | 135.0 | 136.6 | 110.4 |
+| slicer clock rise, 10–90 % (ps) | ≤ 15 (plan) | 9.1 | 12.1 | 9.9 | 7.5 |
+
+## Slicer offset (slicer_mc, schematic)
+
+Bench slicer_mc (`benches/slicer_mc.py`, doc/slicer_mc.md) draws `delvtrand` with σ = 20 mV/√nfin on every device of sa_slicer and slicer_trim for 40 fixed seeds. For each seed it finds the trim by offset_cal's own search (the sign at code 0, then five magnitude bits from the top) on the slicer's decisions with the input shorted, and measures the threshold left at that code.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| offset after trim, worst of 40 seeds (mV) | ≤ 10 | 5.05 | 4.35 | 4.15 | 5.35 |
+| offset before trim, worst / σ (mV) | | 35.1 / 10.7 | 35.0 / 10.5 | 32.3 / 10.1 | 35.8 / 10.9 |
+| mean trim step (mV/LSB) | | 3.37 | 3.11 | 2.82 | 3.70 |
+| seeds on a saturated code | | 0 | 0 | 0 | 0 |
+
+The worst seed (seed 1 at every corner) stays at code 0, because its offset is smaller than its own first trim step. The search stops at the last code before the threshold changes sign, so the residual can be up to one whole step. It then runs above the plan's LSB/2 + 2 mV, though inside the row.
+
+## Margin DAC (margin_dac, schematic)
+
+Bench margin_dac (`benches/margin_dac.py`, doc/margin_dac.md) finds slicer E's threshold at all 127 codes, −63 to 63, to 0.05 mV, with the trim at 0 and no mismatch.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| threshold at 63 over code 0 (mV) | ≥ 80 | 159.5 | 153.2 | 141.5 | 168.5 |
+| threshold at code 0 over −63 (mV) | ≥ 80 | 159.2 | 151.6 | 141.1 | 168.3 |
+| largest step (mV) | ≤ 5 | 3.67 | 3.73 | 3.49 | 3.81 |
+| largest departure from the mean step (mV) | ≤ 2 | 1.14 | 1.31 | 1.25 | 1.13 |
+| mean step (mV/LSB) | | 2.53 | 2.42 | 2.24 | 2.67 |
+
+The transfer bows upwards towards both ends (at tt, about 2.2 mV a step from codes 8 to 32 and 3.1 mV from 48 to 63), so the largest step and its error both sit near the end codes.
+
+## Crossed corners (schematic, outside sign-off)
+
+`make crossed-corners` runs each block's shortest bench once at the crossings that the locked corners leave out: ss at −10 °C with low passives, ff at 105 °C and 0.665 V with low and with high passives, and ss at 105 °C with low passives. Every bench finished at every crossing and every locked row held, so no crossing needed a row of its own. The table, with its runs, is doc/crossed_corners.md (generated, 2026-12-20). The lane itself was not run at the crossings.
+
 
 ## Model
 
-The statistical eye is taken at the trained codes, with one-tap DFE, at the aggressor's worst skew over one UI (16 steps). Its assumptions: random jitter 0.5 ps rms, dual-Dirac deterministic jitter 4 ps peak to peak, and the input noise that `.noise` gives at the corner and code, integrated from 10 MHz to 40 GHz at the DFE summer output. The error rate it gives is an estimate from those assumptions, not a measurement. Same runs as the lane table above.
+The statistical eye is taken at the trained codes, with one-tap DFE, at the aggressor's worst skew over one UI (16 steps). Its assumptions: random jitter 0.5 ps rms, dual-Dirac deterministic jitter 4 ps peak to peak, and the input noise that `.noise` gives at the corner and code, integrated from 10 MHz to 40 GHz at the DFE summer output. The error rate it gives is an estimate from those assumptions, not a measurement. Same signoff run as the lane table above (the model bench gave the same figures at the four corners).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot 2× wires | ss_cold 2× wires |
 |---|---|---|---|---|---|---|---|
-| eye width at 1e-12 (UI) | ≥ 0.35 | 0.589 | 0.610 | 0.632 | 0.650 | 0.605 | 0.632 |
-| eye height at the centre at 1e-12 (mV) | | 136.6 | 112.6 | 178.3 | 145.2 | 106.6 | 175.9 |
-| noise at the summer output (mV rms) | | 2.99 | 2.87 | 3.06 | 2.70 | 2.85 | 3.04 |
-| noise referred to the pads at pole 0 mix 4 (mV rms) | | 4.61 | 6.52 | 4.50 | 3.86 | 6.68 | 4.60 |
+| eye width at 1e-12 (UI) | ≥ 0.35 | 0.653 | 0.603 | 0.644 | 0.626 | 0.602 | 0.646 |
+| eye height at the centre at 1e-12 (mV) | | 165.9 | 116.2 | 189.9 | 157.8 | 114.7 | 188.1 |
+| noise at the summer output (mV rms) | | 3.08 | 2.92 | 3.21 | 2.90 | 2.91 | 3.19 |
+| noise referred to the pads at pole 0 mix 4 (mV rms) | | 4.18 | 5.72 | 4.01 | 3.61 | 5.84 | 4.08 |
 
 ![Bathtub at tt](bathtub_tt.png)
 
-The bathtub is the tt model at the trained codes (`make plots`, `python -m model.stateye`).
+The bathtub is the tt model at the trained codes of that run (`make plots`, `python -m model.stateye`).
 
-The model's front end is the `.ac` response from the pads to the DFE summer output at every code, scaled by its large-signal gain: the pulse responses of three codes through the channel at 800 mVppd fit a gain of 1 − a p² against the code's small-signal pulse peak p, within 0.4 % at tt. The transistors still compress at 800 mVppd by more than the 5 % that the check of R1 allows (800/400 mVppd pulse ratio 1.80 to 1.97 over the corners), which is open on signoff/pending (doc/failures/dfe_summer-large-signal-compression.md).
+The model's front end is the `.ac` response from the pads to the DFE summer output at every code, scaled by its large-signal gain: the pulse responses of three codes through the channel at 800 mVppd fit a gain of 1 − a p² against the code's small-signal pulse peak p. The transistors still compress at 800 mVppd by more than the 5 % that the check of R1 allows (800/400 mVppd pulse ratio 1.80 to 1.97 over the corners), which is open on signoff/pending (doc/failures/dfe_summer-large-signal-compression.md).
 
 | Characterisation figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| largest boost, code pole 0 mix 7 (dB) | 15.60 | 15.77 | 15.03 | 15.48 |
-| its DC gain / gain at 6.25 GHz (dB) | −16.6 / −1.0 | −19.0 / −3.3 | −14.7 / +0.3 | −16.2 / −0.7 |
-| boost and DC gain at pole 0 mix 4 (dB) | 4.6 / −5.4 | 4.8 / −8.3 | 4.3 / −3.7 | 4.5 / −4.6 |
-| 800/400 mVppd pulse ratio at pole 0 mix 4, mix 7, pole 3 mix 0 | 1.90, 1.94, 1.85 | 1.94, 1.96, 1.92 | 1.87, 1.92, 1.82 | 1.88, 1.93, 1.80 |
+| largest boost, pads to I summer (dB) | 17.48 | 18.27 | 17.29 | 17.47 |
+| its code (pole, mix) | 1, 7 | 2, 7 | 2, 7 | 0, 7 |
+| its DC gain / gain at 6.25 GHz (dB) | −17.6 / −0.1 | −21.3 / −3.0 | −16.4 / +0.9 | −16.3 / +1.2 |
+| boost and DC gain at pole 0 mix 4 (dB) | 6.1 / −5.7 | 6.5 / −8.9 | 5.8 / −4.1 | 5.9 / −4.9 |
+| 800/400 mVppd pulse ratio at pole 0 mix 4, the largest boost, pole 3 mix 0 | 1.88, 1.93, 1.85 | 1.93, 1.97, 1.92 | 1.84, 1.93, 1.82 | 1.86, 1.90, 1.80 |
 | tap step (mV/LSB) | 3.40 | 3.55 | 3.67 | 3.01 |
 | trim step I / E (mV/LSB) | 3.00 / 2.75 | 2.82 / 2.62 | 2.60 / 2.41 | 3.09 / 2.82 |
 | margin step at ±16 codes (mV/LSB) | 2.19 | 2.10 | 1.90 | 2.24 |
@@ -121,17 +188,17 @@ Loss and crosstalk: doc/channel_loss.png.
 
 ## Blocks (schematic, block benches outside sign-off)
 
-Each figure names its deck under `benches/blocks/`, run with `scripts/run_deck.sh DECK CORNER` on 2026-12-20 (or, where marked, a Python bench). None of these is a sign-off bench yet; the sign-off benches ctle_ac, dfe_settle, slicer_mc and margin_dac are on `signoff/pending`.
+Each figure names its deck under `benches/blocks/`, run with `scripts/run_deck.sh DECK CORNER` on 2026-12-20 (or, where marked, a Python bench). These are the designers' block benches behind the sign-off benches above.
 
-| Figure | Limit (row) | Deck, corner | Value |
-|---|---|---|---|
-| DFE summer: tap feedback edge to 90 % of the tap step, largest code | part of the 80 ps loop (dfe_settle) | dfe_summer_settle.sp, tt / ss_hot | 3.6 ps / 4.1 ps |
-| slicer clock to output at 10 mV after a large opposite bit, worst of both polarities | 40 ps budget | sa_slicer_tcq.sp, tt / ss_hot (10.8 ps clock edge) | 28.7 ps / 38.6 ps |
-| slicer clock rise at its real load, slower of I and IB | 15 ps at ss_hot (plan) | clk_buf.sp, ss_hot / ss_hot with doubled wires | 12.3 ps / 12.5 ps |
-| deserialiser: bit errors, and ld_i's rise before its loading edge | 0 | deser_word.py, every corner and both wire loads | 0 of 264, at least 128.7 ps |
+| Figure | Deck, corner | Value |
+|---|---|---|
+| DFE summer: tap feedback edge to 90 % of the tap step, largest code | dfe_summer_settle.sp, tt / ss_hot | 3.6 ps / 4.1 ps |
+| slicer clock to output at 10 mV after a large opposite bit, worst of both polarities | sa_slicer_tcq.sp, tt / ss_hot (10.8 ps clock edge) | 28.7 ps / 38.6 ps |
+| slicer clock rise at its real load, slower of I and IB | clk_buf.sp, ss_hot / ss_hot with doubled wires | 12.3 ps / 12.5 ps |
+| deserialiser: bit errors, and ld_i's rise before its loading edge | deser_word.py, every corner and both wire loads | 0 of 264, at least 128.7 ps |
 
-doc/clocks_and_deserialiser.md has the clock buffer and deserialiser figures at every corner and wire load. The slicer and summer figures add to about 33 ps at tt and 43 ps at ss_hot against the 80 ps loop budget; that sum is an estimate, not the dfe_settle bench.
+doc/clocks_and_deserialiser.md has the clock buffer and deserialiser figures at every corner and wire load.
 
 ## Not characterised yet
 
-The sign-off benches ctle_ac, dfe_settle, slicer_mc and margin_dac, the controller's flow, mismatch, and the crossed corners. Their rows stand in `signoff/pending`.
+The controller's physical implementation through the stock flow, a transistor run longer than 224 UI, and the lane itself at the crossed corners. The flow's rows stand in `signoff/pending`.
