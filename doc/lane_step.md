@@ -6,7 +6,7 @@ The comparison is not part of CI. It must be run again after a change to the lan
 
 ## Results
 
-`make -j12 lane-step` on 2026-12-20, schematic, at the commit that added this page. Both runs of a corner trained to the same codes and sampling phase. Twelve runs shared eight cores, so the CPU times are inflated against a run alone.
+`make -j12 lane-step` on 2026-12-20, schematic, at the commit that added this page, before the summer change below. Both runs of a corner trained to the same codes and sampling phase. Twelve runs shared eight cores, so the CPU times are inflated against a run alone.
 
 | Corner | largest summer sample difference (mV) | bits differing of 224 | lane CPU s, 1 ps / 2 ps | step used |
 |---|---|---|---|---|
@@ -18,3 +18,12 @@ The comparison is not part of CI. It must be run again after a change to the lan
 | ss_cold, doubled wires | 2.31 | 0 | 1530 / 924 | 2 ps |
 
 At tt and ff_cold the samples moved by more than 3 mV, so those corners keep 1 ps. The 2 ps runs took 0.61 to 0.64 of the CPU time of the 1 ps runs.
+
+After the summer change of doc/failures/ctle_summer-boost-from-dc-cut.md, the four corners that run at 2 ps were compared again with `make -j4 build/step/ss_hot.txt build/step/ss_cold.txt build/step/ss_hot_wire2x.txt build/step/ss_cold_wire2x.txt` on 2026-12-20 (schematic). Both runs of each corner trained to the same codes. tt and ff_cold keep 1 ps and were not run again.
+
+| Corner | largest summer sample difference (mV) | bits differing of 224 | lane CPU s, 1 ps / 2 ps |
+|---|---|---|---|
+| ss_hot | 2.18 | 0 | 1251 / 828 |
+| ss_cold | 2.57 | 0 | 1271 / 832 |
+| ss_hot, doubled wires | 1.27 | 0 | 1389 / 743 |
+| ss_cold, doubled wires | 0.87 | 0 | 1417 / 757 |
