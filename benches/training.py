@@ -1,7 +1,6 @@
 """Characterise the blocks at the corner, train rx_ctrl on the model, and take the eye at its codes."""
 
 import json
-import math
 import os
 import pathlib
 import re
@@ -9,16 +8,13 @@ import resource
 import subprocess
 import sys
 
-import numpy
-
+from model import characterise as model_characterise
 from model import params as model_params
 from model import stateye
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODE_NAMES = ("pole", "mix", "tap", "trim_i", "trim_q", "trim_e", "margin")
 TRAINING_SEED = 1
-DC_HZ = 1e8
-NYQUIST_HZ = 6.25e9
 
 
 def child_cpu_s():
@@ -107,15 +103,7 @@ def trained(run_dir, corner=None):
 
 def scan_code_gains(params, codes):
     """Boost, DC gain and gain at 6.25 GHz in dB at the trained pole and mix, pads to I summer."""
-    frequency = params.front_end.freq_hz
-    response = params.response(codes["pole"], codes["mix"])
-    gains = []
-    for target in (DC_HZ, NYQUIST_HZ):
-        index = int(numpy.argmin(numpy.abs(frequency - target)))
-        if abs(frequency[index] - target) > 1e-3 * (frequency[1] - frequency[0]):
-            raise ValueError(f"the front end's grid has no point at {target:g} Hz")
-        gains.append(20 * math.log10(abs(response[index])))
-    return gains[1] - gains[0], gains[0], gains[1]
+    return model_characterise.boost_db(params.front_end.freq_hz, params.response(codes["pole"], codes["mix"]))
 
 
 def print_eye(codes, skew, eye, params=None):

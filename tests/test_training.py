@@ -73,5 +73,5 @@ def test_scan_code_gains_read_the_trained_code():
 def test_scan_code_gains_need_both_frequencies():
     frequency = numpy.arange(1, 400) * 1e7
     stub = FrontEndStub(frequency, {(0, 4): numpy.ones(len(frequency))})
-    with pytest.raises(ValueError, match="6.25"):
+    with pytest.raises(RuntimeError, match="no point at 6.25"):
         training.scan_code_gains(stub, {"pole": 0, "mix": 4})
