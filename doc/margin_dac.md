@@ -50,7 +50,7 @@ Schematic, `.venv/bin/python -m benches.margin_dac --corner CORNER` as `make mar
 | ss_cold | 141.47 | 141.13 | 3.49 (55 to 56) | 1.25 (55 to 56) | 2.24 | −140.87 | 0.26 | 141.73 | 450 |
 | ff_cold | 168.46 | 168.30 | 3.81 (−60 to −59) | 1.13 (−60 to −59) | 2.67 | −168.15 | 0.15 | 168.61 | 444 |
 
-All four rows hold at the four corners. The transfer bows upwards at both ends. At tt the steps average 2.2 mV from code 8 to 32 and 3.1 mV from 48 to 63 (and the same mirrored), so the largest step and the largest step error fall on the same pair near the ends at every corner. The step error keeps at least 0.7 mV from its limit, and the range at least 60 mV. The crossed and doubled-wire corners were not run for this page.
+All four rows hold at the four corners. The transfer bows upwards at both ends. At tt the steps average 2.2 mV from code 8 to 32 and 3.1 mV from 48 to 63 (and the same mirrored), so the largest step and the largest step error fall on the same pair near the ends at every corner. The step error keeps at least 0.7 mV from its limit, and the range at least 60 mV. The signoff run of 2026-12-20 gave the same four figures at every corner. The crossed corners are in doc/crossed_corners.md, and the doubled-wire corners were not run (the rows have none).
 
 ## Fault
 

@@ -50,4 +50,4 @@ Mismatch spreads the trim step a good deal, because the DAC's reference and unit
 
 The 2 ps step was checked against 1 ps on seeds 1 to 8 at tt (`--seeds 8 --step-ps 1`, 101 CPU s). The thresholds before trim moved by −0.25 to +0.18 mV and those after trim by 0 to +0.53 mV. Seed 3 ended on code −22 instead of −21, with the same 0.15 mV after trim. The 1 ps run was made before the last change to the bracket guesses, which moves no threshold by more than the 0.1 mV bracket. The worst of the eight after trim went from 5.05 mV (seed 1) to 4.83 mV (seed 1), so we read the figure as good to about 0.5 mV.
 
-Not run: the doubled-wire corners (the row has none), the crossed corners (run by their own make target), and the bench under `signoff sim`, which waits for its entry in signoff/rx_lane.toml.
+The signoff run of 2026-12-20 gave the same figures at the four corners. The doubled-wire corners were not run (the row has none). The crossed corners ran with 10 seeds (doc/crossed_corners.md).
