@@ -71,7 +71,7 @@ def code_bits(settings):
     return pins
 
 
-def nrz_pwl(bits, start, level_high, level_low, rest, edge_2080):
+def nrz_pwl(bits, start, level_high, level_low, rest, edge_2080, run_ui=RUN_UI):
     """Points of a linear-edged NRZ leg that rests at `rest` until `start`."""
     ramp = edge_2080 / 0.6
     points = [(0.0, rest)]
@@ -83,7 +83,7 @@ def nrz_pwl(bits, start, level_high, level_low, rest, edge_2080):
             points.append((edge - ramp / 2, previous))
             points.append((edge + ramp / 2, level))
             previous = level
-    points.append((start + len(bits) * UI + RUN_UI * UI, previous))
+    points.append((start + len(bits) * UI + run_ui * UI, previous))
     return points
 
 
@@ -131,11 +131,11 @@ def lane_ports():
 
 
 def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
-               initial=None, operating_point_only=False, max_step=1e-12):
-    sent = prbs(7, RUN_UI - IDLE_UI)
-    aggressor = prbs(9, RUN_UI - IDLE_UI + 1)
+               initial=None, operating_point_only=False, max_step=1e-12, run_ui=RUN_UI):
+    sent = prbs(7, run_ui - IDLE_UI)
+    aggressor = prbs(9, run_ui - IDLE_UI + 1)
     t0 = IDLE_UI * UI
-    stop = RUN_UI * UI
+    stop = run_ui * UI
     lines = [f"* lane bench, {config}"]
     lines += [f".include {header}", f".include {cells}"]
     lines += [f".include {path}" for path in levels]
@@ -152,10 +152,12 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
 
     lines.append("* transmitters, 50 ohm a side, zero differential until t0")
     for leg, high, low in (("p", TX_CM + TX_SWING, TX_CM - TX_SWING), ("n", TX_CM - TX_SWING, TX_CM + TX_SWING)):
-        lines.append(wrap(pwl_line(f"vtx_v{leg}", f"tx_v{leg}", "0", nrz_pwl(sent, t0, high, low, TX_CM, TX_EDGE_2080))))
+        lines.append(wrap(pwl_line(f"vtx_v{leg}", f"tx_v{leg}", "0",
+                                   nrz_pwl(sent, t0, high, low, TX_CM, TX_EDGE_2080, run_ui))))
         lines.append(f"rtx_v{leg} tx_v{leg} ch_v{leg} 50")
         lines.append(wrap(pwl_line(f"vtx_a{leg}", f"tx_a{leg}", "0",
-                                   nrz_pwl(aggressor, t0 + aggressor_skew, high, low, TX_CM, TX_EDGE_2080))))
+                                   nrz_pwl(aggressor, t0 + aggressor_skew, high, low, TX_CM, TX_EDGE_2080,
+                                           run_ui))))
         lines.append(f"rtx_a{leg} tx_a{leg} ch_a{leg} 50")
     lines.append("xchannel ch_vp ch_vn ch_ap ch_an rxp rxn far_ap far_an channel")
     lines.append("rfar_ap far_ap 0 50")
@@ -369,9 +371,9 @@ def run_ngspice(run_dir, deck_text, name="lane", data_name="lane.dat"):
     return used.ru_utime + used.ru_stime - started
 
 
-def check_run_length(data, run_dir):
+def check_run_length(data, run_dir, run_ui=RUN_UI):
     last = data.read_text().rstrip().rsplit("\n", 1)[-1].split()
-    if not last or float(last[0]) < 0.999 * RUN_UI * UI:
+    if not last or float(last[0]) < 0.999 * run_ui * UI:
         raise RuntimeError(f"the transient in {run_dir} stopped before the end of the run")
 
 
@@ -391,13 +393,24 @@ def model_summer(params, codes, run, skew, centre_s):
     from model import pulse
 
     sent = run["sent"]
-    aggressor = prbs(9, RUN_UI - IDLE_UI + 1)
+    aggressor = prbs(9, len(sent) + 1)
     origin = run["t0_s"] - TX_EDGE_2080 / 0.6 / 2
 
     def model(time):
         return pulse.waveform(params, codes, sent, aggressor, skew, time - origin, phase_s=centre_s)
 
     return model
+
+
+def run_length(text):
+    """--run-ui: a whole number of UI, never shorter than signoff's run."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of UI") from None
+    if value < RUN_UI:
+        raise argparse.ArgumentTypeError(f"{value} UI is shorter than the {RUN_UI} UI that signoff runs")
+    return value
 
 
 def main():
@@ -412,6 +425,8 @@ def main():
                         help="a transistor leaf kept although --leaves has a stand-in for it")
     parser.add_argument("--level", action="append", default=[], metavar="FILE",
                         help="a file that replaces the level above (or channel) of the same file name")
+    parser.add_argument("--run-ui", type=run_length, default=RUN_UI, metavar="N",
+                        help=f"UI simulated, {RUN_UI} or more (default {RUN_UI}, as signoff runs it)")
     args = parser.parse_args()
 
     from benches import agreement, training
@@ -426,6 +441,8 @@ def main():
     else:
         max_step = max_step_for(args.corner, STEP_TABLE.read_text())
     print(f"max_step_ps = {max_step * 1e12:g}")
+    if args.run_ui != RUN_UI:
+        print(f"run_ui = {args.run_ui}")
     params, codes, skew, eye, cpu = training.trained(run_dir / "model", args.corner)
     training.print_eye(codes, skew, eye, params)
     print(f"model_cpu_s = {cpu:.1f}")
@@ -443,7 +460,7 @@ def main():
     seed_header = run_dir / "seed_header.spice"
     seed_header.write_text(header_at(header_text, SEED_TEMPERATURE_C))
     seed_deck, _ = build_deck(corner, seed_header, cells, levels, vdd, phase, codes, skew,
-                              operating_point_only=True)
+                              operating_point_only=True, run_ui=args.run_ui)
     lane_cpu = run_ngspice(run_dir, seed_deck, name="seed", data_name=SEED_TABLE)
     lane_cpu += run_ngspice(run_dir, bias_deck(header, cells, vdd), name="bias", data_name=BIAS_TABLE)
     initial = run_dir / "initial.inc"
@@ -453,11 +470,11 @@ def main():
     print(f"# transient from initial conditions: the deck solved at {SEED_TEMPERATURE_C:g} C, "
           "bias nodes from bias_gen at the corner")
     deck, run = build_deck(corner, header, cells, levels, vdd, phase, codes, skew, initial=initial,
-                           max_step=max_step)
+                           max_step=max_step, run_ui=args.run_ui)
     run["e_threshold_mv"] = e_threshold
     (run_dir / "lane.json").write_text(json.dumps(run))
     lane_cpu += run_ngspice(run_dir, deck)
-    check_run_length(run_dir / "lane.dat", run_dir)
+    check_run_length(run_dir / "lane.dat", run_dir, args.run_ui)
 
     figures = measure_lane(run_dir / "lane.dat", run_dir / "lane.json")
     for name, value in figures.items():

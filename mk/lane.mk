@@ -20,9 +20,11 @@ build/step/%.txt: build/step/%-fine.txt build/step/%-coarse.txt
 	$(PYTHON) -m benches.step_check build/runs/step-$*-fine build/runs/step-$*-coarse > $@
 	@grep -h '^lane_cpu_s' $^ | sed 's/^/# /' >> $@
 
-# eye, bathtub and training trace of one tt lane run (by default the last signoff run's)
+# eyes at tt and ss_hot, bathtub, training trace and margin scan at tt (by default the last signoff run's)
 LANE_TT ?= build/signoff/rx_lane/spec/lane/tt
+LANE_SS_HOT ?= build/signoff/rx_lane/spec/lane/ss_hot
 PLOT_RUN ?= signoff run $$(date -r $(LANE_TT)/lane.dat +%F)
+PLOT_RUN_SS_HOT ?= signoff run $$(date -r $(LANE_SS_HOT)/lane.dat +%F)
 .PHONY: plots
 plots: .venv/.stamp
 	$(PYTHON) -m benches.plot_eye $(LANE_TT) doc/eye_tt.png \
@@ -32,4 +34,8 @@ plots: .venv/.stamp
 	  $(PYTHON) -m model.stateye $(LANE_TT)/model/params.json --pole $$1 --mix $$2 --tap $$3 --plot doc/bathtub_tt.png
 	$(PYTHON) -m benches.plot_training $(LANE_TT)/model/trace.csv doc/training_tt.png \
 	  --title "rx_ctrl training on the model at tt, $(PLOT_RUN), bench lane"
+	$(PYTHON) -m benches.plot_eye $(LANE_SS_HOT) doc/eye_ss_hot.png \
+	  --title "ss_hot, schematic, $(PLOT_RUN_SS_HOT), bench lane (drawn by benches/plot_eye.py)"
+	$(PYTHON) -m benches.plot_margin_scan $(LANE_TT)/model doc/margin_scan_tt.png \
+	  --title "rx_ctrl margin scan on the model at tt, $(PLOT_RUN), bench lane (drawn by benches/plot_margin_scan.py)"
 .PRECIOUS: build/step/%-fine.txt build/step/%-coarse.txt

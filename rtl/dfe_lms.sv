@@ -1,8 +1,9 @@
 // Sign-sign LMS for the DFE tap and the data level, on the I samples decided as 1. Slicer E
 // says whether such a sample lies above the margin threshold, and that sign moves the margin
 // towards the median level of the ones and the tap by its correlation with the previous
-// bit. The signs of a word are summed into accumulators, and a code steps by one only when
-// its accumulator passes 2^shift, so the codes do not dither on every word.
+// bit. The summed signs of a word are registered and added into the accumulators on the
+// next word, and a code steps by one only when its accumulator passes 2^shift, so the codes
+// do not dither on every word.
 module dfe_lms (
   input  logic              clk,
   input  logic              rst_n,
@@ -18,6 +19,9 @@ module dfe_lms (
 );
 
   logic               last_bit;
+  logic               step_valid;
+  logic signed [4:0]  tap_step;
+  logic signed [4:0]  margin_step;
   logic signed [16:0] tap_sum;
   logic signed [16:0] margin_sum;
 
@@ -27,8 +31,6 @@ module dfe_lms (
   logic [7:0]         below;
   logic [7:0]         agree;
   logic [7:0]         disagree;
-  logic signed [4:0]  tap_step;
-  logic signed [4:0]  margin_step;
   logic signed [16:0] tap_next;
   logic signed [16:0] margin_next;
   logic signed [16:0] limit;
@@ -41,29 +43,34 @@ module dfe_lms (
   assign agree       = decided_one & ~(err ^ previous_i);
   assign disagree    = decided_one & (err ^ previous_i);
 
-  assign margin_step = 5'($countones(above)) - 5'($countones(below));
-  assign tap_step    = 5'($countones(agree)) - 5'($countones(disagree));
-
+  // Step of the word before. It is dropped if adapt has fallen or hold has risen since, so
+  // the codes stop at the same edge as before the split.
   assign tap_next    = tap_sum + 17'(tap_step);
   assign margin_next = margin_sum + 17'(margin_step);
   assign limit       = 17'sd1 <<< shift;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      last_bit   <= 1'b0;
-      tap        <= 6'sd0;
-      margin     <= 7'sd0;
-      tap_sum    <= 17'sd0;
-      margin_sum <= 17'sd0;
+      last_bit    <= 1'b0;
+      step_valid  <= 1'b0;
+      tap_step    <= 5'sd0;
+      margin_step <= 5'sd0;
+      tap         <= 6'sd0;
+      margin      <= 7'sd0;
+      tap_sum     <= 17'sd0;
+      margin_sum  <= 17'sd0;
     end else begin
-      last_bit <= data[15];
+      last_bit    <= data[15];
+      step_valid  <= adapt && quiet && !hold && !clear;
+      tap_step    <= 5'($countones(agree)) - 5'($countones(disagree));
+      margin_step <= 5'($countones(above)) - 5'($countones(below));
 
       if (clear) begin
         tap        <= 6'sd0;
         margin     <= 7'sd0;
         tap_sum    <= 17'sd0;
         margin_sum <= 17'sd0;
-      end else if (adapt && quiet && !hold) begin
+      end else if (step_valid && adapt && !hold) begin
         // tap
         if (tap_next >= limit) begin
           tap_sum <= 17'sd0;

@@ -1,8 +1,8 @@
 // Lane controller. Training runs by itself after reset: offset calibration at the reset
 // codes, the margin scan over the 32 CTLE codes, calibration again at the picked code and a
-// last adaptation of tap and margin, after which the LMS loop keeps running. Every word
-// that follows a change of any lane code is kept out of the counts, because the DACs and
-// slicers may still be switching while it is sampled.
+// last adaptation of tap and margin, after which the LMS loop keeps running. The lane word
+// is registered on its way in, and a word counts only when the codes were steady while it
+// was sampled and are still the same, because the DACs and slicers may still be switching.
 module rx_ctrl (
   input  logic        word_clk,
   input  logic        rst_n,
@@ -83,7 +83,33 @@ module rx_ctrl (
   logic [36:0] codes_last;
   logic        quiet;
 
-  assign samples_i = {data[14], data[12], data[10], data[8], data[6], data[4], data[2], data[0]};
+  // input word
+  logic [15:0] data_word;
+  logic [7:0]  err_word;
+  logic        quiet_sampled;
+  logic        cal_en_sampled;
+  logic        quiet_word;
+
+  // The lane word settles only 680 ps into the cycle, so it is registered before any logic
+  // uses it. A registered word was sampled under the codes of the cycle before, so it also
+  // needs those codes to still be in use, and the PRBS checker follows cal_en a word late.
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      data_word      <= 16'd0;
+      err_word       <= 8'd0;
+      quiet_sampled  <= 1'b0;
+      cal_en_sampled <= 1'b0;
+    end else begin
+      data_word      <= data;
+      err_word       <= err;
+      quiet_sampled  <= quiet;
+      cal_en_sampled <= cal_en;
+    end
+  end
+
+  assign quiet_word = quiet && quiet_sampled;
+  assign samples_i  = {data_word[14], data_word[12], data_word[10], data_word[8],
+                       data_word[6], data_word[4], data_word[2], data_word[0]};
 
   regs registers (
     .clk         (word_clk),
@@ -129,9 +155,9 @@ module rx_ctrl (
     .rst_n  (reset_n),
     .start  (cal_start),
     .hold   (override),
-    .quiet  (quiet),
-    .data   (data),
-    .err    (err),
+    .quiet  (quiet_word),
+    .data   (data_word),
+    .err    (err_word),
     .active (cal_active),
     .done   (cal_done),
     .fail   (cal_fail),
@@ -147,9 +173,9 @@ module rx_ctrl (
     .clear  (lms_clear),
     .hold   (override),
     .adapt  (lms_adapt && !cal_active),
-    .quiet  (quiet),
-    .data   (data),
-    .err    (err),
+    .quiet  (quiet_word),
+    .data   (data_word),
+    .err    (err_word),
     .shift  (lms_shift),
     .tap    (lms_tap),
     .margin (lms_margin)
@@ -160,9 +186,9 @@ module rx_ctrl (
     .rst_n       (reset_n),
     .start       (start),
     .hold        (override),
-    .quiet       (quiet),
+    .quiet       (quiet_word),
     .samples_i   (samples_i),
-    .err         (err),
+    .err         (err_word),
     .lms_run     (lms_run),
     .cal_active  (cal_active),
     .cal_fail    (cal_fail),
@@ -184,9 +210,9 @@ module rx_ctrl (
   prbs7_check prbs (
     .clk    (word_clk),
     .rst_n  (reset_n),
-    .enable (!cal_en),
+    .enable (!cal_en_sampled),
     .clear  (prbs_clear),
-    .data   (data),
+    .data   (data_word),
     .lock   (prbs_lock),
     .count  (prbs_count)
   );

@@ -1,3 +1,4 @@
+import argparse
 import re
 
 import numpy as np
@@ -185,3 +186,42 @@ def test_deck_carries_its_maximum_step():
     text, run = deck(max_step=2e-12)
     assert re.search(r"^tran 1p \S+ 0 2\.0000e-12 uic$", text, re.M)
     assert run["max_step_s"] == 2e-12
+
+
+# longer runs (--run-ui)
+
+def test_long_transient_is_checked_against_its_own_length(tmp_path):
+    data = tmp_path / "lane.dat"
+    data.write_text(f"time v\n0 0\n{lane.RUN_UI * lane.UI:.6e} 0\n")
+    with pytest.raises(RuntimeError):
+        lane.check_run_length(data, tmp_path, 1104)
+    data.write_text(f"time v\n0 0\n{1104 * lane.UI:.6e} 0\n")
+    lane.check_run_length(data, tmp_path, 1104)
+
+
+def test_run_length_option():
+    assert lane.run_length("224") == 224
+    assert lane.run_length("1104") == 1104
+    for text in ("223", "100", "1104.5", "long", ""):
+        with pytest.raises(argparse.ArgumentTypeError):
+            lane.run_length(text)
+
+
+@pytest.mark.parametrize("run_ui, compared", [(224, 160), (1104, 1040)])
+def test_compared_bits_follow_the_run_length(run_ui, compared):
+    from benches import measure
+
+    # word clock slots and latency of the signoff run at tt
+    _, description = lane.build_deck("tt", "header.spice", "cells.spice", [], 0.7, 37e-12,
+                                     {"pole": 0, "mix": 3, "tap": 17, "trim_i": 0, "trim_q": 0,
+                                      "trim_e": 0, "margin": 63}, 0.0, run_ui=run_ui)
+    run = measure.run_from_description(description)
+    latency = 36
+    slots = np.arange(-5, len(run.sent), 16)
+    positions = slots[:, None] - 15 + np.arange(16) - latency
+    bits = np.where((positions >= 0) & (positions < len(run.sent)),
+                    run.sent[np.clip(positions, 0, len(run.sent) - 1)], 0)
+    words = measure.Words(times=run.t0 + slots * run.ui, slots=slots, bits=bits)
+    errors = measure.bit_errors(None, run, words)
+    assert errors.latency_ui == latency and errors.bit_errors == 0
+    assert errors.bits_checked == compared

@@ -346,3 +346,55 @@ def test_readers_reject_garbled_text():
     with pytest.raises(ValueError):
         elements("va a 0 1\nva a 0 2\n")
     assert value("20u") == pytest.approx(20e-6) and value("1e-15") == 1e-15
+
+
+# longer runs (--run-ui)
+
+LONG_UI = 1104
+
+
+def tran_stop(text):
+    line = next(line for line in logical_lines(text) if line.startswith("tran "))
+    return float(line.split()[2])
+
+
+def test_default_run_is_signoff_length():
+    assert lane.RUN_UI == 224
+    text, run = lane.build_deck("tt", "header.spice", "cells.spice", ["ctle.sp"], VDD, PHASE, CODES, SKEW,
+                                initial="initial.inc")
+    explicit, explicit_run = lane.build_deck("tt", "header.spice", "cells.spice", ["ctle.sp"], VDD, PHASE,
+                                             CODES, SKEW, initial="initial.inc", run_ui=lane.RUN_UI)
+    assert text == explicit and run == explicit_run
+    assert tran_stop(text) == pytest.approx(224 * lane.UI)
+    assert len(run["sent"]) == 216
+
+
+@pytest.fixture(scope="module")
+def long_deck():
+    return lane.build_deck("tt", "header.spice", "cells.spice", ["ctle.sp"], VDD, PHASE, CODES, SKEW,
+                           run_ui=LONG_UI)
+
+
+def test_long_run_stops_later_and_sends_more_bits(long_deck):
+    text, run = long_deck
+    assert tran_stop(text) == pytest.approx(LONG_UI * lane.UI)
+    sent = prbs(7, LONG_UI - lane.IDLE_UI)
+    assert run["sent"] == [int(bit) for bit in sent]
+    assert len(sent) == 1096
+    found = elements(text)
+    positive = pwl(found["vtx_vp"])
+    centres = bit_centres(len(sent), T0)
+    assert level(positive, centres) == pytest.approx(
+        numpy.where(sent == 1, lane.TX_CM + lane.TX_SWING, lane.TX_CM - lane.TX_SWING))
+    assert positive[-1, 0] > LONG_UI * lane.UI
+
+
+def test_long_run_aggressor_and_clocks_reach_the_end(long_deck):
+    found = elements(long_deck[0])
+    bits = prbs(9, LONG_UI - lane.IDLE_UI + 1)
+    edges = ramps(pwl(found["vtx_ap"]))
+    assert edges == pytest.approx(edge_times(bits, T0 + SKEW), abs=RESOLUTION)
+    assert pwl(found["vtx_an"])[-1, 0] > LONG_UI * lane.UI
+    rising = crossings(pwl(found["vck_p"]), VDD / 2)
+    assert rising[-1] > LONG_UI * lane.UI - 2 * lane.UI
+    assert rising[-1] - rising[0] == pytest.approx((len(rising) - 1) * 2 * lane.UI, abs=0.05e-12)

@@ -62,7 +62,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   set tag = p{$pole}_m{$mix}
 
   * gain from the pads' differential voltage to the CTLE output
-  ac dec 50 1e6 4e10
+  ac dec 50 1e5 4e10
   let vpad = v(padp) - v(padn)
   let gain = db((v(ctlep) - v(ctlen)) / vpad)
   meas ac gain_low find gain at=1e8

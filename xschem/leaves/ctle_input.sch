@@ -28,13 +28,13 @@ C {capa.sym} 550 -400 0 0 {name=C4 value="\{125f*cap_scale\}" m=1}
 C {lab_pin.sym} 550 -430 0 0 {name=l7 lab=coupledn}
 C {lab_pin.sym} 550 -370 0 0 {name=l8 lab=vss}
 T {divider shunt, keeps 400 mV at the pad under 150 mV at cin} 430 -450 0 0 0.2 0.2 {}
-C {res.sym} 700 -400 0 0 {name=R1 value="\{200k*res_scale\}" m=1}
+C {res.sym} 700 -400 0 0 {name=R1 value="\{800k*res_scale\}" m=1}
 C {lab_pin.sym} 700 -430 0 0 {name=l9 lab=coupledp}
 C {lab_pin.sym} 700 -370 0 0 {name=l10 lab=vcm}
-C {res.sym} 800 -400 0 0 {name=R2 value="\{200k*res_scale\}" m=1}
+C {res.sym} 800 -400 0 0 {name=R2 value="\{800k*res_scale\}" m=1}
 C {lab_pin.sym} 800 -430 0 0 {name=l11 lab=coupledn}
 C {lab_pin.sym} 800 -370 0 0 {name=l12 lab=vcm}
-T {bias 200 k on 230 fF, corner near 3.5 MHz} 680 -450 0 0 0.2 0.2 {}
+T {bias 800 k on 230 fF, corner near 0.87 MHz: wander of PRBS7 from rest near 0.3 mV, where 200 k gave 1.5 mV} 680 -450 0 0 0.2 0.2 {}
 T {series switches} 180 -260 0 0 0.3 0.3 {}
 C {pfet.sym} 200 -150 0 0 {name=N1 model=pmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 220 -180 0 0 {name=l13 lab=cinp}

@@ -1,0 +1,49 @@
+#!/usr/bin/env bash
+# rx_ctrl through the stock ORFS asap7 flow, into FOLDER (default build/flow)
+# usage: flow/run.sh [FOLDER]
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+work=${1:-build/flow}
+case $work in
+  /*) ;;
+  *) work=$root/$work ;;
+esac
+if [[ $work == "$root" || $work == / ]]; then
+  echo "flow: refusing to empty $work" >&2
+  exit 1
+fi
+
+if [[ -z ${FLOW_HOME:-} || ! -f $FLOW_HOME/Makefile ]]; then
+  echo "flow: FLOW_HOME does not point at OpenROAD-flow-scripts" >&2
+  exit 1
+fi
+for tool in yosys openroad klayout; do
+  command -v "$tool" > /dev/null || { echo "flow: $tool not found" >&2; exit 1; }
+done
+
+cores=${NUM_CORES:-3}
+if (( cores > 3 )); then
+  cores=3
+fi
+
+rm -rf "$work"
+mkdir -p "$work/home"
+
+# Yosys's abc hangs on a long TMPDIR, and tools may write under HOME.
+export TMPDIR=/tmp
+export HOME=$work/home
+
+cd "$work"
+start=$(date +%s)
+make -f "$FLOW_HOME/Makefile" \
+  DESIGN_CONFIG="$root/flow/config.mk" \
+  WORK_HOME="$work" \
+  FLOW_VARIANT=base \
+  NUM_CORES="$cores" \
+  finish > "$work/flow.log" 2>&1 || {
+  tail -n 40 "$work/flow.log" >&2
+  echo "flow: ORFS failed, log in $work/flow.log" >&2
+  exit 1
+}
+echo "flow: finished in $(( $(date +%s) - start )) s, results in $work/results/asap7/rx_ctrl/base"

@@ -6,7 +6,7 @@ Reset is asynchronous and active low on `rst_n`. A two-flop synchroniser in rx_c
 
 | File | Module | Contents |
 |---|---|---|
-| rtl/rx_ctrl.sv | rx_ctrl | top: reset synchroniser, code multiplexers, guard word |
+| rtl/rx_ctrl.sv | rx_ctrl | top: reset synchroniser, input word register, code multiplexers, guard word |
 | rtl/offset_cal.sv | offset_cal | trim search of slicers I, Q and E |
 | rtl/dfe_lms.sv | dfe_lms | sign-sign LMS of tap and margin |
 | rtl/margin_scan.sv | margin_scan | training sequence and the scan over the 32 codes |
@@ -36,7 +36,7 @@ Reset is asynchronous and active low on `rst_n`. A two-flop synchroniser in rx_c
 | scan_fail | out | 1 | no code of the scan was valid |
 | prbs_lock | out | 1 | PRBS7 checker locked |
 
-Every output is driven from flops through logic only, except `reg_rdata`, which also follows `reg_addr`. The codes that training drives are never negative zero, while override codes go out as written.
+data and err go into a register on word_clk before any logic uses them, because the deserialiser settles them only 680 ps into the 1280 ps cycle. Every output is driven from flops through logic only, except `reg_rdata`, which also follows `reg_addr`. The codes that training drives are never negative zero, while override codes go out as written.
 
 ## Registers
 
@@ -70,20 +70,26 @@ While `override` is set, training and the LMS loop hold where they are (no state
 | Step | Codes | Ends | Words in the test lane |
 |---|---|---|---|
 | launch | reset codes: pole 0, mix 4, tap 0, margin 0 | next word | 1 |
-| calibration | cal_en set, tap and margin forced to 0 | seventh count agreed, or cal_fail | 120 |
-| scan | each of the 32 codes in turn | last code | 50,440 (about 1,870 for a code with edges at ±44) |
+| calibration | cal_en set, tap and margin forced to 0 | seventh count agreed, or cal_fail | 127 |
+| scan | each of the 32 codes in turn | last code | 52,152 (about 1,960 for a code with edges at ±44) |
 | apply | the picked code, or the reset codes if none was valid | next word | 1 |
-| calibration again | at the picked code | as above | 120 |
+| calibration again | at the picked code | as above | 127 |
 | last adaptation | tap and margin adapt from 0 | 2048 words | 2,048 |
 | done | LMS runs while lms_run is set | start or reset | |
 
-The figures of the last column come from the behavioural lane of `tests/test_rtl_training.py::test_whole_training` (Icarus, not the Python model), with a main cursor of 110 mV at the best code and 33 to 80 mV at the others, a first post-cursor of 20 mV and 0.9 mV rms noise. Training took 52,732 words there, 67.5 µs at 781.25 MHz. A scan code takes 64 + 1024 words to settle and adapt, then 9 words a margin step (8 counted and one after the change), so the scan time grows with the eye.
+The figures of the last column come from the behavioural lane of `tests/test_rtl_training.py::test_whole_training` (Icarus, not the Python model), with a main cursor of 110 mV at the best code and 33 to 80 mV at the others, a first post-cursor of 20 mV and 0.9 mV rms noise. Training took 54,458 words there, 69.7 µs at 781.25 MHz. A scan code takes 64 + 1024 words to settle and adapt, then 10 words a margin step (8 counted and two around the change, as below), so the scan time grows with the eye.
 
 After cal_fail the scan is skipped and training ends with train_done and cal_fail. If the scan finds no valid code, scan_fail is set and training ends at the reset codes, with tap and margin at 0 and the trims of the first calibration. If the second calibration fails, training ends at the picked code with cal_fail. The LMS loop runs after training only when training succeeded. The sequence starts again after reset or a write of control.start, which clears train_done, cal_fail, scan_done, scan_fail and the scan results.
 
 ## The word after a code change
 
-The controller takes the word sampled at a rising edge to have been formed with the codes it drove after the previous edge. A word that follows any change of a lane code (pole, mix, tap, trims, margin or cal_en, including a change by override) is therefore the one in which the DACs may still be switching, and no count or adaptation uses it. rx_ctrl flags it by comparing the codes with those of the previous word. The PRBS checker is the only consumer that still sees it.
+The controller takes the word sampled at a rising edge to have been formed with the codes it drove after the previous edge. A word that follows any change of a lane code (pole, mix, tap, trims, margin or cal_en, including a change by override) is therefore the one in which the DACs may still be switching, and no count or adaptation uses it. rx_ctrl flags it by comparing the codes with those of the previous word.
+
+The input register adds a word between sampling and use. The word the blocks see in a cycle was sampled under the codes of the cycle before, so it counts only when the codes were steady then and are still the same now. For a code change at edge n this keeps out two words, the one in flight from before the change (its counts would go to the new code) and the one sampled while the codes switched. Note that a plain one-word delay of the flag would miss the first of them, and at the start of a calibration it would count a word of live data as a calibration sample. The PRBS checker is the only consumer that still sees these words. Its enable follows cal_en one word late, so that it lines up with the registered word.
+
+## Loop latency
+
+A decision on a lane word reaches the codes two words after the word was sampled, and three in the LMS loop. The input register takes one word, and dfe_lms registers each word's summed signs and adds them into its accumulators on the word after. For example, the word formed in cycle n is in the input register after edge n + 1 and its summed signs after edge n + 2, and a tap step it causes is on dfe_tap after edge n + 3. Without the two registers the step was on dfe_tap after edge n + 1. The loops step far slower than this (a margin step takes 10 words, an LMS code step about ten words at the reset shift), so the added words cost time but no stability.
 
 ## Offset calibration
 
@@ -93,13 +99,13 @@ The search is a successive approximation in sign and magnitude. The first count,
 
 A count is taken only when two counts in a row fall on the same side of 32, so each step costs at least 16 words. A count of exactly 32 has no side, which breaks the row, so the count is repeated. A slicer that chatters at its null (exactly half ones, or a side that alternates from count to count) therefore never settles and ends in the time-out. A search that reaches a saturated code (±31) fails only if its seventh count is still clearly on the far side, above 48 at +31 or below 16 at −31. A count within 16 to 48 means the offset lies within about two thirds of a noise sigma of the end, and the code is kept.
 
-Calibration ends in cal_fail on a saturated code that fails that test, or when 4096 words have passed since its start. `cal_words` holds the words it took, about 120 when no count has to be repeated (119 in the test lane).
+Calibration ends in cal_fail on a saturated code that fails that test, or when 4096 words have passed since its start. `cal_words` holds the words it took, about 126 when no count has to be repeated (126 in the test lane). That is seven counts of 16 words and two words kept out at each of the seven code changes, the start included.
 
 ## Tap and margin loop
 
 dfe_lms adapts on the I samples decided as 1. For each such sample, sign(err) is +1 when err = 1 (the sample is above slicer E's threshold) and −1 otherwise. The margin moves by sign(err), so it settles at the median level of the ones, and the tap moves by sign(err)·d(k−1), with d(k−1) = +1 when the previous bit (the other phase's decision, data[15] of the previous word for data[0]) was 1. A positive post-cursor lifts the ones that follow a one, so the tap rises and cancels it.
 
-The signs of a word are summed into an accumulator for each code. A code steps by one when its accumulator reaches +2^lms_shift or −2^lms_shift, and the accumulator is then cleared. Tap and margin stop at ±31 and ±63. At the reset shift of 5 the loop reaches a 100 mV level (margin 40) from 0 in about 500 words and a 150 mV level in about 600, within the 1024 words of a scan code. Once adapted, the codes still step about once in ten words, between the two codes on either side of the level. At shift 4 they step twice as often, and at shift 6 a large eye is not reached within 1024 words. These figures come from `tests/test_rtl_lms.py` with dfe_lms alone in Icarus.
+The signs of a word are summed and registered, and on the next word added into an accumulator for each code. That addition is skipped if the loop has stopped or override has been set in between, so the codes stop on the same edge as the loop. A code steps by one when its accumulator reaches +2^lms_shift or −2^lms_shift, and the accumulator is then cleared. Tap and margin stop at ±31 and ±63. At the reset shift of 5 the loop reaches a 100 mV level (margin 40) from 0 in about 500 words and a 150 mV level in about 600, within the 1024 words of a scan code. Once adapted, the codes still step about once in ten words, between the two codes on either side of the level. At shift 4 they step twice as often, and at shift 6 a large eye is not reached within 1024 words. These figures come from `tests/test_rtl_lms.py` with dfe_lms alone in Icarus.
 
 The loop runs only while training asks for it (the adapt phase of each scan code and the last adaptation) and after a successful training while lms_run is set. It never runs during a calibration.
 
@@ -117,7 +123,7 @@ A bit error in a clean stream counts three times, at the bit and at the two late
 
 ## Checks
 
-`make rtl` lints rx_ctrl and its modules with `verilator --lint-only -Wall` and synthesises it with Yosys (`read_slang`, `synth -top rx_ctrl`), writing build/rtl/. It fails if either tool is missing or reports an error. The one waiver is bit 7 of the register write data, which no register uses. The generic synthesis gives 2785 cells (`make rtl`, Yosys 0.69), 329 of them flops.
+`make rtl` lints rx_ctrl and its modules with `verilator --lint-only -Wall` and synthesises it with Yosys (`read_slang`, `synth -top rx_ctrl`), writing build/rtl/. It fails if either tool is missing or reports an error. The one waiver is bit 7 of the register write data, which no register uses. The generic synthesis gives 2833 cells (`make rtl`, Yosys 0.69), 364 of them flops.
 
 `.venv/bin/python -m benches.logic_reset` runs the reset test in Icarus. It drives random data, err and register writes from a fixed seed, holds rst_n low for 8 words and counts the unknown output bits over the 512 words after release. It prints `unknown_outputs = 0` and `cycles_checked = 512`. It takes no corner and ignores the SIGNOFF_* corner variables, using only SIGNOFF_DIR as its run folder. With the override register left without reset (tests/faults/reset_override_unreset.patch, applied to a copy) it reports 132.
 
