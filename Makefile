@@ -2,6 +2,8 @@
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 PYTHON ?= .venv/bin/python
 CORNERS := tt ss_hot ss_cold ff_cold
 LIMITS := signoff/rx_lane.limits.toml

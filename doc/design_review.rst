@@ -19,7 +19,7 @@ Review of the plan
      - high
      - ±400 mV at the pads reaches CML pairs whose linear range at 0.665 V is about ±0.2 V (±30 mV for a pair at one eighth of the tail), so the CTLE limits and the eye shrinks against the linear model.
      - A −8 dB capacitive divider in ctle_input (built as −9.2 dB), unit pairs in the summer so that each conducting pair keeps its current density, and a model built from large-signal responses.
-     - The lane bench prints ``pair_peak_mv``, the largest differential input of any CML pair (covered). Characterisation prints the 800/400 mVppd pulse ratio at three codes: 1.80 to 1.97, outside the 5 % band at most corners, because the DFE summer's main pair compresses (open, ``large_signal_ratio`` on signoff/pending, doc/failures/dfe_summer-large-signal-compression.md). The model's front end is scaled to the large-signal gain fitted to those pulses (fit within 0.4 % at tt).
+     - The lane bench prints ``pair_peak_mv``, the largest differential input of any CML pair (covered). Characterisation prints the 800/400 mVppd pulse ratio at three codes: 1.80 to 1.97, outside the 5 % band at most corners, because the DFE summer's main pair compresses. Four attempts on the summer either lost 17 to 29 % of the pulse peak or pushed its output common mode out of its band (open and out of reach within the summer, ``large_signal_ratio`` on signoff/pending, doc/failures/dfe_summer-large-signal-compression.md). The model's front end is scaled to the large-signal gain fitted to those pulses (fit within 0.4 % at tt).
    * - R2
      - high
      - With a shunt switch alone behind 1 pF coupling capacitors, 40 to 200 mV of live data stays at the CTLE input during calibration.
@@ -29,7 +29,7 @@ Review of the plan
      - high
      - A transmitter that starts on a data level charges the coupling capacitors in the operating point, and the baseline does not recover within a run.
      - Both transmitters hold zero differential through the operating point and the first 8 UI.
-     - The lane bench does so and prints ``ctle_in_mean_mv``, the midpoint of the CTLE input's mean on sent ones and on sent zeros over one PRBS7 period from the first compared bit. It reads 1.66 to 2.08 mV over the four corners and both wire loads (schematic, signoff run of 2026-12-20) against the review's under 1 mV. The case of 230 to 360 mV is gone. What is left is the coupling network's wander on the running disparity of PRBS7 from rest, with 1.33 to 1.66 mV left once the pattern's ISI is fitted out (``ctle_in_offset_mv``, doc/failures/ctle_input-baseline-wander.md). It is open, on signoff/pending as ``ctle_in_baseline``.
+     - The lane bench does so and prints ``ctle_in_mean_mv``, the midpoint of the CTLE input's mean on sent ones and on sent zeros over one PRBS7 period from the first compared bit. With the coupling bias at 800 kΩ it reads 0.52 to 0.64 mV over the four corners and both wire loads (covered, schematic, release run of 2026-12-20) against the review's under 1 mV. The case of 230 to 360 mV is gone. The 200 kΩ bias of the first lane left 1.66 to 2.08 mV of wander on the running disparity of PRBS7 from rest (doc/failures/ctle_input-baseline-wander.md).
    * - R4
      - medium
      - 170 UI runs cannot give 127 compared bits after channel flight and deserialiser latency.
@@ -44,7 +44,7 @@ Review of the plan
      - medium
      - The scan picks codes of 4 to 6 dB boost, so a boost figure taken at the scan's code reads about 4 dB against the 8 dB row.
      - Boost is the largest over the 32 codes; the signal budget is set at the scan's likely code.
-     - ``benches/blocks/ctle_ac.sp`` prints the largest boost and its code and the boost of each code (covered outside sign-off); the sign-off bench ctle_ac is not built yet.
+     - The sign-off bench ctle_ac (``benches/blocks/ctle_ac.sp``) holds the largest boost over the 32 codes to the row and prints the boost of each code: 17.30 to 18.35 dB, with 3.9 to 5.1 dB at the codes that the scan picks (covered, release run of 2026-12-20).
    * - R7
      - medium
      - The margin scan stops a step only on a miss or a missing sample, so a stuck or badly offset slicer runs it past the DAC's end.
@@ -64,7 +64,7 @@ Review of the plan
      - medium
      - A two's-complement trim has its major carry at −1 to 0, where most offsets land.
      - Sign-and-magnitude trim, tap and margin codes, with the trim DAC's devices in the mismatch loop.
-     - The codes are sign and magnitude in the transistor DACs and the lane bench (``tests/test_lane_bench.py``). Bench slicer_mc draws ``delvtrand`` on every device of sa_slicer and slicer_trim over 40 seeds and trims by offset_cal's own search: 4.2 to 5.4 mV left after trim at the four corners against 10 mV (covered, signoff run of 2026-12-20).
+     - The codes are sign and magnitude in the transistor DACs and the lane bench (``tests/test_lane_bench.py``). Bench slicer_mc draws ``delvtrand`` on every device of sa_slicer and slicer_trim over 40 seeds and trims by offset_cal's own search: 4.2 to 5.4 mV left after trim at the four corners against 10 mV (covered, release run of 2026-12-20).
    * - R11
      - medium
      - Codes that change while the slicers run pass through far codes and give false misses.
@@ -97,7 +97,7 @@ Second reading
      - medium
      - The DFE loop's 40 ps slicer delay was budgeted without an input level. A StrongARM resolving 10 mV after a large opposite bit is slower than one driven with 100 mV.
      - The slicer's clock-to-output and dfe_settle are both taken at 10 mV differential after a large opposite bit, for both decision polarities.
-     - Bench dfe_settle decides on 10 mV after about 150 mV of the opposite sign, both polarities, I to Q and Q to I, with the slicers clocked through clk_buf: the clock to SR output is 18.5 ps at ff_cold to 30.7 ps at ss_hot, and the loop settles in 22.0 to 33.8 ps against 80 ps (covered, signoff run of 2026-12-20).
+     - Bench dfe_settle decides on 10 mV after about 150 mV of the opposite sign, both polarities, I to Q and Q to I, with the slicers clocked through clk_buf: the clock to SR output is 18.5 ps at ff_cold to 30.7 ps at ss_hot, and the loop settles in 22.0 to 33.8 ps against 80 ps (covered, release run of 2026-12-20).
    * - S4
      - medium
      - A correct PRBS7 contains a run of seven ones once a period, so a checker that flags any run of seven equal bits loses lock on a clean stream.
@@ -120,17 +120,17 @@ Review of the first lane
      - high
      - The lane's DC operating point at ss_cold solved on one machine and not on another, so the CI run ended SIGNOFF FAIL there.
      - No operating point at the corner: the transient starts with ``uic`` from the same deck solved at 35 °C, with the slow bias nodes from bias_gen solved alone at the corner (doc/failures/lane-ss-cold-operating-point.md).
-     - Bench lane at every corner and both wire loads (covered: the signoff run of 2026-12-20 started every corner and ss_hot and ss_cold with doubled wires with no operating point at the corner, and so does the CI run of this landing).
+     - Bench lane at every corner and both wire loads (covered: the release run of 2026-12-20 started every corner and ss_hot and ss_cold with doubled wires with no operating point at the corner, and so does the CI run).
    * - L2
      - medium-high
      - The slicer clocks rose in 26.0 ps (tt) and 35.1 ps (ss_hot) at their real load, against a slicer characterised with 10.8 ps edges.
      - Four-stage slicer clock chains of 2, 5, 10 and 22 fins (doc/failures/clk_buf-slow-slicer-edges.md).
-     - ``benches/blocks/clk_buf.sp`` with the dfe level as load: 12.3 ps at ss_hot, 12.5 ps with doubled wires. The lane prints ``ck_rise_ps`` (9.1 ps at tt, 12.3 ps at ss_hot, 12.6 ps at ss_hot with doubled wires, signoff run of 2026-12-20). Bench dfe_settle clocks the slicers through clk_buf and drives the taps from their SR latches (covered, 22.0 to 33.8 ps at the four corners and 23.3 to 36.7 ps with doubled wires, signoff run of 2026-12-20).
+     - ``benches/blocks/clk_buf.sp`` with the dfe level as load: 12.3 ps at ss_hot, 12.5 ps with doubled wires. The lane prints ``ck_rise_ps`` (9.0 ps at tt, 12.3 ps at ss_hot, 12.6 ps at ss_hot with doubled wires, release run of 2026-12-20). Bench dfe_settle clocks the slicers through clk_buf and drives the taps from their SR latches (covered, 22.0 to 33.8 ps at the four corners and 23.3 to 36.7 ps with doubled wires, release run of 2026-12-20).
    * - L3
      - medium
      - The eye height is read at the clock's 50 % crossing, where the StrongARM's kickback starts.
      - Faster clock edges (L2), and the lane also prints the worst opening from the crossing to 10 ps after it.
-     - Bench lane prints ``eye_height_aperture_mv`` (covered: the opening over 10 ps is 118.1 mV at ss_hot against 146.0 mV at the crossing, signoff run of 2026-12-20).
+     - Bench lane prints ``eye_height_aperture_mv`` (covered: the opening over 10 ps is 122.8 mV at ss_hot against 148.5 mV at the crossing, release run of 2026-12-20).
    * - L4
      - low-medium
      - The CTLE's boost comes only from cutting its DC gain, so the codes the scan picks carry little boost.
@@ -145,12 +145,12 @@ Review of the first lane
      - medium
      - Slicer E, its register and margin_dac were never judged.
      - The lane compares err[7:0] with the decisions expected at slicer E's threshold, measured at its trained trim and margin codes, over samples at least 10 mV from it.
-     - Bench lane prints ``err_errors`` and the samples compared: 3 to 24 above the threshold and 43 to 60 below (signoff run of 2026-12-20). Bench margin_dac holds the margin DAC's range and steps at every code. It counts 1 miss at ff_cold and 2 at ss_cold with doubled wires and none elsewhere, on samples that the slicers' kickback pulls across slicer E's threshold within the aperture (open, on signoff/pending as ``err_check``, doc/failures/lane-err-kickback-aperture.md).
+     - Bench lane prints ``err_errors`` and the samples compared: 2 to 22 above the threshold and 44 to 65 below (release run of 2026-12-20). Bench margin_dac holds the margin DAC's range and steps at every code. The lane counts 1 miss at ff_cold and none elsewhere, on a sample that the slicers' kickback pulls across slicer E's threshold within the aperture. Three attempts against the kickback did not clear the 10 mV guard at every corner (open, on signoff/pending as ``err_check``, doc/failures/lane-err-kickback-aperture.md).
    * - L7
      - medium
      - At ss_hot with doubled wires 37 of 160 bits were wrong in the word, because ld_i rose only about 55 ps before the loading edge.
      - ld_i launched on dck_ib a whole cycle before its loading edge, ld_q retimed on dck_i (doc/failures/lane-ss-hot-wire2x-word-errors.md).
-     - ``benches/blocks/deser_word.py``: 0 errors in 264 bits and at least 128.7 ps of load setup at every corner and both wire loads. Bench lane with doubled wires at ss_hot and ss_cold (0 errors in 160 bits at both, signoff run of 2026-12-20).
+     - ``benches/blocks/deser_word.py``: 0 errors in 264 bits and at least 128.7 ps of load setup at every corner and both wire loads. Bench lane with doubled wires at ss_hot and ss_cold (0 errors in 160 bits at both, release run of 2026-12-20).
    * - L8
      - medium
      - Figures that no run reproduced, or named the wrong command; unmeasured rows missing from pending; signoff's verdict judged by a grep.
@@ -178,17 +178,17 @@ Review of the plan for training and corners
      - high
      - From zero, the AC-coupled CTLE input on its 41 ns bias corner would sit 0.2 to 0.3 V low through the whole run.
      - The CTLE input and the decoupled references start at their corner values (L1).
-     - Bench lane prints ``ctle_in_cm_error_mv`` at the first compared bit (−4.6 to −5.5 mV at every corner and wire load, signoff run of 2026-12-20).
+     - Bench lane prints ``ctle_in_cm_error_mv`` at the first compared bit (−4.9 to −7.0 mV at every corner and wire load, release run of 2026-12-20).
    * - P2
      - medium-high
      - The model's eye centre is in summer-output time, while the bench sets the phase of ckp.
      - Characterisation measures the clock path's delay at its real load; the model is read at the transistor lane's own clock crossings after aligning the waveforms.
-     - Bench lane prints ``clock_delay_ps``, ``alignment_ps`` and ``model_error_pct`` (alignment 0.02 to 0.26 ps, model error 7.4 to 13.4 %, signoff run of 2026-12-20).
+     - Bench lane prints ``clock_delay_ps``, ``alignment_ps`` and ``model_error_pct`` (alignment 0.02 to 0.26 ps, model error 4.2 to 14.3 %, release run of 2026-12-20).
    * - P3
      - medium
      - The CPU budget did not close.
      - A 2 ps step where a recorded make target shows it against 1 ps; the 32 codes by ``.ac``; characterisation and training within 300 CPU s a corner.
-     - ``make lane-step`` (doc/lane_step.md, 2 ps shown at ss_hot and ss_cold at both wire loads, not at tt and ff_cold, which keep 1 ps). In the signoff run of 2026-12-20 characterisation took 116 to 204 CPU s a corner and training 33 to 54 s.
+     - ``make lane-step`` (doc/lane_step.md, 2 ps shown at ss_hot and ss_cold at both wire loads, not at tt and ff_cold, which keep 1 ps). In the release run of 2026-12-20 characterisation took 112 to 140 CPU s a corner and training 32 to 40 s.
    * - P4
      - medium
      - Comparing err[7:0] at the adapted margin, where half the samples lie, cannot pass reliably.

@@ -1,6 +1,6 @@
 # datasheet table of every locked row, from the last whole signoff run (outside CI)
 VALUES ?= build/signoff/rx_lane/spec/values.csv
-VALUES_RUN ?= signoff run $$(date -r $(VALUES) +%F)$$(grep -q '"release": true' build/signoff/rx_lane/report.json && echo ' --release')
+VALUES_RUN ?= signoff run$$(grep -q '"release": true' build/signoff/rx_lane/report.json && echo ' --release') of $$(date -r $(VALUES) +%F)
 
 .PHONY: rows-table
 rows-table: .venv/.stamp

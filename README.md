@@ -11,34 +11,40 @@ It is a pre-layout design on the kit's predictive models: leaves are xschem sche
                                                                  └─ dfe_summer Q ─── sa_slicer Q ─┴─ des_1to8 Q ─┘  err[7:0]
  ckp/ckn ─ clk_buf ─ I to slicers I, E and their registers; IB to slicer Q and its register; clk_div8 ─ word_clk
  iref ─ bias_gen ─ every tail, DAC and common-mode reference
+ data, err ─ rx_ctrl (word_clk) ─ ctle_pole, ctle_mix, dfe_tap, trim_i/q/e, margin, cal_en back to the blocks; reg_* bus to the host
 ```
 
 ## Results
 
-The figures below are from the signoff run of 2026-12-20 (`signoff run signoff/rx_lane.toml`, the run that `make test` makes). The lane bench characterises, trains and runs each corner: 224 UI a corner, 160 bits compared at each. doc/datasheet.md has every corner, the doubled wire load, the model's assumptions, the block benches and the crossed corners.
+The figures below are from the release run of 2026-12-20 (`signoff run signoff/rx_lane.toml --release`, the same checks that `make test` runs, with the release bars). It met all 23 locked rows and caught all four faults. It did not end in SIGNOFF PASS, because two of the project's own checks stay open in `signoff/pending` (doc/release.md). The lane bench characterises, trains and runs each corner: 224 UI a corner, 160 bits compared at each. doc/datasheet.md has every corner, the doubled wire load, the model's assumptions, the block benches, the controller and the crossed corners, and doc/rows.md every row at every corner.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
 | PRBS7 bit errors at tt / at every corner | 0 | 0 of 160 / 0 of 160 at each of tt, ss_hot, ss_cold, ff_cold | schematic, lane |
 | bits compared | ≥ 127 | 160 at every corner | schematic, lane |
-| eye height at the DFE summer output, worse of I and Q | ≥ 40 mV at ss_hot and ss_cold | 146.0 mV (ss_hot), 217.5 mV (ss_cold), 200.7 mV (tt) | schematic, lane |
-| eye height with every wire load doubled (stretch) | ≥ 40 mV at ss_hot and ss_cold | 144.2 mV (ss_hot), 217.2 mV (ss_cold), no bit error | schematic, lane |
-| model against transistors on eye height | ≤ 20 % | 7.4 % (tt), 13.0 % (ss_hot), 13.3 % (ss_cold), 13.4 % (ff_cold) | model and schematic, lane |
-| eye width at 1e-12 (0.5 ps rms RJ, 4 ps pp DJ, `.noise` at the corner) | ≥ 0.35 UI | 0.603 (ss_hot) to 0.653 UI (tt) | model, lane and model benches |
-| energy at tt | ≤ 1.0 pJ/bit | 0.181 pJ/bit | schematic, lane |
-| CTLE boost, largest over the 32 codes (stretch ≥ 11 dB) | ≥ 8 dB | 17.3 (ss_cold) to 18.4 dB (ss_hot); 17.2 to 18.2 dB with doubled wires | schematic, ctle_ac |
+| eye height at the DFE summer output, worse of I and Q | ≥ 40 mV at ss_hot and ss_cold | 148.5 mV (ss_hot), 216.6 mV (ss_cold), 206.0 mV (tt) | schematic, lane |
+| eye height with every wire load doubled (stretch) | ≥ 40 mV at ss_hot and ss_cold | 143.8 mV (ss_hot), 216.5 mV (ss_cold), no bit error | schematic, lane |
+| model against transistors on eye height | ≤ 20 % | 7.7 % (tt), 12.9 % (ss_hot), 14.3 % (ss_cold), 4.2 % (ff_cold) | model and schematic, lane |
+| eye width at 1e-12 (0.5 ps rms RJ, 4 ps pp DJ, `.noise` at the corner) | ≥ 0.35 UI | 0.600 (ss_hot) to 0.641 UI (tt) | model, lane and model benches |
+| energy at tt | ≤ 1.0 pJ/bit | 0.180 pJ/bit | schematic, lane |
+| CTLE boost, largest over the 32 codes (stretch ≥ 11 dB) | ≥ 8 dB | 17.3 (ss_cold) to 18.3 dB (ss_hot); 17.2 to 18.2 dB with doubled wires | schematic, ctle_ac |
 | DFE loop settling | ≤ 80 ps | 22.0 (ff_cold) to 33.8 ps (ss_hot); 23.3 to 36.7 ps with doubled wires | schematic, dfe_settle |
 | slicer offset after trim, worst of 40 mismatch seeds | ≤ 10 mV | 4.2 (ss_cold) to 5.4 mV (ff_cold) | schematic, slicer_mc |
 | margin DAC range above / below code 0 | ≥ 80 mV each | 141.5 / 141.1 mV (ss_cold) to 168.5 / 168.3 mV (ff_cold) | schematic, margin_dac |
 | margin DAC largest step / largest step error | ≤ 5 mV / ≤ 2 mV | 3.81 / 1.31 mV, worst over the corners | schematic, margin_dac |
 | controller bench: failures / cases | 0 / ≥ 6 | 0 / 13 | RTL in Icarus around the model, logic_bench |
 | unknown outputs after reset | 0 | 0 in 512 cycles | RTL in Icarus, logic_reset |
+| controller setup / hold slack at the slow corner, 5 % derate | ≥ 0 ns | 0.031 / 0.022 ns | routed layout, stock flow, logic_flow |
+| controller setup / hold slack at the fast corner, 5 % derate | ≥ 0 ns | 0.281 / 0.018 ns | routed layout, stock flow, logic_flow |
+| controller route violations / derate applied | 0 / ≥ 5 % | 0 / 5 % | routed layout, stock flow, logic_flow |
+| controller area and cells | | 972 µm² core, 475 µm² of cells, 4035 cells, 364 flops | routed layout, stock flow, logic_flow |
+| faults caught | 4 | 4 of 4 (two in circuits, one in the logic, one in the flow's constraints) | signoff faults |
 | channel Sdd21 / far-end crosstalk at 6.25 GHz | −14 ± 0.3 dB / −28 ± 0.5 dB | −14.00 dB / −28.00 dB | model, `python -m model.channel --figures` |
-| controller through the stock flow: slack, routing, derate | see the lock | not built yet | `signoff/pending` |
+| long run at tt, 1104 UI (outside CI) | | 0 errors in 1040 bits, eye 197.6 mV | schematic, `make lane-long` (doc/lane_long.md) |
 
 ![tt eye at the DFE summer outputs](doc/eye_tt.png)
 
-The eye above is the tt run of that signoff run, folded on the slicer clocks by `benches/plot_eye.py` (`make plots`). The dashed line is the sampling instant.
+The eye above is the tt run of that release run, folded on the slicer clocks by `benches/plot_eye.py` (`make plots`). The dashed line is the sampling instant.
 
 The lane runs 224 UI (PRBS7, 800 mVppd, 20 ps edges) through the project's channel of 14 dB loss at 6.25 GHz with a PRBS9 aggressor at −28 dB far-end crosstalk, at the skew the model finds worst. A run of this length shows that the lane carries data. It proves no low error rate, and ngspice's devices carry no noise in a transient; the error rate at 1e-12 is the model's estimate under the jitter and noise it states.
 
@@ -51,7 +57,9 @@ make lane    # the lane at tt through signoff sim; prints its figures
 make test    # unit tests, then signoff run on signoff/rx_lane.toml, then signoff/pending
 ```
 
-`make test` is what `.ci/run` calls; it also lints and synthesises the controller (`make rtl`). The project needs these tools on the machine: ngspice 45 with OSDI, xschem, Icarus Verilog, Verilator, Yosys with read_slang, Python 3.11, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command that judges the figures against the locked limits in `signoff/rx_lane.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on `signoff/pending`, which CI prints.
+Longer runs and the pictures are make targets outside CI: `make lane-long` (the lane at tt over 1104 UI, about two hours of one core), `make flow` and `make layout-plot` (the controller through the stock flow, and its picture), `make plots` (eyes, bathtub, training trace and margin scan from the last sign-off run), `make rows-table` (doc/rows.md), `make crossed-corners` and `make lane-step`.
+
+`make test` is what `.ci/run` calls; it also lints and synthesises the controller (`make rtl`). The project needs these tools on the machine: ngspice 45 with OSDI and its shared library, xschem, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), KLayout, Python 3.11, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command that judges the figures against the locked limits in `signoff/rx_lane.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on `signoff/pending`, which CI prints.
 
 ## Layout
 
@@ -65,6 +73,7 @@ make test    # unit tests, then signoff run on signoff/rx_lane.toml, then signof
 | scripts | the corner headers, the deck runner and the crossed-corner runner (`make crossed-corners`) |
 | model | the channel (scikit-rf), the PRBS generators, and the statistical model: characterisation, pulse responses, the word-by-word `bitsim` and the statistical eye |
 | rtl | the controller rx_ctrl and its five parts |
+| flow | rx_ctrl through the stock OpenROAD flow on asap7: `run.sh`, its `config.mk`, the SDC and one hook file (doc/flow.md) |
 | mk | make fragments for the controller, the model and the benches |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | unit tests; `tests/cases` holds the project's own test inputs and `tests/faults` the deliberate slips that signoff plants |

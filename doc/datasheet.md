@@ -1,6 +1,8 @@
 # esker-scan receive lane: datasheet
 
-Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout) or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Nothing here is signed off: `signoff run signoff/rx_lane.toml` ends in SIGNOFF OPEN, and what is still open stands in `signoff/pending`.
+Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout) or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Nothing here is signed off. The release run of 2026-12-20 (`signoff run signoff/rx_lane.toml --release`) met every locked row and caught every fault, and did not end in SIGNOFF PASS because two of the project's own items stay open in `signoff/pending` (below, and doc/release.md). Unless a section says otherwise, its figures come from that run.
+
+Every locked row at every corner, with its source, is in doc/rows.md (generated from the run by `make rows-table`).
 
 ## What it is
 
@@ -15,73 +17,79 @@ Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every fi
 
 ## Training
 
-The controller rx_ctrl trains the lane on the statistical model at each corner: offset calibration, the margin scan over the 32 pole and mix codes, calibration again at the picked code, and a last adaptation of 2048 words. The model's parameters come from block simulations of the schematic at the same corner (`model/characterise.py`). The codes below were found in the signoff run of 2026-12-20 (`signoff run signoff/rx_lane.toml`, bench lane), in Icarus around the model (`benches/train.py`). The model bench of the same run found the same codes at the four corners.
+The controller rx_ctrl trains the lane on the statistical model at each corner: offset calibration, the margin scan over the 32 pole and mix codes, calibration again at the picked code, and a last adaptation of 2048 words. The model's parameters come from block simulations of the schematic at the same corner (`model/characterise.py`). The codes below were found in the release run of 2026-12-20 (`signoff run signoff/rx_lane.toml --release`, bench lane), in Icarus around the model (`benches/train.py`). The model bench of the same run found the same codes at the four corners.
 
 | Corner | pole | mix | tap | trim I / Q / E | margin | scan margin (LSB) | words to train_done | characterisation / training CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3 | 17 | 0 / 0 / 0 | 63 | 100 | 56123 | 194 / 48 |
-| ss_hot | 0 | 3 | 14 | 0 / 0 / 0 | 55 | 83 | 52678 | 191 / 46 |
-| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 63 | 123 | 62893 | 203 / 54 |
-| ff_cold | 0 | 4 | 14 | 0 / 0 / 0 | 57 | 94 | 55547 | 204 / 50 |
-| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 53 | 84 | 52336 | 116 / 33 |
-| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 63 | 126 | 62957 | 126 / 40 |
+| tt | 0 | 3 | 16 | 0 / 0 / 0 | 63 | 100 | 58204 | 134 / 37 |
+| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 55 | 83 | 54378 | 127 / 33 |
+| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 63 | 122 | 65396 | 138 / 40 |
+| ff_cold | 0 | 3 | 17 | 0 / 0 / 0 | 60 | 92 | 57375 | 140 / 36 |
+| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 54 | 82 | 54242 | 112 / 32 |
+| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 63 | 122 | 65469 | 120 / 36 |
 
-The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level. At tt and ss_cold it sits on the DAC's end code, because the median data = 1 level lies above slicer E's threshold at code 63 (154.2 mV at tt and 139.4 mV at ss_cold, measured at the corner). The scan's upper edges stop at the end code there too. The range still meets the ±80 mV that the specification asks, and a wider one would let the scan see the whole eye. The CPU times are from a run in which every bench shared eight cores.
+The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level. At tt and ss_cold it sits on the DAC's end code, because the median data = 1 level lies above slicer E's threshold at code 63 (154.2 mV at tt and 139.4 mV at ss_cold, measured at the corner). At ss_cold the scan's upper edges stop at the end code too. The range still meets the ±80 mV that the specification asks, and a wider one would let the scan see the whole eye. The CPU times are from a run in which every bench shared eight cores.
 
 ![Training trace at tt](training_tt.png)
 
 The trace above is the tt training of that run (`make plots`, drawn by `benches/plot_training.py`). The tap and margin adapt and the margin is stepped up and down at each of the 32 codes in turn, then the picked code is adapted once more.
 
+![Margin scan at tt](margin_scan_tt.png)
+
+The margin scan of the same training (model): the vertical margin that margin_scan found at each of the 32 codes, upper minus lower edge, drawn by `benches/plot_margin_scan.py` from the training trace. No code timed out, and the scan picked pole 0 mix 3 at 100 LSB (about 219 mV at the characterised 2.19 mV a step).
+
 ## Lane at the four corners (schematic)
 
-Run: the signoff run of 2026-12-20 (`benches/lane.py`), at the step that sign-off uses at each corner (1 ps at tt and ff_cold, 2 ps elsewhere, doc/lane_step.md). Each run is 224 UI: 8 UI of zero differential, then PRBS7 (800 mVppd, 20 ps edges) through the channel below, with a PRBS9 aggressor at the model's worst skew. The lane starts from initial conditions (doc/failures/lane-ss-cold-operating-point.md), runs on the codes above, and is clocked so that the slicer clocks cross at the model's eye centre. 160 bits are compared at each corner (ten 16-bit words, more than one PRBS7 period). A run this short proves no low error rate, and ngspice's devices carry no noise in a transient.
+Run: the release run of 2026-12-20 (`benches/lane.py`), at the step that sign-off uses at each corner (1 ps at tt and ff_cold, 2 ps elsewhere, doc/lane_step.md). Each run is 224 UI: 8 UI of zero differential, then PRBS7 (800 mVppd, 20 ps edges) through the channel below, with a PRBS9 aggressor at the model's worst skew. The lane starts from initial conditions (doc/failures/lane-ss-cold-operating-point.md), runs on the codes above, and is clocked so that the slicer clocks cross at the model's eye centre. 160 bits are compared at each corner (ten 16-bit words, more than one PRBS7 period). A run this short proves no low error rate, and ngspice's devices carry no noise in a transient.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | bit errors / bits compared | 0 errors, ≥ 127 bits | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 |
-| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 200.7 | 146.0 | 217.5 | 184.9 |
-| eye height I / Q (mV) | | 209.9 / 200.7 | 161.5 / 146.0 | 222.2 / 217.5 | 184.9 / 191.0 |
-| worst opening from the crossing to 10 ps after it (mV) | | 168.1 | 118.1 | 172.6 | 151.0 |
-| model eye height on the same bits and crossings (mV) | | 215.6 | 164.9 | 246.4 | 209.7 |
-| model error against the transistors | ≤ 20 % | 7.4 % | 13.0 % | 13.3 % | 13.4 % |
-| model waveform alignment (ps) | within 2 ps | 0.26 | 0.19 | 0.22 | 0.26 |
-| err[7:0] errors / samples compared above and below slicer E's threshold | | 0 / 3 + 60 | 0 / 5 + 60 | 0 / 21 + 44 | 1 / 6 + 60 |
-| slicer E threshold at its trained codes (mV) | | 154.2 | 124.4 | 139.4 | 138.1 |
-| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at ss_hot (plan) | 9.1 | 12.3 | 10.1 | 7.5 |
+| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 206.0 | 148.5 | 216.6 | 199.6 |
+| eye height I / Q (mV) | | 214.2 / 206.0 | 163.3 / 148.5 | 222.1 / 216.6 | 199.6 / 200.3 |
+| worst opening from the crossing to 10 ps after it (mV) | | 173.4 | 122.8 | 172.7 | 165.6 |
+| model eye height on the same bits and crossings (mV) | | 221.8 | 167.6 | 247.4 | 208.0 |
+| model error against the transistors | ≤ 20 % | 7.7 % | 12.9 % | 14.3 % | 4.2 % |
+| model waveform alignment (ps) | within 2 ps | 0.26 | 0.02 | 0.02 | 0.26 |
+| err[7:0] errors / samples compared above and below slicer E's threshold | | 0 / 2 + 65 | 0 / 2 + 64 | 0 / 21 + 44 | 1 / 4 + 62 |
+| slicer E threshold at its trained codes (mV) | | 154.2 | 124.4 | 139.4 | 147.6 |
+| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at ss_hot (plan) | 9.0 | 12.3 | 10.1 | 7.5 |
 | clock path delay, ckp to ck_i (ps) | | 22.5 | 28.0 | 26.1 | 18.9 |
-| energy, vdd and iref over whole words (pJ/bit) | ≤ 1.0 at tt | 0.181 | 0.156 | 0.156 | 0.203 |
-| CTLE input common-mode error at the first compared bit (mV) | within 10 (plan) | −5.5 | −5.1 | −4.6 | −5.0 |
-| CTLE input baseline, R3 (mV) | under 1 (review) | 1.83 | 1.66 | 1.66 | 2.08 |
-| CTLE input offset fitted without the pattern's ISI (mV) | | 1.49 | 1.33 | 1.35 | 1.66 |
-| largest differential input of a CML pair (mV) | | 131.2 | 128.1 | 131.4 | 116.2 |
-| aggressor skew, the model's worst (ps) | | 0 | 0 | 0 | 75 |
-| lane CPU s (ngspice) | | 1378 | 840 | 839 | 1472 |
+| energy, vdd and iref over whole words (pJ/bit) | ≤ 1.0 at tt | 0.180 | 0.155 | 0.156 | 0.204 |
+| CTLE input common-mode error at the first compared bit (mV) | within 10 (plan) | −6.0 | −5.5 | −5.0 | −7.0 |
+| CTLE input baseline, R3 (mV) | under 1 (review) | 0.57 | 0.55 | 0.52 | 0.64 |
+| CTLE input offset fitted without the pattern's ISI (mV) | | 0.37 | 0.33 | 0.31 | 0.46 |
+| largest differential input of a CML pair (mV) | | 131.3 | 128.2 | 131.6 | 122.9 |
+| aggressor skew, the model's worst (ps) | | 0 | 0 | 0 | 0 |
+| lane CPU s (ngspice) | | 1134 | 769 | 736 | 1178 |
 
-The model eye height in this table is noise-free, read on the lane's own bits at the transistor lane's clock crossings, so that it compares with the transistors'. Only a few samples lie above slicer E's threshold, because the trained margin is the median data = 1 level and samples within 10 mV of it are not compared. The one err miss at ff_cold is a sample 11.5 mV above that threshold at the crossing which the slicers' kickback pulls below it 2 ps later (doc/failures/lane-err-kickback-aperture.md). The CTLE input's baseline is the coupling network's wander on the pattern's running disparity (doc/failures/ctle_input-baseline-wander.md).
+The model eye height in this table is noise-free, read on the lane's own bits at the transistor lane's clock crossings, so that it compares with the transistors'. Only a few samples lie above slicer E's threshold, because the trained margin is the median data = 1 level and samples within 10 mV of it are not compared. The one err miss at ff_cold is a sample just outside the 10 mV guard above that threshold, which the slicers' kickback pulls below it within the aperture (doc/failures/lane-err-kickback-aperture.md, three attempts, still open). The CTLE input's baseline is the coupling network's wander on the pattern's running disparity. Its bias resistors are 800 kΩ, so the coupling corner sits at 0.7 to 1.1 MHz (doc/failures/ctle_input-baseline-wander.md).
 
 ![tt eye at the DFE summer outputs](eye_tt.png)
 
-The eye above is the tt run of that table, folded on the slicer clocks by `benches/plot_eye.py` (`make plots`). The dashed line is the sampling instant, and the notch just after it is the slicers' kickback.
+The eyes above and below are the tt and ss_hot runs of that table, folded on the slicer clocks by `benches/plot_eye.py` (`make plots`). The dashed line is the sampling instant, and the notch just after it is the slicers' kickback.
+
+![ss_hot eye at the DFE summer outputs](eye_ss_hot.png)
 
 ## Doubled wire load (schematic)
 
-On ASAP7 nothing analog is drawn, so every wire capacitance doubled (`wire_scale = 2`) stands in for layout. The same benches ran with doubled wires in the signoff run of 2026-12-20, each lane trained on the model characterised with doubled wires. The lock asks for the lane with doubled wires at ss_hot and ss_cold only, and for the CTLE and the DFE loop at every corner. The change against the same corner with single wires is in brackets.
+On ASAP7 nothing analog is drawn, so every wire capacitance doubled (`wire_scale = 2`) stands in for layout. The same benches ran with doubled wires in the release run of 2026-12-20, each lane trained on the model characterised with doubled wires. The lock asks for the lane with doubled wires at ss_hot and ss_cold only, and for the CTLE and the DFE loop at every corner. The change against the same corner with single wires is in brackets.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | bits simulated in the lane (compared) | not run | 224 (160) | 224 (160) | not run |
 | bit errors | | 0 | 0 | |
-| eye height, worse of I and Q (mV) | | 144.2 (−1.9) | 217.2 (−0.4) | |
-| worst opening over 10 ps (mV) | | 116.6 (−1.5) | 172.3 (−0.3) | |
-| model error | | 13.2 % | 12.4 % | |
-| err[7:0] errors / compared | | 0 / 65 | 2 / 67 | |
+| eye height, worse of I and Q (mV) | | 143.8 (−4.6) | 216.5 (−0.1) | |
+| worst opening over 10 ps (mV) | | 116.5 (−6.3) | 172.3 (−0.4) | |
+| model error | | 13.9 % | 13.2 % | |
+| err[7:0] errors / compared | | 0 / 66 | 0 / 66 | |
 | energy (pJ/bit) | | 0.160 | 0.160 | |
 | slicer clock rise (ps) | | 12.6 | 10.2 | |
-| largest boost, ctle_ac (dB) | 17.40 (−0.11) | 18.22 (−0.13) | 17.18 (−0.13) | 17.31 (−0.17) |
+| largest boost, ctle_ac (dB) | 17.39 (−0.11) | 18.22 (−0.13) | 17.17 (−0.13) | 17.30 (−0.17) |
 | boost at the scan's code, ctle_ac (dB) | | 4.16 (−0.13) | 5.02 (−0.10) | |
 | DFE settling, dfe_settle (ps) | 28.3 (+1.8) | 36.7 (+2.9) | 34.8 (+2.5) | 23.3 (+1.3) |
 
-Doubling the wires costs 0.1 to 0.2 dB of boost, 1 to 3 ps of DFE settling and under 2 mV of eye. The two err misses at ss_cold are samples that the slicers' kickback pulls across slicer E's threshold within the aperture, as at ff_cold above.
+Doubling the wires costs 0.1 to 0.2 dB of boost, 1 to 3 ps of DFE settling and up to 5 mV of eye (6 mV over the aperture at ss_hot, where the tap trained one code higher with doubled wires). In the run before this one, with the CTLE input on 200 kΩ, two err samples at ss_cold with doubled wires were pulled across slicer E's threshold by the kickback; here that corner has none.
 
 ## CTLE (ctle_ac, schematic)
 
@@ -89,14 +97,14 @@ Bench ctle_ac (`benches/blocks/ctle_ac.sp`) runs `.ac` from the pads' differenti
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| largest boost (dB) | ≥ 8, stretch ≥ 11 | 17.51 | 18.35 | 17.31 | 17.48 |
+| largest boost (dB) | ≥ 8, stretch ≥ 11 | 17.50 | 18.35 | 17.30 | 17.47 |
 | its code (pole, mix) | | 1, 7 | 2, 7 | 2, 7 | 0, 7 |
 | its DC gain / gain at 6.25 GHz (dB) | | −23.2 / −5.7 | −25.7 / −7.4 | −22.4 / −5.1 | −22.1 / −4.7 |
-| scan's code (pole, mix) | | 0, 3 | 0, 3 | 1, 4 | 0, 4 |
-| boost at the scan's code (dB) | | 4.02 | 4.30 | 5.12 | 5.92 |
-| DC gain / gain at 6.25 GHz at the scan's code (dB) | | −9.3 / −5.3 | −11.5 / −7.2 | −10.4 / −5.3 | −10.7 / −4.8 |
-| boost at the scan's code, pads to I summer (dB, model bench) | | 3.99 | 4.20 | 5.10 | 5.91 |
-| input divider at 100 MHz (dB) / coupling corner (MHz) | | −9.16 / 3.47 | −9.12 / 2.77 | −9.12 / 2.76 | −9.22 / 4.51 |
+| scan's code (pole, mix) | | 0, 3 | 0, 3 | 1, 4 | 0, 3 |
+| boost at the scan's code (dB) | | 4.01 | 4.29 | 5.11 | 3.89 |
+| DC gain / gain at 6.25 GHz at the scan's code (dB) | | −9.3 / −5.3 | −11.4 / −7.2 | −10.4 / −5.3 | −8.8 / −4.9 |
+| boost at the scan's code, pads to I summer (dB, model bench) | | 3.98 | 4.20 | 5.09 | 3.88 |
+| input divider at 100 MHz (dB) / coupling corner (MHz) | | −9.15 / 0.87 | −9.12 / 0.70 | −9.12 / 0.69 | −9.21 / 1.13 |
 
 Each high-pass unit of the summer carries 1.5 times a buffer unit's current, so the gain at 6.25 GHz rises with the mix code (at ss_hot from −7.9 dB at mix 0 to −6.2 dB at mix 7, pole 0) rather than staying put while the DC gain falls (doc/failures/ctle_summer-boost-from-dc-cut.md).
 
@@ -150,20 +158,20 @@ The statistical eye is taken at the trained codes, with one-tap DFE, at the aggr
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot 2× wires | ss_cold 2× wires |
 |---|---|---|---|---|---|---|---|
-| eye width at 1e-12 (UI) | ≥ 0.35 | 0.653 | 0.603 | 0.644 | 0.626 | 0.602 | 0.646 |
-| eye height at the centre at 1e-12 (mV) | | 165.9 | 116.2 | 189.9 | 157.8 | 114.7 | 188.1 |
-| noise at the summer output (mV rms) | | 3.08 | 2.92 | 3.21 | 2.90 | 2.91 | 3.19 |
-| noise referred to the pads at pole 0 mix 4 (mV rms) | | 4.18 | 5.72 | 4.01 | 3.61 | 5.84 | 4.08 |
+| eye width at 1e-12 (UI) | ≥ 0.35 | 0.641 | 0.600 | 0.636 | 0.606 | 0.599 | 0.637 |
+| eye height at the centre at 1e-12 (mV) | | 166.4 | 120.2 | 185.8 | 146.5 | 112.9 | 184.5 |
+| noise at the summer output (mV rms) | | 3.08 | 2.92 | 3.21 | 2.96 | 2.90 | 3.19 |
+| noise referred to the pads at pole 0 mix 4 (mV rms) | | 4.16 | 5.71 | 4.00 | 3.59 | 5.83 | 4.07 |
 
 ![Bathtub at tt](bathtub_tt.png)
 
 The bathtub is the tt model at the trained codes of that run (`make plots`, `python -m model.stateye`).
 
-The model's front end is the `.ac` response from the pads to the DFE summer output at every code, scaled by its large-signal gain: the pulse responses of three codes through the channel at 800 mVppd fit a gain of 1 − a p² against the code's small-signal pulse peak p. The transistors still compress at 800 mVppd by more than the 5 % that the check of R1 allows (800/400 mVppd pulse ratio 1.80 to 1.97 over the corners), which is open on signoff/pending (doc/failures/dfe_summer-large-signal-compression.md).
+The model's front end is the `.ac` response from the pads to the DFE summer output at every code, scaled by its large-signal gain: the pulse responses of three codes through the channel at 800 mVppd fit a gain of 1 − a p² against the code's small-signal pulse peak p. The transistors still compress at 800 mVppd by more than the 5 % that the check of R1 allows (800/400 mVppd pulse ratio 1.80 to 1.97 over the corners). Four attempts on the summer did not close it without losing pulse peak or the output common-mode band, so it stays open on signoff/pending as out of reach (doc/failures/dfe_summer-large-signal-compression.md).
 
 | Characterisation figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| largest boost, pads to I summer (dB) | 17.48 | 18.27 | 17.29 | 17.47 |
+| largest boost, pads to I summer (dB) | 17.47 | 18.27 | 17.29 | 17.46 |
 | its code (pole, mix) | 1, 7 | 2, 7 | 2, 7 | 0, 7 |
 | its DC gain / gain at 6.25 GHz (dB) | −17.6 / −0.1 | −21.3 / −3.0 | −16.4 / +0.9 | −16.3 / +1.2 |
 | boost and DC gain at pole 0 mix 4 (dB) | 6.1 / −5.7 | 6.5 / −8.9 | 5.8 / −4.1 | 5.9 / −4.9 |
@@ -199,6 +207,44 @@ Each figure names its deck under `benches/blocks/`, run with `scripts/run_deck.s
 
 doc/clocks_and_deserialiser.md has the clock buffer and deserialiser figures at every corner and wire load.
 
-## Not characterised yet
+## Controller (RTL and routed layout)
 
-The controller's physical implementation through the stock flow, a transistor run longer than 224 UI, and the lane itself at the crossed corners. The flow's rows stand in `signoff/pending`.
+rx_ctrl (doc/controller.md) registers the lane's word and err bits before any logic uses them and runs every loop on word_clk. The bench logic_bench closes its loops around the model in cocotb on Icarus, and logic_reset drives random inputs through reset in Icarus and looks for unknown outputs. The flow figures are from the bench logic_flow, which runs `flow/run.sh`, the stock OpenROAD flow on asap7, and reads the flow's own reports on the routed layout with OpenRCX parasitics and the kit's NLDM Liberty (doc/flow.md). All from the release run of 2026-12-20.
+
+| Figure | Limit | Value |
+|---|---|---|
+| controller bench: failing cases / cases | 0 / ≥ 6 | 0 / 13 |
+| unknown outputs after reset | 0 | 0 in 512 cycles |
+| setup slack, slow corner (SS, 0.63 V, 100 °C), 5 % derate | ≥ 0 | 0.031 ns |
+| hold slack, slow corner | ≥ 0 | 0.022 ns |
+| setup slack, fast corner (FF, 0.77 V, 25 °C), 5 % derate | ≥ 0 | 0.281 ns |
+| hold slack, fast corner | ≥ 0 | 0.018 ns |
+| violations after detailed routing | 0 | 0 |
+| derate applied, early and late | ≥ 5 % | 5 % |
+| core area / cell area | | 972 µm² / 475 µm² |
+| cells without fill / flops | | 4035 / 364 |
+| word clock | | 781.25 MHz (1280 ps) |
+| flow wall time (3 cores) | | 727 s |
+
+![Routed controller](controller_layout.png)
+
+The picture is the routed controller of that run (6_final.gds), drawn with the platform's layer properties by `benches/plot_layout.py` (`make layout-plot`). Setup at the slow corner closes with 31 ps, on the register read path and the code comparison that guards each word after a code change (doc/flow.md).
+
+## Long transistor run (schematic, outside CI)
+
+`make lane-long` runs the lane bench at tt for 1104 UI at a 1 ps step, on the codes it trains at that corner. The run of 2026-12-20 (doc/lane_long.md) compared 1040 bits, 8.2 PRBS7 periods, with 0 bit errors and 0 err errors, an eye height of 197.6 mV (worse of I and Q) and 163.5 mV over the aperture, in 6255 s of ngspice CPU. It ran on the design before the CTLE input's 800 kΩ bias and the registered controller inputs, at the codes that this run's tt also trains to except the tap (17 there, 16 here). 1040 correct bits bound the error rate to about 3e-3 at 95 % confidence and no lower; the error rate at 1e-12 is the model's estimate above.
+
+## Faults
+
+Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. All four were caught in the release run.
+
+| Fault | Slip | Row it fails |
+|---|---|---|
+| fault_logic | the sign of the previous bit swapped in dfe_lms's tap step | logic_bench |
+| fault_circuit_model | the DFE summer's degeneration entered as 20k instead of 20 Ω | eye_width (model) |
+| fault_circuit | margin_dac's bit-5 unit on the xn side entered as 23 fins instead of 32 | margin_step_error |
+| fault_layout | the flow's timing derate typed as 0.5 % instead of 5 % | flow_derate |
+
+## Not characterised
+
+The lane at the crossed corners (the blocks' benches were run there), and the lane with mismatch (slicer_mc covers the slicers' offsets). Two of the project's own checks stay open in `signoff/pending` after three or more recorded attempts each: the 800/400 mVppd pulse ratio of characterisation (large_signal_ratio), and err[7:0] against slicer E's expected decisions near its threshold (err_check).

@@ -4,7 +4,7 @@ The controller rx_ctrl (rtl/) is taken to a routed asap7 block by the stock Open
 
 ![Routed controller](controller_layout.png)
 
-The picture shows the routing layers M2 to M7 of build/flow's 6_final.gds from the 2-core bench run before the input word register, drawn with the platform's layer properties (`make layout-plot`, benches/plot_layout.py). It has not been drawn again from the run in the results below.
+The picture shows the routing layers M2 to M7 of the 6_final.gds that the bench logic_flow made in the release run of 2026-12-20 (`signoff run signoff/rx_lane.toml --release`), drawn with the platform's layer properties by benches/plot_layout.py (`$PYTHON_EXE -m benches.plot_layout --gds build/signoff/rx_lane/spec/logic_flow/tt/flow/results/asap7/rx_ctrl/base/6_final.gds`).
 
 ## Running it
 
@@ -49,7 +49,7 @@ Inputs are driven by BUFx2_ASAP7_75t_R and every output carries 4 fF. reg_rdata 
 
 ## Results
 
-Run: `NUM_CORES=2 flow/run.sh build/flow-rtl`, then `.venv/bin/python -m benches.logic_flow --reuse --work build/flow-rtl`, on 2026-12-20 (the figures are the flow's own reports, asap7 NLDM Liberty, routed layout with OpenRCX parasitics).
+Run: `NUM_CORES=2 flow/run.sh build/flow-rtl`, then `.venv/bin/python -m benches.logic_flow --reuse --work build/flow-rtl`, on 2026-12-20 (the figures are the flow's own reports, asap7 NLDM Liberty, routed layout with OpenRCX parasitics). The bench logic_flow in the release run of the same day (3 cores, flow finished in 727 s) printed the same slack, violations, derate, areas and counts.
 
 | Figure | Value | Row |
 |---|---|---|

@@ -82,4 +82,4 @@ The lane's midpoint at ff_cold sits 0.25 mV above the deck's, close to the 0.2 m
 
 ## Outcome
 
-Attempt 2 meets the aim. In the deck it reads 0.30 mV at tt and 0.39 mV at ff_cold, and the lane reads 0.64 mV at ff_cold and 0.54 mV at ss_cold with doubled wires, against 2.08 and 1.66 mV as built. It costs nothing in gain, boost or pad load. The prepared leaf is `build/runs/baseline_err-final/ctle_input.sch` (R1 and R2 at 800 kΩ). Adopting it needs the lane's sign-off runs again, and ctle_ac's sweep would have to start below 1 MHz to print the new coupling corner. Attempt 1 falls short at ff_cold (1.06 mV in the deck) and costs pad return loss. Attempt 3 fails the common-mode check.
+Attempt 2 meets the aim. In the deck it reads 0.30 mV at tt and 0.39 mV at ff_cold, and the lane reads 0.64 mV at ff_cold and 0.54 mV at ss_cold with doubled wires, against 2.08 and 1.66 mV as built. It costs nothing in gain, boost or pad load. R1 and R2 of xschem/leaves/ctle_input.sch are now 800 kΩ, and ctle_ac's sweep starts at 100 kHz so that it still finds the coupling corner. In the release run of 2026-12-20 (`signoff run signoff/rx_lane.toml --release`, schematic) the lane read `ctle_in_mean_mv` 0.52 to 0.64 mV over the four corners and both wire loads, and ctle_ac put the coupling corner at 0.69 to 1.13 MHz with the largest boost unchanged (17.30 to 18.35 dB). Attempt 1 falls short at ff_cold (1.06 mV in the deck) and costs pad return loss. Attempt 3 fails the common-mode check.
