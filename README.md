@@ -16,7 +16,7 @@ It is a pre-layout design on the kit's predictive models: leaves are xschem sche
 
 ## Results
 
-The figures below are from the release run of 2026-12-20 (`signoff run signoff/rx_lane.toml --release`, the same checks that `make test` runs, with the release bars). It met all 23 locked rows and caught all four faults. It did not end in SIGNOFF PASS, because two of the project's own checks stay open in `signoff/pending` (doc/release.md). The lane bench characterises, trains and runs each corner: 224 UI a corner, 160 bits compared at each. doc/datasheet.md has every corner, the doubled wire load, the model's assumptions, the block benches, the controller and the crossed corners, and doc/rows.md every row at every corner.
+The figures below are from the release run of 2026-12-20 (`signoff run signoff/rx_lane.toml --release`, the same checks that `make test` runs, with the release bars). It met all 23 locked rows and caught all four faults, and ended in SIGNOFF FAIL on one item: a pending row for the controller's setup at the slow corner, kept until that run confirmed the slack, under which nothing failed (doc/release.md). The row was then removed, and the CI run that followed on the same design (commit 2dbb693) ended in SIGNOFF PASS with the same figures. Two of the project's own checks, which signoff does not judge, stay open in `signoff/pending` with their attempts. The lane bench characterises, trains and runs each corner: 224 UI a corner, 160 bits compared at each. doc/datasheet.md has every corner, the doubled wire load, the model's assumptions, the block benches, the controller and the crossed corners, and doc/rows.md every row at every corner.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
@@ -40,7 +40,7 @@ The figures below are from the release run of 2026-12-20 (`signoff run signoff/r
 | controller area and cells | | 972 µm² core, 475 µm² of cells, 4035 cells, 364 flops | routed layout, stock flow, logic_flow |
 | faults caught | 4 | 4 of 4 (two in circuits, one in the logic, one in the flow's constraints) | signoff faults |
 | channel Sdd21 / far-end crosstalk at 6.25 GHz | −14 ± 0.3 dB / −28 ± 0.5 dB | −14.00 dB / −28.00 dB | model, `python -m model.channel --figures` |
-| long run at tt, 1104 UI (outside CI) | | 0 errors in 1040 bits, eye 197.6 mV | schematic, `make lane-long` (doc/lane_long.md) |
+| long run at tt, 1104 UI (outside CI) | | 0 errors in 1040 bits, eye 202.5 mV | schematic, `make lane-long`'s bench and options, 2026-12-20 (doc/lane_long.md) |
 
 ![tt eye at the DFE summer outputs](doc/eye_tt.png)
 

@@ -1,6 +1,6 @@
 # esker-scan receive lane: datasheet
 
-Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout) or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Nothing here is signed off. The release run of 2026-12-20 (`signoff run signoff/rx_lane.toml --release`) met every locked row and caught every fault, and did not end in SIGNOFF PASS because two of the project's own items stay open in `signoff/pending` (below, and doc/release.md). Unless a section says otherwise, its figures come from that run.
+Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout) or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. The release run of 2026-12-20 (`signoff run signoff/rx_lane.toml --release`) met every locked row and caught every fault, and ended in SIGNOFF FAIL on a pending row that nothing failed under, which was then removed (doc/release.md). The CI run that followed on the same design ended in SIGNOFF PASS. Two of the project's own checks, which signoff does not judge, stay open in `signoff/pending` (below). Unless a section says otherwise, the figures come from the release run.
 
 Every locked row at every corner, with its source, is in doc/rows.md (generated from the run by `make rows-table`).
 
@@ -232,7 +232,7 @@ The picture is the routed controller of that run (6_final.gds), drawn with the p
 
 ## Long transistor run (schematic, outside CI)
 
-`make lane-long` runs the lane bench at tt for 1104 UI at a 1 ps step, on the codes it trains at that corner. The run of 2026-12-20 (doc/lane_long.md) compared 1040 bits, 8.2 PRBS7 periods, with 0 bit errors and 0 err errors, an eye height of 197.6 mV (worse of I and Q) and 163.5 mV over the aperture, in 6255 s of ngspice CPU. It ran on the design before the CTLE input's 800 kΩ bias and the registered controller inputs, at the codes that this run's tt also trains to except the tap (17 there, 16 here). 1040 correct bits bound the error rate to about 3e-3 at 95 % confidence and no lower; the error rate at 1e-12 is the model's estimate above.
+`make lane-long` runs the lane bench at tt for 1104 UI at a 1 ps step, on the codes it trains at that corner (doc/lane_long.md). The run on the current design (2026-12-20, 21:20 to 23:10 UTC, by hand with that target's options, leaves and controller of commit 2e4eaa2) trained to the release run's codes and compared 1040 bits, 8.2 PRBS7 periods, with 0 bit errors and 0 err errors. Its eye height was 202.5 mV (worse of I and Q) and 166.6 mV over the aperture, in 5685 s of ngspice CPU. An earlier run, before the 800 kΩ input bias and the registered controller inputs, gave the same counts and 197.6 mV. 1040 correct bits bound the error rate to about 3e-3 at 95 % confidence and no lower; the error rate at 1e-12 is the model's estimate above.
 
 ## Faults
 

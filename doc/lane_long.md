@@ -56,3 +56,22 @@ All 1040 compared bits are correct, and so is every err bit that lies outside th
 Note that 1040 error-free bits bound the error rate to about 3e-3 at 95 % confidence and no lower. ngspice's devices carry no noise in a transient, so the run shows that the pattern is decided correctly, not a low error rate. The model's bathtub (doc/datasheet.md) is where the error rate comes from.
 
 The full output is in `build/long/tt.txt`, which `make lane-long` wrote.
+
+## Run on the current design
+
+The design changed after that run: the CTLE input's bias resistors went to 800 kΩ (doc/failures/ctle_input-baseline-wander.md) and rx_ctrl registers its lane inputs and its LMS step (doc/failures/rx_ctrl-slow-corner-setup.md). The same bench ran again at tt over 1104 UI on 2026-12-20, from 21:20:44 to 23:10:33 UTC (6589 s of wall time, with the release run and CI sharing the machine), by hand with the options of `make lane-long` and the run folder `build/runs/lane-long-tt-final/` (output `build/long/tt-final.txt`). Its leaves, levels and controller are those of commit 2e4eaa2: the subcircuits of its `cells.spice` equal those of the release run at tt, and its deck differs from that run's only in the stop time and the lengths of the PWL sources. The training picked the release run's codes at tt (pole 0, mix 3, tap 16, margin 63, sampling phase 157.405 ps, slicer E threshold 154.175 mV).
+
+| Figure (schematic, tt) | 1104 UI, current design | 224 UI, release run |
+|---|---|---|
+| bits compared / bit_errors | 1040 / 0 | 160 / 0 |
+| err_errors (compared above / below) | 0 (15 / 433) | 0 (2 / 65) |
+| eye height, worse of I and Q (mV) | 202.5 | 206.0 |
+| eye height I / Q (mV) | 202.5 / 206.0 | 214.2 / 206.0 |
+| over the 10 ps aperture (mV) | 166.6 | 173.4 |
+| energy (pJ/bit) | 0.178 | 0.180 |
+| CTLE input mean / fitted offset (mV) | 0.57 / 0.26 | 0.57 / 0.37 |
+| model eye height (mV) / model error | 216.4 / 6.9 % | 221.8 / 7.7 % |
+| ngspice CPU s | 5685 | 1134 |
+
+As in the first long run, the longer pattern closes the I eye by about 12 mV and every compared bit is right. The same bound holds: 1040 correct bits say nothing below an error rate of about 3e-3.
+
