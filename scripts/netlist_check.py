@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""List every element below a top subcircuit that is not an nmos_lvt or pmos_lvt device, a resistor or a capacitor."""
+"""List every element below a top subcircuit that is not an nmos_lvt or pmos_lvt device with junction geometry, a resistor or a capacitor."""
 
 from __future__ import annotations
 
@@ -30,6 +30,10 @@ REASONS = {
 }
 # a value written in node voltages or branch currents makes R or C behavioural in ngspice
 DEPENDENT_VALUE = re.compile(r"\b[vi]\s*\(")
+# without these BSIM-CMG leaves the junction capacitance at zero
+JUNCTION = ("asej", "adej", "psej", "pdej")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"(\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
 
 
 class NetlistError(Exception):
@@ -95,7 +99,9 @@ class Netlist:
                     raise NetlistError(f"{location}: .ends without .subckt")
                 self.define(open_subcircuits.pop())
             elif open_subcircuits and not keyword.startswith("."):
-                tokens = re.sub(r"\s*=\s*", "=", line.lower()).split()
+                # a braced or quoted expression stays one token
+                joined = re.sub(r"\{[^}]*\}|'[^']*'", lambda match: re.sub(r"\s+", "", match.group(0)), line.lower())
+                tokens = re.sub(r"\s*=\s*", "=", joined).split()
                 open_subcircuits[-1].elements.append(Element(tokens[0], tokens, location))
         if open_subcircuits:
             raise NetlistError(f"{open_subcircuits[-1].location}: .subckt {open_subcircuits[-1].name} has no .ends")
@@ -146,6 +152,43 @@ def positional(tokens: list) -> list:
     return [token for token in tokens if "=" not in token and token != "params:"]
 
 
+def parameters(tokens: list) -> dict:
+    """name=value pairs of an instance line, a braced or quoted value kept whole."""
+    text = " ".join(tokens)
+    found = {}
+    for match in re.finditer(r"(\w+)=(\{[^}]*\}|'[^']*'|\S+)", text):
+        found[match.group(1)] = match.group(2)
+    return found
+
+
+def value(text: str) -> float:
+    """A number or a constant expression of numbers with SPICE scale suffixes."""
+    body = text.strip("{}'\" ")
+    if not body or re.search(r"[^0-9a-z.+\-*/() ]", body):
+        raise ValueError(text)
+    arithmetic = NUMBER.sub(lambda match: f"({match.group(1)}*{SCALE.get(match.group(2) or '', 1.0)!r})", body)
+    if re.search(r"[a-df-z]", arithmetic.replace("e-", "").replace("e+", "")):
+        raise ValueError(text)
+    try:
+        return float(eval(arithmetic, {"__builtins__": {}}, {}))
+    except (SyntaxError, ZeroDivisionError, TypeError, NameError) as error:
+        raise ValueError(text) from error
+
+
+def junction_fault(element: Element) -> str | None:
+    given = parameters(element.tokens)
+    missing = [name for name in JUNCTION if name not in given]
+    if missing:
+        return f"device without junction geometry ({', '.join(missing)})"
+    for name in JUNCTION:
+        try:
+            if value(given[name]) <= 0:
+                return f"device with {name} not above zero"
+        except ValueError:
+            return f"device whose {name} can't be read ({given[name]})"
+    return None
+
+
 def judge(element: Element) -> str | None:
     kind = element.name[0]
     if kind in REASONS:
@@ -156,7 +199,9 @@ def judge(element: Element) -> str | None:
         return None
     if kind == "n":
         model = positional(element.tokens)[-1]
-        return None if model in DEVICE_MODELS else f"device of model {model}"
+        if model not in DEVICE_MODELS:
+            return f"device of model {model}"
+        return junction_fault(element)
     return "element of a kind that the lane must not contain"
 
 
@@ -210,7 +255,7 @@ def main(argv=None) -> int:
     if findings:
         print(f"netlist_check: {len(findings)} faults below {arguments.top}", file=sys.stderr)
         return 1
-    print(f"netlist_check: {count} elements below {arguments.top}, all nmos_lvt, pmos_lvt, R or C")
+    print(f"netlist_check: {count} elements below {arguments.top}, all nmos_lvt and pmos_lvt with junction geometry, R or C")
     return 0
 
 

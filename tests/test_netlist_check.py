@@ -116,3 +116,63 @@ def test_malformed_netlist_fails(tmp_path, text):
     path = tmp_path / "malformed.sp"
     path.write_text(text)
     assert netlist_check("lane", path).returncode != 0
+
+
+def test_device_without_junction_geometry_fails(tmp_path):
+    path = tmp_path / "bare.sp"
+    path.write_text(
+        ".subckt lane a b vss\n"
+        "n1 a b vss vss nmos_lvt l=20n nfin=2 asej={2 * 27n * 34n} adej={2 * 27n * 34n} psej={2 * (2 * 27n + 34n)}\n"
+        "n2 b a vss vss nmos_lvt l=20n nfin=2\n"
+        "n3 a a vss vss nmos_lvt l=20n nfin=2 asej=0 adej=1e-15 psej=1u pdej=1u\n"
+        "n4 b b vss vss nmos_lvt l=20n nfin=2 asej={2 * 27n - 54n} adej=1e-15 psej=1u pdej=1u\n"
+        "n5 a b vss vss nmos_lvt l=20n nfin=2 asej={w * 34n} adej=1e-15 psej=1u pdej=1u\n"
+        "n6 a b vss vss nmos_lvt l=20n nfin=2 asej={2 * 27n * 34n} adej={2 * 27n * 34n} psej={2 * (2 * 27n + 34n)} "
+        "pdej={2 * (2 * 27n + 34n)}\n"
+        ".ends\n"
+    )
+    result = netlist_check("lane", path)
+    assert result.returncode == 1
+    found = {name: reason.split(" (")[0] for name, reason in reported(result).items()}
+    assert found == {
+        "lane.n1": "device without junction geometry",
+        "lane.n2": "device without junction geometry",
+        "lane.n3": "device with asej not above zero",
+        "lane.n4": "device with asej not above zero",
+        "lane.n5": "device whose asej can't be read",
+    }
+    assert "pdej" in reported(result)["lane.n1"] and "asej" not in reported(result)["lane.n1"]
+
+
+def test_junction_expression_values():
+    check = check_module()
+    assert check.value("{96 * 27n * 34n}") == pytest.approx(8.8128e-14)
+    assert check.value("{2 * (96 * 27n + 34n)}") == pytest.approx(5.252e-6)
+    assert check.value("'1.5meg'") == pytest.approx(1.5e6)
+    assert check.value("918a") == pytest.approx(9.18e-16)
+    assert check.value("0.918e-15") == pytest.approx(9.18e-16)
+    for garbled in ("{}", "{nfin * 27n}", "{2 * * 3}", "__import__", "{1/0}"):
+        with pytest.raises(ValueError):
+            check.value(garbled)
+
+
+def test_every_built_leaf_device_has_junction_geometry():
+    leaves = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    assert leaves, "no leaf netlists in build/xschem"
+    devices = 0
+    for leaf in leaves:
+        netlist = check_module().Netlist()
+        netlist.read(leaf)
+        for subcircuit in netlist.subcircuits.values():
+            for element in subcircuit.elements:
+                if element.name.startswith("n"):
+                    devices += 1
+                    assert check_module().junction_fault(element) is None, f"{leaf.name}: {element.name}"
+    assert devices > 500
+
+
+def check_module():
+    sys.path.insert(0, str(SCRIPT.parent))
+    import netlist_check
+
+    return netlist_check

@@ -6,7 +6,8 @@ xpair inp inn xp xn tail vdd vss PAIR
 xbuf_p xp outp vdd vss inv
 xbuf_n xn outn
 + vdd vss inv
-ntail tail vdd vss vss nmos_lvt l=20n nfin=8
+ntail tail vdd vss vss nmos_lvt l=20n nfin=8 asej={8 * 27n * 34n} adej={8 * 27n * 34n}
++ psej={2 * (8 * 27n + 34n)} pdej={2 * (8 * 27n + 34n)}
 cw_xp xp vss {0.15f*wire_scale*cap_scale}
 .ends
 
