@@ -16,6 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = 80e-12
 RUN_UI = 224
 IDLE_UI = 8
+MARGIN_END_CODE = 127
 LEVELS_ABOVE = ["ctle.sp", "dfe.sp", "deser.sp", "rx_lane.sp"]
 
 # transmitter: 800 mVppd into 100 ohm, so 1.6 V open circuit
@@ -58,7 +59,7 @@ def code_bits(settings):
         "trim_i": (settings["trim_i"], 6, True),
         "trim_q": (settings["trim_q"], 6, True),
         "trim_e": (settings["trim_e"], 6, True),
-        "m": (settings["margin"], 7, True),
+        "m": (settings["margin"], 8, True),
     }
     pins = {}
     for name, (value, bits, signed) in fields.items():
@@ -69,6 +70,13 @@ def code_bits(settings):
             pins[f"{name}{bit}"] = (code >> bit) & 1
     pins["cal_en"] = int(settings.get("cal_en", 0))
     return pins
+
+
+def margin_headroom_pct(code):
+    """Share of the margin DAC's range left above the adapted data level, in %."""
+    if isinstance(code, bool) or not isinstance(code, int) or abs(code) > MARGIN_END_CODE:
+        raise ValueError(f"margin code {code!r} is not an integer within +/-{MARGIN_END_CODE}")
+    return 100.0 * (1.0 - abs(code) / MARGIN_END_CODE)
 
 
 def nrz_pwl(bits, start, level_high, level_low, rest, edge_2080, run_ui=RUN_UI):
@@ -445,6 +453,7 @@ def main():
         print(f"run_ui = {args.run_ui}")
     params, codes, skew, eye, cpu = training.trained(run_dir / "model", args.corner)
     training.print_eye(codes, skew, eye, params)
+    print(f"margin_headroom_pct = {margin_headroom_pct(codes['margin']):.6g}")
     print(f"model_cpu_s = {cpu:.1f}")
     phase = sampling_phase(eye.centre_s, params.clock_delay_s)
     print(f"clock_delay_ps = {params.clock_delay_s * 1e12:.6g}")

@@ -16,7 +16,7 @@ SPAN = 127                          # cursors a sample, one PRBS7 period
 NOISE_BLOCK = 4096                  # words of noise drawn at once
 MAX_TABLE = 1 << 17                 # samples in one combined table
 RANGES = {"pole": (0, 3), "mix": (0, 7), "tap": (-31, 31), "trim_i": (-31, 31), "trim_q": (-31, 31),
-          "trim_e": (-31, 31), "margin": (-63, 63), "cal_en": (0, 1)}
+          "trim_e": (-31, 31), "margin": (-127, 127), "cal_en": (0, 1)}
 PATTERNS = {"prbs7": 7, "prbs9": 9}
 
 

@@ -15,7 +15,7 @@ module dfe_lms (
   input  logic [7:0]        err,
   input  logic [3:0]        shift,
   output logic signed [5:0] tap,
-  output logic signed [6:0] margin
+  output logic signed [7:0] margin
 );
 
   logic               last_bit;
@@ -56,7 +56,7 @@ module dfe_lms (
       tap_step    <= 5'sd0;
       margin_step <= 5'sd0;
       tap         <= 6'sd0;
-      margin      <= 7'sd0;
+      margin      <= 8'sd0;
       tap_sum     <= 17'sd0;
       margin_sum  <= 17'sd0;
     end else begin
@@ -67,7 +67,7 @@ module dfe_lms (
 
       if (clear) begin
         tap        <= 6'sd0;
-        margin     <= 7'sd0;
+        margin     <= 8'sd0;
         tap_sum    <= 17'sd0;
         margin_sum <= 17'sd0;
       end else if (step_valid && adapt && !hold) begin
@@ -87,12 +87,12 @@ module dfe_lms (
         // margin
         if (margin_next >= limit) begin
           margin_sum <= 17'sd0;
-          if (margin != 7'sd63)
-            margin <= margin + 7'sd1;
+          if (margin != 8'sd127)
+            margin <= margin + 8'sd1;
         end else if (margin_next <= -limit) begin
           margin_sum <= 17'sd0;
-          if (margin != -7'sd63)
-            margin <= margin - 7'sd1;
+          if (margin != -8'sd127)
+            margin <= margin - 8'sd1;
         end else begin
           margin_sum <= margin_next;
         end

@@ -22,7 +22,7 @@ module margin_scan (
   output logic              lms_clear,
   output logic              lms_adapt,
   output logic              stepping,
-  output logic signed [6:0] step_margin,
+  output logic signed [7:0] step_margin,
 
   // codes and results
   output logic [1:0]        pole,
@@ -59,7 +59,7 @@ module margin_scan (
   logic [3:0]        step_quiet;
   logic              seen;
   logic [4:0]        index;
-  logic signed [6:0] upper;
+  logic signed [7:0] upper;
   logic              best_valid;
 
   logic              running;
@@ -89,9 +89,9 @@ module margin_scan (
   assign step_passed     = step_quiet_next == STEP_WORDS && seen_next;
   assign step_timeout    = !seen_next && step_words_next == STEP_LIMIT;
   assign code_timeout    = code_words == CODE_LIMIT - 13'd1;
-  assign at_end          = phase == DOWN ? step_margin == -7'sd63 : step_margin == 7'sd63;
+  assign at_end          = phase == DOWN ? step_margin == -8'sd127 : step_margin == 8'sd127;
   assign edge_found      = (phase == UP || phase == DOWN) && (miss || (step_passed && at_end));
-  assign vertical        = {upper[6], upper} - {step_margin[6], step_margin};
+  assign vertical        = 8'(upper - step_margin);
   assign next_index      = index + 5'd1;
 
   // a code ends at its lower edge or at a time-out, which leaves it invalid
@@ -119,8 +119,8 @@ module margin_scan (
       step_quiet  <= 4'd0;
       seen        <= 1'b0;
       index       <= 5'd0;
-      upper       <= 7'sd0;
-      step_margin <= 7'sd0;
+      upper       <= 8'sd0;
+      step_margin <= 8'sd0;
       best_valid  <= 1'b0;
       pole        <= POLE_RESET;
       mix         <= MIX_RESET;
@@ -200,7 +200,7 @@ module margin_scan (
                 if (phase_words == ADAPT_WORDS - 12'd1) begin
                   phase       <= UP;
                   phase_words <= 12'd0;
-                  step_margin <= 7'sd0;
+                  step_margin <= 8'sd0;
                   step_words  <= 9'd0;
                   step_quiet  <= 4'd0;
                   seen        <= 1'b0;
@@ -211,13 +211,13 @@ module margin_scan (
               default: begin
                 if (edge_found) begin
                   upper       <= step_margin;
-                  step_margin <= 7'sd0;
+                  step_margin <= 8'sd0;
                   phase       <= DOWN;
                   step_words  <= 9'd0;
                   step_quiet  <= 4'd0;
                   seen        <= 1'b0;
                 end else if (step_passed) begin
-                  step_margin <= phase == UP ? step_margin + 7'sd1 : step_margin - 7'sd1;
+                  step_margin <= phase == UP ? step_margin + 8'sd1 : step_margin - 8'sd1;
                   step_words  <= 9'd0;
                   step_quiet  <= 4'd0;
                   seen        <= 1'b0;

@@ -6,10 +6,7 @@ module regs (
 
   // bus
   input  logic [3:0]  addr,
-  /* verilator lint_off UNUSEDSIGNAL */
-  // bit 7 is in no register
   input  logic [7:0]  wdata,
-  /* verilator lint_on UNUSEDSIGNAL */
   input  logic        write,
   output logic [7:0]  rdata,
 
@@ -29,7 +26,7 @@ module regs (
   input  logic [5:0]  trim_i_use,
   input  logic [5:0]  trim_q_use,
   input  logic [5:0]  trim_e_use,
-  input  logic [6:0]  margin_use,
+  input  logic [7:0]  margin_use,
 
   // results
   input  logic [15:0] prbs_count,
@@ -51,7 +48,7 @@ module regs (
   output logic [5:0]  trim_i_set,
   output logic [5:0]  trim_q_set,
   output logic [5:0]  trim_e_set,
-  output logic [6:0]  margin_set
+  output logic [7:0]  margin_set
 );
 
   localparam logic [7:0] ID = 8'h5A;
@@ -71,7 +68,7 @@ module regs (
       trim_i_set <= 6'd0;
       trim_q_set <= 6'd0;
       trim_e_set <= 6'd0;
-      margin_set <= 7'd0;
+      margin_set <= 8'd0;
     end else begin
       start      <= write && addr == 4'd0 && wdata[0];
       prbs_clear <= write && addr == 4'd0 && wdata[3];
@@ -89,7 +86,7 @@ module regs (
           4'd4:  trim_i_set <= wdata[5:0];
           4'd5:  trim_q_set <= wdata[5:0];
           4'd6:  trim_e_set <= wdata[5:0];
-          4'd7:  margin_set <= wdata[6:0];
+          4'd7:  margin_set <= wdata;
           4'd12: lms_shift  <= wdata[3:0];
           default: ;
         endcase
@@ -115,7 +112,7 @@ module regs (
       4'd4:    rdata = {2'd0, trim_i_use};
       4'd5:    rdata = {2'd0, trim_q_use};
       4'd6:    rdata = {2'd0, trim_e_use};
-      4'd7:    rdata = {1'b0, margin_use};
+      4'd7:    rdata = margin_use;
       4'd8:    rdata = prbs_count_lo;
       4'd9:    rdata = prbs_count_hi;
       4'd10:   rdata = scan_margin;

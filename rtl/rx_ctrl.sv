@@ -14,7 +14,7 @@ module rx_ctrl (
   output logic [5:0]  trim_i,
   output logic [5:0]  trim_q,
   output logic [5:0]  trim_e,
-  output logic [6:0]  margin,
+  output logic [7:0]  margin,
   output logic        cal_en,
   input  logic [3:0]  reg_addr,
   input  logic [7:0]  reg_wdata,
@@ -51,7 +51,7 @@ module rx_ctrl (
   logic [5:0]  trim_i_set;
   logic [5:0]  trim_q_set;
   logic [5:0]  trim_e_set;
-  logic [6:0]  margin_set;
+  logic [7:0]  margin_set;
 
   // training
   logic        cal_start;
@@ -64,9 +64,9 @@ module rx_ctrl (
   logic        lms_clear;
   logic        lms_adapt;
   logic        stepping;
-  logic signed [6:0] step_margin;
+  logic signed [7:0] step_margin;
   logic signed [5:0] lms_tap;
-  logic signed [6:0] lms_margin;
+  logic signed [7:0] lms_margin;
   logic [1:0]  pole_scan;
   logic [2:0]  mix_scan;
   logic        scan_done;
@@ -78,9 +78,9 @@ module rx_ctrl (
 
   // codes
   logic [5:0]  tap_train;
-  logic [6:0]  margin_train;
-  logic [36:0] codes;
-  logic [36:0] codes_last;
+  logic [7:0]  margin_train;
+  logic [37:0] codes;
+  logic [37:0] codes_last;
   logic        quiet;
 
   // input word
@@ -222,12 +222,12 @@ module rx_ctrl (
     tap_code = value < 0 ? {1'b1, 5'(-value)} : {1'b0, 5'(value)};
   endfunction
 
-  function automatic logic [6:0] margin_code(input logic signed [6:0] value);
-    margin_code = value < 0 ? {1'b1, 6'(-value)} : {1'b0, 6'(value)};
+  function automatic logic [7:0] margin_code(input logic signed [7:0] value);
+    margin_code = value < 0 ? {1'b1, 7'(-value)} : {1'b0, 7'(value)};
   endfunction
 
   assign tap_train    = cal_active ? 6'd0 : tap_code(lms_tap);
-  assign margin_train = cal_active ? 7'd0 : margin_code(stepping ? step_margin : lms_margin);
+  assign margin_train = cal_active ? 8'd0 : margin_code(stepping ? step_margin : lms_margin);
 
   // lane codes
   assign ctle_pole = override ? pole_set   : pole_scan;
@@ -245,7 +245,7 @@ module rx_ctrl (
 
   always_ff @(posedge word_clk or negedge reset_n) begin
     if (!reset_n)
-      codes_last <= {2'd0, 3'd4, 6'd0, 6'd0, 6'd0, 6'd0, 7'd0, 1'b0};
+      codes_last <= {2'd0, 3'd4, 6'd0, 6'd0, 6'd0, 6'd0, 8'd0, 1'b0};
     else
       codes_last <= codes;
   end

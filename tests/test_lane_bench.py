@@ -22,7 +22,8 @@ def test_code_pins():
     assert [pins[f"mix{k}"] for k in range(3)] == [1, 0, 1]
     assert [pins[f"tap{k}"] for k in range(6)] == [1, 1, 0, 0, 0, 1]
     assert [pins[f"trim_e{k}"] for k in range(6)] == [1, 0, 0, 0, 0, 1]
-    assert [pins[f"m{k}"] for k in range(7)] == [1, 1, 1, 1, 1, 1, 1]
+    assert [pins[f"m{k}"] for k in range(8)] == [1, 1, 1, 1, 1, 1, 0, 1]
+    assert "m8" not in pins
     with pytest.raises(ValueError):
         lane.code_bits({"pole": 4, "mix": 0, "tap": 0, "trim_i": 0, "trim_q": 0,
                         "trim_e": 0, "margin": 0})

@@ -16,7 +16,7 @@ from model.prbs import prbs  # noqa: E402
 VDD = 0.7
 PHASE = 37e-12
 SKEW = 13e-12
-CODES = {"pole": 2, "mix": 5, "tap": -3, "trim_i": 1, "trim_q": 0, "trim_e": -31, "margin": 63, "cal_en": 1}
+CODES = {"pole": 2, "mix": 5, "tap": -3, "trim_i": 1, "trim_q": 0, "trim_e": -31, "margin": -100, "cal_en": 1}
 T0 = lane.IDLE_UI * lane.UI
 STOP = lane.RUN_UI * lane.UI
 # half the 1 ps grid of the PWL times past 10 ns, with room for rounding
@@ -258,17 +258,17 @@ def test_code_bits_known_values():
     pins = lane.code_bits(CODES)
     expected = {
         "pole": [0, 1], "mix": [1, 0, 1], "tap": [1, 1, 0, 0, 0, 1], "trim_i": [1, 0, 0, 0, 0, 0],
-        "trim_q": [0] * 6, "trim_e": [1, 1, 1, 1, 1, 1], "m": [1, 1, 1, 1, 1, 1, 0],
+        "trim_q": [0] * 6, "trim_e": [1, 1, 1, 1, 1, 1], "m": [0, 0, 1, 0, 0, 1, 1, 1],
     }
     for name, bits in expected.items():
         assert [pins[f"{name}{bit}"] for bit in range(len(bits))] == bits
     assert pins["cal_en"] == 1
-    assert len(pins) == 2 + 3 + 4 * 6 + 7 + 1
+    assert len(pins) == 2 + 3 + 4 * 6 + 8 + 1
 
 
 @pytest.mark.parametrize("field, code", [
     ("pole", 4), ("pole", -1), ("mix", 8), ("mix", -1), ("tap", 32), ("tap", -32),
-    ("trim_i", 32), ("trim_q", -32), ("trim_e", 40), ("margin", 64), ("margin", -64),
+    ("trim_i", 32), ("trim_q", -32), ("trim_e", 40), ("margin", 128), ("margin", -128),
 ])
 def test_code_bits_out_of_range(field, code):
     codes = dict(CODES, **{field: code})
@@ -277,9 +277,23 @@ def test_code_bits_out_of_range(field, code):
 
 
 @pytest.mark.parametrize("field, code", [("pole", 3), ("mix", 7), ("tap", -31), ("trim_q", 31),
-                                         ("margin", -63)])
+                                         ("margin", -127), ("margin", 127)])
 def test_code_bits_at_the_ends_of_range(field, code):
     lane.code_bits(dict(CODES, **{field: code}))
+
+
+def test_margin_headroom_known_answers():
+    assert lane.margin_headroom_pct(0) == 100.0
+    assert lane.margin_headroom_pct(100) == pytest.approx(100.0 * 27 / 127, abs=1e-9)
+    assert lane.margin_headroom_pct(-100) == lane.margin_headroom_pct(100)
+    assert lane.margin_headroom_pct(108) == pytest.approx(14.96, abs=0.01)
+    assert lane.margin_headroom_pct(-127) == 0.0
+
+
+@pytest.mark.parametrize("code", [128, -128, 63.5, True, None, "40"])
+def test_margin_headroom_rejects_bad_codes(code):
+    with pytest.raises(ValueError):
+        lane.margin_headroom_pct(code)
 
 
 def test_code_pins_in_the_deck(deck):

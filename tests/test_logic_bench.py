@@ -108,20 +108,25 @@ def test_sign_magnitude():
     assert harness.to_sign_magnitude(-5, 6) == 0b100101
     assert harness.from_sign_magnitude(0b100101, 6) == -5
     assert harness.from_sign_magnitude(0b1000000, 7) == 0
+    assert harness.to_sign_magnitude(-127, 8) == 0xFF
+    assert harness.from_sign_magnitude(0xFF, 8) == -127
+    assert harness.from_sign_magnitude(0x7F, 8) == 127
     assert harness.decode_status(0b1000101)["busy"] == 1
     assert harness.decode_status(0b1000101)["cal_fail"] == 1
     with pytest.raises(ValueError):
         harness.to_sign_magnitude(32, 6)
+    with pytest.raises(ValueError):
+        harness.to_sign_magnitude(-128, 8)
 
 
 def test_lane_out_fields():
     # {pole, mix, tap, trim_i, trim_q, trim_e, margin, cal_en, train_done, cal_fail, scan_fail, prbs_lock}
-    raw = (2 << 39 | 5 << 36 | 0b100111 << 30 | 3 << 24 | 0b100100 << 18 | 5 << 12 | 0b1010100 << 5
+    raw = (2 << 40 | 5 << 37 | 0b100111 << 31 | 3 << 25 | 0b100100 << 19 | 5 << 13 | 0b11100100 << 5
            | 1 << 4 | 1 << 3 | 0 << 2 | 1 << 1 | 0)
     assert harness.unpack_lane_out(raw) == {
-        "pole": 2, "mix": 5, "tap": -7, "trim_i": 3, "trim_q": -4, "trim_e": 5, "margin": -20,
+        "pole": 2, "mix": 5, "tap": -7, "trim_i": 3, "trim_q": -4, "trim_e": 5, "margin": -100,
         "cal_en": 1, "train_done": 1, "cal_fail": 0, "scan_fail": 1, "prbs_lock": 0}
-    assert sum(bits for _, _, bits, _ in harness.LANE_OUT) == 41
+    assert sum(bits for _, _, bits, _ in harness.LANE_OUT) == 42
 
 
 # hooks on known words

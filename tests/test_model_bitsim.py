@@ -181,10 +181,16 @@ def test_same_seed_same_words(stand_in):
     assert not numpy.array_equal(first[0], other[0])
 
 
+def test_margin_end_codes_are_in_range(stand_in):
+    simulation = bitsim.LaneSim(stand_in, phase_s=2.1e-9)
+    for margin in (-127, 127):
+        simulation.word(lane_codes(margin=margin))
+
+
 def test_bad_codes_and_options_fail(stand_in):
     simulation = bitsim.LaneSim(stand_in, phase_s=2.1e-9)
-    for codes in (lane_codes(tap=32), lane_codes(margin=-64), lane_codes(mix=8), lane_codes(cal_en=2),
-                  lane_codes(trim_q=1.5), lane_codes(tap=True)):
+    for codes in (lane_codes(tap=32), lane_codes(margin=-128), lane_codes(margin=128), lane_codes(mix=8),
+                  lane_codes(cal_en=2), lane_codes(trim_q=1.5), lane_codes(tap=True)):
         with pytest.raises(ValueError):
             simulation.word(codes)
     codes = lane_codes()

@@ -145,11 +145,12 @@ def test_unreadable_trace_fails(tmp_path):
 
 @pytest.fixture
 def model_dir(tmp_path):
+    # the picked code runs to both end codes, +127 and -127
     verticals = [40 + code % 5 for code in range(32)]
-    verticals[13] = 70
+    verticals[13] = 254
     write_trace(tmp_path / "trace.csv", full_scan(verticals))
-    (tmp_path / "codes.json").write_text(json.dumps({"pole": 1, "mix": 5, "scan_margin": 70, "scan_fail": 0}))
-    (tmp_path / "params.json").write_text(json.dumps({"margin_mv_per_lsb": 2.5}))
+    (tmp_path / "codes.json").write_text(json.dumps({"pole": 1, "mix": 5, "scan_margin": 254, "scan_fail": 0}))
+    (tmp_path / "params.json").write_text(json.dumps({"margin_mv_per_lsb": 2.0}))
     return tmp_path
 
 
@@ -158,8 +159,8 @@ def test_command_draws_and_prints(model_dir, capsys):
     assert scan.main([str(model_dir), str(png), "--title", "case"]) == 0
     assert png.read_bytes()[:4] == b"\x89PNG"
     lines = capsys.readouterr().out.splitlines()
-    assert "p1m5 35 -35 70 175.0 picked" in lines
-    assert "p0m0 20 -20 40 100.0 valid" in lines
+    assert "p1m5 127 -127 254 508.0 picked" in lines
+    assert "p0m0 20 -20 40 80.0 valid" in lines
     assert len(lines) == 33
 
 
@@ -171,7 +172,7 @@ def test_command_fails_without_an_input(model_dir, name):
 
 
 def test_command_fails_when_the_result_disagrees(model_dir):
-    (model_dir / "codes.json").write_text(json.dumps({"pole": 1, "mix": 4, "scan_margin": 70, "scan_fail": 0}))
+    (model_dir / "codes.json").write_text(json.dumps({"pole": 1, "mix": 4, "scan_margin": 254, "scan_fail": 0}))
     assert scan.main([str(model_dir), str(model_dir / "scan.png")]) == 1
 
 

@@ -11,7 +11,7 @@ LMS_TB = r"""
 module lms_tb;
 
   localparam int TAP_LEVEL    = 310;
-  localparam int MARGIN_LEVEL = 250;
+  localparam int MARGIN_LEVEL = 200;
 
   logic              clk = 1'b0;
   logic              rst_n = 1'b0;
@@ -23,14 +23,14 @@ module lms_tb;
   logic [7:0]        err = 8'd0;
   logic [3:0]        shift = 4'd5;
   logic signed [5:0] tap;
-  logic signed [6:0] margin;
+  logic signed [7:0] margin;
 
   int         main_level, post_level, noise_level, words, quiet_every, seed;
   int         v, changes;
   logic [6:0] prbs = 7'h7F;
   logic       sent, last_sent = 1'b0, last_decided = 1'b0;
   logic signed [5:0] tap_before;
-  logic signed [6:0] margin_before;
+  logic signed [7:0] margin_before;
 
   dfe_lms dut (.*);
 
@@ -95,7 +95,12 @@ def test_tap_cancels_post_cursor(tmp_path, post_mv):
     result = run_lms(tmp_path, 100.0, post_mv)
     assert abs(result["tap"] - post_mv / 3.1) <= 1.0
     # margin at the level of the ones
-    assert abs(result["margin"] - 100.0 / 2.5) <= 1.0
+    assert abs(result["margin"] - 100.0 / 2.0) <= 1.0
+
+
+def test_margin_beyond_six_bits(tmp_path):
+    # 200 mV of ones is code 100, past the old end code of 63
+    assert abs(run_lms(tmp_path, 200.0, 20.0)["margin"] - 200.0 / 2.0) <= 1.0
 
 
 def test_codes_settle(tmp_path):
@@ -109,7 +114,7 @@ def test_codes_settle(tmp_path):
 def test_codes_saturate(tmp_path):
     assert run_lms(tmp_path, 140.0, 130.0, words=4000)["tap"] == 31
     assert run_lms(tmp_path, 140.0, -130.0, words=4000)["tap"] == -31
-    assert run_lms(tmp_path, 200.0, 0.0, words=4000)["margin"] == 63
+    assert run_lms(tmp_path, 300.0, 0.0, words=4000)["margin"] == 127
 
 
 def test_no_adaptation_when_off_or_not_quiet(tmp_path):

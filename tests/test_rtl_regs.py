@@ -90,7 +90,7 @@ def test_override_codes(tmp_path):
     write_register(4'd4, 8'h21);
     write_register(4'd5, 8'h07);
     write_register(4'd6, 8'h3F);
-    write_register(4'd7, 8'h45);
+    write_register(4'd7, 8'hC5);
     // stored, not yet in use
     expect_value(ctle_mix, 3'd4, "mix before override");
     write_register(4'd0, 8'h06);
@@ -100,13 +100,13 @@ def test_override_codes(tmp_path):
     expect_value(trim_i, 6'h21, "trim_i");
     expect_value(trim_q, 6'h07, "trim_q");
     expect_value(trim_e, 6'h3F, "trim_e");
-    expect_value(margin, 7'h45, "margin");
+    expect_value(margin, 8'hC5, "margin");
     expect_value(cal_en, 1'b0, "cal_en under override");
     expect_register(4'd2, 8'h1A, 8'hFF, "ctle read back");
     expect_register(4'd3, 8'h25, 8'hFF, "tap read back");
     expect_register(4'd4, 8'h21, 8'hFF, "trim_i read back");
     expect_register(4'd6, 8'h3F, 8'hFF, "trim_e read back");
-    expect_register(4'd7, 8'h45, 8'hFF, "margin read back");
+    expect_register(4'd7, 8'hC5, 8'hFF, "margin read back");
     expect_register(4'd0, 8'h06, 8'hFF, "control read back");
     // training holds under override and goes on after it
     repeat (300) @(negedge word_clk);

@@ -3,7 +3,8 @@ import re
 from benches import logic_reset
 
 # margin_scan alone against a lane of fixed eye edges per code: a one misses above its
-# code's upper edge and a zero misses below its lower edge. Calibration answers at once.
+# code's upper edge and a zero misses below its lower edge. Calibration answers at once, and
+# quiet drops for the two words after a margin change, as rx_ctrl's registered word does.
 SCAN_TB = r"""
 `timescale 1ns / 1ps
 
@@ -23,7 +24,7 @@ module scan_tb;
   logic              lms_clear;
   logic              lms_adapt;
   logic              stepping;
-  logic signed [6:0] step_margin;
+  logic signed [7:0] step_margin;
   logic [1:0]        pole;
   logic [2:0]        mix;
   logic              train_done;
@@ -33,9 +34,10 @@ module scan_tb;
   logic [7:0]        scan_margin;
   logic [4:0]        scan_code;
 
+  logic signed [7:0] margin_last [2];
   int   upper_edge [32];
   int   lower_edge [32];
-  int   ones_every, words, seed, word, done_word, index;
+  int   ones_every, words, seed, word, done_word, index, code_words_max;
 
   margin_scan dut (.*);
 
@@ -51,21 +53,29 @@ module scan_tb;
     for (int k = 0; k < 8; k++)
       err[k] = samples_i[k] ? step_margin < upper_edge[index] : step_margin <= lower_edge[index];
     cal_active = cal_start || (cal_active && $random(seed) % 4 != 0);
+    quiet = step_margin == margin_last[0] && margin_last[0] == margin_last[1];
+    margin_last[1] = margin_last[0];
+    margin_last[0] = step_margin;
   end
 
   initial begin
     // SETUP
     done_word = -1;
+    code_words_max = 0;
+    margin_last = '{8'sd0, 8'sd0};
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     for (word = 0; word < words; word++) begin
       @(posedge clk);
+      if (dut.code_words > code_words_max)
+        code_words_max = dut.code_words;
       if (train_done) begin
         done_word = word;
         break;
       end
     end
     $display("done_word = %0d", done_word);
+    $display("code_words_max = %0d", code_words_max);
     $display("scan_fail = %0d", scan_fail);
     $display("scan_margin = %0d", scan_margin);
     $display("scan_code = %0d", scan_code);
@@ -104,17 +114,32 @@ def test_largest_opening_first_of_ties(tmp_path):
 
 
 def test_end_codes_are_edges(tmp_path):
-    # edges beyond the margin range end at +63 and -63
+    # edges beyond the margin range end at +127 and -127; openings past 127 must still
+    # rank as larger, so 150 before and 140 after lose to 254
     upper = [10] * 32
     lower = [-10] * 32
-    upper[31], lower[31] = 100, -100
+    upper[4], lower[4] = 80, -70
+    upper[31], lower[31] = 200, -200
+    upper[30], lower[30] = 70, -70
     result = run_scan(tmp_path, upper, lower)
-    assert result["scan_margin"] == 126
+    assert result["scan_fail"] == 0
+    assert result["scan_margin"] == 254
     assert result["scan_code"] == 3 | (7 << 2)
 
 
+def test_widest_code_within_time_out(tmp_path):
+    # every code runs to both end codes: 64 + 1024 words, then 128 steps a side of 8 counted
+    # words and two kept out around each change, which must stay under the 4096 words a code may use
+    result = run_scan(tmp_path, [200] * 32, [-200] * 32)
+    assert result["scan_fail"] == 0
+    assert result["scan_margin"] == 254
+    assert result["scan_code"] == 0
+    assert 64 + 1024 + 2 * 128 * 9 <= result["code_words_max"] <= 64 + 1024 + 2 * 128 * 10 + 8
+    assert result["code_words_max"] < 4095
+
+
 def test_slow_codes_time_out(tmp_path):
-    # a one every 100 words passes each step well within 256 words, but 63 steps up
+    # a one every 100 words passes each step well within 256 words, but 127 steps up
     # take longer than the 4096 words a code may use
     upper = [100] * 32
     lower = [-100] * 32

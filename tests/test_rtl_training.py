@@ -13,7 +13,7 @@ module lane_tb;
 
   localparam real TRIM_MV   = 2.8;
   localparam real TAP_MV    = 3.1;
-  localparam real MARGIN_MV = 2.5;
+  localparam real MARGIN_MV = 2.0;
 
   `include "rx_ctrl_dut.svh"
 
@@ -26,13 +26,13 @@ module lane_tb;
   int     noise_index;
   logic [6:0] prbs;
   logic   last_sent, last_decided;
-  logic [6:0] margin_before;
+  logic [7:0] margin_before;
   int     index, v, tap, threshold_i, threshold_q, threshold_e, shift;
   logic   sent, decided;
 
-  function automatic int sign_magnitude(input logic [6:0] code, input int bits);
+  function automatic int sign_magnitude(input logic [7:0] code, input int bits);
     int magnitude;
-    magnitude = bits == 7 ? int'(code[5:0]) : int'(code[4:0]);
+    magnitude = bits == 8 ? int'(code[6:0]) : int'(code[4:0]);
     sign_magnitude = code[bits - 1] ? -magnitude : magnitude;
   endfunction
 
@@ -43,12 +43,12 @@ module lane_tb;
   // one word from the codes in use
   always @(negedge word_clk) begin
     index = ctle_pole * 8 + ctle_mix;
-    tap = sign_magnitude({1'b0, dfe_tap}, 6) * level(TAP_MV);
+    tap = sign_magnitude({2'b0, dfe_tap}, 6) * level(TAP_MV);
     shift = level(offset_mix_mv) * ctle_mix;
-    threshold_i = level(offset_i) + shift + sign_magnitude({1'b0, trim_i}, 6) * level(TRIM_MV);
-    threshold_q = level(offset_q) - shift + sign_magnitude({1'b0, trim_q}, 6) * level(TRIM_MV);
-    threshold_e = level(offset_e) + shift + sign_magnitude({1'b0, trim_e}, 6) * level(TRIM_MV)
-                + sign_magnitude(margin, 7) * level(MARGIN_MV);
+    threshold_i = level(offset_i) + shift + sign_magnitude({2'b0, trim_i}, 6) * level(TRIM_MV);
+    threshold_q = level(offset_q) - shift + sign_magnitude({2'b0, trim_q}, 6) * level(TRIM_MV);
+    threshold_e = level(offset_e) + shift + sign_magnitude({2'b0, trim_e}, 6) * level(TRIM_MV)
+                + sign_magnitude(margin, 8) * level(MARGIN_MV);
     for (int k = 0; k < 8; k++) begin
       // I sample and slicer E
       sent = prbs[6] ^ prbs[5];
@@ -118,7 +118,7 @@ module lane_tb;
     prbs = 7'h7F;
     last_sent = 1'b0;
     last_decided = 1'b0;
-    margin_before = 7'd0;
+    margin_before = 8'd0;
     repeat (4) @(negedge word_clk);
     rst_n = 1'b1;
 
@@ -137,11 +137,11 @@ module lane_tb;
     report_register("status", 4'd1, 1);
     $display("pole = %0d", ctle_pole);
     $display("mix = %0d", ctle_mix);
-    $display("tap = %0d", int'(sign_magnitude({1'b0, dfe_tap}, 6)));
-    $display("margin = %0d", int'(sign_magnitude(margin, 7)));
-    $display("trim_i = %0d", int'(sign_magnitude({1'b0, trim_i}, 6)));
-    $display("trim_q = %0d", int'(sign_magnitude({1'b0, trim_q}, 6)));
-    $display("trim_e = %0d", int'(sign_magnitude({1'b0, trim_e}, 6)));
+    $display("tap = %0d", int'(sign_magnitude({2'b0, dfe_tap}, 6)));
+    $display("margin = %0d", int'(sign_magnitude(margin, 8)));
+    $display("trim_i = %0d", int'(sign_magnitude({2'b0, trim_i}, 6)));
+    $display("trim_q = %0d", int'(sign_magnitude({2'b0, trim_q}, 6)));
+    $display("trim_e = %0d", int'(sign_magnitude({2'b0, trim_e}, 6)));
     report_register("scan_margin", 4'd10, 1);
     report_register("scan_code", 4'd11, 1);
     report_register("cal_words", 4'd13, 2);
@@ -160,7 +160,7 @@ endmodule
 
 TRIM_MV = 2.8
 TAP_MV = 3.1
-MARGIN_MV = 2.5
+MARGIN_MV = 2.0
 
 
 def sv_real(value):
@@ -199,7 +199,8 @@ def residual_lsb(offset_mv, trim):
 
 
 def test_whole_training(tmp_path):
-    main, post = eye_table(best=13)
+    # a data level of 150 mV is margin code 75, past the old end code of 63
+    main, post = eye_table(best=13, best_main=150.0)
     offsets = (7.3, -12.0, 20.0)
     result = run_lane(tmp_path, main, post, offsets=offsets)
     assert result["done_word"] > 0
@@ -208,10 +209,10 @@ def test_whole_training(tmp_path):
     assert result["status"] & 0b1011111 == 0b0001011
     assert result["scan_code"] == (13 >> 3) | ((13 & 7) << 2)
     assert (result["pole"], result["mix"]) == (1, 5)
-    # opening of 2 x 110 mV in 2.5 mV steps, less the noise tails
-    assert 84 <= result["scan_margin"] <= 90
+    # opening of 2 x 150 mV in 2 mV steps, less the noise tails
+    assert 144 <= result["scan_margin"] <= 150
     assert abs(result["tap"] - 20.0 / TAP_MV) <= 1.0
-    assert abs(result["margin"] - 110.0 / MARGIN_MV) <= 1.5
+    assert abs(result["margin"] - 150.0 / MARGIN_MV) <= 1.5
     for offset, name in zip(offsets, ["trim_i", "trim_q", "trim_e"]):
         assert residual_lsb(offset, result[name]) <= 1.0
     assert 110 <= result["cal_words"] <= 140
@@ -225,7 +226,7 @@ def test_glitch_and_offset_following_mix(tmp_path):
     result = run_lane(tmp_path, main, post, offsets=(1.0, -2.0, 4.0), offset_mix_mv=slope,
                       glitch=True)
     assert result["scan_code"] == 6 << 2
-    assert 84 <= result["scan_margin"] <= 90
+    assert 105 <= result["scan_margin"] <= 110
     # trims found again at the picked code, where the offsets have moved by 18 mV
     assert residual_lsb(1.0 + slope * 6, result["trim_i"]) <= 1.0
     assert residual_lsb(-2.0 - slope * 6, result["trim_q"]) <= 1.0
@@ -268,6 +269,6 @@ def test_stuck_error_slicer_finishes(tmp_path):
     main, post = eye_table(best=3)
     result = run_lane(tmp_path, main, post, stuck_e=2)
     assert result["cal_fail"] == 0 and result["scan_fail"] == 0
-    assert result["scan_margin"] == 63
+    assert result["scan_margin"] == 127
     assert result["scan_code"] == 0
     assert result["done_word"] > 0

@@ -338,10 +338,10 @@ async def registers(dut, record):
     note(record, f"lms_shift resets to {shift}")
 
     # overrides
-    wanted = {"pole": 2, "mix": 5, "tap": -7, "trim_i": 3, "trim_q": -4, "trim_e": 5, "margin": -20}
+    wanted = {"pole": 2, "mix": 5, "tap": -7, "trim_i": 3, "trim_q": -4, "trim_e": 5, "margin": -100}
     await harness.write(bus.CTLE, wanted["pole"] | wanted["mix"] << 2)
     for name, address, bits in (("tap", bus.TAP, 6), ("trim_i", bus.TRIM_I, 6), ("trim_q", bus.TRIM_Q, 6),
-                                ("trim_e", bus.TRIM_E, 6), ("margin", bus.MARGIN, 7)):
+                                ("trim_e", bus.TRIM_E, 6), ("margin", bus.MARGIN, 8)):
         await harness.write(address, bus.to_sign_magnitude(wanted[name], bits))
     await control_write(harness, bus.OVERRIDE)
     await harness.run(2)

@@ -13,7 +13,7 @@ FLAG_PORTS = ["train_done", "cal_fail", "scan_fail", "prbs_lock"]
 # lane_out of rx_ctrl_bench.sv from bit 0 up: name, port, width, sign and magnitude
 LANE_OUT = [("prbs_lock", "prbs_lock", 1, False), ("scan_fail", "scan_fail", 1, False),
             ("cal_fail", "cal_fail", 1, False), ("train_done", "train_done", 1, False),
-            ("cal_en", "cal_en", 1, False), ("margin", "margin", 7, True),
+            ("cal_en", "cal_en", 1, False), ("margin", "margin", 8, True),
             ("trim_e", "trim_e", 6, True), ("trim_q", "trim_q", 6, True),
             ("trim_i", "trim_i", 6, True), ("tap", "dfe_tap", 6, True),
             ("mix", "ctle_mix", 3, False), ("pole", "ctle_pole", 2, False)]
@@ -184,7 +184,7 @@ class Harness:
         ctle = await self.read(CTLE)
         codes = {"pole": ctle & 3, "mix": (ctle >> 2) & 7}
         for name, address, bits in (("tap", TAP, 6), ("trim_i", TRIM_I, 6), ("trim_q", TRIM_Q, 6),
-                                    ("trim_e", TRIM_E, 6), ("margin", MARGIN, 7)):
+                                    ("trim_e", TRIM_E, 6), ("margin", MARGIN, 8)):
             codes[name] = from_sign_magnitude(await self.read(address), bits)
         return codes
 

@@ -7,6 +7,7 @@ from model import pulse, stateye
 from model.bitsim import LaneSim
 
 MARGIN_PROBE_WORDS = 64
+MARGIN_END = 127
 
 
 @functools.cache
@@ -66,8 +67,8 @@ def _first_miss(lane, codes, direction, words):
 
 
 def edge(lane, codes, direction, words=MARGIN_PROBE_WORDS):
-    """The first margin code from 0 outwards where a sample misses, or the end code (63) as the scan takes it."""
-    low, high = 0, 63
+    """The first margin code from 0 outwards where a sample misses, or the end code as the scan takes it."""
+    low, high = 0, MARGIN_END
     if not _first_miss(lane, dict(codes, margin=direction * high), direction, words):
         return direction * high
     while low < high:

@@ -4,7 +4,7 @@
 module reset_tb;
 
   localparam int RESET_CYCLES = 8;
-  localparam int OUTPUT_BITS  = 49;
+  localparam int OUTPUT_BITS  = 50;
 
   `include "rx_ctrl_dut.svh"
 

@@ -8,7 +8,7 @@ module rx_ctrl_bench (
   input  logic [7:0]  reg_wdata,
   input  logic        reg_write,
   output logic [7:0]  reg_rdata,
-  output logic [40:0] lane_out
+  output logic [41:0] lane_out
 );
 
   logic [1:0] ctle_pole;
@@ -17,7 +17,7 @@ module rx_ctrl_bench (
   logic [5:0] trim_i;
   logic [5:0] trim_q;
   logic [5:0] trim_e;
-  logic [6:0] margin;
+  logic [7:0] margin;
   logic       cal_en;
   logic       train_done;
   logic       cal_fail;

@@ -13,7 +13,7 @@
   logic [5:0]  trim_i;
   logic [5:0]  trim_q;
   logic [5:0]  trim_e;
-  logic [6:0]  margin;
+  logic [7:0]  margin;
   logic        cal_en;
   logic [7:0]  reg_rdata;
   logic        train_done;

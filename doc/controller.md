@@ -25,7 +25,7 @@ Reset is asynchronous and active low on `rst_n`. A two-flop synchroniser in rx_c
 | ctle_mix | out | 3 | CTLE mix code |
 | dfe_tap | out | 6 | DFE tap, sign (bit 5) and magnitude |
 | trim_i, trim_q, trim_e | out | 6 | slicer trims, sign (bit 5) and magnitude |
-| margin | out | 7 | slicer E threshold, sign (bit 6) and magnitude |
+| margin | out | 8 | slicer E threshold, sign (bit 7) and magnitude, −127 to +127 |
 | cal_en | out | 1 | isolates the CTLE input and shorts it to its common mode |
 | reg_addr | in | 4 | register address |
 | reg_wdata | in | 8 | write data |
@@ -51,10 +51,10 @@ Sixteen 8-bit registers, written on the rising edge of word_clk when `reg_write`
 | 4 | trim_i | [5:0] | 0 |
 | 5 | trim_q | [5:0] | 0 |
 | 6 | trim_e | [5:0] | 0 |
-| 7 | margin | [6:0] | 0 |
+| 7 | margin | [7:0], sign (bit 7) and magnitude | 0 |
 | 8 | prbs_count_lo | PRBS error count [7:0] (read only, saturating 16-bit count) | 0 |
 | 9 | prbs_count_hi | [15:8] (read only) | 0 |
-| 10 | scan_margin | vertical margin of the picked code in margin LSB (read only, saturating at 255) | 0 |
+| 10 | scan_margin | vertical margin of the picked code in margin LSB, 0 to 254 (read only) | 0 |
 | 11 | scan_code | [1:0] pole, [4:2] mix of the picked code (read only) | 0 |
 | 12 | lms_shift | [3:0] step size of the LMS loop as a right shift of its accumulators | 5 |
 | 13 | cal_words_lo | words taken by the last calibration [7:0] (read only, saturating) | 0 |
@@ -71,13 +71,13 @@ While `override` is set, training and the LMS loop hold where they are (no state
 |---|---|---|---|
 | launch | reset codes: pole 0, mix 4, tap 0, margin 0 | next word | 1 |
 | calibration | cal_en set, tap and margin forced to 0 | seventh count agreed, or cal_fail | 127 |
-| scan | each of the 32 codes in turn | last code | 52,152 (about 1,960 for a code with edges at ±44) |
+| scan | each of the 32 codes in turn | last code | 56,810 (2,566 for the picked code, with edges near ±74) |
 | apply | the picked code, or the reset codes if none was valid | next word | 1 |
 | calibration again | at the picked code | as above | 127 |
 | last adaptation | tap and margin adapt from 0 | 2048 words | 2,048 |
 | done | LMS runs while lms_run is set | start or reset | |
 
-The figures of the last column come from the behavioural lane of `tests/test_rtl_training.py::test_whole_training` (Icarus, not the Python model), with a main cursor of 110 mV at the best code and 33 to 80 mV at the others, a first post-cursor of 20 mV and 0.9 mV rms noise. Training took 54,458 words there, 69.7 µs at 781.25 MHz. A scan code takes 64 + 1024 words to settle and adapt, then 10 words a margin step (8 counted and two around the change, as below), so the scan time grows with the eye.
+The figures of the last column come from the behavioural lane of `tests/test_rtl_training.py::test_whole_training` (Icarus, not the Python model), with a main cursor of 150 mV at the best code and 33 to 80 mV at the others, a first post-cursor of 20 mV, 2 mV a margin step and 0.9 mV rms noise (2026-12-21). Training took 59,114 words there, 75.7 µs at 781.25 MHz. A scan code takes 64 + 1024 words to settle and adapt, then 10 words a margin step (8 counted and two around the change, as below), so the scan time grows with the eye.
 
 After cal_fail the scan is skipped and training ends with train_done and cal_fail. If the scan finds no valid code, scan_fail is set and training ends at the reset codes, with tap and margin at 0 and the trims of the first calibration. If the second calibration fails, training ends at the picked code with cal_fail. The LMS loop runs after training only when training succeeded. The sequence starts again after reset or a write of control.start, which clears train_done, cal_fail, scan_done, scan_fail and the scan results.
 
@@ -105,15 +105,15 @@ Calibration ends in cal_fail on a saturated code that fails that test, or when 4
 
 dfe_lms adapts on the I samples decided as 1. For each such sample, sign(err) is +1 when err = 1 (the sample is above slicer E's threshold) and −1 otherwise. The margin moves by sign(err), so it settles at the median level of the ones, and the tap moves by sign(err)·d(k−1), with d(k−1) = +1 when the previous bit (the other phase's decision, data[15] of the previous word for data[0]) was 1. A positive post-cursor lifts the ones that follow a one, so the tap rises and cancels it.
 
-The signs of a word are summed and registered, and on the next word added into an accumulator for each code. That addition is skipped if the loop has stopped or override has been set in between, so the codes stop on the same edge as the loop. A code steps by one when its accumulator reaches +2^lms_shift or −2^lms_shift, and the accumulator is then cleared. Tap and margin stop at ±31 and ±63. At the reset shift of 5 the loop reaches a 100 mV level (margin 40) from 0 in about 500 words and a 150 mV level in about 600, within the 1024 words of a scan code. Once adapted, the codes still step about once in ten words, between the two codes on either side of the level. At shift 4 they step twice as often, and at shift 6 a large eye is not reached within 1024 words. These figures come from `tests/test_rtl_lms.py` with dfe_lms alone in Icarus.
+The signs of a word are summed and registered, and on the next word added into an accumulator for each code. That addition is skipped if the loop has stopped or override has been set in between, so the codes stop on the same edge as the loop. A code steps by one when its accumulator reaches +2^lms_shift or −2^lms_shift, and the accumulator is then cleared. Tap and margin stop at ±31 and ±127. With 2 mV a margin step and the reset shift of 5, the loop reaches a 100 mV level (margin 50) from 0 in about 460 words, a 150 mV level in about 670 and a 200 mV level in about 880, within the 1024 words of a scan code. A 250 mV level (margin 125) takes about 1,090 words, longer than a scan code's adaptation. The tap only adapts once the margin has reached the level (below it every one reads err = 1), so at such a code the scan would freeze a tap that has hardly moved. Once adapted, the codes still step about once in ten words, between the two codes on either side of the level. At shift 4 they step twice as often, and at shift 6 a large eye is not reached within 1024 words. These figures come from the testbench of `tests/test_rtl_lms.py` with dfe_lms alone in Icarus, a first post-cursor of 20 mV and 0.9 mV rms noise (2026-12-21).
 
 The loop runs only while training asks for it (the adapt phase of each scan code and the last adaptation) and after a successful training while lms_run is set. It never runs during a calibration.
 
 ## Margin scan
 
-The scan takes the codes in the order index = pole·8 + mix. For each code it clears tap and margin and waits 64 words, then lets the LMS loop adapt both for 1024 words and freezes the tap. It then steps the margin up from 0. At each step it watches eight words for a miss, which is err = 0 on an I sample decided as 1. The first code that shows a miss, or +63 if none does, is the upper edge. It then steps down from 0 over the samples decided as 0, where a miss is err = 1, and takes the lower edge the same way, ending at −63. The vertical margin is the upper minus the lower code.
+The scan takes the codes in the order index = pole·8 + mix. For each code it clears tap and margin and waits 64 words, then lets the LMS loop adapt both for 1024 words and freezes the tap. It then steps the margin up from 0. At each step it watches eight words for a miss, which is err = 0 on an I sample decided as 1. The first code that shows a miss, or +127 if none does, is the upper edge. It then steps down from 0 over the samples decided as 0, where a miss is err = 1, and takes the lower edge the same way, ending at −127. The vertical margin is the upper minus the lower code, so it runs from 0 to 254 and fits scan_margin's eight bits without a sign.
 
-A step ends after eight counted words, but only once it has seen at least one qualifying sample. A step that sees no qualifying sample in 256 words, or a code that takes 4096 words from its start, leaves the code invalid. The valid code with the largest vertical margin is picked, and the first of equal ones. With slicer I stuck, every code times out on its first step and the scan fails. With slicer E stuck at 1, no step up misses and the first step down does, so every code reads 63 and the first code is picked.
+A step ends after eight counted words, but only once it has seen at least one qualifying sample. A step that sees no qualifying sample in 256 words, or a code that takes 4096 words from its start, leaves the code invalid. A code whose edges lie beyond both end codes takes 3,648 words, that is 64 + 1024 words and 256 steps of 10, so only a step that waits for qualifying samples can run a code into the time-out (`tests/test_rtl_scan.py`, margin_scan alone in Icarus with rx_ctrl's two-word guard). The valid code with the largest vertical margin is picked, and the first of equal ones. With slicer I stuck, every code times out on its first step and the scan fails. With slicer E stuck at 1, no step up misses and the first step down does, so every code reads 127 and the first code is picked.
 
 ## PRBS7 checker
 
@@ -123,7 +123,7 @@ A bit error in a clean stream counts three times, at the bit and at the two late
 
 ## Checks
 
-`make rtl` lints rx_ctrl and its modules with `verilator --lint-only -Wall` and synthesises it with Yosys (`read_slang`, `synth -top rx_ctrl`), writing build/rtl/. It fails if either tool is missing or reports an error. The one waiver is bit 7 of the register write data, which no register uses. The generic synthesis gives 2833 cells (`make rtl`, Yosys 0.69), 364 of them flops.
+`make rtl` lints rx_ctrl and its modules with `verilator --lint-only -Wall` and synthesises it with Yosys (`read_slang`, `synth -top rx_ctrl`), writing build/rtl/. It fails if either tool is missing or reports an error, and it needs no waiver. The generic synthesis gives 2875 cells (`make rtl`, Yosys 0.69, 2026-12-21), 369 of them flops.
 
 `.venv/bin/python -m benches.logic_reset` runs the reset test in Icarus. It drives random data, err and register writes from a fixed seed, holds rst_n low for 8 words and counts the unknown output bits over the 512 words after release. It prints `unknown_outputs = 0` and `cycles_checked = 512`. It takes no corner and ignores the SIGNOFF_* corner variables, using only SIGNOFF_DIR as its run folder. With the override register left without reset (tests/faults/reset_override_unreset.patch, applied to a copy) it reports 132.
 
