@@ -49,29 +49,29 @@ Inputs are driven by BUFx2_ASAP7_75t_R and every output carries 4 fF. reg_rdata 
 
 ## Results
 
-Run: `NUM_CORES=2 flow/run.sh build/flow-rtl`, then `.venv/bin/python -m benches.logic_flow --reuse --work build/flow-rtl`, on 2026-12-20 (the figures are the flow's own reports, asap7 NLDM Liberty, routed layout with OpenRCX parasitics). The bench logic_flow in the release run of the same day (3 cores, flow finished in 727 s) printed the same slack, violations, derate, areas and counts.
+Run: `signoff sim signoff/rx_lane.toml logic_flow` on 2026-12-21, with the 8-bit margin code (the figures are the flow's own reports, asap7 NLDM Liberty, routed layout with OpenRCX parasitics, 3 cores). The run of 2026-12-20 with the 7-bit margin code gave the same setup slack at both corners, 0.022 ns of hold slack at the slow corner, 4035 cells and 364 flops.
 
 | Figure | Value | Row |
 |---|---|---|
-| setup slack, slow (SS, 0.63 V, 100 °C) | 0.031 ns | ≥ 0 |
-| hold slack, slow | 0.022 ns | ≥ 0 |
+| setup slack, slow (SS, 0.63 V, 100 °C) | 0.032 ns | ≥ 0 |
+| hold slack, slow | 0.029 ns | ≥ 0 |
 | setup slack, fast (FF, 0.77 V, 25 °C) | 0.281 ns | ≥ 0 |
 | hold slack, fast | 0.018 ns | ≥ 0 |
 | violations after detailed routing | 0 | 0 |
 | derate applied | 5 % | ≥ 5 % |
 | core area | 972 µm² | |
-| cell area | 475 µm² | |
-| cells (without fill) | 4035 | |
-| flops | 364 | |
-| wall time, CPU time | 862 s, 1482 s | |
+| cell area | 476 µm² | |
+| cells (without fill) | 4048 | |
+| flops | 369 | |
+| wall time | 608 s | |
 
-The wall time is the flow's own total over its steps (896 s for the whole script), of which the detailed router took 559 s. The CPU time is the sum of what each step's log reports.
+The wall time is that of the bench from start to finish, of which the detailed router took 350 s.
 
 The run before, with data and err used in the cycle they arrive, missed setup at the slow corner by 0.584 ns on 173 endpoints. doc/failures/rx_ctrl-slow-corner-setup.md has the cause, the fix and the slack of each path before and after, listed with OpenSTA on the run's 6_final.odb, 6_final.spef and 6_final.sdc at the slow Liberty (build/runs/rtl_timing-sta/paths.tcl, in a session of our own outside the bench).
 
 ## Open: thin setup margin at the slow corner
 
-Setup at the slow corner closes with 31 ps. The worst path is reg_addr to reg_rdata, with the 30 % budgets on both sides of the bus. Next come the paths from the override register through the code multiplexers and the 37-bit comparison of the codes with the previous word's (the guard word) into the step counters of margin_scan (33 ps), and into offset_cal (41 ps). A change to that logic, or another flow seed, can push them below zero. The read path then needs registered read data, which the cocotb harness does not expect yet, and the guard comparison needs a register, for example by registering the lane codes and flagging a change a word ahead, at the cost of one more word in every loop.
+Setup at the slow corner closes with 32 ps. The worst path is reg_addr to reg_rdata, with the 30 % budgets on both sides of the bus. Next come the paths from the override register through the code multiplexers and the 38-bit comparison of the codes with the previous word's (the guard word) into the counters of margin_scan (46 ps) and into offset_cal (54 ps), from OpenSTA's `report_checks -format end` on the 2026-12-21 run's 6_final.odb, 6_final.spef and 6_final.sdc at the slow Liberty, in a session of our own outside the bench. In the run of 2026-12-20 they had 33 and 41 ps. A change to that logic, or another flow seed, can push them below zero. The read path then needs registered read data, which the cocotb harness does not expect yet, and the guard comparison needs a register, for example by registering the lane codes and flagging a change a word ahead, at the cost of one more word in every loop.
 
 ## Known warnings
 

@@ -12,6 +12,8 @@ The margin is now 8 bits of sign and magnitude, ±127 at about 2 mV a step (marg
 
 A code whose edges lie beyond both end codes now takes 3,648 words from its start, 64 + 1024 words to settle and adapt and 256 steps of 10 words (`tests/test_rtl_scan.py::test_widest_code_within_time_out`, margin_scan alone in Icarus with the two-word guard of rx_ctrl, 2026-12-21). That stays inside the 4096-word time-out of a code.
 
+The wider code adds a bit to the code multiplexers and the guard comparison (38 bits). The flow kept setup at the slow corner with 32 ps on the same reg_addr to reg_rdata path as before, and 0 route violations (`signoff sim signoff/rx_lane.toml logic_flow`, 2026-12-21, doc/flow.md), so no change to the RTL's timing was needed.
+
 ## Bench hazard met on the way
 
 With rx_ctrl's margin port widened to 8 bits and `benches/logic/rx_ctrl_dut.svh` still declaring a 7-bit signal, Icarus connected the port without an error or a warning and dropped the sign bit. The register test then read 0x45 for an override of 0xC5, and the behavioural lane of `tests/test_rtl_training.py` saw every negative margin as positive and reported vertical margins of 181 LSB for an eye of about 110. Every testbench declaration of margin now follows the port (the test harness, `rx_ctrl_bench.sv`, `reset_tb.sv` and the unit tests).
