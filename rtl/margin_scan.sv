@@ -91,6 +91,7 @@ module margin_scan (
   assign code_timeout    = code_words == CODE_LIMIT - 13'd1;
   assign at_end          = phase == DOWN ? step_margin == -8'sd127 : step_margin == 8'sd127;
   assign edge_found      = (phase == UP || phase == DOWN) && (miss || (step_passed && at_end));
+  // upper >= 0 >= lower, so the opening (0 to 254) fits eight bits without a sign
   assign vertical        = 8'(upper - step_margin);
   assign next_index      = index + 5'd1;
 
