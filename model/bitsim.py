@@ -95,6 +95,36 @@ def decide(voltage_mv, tap_mv, threshold_i, threshold_q, threshold_e, previous):
     return data, errors, bool(data >> (WORD_BITS - 1) & 1)
 
 
+_THRESHOLD_SLICER = numpy.arange(WORD_BITS) % 2
+
+
+def decide_timed(voltage_mv, tap_mv, share, threshold_i, threshold_q, threshold_e, history):
+    """decide() with the tap not settled at the sampling instant.
+
+    The summer carries share of the tap on the previous decision and the
+    rest still on the decision three before, which the other slicer made
+    before it. history holds the last three decisions, the latest in bit 0.
+    Returns the decisions, slicer E's decisions and the new history.
+    """
+    # tap term for (d(n-1), d(n-3)) = 11, 10, 01, 00
+    weights = tap_mv * numpy.array([1.0, 2 * share - 1, 1 - 2 * share, -1.0])
+    thresholds = numpy.where(_THRESHOLD_SLICER, threshold_q, threshold_i)
+    flags = ((voltage_mv[:, None] - weights) > thresholds[:, None]).tolist()
+    error_flags = ((voltage_mv[0::2, None] - weights) > threshold_e).tolist()
+
+    decisions = [history >> 2 & 1, history >> 1 & 1, history & 1]
+    data = errors = 0
+    for index in range(WORD_BITS):
+        combo = (0 if decisions[-1] else 2) + (0 if decisions[-3] else 1)
+        if index % 2 == 0 and error_flags[index // 2][combo]:
+            errors |= 1 << (index // 2)
+        bit = flags[index][combo]
+        data |= bit << index
+        decisions.append(bit)
+    history = decisions[-1] | decisions[-2] << 1 | decisions[-3] << 2
+    return data, errors, history
+
+
 class LaneSim:
     """The lane on the model, one 16-bit word a call.
 
@@ -118,7 +148,11 @@ class LaneSim:
         self.victim = pattern_bits(victim)
         self.aggressor = None if aggressor is None else pattern_bits(aggressor)
         self.position = 0
-        self.previous = bool(self.victim[-1])       # as if the pattern had been running
+        # as if the pattern had been running
+        self.previous = bool(self.victim[-1])
+        self.history = int(self.victim[-1]) | int(self.victim[-2 % len(self.victim)]) << 1 | \
+            int(self.victim[-3 % len(self.victim)]) << 2
+        self.tap_share = float(params.tap_wave.at(params.ui_s))
         self.phases = {}
         self._tables = {}
         self._random = numpy.random.default_rng(seed)
@@ -198,7 +232,15 @@ class LaneSim:
         threshold_i = offsets["i"] + codes["trim_i"] * trims["i"]
         threshold_q = offsets["q"] + codes["trim_q"] * trims["q"]
         threshold_e = offsets["e"] + codes["trim_e"] * trims["e"] + codes["margin"] * params.margin_mv_per_lsb
-        data, errors, self.previous = decide(voltage, tap_mv, threshold_i, threshold_q, threshold_e, self.previous)
+        if self.tap_share == 1.0:
+            data, errors, self.previous = decide(voltage, tap_mv, threshold_i, threshold_q, threshold_e,
+                                                 self.previous)
+            last = WORD_BITS - 1
+            self.history = (data >> last & 1) | (data >> (last - 1) & 1) << 1 | (data >> (last - 2) & 1) << 2
+        else:
+            data, errors, self.history = decide_timed(voltage, tap_mv, self.tap_share, threshold_i, threshold_q,
+                                                      threshold_e, self.history)
+            self.previous = bool(self.history & 1)
         self.position += WORD_BITS
         return data, errors
 

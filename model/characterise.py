@@ -623,6 +623,13 @@ def clock_deck(corner, dfe_bare):
     return "\n".join(lines) + "\n", ["clock.dat"]
 
 
+def junctions(fins):
+    """Junction areas and perimeters of a device, as the schematic symbols give them."""
+    area = f"{{{fins} * 27n * 34n}}"
+    perimeter = f"{{2 * ({fins} * 27n + 34n)}}"
+    return f"asej={area} adej={area} psej={perimeter} pdej={perimeter}"
+
+
 def slicer_copy(tag, slicer, trim, margin, level, vdd):
     """One slicer with its DACs, bias and clock buffer, fed from a 230 ohm summer output model."""
     def bits(code, count):
@@ -636,10 +643,10 @@ def slicer_copy(tag, slicer, trim, margin, level, vdd):
              f"vdp_{tag} sp_{tag} cm {level / 2:.7e}", f"vdn_{tag} cm sn_{tag} {level / 2:.7e}",
              f"rsp_{tag} sp_{tag} inp_{tag} 230", f"rsn_{tag} sn_{tag} inn_{tag} 230",
              f"rck_{tag} ck_src ckin_{tag} 50",
-             f"nck1p_{tag} ckmid_{tag} ckin_{tag} vdd vdd pmos_lvt l=20n nfin=3",
-             f"nck1n_{tag} ckmid_{tag} ckin_{tag} 0 0 nmos_lvt l=20n nfin=3",
-             f"nck2p_{tag} clk_{tag} ckmid_{tag} vdd vdd pmos_lvt l=20n nfin=12",
-             f"nck2n_{tag} clk_{tag} ckmid_{tag} 0 0 nmos_lvt l=20n nfin=12",
+             f"nck1p_{tag} ckmid_{tag} ckin_{tag} vdd vdd pmos_lvt l=20n nfin=3 {junctions(3)}",
+             f"nck1n_{tag} ckmid_{tag} ckin_{tag} 0 0 nmos_lvt l=20n nfin=3 {junctions(3)}",
+             f"nck2p_{tag} clk_{tag} ckmid_{tag} vdd vdd pmos_lvt l=20n nfin=12 {junctions(12)}",
+             f"nck2n_{tag} clk_{tag} ckmid_{tag} 0 0 nmos_lvt l=20n nfin=12 {junctions(12)}",
              f"xslicer_{tag} inp_{tag} inn_{tag} clk_{tag} q_{tag} qb_{tag} xp_{tag} xn_{tag} vdd 0 sa_slicer",
              f"xtrim_{tag} xp_{tag} xn_{tag} {bits(trim, 6)} vbn_{tag} vdd 0 slicer_trim",
              f"cwxp_{tag} xp_{tag} 0 {{0.15f*wire_scale*cap_scale}}",
@@ -833,6 +840,161 @@ def clock_path(corner, dfe_bare):
     return delays[1], rise_i, rise_ib
 
 
+# tap waveform in time
+
+TAP_WAVE_CODE = 16
+TAP_WAVE_LEVEL = 0.07               # summer input for a forced decision, differential
+TAP_WAVE_PHASE = 100e-12            # first rising crossing of the ckp source
+TAP_WAVE_STEP = 1e-12
+TAP_WAVE_SPAN = 160e-12             # up to the deciding slicer's next sample
+TAP_WAVE_SETTLED = (140e-12, 160e-12)
+TAP_WAVE_RAMP = (45e-12, 60e-12)    # input change after the ckp crossing of the slot before
+# deciding slot, slicer ("i" or "q") and its decision; the events alternate I and Q, five slots apart
+TAP_WAVE_EVENTS = ((5, "q", 1), (10, "i", 1), (15, "q", 0), (20, "i", 0))
+
+
+def tap_wave_levels():
+    """Summer input level of every slot and the decisions it forces.
+
+    Around each deciding slot p the input forces the deciding slicer's
+    previous decision (slot p - 2) and the other slicer's (p - 1) to the
+    opposite of the decision wanted, leaves slot p at 0 so that the tap alone
+    decides it, and forces the other slicer to 1 at p + 1 in every event, so
+    that its kickback is the same in the two polarities. Slot p + 2 is 0.
+    """
+    count = max(slot for slot, _, _ in TAP_WAVE_EVENTS) + 3
+    levels = [0.0] * count
+    decisions = {}
+    for slot, _, decision in TAP_WAVE_EVENTS:
+        sign = 1 if decision else -1
+        levels[slot - 2] = levels[slot - 1] = -sign * TAP_WAVE_LEVEL
+        levels[slot + 1] = TAP_WAVE_LEVEL
+        decisions.update({slot - 2: 1 - decision, slot - 1: 1 - decision, slot: decision, slot + 1: 1})
+    return levels, decisions
+
+
+def tap_wave_deck(corner):
+    """The dfe level with its DACs at code 0, clocked through clk_buf, its input from behind the summer's load."""
+    lines = [f"* tap waveform in time, corner {corner.name} (written by model/characterise.py)",
+             f".include {corner.header}", f".include {corner.cells}", f".include {ROOT / 'netlist' / 'dfe.sp'}"]
+    vdd = corner.vdd
+    levels, _ = tap_wave_levels()
+    stop = TAP_WAVE_PHASE + (len(levels) - 1) * UI + 60e-12
+
+    # supply and bias from a ramp, as the dfe level has no operating point at ss_cold
+    lines += [f"vsupply vdd 0 pwl(0 0 100p {vdd})", "iiref 0 iref pwl(0 0 100p 20u)",
+              "xbias iref vbn vcm_in vcm_sum vdd 0 bias_gen",
+              "vprecharge precharge 0 pwl(0 1 200p 1 210p 0)",
+              "bprecharge vbn 0 i = 0.1*v(precharge)*(v(vbn) - v(iref))"]
+    for leg, invert in (("p", False), ("n", True)):
+        points = lane.clock_pwl(TAP_WAVE_PHASE, stop, vdd, 0.0, invert)
+        lines.append(lane.wrap(lane.pwl_line(f"vck_{leg}", f"ck_src_{leg}", "0", points)))
+    lines += ["rck_p ck_src_p ckp 50", "rck_n ck_src_n ckn 50",
+              "xclk ckp ckn ck_i ck_ib dck_i dck_ib vdd 0 clk_buf"]
+
+    points = [(0.0, levels[0])]
+    for slot in range(1, len(levels)):
+        if levels[slot] != levels[slot - 1]:
+            before = TAP_WAVE_PHASE + (slot - 1) * UI
+            points += [(before + TAP_WAVE_RAMP[0], levels[slot - 1]), (before + TAP_WAVE_RAMP[1], levels[slot])]
+    lines.append(lane.wrap(lane.pwl_line("vx", "x", "0", points)))
+    lines += [f"bctp ctp_src 0 v = {vdd - 0.15} + v(x)/2", f"bctn ctn_src 0 v = {vdd - 0.15} - v(x)/2",
+              "rctp ctp_src ctlep {470*res_scale}", "rctn ctn_src ctlen {470*res_scale}"]
+
+    bits = " ".join("vdd" if (TAP_WAVE_CODE >> k) & 1 else "0" for k in range(5))
+    zeros = " ".join(["0"] * 25)
+    lines.append(f"xdfe ctlep ctlen ck_i ck_ib {bits} 0 {zeros} vbn di dib dq dqb de deb vdd 0 dfe")
+    lines += [f"cw_{net} {net} 0 {{0.15f*wire_scale*cap_scale}}"
+              for net in ("vbn", "vcm_in", "vcm_sum", "ctlep", "ctlen", "ck_i", "ck_ib", "dck_i", "dck_ib",
+                          "di", "dib", "dq", "dqb", "de", "deb")]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.4e} 0 {TAP_WAVE_STEP:.0e} uic",
+              "let cki = v(ck_i)", "let ckib = v(ck_ib)",
+              "let sumi = v(xdfe.sum_i_p) - v(xdfe.sum_i_n)", "let sumq = v(xdfe.sum_q_p) - v(xdfe.sum_q_n)",
+              "let deci = v(di) - v(dib)", "let decq = v(dq) - v(dqb)",
+              "wrdata tap_wave.dat cki ckib sumi sumq deci decq", f"echo {END_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", ["tap_wave.dat"]
+
+
+def tap_wave_from_table(table, vdd):
+    """Normalised tap waveform of each direction from the deck's table, every decision checked.
+
+    Returns {direction: fraction on the grid 0 .. TAP_WAVE_SPAN} and the tap steps in volts, where
+    direction "q_to_i" is slicer Q deciding and the I summer measured.
+    """
+    time, clock_i, clock_ib, sum_i, sum_q, decision_i, decision_q = table.T
+    half = vdd / 2
+    crossings_i = crossings(time, clock_i, half, +1)
+    crossings_q = crossings(time, clock_ib, half, +1)
+    levels, wanted = tap_wave_levels()
+
+    def crossing(slot):
+        nominal = TAP_WAVE_PHASE + slot * UI
+        found = (crossings_i if slot % 2 == 0 else crossings_q)
+        found = found[(found > nominal) & (found < nominal + UI / 2)]
+        if len(found) != 1:
+            raise CharacteriseError(f"tap waveform: no single clock crossing for slot {slot}")
+        return float(found[0])
+
+    last = max(slot for slot, _, _ in TAP_WAVE_EVENTS)
+    if time[-1] < TAP_WAVE_PHASE + last * UI + TAP_WAVE_SPAN:
+        raise CharacteriseError(f"tap waveform: transient stopped at {time[-1]:g} s")
+    for slot, decision in wanted.items():
+        after = numpy.interp(crossing(slot) + 0.75 * UI, time, decision_i if slot % 2 == 0 else decision_q)
+        if (after > half) != bool(decision) or abs(after) < half:
+            raise CharacteriseError(f"tap waveform: slot {slot} decided {after:+.3f} V, "
+                                    f"not {decision} as forced")
+
+    grid = numpy.arange(0.0, TAP_WAVE_SPAN + TAP_WAVE_STEP / 2, TAP_WAVE_STEP)
+    if time[-1] < crossing(last) + TAP_WAVE_SPAN:
+        raise CharacteriseError(f"tap waveform: transient stopped at {time[-1]:g} s")
+    waves, steps = {}, {}
+    for deciding, measured, direction in (("q", sum_i, "q_to_i"), ("i", sum_q, "i_to_q")):
+        events = {decision: crossing(slot) for slot, slicer, decision in TAP_WAVE_EVENTS if slicer == deciding}
+        if set(events) != {0, 1}:
+            raise CharacteriseError(f"tap waveform: {direction} needs a decision of 1 and one of 0")
+        difference = (numpy.interp(events[1] + grid, time, measured)
+                      - numpy.interp(events[0] + grid, time, measured))
+        settled = (grid >= TAP_WAVE_SETTLED[0]) & (grid <= TAP_WAVE_SETTLED[1])
+        step = float(numpy.mean(difference[settled]) - difference[0])
+        # a positive code pulls the summer down after a decision of 1: a rise of the difference is a reversed tap
+        if step >= 0:
+            raise CharacteriseError(f"tap waveform: {direction} steps {1e3 * step:+.1f} mV, the tap is reversed")
+        waves[direction] = (difference - difference[0]) / step
+        steps[direction] = -step / 4
+    return grid, waves, steps
+
+
+def settle_times(grid, fraction, band=0.1):
+    """Time to 90 % and the last entry into the band around 1."""
+    above = numpy.nonzero(fraction >= 1 - band)[0]
+    outside = numpy.nonzero(numpy.abs(fraction - 1) > band)[0]
+    if not len(above) or not len(outside) or outside[-1] == len(grid) - 1:
+        raise CharacteriseError("tap waveform does not settle within its span")
+    first = above[0]
+    rise = grid[first - 1] + (1 - band - fraction[first - 1]) / (fraction[first] - fraction[first - 1]) * \
+        (grid[first] - grid[first - 1]) if first else grid[0]
+    last = outside[-1]
+    level = 1 + band if fraction[last] > 1 else 1 - band
+    entry = grid[last] + (level - fraction[last]) / (fraction[last + 1] - fraction[last]) * \
+        (grid[last + 1] - grid[last])
+    return float(rise), float(entry)
+
+
+def slower_wave(grid, waves):
+    """The direction whose waveform enters its 10 % band last, and its waveform."""
+    timed = {direction: settle_times(grid, wave)[1] for direction, wave in waves.items()}
+    direction = max(sorted(timed), key=lambda name: timed[name])
+    return direction, waves[direction]
+
+
+def tap_wave(corner):
+    text, outputs = tap_wave_deck(corner)
+    run_deck(corner, "tap_wave", text, outputs)
+    table = read_table(corner.run_dir / "tap_wave.dat", ["cki", "ckib", "sumi", "sumq", "deci", "decq"])
+    return tap_wave_from_table(table, corner.vdd)
+
+
 def pulse_decks(corner, dfe_bare, codes):
     channel = ROOT / "build" / "channel" / "channel.sp"
     if not channel.exists():
@@ -905,6 +1067,7 @@ def characterise(corner):
         draft = draft_params(corner, frequency, ohm, farad, response)
         decks = pulse_decks(corner, dfe_bare, pulse_codes)
         pulse_jobs = [pool.submit(run_deck, corner, name, text, outputs) for name, text, outputs in decks]
+        tap_job = pool.submit(tap_wave, corner)
         dac_error, dac_temp = dac_load_check(corner, dfe_bare)
         taps = tap_step(corner, dfe_bare)
         delay, rise_i, rise_ib = clock_path(corner, dfe_bare)
@@ -912,6 +1075,7 @@ def characterise(corner):
             job.result()
         noise_mv, noise_uv = noise.result()
         found, rounds = thresholds.result()
+        wave_grid, waves, wave_steps = tap_job.result()
 
     figures = {}
     info = ["slicer clocks held low in the front-end decks: each StrongARM sits in reset, the state in "
@@ -987,6 +1151,20 @@ def characterise(corner):
     info.append(f"slicer thresholds by {rounds} bisection rounds; slicer Q is the circuit of slicer I "
                 f"(sa_slicer with slicer_trim), so its trim step is taken equal to I's")
 
+    slower, wave = slower_wave(wave_grid, waves)
+    for direction, fraction in waves.items():
+        rise, entry = settle_times(wave_grid, fraction)
+        figures[f"tap_wave_90_ps_{direction}"] = 1e12 * rise
+        figures[f"tap_wave_settle_ps_{direction}"] = 1e12 * entry
+        figures[f"tap_wave_step_mv_{direction}"] = 1e3 * wave_steps[direction]
+    rise, entry = settle_times(wave_grid, wave)
+    figures["tap_wave_90_ps"] = 1e12 * rise
+    figures["tap_wave_settle_ps"] = 1e12 * entry
+    figures["tap_wave_at_ui"] = float(numpy.interp(UI, wave_grid, wave))
+    info.append(f"tap waveform at code {TAP_WAVE_CODE} from the deciding slicer's clock crossing, the other "
+                f"summer's step between a decision of 1 and one of 0 with the same input after them; "
+                f"the model takes {slower.replace('_', ' ')}, the later to settle")
+
     figures["clock_delay_ps"] = 1e12 * delay
     figures["slicer_clock_rise_i_ps"] = 1e12 * rise_i
     figures["slicer_clock_rise_ib_ps"] = 1e12 * rise_ib
@@ -1006,6 +1184,7 @@ def characterise(corner):
         clock_delay_s=delay,
         noise_rms_mv=noise_mv,
         noise_input_rms_uv=noise_uv,
+        tap_wave=model_params.TapWave(wave_grid, wave),
     )
     cpu = clock.process_time() - started + sum(DECK_CPU.values())
     groups = {}
@@ -1036,7 +1215,7 @@ def draft_params(corner, frequency, ohm, farad, response):
         front_end=model_params.FrontEnd(numpy.asarray(frequency), model_params.PadLoad(ohm, farad), response),
         large_signal=[], tap_mv_per_lsb=1.0, trim_mv_per_lsb={"i": 1.0, "q": 1.0, "e": 1.0},
         margin_mv_per_lsb=1.0, clock_delay_s=0.0, noise_rms_mv={k: 0.0 for k in keys},
-        noise_input_rms_uv={k: 0.0 for k in keys},
+        noise_input_rms_uv={k: 0.0 for k in keys}, tap_wave=model_params.settled_tap(),
         origin=f"model/characterise.py at corner {corner.name}, schematic leaves")
 
 

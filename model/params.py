@@ -9,7 +9,7 @@ import sys
 
 import numpy
 
-SCHEMA = 1
+SCHEMA = 2
 POLES = range(4)
 MIXES = range(8)
 CODES = [(pole, mix) for pole in POLES for mix in MIXES]
@@ -45,6 +45,21 @@ class FrontEnd:
 
 
 @dataclasses.dataclass
+class TapWave:
+    time_s: numpy.ndarray           # from the deciding slicer's clock crossing, rising
+    fraction: numpy.ndarray         # of the settled tap step
+
+    def at(self, time_s):
+        """Fraction at the times given, held at the first and last entries outside the table."""
+        return numpy.interp(time_s, self.time_s, self.fraction)
+
+
+def settled_tap():
+    """A tap that is settled at every instant, the model's tap before the waveform was measured."""
+    return TapWave(numpy.array([0.0, 1e-12]), numpy.ones(2))
+
+
+@dataclasses.dataclass
 class Params:
     corner: str
     process: str
@@ -62,6 +77,7 @@ class Params:
     clock_delay_s: float
     noise_rms_mv: dict
     noise_input_rms_uv: dict
+    tap_wave: TapWave
     schema: int = SCHEMA
     origin: str = ""                # optional free text, kept by load and save
 
@@ -135,6 +151,25 @@ def _grid(values, where):
     return grid
 
 
+def _tap_wave(data):
+    where = "tap_wave"
+    times = _lookup(data, "time_s", where)
+    fractions = _lookup(data, "fraction", where)
+    if not isinstance(times, list) or not isinstance(fractions, list) or len(times) < 2:
+        raise ParamsError(f"{where}: expected lists time_s and fraction of two entries or more")
+    time_s = _array(times, (len(times),), f"{where}.time_s")
+    fraction = _array(fractions, (len(times),), f"{where}.fraction")
+    if numpy.any(numpy.diff(time_s) <= 0):
+        raise ParamsError(f"{where}.time_s: times must rise")
+    if time_s[0] < 0 or time_s[0] > 5e-12:
+        raise ParamsError(f"{where}.time_s: must start at the clock crossing, starts at {time_s[0]:g} s")
+    if numpy.any(numpy.abs(fraction - 0.5) > 1.0):
+        raise ParamsError(f"{where}.fraction: entries outside -0.5 .. 1.5 of the tap step")
+    if abs(fraction[-1] - 1) > 0.05:
+        raise ParamsError(f"{where}.fraction: ends at {fraction[-1]:g}, not settled at 1")
+    return TapWave(time_s, fraction)
+
+
 def _complex_list(values, count, where):
     pairs = _array(values, (count, 2), f"{where} ([re, im] pairs)")
     return pairs[:, 0] + 1j * pairs[:, 1]
@@ -200,6 +235,7 @@ def from_dict(data):
         noise_rms_mv=_per_code(_lookup(data, "noise_rms_mv", "parameters"), "noise_rms_mv", minimum=0.0),
         noise_input_rms_uv=_per_code(_lookup(data, "noise_input_rms_uv", "parameters"), "noise_input_rms_uv",
                                      minimum=0.0),
+        tap_wave=_tap_wave(_lookup(data, "tap_wave", "parameters")),
         origin=origin,
     )
 
@@ -225,6 +261,8 @@ def to_dict(params):
         "clock_delay_s": params.clock_delay_s,
         "noise_rms_mv": {key: params.noise_rms_mv[key] for key in KEYS},
         "noise_input_rms_uv": {key: params.noise_input_rms_uv[key] for key in KEYS},
+        "tap_wave": {"time_s": [float(value) for value in params.tap_wave.time_s],
+                     "fraction": [float(value) for value in params.tap_wave.fraction]},
     }
     if params.origin:
         data["origin"] = params.origin
@@ -310,6 +348,7 @@ def example(corner="tt"):
         clock_delay_s=24e-12,
         noise_rms_mv=noise,
         noise_input_rms_uv=noise_input,
+        tap_wave=settled_tap(),
         origin="synthetic stand-in from model.params.example, not a characterisation",
     )
 

@@ -98,10 +98,12 @@ def cursors(params, pole, mix, phase_s, count_pre=2, count_post=30, aggressor=Fa
 def waveform(params, codes, victim_bits, aggressor_bits, skew_s, time, phase_s=None):
     """Summer I differential waveform (volts) of a pattern at the times given.
 
-    Victim bit n starts at n UI and aggressor bit n at n UI + skew_s. The DFE
-    feedback of bit n is a constant -/+ tap over the following UI, from half a
-    UI after its sampling instant phase_s + n UI (default: the pulse peak),
-    and it follows the sent bits.
+    Victim bit n starts at n UI and aggressor bit n at n UI + skew_s. The
+    slicers sample bit n at phase_s + n UI (default: the pulse peak), and the
+    waveform near each instant is the summer of the slicer that samples
+    there. Its tap follows the other slicer's decision on bit n - 1 by the
+    tap's waveform from that slicer's clock crossing, and before then still
+    carries the decision on bit n - 3. Decisions follow the sent bits.
     """
     pole, mix = codes["pole"], codes["mix"]
     ui = params.ui_s
@@ -123,7 +125,10 @@ def waveform(params, codes, victim_bits, aggressor_bits, skew_s, time, phase_s=N
     if tap_volt != 0:
         if phase_s is None:
             phase_s = float(pulse_time[numpy.argmax(pulse)])
-        slot = numpy.floor((time - phase_s) / ui + 0.5).astype(int) - 1
-        valid = (slot >= 0) & (slot < len(symbols))
-        result[valid] -= tap_volt * symbols[slot[valid]]
+        nearest = numpy.floor((time - phase_s) / ui + 0.5).astype(int)
+        share = params.tap_wave.at(time - phase_s - (nearest - 1) * ui)
+        for back, weight in ((1, share), (3, 1 - share)):
+            slot = nearest - back
+            valid = (slot >= 0) & (slot < len(symbols))
+            result[valid] -= tap_volt * weight[valid] * symbols[slot[valid]]
     return result

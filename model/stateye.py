@@ -239,13 +239,37 @@ def cursor_table(params, pole, mix, skew_s, *, count_pre=COUNT_PRE, count_post=C
     return phases, main, first_post, others, aggressor_cursors
 
 
-def _eyes(params, pole, mix, tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber):
-    """Eyes at several aggressor skews, sharing the victim's own ISI distributions."""
+def tap_shares(params, phases, reference_s):
+    """Share of the tap that carries bit n - 1 at each phase, the rest carrying bit n - 3.
+
+    The slicers' clock crossing for bit n is at reference_s, so the other
+    slicer decided bit n - 1 one UI before it and the tap's waveform is read
+    at phase - reference_s + UI. Without a reference the tap is settled.
+    """
+    if reference_s is None:
+        return numpy.ones(len(phases))
+    return params.tap_wave.at(numpy.asarray(phases) - reference_s + params.ui_s)
+
+
+def _eyes(params, pole, mix, tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber, reference_s=None):
+    """Eyes at several aggressor skews, sharing the victim's own ISI distributions.
+
+    The victim's first post-cursor carries the tap's share on bit n - 1 and
+    its third post-cursor the rest, which still follows bit n - 3 until the
+    tap has moved. tap_mv None cancels the first post-cursor exactly.
+    """
     margin = dj_pp_s / 2 + RJ_SPAN * rj_rms_s + 2 * PHASE_STEP_S
     phases, main, first_post, others, _ = cursor_table(params, pole, mix, 0.0, margin_s=margin)
-    residual = first_post - tap_mv if tap_mv is not None else numpy.zeros_like(first_post)
     if noise_rms_mv is None:
         noise_rms_mv = params.noise_mv(pole, mix)
+    if tap_mv is None:
+        residual = numpy.zeros_like(first_post)
+    else:
+        share = tap_shares(params, phases, reference_s)
+        residual = first_post - tap_mv * share
+        # others hold the cursors from -COUNT_PRE on without the main and first post-cursors
+        others = others.copy()
+        others[:, COUNT_PRE + 1] -= tap_mv * (1 - share)
     victim = numpy.column_stack([residual, others])
     base = [isi_distribution(row, VOLTAGE_STEP_MV) for row in victim]
 
@@ -259,10 +283,55 @@ def _eyes(params, pole, mix, tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber
     return results
 
 
-def eye(params, codes, skew_s, *, rj_rms_s=RJ_RMS_S, dj_pp_s=DJ_PP_S, ber=BER, noise_rms_mv=None):
-    """Eye at the codes (pole, mix, tap) with the aggressor's bits skew_s after the victim's."""
+CENTRE_TOLERANCE_S = 0.02e-12
+CENTRE_ROUNDS = 8
+
+
+def centred_eyes(evaluate):
+    """Eye whose centre is the slicers' own clock crossing that it was computed for.
+
+    evaluate(reference_s) gives the eye with the tap timed from a clock
+    crossing at reference_s (None for a settled tap). The lane samples at the
+    eye's centre, so the crossing is the fixed point of reference -> centre,
+    found by secant steps from the settled eye's centre. A later tap can only
+    close the early side, so the centre moves by at most half as much as the
+    reference and the search converges.
+    """
+    reference = evaluate(None).centre_s
+    result = evaluate(reference)
+    points = [(reference, result.centre_s - reference)]
+    for _ in range(CENTRE_ROUNDS):
+        gap = points[-1][1]
+        if abs(gap) <= CENTRE_TOLERANCE_S:
+            return result
+        if len(points) >= 2 and points[-1][0] != points[-2][0]:
+            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+            step = -gap / slope if -1.5 < slope < -0.2 else gap
+        else:
+            step = gap
+        reference = points[-1][0] + step
+        result = evaluate(reference)
+        points.append((reference, result.centre_s - reference))
+    raise ValueError(f"the eye centre and the slicers' clock crossing still differ by "
+                     f"{abs(points[-1][1]) * 1e12:.2f} ps after {CENTRE_ROUNDS} rounds")
+
+
+def eye(params, codes, skew_s, *, rj_rms_s=RJ_RMS_S, dj_pp_s=DJ_PP_S, ber=BER, noise_rms_mv=None,
+        reference_s=None, centred=True):
+    """Eye at the codes (pole, mix, tap) with the aggressor's bits skew_s after the victim's.
+
+    The slicers' clock crossing is the eye's own centre unless reference_s is
+    given; centred=False takes the tap as settled at every phase.
+    """
     tap_mv = codes["tap"] * params.tap_mv_per_lsb
-    return _eyes(params, codes["pole"], codes["mix"], tap_mv, [skew_s], noise_rms_mv, rj_rms_s, dj_pp_s, ber)[0]
+
+    def evaluate(reference):
+        return _eyes(params, codes["pole"], codes["mix"], tap_mv, [skew_s], noise_rms_mv, rj_rms_s, dj_pp_s, ber,
+                     reference)[0]
+
+    if reference_s is not None or not centred:
+        return evaluate(reference_s)
+    return centred_eyes(evaluate)
 
 
 def centre_phase(params, pole, mix, skew_s=0.0):
@@ -276,13 +345,22 @@ def pick_worst(results):
 
 
 def worst_skew(params, codes, steps=16, *, rj_rms_s=RJ_RMS_S, dj_pp_s=DJ_PP_S, ber=BER, noise_rms_mv=None):
+    """Aggressor skew of the narrowest eye and that eye, centred on the slicers' clock crossing."""
     if steps < 1:
         raise ValueError("steps must be at least 1")
     skews = [index * params.ui_s / steps for index in range(steps)]
     tap_mv = codes["tap"] * params.tap_mv_per_lsb
-    results = _eyes(params, codes["pole"], codes["mix"], tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber)
-    worst = pick_worst(results)
-    return skews[worst], results[worst]
+    chosen = {}
+
+    def evaluate(reference):
+        results = _eyes(params, codes["pole"], codes["mix"], tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber,
+                        reference)
+        worst = pick_worst(results)
+        chosen["skew"] = skews[worst]
+        return results[worst]
+
+    result = centred_eyes(evaluate)
+    return chosen["skew"], result
 
 
 def best_tap(params, pole, mix, phase_s):

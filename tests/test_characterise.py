@@ -385,3 +385,122 @@ def test_threshold_codes_are_parsed(text, expected):
 def test_bad_threshold_codes_fail(text):
     with pytest.raises(ch.CharacteriseError):
         ch.parse_threshold(text)
+
+
+# tap waveform in time
+
+def true_wave(time):
+    """A tap that starts 20 ps after the clock crossing and settles with a small overshoot."""
+    rise = numpy.clip((time - 20e-12) / 25e-12, 0.0, 1.0)
+    return rise + 0.05 * numpy.sin(numpy.pi * rise) * (time < 60e-12)
+
+
+def tap_wave_table(vdd=0.7, step_v=0.05, delay=25e-12, decisions=None, stop=None, wave=true_wave):
+    """The deck's table for slots decided as the events force them, the taps following `wave`."""
+    _, wanted = ch.tap_wave_levels()
+    wanted = {**wanted, **(decisions or {})}
+    count = max(wanted) + 4
+    slots = {slot: wanted.get(slot, 1) for slot in range(count)}
+    stop = stop or ch.TAP_WAVE_PHASE + count * ch.UI
+    time = numpy.arange(0.0, stop, 0.25e-12)
+    crossing = {slot: ch.TAP_WAVE_PHASE + delay + slot * ch.UI for slot in slots}
+    # 10 ps edges, rising at the even slots' crossings
+    phase = numpy.mod(time - ch.TAP_WAVE_PHASE - delay + ch.UI / 2, 2 * ch.UI) - ch.UI / 2
+    clock_i = vdd * numpy.clip(0.5 + numpy.minimum(phase, ch.UI - phase) / 10e-12, 0.0, 1.0)
+    clock_ib = vdd - clock_i
+
+    outputs = {0: numpy.full(len(time), -vdd), 1: numpy.full(len(time), -vdd)}
+    summers = {0: 0.02 * numpy.sin(2 * numpy.pi * time / 160e-12), 1: 0.02 * numpy.sin(2 * numpy.pi * time / 160e-12)}
+    for parity in (0, 1):
+        own = [slot for slot in slots if slot % 2 == parity]
+        level = 2 * slots[own[0]] - 1
+        outputs[parity][:] = vdd * level
+        # the other summer carries -step_v times this slicer's decision
+        summers[1 - parity] -= step_v * level
+        for before, slot in zip(own, own[1:]):
+            change = (2 * slots[slot] - 1) - (2 * slots[before] - 1)
+            outputs[parity] += vdd * change * (time > crossing[slot] + 20e-12)
+            summers[1 - parity] -= step_v * change * wave(time - crossing[slot])
+    return numpy.column_stack([time, clock_i, clock_ib, summers[0], summers[1], outputs[0], outputs[1]])
+
+
+def test_tap_wave_levels_force_each_event():
+    levels, decisions = ch.tap_wave_levels()
+    for slot, slicer, decision in ch.TAP_WAVE_EVENTS:
+        assert slicer == ("i" if slot % 2 == 0 else "q")
+        assert levels[slot] == 0.0 and levels[slot + 1] == ch.TAP_WAVE_LEVEL and levels[slot + 2] == 0.0
+        assert decisions[slot] == decision and decisions[slot - 1] == decisions[slot - 2] == 1 - decision
+        assert levels[slot - 1] == levels[slot - 2] == (ch.TAP_WAVE_LEVEL if decision == 0 else -ch.TAP_WAVE_LEVEL)
+    assert sorted(decision for _, _, decision in ch.TAP_WAVE_EVENTS) == [0, 0, 1, 1]
+
+
+def test_tap_wave_recovers_a_known_waveform():
+    grid, waves, steps = ch.tap_wave_from_table(tap_wave_table(), 0.7)
+    assert grid[0] == 0.0 and grid[-1] == pytest.approx(ch.TAP_WAVE_SPAN)
+    for direction in ("q_to_i", "i_to_q"):
+        assert numpy.max(numpy.abs(waves[direction] - true_wave(grid))) < 2e-3
+        assert steps[direction] == pytest.approx(0.05, rel=1e-3)
+    rise, entry = ch.settle_times(grid, waves["q_to_i"])
+    # 90 % at 20 + 0.9 * 25 ps less the overshoot's share, and the overshoot stays inside 10 %
+    assert 39e-12 < rise < 42.5e-12 and entry == pytest.approx(rise, abs=0.01e-12)
+
+
+def test_tap_wave_with_a_reversed_tap_fails():
+    with pytest.raises(ch.CharacteriseError, match="reversed"):
+        ch.tap_wave_from_table(tap_wave_table(step_v=-0.05), 0.7)
+
+
+def test_tap_wave_with_a_wrong_decision_fails():
+    with pytest.raises(ch.CharacteriseError, match="slot 4"):
+        ch.tap_wave_from_table(tap_wave_table(decisions={4: 1}), 0.7)
+
+
+def test_tap_wave_stopped_early_fails():
+    with pytest.raises(ch.CharacteriseError, match="stopped"):
+        ch.tap_wave_from_table(tap_wave_table(stop=ch.TAP_WAVE_PHASE + 21 * ch.UI), 0.7)
+
+
+def test_tap_wave_with_a_clock_missing_fails():
+    table = tap_wave_table()
+    table[:, 2] = 0.0
+    with pytest.raises(ch.CharacteriseError, match="clock crossing"):
+        ch.tap_wave_from_table(table, 0.7)
+
+
+def test_settle_times_known_ramp_and_ring():
+    grid = numpy.arange(0.0, 160.5e-12, 1e-12)
+    ramp = numpy.clip((grid - 30e-12) / 20e-12, 0.0, 1.0)
+    assert ch.settle_times(grid, ramp) == pytest.approx((48e-12, 48e-12))
+    # a ring that leaves the band again after 90 %
+    ring = ramp + 0.15 * numpy.exp(-(grid - 70e-12) ** 2 / (5e-12) ** 2)
+    rise, entry = ch.settle_times(grid, ring)
+    assert rise == pytest.approx(48e-12) and entry == pytest.approx(70e-12 + 5e-12 * math.sqrt(math.log(1.5)), abs=0.2e-12)
+    with pytest.raises(ch.CharacteriseError, match="settle"):
+        ch.settle_times(grid, 0.5 * ramp)
+
+
+def test_slower_wave_in_both_orders():
+    grid = numpy.arange(0.0, 160.5e-12, 1e-12)
+    early = numpy.clip((grid - 20e-12) / 20e-12, 0.0, 1.0)
+    late = numpy.clip((grid - 30e-12) / 20e-12, 0.0, 1.0)
+    assert ch.slower_wave(grid, {"q_to_i": early, "i_to_q": late})[0] == "i_to_q"
+    assert ch.slower_wave(grid, {"q_to_i": late, "i_to_q": early})[0] == "q_to_i"
+
+
+def test_tap_wave_deck_has_the_parts(tmp_path):
+    corner = ch.Corner(name="tt", process="tt", header=tmp_path / "h.spice", cells=tmp_path / "c.spice",
+                       run_dir=tmp_path, vdd=0.7, temp_c=25.0, res_scale=1.0, cap_scale=1.0, wire_scale=1.0)
+    text, outputs = ch.tap_wave_deck(corner)
+    assert outputs == ["tap_wave.dat"]
+    assert "xclk ckp ckn ck_i ck_ib" in text and " dfe\n" in text and "uic" in text
+    # code 16 on the tap magnitude, sign 0
+    assert "xdfe ctlep ctlen ck_i ck_ib 0 0 0 0 vdd 0 " in text
+
+
+def test_slicer_copy_clock_inverters_have_junctions():
+    lines = [line for line in ch.slicer_copy("s0", "i", 0, 0, 0.0, 0.7) if line.startswith("nck")]
+    assert len(lines) == 4
+    for line in lines:
+        fins = int(line.split("nfin=")[1].split()[0])
+        assert f"asej={{{fins} * 27n * 34n}} adej={{{fins} * 27n * 34n}}" in line
+        assert f"psej={{2 * ({fins} * 27n + 34n)}} pdej={{2 * ({fins} * 27n + 34n)}}" in line

@@ -1,5 +1,7 @@
 """Word-by-word lane simulation: decisions, DFE sign, trims and margin."""
 
+import dataclasses
+
 import numpy
 import pytest
 import scipy.stats
@@ -78,6 +80,70 @@ def test_positive_tap_cancels_a_positive_post_cursor():
     # slicer E at 6 mV sees 7 on the I samples that follow a 0
     assert bitsim.decide(voltage, 5.0, 0.0, 0.0, 6.0, False)[:2] == (0x5555, 0xFF)
     assert bitsim.decide(voltage, 5.0, 0.0, 0.0, 6.0, True)[:2] == (0xAAAA, 0x00)
+
+
+
+def reference_timed(voltage, tap, share, threshold_i, threshold_q, threshold_e, history):
+    decisions = [history >> 2 & 1, history >> 1 & 1, history & 1]
+    data = errors = 0
+    for index, value in enumerate(voltage):
+        summed = value - tap * (share * (2 * decisions[-1] - 1) + (1 - share) * (2 * decisions[-3] - 1))
+        threshold = threshold_i if index % 2 == 0 else threshold_q
+        bit = int(summed > threshold)
+        if index % 2 == 0 and summed > threshold_e:
+            errors |= 1 << (index // 2)
+        data |= bit << index
+        decisions.append(bit)
+    return data, errors, decisions[-1] | decisions[-2] << 1 | decisions[-3] << 2
+
+
+@pytest.mark.parametrize("share", [0.0, 0.3, 0.8, 1.0, 1.02])
+@pytest.mark.parametrize("history", [0, 1, 4, 6])
+def test_timed_decide_matches_a_plain_loop(share, history):
+    random = numpy.random.default_rng(7)
+    for _ in range(200):
+        voltage = random.normal(0.0, 10.0, 16)
+        thresholds = random.normal(0.0, 3.0, 3)
+        tap = random.uniform(-12.0, 12.0)
+        assert bitsim.decide_timed(voltage, tap, share, *thresholds, history) == \
+            reference_timed(voltage, tap, share, *thresholds, history)
+
+
+def test_timed_decide_with_a_settled_tap_is_decide():
+    random = numpy.random.default_rng(9)
+    for history in range(8):
+        voltage = random.normal(0.0, 10.0, 16)
+        data, errors, latest = bitsim.decide(voltage, 6.0, 0.5, -0.5, 3.0, bool(history & 1))
+        timed = bitsim.decide_timed(voltage, 6.0, 1.0, 0.5, -0.5, 3.0, history)
+        assert timed[:2] == (data, errors) and bool(timed[2] & 1) == latest
+
+
+def test_unsettled_tap_still_follows_the_decision_three_back():
+    # 2 mV samples and a 5 mV tap: with none of it moved yet, sample n reads 2 -/+ 5 from
+    # d(n - 3) and decides its opposite, so from d(-3), d(-2), d(-1) = 0, 0, 1 the word runs
+    # 1, 1, 0, 0, 0, 1 and repeats
+    voltage = numpy.full(16, 2.0)
+    history = 0b001                     # d(n - 1) = 1, d(n - 2) = 0, d(n - 3) = 0
+    data, _, _ = bitsim.decide_timed(voltage, 5.0, 0.0, 0.0, 0.0, 100.0, history)
+    assert data == sum(1 << index for index in range(16) if index % 6 in (0, 1, 5))
+    # a quarter moved: the samples where d(n - 1) and d(n - 3) differ read 2 -/+ 2.5
+    data, _, _ = bitsim.decide_timed(voltage, 5.0, 0.25, 0.0, 0.0, 100.0, history)
+    assert data == reference_timed(voltage, 5.0, 0.25, 0.0, 0.0, 100.0, history)[0]
+
+
+def test_lane_takes_the_tap_at_one_ui_from_the_other_clock(stand_in, centre, good_tap):
+    codes = lane_codes(tap=good_tap, margin=20)
+    constant = params.TapWave(numpy.array([0.0, 1e-10]), numpy.ones(2))
+    settled = bitsim.LaneSim(stand_in, seed=3, phase_s=centre)
+    timed = bitsim.LaneSim(dataclasses.replace(stand_in, tap_wave=constant), seed=3, phase_s=centre)
+    assert timed.tap_share == 1.0
+    assert numpy.array_equal(run(settled, codes, 50), run(timed, codes, 50))
+
+    half = params.TapWave(numpy.array([0.0, 70e-12, 90e-12]), numpy.array([0.0, 0.0, 1.0]))
+    slow = bitsim.LaneSim(dataclasses.replace(stand_in, tap_wave=half), seed=3, phase_s=centre)
+    assert slow.tap_share == pytest.approx(0.5)
+    data, _ = run(slow, codes, 50)
+    assert data.shape == (50,)
 
 
 def test_periodic_sum_known_answer():

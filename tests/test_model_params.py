@@ -1,5 +1,6 @@
 """Parameters file: round trip, the stand-in, and garbled files that must fail."""
 
+import dataclasses
 import json
 
 import numpy
@@ -33,13 +34,32 @@ def test_save_and_load_give_the_same_parameters(stand_in, tmp_path):
     path = tmp_path / "tt.json"
     params.save(stand_in, path)
     loaded = params.load(path)
-    assert loaded.corner == "tt" and loaded.schema == 1
+    assert loaded.corner == "tt" and loaded.schema == 2
     assert numpy.array_equal(loaded.front_end.freq_hz, stand_in.front_end.freq_hz)
     for key in params.KEYS:
         assert numpy.array_equal(loaded.front_end.response[key], stand_in.front_end.response[key])
     assert loaded.noise_rms_mv == stand_in.noise_rms_mv
     assert loaded.trim_mv_per_lsb == {"i": 2.8, "q": 2.8, "e": 2.8}
     assert loaded.origin == stand_in.origin
+    assert numpy.array_equal(loaded.tap_wave.time_s, stand_in.tap_wave.time_s)
+    assert numpy.array_equal(loaded.tap_wave.fraction, stand_in.tap_wave.fraction)
+
+
+def test_measured_tap_wave_round_trip(stand_in, tmp_path):
+    time_s = numpy.arange(0, 161) * 1e-12
+    fraction = numpy.clip((time_s - 30e-12) / 20e-12, 0, 1)
+    wave = params.TapWave(time_s, fraction)
+    path = tmp_path / "wave.json"
+    params.save(dataclasses.replace(stand_in, tap_wave=wave), path)
+    loaded = params.load(path).tap_wave
+    assert numpy.array_equal(loaded.time_s, time_s) and numpy.array_equal(loaded.fraction, fraction)
+    # held at the ends, linear between entries
+    assert loaded.at(-5e-12) == 0.0 and loaded.at(400e-12) == 1.0
+    assert loaded.at(40e-12) == pytest.approx(0.5) and loaded.at(35.5e-12) == pytest.approx(0.275)
+
+
+def test_stand_in_tap_is_settled(stand_in):
+    assert numpy.all(stand_in.tap_wave.at(numpy.linspace(-100e-12, 200e-12, 31)) == 1.0)
 
 
 def test_stand_in_is_marked_and_has_the_stated_figures(stand_in):
@@ -131,8 +151,17 @@ GARBLED = [
     ("missing noise code", _without(["noise_rms_mv", "p0m0"]), "p0m0"),
     ("missing pad load", _without(["front_end", "pad_load"]), "pad_load"),
     ("missing E trim", _without(["trim_mv_per_lsb", "e"]), "'e'"),
-    ("wrong schema", _setting(["schema"], 2), "schema"),
-    ("schema as text", _setting(["schema"], "1"), "schema"),
+    ("old schema", _setting(["schema"], 1), "schema"),
+    ("schema as text", _setting(["schema"], "2"), "schema"),
+    ("missing tap waveform", _without(["tap_wave"]), "tap_wave"),
+    ("missing tap waveform times", _without(["tap_wave", "time_s"]), "time_s"),
+    ("tap waveform of other length", _setting(["tap_wave", "fraction"], [0.0, 0.5, 1.0]), "tap_wave.fraction"),
+    ("tap waveform times falling", _setting(["tap_wave", "time_s"], [1e-12, 0.0]), "rise"),
+    ("tap waveform in ps", _setting(["tap_wave", "time_s"], [10.0, 20.0]), "clock crossing"),
+    ("tap waveform not settled", _setting(["tap_wave", "fraction"], [0.0, 0.5]), "settled"),
+    ("tap waveform in mV", _setting(["tap_wave", "fraction"], [0.0, 60.0]), "outside"),
+    ("tap waveform as text", _setting(["tap_wave", "fraction"], ["0", "1"]), "tap_wave.fraction"),
+    ("tap waveform not a list", _setting(["tap_wave", "fraction"], 1.0), "tap_wave"),
     ("text for a number", _setting(["ui_s"], "80p"), "ui_s"),
     ("boolean for a number", _setting(["vdd"], True), "vdd"),
     ("negative LSB", _setting(["margin_mv_per_lsb"], -2.5), "margin_mv_per_lsb"),
@@ -159,13 +188,13 @@ def test_garbled_files_fail(tmp_path):
         params.load(tmp_path / "absent.json")
 
     broken = tmp_path / "broken.json"
-    broken.write_text('{"schema": 1, "corner": "tt", "front_end": {"freq_hz": [1e7, 2e7')
+    broken.write_text('{"schema": 2, "corner": "tt", "front_end": {"freq_hz": [1e7, 2e7')
     with pytest.raises(ParamsError, match="not valid JSON"):
         params.load(broken)
 
     # Python's json writes NaN unless told not to, so a careless writer can produce it
     not_finite = tmp_path / "nan.json"
-    not_finite.write_text(json.dumps({"schema": 1, "clock_delay_s": float("nan")}))
+    not_finite.write_text(json.dumps({"schema": 2, "clock_delay_s": float("nan")}))
     with pytest.raises(ParamsError, match="NaN"):
         params.load(not_finite)
 

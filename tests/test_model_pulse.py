@@ -147,3 +147,37 @@ def test_waveform_feedback_opposes_the_previous_bit(stand_in):
     # bit n - 1 decided 1 pulls sample n down by the tap
     expected = -5 * stand_in.tap_mv_per_lsb * 1e-3 * (2 * bits[:-1] - 1)
     assert numpy.allclose(tapped - plain, expected, atol=1e-12)
+
+
+def test_waveform_tap_follows_its_waveform(stand_in):
+    # the tap reaches half its step 50 ps after the other slicer's clock crossing, 30 ps before this one's
+    wave = params.TapWave(numpy.array([0.0, 40e-12, 60e-12]), numpy.array([0.0, 0.0, 1.0]))
+    model = dataclasses.replace(stand_in, tap_wave=wave)
+    bits = numpy.array([1, 0, 0, 1, 1, 0, 1, 0, 0, 1])
+    phase = 2.1e-9
+    tap = 5 * stand_in.tap_mv_per_lsb * 1e-3
+    symbols = 2 * bits - 1
+    codes = {"pole": 0, "mix": 4, "tap": 5}
+    for offset, share in ((-30e-12, 0.5), (-39e-12, 0.05), (-25e-12, 0.75), (0.0, 1.0), (35e-12, 1.0)):
+        instants = phase + numpy.arange(3, len(bits)) * UI + offset
+        plain = pulse.waveform(model, dict(codes, tap=0), bits, None, 0.0, instants, phase_s=phase)
+        tapped = pulse.waveform(model, codes, bits, None, 0.0, instants, phase_s=phase)
+        expected = -tap * (share * symbols[2:-1] + (1 - share) * symbols[:-3])
+        assert numpy.allclose(tapped - plain, expected, atol=1e-12), offset
+
+
+def test_waveform_with_a_constant_tap_steps_half_a_ui_after_each_instant(stand_in):
+    constant = dataclasses.replace(stand_in, tap_wave=params.TapWave(numpy.array([0.0, 1e-10]), numpy.ones(2)))
+    bits = numpy.array([0, 1, 1, 0, 1, 0, 0, 1])
+    phase = 2.1e-9
+    time = phase + numpy.arange(0, len(bits) * UI, 1e-12)
+    codes = {"pole": 0, "mix": 4, "tap": 7}
+    difference = (pulse.waveform(constant, codes, bits, None, 0.0, time, phase_s=phase)
+                  - pulse.waveform(constant, dict(codes, tap=0), bits, None, 0.0, time, phase_s=phase))
+    # the model before the tap's waveform: bit n's tap from half a UI after its instant
+    slot = numpy.floor((time - phase) / UI + 0.5).astype(int) - 1
+    valid = (slot >= 0) & (slot < len(bits))
+    expected = numpy.zeros_like(time)
+    expected[valid] = -7 * stand_in.tap_mv_per_lsb * 1e-3 * (2 * bits[slot[valid]] - 1)
+    assert numpy.array_equal(difference == 0, expected == 0)
+    assert numpy.allclose(difference, expected, atol=1e-12)

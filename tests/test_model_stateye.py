@@ -1,5 +1,6 @@
 """Statistical eye on cursors with closed-form answers, and on the stand-in."""
 
+import dataclasses
 import pathlib
 import subprocess
 import sys
@@ -184,9 +185,82 @@ def test_command_prints_figures_and_draws_the_bathtub(stand_in, tmp_path):
 
 def test_command_fails_on_a_garbled_file(tmp_path):
     path = tmp_path / "bad.json"
-    path.write_text('{"schema": 1}')
+    path.write_text('{"schema": 2}')
     result = subprocess.run([sys.executable, "-m", "model.stateye", str(path), "--pole", "0", "--mix", "4",
                              "--tap", "0"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "front_end" in result.stderr
     assert "eye_width_ui" not in result.stdout
+
+
+# the tap in time
+
+FINE = 0.1e-12
+
+
+def synthetic_cursors(first_post_mv=60.0, half_width=70e-12):
+    """A triangular main cursor of 100 mV, a flat first post-cursor and nothing else."""
+    def table(params, pole, mix, skew_s, **_):
+        phases = numpy.arange(-110e-12, 110e-12 + FINE / 2, FINE)
+        main = 100.0 * numpy.maximum(1 - numpy.abs(phases) / half_width, 0.0)
+        first_post = numpy.full(len(phases), first_post_mv)
+        others = numpy.zeros((len(phases), stateye.COUNT_PRE + stateye.COUNT_POST - 1))
+        return phases, main, first_post, others, numpy.zeros((len(phases), 1))
+    return table
+
+
+def step_tap(settle_s):
+    time_s = numpy.arange(0.0, 160.5e-12, FINE)
+    return params.TapWave(time_s, (time_s >= settle_s).astype(float))
+
+
+def clean_worst(stand_in, tap_wave, tap=20):
+    model = dataclasses.replace(stand_in, tap_wave=tap_wave)
+    return stateye.worst_skew(model, {"pole": 0, "mix": 4, "tap": tap}, steps=2, rj_rms_s=0.0, dj_pp_s=0.0,
+                              noise_rms_mv=0.0)[1]
+
+
+def test_late_tap_closes_the_early_side(stand_in, monkeypatch):
+    # Tap 20 cancels the 60 mV post-cursor once settled, so the settled eye spans the main
+    # cursor's +/-70 ps. Before the tap moves, bit n - 1's 60 mV and the tap of 60 mV still on
+    # bit n - 3 add up to 120 mV, more than the main cursor anywhere: with the clock at c the
+    # early edge is at c - 80 + 30 ps. The clock sits at the centre, c = (c - 50 + 70) / 2,
+    # so c = 20 ps and the eye spans -30 to 70 ps.
+    monkeypatch.setattr(stateye, "cursor_table", synthetic_cursors())
+    settled = clean_worst(stand_in, params.settled_tap())
+    late = clean_worst(stand_in, step_tap(30e-12))
+    assert settled.width_ui == pytest.approx(140 / 80, abs=0.3 / 80)
+    assert settled.centre_s == pytest.approx(0.0, abs=0.2e-12)
+    assert late.width_ui == pytest.approx(100 / 80, abs=0.3 / 80)
+    assert late.centre_s == pytest.approx(20e-12, abs=0.2e-12)
+    # height at the centre, where the tap has settled: twice the main cursor at 20 ps
+    assert late.height_mv == pytest.approx(2 * 100 * (1 - 20 / 70), abs=0.6)
+
+
+def test_later_tap_closes_more(stand_in, monkeypatch):
+    monkeypatch.setattr(stateye, "cursor_table", synthetic_cursors())
+    widths = [clean_worst(stand_in, step_tap(settle * 1e-12)).width_ui for settle in (10, 30, 40)]
+    # every 10 ps of settling costs 20 ps of width while the tap limits the early side
+    assert widths == pytest.approx([140 / 80, 100 / 80, 80 / 80], abs=0.3 / 80)
+
+
+def test_constant_tap_gives_the_settled_eye(stand_in):
+    codes = {"pole": 0, "mix": 4, "tap": 10}
+    constant = dataclasses.replace(stand_in, tap_wave=params.TapWave(numpy.array([0.0, 80e-12, 160e-12]),
+                                                                      numpy.ones(3)))
+    skew, result = stateye.worst_skew(constant, codes)
+    # the eye of the model with the tap constant over the UI (model/stateye.py at ca58149)
+    assert result.width_ui == pytest.approx(0.6541829039356789, rel=1e-12)
+    assert result.height_mv == pytest.approx(164.83194035437646, rel=1e-12)
+    assert result.centre_s == pytest.approx(2116.805698948906e-12, rel=1e-12)
+    assert skew == 5e-12
+    plain = stateye.eye(constant, codes, skew, centred=False)
+    assert (plain.width_ui, plain.height_mv, plain.centre_s) == (result.width_ui, result.height_mv, result.centre_s)
+
+
+def test_tap_share_reads_the_waveform_one_ui_back(stand_in):
+    model = dataclasses.replace(stand_in, tap_wave=params.TapWave(numpy.array([0.0, 40e-12, 60e-12]),
+                                                                   numpy.array([0.0, 0.0, 1.0])))
+    shares = stateye.tap_shares(model, numpy.array([-40e-12, -30e-12, -25e-12, 0.0]) + 1e-9, 1e-9)
+    assert shares == pytest.approx([0.0, 0.5, 0.75, 1.0])
+    assert numpy.all(stateye.tap_shares(model, numpy.zeros(3), None) == 1.0)
