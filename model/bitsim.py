@@ -135,6 +135,9 @@ class LaneSim:
     aligned with the victim's at the transmitters), and aggressor=None
     silences the aggressor. Voltages are in mV at the summer output, and the
     offsets are referred to the slicer inputs, where the trims cancel them.
+    Each sample carries the tap's waveform one UI after the other slicer's
+    clock crossing, and what has not moved yet follows the decision three
+    back.
     """
 
     def __init__(self, params, *, seed=1, phase_s=None, skew_s=None, offsets_mv=None, offset_fn=None,
