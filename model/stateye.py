@@ -284,7 +284,7 @@ def _eyes(params, pole, mix, tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber
 
 
 CENTRE_TOLERANCE_S = 0.02e-12
-CENTRE_ROUNDS = 8
+CENTRE_ROUNDS = 12
 
 
 def centred_eyes(evaluate):
@@ -312,6 +312,9 @@ def centred_eyes(evaluate):
         reference = points[-1][0] + step
         result = evaluate(reference)
         points.append((reference, result.centre_s - reference))
+    # a closed eye's centre is only its least bad phase, which need not settle
+    if result.width_ui == 0:
+        return result
     raise ValueError(f"the eye centre and the slicers' clock crossing still differ by "
                      f"{abs(points[-1][1]) * 1e12:.2f} ps after {CENTRE_ROUNDS} rounds")
 

@@ -264,3 +264,18 @@ def test_tap_share_reads_the_waveform_one_ui_back(stand_in):
     shares = stateye.tap_shares(model, numpy.array([-40e-12, -30e-12, -25e-12, 0.0]) + 1e-9, 1e-9)
     assert shares == pytest.approx([0.0, 0.5, 0.75, 1.0])
     assert numpy.all(stateye.tap_shares(model, numpy.zeros(3), None) == 1.0)
+
+
+def test_centre_search_converges_or_fails():
+    class Eye:
+        def __init__(self, centre, width=0.5):
+            self.centre_s, self.width_ui = centre, width
+
+    # centre = 10 ps + half the crossing: the fixed point is 20 ps
+    found = stateye.centred_eyes(lambda reference: Eye(0.0 if reference is None else 10e-12 + reference / 2))
+    assert found.centre_s == pytest.approx(20e-12, abs=0.05e-12)
+    # a centre that runs away from the crossing never settles
+    with pytest.raises(ValueError, match="still differ"):
+        stateye.centred_eyes(lambda reference: Eye(0.0 if reference is None else 2 * reference + 10e-12))
+    closed = stateye.centred_eyes(lambda reference: Eye(0.0 if reference is None else 2 * reference + 10e-12, 0.0))
+    assert closed.width_ui == 0.0

@@ -1,0 +1,67 @@
+# Lane model
+
+The lane model is a Python package (`model/`) on numpy, scipy and scikit-rf. It gives the statistical eye that the `model` bench signs off, the word-by-word lane that rx_ctrl trains on, and the waveform that the `lane` bench compares with the transistors. Everything it knows about the circuit comes from a parameters file that characterisation writes at the corner, from block simulations of the schematic through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+
+| Module | Contents |
+|---|---|
+| `channel` | the four-conductor RLGC line and connector (victim and aggressor pairs), as a scikit-rf network and as the SPICE channel |
+| `params` | the parameters file (JSON, schema 2): reading, writing and checking it |
+| `characterise` | the block decks at one corner, and the parameters fitted to them |
+| `pulse` | pulse responses at the DFE summer output, and the summer waveform of a bit pattern |
+| `stateye` | the statistical eye, its width, height and centre, at the aggressor's worst skew |
+| `bitsim` | the lane decided word by word, for training and long runs |
+
+## Parameters
+
+| Parameter | Source deck |
+|---|---|
+| front end at the 32 pole and mix codes, pads to I summer output, 10 MHz to 40 GHz | `.ac` of the CTLE and both DFE summers, slicers in reset |
+| pad load (R and C a side) | the same `.ac`, fitted to 20 GHz |
+| large-signal gain 1 − a p² | pulses through the channel at 800 and 400 mVppd at three codes |
+| tap, trim and margin steps | operating points of the summer, bisection of the slicers' thresholds |
+| clock path delay | ckp to ck_i through clk_buf at the real load |
+| noise at the summer output | `.noise` at all 32 codes |
+| the tap's waveform in time | transient of the dfe level through clk_buf (below) |
+
+A file that lacks a key, holds a number that is not finite, or carries a tap waveform whose times do not rise from the clock crossing or whose last entry is not settled fails on reading, and the benches stop.
+
+## Statistical eye
+
+The cursors of the victim and of the aggressor are read from their pulse responses on a 0.5 ps grid of sampling phases over 1.5 UI. At each phase every cursor other than the main one is an independent ±term, and their sum is a discrete distribution on a 0.1 mV grid. Noise is Gaussian at the summer output, with the rms value that `.noise` gives at the corner and code. The bathtub at one phase is the probability that a sent 1 falls below 0. Jitter moves the sampling instant, so the bathtub is convolved in time with a dual Dirac of 4 ps peak to peak and a Gaussian of 0.5 ps rms. The eye width is the open span of that bathtub at 1e-12, and the aggressor's skew is stepped over one UI in 16 steps to find the narrowest eye.
+
+The eye height is the full vertical opening at 1e-12 on each rail, read at the centre of the jittered eye. We find the level below which a sent 1 falls with probability 1e-12, with the same mixture of jittered phases that gives the bathtub, and the height is twice that level. No one-half weighting for the probability of a 1 is applied, so each rail carries the whole 1e-12. A closed eye has a negative height. The `model` and `lane` benches print it as `model_eye_height_1e12_mv`.
+
+The `lane` bench's `model_eye_height_mv` is a different figure. It is the noise-free opening of the model's summer waveform on the lane run's own bits, read at the transistor lane's slicer clock crossings after the model's waveform has been aligned to the transistors' by cross-correlation (`benches/agreement.py`), and `model_error_pct` compares it with the transistors' eye height on the same samples.
+
+## The tap in time
+
+The DFE is half rate with its one tap fed back directly. The I summer's tap follows slicer Q's decision on the previous bit, which reaches the summer only after Q's clock-to-output delay and the tap pair's settling. Until then the I summer still carries Q's decision on the bit before, which is bit n − 3 when slicer I samples bit n. The same holds from I to Q. Taking the tap as constant over the UI would leave the early side of the eye too open.
+
+Let s(t) be the tap's step at the other summer, counted from the deciding slicer's clock crossing and normalised to the settled step (0 before, 1 when settled). At a sampling instant τ from the slicer's own clock crossing, the other slicer decided bit n − 1 one UI earlier, so the summer carries
+
+    −tap · [ d(n−1) · s(τ + UI) + d(n−3) · (1 − s(τ + UI)) ]
+
+with d = ±1 for a decision of 1 or 0. A positive tap code pulls the summer down after a 1. In the statistical eye the first post-cursor becomes h1 − tap·s(τ + UI) and the third becomes h3 − tap·(1 − s(τ + UI)), both taken at the decided bits, which the eye assumes correct. The slicers' clocks sit at the eye's centre in the lane (the `lane` bench places them there), so the clock crossing that the tap is timed from must be the centre of the eye it produces. `stateye` finds that fixed point by secant steps from the centre of the settled eye, to within 0.02 ps. A later tap can only close the early side, so the centre moves by at most half as much as the crossing and the search converges. When the tap alone limits the early side, the eye's early margin is UI less the settling time, and the eye is twice that wide.
+
+`pulse.waveform` builds the summer waveform the same way around every sampling instant, so the model's eye height on the lane's bits, its alignment to the transistors and `model_error_pct` all carry the tap's waveform. `bitsim` samples at the slicers' own crossings, where it takes s(UI), and keeps the last three decisions to apply it.
+
+### Measurement
+
+Characterisation runs one transient of the whole dfe level (summers, slicers I, Q and E, the dummy E slicer, SR latches, trim and margin DACs at code 0) with clk_buf driven by the lane's clock sources (15 ps edges through 50 Ω) and the tap at code 16. The input comes from an ideal level behind 470 Ω a side, the ctle_summer's load, and every net between blocks carries the lane's wire capacitance. The dfe level has no operating point at ss_cold, so the run starts with `uic` from a 100 ps ramp of vdd and iref, with vbn pulled to the iref diode until 200 ps (as in `benches/blocks/dfe_settle.sp`).
+
+There are four events, Q deciding and I deciding, each with a decision of 1 and of 0. In each event the input forces the deciding slicer's previous decision and the other slicer's last decision to the opposite of the one wanted, and then sits at 0 so that the tap alone decides the deciding slicer (about ±55 to 60 mV at its summer). The other slicer is forced to 1 in every event at its next sample, so that its kickback onto the measured summer is the same each time. From the deciding sample on, the input of the two events of one direction is the same, so the difference of the measured summer's output between them holds the tap step alone (both polarities at once), and the input's own response and the kickback drop out. The difference is normalised between its value at the clock crossing and its mean from 140 to 160 ps. Every forced decision is checked, a tap step of the wrong sign fails, and so does a run that ends early. The model takes the direction that enters its ±10 % band last.
+
+The decision here is on 55 to 60 mV. A deciding sample nearer the threshold regenerates more slowly, which `dfe_settle` covers with 10 mV.
+
+### Results
+
+Runs of `signoff sim signoff/rx_lane.toml model --corner CORNER` on 2026-12-21, model, schematic leaves with junction geometry. The eye width before is the same bench on the model with the tap constant over the UI (commit ca58149). The codes are those rx_ctrl found on the model in each run.
+
+| Corner | 90 % of the tap step (ps) | last entry into ±10 % (ps) | s at one UI | tap step at code 16 (mV) | eye width, tap constant (UI) | eye width, tap in time (UI) | eye height at 1e-12 (mV) | codes (pole, mix, tap, margin) | characterisation CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 34.6 | 34.6 | 1.008 | 54.9 | 0.6348 | 0.6350 | 151.9 | 0, 3, 17, 63 | 138.5 |
+| ss_hot | 44.5 | 44.5 | 1.005 | 60.1 | 0.5994 | 0.5988 | 108.4 | 0, 3, 14, 54 | 154.9 |
+
+Times are from the deciding slicer's clock crossing, and I to Q and Q to I agree within 0.01 ps at both corners. The eye's early edge at 1e-12 lies about 24 ps before the sampling instant, which is 56 ps after the other slicer's crossing, so the tap has settled there at both corners and the eye width barely moves. At ss_hot the training picked tap 14 where it picked 13 before. At the same codes the tap's waveform moves the width by +0.0005 UI (13: 0.5994 to 0.5999, 14: 0.5984 to 0.5988), because the step overshoots by 1 to 2 % between 50 and 70 ps and cancels a little more of the first post-cursor at the early edge.
+
+The new deck costs 27 CPU s at tt and 46 CPU s at ss_hot, where it shared the machine with other runs. Characterisation and training together took 159 CPU s at tt and 183 CPU s at ss_hot, within the 300 s a corner.
