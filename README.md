@@ -71,7 +71,7 @@ Longer runs and the pictures are make targets outside CI: `make lane-long` (the 
 | benches | the lane bench (`lane.py`), its measurements (`measure.py`, `agreement.py`), the training steps (`training.py`, `train.py`), the model bench, the controller's benches (`logic_bench.py`, `logic_reset.py`, `logic/`), the block sign-off benches `slicer_mc.py` and `margin_dac.py`, the step comparison, the plots (`make plots`) and the crossed corners' list `crossed_corners.toml` |
 | benches/blocks | block testbenches, run by `scripts/run_deck.sh DECK CORNER`; ctle_ac and dfe_settle are sign-off decks |
 | scripts | the corner headers, the deck runner and the crossed-corner runner (`make crossed-corners`) |
-| model | the channel (scikit-rf), the PRBS generators, and the statistical model: characterisation, pulse responses, the word-by-word `bitsim` and the statistical eye |
+| model | the channel (scikit-rf), the PRBS generators, and the statistical model: characterisation, pulse responses, the word-by-word `bitsim` and the statistical eye (doc/model.md) |
 | rtl | the controller rx_ctrl and its five parts |
 | flow | rx_ctrl through the stock OpenROAD flow on asap7: `run.sh`, its `config.mk`, the SDC and one hook file (doc/flow.md) |
 | mk | make fragments for the controller, the model and the benches |

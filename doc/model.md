@@ -55,13 +55,17 @@ The decision here is on 55 to 60 mV. A deciding sample nearer the threshold rege
 
 ### Results
 
-Runs of `signoff sim signoff/rx_lane.toml model --corner CORNER` on 2026-12-21, model, schematic leaves with junction geometry. The eye width before is the same bench on the model with the tap constant over the UI (commit ca58149). The codes are those rx_ctrl found on the model in each run.
+Runs of `signoff sim signoff/rx_lane.toml model --corner CORNER` on 2026-12-21, model, with the schematic leaves (junction geometry on every device). The codes are those that rx_ctrl found on the model in each run. "Tap constant" is the same eye with the tap settled over the whole UI, on the same run's parameters and codes, as the model took it before.
 
-| Corner | 90 % of the tap step (ps) | last entry into ±10 % (ps) | s at one UI | tap step at code 16 (mV) | eye width, tap constant (UI) | eye width, tap in time (UI) | eye height at 1e-12 (mV) | codes (pole, mix, tap, margin) | characterisation CPU (s) |
+| Corner | 90 % of the tap step (ps) | last entry into ±10 % (ps) | s at one UI | tap step at code 16 (mV) | codes (pole, mix, tap, margin) | eye width, tap constant (UI) | eye width, tap in time (UI) | eye height at 1e-12 (mV) | characterisation / training CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 34.6 | 34.6 | 1.008 | 54.9 | 0.6348 | 0.6350 | 151.9 | 0, 3, 17, 63 | 138.5 |
-| ss_hot | 44.5 | 44.5 | 1.005 | 60.1 | 0.5994 | 0.5988 | 108.4 | 0, 3, 14, 54 | 154.9 |
+| tt | 34.6 | 34.6 | 1.008 | 54.9 | 0, 3, 17, 63 | 0.6348 | 0.6350 | 151.9 | 138.5 / 20.2 |
+| ss_hot | 44.5 | 44.5 | 1.005 | 60.1 | 0, 3, 14, 54 | 0.5984 | 0.5988 | 108.4 | 154.9 / 28.4 |
+| ss_cold | 42.4 | 42.4 | 1.008 | 60.5 | 1, 3, 18, 63 | 0.5372 | 0.5279 | 142.5 | 169.9 / 33.6 |
+| ff_cold | 28.3 | 28.3 | 1.007 | 48.5 | 0, 3, 18, 60 | 0.6009 | 0.6054 | 138.6 | 170.8 / 22.4 |
 
-Times are from the deciding slicer's clock crossing, and I to Q and Q to I agree within 0.01 ps at both corners. The eye's early edge at 1e-12 lies about 24 ps before the sampling instant, which is 56 ps after the other slicer's crossing, so the tap has settled there at both corners and the eye width barely moves. At ss_hot the training picked tap 14 where it picked 13 before. At the same codes the tap's waveform moves the width by +0.0005 UI (13: 0.5994 to 0.5999, 14: 0.5984 to 0.5988), because the step overshoots by 1 to 2 % between 50 and 70 ps and cancels a little more of the first post-cursor at the early edge.
+Times are from the deciding slicer's clock crossing. I to Q and Q to I agree within 0.01 ps and 0.02 mV at every corner, and the step enters its ±10 % band once, so the two times are the same. Before it rises the step dips by up to 10 % of its size while the SR latch switches, and after it overshoots by 1 to 2 % from about 45 to 80 ps. With the forced input at 50, 70 and 90 mV at tt the 90 % time moved by 0.04 ps and the overshoot by 0.002, so the overshoot belongs to the tap and not to the summer's large-signal gain. From about 85 ps on, the other slicer's own sample leaves ±3 % that its kickback does not cancel exactly.
 
-The new deck costs 27 CPU s at tt and 46 CPU s at ss_hot, where it shared the machine with other runs. Characterisation and training together took 159 CPU s at tt and 183 CPU s at ss_hot, within the 300 s a corner.
+The eye's early edge at 1e-12 lies 21 to 25 ps before the sampling instant, that is 55 to 59 ps after the other slicer's crossing, where the tap has passed 90 % at every corner. Its late settling therefore closes nothing, and the eye width moves by less than 0.01 UI, by the overshoot: up at tt, ss_hot and ff_cold, and down at ss_cold, where it cancels more of the first post-cursor than the pulse has early in the eye. The same bench before this change (commit ca58149) gave 0.6348 UI at tt and 0.5994 UI at ss_hot, where training then picked tap 13.
+
+The new deck took 27 to 46 CPU s of characterisation (the machine was shared with other runs). Characterisation and training together took 159 to 204 CPU s a corner, within the 300 s allowed.
