@@ -49,9 +49,9 @@ with d = ±1 for a decision of 1 or 0. A positive tap code pulls the summer down
 
 Characterisation runs one transient of the whole dfe level (summers, slicers I, Q and E, the dummy E slicer, SR latches, trim and margin DACs at code 0) with clk_buf driven by the lane's clock sources (15 ps edges through 50 Ω) and the tap at code 16. The input comes from an ideal level behind 470 Ω a side, the ctle_summer's load, and every net between blocks carries the lane's wire capacitance. The dfe level has no operating point at ss_cold, so the run starts with `uic` from a 100 ps ramp of vdd and iref, with vbn pulled to the iref diode until 200 ps (as in `benches/blocks/dfe_settle.sp`).
 
-There are four events, Q deciding and I deciding, each with a decision of 1 and of 0. In each event the input forces the deciding slicer's previous decision and the other slicer's last decision to the opposite of the one wanted, and then sits at 0 so that the tap alone decides the deciding slicer (about ±55 to 60 mV at its summer). The other slicer is forced to 1 in every event at its next sample, so that its kickback onto the measured summer is the same each time. From the deciding sample on, the input of the two events of one direction is the same, so the difference of the measured summer's output between them holds the tap step alone (both polarities at once), and the input's own response and the kickback drop out. The difference is normalised between its value at the clock crossing and its mean from 140 to 160 ps. Every forced decision is checked, a tap step of the wrong sign fails, and so does a run that ends early. The model takes the direction that enters its ±10 % band last.
+There are four events, Q deciding and I deciding, each with a decision of 1 and of 0. In each event the input forces the deciding slicer's previous decision and the other slicer's last decision to the opposite of the one wanted, and then sits at 0 so that the tap alone decides the deciding slicer (the tap at code 16, 49 to 61 mV at its summer over the corners). The other slicer is forced to 1 in every event at its next sample, so that its kickback onto the measured summer is the same each time. From the deciding sample on, the input of the two events of one direction is the same, so the difference of the measured summer's output between them holds the tap step alone (both polarities at once), and the input's own response and the kickback drop out. The difference is normalised between its value at the clock crossing and its mean from 140 to 160 ps. Every forced decision is checked, a tap step of the wrong sign fails, and so does a run that ends early. The model takes the direction that enters its ±10 % band last.
 
-The decision here is on 55 to 60 mV. A deciding sample nearer the threshold regenerates more slowly, which `dfe_settle` covers with 10 mV.
+The decision here is on 49 to 61 mV. A deciding sample nearer the threshold regenerates more slowly, which `dfe_settle` covers with 10 mV.
 
 ### Results
 
@@ -69,3 +69,14 @@ Times are from the deciding slicer's clock crossing. I to Q and Q to I agree wit
 The eye's early edge at 1e-12 lies 21 to 25 ps before the sampling instant, that is 55 to 59 ps after the other slicer's crossing, where the tap has passed 90 % at every corner. Its late settling therefore closes nothing, and the eye width moves by less than 0.01 UI, by the overshoot: up at tt, ss_hot and ff_cold, and down at ss_cold, where it cancels more of the first post-cursor than the pulse has early in the eye. The same bench before this change (commit ca58149) gave 0.6348 UI at tt and 0.5994 UI at ss_hot, where training then picked tap 13.
 
 The new deck took 27 to 46 CPU s of characterisation (the machine was shared with other runs). Characterisation and training together took 159 to 204 CPU s a corner, within the 300 s allowed.
+
+### Against the transistors
+
+`signoff sim signoff/rx_lane.toml lane --corner tt` on 2026-12-21 (schematic and model), which ran the lane at tt with single and with doubled wires, 160 bits compared in each, no bit or err error. The model's eye height is read on the same bits, codes and clock crossings as the transistors'. The "tap constant" column is the same comparison on the same transistor run, with the model's tap settled over the UI.
+
+| Wires | tap, 90 % (ps) | transistor eye height (mV) | model eye height, tap in time (mV) | model_error_pct, tap in time | model_error_pct, tap constant | alignment (ps) | lane CPU (s) |
+|---|---|---|---|---|---|---|---|
+| single | 34.6 | 190.1 | 204.6 | 7.67 % | 7.66 % | 0.01 | 1052 |
+| doubled | 35.9 | 188.2 | 202.5 | 7.63 % | 7.63 % | 0.25 | 1097 |
+
+The model samples where the tap has settled, so its waveform changes the compared height by under 0.01 mV. The worse phase is Q in both runs, and the I phase moves by about 1 mV (212.4 to 211.4 mV with single wires).
