@@ -3,7 +3,7 @@
 * dfe supply and bias
 vdfe vdd_dfe 0 {vdd}
 iref vdd_dfe vbn 20u
-nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
+nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4 asej={4 * 27n * 34n} adej={4 * 27n * 34n} psej={2 * (4 * 27n + 34n)} pdej={2 * (4 * 27n + 34n)}
 
 * summer input at its common mode, 50 mV differential that flips every other I cycle
 vctp ctlep 0 pulse({vdd-0.175} {vdd-0.125} 140p 20p 20p 300p 640p)

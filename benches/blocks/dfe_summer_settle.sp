@@ -5,7 +5,7 @@ dfe_summer tap settling at the largest code
 
 * bias: 20 uA into a 4-fin diode, as bias_gen makes vbn
 Iref vdd vbn 20u
-Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
+Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4 asej={4 * 27n * 34n} adej={4 * 27n * 34n} psej={2 * (4 * 27n + 34n)} pdej={2 * (4 * 27n + 34n)}
 
 Vdd vdd 0 {vdd}
 Vsum vdd_sum 0 {vdd}

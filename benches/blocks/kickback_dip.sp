@@ -79,10 +79,10 @@ cw_deb deb 0 {0.15f*wire_scale*cap_scale}
 * clocked by its own two-stage buffer so that it adds no load to ck_i
 vaux vaux 0 {vdd}
 rref_ck sckp ref_ck_in 50
-nref_ck1p ref_ck_mid ref_ck_in vaux vaux pmos_lvt l=20n nfin=3
-nref_ck1n ref_ck_mid ref_ck_in 0 0 nmos_lvt l=20n nfin=3
-nref_ck2p ref_clk ref_ck_mid vaux vaux pmos_lvt l=20n nfin=12
-nref_ck2n ref_clk ref_ck_mid 0 0 nmos_lvt l=20n nfin=12
+nref_ck1p ref_ck_mid ref_ck_in vaux vaux pmos_lvt l=20n nfin=3 asej={3 * 27n * 34n} adej={3 * 27n * 34n} psej={2 * (3 * 27n + 34n)} pdej={2 * (3 * 27n + 34n)}
+nref_ck1n ref_ck_mid ref_ck_in 0 0 nmos_lvt l=20n nfin=3 asej={3 * 27n * 34n} adej={3 * 27n * 34n} psej={2 * (3 * 27n + 34n)} pdej={2 * (3 * 27n + 34n)}
+nref_ck2p ref_clk ref_ck_mid vaux vaux pmos_lvt l=20n nfin=12 asej={12 * 27n * 34n} adej={12 * 27n * 34n} psej={2 * (12 * 27n + 34n)} pdej={2 * (12 * 27n + 34n)}
+nref_ck2n ref_clk ref_ck_mid 0 0 nmos_lvt l=20n nfin=12 asej={12 * 27n * 34n} adej={12 * 27n * 34n} psej={2 * (12 * 27n + 34n)} pdej={2 * (12 * 27n + 34n)}
 vlevel level 0 pwl(0 {level_start} {ramp_start} {level_start} {ramp_stop} {level_stop})
 bref_p ref_sp 0 v = {vdd-0.15} + v(level)/2
 bref_n ref_sn 0 v = {vdd-0.15} - v(level)/2

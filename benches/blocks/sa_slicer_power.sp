@@ -7,21 +7,21 @@ vsup_z vdd_z 0 {vdd}
 vaux vaux 0 {vdd}
 vbias vbias 0 {vdd}
 iref vbias vbn 20u
-nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
+nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4 asej={4 * 27n * 34n} adej={4 * 27n * 34n} psej={2 * (4 * 27n + 34n)} pdej={2 * (4 * 27n + 34n)}
 * the eight-high DAC references need more Newton steps at ss_cold
 .options itl1=500
 
 * clock buffer for each slicer, from vaux
 vck ck_src 0 pulse(0 {vdd} 92.5p 15p 15p 65p 160p)
 rck ck_src ck_in 50
-nck1p ck_mid ck_in vaux vaux pmos_lvt l=20n nfin=3
-nck1n ck_mid ck_in 0 0 nmos_lvt l=20n nfin=3
-nck2p clk_e ck_mid vaux vaux pmos_lvt l=20n nfin=12
-nck2n clk_e ck_mid 0 0 nmos_lvt l=20n nfin=12
-nck3p clk_i ck_mid vaux vaux pmos_lvt l=20n nfin=12
-nck3n clk_i ck_mid 0 0 nmos_lvt l=20n nfin=12
-nck4p clk_z ck_mid vaux vaux pmos_lvt l=20n nfin=12
-nck4n clk_z ck_mid 0 0 nmos_lvt l=20n nfin=12
+nck1p ck_mid ck_in vaux vaux pmos_lvt l=20n nfin=3 asej={3 * 27n * 34n} adej={3 * 27n * 34n} psej={2 * (3 * 27n + 34n)} pdej={2 * (3 * 27n + 34n)}
+nck1n ck_mid ck_in 0 0 nmos_lvt l=20n nfin=3 asej={3 * 27n * 34n} adej={3 * 27n * 34n} psej={2 * (3 * 27n + 34n)} pdej={2 * (3 * 27n + 34n)}
+nck2p clk_e ck_mid vaux vaux pmos_lvt l=20n nfin=12 asej={12 * 27n * 34n} adej={12 * 27n * 34n} psej={2 * (12 * 27n + 34n)} pdej={2 * (12 * 27n + 34n)}
+nck2n clk_e ck_mid 0 0 nmos_lvt l=20n nfin=12 asej={12 * 27n * 34n} adej={12 * 27n * 34n} psej={2 * (12 * 27n + 34n)} pdej={2 * (12 * 27n + 34n)}
+nck3p clk_i ck_mid vaux vaux pmos_lvt l=20n nfin=12 asej={12 * 27n * 34n} adej={12 * 27n * 34n} psej={2 * (12 * 27n + 34n)} pdej={2 * (12 * 27n + 34n)}
+nck3n clk_i ck_mid 0 0 nmos_lvt l=20n nfin=12 asej={12 * 27n * 34n} adej={12 * 27n * 34n} psej={2 * (12 * 27n + 34n)} pdej={2 * (12 * 27n + 34n)}
+nck4p clk_z ck_mid vaux vaux pmos_lvt l=20n nfin=12 asej={12 * 27n * 34n} adej={12 * 27n * 34n} psej={2 * (12 * 27n + 34n)} pdej={2 * (12 * 27n + 34n)}
+nck4n clk_z ck_mid 0 0 nmos_lvt l=20n nfin=12 asej={12 * 27n * 34n} adej={12 * 27n * 34n} psej={2 * (12 * 27n + 34n)} pdej={2 * (12 * 27n + 34n)}
 
 * data +-100 mV toggling at the falling clock edge, 230 ohm a side, one source pair for each slicer
 vcm cm 0 {vdd-0.15}

@@ -7,17 +7,17 @@ sa_slicer threshold: decisions over repeated 6.25 GHz cycles at one input level,
 vsup vdd 0 {vdd}
 vaux vaux 0 {vdd}
 iref vaux vbn 20u
-nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4
+nbias vbn vbn 0 0 nmos_lvt l=20n nfin=4 asej={4 * 27n * 34n} adej={4 * 27n * 34n} psej={2 * (4 * 27n + 34n)} pdej={2 * (4 * 27n + 34n)}
 * the eight-high DAC references need more Newton steps at ss_cold
 .options itl1=500
 
 * clock: 15 ps source edges through 50 ohm, then a two-stage buffer
 vck ck_src 0 pulse(0 {vdd} 92.5p 15p 15p 65p 160p)
 rck ck_src ck_in 50
-nck1p ck_mid ck_in vaux vaux pmos_lvt l=20n nfin=3
-nck1n ck_mid ck_in 0 0 nmos_lvt l=20n nfin=3
-nck2p clk ck_mid vaux vaux pmos_lvt l=20n nfin=12
-nck2n clk ck_mid 0 0 nmos_lvt l=20n nfin=12
+nck1p ck_mid ck_in vaux vaux pmos_lvt l=20n nfin=3 asej={3 * 27n * 34n} adej={3 * 27n * 34n} psej={2 * (3 * 27n + 34n)} pdej={2 * (3 * 27n + 34n)}
+nck1n ck_mid ck_in 0 0 nmos_lvt l=20n nfin=3 asej={3 * 27n * 34n} adej={3 * 27n * 34n} psej={2 * (3 * 27n + 34n)} pdej={2 * (3 * 27n + 34n)}
+nck2p clk ck_mid vaux vaux pmos_lvt l=20n nfin=12 asej={12 * 27n * 34n} adej={12 * 27n * 34n} psej={2 * (12 * 27n + 34n)} pdej={2 * (12 * 27n + 34n)}
+nck2n clk ck_mid 0 0 nmos_lvt l=20n nfin=12 asej={12 * 27n * 34n} adej={12 * 27n * 34n} psej={2 * (12 * 27n + 34n)} pdej={2 * (12 * 27n + 34n)}
 
 * summer output, 230 ohm a side
 vcm cm 0 {vdd-0.15}
