@@ -88,8 +88,8 @@ C {lab_pin.sym} 330 0 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} 370 30 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 370 0 0 0 {name=l44 lab=vss}
 T {SR latch, q side} 1960 -690 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 -600 0 0 {name=N12 model=pmos_lvt l=20n nfin=14}
-T {lifts q into 3 fF of tap and deserialiser} 2030 -560 0 0 0.15 0.15 {}
+C {pfet.sym} 2000 -600 0 0 {name=N12 model=pmos_lvt l=20n nfin=12}
+T {12 fins: lifts q into the tap pair and deserialiser, less load on outn than 14} 2030 -560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 -630 0 0 {name=l45 lab=q}
 C {lab_pin.sym} 1980 -600 0 0 {name=l46 lab=outn}
 C {lab_pin.sym} 2020 -570 0 0 {name=l47 lab=vdd}
@@ -100,20 +100,20 @@ C {lab_pin.sym} 2320 -630 0 0 {name=l49 lab=q}
 C {lab_pin.sym} 2280 -600 0 0 {name=l50 lab=qb}
 C {lab_pin.sym} 2320 -570 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 2320 -600 0 0 {name=l52 lab=vdd}
-C {nfet.sym} 2000 -400 0 0 {name=N14 model=nmos_lvt l=20n nfin=12}
-T {stack of two pulls q into its load} 2030 -360 0 0 0.15 0.15 {}
+C {nfet.sym} 2000 -400 0 0 {name=N14 model=nmos_lvt l=20n nfin=1}
+T {NAND stack, 1 fin: only holds q low through reset, N25 pulls it down} 2030 -360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 -430 0 0 {name=l53 lab=q}
 C {lab_pin.sym} 1980 -400 0 0 {name=l54 lab=qb}
 C {lab_pin.sym} 2020 -370 0 0 {name=l55 lab=sq}
 C {lab_pin.sym} 2020 -400 0 0 {name=l56 lab=vss}
-C {nfet.sym} 2000 -200 0 0 {name=N15 model=nmos_lvt l=20n nfin=12}
+C {nfet.sym} 2000 -200 0 0 {name=N15 model=nmos_lvt l=20n nfin=1}
 T {as N14} 2030 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 -230 0 0 {name=l57 lab=sq}
 C {lab_pin.sym} 1980 -200 0 0 {name=l58 lab=outn}
 C {lab_pin.sym} 2020 -170 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 2020 -200 0 0 {name=l60 lab=vss}
 T {SR latch, qb side} 2560 -690 0 0 0.2 0.2 {}
-C {pfet.sym} 2600 -600 0 0 {name=N16 model=pmos_lvt l=20n nfin=14}
+C {pfet.sym} 2600 -600 0 0 {name=N16 model=pmos_lvt l=20n nfin=12}
 T {as N12, for qb} 2630 -560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2620 -630 0 0 {name=l61 lab=qb}
 C {lab_pin.sym} 2580 -600 0 0 {name=l62 lab=outp}
@@ -125,13 +125,13 @@ C {lab_pin.sym} 2920 -630 0 0 {name=l65 lab=qb}
 C {lab_pin.sym} 2880 -600 0 0 {name=l66 lab=q}
 C {lab_pin.sym} 2920 -570 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 2920 -600 0 0 {name=l68 lab=vdd}
-C {nfet.sym} 2600 -400 0 0 {name=N18 model=nmos_lvt l=20n nfin=12}
+C {nfet.sym} 2600 -400 0 0 {name=N18 model=nmos_lvt l=20n nfin=1}
 T {as N14} 2630 -360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2620 -430 0 0 {name=l69 lab=qb}
 C {lab_pin.sym} 2580 -400 0 0 {name=l70 lab=q}
 C {lab_pin.sym} 2620 -370 0 0 {name=l71 lab=sqb}
 C {lab_pin.sym} 2620 -400 0 0 {name=l72 lab=vss}
-C {nfet.sym} 2600 -200 0 0 {name=N19 model=nmos_lvt l=20n nfin=12}
+C {nfet.sym} 2600 -200 0 0 {name=N19 model=nmos_lvt l=20n nfin=1}
 T {as N14} 2630 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2620 -230 0 0 {name=l73 lab=sqb}
 C {lab_pin.sym} 2580 -200 0 0 {name=l74 lab=outp}
@@ -153,3 +153,46 @@ C {lab_pin.sym} 800 230 0 0 {name=l84 lab=vss}
 C {capa.sym} 1000 200 0 0 {name=C5 value="\{0.15f*wire_scale*cap_scale\}" m=1}
 C {lab_pin.sym} 1000 170 0 0 {name=l85 lab=sqb}
 C {lab_pin.sym} 1000 230 0 0 {name=l86 lab=vss}
+T {SR latch, direct drive} 3160 -690 0 0 0.2 0.2 {}
+C {pfet.sym} 3200 -600 0 0 {name=N20 model=pmos_lvt l=20n nfin=5}
+T {5 fins: outnb rises with outn's fall, in parallel with N12, so qb no longer waits for q} 3230 -560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3220 -630 0 0 {name=l87 lab=outnb}
+C {lab_pin.sym} 3180 -600 0 0 {name=l88 lab=outn}
+C {lab_pin.sym} 3220 -570 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 3220 -600 0 0 {name=l90 lab=vdd}
+C {nfet.sym} 3200 -400 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
+T {only releases N24 through reset} 3230 -360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3220 -430 0 0 {name=l91 lab=outnb}
+C {lab_pin.sym} 3180 -400 0 0 {name=l92 lab=outn}
+C {lab_pin.sym} 3220 -370 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 3220 -400 0 0 {name=l94 lab=vss}
+C {pfet.sym} 3500 -600 0 0 {name=N22 model=pmos_lvt l=20n nfin=5}
+T {as N20, for outp} 3530 -560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3520 -630 0 0 {name=l95 lab=outpb}
+C {lab_pin.sym} 3480 -600 0 0 {name=l96 lab=outp}
+C {lab_pin.sym} 3520 -570 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 3520 -600 0 0 {name=l98 lab=vdd}
+C {nfet.sym} 3500 -400 0 0 {name=N23 model=nmos_lvt l=20n nfin=2}
+T {as N21} 3530 -360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3520 -430 0 0 {name=l99 lab=outpb}
+C {lab_pin.sym} 3480 -400 0 0 {name=l100 lab=outp}
+C {lab_pin.sym} 3520 -370 0 0 {name=l101 lab=vss}
+C {lab_pin.sym} 3520 -400 0 0 {name=l102 lab=vss}
+C {nfet.sym} 3800 -400 0 0 {name=N24 model=nmos_lvt l=20n nfin=12}
+T {12 fins: pulls qb down while N12 lifts q, clock to output 45 to 36 ps at ss_hot} 3830 -360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3820 -430 0 0 {name=l103 lab=qb}
+C {lab_pin.sym} 3780 -400 0 0 {name=l104 lab=outnb}
+C {lab_pin.sym} 3820 -370 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} 3820 -400 0 0 {name=l106 lab=vss}
+C {nfet.sym} 4100 -400 0 0 {name=N25 model=nmos_lvt l=20n nfin=12}
+T {as N24, for q} 4130 -360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4120 -430 0 0 {name=l107 lab=q}
+C {lab_pin.sym} 4080 -400 0 0 {name=l108 lab=outpb}
+C {lab_pin.sym} 4120 -370 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 4120 -400 0 0 {name=l110 lab=vss}
+C {capa.sym} 1200 200 0 0 {name=C6 value="\{0.15f*wire_scale*cap_scale\}" m=1}
+C {lab_pin.sym} 1200 170 0 0 {name=l111 lab=outnb}
+C {lab_pin.sym} 1200 230 0 0 {name=l112 lab=vss}
+C {capa.sym} 1400 200 0 0 {name=C7 value="\{0.15f*wire_scale*cap_scale\}" m=1}
+C {lab_pin.sym} 1400 170 0 0 {name=l113 lab=outpb}
+C {lab_pin.sym} 1400 230 0 0 {name=l114 lab=vss}
