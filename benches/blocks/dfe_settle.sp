@@ -106,8 +106,12 @@ let previous = vector(6)*0
 let sample = vector(6)*0
 let sample_error = 1
 let runs = 0
+let calibration_stop = 690p
+let calibration_margin = 1
 
 * one short run at each code: the first case, then 5 mV more at the next I sample for the local gain
+* The run stops at 690 ps, which holds the third ck_i edge (about 610 ps at ss_hot with junctions)
+* with tens of ps to spare and ends before the input leaves its hold level at 702 ps.
 let j = 0
 while j < 2
   let code_j = code[j]
@@ -118,7 +122,7 @@ while j < 2
   alterparam xh1 = $&hold_j
   alterparam xd1 = 5m
   reset
-  tran 1p 610p 0 1p uic
+  tran 1p $&calibration_stop 0 1p uic
   let half = vecmax(v(vdd))/2
   let tp = -1
   let tc = -1
@@ -130,6 +134,7 @@ while j < 2
     echo error: dfe_settle: no slicer clock in the calibration run at code $&code_j
     quit 1
   end
+  let calibration_margin = min(calibration_margin, calibration_stop - tn)
   let sum_i = v(xdfe.sum_i_p) - v(xdfe.sum_i_n)
   meas tran s_previous find sum_i at=$&tp
   meas tran s_now find sum_i at=$&tc
@@ -295,10 +300,11 @@ let sample_min_mv = 1e3*vecmin(abs(sample))
 let sample_max_mv = 1e3*vecmax(abs(sample))
 let previous_min_mv = 1e3*vecmin(abs(previous[0,3]))
 let level_runs = runs
+let calibration_margin_ps = 1e12*calibration_margin
 print settle_ps settle_i_to_q_one_ps settle_q_to_i_one_ps settle_i_to_q_zero_ps settle_q_to_i_zero_ps
 print tap_step_i_to_q_one_mv tap_step_q_to_i_one_mv tap_step_i_to_q_zero_mv tap_step_q_to_i_zero_mv
 print tcq_ps tcq_i_one_ps tcq_q_one_ps tcq_i_zero_ps tcq_q_zero_ps ck_rise_ps
-print sample_min_mv sample_max_mv previous_min_mv level_runs
+print sample_min_mv sample_max_mv previous_min_mv level_runs calibration_margin_ps
 
 * full scale
 let settle_full_scale_ps = 1e12*group_worst[1]
