@@ -27,7 +27,10 @@ DATA_LOAD = 1e-15
 # The lane never solves its operating point at the corner: at ss and 25 C or colder Newton
 # runs off through nodes that only leakage defines, and whether it converges differs from
 # machine to machine (doc/failures/lane-ss-cold-operating-point.md). The transient starts
-# with uic from the same deck solved at this temperature instead.
+# from the same deck solved at this temperature instead, every node held at that value while
+# ngspice solves the devices' internal nodes. With uic those internal nodes started at 0 V and
+# charged from the coupled CTLE input, which keeps the charge for 184 ns
+# (doc/failures/ctle_input-cm-error-junctions.md).
 SEED_TEMPERATURE_C = 35.0
 # Bias nodes that settle over tens of ns (vbn 20 ns, vcm_in 28 ns, the coupled CTLE input
 # 41 ns) start from a bias_gen operating point at the corner itself.
@@ -207,7 +210,7 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
     lines.append(wrap("save " + " ".join(saves)))
-    lines.append(f"tran 1p {stop:.4e} 0 {max_step:.4e}{' uic' if initial is not None else ''}")
+    lines.append(f"tran 1p {stop:.4e} 0 {max_step:.4e}")
     for name, expression in probes.items():
         lines.append(f"let {name} = {expression}")
     lines.append(wrap("wrdata lane.dat " + " ".join(probes)))

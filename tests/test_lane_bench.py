@@ -184,8 +184,15 @@ def deck(**options):
 
 def test_deck_carries_its_maximum_step():
     text, run = deck(max_step=2e-12)
-    assert re.search(r"^tran 1p \S+ 0 2\.0000e-12 uic$", text, re.M)
+    assert re.search(r"^tran 1p \S+ 0 2\.0000e-12$", text, re.M)
     assert run["max_step_s"] == 2e-12
+
+
+def test_transient_solves_internal_nodes_from_the_initial_conditions():
+    # uic would start the devices' internal nodes at 0 V (doc/failures/ctle_input-cm-error-junctions.md)
+    text, _ = deck()
+    assert ".include initial.inc" in text
+    assert not re.search(r"^tran .*\buic\b", text, re.M)
 
 
 # longer runs (--run-ui)
