@@ -110,15 +110,15 @@ Each high-pass unit of the summer carries 1.5 times a buffer unit's current, so 
 
 ## DFE loop (dfe_settle, schematic)
 
-Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) holds the whole dfe level with the slicers clocked through clk_buf and each tap driven by the other phase's SR latch. One slicer decides on 10 mV after about 150 mV of the opposite sign. The figure runs from its clock's 50 % crossing to the last entry of the other summer's output into ±10 % of the tap step, the worst of I to Q, Q to I and both polarities, at tap code 18 (the largest trained).
+Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) holds the whole dfe level with the slicers clocked through clk_buf and each tap driven by the other phase's SR latch. One slicer decides on 10 mV after about 150 mV of the opposite sign. The figure runs from its clock's 50 % crossing to the last entry of the other summer's output into ±10 % of the tap step, the worst of I to Q, Q to I and both polarities, at tap code 18 (the largest trained). Unlike the rest of this page, the table is from `signoff sim signoff/rx_lane.toml dfe_settle --corner CORNER --at wire_scale=W` of 2026-12-21, with junction geometry on every device and the direct-drive SR latch (doc/failures/sa_slicer-sr-latch-junctions.md). Doubled wires are in brackets.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| settling (ps) | ≤ 80 | 26.6 | 33.8 | 32.3 | 22.0 |
-| at full-scale tap, code 31 (ps) | | 27.3 | 35.0 | 33.3 | 22.5 |
-| slicer clock to SR output at 10 mV (ps) | 40 (budget) | 23.1 | 30.7 | 28.5 | 18.5 |
-| tap step at code 18 (mV) | | 124.9 | 135.0 | 136.6 | 110.4 |
-| slicer clock rise, 10–90 % (ps) | ≤ 15 (plan) | 9.1 | 12.1 | 9.9 | 7.5 |
+| settling (ps) | ≤ 80 | 31.5 (33.3) | 42.6 (45.7) | 39.9 (42.6) | 24.6 (25.7) |
+| at full-scale tap, code 31 (ps) | | 32.5 | 43.9 | 41.8 | 25.0 |
+| slicer clock to SR output at 10 mV (ps) | 40 (budget) | 26.0 (27.8) | 36.2 (39.3) | 33.7 (36.4) | 19.8 (20.9) |
+| tap step at code 18 (mV) | | 123.7 | 133.9 | 135.8 | 109.4 |
+| slicer clock rise, 10–90 % (ps) | ≤ 15 (plan) | 10.1 | 13.7 | 10.9 | 8.2 |
 
 ## Slicer offset (slicer_mc, schematic)
 
@@ -201,7 +201,7 @@ Each figure names its deck under `benches/blocks/`, run with `scripts/run_deck.s
 | Figure | Deck, corner | Value |
 |---|---|---|
 | DFE summer: tap feedback edge to 90 % of the tap step, largest code | dfe_summer_settle.sp, tt / ss_hot | 3.6 ps / 4.1 ps |
-| slicer clock to output at 10 mV after a large opposite bit, worst of both polarities | sa_slicer_tcq.sp, tt / ss_hot (10.8 ps clock edge) | 28.7 ps / 38.6 ps |
+| slicer clock to output at 10 mV after a large opposite bit, worst of both polarities, with junctions and the direct-drive SR latch (2026-12-21) | sa_slicer_tcq.sp, tt / ss_hot (the deck's own clock buffer, 11.9 / 16.2 ps edges) | 32.4 ps / 45.5 ps |
 | slicer clock rise at its real load, slower of I and IB | clk_buf.sp, ss_hot / ss_hot with doubled wires | 12.3 ps / 12.5 ps |
 | deserialiser: bit errors, and ld_i's rise before its loading edge | deser_word.py, every corner and both wire loads | 0 of 264, at least 128.7 ps |
 

@@ -23,9 +23,7 @@ The summers' common input (ctlep, ctlen) comes from an ideal level source behind
 
 The cases are 560 ps apart in one transient of 3.48 ns with a 1 ps maximum step, the first decision at about 442 ps. Code 18, the largest tap that the lane trains, is the row's code. Full scale (31) is printed beside it at the cost of two more cases. The code steps from 18 to 31 at 2.38 ns, 300 ps before the fifth decision.
 
-The levels that give 10 mV depend on the corner's summer gain, so the deck finds them itself. A short run of the first case (610 ps) at each code measures the deciding sample, and 160 ps later a second sample with 5 mV more at the summer input, which gives the gain near 10 mV. Both levels are corrected from it, and the other cases take the same levels, mirrored for a decision of 0. The whole transient is repeated with corrected levels until every deciding sample is within 1 mV of 10 mV, three times at most. One run was enough at every corner below.
-
-The previous sample of cases 1 to 4 came to 140 to 152 mV over the runs below. At full scale it reaches only 116 to 142 mV, because the main pair runs out of current against a tap of about 100 mV.
+The levels that give 10 mV depend on the corner's summer gain, so the deck finds them itself. A short run of the first case (690 ps) at each code measures the deciding sample, and 160 ps later a second sample with 5 mV more at the summer input, which gives the gain near 10 mV. That second sample is on the third ck_i edge of the run, and `calibration_margin_ps` is the time left after it, the smaller of the two codes (doc/failures/dfe_settle-calibration-window.md). Both levels are corrected from it, and the other cases take the same levels, mirrored for a decision of 0. The whole transient is repeated with corrected levels until every deciding sample is within 1 mV of 10 mV, three times at most. One run was enough at every corner below.
 
 ## Measurement
 
@@ -45,6 +43,7 @@ If the output is outside the band at the other slicer's crossing, the case has n
 | sample_min_mv, sample_max_mv | smallest and largest deciding sample (magnitude), all six cases |
 | previous_min_mv | smallest previous sample of the deciding slicer (magnitude), cases 1 to 4 |
 | level_runs | whole transients run to set the levels |
+| calibration_margin_ps | time from the third ck_i edge to the end of the calibration run, smaller of the two codes |
 | settle_full_scale_ps, settle_full_scale_i_to_q_one_ps, settle_full_scale_q_to_i_zero_ps | cases 5 and 6 at code 31 |
 | tap_step_full_scale_..._mv, tcq_full_scale_ps, previous_full_scale_min_mv | step, clock to SR output and smallest previous sample of cases 5 and 6 |
 
@@ -54,21 +53,32 @@ The dfe level has no DC operating point at ss_cold: gmin stepping, source steppi
 
 ## Results
 
-`make -j2 dfe_settle_bench` on 2026-12-20, schematic. It runs `scripts/run_deck.sh benches/blocks/dfe_settle.sp CORNER` at tt, ss_hot, ss_cold and ff_cold and at each with doubled wires (`CORNER_wire2x`), and writes `build/blocks/dfe_settle-CORNER.txt`. The CPU time is the user time of the run (two short runs and one whole transient), with two runs sharing the machine with other work.
+Every device carries its junction geometry, and the SR latch is the direct-drive one of doc/failures/sa_slicer-sr-latch-junctions.md. The runs are `signoff sim signoff/rx_lane.toml dfe_settle --corner CORNER --at wire_scale=W` on 2026-12-21, schematic, one at a time beside other work, with W = 1 and 2.
 
-| Corner | settle_ps | I to Q, 1 / 0 (ps) | Q to I, 1 / 0 (ps) | tap step (mV) | clock to SR output (ps) | ck_rise_ps | full scale (ps) | full-scale step (mV) | CPU s |
+| Corner | settle_ps | I to Q, 1 / 0 (ps) | Q to I, 1 / 0 (ps) | tap step (mV) | clock to SR output (ps) | ck_rise_ps | full scale (ps) | full-scale step (mV) | calibration margin (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 26.6 | 26.5 / 26.6 | 26.5 / 26.5 | 124.9 | 23.1 | 9.1 | 27.3 | 205.9 | 104 |
-| ss_hot | 33.8 | 33.8 / 33.8 | 33.8 / 33.8 | 135.0 | 30.7 | 12.1 | 35.0 | 205.8 | 103 |
-| ss_cold | 32.3 | 32.3 / 32.3 | 32.3 / 32.3 | 136.6 | 28.5 | 9.9 | 33.3 | 217.5 | 118 |
-| ff_cold | 22.0 | 22.0 / 22.0 | 22.0 / 22.0 | 110.4 | 18.5 | 7.5 | 22.5 | 185.6 | 110 |
-| tt, doubled wires | 28.3 | 28.3 / 28.3 | 28.3 / 28.3 | 124.8 | 24.8 | 9.2 | 29.2 | 205.7 | 116 |
-| ss_hot, doubled wires | 36.7 | 36.7 / 36.7 | 36.7 / 36.7 | 134.9 | 33.5 | 12.4 | 37.8 | 205.7 | 121 |
-| ss_cold, doubled wires | 34.8 | 34.8 / 34.8 | 34.8 / 34.8 | 136.5 | 30.9 | 10.0 | 36.0 | 217.4 | 132 |
-| ff_cold, doubled wires | 23.3 | 23.3 / 23.3 | 23.3 / 23.3 | 110.2 | 19.7 | 7.6 | 23.8 | 185.4 | 132 |
+| tt | 31.5 | 31.5 / 31.5 | 31.5 / 31.5 | 123.7 | 26.0 | 10.1 | 32.5 | 204.6 | 85.8 |
+| ss_hot | 42.6 | 42.6 / 42.6 | 42.6 / 42.6 | 133.9 | 36.2 | 13.7 | 43.9 | 204.9 | 79.1 |
+| ss_cold | 39.9 | 39.9 / 39.9 | 39.9 / 39.9 | 135.8 | 33.7 | 10.9 | 41.8 | 216.6 | 81.4 |
+| ff_cold | 24.6 | 24.6 / 24.6 | 24.6 / 24.6 | 109.4 | 19.8 | 8.2 | 25.0 | 184.5 | 90.0 |
+| tt, doubled wires | 33.3 | 33.3 / 33.3 | 33.3 / 33.3 | 123.7 | 27.8 | 10.2 | 34.4 | 204.5 | 84.0 |
+| ss_hot, doubled wires | 45.7 | 45.7 / 45.7 | 45.7 / 45.7 | 134.0 | 39.3 | 14.0 | 47.0 | 205.0 | 76.3 |
+| ss_cold, doubled wires | 42.6 | 42.6 / 42.6 | 42.6 / 42.6 | 135.8 | 36.4 | 11.1 | 44.6 | 216.7 | 78.8 |
+| ff_cold, doubled wires | 25.7 | 25.7 / 25.7 | 25.7 / 25.7 | 109.4 | 20.9 | 8.4 | 26.2 | 184.5 | 88.8 |
 
-The row holds with at least 43 ps to spare at every corner and wire load, the worst being ss_hot with doubled wires (36.7 ps). Almost all of the time is the slicer's clock to SR output, and the summer reaches its band 3.1 to 3.9 ps after the later SR output crosses 50 %. The I and Q paths and both polarities agree within 0.01 ps, because the two phases are identical and their loads match (the dummy E slicer on Q). Full scale adds about 1 ps. A run takes 103 to 132 CPU s, and every corner needed only one whole transient.
+The row holds with at least 34 ps to spare at every corner and wire load, the worst being ss_hot with doubled wires (45.7 ps). Almost all of the time is the slicer's clock to SR output, which stays within its 40 ps budget everywhere (39.3 ps at ss_hot with doubled wires), and the summer reaches its band 4.8 to 6.4 ps after the later SR output crosses 50 %. The I and Q paths and both polarities agree within 0.01 ps, because the two phases are identical and their loads match (the dummy E slicer on Q). Full scale adds 0.4 to 2.0 ps. Every run needed only one whole transient, and the deciding samples came to 9.5 to 10.8 mV. The previous sample of cases 1 to 4 came to 141 to 150 mV, and at full scale 120 to 142 mV, because the main pair runs out of current against a tap of about 100 mV.
+
+Before the latch changed, the same deck with junctions and the NAND latch gave the figures below (tt and ss_hot with `scripts/run_deck.sh benches/blocks/dfe_settle.sp CORNER`, the other cases with the leaf as it was swapped into the same deck, all on 2026-12-21, schematic). Without junctions the release run of 2026-12-20 had read 22.0 to 33.8 ps of settling and 18.5 to 30.7 ps of clock to SR output.
+
+| Corner | settle_ps, NAND latch | clock to SR output, NAND latch (ps) | settle_ps, doubled wires | clock to SR output, doubled wires (ps) |
+|---|---|---|---|---|
+| tt | 39.3 | 32.6 | 41.0 | 34.2 |
+| ss_hot | 51.8 | 45.2 | 54.8 | 48.2 |
+| ss_cold | 48.9 | 41.3 | 51.3 | 43.8 |
+| ff_cold | 31.7 | 25.2 | 32.7 | 26.2 |
+
+With its old 610 ps calibration run the deck stopped at ss_hot before printing a figure (doc/failures/dfe_settle-calibration-window.md), so every case but tt with single wires ran with the 690 ps run, which changes no figure of the cases.
 
 ## Not covered
 
-The deserialiser's inputs are not on di, dq and de, which carry the lane's wire capacitors only. Each is a 1-fin transmission gate, against the 48 gate fins of a tap pair on the same net. The crossed corners have not been run, and neither has the bench under signoff.
+The deserialiser's inputs are not on di, dq and de, which carry the lane's wire capacitors only. Each is a 1-fin transmission gate, against the 48 gate fins of a tap pair on the same net. The crossed corners have not been run since the junction geometry went in.

@@ -11,3 +11,5 @@ A first fix seeded the corner's operating point with the node voltages of the sa
 The lane never solves its operating point at the corner. `benches/lane.py` solves the same deck at 35 °C, where every corner's process has solved, writes every node voltage as a `.ic` line, and starts the corner's transient with `uic`. The bias nodes that settle over tens of nanoseconds (vbn, vcm_in and vcm_sum behind their decoupling capacitors, and the AC-coupled CTLE input on its 200 kΩ bias) are taken instead from an operating point of bias_gen alone at the corner, a four-device circuit that solves at once. The BSIM-CMG devices' internal nodes can't be reached by `.ic`, so they start at zero. The kick that this gives the CTLE input decays with its 41 ns corner, and the bench prints what is left at the first compared bit as `ctle_in_cm_error_mv`.
 
 A trial at ss_cold (30 UI, outside sign-off) started without error and left the CTLE input's common mode 6.0 mV below vcm_in after 1 ns.
+
+With junction geometry on every device that kick grew to 13 to 15 mV at tt, so the transient no longer uses `uic`. ngspice solves the initial point with every node held at its `.ic` value, which sets the internal nodes as well, and it solves at ss_cold because only those nodes are free (doc/failures/ctle_input-cm-error-junctions.md).
