@@ -25,6 +25,8 @@ Neither the calibration switches nor the divider needed a change. In the chip th
 
 | Lane (`signoff sim signoff/rx_lane.toml lane --corner CORNER --at wire_scale=1`, 2026-12-21, schematic) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| ctle_in_cm_error_mv | −2.51 | −2.80 | SSC_CM | FFC_CM |
-| ctle_in_mean_mv | 0.69 | 0.70 | SSC_MEAN | FFC_MEAN |
-| bit_errors of 160 | 0 | 0 | SSC_BE | FFC_BE |
+| ctle_in_cm_error_mv | −2.51 | −2.80 | −2.46 | −0.93 |
+| ctle_in_mean_mv | 0.69 | 0.70 | 0.68 | 0.77 |
+| bit_errors of 160 | 0 | 0 | 0 | 0 |
+
+These runs also carry the direct-drive SR latch of doc/failures/sa_slicer-sr-latch-junctions.md. Their ngspice CPU time (1076, 667, 597 and 1116 s) is no more than the release run's (1134, 769, 736 and 1178 s), so solving the initial point costs nothing that shows.
