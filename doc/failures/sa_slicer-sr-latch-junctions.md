@@ -27,3 +27,5 @@ Past about 12 fins of direct pull-down the StrongARM itself sets the delay, so m
 With the chosen latch, dfe_settle under `signoff sim signoff/rx_lane.toml dfe_settle --corner CORNER --at wire_scale=1` (2026-12-21, schematic) gives a clock to SR output of 26.0 ps at tt, 36.2 ps at ss_hot, 33.7 ps at ss_cold and 19.8 ps at ff_cold, and 39.3 ps at ss_hot with doubled wires, against 32.6, 45.2, 41.3, 25.2 and 48.2 ps with the NAND latch. The loop settles in 24.6 to 42.6 ps, 45.7 ps at ss_hot with doubled wires. doc/dfe_settle.md has every corner. The slicer clocks' edges are unchanged (13.7 ps at ss_hot, 14.0 ps with doubled wires), and the lane's energy at tt was 0.192 pJ/bit with the new latch (`signoff sim signoff/rx_lane.toml lane --corner tt --at wire_scale=1`, 2026-12-21), against 0.194 pJ/bit in the trial with junctions and the NAND latch.
 
 `benches/blocks/sa_slicer_tcq.sp` drives its slicers from a two-stage buffer of its own with 3 fF and 2 fF on q and qb. With junctions that buffer gives 16.2 ps edges at ss_hot, slower than clk_buf's 13.7 ps, and the deck reads 45.5 ps at ss_hot and 32.4 ps at tt with the new latch, against 58.1 and 41.0 ps with the NAND latch (`scripts/run_deck.sh benches/blocks/sa_slicer_tcq.sp CORNER`, 2026-12-21). It compares latches. The budget is held in dfe_settle, where clk_buf clocks the slicers and their outputs drive the real taps.
+
+The latch does not touch the StrongARM's threshold: slicer_mc at ss_hot gives 3.95 mV after trim, worst of 40 seeds (`signoff sim signoff/rx_lane.toml slicer_mc --corner ss_hot`, 2026-12-21, schematic), against 4.35 mV in the release run without junctions.
