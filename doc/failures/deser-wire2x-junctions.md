@@ -1,6 +1,6 @@
 # deser: no word at the slow corners with doubled wires and junctions
 
-With junction geometry on every device, the lane with doubled wires delivered no word. At ss_cold every data and err output stayed at 0 while word_clk ran, so 37 of the 80 bits that the bench could align were wrong, with an eye of 213.6 mV at the DFE summer outputs and no slicer error. At ss_hot the bench stopped on "err0 ... has no I sample", which is the same failure seen from the err side (`signoff sim signoff/rx_lane.toml lane --corner CORNER --at wire_scale=2`, 2026-12-21, schematic). With single wires the lane carried 160 bits without error at tt, ss_hot, ss_cold and ff_cold.
+With junction geometry on every device, the lane with doubled wires delivered no word. At ss_cold no data or err output moved after the first nanoseconds while word_clk ran, so 37 of the 80 bits that the bench could align were wrong, with an eye of 213.6 mV at the DFE summer outputs and no slicer error. At ss_hot the bench stopped on "err0 ... has no I sample", which is the same failure seen from the err side (`signoff sim signoff/rx_lane.toml lane --corner CORNER --at wire_scale=2`, 2026-12-21, schematic). With single wires the lane carried 160 bits without error at tt, ss_hot, ss_cold and ff_cold.
 
 ## What was run
 
@@ -8,8 +8,8 @@ With junction geometry on every device, the lane with doubled wires delivered no
 
 ## Cause
 
-Not found yet. The deserialiser and clk_div8 are built of 1-fin devices, on which junction capacitance and the doubled 0.3 fF wires weigh most, and the load path of des_1to8 already lost its race once at ss_hot with doubled wires (doc/failures/lane-ss-hot-wire2x-word-errors.md). The ld_i and ld_q pulses and the enable flops' nodes have not been looked at with junctions.
+In both deser_word runs word_clk, dck_i and dck_ib toggle normally, but ld_i never rises (it stays below 20 mV), so the I and E registers never load. ld_q rises once at the start and then stays high. The divider counts, and the failure is in the load pulse. Since doc/failures/lane-ss-hot-wire2x-word-errors.md, clk_div8's load flop samples the decode of state 0000 on dck_ib, half a cycle after the counter moves on dck_i, and that note named this half-cycle path as the only new one. clk_div8 is built of 1-fin devices, on which junction capacitance and the doubled 0.3 fF wires weigh most, so this path is the first suspect. Its nodes have not been looked at yet.
 
 ## Fix
 
-None yet. The first thing to try is the faster load path of doc/failures/lane-ss-hot-wire2x-word-errors.md (the ldb inverter from 2 to 6 fins, the load gates and the output inverters of r1 to r8 from 1 to 2 fins), which gave 0 errors in 264 bits at every corner and both wire loads before junctions, checked with deser_word at ss_hot and ss_cold with doubled wires and then in the lane. The rows that need the lane with doubled wires (eye_height_wire2x, stretch) cannot be read until then.
+None yet. The decode and the load flop of clk_div8 must be timed at ss_hot and ss_cold with doubled wires, with deser_word's ld_i_setup_ps and ld_i_hold_ps at every corner, and then the lane run again with doubled wires. The row that needs it (eye_height_wire2x, stretch) cannot be read until then.
