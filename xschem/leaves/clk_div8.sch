@@ -74,18 +74,18 @@ C {lab_pin.sym} 780 -1800 0 0 {name=l lab=ck_i}
 C {lab_pin.sym} 820 -1770 0 1 {name=l lab=as}
 C {lab_pin.sym} 820 -1800 0 1 {name=l lab=vss}
 T {slave TG, min} 770 -1870 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 -2000 0 0 {name=N11 model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 1000 -2000 0 0 {name=N11 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1020 -2030 0 1 {name=l lab=a}
 C {lab_pin.sym} 980 -2000 0 0 {name=l lab=as}
 C {lab_pin.sym} 1020 -1970 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 1020 -2000 0 1 {name=l lab=vdd}
-T {out inv, min, local load} 970 -2070 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 -1800 0 0 {name=N12 model=nmos_lvt l=20n nfin=1}
+T {out inv, 3 fins: a drives the 0000 decode, flop b and its keeper} 970 -2070 0 0 0.15 0.15 {}
+C {nfet.sym} 1000 -1800 0 0 {name=N12 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1020 -1830 0 1 {name=l lab=a}
 C {lab_pin.sym} 980 -1800 0 0 {name=l lab=as}
 C {lab_pin.sym} 1020 -1770 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1020 -1800 0 1 {name=l lab=vss}
-T {out inv, min, local load} 970 -1870 0 0 0.15 0.15 {}
+T {out inv, 3 fins: a drives the 0000 decode, flop b and its keeper} 970 -1870 0 0 0.15 0.15 {}
 C {pfet.sym} 1200 -2000 0 0 {name=N13 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1220 -2030 0 1 {name=l lab=na}
 C {lab_pin.sym} 1180 -2000 0 0 {name=l lab=a}
@@ -365,18 +365,18 @@ C {lab_pin.sym} 780 -600 0 0 {name=l lab=ck_i}
 C {lab_pin.sym} 820 -570 0 1 {name=l lab=es}
 C {lab_pin.sym} 820 -600 0 1 {name=l lab=vss}
 T {slave TG, min} 770 -670 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 -800 0 0 {name=N59 model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 1000 -800 0 0 {name=N59 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1020 -830 0 1 {name=l lab=e}
 C {lab_pin.sym} 980 -800 0 0 {name=l lab=es}
 C {lab_pin.sym} 1020 -770 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 1020 -800 0 1 {name=l lab=vdd}
-T {out inv, min, local load} 970 -870 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 -600 0 0 {name=N60 model=nmos_lvt l=20n nfin=1}
+T {out inv, 3 fins: e drives the 0000 decode, the next-state gate and its keeper} 970 -870 0 0 0.15 0.15 {}
+C {nfet.sym} 1000 -600 0 0 {name=N60 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1020 -630 0 1 {name=l lab=e}
 C {lab_pin.sym} 980 -600 0 0 {name=l lab=es}
 C {lab_pin.sym} 1020 -570 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1020 -600 0 1 {name=l lab=vss}
-T {out inv, min, local load} 970 -670 0 0 0.15 0.15 {}
+T {out inv, 3 fins: e drives the 0000 decode, the next-state gate and its keeper} 970 -670 0 0 0.15 0.15 {}
 C {pfet.sym} 1200 -800 0 0 {name=N61 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1220 -830 0 1 {name=l lab=ne}
 C {lab_pin.sym} 1180 -800 0 0 {name=l lab=e}
@@ -403,30 +403,30 @@ C {lab_pin.sym} 1420 -600 0 1 {name=l lab=vss}
 T {feedback TG, min} 1370 -670 0 0 0.15 0.15 {}
 T {load flop on IB: ld_i rises a whole cycle before the IB edge that loads I and E, and falls just after it} -100 -500 0 0 0.2 0.2 {}
 T {The decode of state 0000 reaches this flop half a cycle after the count changes. We accept that half-cycle path so that ld_i opens a whole cycle, not half of one, before the loading edge.} -100 -470 0 0 0.15 0.15 {}
-C {pfet.sym} 0 -400 0 0 {name=N65 model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 0 -400 0 0 {name=N65 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 -430 0 1 {name=l lab=ldd}
 C {lab_pin.sym} -20 -400 0 0 {name=l lab=ck_ib}
 C {lab_pin.sym} 20 -370 0 1 {name=l lab=im}
 C {lab_pin.sym} 20 -400 0 1 {name=l lab=vdd}
-T {input TG, min} -30 -470 0 0 0.15 0.15 {}
-C {nfet.sym} 0 -200 0 0 {name=N66 model=nmos_lvt l=20n nfin=1}
+T {input TG, 2 fins: ldd must settle in im half a cycle after the count} -30 -470 0 0 0.15 0.15 {}
+C {nfet.sym} 0 -200 0 0 {name=N66 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 -230 0 1 {name=l lab=ldd}
 C {lab_pin.sym} -20 -200 0 0 {name=l lab=ck_i}
 C {lab_pin.sym} 20 -170 0 1 {name=l lab=im}
 C {lab_pin.sym} 20 -200 0 1 {name=l lab=vss}
-T {input TG, min} -30 -270 0 0 0.15 0.15 {}
-C {pfet.sym} 200 -400 0 0 {name=N67 model=pmos_lvt l=20n nfin=1}
+T {input TG, 2 fins: ldd must settle in im half a cycle after the count} -30 -270 0 0 0.15 0.15 {}
+C {pfet.sym} 200 -400 0 0 {name=N67 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 220 -430 0 1 {name=l lab=imb}
 C {lab_pin.sym} 180 -400 0 0 {name=l lab=im}
 C {lab_pin.sym} 220 -370 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 220 -400 0 1 {name=l lab=vdd}
-T {master inv, min} 170 -470 0 0 0.15 0.15 {}
-C {nfet.sym} 200 -200 0 0 {name=N68 model=nmos_lvt l=20n nfin=1}
+T {master inv, 2 fins: is carries the 4-fin ld_i driver} 170 -470 0 0 0.15 0.15 {}
+C {nfet.sym} 200 -200 0 0 {name=N68 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 220 -230 0 1 {name=l lab=imb}
 C {lab_pin.sym} 180 -200 0 0 {name=l lab=im}
 C {lab_pin.sym} 220 -170 0 1 {name=l lab=vss}
 C {lab_pin.sym} 220 -200 0 1 {name=l lab=vss}
-T {master inv, min} 170 -270 0 0 0.15 0.15 {}
+T {master inv, 2 fins: is carries the 4-fin ld_i driver} 170 -270 0 0 0.15 0.15 {}
 C {pfet.sym} 400 -400 0 0 {name=N69 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 420 -430 0 1 {name=l lab=imf}
 C {lab_pin.sym} 380 -400 0 0 {name=l lab=imb}
@@ -451,18 +451,18 @@ C {lab_pin.sym} 580 -200 0 0 {name=l lab=ck_ib}
 C {lab_pin.sym} 620 -170 0 1 {name=l lab=im}
 C {lab_pin.sym} 620 -200 0 1 {name=l lab=vss}
 T {feedback TG, min} 570 -270 0 0 0.15 0.15 {}
-C {pfet.sym} 800 -400 0 0 {name=N73 model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 800 -400 0 0 {name=N73 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 820 -430 0 1 {name=l lab=imb}
 C {lab_pin.sym} 780 -400 0 0 {name=l lab=ck_i}
 C {lab_pin.sym} 820 -370 0 1 {name=l lab=is}
 C {lab_pin.sym} 820 -400 0 1 {name=l lab=vdd}
-T {slave TG, min} 770 -470 0 0 0.15 0.15 {}
-C {nfet.sym} 800 -200 0 0 {name=N74 model=nmos_lvt l=20n nfin=1}
+T {slave TG, 2 fins: ld_i must fall half a cycle before the ld_q flop samples it} 770 -470 0 0 0.15 0.15 {}
+C {nfet.sym} 800 -200 0 0 {name=N74 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 820 -230 0 1 {name=l lab=imb}
 C {lab_pin.sym} 780 -200 0 0 {name=l lab=ck_ib}
 C {lab_pin.sym} 820 -170 0 1 {name=l lab=is}
 C {lab_pin.sym} 820 -200 0 1 {name=l lab=vss}
-T {slave TG, min} 770 -270 0 0 0.15 0.15 {}
+T {slave TG, 2 fins: ld_i must fall half a cycle before the ld_q flop samples it} 770 -270 0 0 0.15 0.15 {}
 C {pfet.sym} 1000 -400 0 0 {name=N75 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1020 -430 0 1 {name=l lab=ld_i}
 C {lab_pin.sym} 980 -400 0 0 {name=l lab=is}
@@ -730,30 +730,30 @@ C {lab_pin.sym} 380 1000 0 0 {name=l lab=e}
 C {lab_pin.sym} 420 1030 0 1 {name=l lab=vss}
 C {lab_pin.sym} 420 1000 0 1 {name=l lab=vss}
 T {min, single pull-down} 370 930 0 0 0.15 0.15 {}
-C {pfet.sym} 600 800 0 0 {name=N119 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 600 800 0 0 {name=N119 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 620 770 0 1 {name=l lab=pn}
 C {lab_pin.sym} 580 800 0 0 {name=l lab=a}
 C {lab_pin.sym} 620 830 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 620 800 0 1 {name=l lab=vdd}
-T {2 fins, series pull-up} 570 730 0 0 0.15 0.15 {}
-C {pfet.sym} 800 800 0 0 {name=N120 model=pmos_lvt l=20n nfin=2}
+T {4 fins, series pull-up: ldd rises on the half-cycle path} 570 730 0 0 0.15 0.15 {}
+C {pfet.sym} 800 800 0 0 {name=N120 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 820 770 0 1 {name=l lab=ldd}
 C {lab_pin.sym} 780 800 0 0 {name=l lab=e}
 C {lab_pin.sym} 820 830 0 1 {name=l lab=pn}
 C {lab_pin.sym} 820 800 0 1 {name=l lab=vdd}
-T {2 fins, series pull-up} 770 730 0 0 0.15 0.15 {}
-C {nfet.sym} 600 1000 0 0 {name=N121 model=nmos_lvt l=20n nfin=1}
+T {4 fins, series pull-up: ldd rises on the half-cycle path} 770 730 0 0 0.15 0.15 {}
+C {nfet.sym} 600 1000 0 0 {name=N121 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 620 970 0 1 {name=l lab=ldd}
 C {lab_pin.sym} 580 1000 0 0 {name=l lab=a}
 C {lab_pin.sym} 620 1030 0 1 {name=l lab=vss}
 C {lab_pin.sym} 620 1000 0 1 {name=l lab=vss}
-T {min, single pull-down} 570 930 0 0 0.15 0.15 {}
-C {nfet.sym} 800 1000 0 0 {name=N122 model=nmos_lvt l=20n nfin=1}
+T {2 fins: ldd falls on the half-cycle path} 570 930 0 0 0.15 0.15 {}
+C {nfet.sym} 800 1000 0 0 {name=N122 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 820 970 0 1 {name=l lab=ldd}
 C {lab_pin.sym} 780 1000 0 0 {name=l lab=e}
 C {lab_pin.sym} 820 1030 0 1 {name=l lab=vss}
 C {lab_pin.sym} 820 1000 0 1 {name=l lab=vss}
-T {min, single pull-down} 770 930 0 0 0.15 0.15 {}
+T {2 fins: ldd falls on the half-cycle path} 770 930 0 0 0.15 0.15 {}
 T {wire load on every local net} -100 1200 0 0 0.2 0.2 {}
 C {capa.sym} 0 1300 0 0 {name=C1 value="\{0.15f*wire_scale*cap_scale\}" m=1}
 C {lab_pin.sym} 0 1270 0 0 {name=l lab=am}
