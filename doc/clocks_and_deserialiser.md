@@ -18,7 +18,9 @@ des_1to8 is an eight-stage shift register (r1 to r8, r8 the oldest bit) with eig
 
 clk_div8 counts on dck_i with a four-flop Johnson counter and decodes state 0000. Its load flop samples that decode on dck_ib, so ld_i rises one whole cycle before the dck_ib edge that loads I and E and falls just after that edge. ld_q is ld_i taken again on dck_i, so the Q register loads on the dck_i edge 80 ps later, and each odd bit of the word is the Q sample taken one UI after the even bit below it. word_clk rises four I cycles after the load.
 
-For example, at ss_hot with doubled wires ld_i rises 128.7 ps before its loading edge and falls 33.1 ps after it, while the enable flops' outputs move at most 33.5 ps after the same edge. ld thus falls together with the registers' own outputs, and its hold is the same race that every shift stage already wins. The only half-cycle path that the load adds is from the counter (on dck_i) to the load flop (on dck_ib).
+For example, at ss_hot with doubled wires ld_i rises 130.6 ps before its loading edge and falls 30.3 ps after it, while the enable flops' outputs move at most 43.2 ps after the same edge. ld thus falls together with the registers' own outputs, and its hold is the same race that every shift stage already wins. The load has two half-cycle paths, from the counter (on dck_i) to the load flop (on dck_ib) and from the load flop to the ld_q flop (on dck_i).
+
+These two paths set the sizes of the decode and the load flops. The load flop's master is open while dck_i is high, so the decode of state 0000 (ldd) must settle in it within half a cycle of the count edge, and ld_i must fall well before the dck_i edge on which the ld_q flop samples it, 80 ps after the dck_ib edge that ends the load. With junction capacitance and doubled wires, 1-fin devices were too slow on both paths at ss_hot and ss_cold (doc/failures/deser-wire2x-junctions.md), so the output inverters of flops a and e have 3 fins, the decode NOR 4-fin series pull-ups and 2-fin pull-downs, and the load flop a 2-fin input gate, master inverter and slave gate. At ss_hot with doubled wires ldd now rises about 33 ps before the closing dck_ib edge, and ld_i falls about 48 ps before the ld_q flop's edge.
 
 Until this change ld_i came from a flop on dck_i and rose only about 55 ps before the loading edge, and at ss_hot with doubled wires the enable flops lost ones (doc/failures/lane-ss-hot-wire2x-word-errors.md). The slicer chains had two stages, the second of 7 fins, whose edges rose in 26 ps at tt and 35 ps at ss_hot at the real load (doc/failures/clk_buf-slow-slicer-edges.md).
 
@@ -47,19 +49,19 @@ Clock buffer, printed by `scripts/run_deck.sh benches/blocks/clk_buf.sp CORNER` 
 
 The edge stays within 15 ps at every corner and wire load, not only at ss_hot, and duty-cycle error and skew stay under 1 ps. clk_buf takes 0.16 mW at tt of the clocks' 1.5 mW.
 
-Word check and load timing, printed by `.venv/bin/python benches/blocks/deser_word.py CORNER`:
+Word check and load timing, printed by `.venv/bin/python benches/blocks/deser_word.py CORNER` on 2026-12-21 with junction geometry on every device and the clk_div8 sizes above:
 
 | Corner | bit errors / bits | ld_i before / after its edge (ps) | ld_q before / after its edge (ps) | enable-flop clock to output, worst (ps) | latency (ps) |
 |---|---|---|---|---|---|
-| tt | 0 / 264 | 140.4 / 19.2 | 142.4 / 18.1 | 21.0 | 2052 |
-| ss_hot | 0 / 264 | 134.6 / 26.1 | 136.9 / 24.6 | 29.0 | 2072 |
-| ss_cold | 0 / 264 | 136.5 / 23.7 | 138.7 / 22.3 | 26.4 | 2065 |
-| ff_cold | 0 / 264 | 143.9 / 15.3 | 145.9 / 14.4 | 16.2 | 2040 |
-| tt, doubled wires | 0 / 264 | 137.2 / 22.5 | 138.8 / 21.7 | 23.8 | 2064 |
-| ss_hot, doubled wires | 0 / 264 | 128.7 / 33.1 | 131.3 / 30.5 | 33.5 | 2092 |
-| ss_cold, doubled wires | 0 / 264 | 131.6 / 29.0 | 133.4 / 27.8 | 30.7 | 2084 |
-| ff_cold, doubled wires | 0 / 264 | 141.9 / 17.3 | 143.5 / 16.7 | 17.9 | 2048 |
+| tt | not run | | | | |
+| ss_hot | not run | | | | |
+| ss_cold | not run | | | | |
+| ff_cold | 0 / 264 | 145.2 / 13.9 | 142.1 / 18.0 | 20.5 | 2048 |
+| tt, doubled wires | not run | | | | |
+| ss_hot, doubled wires | 0 / 264 | 130.6 / 30.3 | 123.6 / 38.8 | 43.2 | 2269 |
+| ss_cold, doubled wires | 0 / 264 | 133.7 / 26.2 | 126.4 / 35.0 | 39.3 | 2260 |
+| ff_cold, doubled wires | not run | | | | |
 
-Every run delivered all 264 bits right, and ld_i and ld_q open at least 128 ps before their loading edges.
+Every run delivered all 264 bits right, and ld_i and ld_q open at least 123 ps before their loading edges. The shortest hold is that of ld_i at ff_cold, where ld falls before the enable flops' outputs move. A row marked "not run" was not rerun after the change.
 
-`make -j2 clk_buf_bench deser_word_bench` runs both at all eight corners and wire loads and prints the main figures. The lane itself was not rerun with these changes, and `benches/blocks/des_margin.sp` (the first register stage's setup and hold) was not rerun with the new slicer chains, whose delay from ckp moved by under 0.6 ps.
+`make -j2 clk_buf_bench deser_word_bench` runs both at all eight corners and wire loads and prints the main figures. With these sizes the lane at ss_hot with doubled wires carried 160 bits without error, with an eye of 141.9 mV (`signoff sim signoff/rx_lane.toml lane --corner ss_hot --at wire_scale=2`, schematic, 2026-12-21, figures in doc/failures/deser-wire2x-junctions.md). The lane at the other corners was not rerun with them, and `benches/blocks/des_margin.sp` (the first register stage's setup and hold) was not rerun with the new slicer chains, whose delay from ckp moved by under 0.6 ps.
