@@ -54,10 +54,10 @@ Word check and load timing, printed by `.venv/bin/python benches/blocks/deser_wo
 | Corner | bit errors / bits | ld_i before / after its edge (ps) | ld_q before / after its edge (ps) | enable-flop clock to output, worst (ps) | latency (ps) |
 |---|---|---|---|---|---|
 | tt | not run | | | | |
-| ss_hot | not run | | | | |
+| ss_hot | 0 / 264 | 135.1 / 24.7 | 129.6 / 32.3 | 38.1 | 2093 |
 | ss_cold | not run | | | | |
 | ff_cold | 0 / 264 | 145.2 / 13.9 | 142.1 / 18.0 | 20.5 | 2048 |
-| tt, doubled wires | not run | | | | |
+| tt, doubled wires | 0 / 264 | 139.3 / 20.0 | 133.8 / 26.8 | 29.8 | 2077 |
 | ss_hot, doubled wires | 0 / 264 | 130.6 / 30.3 | 123.6 / 38.8 | 43.2 | 2269 |
 | ss_cold, doubled wires | 0 / 264 | 133.7 / 26.2 | 126.4 / 35.0 | 39.3 | 2260 |
 | ff_cold, doubled wires | not run | | | | |
