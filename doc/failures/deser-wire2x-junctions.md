@@ -46,7 +46,7 @@ No node was added and the logic is unchanged, so the start-up without reset and 
 |---|---|---|---|---|---|
 | tt | not run | | | | |
 | ss_hot | 0 / 264 | 135.1 / 24.7 | 129.6 / 32.3 | 38.1 | 2093 |
-| ss_cold | not run | | | | |
+| ss_cold | 0 / 264 | 137.2 / 22.4 | 131.7 / 29.6 | 34.9 | 2082 |
 | ff_cold | 0 / 264 | 145.2 / 13.9 | 142.1 / 18.0 | 20.5 | 2048 |
 | tt, doubled wires | 0 / 264 | 139.3 / 20.0 | 133.8 / 26.8 | 29.8 | 2077 |
 | ss_hot, doubled wires | 0 / 264 | 130.6 / 30.3 | 123.6 / 38.8 | 43.2 | 2269 |
