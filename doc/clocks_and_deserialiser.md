@@ -53,15 +53,15 @@ Word check and load timing, printed by `.venv/bin/python benches/blocks/deser_wo
 
 | Corner | bit errors / bits | ld_i before / after its edge (ps) | ld_q before / after its edge (ps) | enable-flop clock to output, worst (ps) | latency (ps) |
 |---|---|---|---|---|---|
-| tt | not run | | | | |
+| tt | 0 / 264 | 141.4 / 17.9 | 137.3 / 23.3 | 27.2 | 2064 |
 | ss_hot | 0 / 264 | 135.1 / 24.7 | 129.6 / 32.3 | 38.1 | 2093 |
 | ss_cold | 0 / 264 | 137.2 / 22.4 | 131.7 / 29.6 | 34.9 | 2082 |
 | ff_cold | 0 / 264 | 145.2 / 13.9 | 142.1 / 18.0 | 20.5 | 2048 |
 | tt, doubled wires | 0 / 264 | 139.3 / 20.0 | 133.8 / 26.8 | 29.8 | 2077 |
 | ss_hot, doubled wires | 0 / 264 | 130.6 / 30.3 | 123.6 / 38.8 | 43.2 | 2269 |
 | ss_cold, doubled wires | 0 / 264 | 133.7 / 26.2 | 126.4 / 35.0 | 39.3 | 2260 |
-| ff_cold, doubled wires | not run | | | | |
+| ff_cold, doubled wires | 0 / 264 | 143.9 / 15.2 | 139.8 / 20.2 | 22.1 | 2056 |
 
-Every run delivered all 264 bits right, and ld_i and ld_q open at least 123 ps before their loading edges. The shortest hold is that of ld_i at ff_cold, where ld falls before the enable flops' outputs move. A row marked "not run" was not rerun after the change.
+Every run delivered all 264 bits right, and ld_i and ld_q open at least 123 ps before their loading edges. The shortest hold is that of ld_i at ff_cold, where ld falls before the enable flops' outputs move.
 
 `make -j2 clk_buf_bench deser_word_bench` runs both at all eight corners and wire loads and prints the main figures. With these sizes the lane at ss_hot with doubled wires carried 160 bits without error, with an eye of 141.9 mV (`signoff sim signoff/rx_lane.toml lane --corner ss_hot --at wire_scale=2`, schematic, 2026-12-21, figures in doc/failures/deser-wire2x-junctions.md). The lane at the other corners was not rerun with them, and `benches/blocks/des_margin.sp` (the first register stage's setup and hold) was not rerun with the new slicer chains, whose delay from ckp moved by under 0.6 ps.

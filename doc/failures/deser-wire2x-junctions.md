@@ -44,14 +44,14 @@ No node was added and the logic is unchanged, so the start-up without reset and 
 
 | Corner | bit errors / bits | ld_i setup / hold (ps) | ld_q setup / hold (ps) | enable-flop clock to output, worst (ps) | latency (ps) |
 |---|---|---|---|---|---|
-| tt | not run | | | | |
+| tt | 0 / 264 | 141.4 / 17.9 | 137.3 / 23.3 | 27.2 | 2064 |
 | ss_hot | 0 / 264 | 135.1 / 24.7 | 129.6 / 32.3 | 38.1 | 2093 |
 | ss_cold | 0 / 264 | 137.2 / 22.4 | 131.7 / 29.6 | 34.9 | 2082 |
 | ff_cold | 0 / 264 | 145.2 / 13.9 | 142.1 / 18.0 | 20.5 | 2048 |
 | tt, doubled wires | 0 / 264 | 139.3 / 20.0 | 133.8 / 26.8 | 29.8 | 2077 |
 | ss_hot, doubled wires | 0 / 264 | 130.6 / 30.3 | 123.6 / 38.8 | 43.2 | 2269 |
 | ss_cold, doubled wires | 0 / 264 | 133.7 / 26.2 | 126.4 / 35.0 | 39.3 | 2260 |
-| ff_cold, doubled wires | not run | | | | |
+| ff_cold, doubled wires | 0 / 264 | 143.9 / 15.2 | 139.8 / 20.2 | 22.1 | 2056 |
 
 The lane at ss_hot with doubled wires (`signoff sim signoff/rx_lane.toml lane --corner ss_hot --at wire_scale=2`, schematic, 2026-12-21) now carries every word:
 
