@@ -119,7 +119,7 @@ Review of the first lane
    * - L1
      - high
      - The lane's DC operating point at ss_cold solved on one machine and not on another, so the CI run ended SIGNOFF FAIL there.
-     - No operating point at the corner: the transient starts with ``uic`` from the same deck solved at 35 °C, with the slow bias nodes from bias_gen solved alone at the corner (doc/failures/lane-ss-cold-operating-point.md).
+     - No operating point at the corner: the transient starts from the same deck solved at 35 °C, with the slow bias nodes from bias_gen solved alone at the corner. Every node is held at that value while ngspice solves only the devices' internal nodes (doc/failures/lane-ss-cold-operating-point.md, doc/failures/ctle_input-cm-error-junctions.md).
      - Bench lane at every corner and both wire loads (covered: the release run of 2026-12-20 started every corner and ss_hot and ss_cold with doubled wires with no operating point at the corner, and so does the CI run).
    * - L2
      - medium-high

@@ -2,6 +2,8 @@
 
 Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout) or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. The release run of 2026-12-20 (`signoff run signoff/rx_lane.toml --release`) met every locked row and caught every fault, and ended in SIGNOFF FAIL on a pending row that nothing failed under, which was then removed (doc/release.md). The CI run that followed on the same design ended in SIGNOFF PASS. Two of the project's own checks, which signoff does not judge, stay open in `signoff/pending` (below). Unless a section says otherwise, the figures come from the release run.
 
+Every device carries junction geometry, from the kit's design rule manual (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4: fin pitch 27 nm, gate pitch 54 nm and gate width 20 nm, so 34 nm of source and drain between gates): asej = adej = nfin · 27 nm · 34 nm and psej = pdej = 2 (nfin · 27 nm + 34 nm), written once in the device symbols. The kit's model cards leave the junction section empty, so BSIM-CMG's default junction coefficients apply.
+
 Every locked row at every corner, with its source, is in doc/rows.md (generated from the run by `make rows-table`).
 
 ## What it is
@@ -154,7 +156,7 @@ The transfer bows upwards towards both ends (at tt, about 2.2 mV a step from cod
 
 ## Model
 
-The statistical eye is taken at the trained codes, with one-tap DFE, at the aggressor's worst skew over one UI (16 steps). Its assumptions: random jitter 0.5 ps rms, dual-Dirac deterministic jitter 4 ps peak to peak, and the input noise that `.noise` gives at the corner and code, integrated from 10 MHz to 40 GHz at the DFE summer output. The error rate it gives is an estimate from those assumptions, not a measurement. Same signoff run as the lane table above (the model bench gave the same figures at the four corners).
+The statistical eye is taken at the trained codes, with the DFE tap's own waveform in time from characterisation (doc/model.md), at the aggressor's worst skew over one UI (16 steps). Its assumptions: random jitter 0.5 ps rms, dual-Dirac deterministic jitter 4 ps peak to peak, and the input noise that `.noise` gives at the corner and code, integrated from 10 MHz to 40 GHz at the DFE summer output. The error rate it gives is an estimate from those assumptions, not a measurement. Its eye height is the full vertical opening at 1e-12 on each rail, with no one-half weighting for the probability of a 1, read at the centre of the jittered eye, and it is negative when the eye is closed. Same signoff run as the lane table above (the model bench gave the same figures at the four corners).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot 2× wires | ss_cold 2× wires |
 |---|---|---|---|---|---|---|---|
