@@ -11,27 +11,39 @@ import tempfile
 from benches.blocks.slicer_threshold import code_bits, write_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CODES = list(range(-63, 64))
-GROUPS = {"positive": list(range(0, 64)), "negative": list(range(-1, -64, -1))}
+TOP = 127
+MAGNITUDE_BITS = 7
+CODES = list(range(-TOP, TOP + 1))
+ORDER = list(range(0, TOP + 1)) + list(range(-1, -TOP - 1, -1))
 
-# clock timing of sa_slicer_threshold.sp: rising source edges at 92.5 ps + k * 160 ps
+# clock timing of sa_slicer_threshold.sp: rising source edges at 92.5 ps + k * 160 ps.
+# Codes and levels change at the start of reset, 195 ps + k * 160 ps. Changed 30 ps before the
+# rising edge instead, the first cycle's threshold was off by a millivolt or more.
 PERIOD = 160e-12
-FIRST_CHANGE = 225e-12
-EDGE_DELAY = 35e-12
-SPLIT_DELAYS_PS = [60, 55, 50, 45, 40, 35, 30, 25, 20, 15]
+FIRST_CHANGE = 195e-12
+EDGE_DELAY = 65e-12
+SPLIT_DELAYS_PS = [70, 65, 60, 55, 50, 45, 40, 35, 30, 25, 20, 15]
 
 NOMINAL_STEP_MV = 2.4
-PRIME_MV = 3.0
+PRIME_MV = 20.0
 PRIME_TRIES = 4
 PROBE_LOW_MV = 0.3
 PROBE_HIGH_MV = 0.1
+REFINE_MV = 0.08
+QUICK_WINDOW_MV = 0.2
+SLOPE_SPAN_MV = 0.08
+REFINE_TRIES = 4
+REACH_MV = 1.5
+PRIME_CYCLES = 1
+MAX_STEP_PS = 2
 BRACKET_MV = 0.05
 COARSE_MV = 1.0
 LINEAR_LIMIT = 0.15
-WARMUP_ROUNDS = 8
+WARMUP_ROUNDS = 10
 COARSE_TRIES = 10
 BRACKET_STEPS = 24
-CYCLES_PER_CODE = 3 * COARSE_TRIES + (PRIME_TRIES + 1) * BRACKET_STEPS
+CYCLES_PER_CODE = (1 + REFINE_TRIES * (1 + PRIME_CYCLES) + PRIME_CYCLES + 3 * COARSE_TRIES
+                   + (PRIME_CYCLES * PRIME_TRIES + 1) * BRACKET_STEPS)
 
 LOG_PROBLEM = re.compile(r"^\s*error\b|fatal|timestep too small|aborted|no such vector|syntax error|failed",
                          re.I | re.M)
@@ -77,6 +89,9 @@ def probe_pair():
   let root = center - {PROBE_HIGH_MV * 1e-3:.4e} - split{delay} * {spacing:.4e} / (split{delay} - first{delay})
   let linear = {delay}
 end""")
+        lines.append(f"""if (abs(first{delay}) lt {LINEAR_LIMIT}) and (abs(split{delay}) lt {LINEAR_LIMIT}) and (split{delay} gt first{delay})
+  let slope{delay} = (split{delay} - first{delay}) / {spacing:.4e}
+end""")
     # nothing linear: a coarse step towards the threshold, doubled while the decision holds
     lines.append(f"""if linear eq 0
   if (decision * coarse_sign) gt 0
@@ -92,8 +107,9 @@ end""")
     return "\n".join(lines) + "\n"
 
 
-def code_block(code, vdd, first):
-    bits = code_bits(code, 6)
+def code_block(code, vdd, first, guess, bracket):
+    """Control lines that find one code's threshold from a guess (a nutmeg expression)."""
+    bits = code_bits(code, MAGNITUDE_BITS)
     lines = [f"* code {code}"]
     lines += [f"alter vmg{k} = {bit * vdd:.4f}" for k, bit in enumerate(bits)]
     lines.append(f"let coarse = {2 * COARSE_MV * 1e-3:.4e}\nlet coarse_sign = 0")
@@ -101,9 +117,74 @@ def code_block(code, vdd, first):
         lines.append(f"let center = {code * NOMINAL_STEP_MV * 1e-3:.4e}")
         lines.append(f"repeat {WARMUP_ROUNDS}\n{probe_pair()}end")
     else:
-        lines.append("let center = last + mean_step")
+        lines.append(f"let center = {guess}")
 
-    lines.append(f"""let tries = 0
+    # Quick: one cycle just below the guess, then cycles just below the last root until one
+    # lands within QUICK_WINDOW_MV of its own root. Each root comes from the split at the
+    # latest delay still small, through that delay's slope. Close to the threshold that delay
+    # is late, where the split's own offset is small (at 40 ps and earlier it moves the root by
+    # 0.1 to 1 mV). Slopes are taken wherever two cycles of a code stay small at one delay.
+    lines += [cycle(f"center - {PROBE_HIGH_MV * 1e-3:.4e}")]
+    lines += [f"let first{delay} = split{delay}" for delay in SPLIT_DELAYS_PS]
+    lines += ["let first_level = level", "let first_decision = decision", "let quick = 0"]
+    lines += [root_lines("first", "first_delay")]
+    lines.append(f"""if first_delay gt 0
+  let center = root
+end
+let refines = 0
+while refines lt {REFINE_TRIES}
+if decision gt 0
+{cycle(f"center - {PRIME_MV * 1e-3:.4e}") * PRIME_CYCLES}end
+{cycle(f"center - {REFINE_MV * 1e-3:.4e}")}{root_lines("split", "quick")}""")
+    for delay in SPLIT_DELAYS_PS:
+        lines.append(f"""if (abs(first{delay}) lt {LINEAR_LIMIT}) and (abs(split{delay}) lt {LINEAR_LIMIT}) and (abs(level - first_level) gt {SLOPE_SPAN_MV * 1e-3:.4e})
+  if ((split{delay} - first{delay}) / (level - first_level)) gt 0
+    let slope{delay} = (split{delay} - first{delay}) / (level - first_level)
+  end
+end""")
+    lines.append(f"""if (quick gt 0) and (abs(root - level) lt {QUICK_WINDOW_MV * 1e-3:.4e})
+  break
+end
+let refound = quick
+let quick = 0
+if refound gt 0
+  let center = root
+end
+let refines = refines + 1
+end""")
+    if bracket:
+        lines.append("let quick = 0")
+    lines.append(f"""if quick gt 0
+  let center = root
+  echo "margin_threshold {code} $&center"
+  echo "margin_search {code} quick $&first_delay $&quick $&refines"
+else
+echo "margin_quick_missed {code} $&quick $&root $&level"
+{full_search(code)}
+end""")
+    lines.append(f"""if decision gt 0
+{cycle(f"center - {PRIME_MV * 1e-3:.4e}") * PRIME_CYCLES}end""")
+    return "\n".join(lines)
+
+
+def root_lines(name, found):
+    """Root from the splits in vectors NAME<delay> at the latest delay still small, through
+    that delay's slope; FOUND is left at that delay, or 0. A root further than REACH_MV from
+    the level is not taken."""
+    lines = [f"let {found} = 0"]
+    for delay in SPLIT_DELAYS_PS:
+        lines.append(f"""if ({found} eq 0) and (abs({name}{delay}) lt {LINEAR_LIMIT}) and (slope{delay} gt 0)
+  if abs({name}{delay} / slope{delay}) lt {REACH_MV * 1e-3:.4e}
+    let root = level - {name}{delay} / slope{delay}
+    let {found} = {delay}
+  end
+end""")
+    return "\n".join(lines)
+
+
+def full_search(code):
+    """Settle, secant root, then decisions either side of it down to BRACKET_MV."""
+    lines = [f"""let tries = 0
 while tries lt {COARSE_TRIES}
 {probe_pair()}if linear gt 0
   break
@@ -129,7 +210,7 @@ if (settle_decision lt 0) and (first_decision gt 0)
   let high = level - {(PROBE_LOW_MV - PROBE_HIGH_MV) * 1e-3:.4e}
 end
 let last_decision = decision
-let window = center""")
+let window = center"""]
 
     # Test either side of the root, widen until bracketed, then halve. Every decision that
     # counts follows a 0 (a prime after each 1), because the latch remembers the last decision.
@@ -145,7 +226,7 @@ end
 if last_decision gt 0
 let depth = {PRIME_MV * 1e-3:.4e}
 repeat {PRIME_TRIES}
-{cycle("window - depth")}if decision lt 0
+{cycle("window - depth") * PRIME_CYCLES}if decision lt 0
   break
 end
 let depth = depth * 2
@@ -200,43 +281,77 @@ end
 if found gt 0
   let center = (low + high) / 2
   echo "margin_threshold {code} $&center"
-  echo "margin_search {code} $&tries $&steps $&linear $&root"
+  echo "margin_search {code} full $&tries $&steps $&linear"
 else
   echo "margin_unresolved {code}"
 end""")
     return "\n".join(lines)
 
 
-def group_control(codes, vdd, stop_time):
-    """The .control section that finds every code of one group in a single transient."""
-    step_sign = 1 if codes[-1] > codes[0] else -1
+def runs_of(codes):
+    """Split a code order into runs that each start with a warm-up: at the start and wherever
+    the sign flips, since the newly selected side's gate line charges from zero."""
+    runs = []
+    for code in codes:
+        if runs and (code < 0) == (runs[-1][-1] < 0):
+            runs[-1].append(code)
+        else:
+            runs.append([code])
+    return runs
+
+
+def trailing_zeros(magnitude):
+    return (magnitude & -magnitude).bit_length() - 1
+
+
+def search_control(codes, vdd, stop_time, bracket=False):
+    """The .control section that finds every code in one transient.
+
+    A step's guess is the last step that toggled the same bits (the same trailing zeros of the
+    magnitude), moved by the change in the mean step since then, so the guess follows both the
+    DAC's bit weights and its bow."""
     parts = [".control",
              "save v(q) v(qb) v(xdut.outp) v(xdut.outn)",
              f"stop when time > {FIRST_CHANGE:.4e}",
-             f"tran 2p {stop_time:.4e}",
+             f"tran {MAX_STEP_PS}p {stop_time:.4e}",
              f"let tnext = {FIRST_CHANGE:.4e}",
-             f"let mean_step = {step_sign * NOMINAL_STEP_MV * 1e-3:.4e}",
-             "let decision = 0"]
-    for index, code in enumerate(codes):
-        parts.append(code_block(code, vdd, index == 0))
-        # guess from the mean of the last four steps, which follows the DAC's bow
-        if index == 0:
-            parts.append("let first = center")
-        elif index < 4:
-            parts.append(f"let mean_step = (center - first) / {index}")
-        else:
-            parts.append("let mean_step = (center - back3) / 4")
-        if index >= 2:
-            parts.append("let back3 = back2")
-        if index >= 1:
-            parts.append("let back2 = back1")
-        parts.append("let back1 = last" if index else "let back1 = center")
-        parts.append("let last = center")
+             "let decision = 0", "let root = 0"]
+    parts += [f"let slope{delay} = 0" for delay in SPLIT_DELAYS_PS]
+    for run in runs_of(codes):
+        step_sign = 1 if run[-1] >= run[0] else -1
+        parts.append(f"let mean_step = {step_sign * NOMINAL_STEP_MV * 1e-3:.4e}")
+        seen = set()
+        for index, code in enumerate(run):
+            adjacent = index > 0 and abs(code - run[index - 1]) == 1
+            kind = trailing_zeros(abs(code)) if code else None
+            if index == 0:
+                guess = None
+            elif adjacent and kind in seen:
+                guess = f"last + step{kind} + mean_step - mean{kind}"
+            else:
+                guess = f"last + mean_step * {abs(code - run[index - 1])}"
+            parts.append(code_block(code, vdd, index == 0, guess, bracket))
+            if adjacent and kind is not None:
+                parts += [f"let step{kind} = center - last", f"let mean{kind} = mean_step"]
+                seen.add(kind)
+            # mean of the last four steps
+            if index == 0:
+                parts.append("let first = center")
+            elif index < 4:
+                parts.append(f"let mean_step = (center - first) / {abs(code - run[0])}")
+            else:
+                parts.append(f"let mean_step = (center - back3) / {abs(code - run[index - 4])}")
+            if index >= 2:
+                parts.append("let back3 = back2")
+            if index >= 1:
+                parts.append("let back2 = back1")
+            parts.append("let back1 = last" if index else "let back1 = center")
+            parts.append("let last = center")
     parts += [f"echo \"{DONE_LINE}\"", "rusage time", ".endc", ".end"]
     return "\n".join(parts) + "\n"
 
 
-def group_deck(codes, vdd, header, cells):
+def search_deck(codes, vdd, header, cells, bracket=False):
     """The threshold deck of sa_slicer_threshold.sp, its own .control replaced by the search."""
     with tempfile.TemporaryDirectory() as scratch:
         path = pathlib.Path(scratch) / "base.sp"
@@ -247,13 +362,14 @@ def group_deck(codes, vdd, header, cells):
     if "vdp sp cm 0" not in body or "vdn cm sn 0" not in body:
         raise BenchError("sa_slicer_threshold.sp no longer has the vdp and vdn sources this bench alters")
     title, rest = body.split("\n", 1)
-    stop_time = FIRST_CHANGE + PERIOD * (3 * WARMUP_ROUNDS + len(codes) * CYCLES_PER_CODE + 2)
+    warmups = len(runs_of(codes))
+    stop_time = FIRST_CHANGE + PERIOD * (3 * WARMUP_ROUNDS * warmups + len(codes) * CYCLES_PER_CODE + 2)
     return (f"{title}\n.include {header}\n.include {cells}\n{rest}"
-            + group_control(codes, vdd, stop_time))
+            + search_control(codes, vdd, stop_time, bracket))
 
 
 def parse_log(text, codes):
-    """Thresholds in mV by code from one group's log; any problem line, gap or garble fails."""
+    """Thresholds in mV by code from the search log; any problem line, gap or garble fails."""
     problems = [line for line in text.splitlines() if LOG_PROBLEM.search(line)]
     if problems:
         raise BenchError(f"ngspice reported: {problems[0].strip()}")
@@ -285,22 +401,22 @@ def parse_log(text, codes):
         raise BenchError(f"no threshold at codes {missing}")
     extra = sorted(set(found) - set(codes))
     if extra:
-        raise BenchError(f"thresholds for codes outside the group: {extra}")
+        raise BenchError(f"thresholds for codes outside the search: {extra}")
     return found
 
 
 def figures(thresholds):
-    """Range and step figures over codes -63..63 in order, thresholds in mV."""
+    """Range and step figures over codes -127..127 in order, thresholds in mV."""
     missing = [code for code in CODES if code not in thresholds]
     if missing:
         raise BenchError(f"no threshold at codes {missing}")
     steps = [(thresholds[code + 1] - thresholds[code], code) for code in CODES[:-1]]
-    mean = (thresholds[63] - thresholds[-63]) / len(steps)
+    mean = (thresholds[TOP] - thresholds[-TOP]) / len(steps)
     largest, largest_code = max(steps)
     error, error_code = max((abs(step - mean), code) for step, code in steps)
     return {
-        "range_pos_mv": thresholds[63] - thresholds[0],
-        "range_neg_mv": thresholds[0] - thresholds[-63],
+        "range_pos_mv": thresholds[TOP] - thresholds[0],
+        "range_neg_mv": thresholds[0] - thresholds[-TOP],
         "step_max_mv": largest,
         "step_error_mv": error,
         "step_mean_mv": mean,
@@ -309,9 +425,9 @@ def figures(thresholds):
         "step_max_to_code": largest_code + 1,
         "step_error_from_code": error_code,
         "step_error_to_code": error_code + 1,
-        "threshold_m63_mv": thresholds[-63],
+        f"threshold_m{TOP}_mv": thresholds[-TOP],
         "threshold_p0_mv": thresholds[0],
-        "threshold_p63_mv": thresholds[63],
+        f"threshold_p{TOP}_mv": thresholds[TOP],
     }
 
 
@@ -349,44 +465,33 @@ def corner_inputs(corner, run_dir):
     return header, cells, vdd, folder, spiceinit
 
 
-def run_groups(header, cells, vdd, folder, spiceinit):
-    """Both groups side by side, one ngspice each; thresholds in mV and the CPU seconds."""
+def run_search(header, cells, vdd, folder, spiceinit, codes=ORDER, bracket=False):
+    """Every code in one ngspice; thresholds in mV and the CPU seconds."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    running = {}
-    for name, codes in GROUPS.items():
-        work = folder / name
-        work.mkdir(parents=True, exist_ok=True)
-        (work / ".spiceinit").write_text(spiceinit)
-        (work / "margin.sp").write_text(group_deck(codes, vdd, header, cells))
-        log = work / "margin.log"
-        log.unlink(missing_ok=True)
-        with open(log, "w") as stream:
-            running[name] = subprocess.Popen(["ngspice", "-b", "margin.sp"], cwd=work,
-                                             stdout=stream, stderr=subprocess.STDOUT)
-    thresholds, failures = {}, []
-    for name, process in running.items():
-        if process.wait() != 0:
-            failures.append(f"{name}: ngspice exited {process.returncode}")
-            continue
-        try:
-            thresholds.update(parse_log((folder / name / "margin.log").read_text(), GROUPS[name]))
-        except BenchError as error:
-            failures.append(f"{name}: {error}")
+    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / "margin.sp").write_text(search_deck(codes, vdd, header, cells, bracket))
+    log = folder / "margin.log"
+    log.unlink(missing_ok=True)
+    with open(log, "w") as stream:
+        returncode = subprocess.run(["ngspice", "-b", "margin.sp"], cwd=folder, stdout=stream,
+                                    stderr=subprocess.STDOUT).returncode
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
-    if failures:
-        raise BenchError("; ".join(failures))
-    return thresholds, cpu
+    if returncode != 0:
+        raise BenchError(f"ngspice exited {returncode}")
+    return parse_log(log.read_text(), codes), cpu
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner header build/corners/NAME.spice (outside signoff)")
     parser.add_argument("--run-dir", help="run folder (default $SIGNOFF_DIR or build/runs/margin_dac-CORNER)")
+    parser.add_argument("--bracket", action="store_true",
+                        help="close every code on decisions, as a reference for the quick search (slow)")
     args = parser.parse_args(argv)
     try:
         header, cells, vdd, folder, spiceinit = corner_inputs(args.corner, args.run_dir)
-        thresholds, cpu = run_groups(header, cells, vdd, folder, spiceinit)
+        thresholds, cpu = run_search(header, cells, vdd, folder, spiceinit, bracket=args.bracket)
         results = figures(thresholds)
     except BenchError as error:
         print(f"margin_dac: {error}", file=sys.stderr)

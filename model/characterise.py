@@ -491,7 +491,7 @@ def front_end_lines(corner, dfe, drive):
     lines += ["vck_i ck_i 0 0", "vck_ib ck_ib 0 0"]
     for net, level in (("di", vdd), ("dib", 0), ("dq", vdd), ("dqb", 0), ("de", vdd), ("deb", 0)):
         lines.append(f"v{net} {net} 0 {level}")
-    zeros = " ".join(["0"] * 25)
+    zeros = " ".join(["0"] * 26)
     lines.append(f"xdfe ctlep ctlen ck_i ck_ib tap0 tap1 tap2 tap3 tap4 tap5 {zeros} "
                  f"vbn di dib dq dqb de deb vdd 0 {dfe}")
     return lines
@@ -646,7 +646,7 @@ def slicer_copy(tag, slicer, trim, margin, level, vdd):
              f"cwxn_{tag} xn_{tag} 0 {{0.15f*wire_scale*cap_scale}}",
              f"cq_{tag} q_{tag} 0 3f", f"cqb_{tag} qb_{tag} 0 2f"]
     if slicer == "e":
-        lines.append(f"xmargin_{tag} xp_{tag} xn_{tag} {bits(margin, 7)} vbn_{tag} vdd 0 margin_dac")
+        lines.append(f"xmargin_{tag} xp_{tag} xn_{tag} {bits(margin, 8)} vbn_{tag} vdd 0 margin_dac")
     return lines
 
 
@@ -1058,7 +1058,7 @@ def parse_threshold(text):
         trim, margin = int(parts[1]), int(parts[2])
     except ValueError:
         raise CharacteriseError(f"--threshold codes must be whole numbers, not {text!r}") from None
-    if not -31 <= trim <= 31 or not -63 <= margin <= 63 or (parts[0] == "i" and margin):
+    if not -31 <= trim <= 31 or not -127 <= margin <= 127 or (parts[0] == "i" and margin):
         raise CharacteriseError(f"--threshold codes out of range: {text!r}")
     return parts[0], trim, margin
 

@@ -6,7 +6,7 @@
 + trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5
 + trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
 + trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 trim_e5
-+ m0 m1 m2 m3 m4 m5 m6
++ m0 m1 m2 m3 m4 m5 m6 m7
 + vbn di dib dq dqb de deb vdd vss
 
 * summers, each tap fed by the other phase
@@ -18,14 +18,14 @@ xslice_i sum_i_p sum_i_n ck_i di dib xi_p xi_n vdd vss sa_slicer
 xtrim_i xi_p xi_n trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 vbn vdd vss slicer_trim
 xslice_e sum_i_p sum_i_n ck_i de deb xe_p xe_n vdd vss sa_slicer
 xtrim_e xe_p xe_n trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 trim_e5 vbn vdd vss slicer_trim
-xmargin_e xe_p xe_n m0 m1 m2 m3 m4 m5 m6 vbn vdd vss margin_dac
+xmargin_e xe_p xe_n m0 m1 m2 m3 m4 m5 m6 m7 vbn vdd vss margin_dac
 
 * Q phase slicers; the dummy's codes are tied to zero
 xslice_q sum_q_p sum_q_n ck_ib dq dqb xq_p xq_n vdd vss sa_slicer
 xtrim_q xq_p xq_n trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5 vbn vdd vss slicer_trim
 xslice_d sum_q_p sum_q_n ck_ib dd ddb xd_p xd_n vdd vss sa_slicer
 xtrim_d xd_p xd_n vss vss vss vss vss vss vbn vdd vss slicer_trim
-xmargin_d xd_p xd_n vss vss vss vss vss vss vss vbn vdd vss margin_dac
+xmargin_d xd_p xd_n vss vss vss vss vss vss vss vss vbn vdd vss margin_dac
 
 * wire load on local nets
 cw_sum_i_p sum_i_p vss {0.15f*wire_scale*cap_scale}

@@ -6,7 +6,7 @@
 + trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5
 + trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
 + trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 trim_e5
-+ m0 m1 m2 m3 m4 m5 m6 cal_en
++ m0 m1 m2 m3 m4 m5 m6 m7 cal_en
 + data0 data1 data2 data3 data4 data5 data6 data7
 + data8 data9 data10 data11 data12 data13 data14 data15
 + err0 err1 err2 err3 err4 err5 err6 err7
@@ -23,7 +23,7 @@ xdfe ctlep ctlen ck_i ck_ib
 + trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5
 + trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
 + trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 trim_e5
-+ m0 m1 m2 m3 m4 m5 m6
++ m0 m1 m2 m3 m4 m5 m6 m7
 + vbn di dib dq dqb de deb vdd vss dfe
 
 * clocks and deserialiser

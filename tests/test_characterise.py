@@ -376,12 +376,13 @@ def test_compressed_scales_the_response_by_its_gain():
         ch.compressed(response, 0.5, 5.0)
 
 
-@pytest.mark.parametrize("text, expected", [("e,-2,61", ("e", -2, 61)), ("i,5,0", ("i", 5, 0))])
+@pytest.mark.parametrize("text, expected", [("e,-2,61", ("e", -2, 61)), ("i,5,0", ("i", 5, 0)),
+                                            ("e,0,127", ("e", 0, 127)), ("e,1,-127", ("e", 1, -127))])
 def test_threshold_codes_are_parsed(text, expected):
     assert ch.parse_threshold(text) == expected
 
 
-@pytest.mark.parametrize("text", ["q,0,0", "e,0", "e,x,1", "e,32,0", "e,0,64", "i,0,3", ""])
+@pytest.mark.parametrize("text", ["q,0,0", "e,0", "e,x,1", "e,32,0", "e,0,128", "e,0,-128", "i,0,3", ""])
 def test_bad_threshold_codes_fail(text):
     with pytest.raises(ch.CharacteriseError):
         ch.parse_threshold(text)

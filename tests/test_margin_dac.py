@@ -4,7 +4,9 @@ import pytest
 from benches import margin_dac
 from benches.margin_dac import BenchError, figures, parse_log
 
-CODES = list(range(-63, 64))
+CODES = list(range(-127, 128))
+POSITIVE = list(range(0, 128))
+NEGATIVE = list(range(-1, -128, -1))
 
 
 def uniform(step=2.5, offset=0.3):
@@ -19,32 +21,32 @@ def log_for(thresholds_mv, extra=""):
 
 def test_uniform_steps():
     result = figures(uniform())
-    assert result["range_pos_mv"] == pytest.approx(157.5)
-    assert result["range_neg_mv"] == pytest.approx(157.5)
+    assert result["range_pos_mv"] == pytest.approx(317.5)
+    assert result["range_neg_mv"] == pytest.approx(317.5)
     assert result["step_mean_mv"] == pytest.approx(2.5)
     assert result["step_max_mv"] == pytest.approx(2.5)
     assert result["step_error_mv"] == pytest.approx(0.0, abs=1e-9)
     assert result["threshold_p0_mv"] == pytest.approx(0.3)
-    assert result["threshold_m63_mv"] == pytest.approx(0.3 - 157.5)
-    assert result["threshold_p63_mv"] == pytest.approx(0.3 + 157.5)
+    assert result["threshold_m127_mv"] == pytest.approx(0.3 - 317.5)
+    assert result["threshold_p127_mv"] == pytest.approx(0.3 + 317.5)
 
 
 def test_one_step_of_known_error():
     thresholds = uniform()
-    for code in range(32, 64):
+    for code in range(64, 128):
         thresholds[code] += 3.0
     result = figures(thresholds)
-    mean = (126 * 2.5 + 3.0) / 126
+    mean = (254 * 2.5 + 3.0) / 254
     assert result["step_mean_mv"] == pytest.approx(mean)
     assert result["step_max_mv"] == pytest.approx(5.5)
     assert result["step_error_mv"] == pytest.approx(5.5 - mean)
-    assert (result["step_max_from_code"], result["step_max_to_code"]) == (31, 32)
-    assert (result["step_error_from_code"], result["step_error_to_code"]) == (31, 32)
-    assert result["range_pos_mv"] == pytest.approx(157.5 + 3.0)
-    assert result["range_neg_mv"] == pytest.approx(157.5)
+    assert (result["step_max_from_code"], result["step_max_to_code"]) == (63, 64)
+    assert (result["step_error_from_code"], result["step_error_to_code"]) == (63, 64)
+    assert result["range_pos_mv"] == pytest.approx(317.5 + 3.0)
+    assert result["range_neg_mv"] == pytest.approx(317.5)
 
 
-@pytest.mark.parametrize("low, high", [(-63, 10), (10, -63)])
+@pytest.mark.parametrize("low, high", [(-127, 10), (10, -127), (-64, 100), (100, -64)])
 def test_worst_step_in_either_order(low, high):
     thresholds = uniform()
     # a larger step at one place and a smaller excess at the other
@@ -59,14 +61,14 @@ def test_worst_step_in_either_order(low, high):
     assert result["step_max_mv"] == pytest.approx(4.5)
 
 
-@pytest.mark.parametrize("code", [-40, 40])
+@pytest.mark.parametrize("code", [-40, 40, 96])
 def test_step_out_of_order(code):
     thresholds = uniform()
     # the threshold falls by 1 mV from the code before
-    for later in range(code, 64):
+    for later in range(code, 128):
         thresholds[later] -= 3.5
     result = figures(thresholds)
-    mean = (126 * 2.5 - 3.5) / 126
+    mean = (254 * 2.5 - 3.5) / 254
     assert result["step_mean_mv"] == pytest.approx(mean)
     assert result["step_min_mv"] == pytest.approx(-1.0)
     assert result["step_error_mv"] == pytest.approx(mean + 1.0)
@@ -76,12 +78,12 @@ def test_step_out_of_order(code):
 
 def test_swapped_sign_shows_as_negative_range():
     result = figures(uniform(step=-2.5))
-    assert result["range_pos_mv"] == pytest.approx(-157.5)
-    assert result["range_neg_mv"] == pytest.approx(-157.5)
+    assert result["range_pos_mv"] == pytest.approx(-317.5)
+    assert result["range_neg_mv"] == pytest.approx(-317.5)
     assert result["step_max_mv"] == pytest.approx(-2.5)
 
 
-@pytest.mark.parametrize("missing", [-63, 0, 63, 17])
+@pytest.mark.parametrize("missing", [-127, -64, 0, 63, 127, 17])
 def test_missing_code_fails(missing):
     thresholds = uniform()
     del thresholds[missing]
@@ -90,18 +92,19 @@ def test_missing_code_fails(missing):
 
 
 def test_search_stops_are_not_failures():
-    codes = margin_dac.GROUPS["positive"]
+    codes = margin_dac.ORDER
     stops = "1 : condition met: stop  when time > 3.85e-10\ntran simulation interrupted\n" * 3
     found = parse_log(log_for({code: 2.5 * code for code in codes}, stops), codes)
-    assert found[63] == pytest.approx(157.5)
+    assert found[127] == pytest.approx(317.5)
 
 
 def test_log_parses_to_millivolts():
-    thresholds = {code: 2.5 * code for code in margin_dac.GROUPS["negative"]}
-    found = parse_log(log_for(thresholds), margin_dac.GROUPS["negative"])
+    thresholds = {code: 2.5 * code for code in margin_dac.ORDER}
+    found = parse_log(log_for(thresholds), margin_dac.ORDER)
     assert found[-1] == pytest.approx(-2.5)
-    assert found[-63] == pytest.approx(-157.5)
-    assert len(found) == 63
+    assert found[-127] == pytest.approx(-317.5)
+    assert found[64] == pytest.approx(160.0)
+    assert len(found) == 255
 
 
 @pytest.mark.parametrize("change", [
@@ -111,24 +114,31 @@ def test_log_parses_to_millivolts():
     lambda text: text.replace("margin_threshold 5 ", "margin_unresolved 5\nmargin_threshold 99 "),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("margin_threshold 5 ")),
     lambda text: text + "margin_threshold 5 1.0E-02\n",
-    lambda text: text + "margin_threshold 64 1.0E-02\n",
+    lambda text: text + "margin_threshold 128 1.0E-02\n",
     lambda text: text.replace("Circuit", "Error: no such vector as split\nCircuit"),
     lambda text: text.replace("Circuit", "doAnalyses: TRAN:  Timestep too small; time = 1e-10\nCircuit"),
     lambda text: "",
     lambda text: text.replace("Circuit", "tran simulation interrupted\nCircuit"),
 ])
 def test_garbled_log_fails(change):
-    codes = margin_dac.GROUPS["positive"]
+    codes = margin_dac.ORDER
     text = change(log_for({code: 2.5 * code for code in codes}))
     with pytest.raises(BenchError):
         parse_log(text, codes)
 
 
 def test_deck_sets_sign_and_magnitude():
-    deck = margin_dac.group_deck([-5, -6], 0.7, "/nokit/header.spice", "/nokit/cells.spice")
+    deck = margin_dac.search_deck([-5, -6, -100], 0.7, "/nokit/header.spice", "/nokit/cells.spice")
     block = deck[deck.index("* code -5"):deck.index("* code -6")]
-    for bit, level in zip(range(7), ["0.7000", "0.0000", "0.7000", "0.0000", "0.0000", "0.0000", "0.7000"]):
+    levels = ["0.7000", "0.0000", "0.7000", "0.0000", "0.0000", "0.0000", "0.0000", "0.7000"]
+    for bit, level in enumerate(levels):
         assert f"alter vmg{bit} = {level}" in block
+    block = deck[deck.index("* code -100"):]
+    levels = ["0.0000", "0.0000", "0.7000", "0.0000", "0.0000", "0.7000", "0.7000", "0.7000"]
+    for bit, level in enumerate(levels):
+        assert f"alter vmg{bit} = {level}" in block
+    assert "alter vmg8" not in deck
+    assert "xmargin xp xn mg0 mg1 mg2 mg3 mg4 mg5 mg6 mg7 vbn" in deck
     assert deck.splitlines()[1] == ".include /nokit/header.spice"
     assert "vdp sp cm 0" in deck and "{vdiff/2}" not in deck
     assert "xtrim xp xn tr0" in deck and ".param t0=0 t1=0 t2=0 t3=0 t4=0 t5=0" in deck
@@ -153,3 +163,50 @@ def test_signoff_inputs_come_from_the_environment(monkeypatch, tmp_path):
     assert (found_header, found_cells, folder) == (header, cells, tmp_path / "run")
     assert vdd == pytest.approx(0.665)
     assert "set num_threads=1" in spiceinit and "/nokit/asap7/models/osdi/bsimcmg.osdi" in spiceinit
+
+
+def test_one_transient_over_every_code():
+    deck = margin_dac.search_deck(margin_dac.ORDER, 0.7, "/nokit/header.spice", "/nokit/cells.spice")
+    assert deck.count("\ntran ") == 1
+    assert [int(line.split()[2]) for line in deck.splitlines() if line.startswith("* code ")] == margin_dac.ORDER
+    assert sorted(margin_dac.ORDER) == CODES
+
+
+def test_warm_up_at_the_start_and_at_the_sign_flip():
+    assert margin_dac.runs_of(margin_dac.ORDER) == [POSITIVE, NEGATIVE]
+    assert margin_dac.runs_of([3, 4, -4, -5, 6]) == [[3, 4], [-4, -5], [6]]
+    deck = margin_dac.search_deck([0, 1, 2, -1, -2], 0.7, "/nokit/header.spice", "/nokit/cells.spice")
+    warm = f"repeat {margin_dac.WARMUP_ROUNDS}"
+    blocks = {code: deck[deck.index(f"* code {code}\n"):] for code in (0, 1, 2, -1, -2)}
+    for code, block in blocks.items():
+        own = block[:block.index("* code", 1)] if "* code" in block[1:] else block
+        assert (warm in own) == (code in (0, -1))
+
+
+@pytest.mark.parametrize("magnitude, zeros", [(1, 0), (2, 1), (12, 2), (64, 6), (96, 5), (127, 0)])
+def test_trailing_zeros(magnitude, zeros):
+    assert margin_dac.trailing_zeros(magnitude) == zeros
+
+
+def test_guess_follows_the_step_of_the_same_bits():
+    deck = margin_dac.search_deck(list(range(0, 9)), 0.7, "/nokit/header.spice", "/nokit/cells.spice")
+
+    def guess(code):
+        block = deck[deck.index(f"* code {code}\n"):]
+        return next(line for line in block.splitlines() if line.startswith("let center = "))
+
+    # the first step of each kind goes on the mean step, later ones on the last of their kind
+    assert guess(1) == "let center = last + mean_step * 1"
+    assert guess(2) == "let center = last + mean_step * 1"
+    assert guess(3) == "let center = last + step0 + mean_step - mean0"
+    assert guess(6) == "let center = last + step1 + mean_step - mean1"
+    assert guess(8) == "let center = last + mean_step * 1"
+    block = deck[deck.index("* code 3\n"):deck.index("* code 4\n")]
+    assert "let step0 = center - last" in block
+
+
+def test_bracket_search_skips_the_quick_root():
+    quick = margin_dac.search_deck([0, 1], 0.7, "/nokit/header.spice", "/nokit/cells.spice")
+    slow = margin_dac.search_deck([0, 1], 0.7, "/nokit/header.spice", "/nokit/cells.spice", bracket=True)
+    assert "let quick = 0\nif quick gt 0" in slow
+    assert "let quick = 0\nif quick gt 0" not in quick

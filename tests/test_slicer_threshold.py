@@ -51,7 +51,7 @@ class StandIn:
             if line.startswith(".param "):
                 params.update((name, float(value)) for name, value in re.findall(r"(\w+)=(\S+)", line))
         trim = sign_magnitude([int(params[f"t{k}"]) for k in range(6)])
-        margin = sign_magnitude([int(params[f"m{k}"]) for k in range(7)])
+        margin = sign_magnitude([int(params[f"m{k}"]) for k in range(8)])
         offset = self.offset
         include = re.search(r"^\.include (\S+)", deck_text, re.M)
         if include:
@@ -110,7 +110,9 @@ def test_deck_carries_level_and_codes(tmp_path):
     text = deck.read_text()
     assert ".param vdiff=-3.250000e-03" in text.splitlines()
     assert ".param t0=1 t1=0 t2=1 t3=0 t4=0 t5=1" in text.splitlines()
-    assert ".param m0=0 m1=0 m2=0 m3=1 m4=0 m5=1 m6=0" in text.splitlines()
+    assert ".param m0=0 m1=0 m2=0 m3=1 m4=0 m5=1 m6=0 m7=0" in text.splitlines()
+    slicer_threshold.write_deck(deck, 0.0, 0, -100, "e")
+    assert ".param m0=0 m1=0 m2=1 m3=0 m4=0 m5=1 m6=1 m7=1" in deck.read_text().splitlines()
     assert re.search(r"^xmargin ", text, re.M)
     assert text.splitlines()[0] == slicer_threshold.DECK.read_text().splitlines()[0]
 
@@ -124,7 +126,7 @@ def test_sign_pins_are_the_leaves_sign_inputs():
     instances = {line.split()[0]: line.split() for line in deck.splitlines() if line.startswith("x")}
     sources = {line.split()[1]: line.split()[3] for line in deck.splitlines() if line.startswith("v")}
     for instance, leaf, sign_pin, parameter in (("xtrim", "slicer_trim", "trim5", "t5"),
-                                                ("xmargin", "margin_dac", "m6", "m6")):
+                                                ("xmargin", "margin_dac", "m7", "m7")):
         leaf_text = (ROOT / "build" / "xschem" / f"{leaf}.spice").read_text()
         pins = re.search(rf"^\.subckt {leaf} (.*)$", leaf_text, re.M).group(1).split()
         net = instances[instance][1 + pins.index(sign_pin)]
@@ -148,7 +150,7 @@ def test_mismatch_draws_sigma_over_root_fins(tmp_path):
     slicer_threshold.write_mismatch(path, 3, "i")
     text = path.read_text()
     assert ".subckt sa_slicer_mismatch " in text and ".subckt slicer_trim_mismatch " in text
-    assert "margin_dac" not in text
+    assert not re.search(r"^\.subckt margin_dac", text, re.M | re.I)
     devices = [line for line in text.splitlines() if line.startswith("N")]
     assert devices and all(line.count("delvtrand=") == 1 for line in devices)
     fins = numpy.array([int(re.search(r"nfin=(\d+)", line).group(1)) for line in devices])
@@ -294,15 +296,15 @@ def test_trim_figures(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("wide_side", [1, -1])
 def test_margin_figures_pick_the_widest_and_narrowest_step(wide_side, tmp_path, monkeypatch, capsys):
-    # one side's step into code 32 is 0.6 mV wide, the other side's is 0.4 mV narrow
+    # one side's step into code 64 is 0.6 mV wide, the other side's is 0.4 mV narrow
     def margin(code):
-        extra = (0.6e-3 if numpy.sign(code) == wide_side else -0.4e-3) if abs(code) >= 32 else 0.0
+        extra = (0.6e-3 if numpy.sign(code) == wide_side else -0.4e-3) if abs(code) >= 64 else 0.0
         return numpy.sign(code) * (MARGIN_LSB * abs(code) + extra)
 
     figures = run_main(tmp_path, monkeypatch, capsys, StandIn(margin=margin), ["--trim-codes", "0"])
-    mean = (margin(63) - margin(-63)) / 126 * 1e3
-    assert figures["range_pos_mv"] == pytest.approx(margin(63) * 1e3, abs=0.1)
-    assert figures["range_neg_mv"] == pytest.approx(-margin(-63) * 1e3, abs=0.1)
+    mean = (margin(127) - margin(-127)) / 254 * 1e3
+    assert figures["range_pos_mv"] == pytest.approx(margin(127) * 1e3, abs=0.1)
+    assert figures["range_neg_mv"] == pytest.approx(-margin(-127) * 1e3, abs=0.1)
     assert figures["step_mean_mv"] == pytest.approx(mean, abs=0.01)
     assert figures["step_max_mv"] == pytest.approx(2.35 + 0.6, abs=0.1)
     assert figures["step_min_mv"] == pytest.approx(2.35 - 0.4, abs=0.1)
@@ -312,10 +314,10 @@ def test_margin_figures_pick_the_widest_and_narrowest_step(wide_side, tmp_path, 
 
 def test_margin_sweep_measures_every_step(tmp_path, monkeypatch, capsys):
     figures = run_main(tmp_path, monkeypatch, capsys, StandIn(), ["--trim-codes", "0", "--margin-sweep"])
-    assert figures["steps_measured"] == 126
+    assert figures["steps_measured"] == 254
     assert figures["step_max_mv"] == pytest.approx(2.35, abs=0.1)
     assert figures["step_min_mv"] == pytest.approx(2.35, abs=0.1)
-    assert figures["range_pos_mv"] == pytest.approx(63 * 2.35, abs=0.1)
+    assert figures["range_pos_mv"] == pytest.approx(127 * 2.35, abs=0.1)
 
 
 def test_mismatch_figures(tmp_path, monkeypatch, capsys):

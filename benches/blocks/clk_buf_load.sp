@@ -15,7 +15,7 @@ xdfe ctlep ctlen ck_i ck_ib
 + 0 0 0 0 0 0
 + 0 0 0 0 0 0
 + 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
 + vbn sdi sdib sdq sdqb sde sdeb vdd_dfe 0 dfe
 
 * lane wires on the clock and decision nets

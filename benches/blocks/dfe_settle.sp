@@ -54,7 +54,7 @@ xdfe ctlep ctlen ck_i ck_ib
 + 0 0 0 0 0 0
 + 0 0 0 0 0 0
 + 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
 + vbn di dib dq dqb de deb vdd 0 dfe
 
 * lane wires

@@ -55,7 +55,7 @@ xdfe ctlep ctlen ck_i ck_ib
 + 0 0 0 0 0 0
 + 0 0 0 0 0 0
 + 0 0 0 0 0 0
-+ m0 m1 m2 m3 m4 m5 0
++ m0 m1 m2 m3 m4 m5 0 0
 + vbn di dib dq dqb de deb vdd 0 dfe
 
 * lane wires
@@ -90,7 +90,7 @@ rref_p ref_sp ref_inp 230
 rref_n ref_sn ref_inn 230
 xref ref_inp ref_inn ref_clk ref_q ref_qb ref_xp ref_xn vdd 0 sa_slicer
 xref_trim ref_xp ref_xn 0 0 0 0 0 0 vbn vdd 0 slicer_trim
-xref_margin ref_xp ref_xn m0 m1 m2 m3 m4 m5 0 vbn vdd 0 margin_dac
+xref_margin ref_xp ref_xn m0 m1 m2 m3 m4 m5 0 0 vbn vdd 0 margin_dac
 cw_ref_xp ref_xp 0 {0.15f*wire_scale*cap_scale}
 cw_ref_xn ref_xn 0 {0.15f*wire_scale*cap_scale}
 cref_q ref_q 0 3f

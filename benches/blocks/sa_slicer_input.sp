@@ -16,7 +16,7 @@ vina ina 0 dc {vdd-0.15+0.005} ac 1
 vinb inb 0 dc {vdd-0.15-0.005}
 xac ina inb clka qa qba xpa xna vdd 0 sa_slicer
 xtrima xpa xna 0 0 0 0 0 0 vbn vdd 0 slicer_trim
-xmargina xpa xna 0 0 0 0 0 0 0 vbn vdd 0 margin_dac
+xmargina xpa xna 0 0 0 0 0 0 0 0 vbn vdd 0 margin_dac
 cwxpa xpa 0 {0.15f*wire_scale*cap_scale}
 cwxna xna 0 {0.15f*wire_scale*cap_scale}
 cqa qa 0 3f
@@ -35,7 +35,7 @@ rsp sp inp 230
 rsn sn inn 230
 xdut inp inn clk q qb xp xn vdd 0 sa_slicer
 xtrim xp xn 0 0 0 0 0 0 vbn vdd 0 slicer_trim
-xmargin xp xn 0 0 0 0 0 0 0 vbn vdd 0 margin_dac
+xmargin xp xn 0 0 0 0 0 0 0 0 vbn vdd 0 margin_dac
 cwxp xp 0 {0.15f*wire_scale*cap_scale}
 cwxn xn 0 {0.15f*wire_scale*cap_scale}
 cq q 0 3f

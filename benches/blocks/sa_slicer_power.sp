@@ -37,14 +37,14 @@ rsn_z sn inn_z 230
 * slicer E: trim +5, margin +40 (a data level near 100 mV)
 xslice_e inp_e inn_e clk_e q_e qb_e xp_e xn_e vdd_e 0 sa_slicer
 xtrim_e xp_e xn_e vdd_e 0 vdd_e 0 0 0 vbn vdd_e 0 slicer_trim
-xmargin_e xp_e xn_e 0 0 0 vdd_e 0 vdd_e 0 vbn vdd_e 0 margin_dac
+xmargin_e xp_e xn_e 0 0 0 vdd_e 0 vdd_e 0 0 vbn vdd_e 0 margin_dac
 * slicer I or Q: trim +5
 xslice_i inp_i inn_i clk_i q_i qb_i xp_i xn_i vdd_i 0 sa_slicer
 xtrim_i xp_i xn_i vdd_i 0 vdd_i 0 0 0 vbn vdd_i 0 slicer_trim
 * dummy E: every code at zero
 xslice_z inp_z inn_z clk_z q_z qb_z xp_z xn_z vdd_z 0 sa_slicer
 xtrim_z xp_z xn_z 0 0 0 0 0 0 vbn vdd_z 0 slicer_trim
-xmargin_z xp_z xn_z 0 0 0 0 0 0 0 vbn vdd_z 0 margin_dac
+xmargin_z xp_z xn_z 0 0 0 0 0 0 0 0 vbn vdd_z 0 margin_dac
 
 cwxp_e xp_e 0 {0.15f*wire_scale*cap_scale}
 cwxn_e xn_e 0 {0.15f*wire_scale*cap_scale}

@@ -41,7 +41,7 @@ rsnl snl innl 230
 * slicer E at the nominal input common mode
 xdut inp inn clk q qb xp xn vdd 0 sa_slicer
 xtrim xp xn 0 0 0 0 0 0 vbn vdd 0 slicer_trim
-xmargin xp xn 0 0 0 0 0 0 0 vbn vdd 0 margin_dac
+xmargin xp xn 0 0 0 0 0 0 0 0 vbn vdd 0 margin_dac
 cwxp xp 0 {0.15f*wire_scale*cap_scale}
 cwxn xn 0 {0.15f*wire_scale*cap_scale}
 cq q 0 3f
@@ -50,7 +50,7 @@ cqb qb 0 2f
 * the same, 50 mV lower
 xdutl inpl innl clk_low ql qbl xpl xnl vdd_low 0 sa_slicer
 xtriml xpl xnl 0 0 0 0 0 0 vbn vdd_low 0 slicer_trim
-xmarginl xpl xnl 0 0 0 0 0 0 0 vbn vdd_low 0 margin_dac
+xmarginl xpl xnl 0 0 0 0 0 0 0 0 vbn vdd_low 0 margin_dac
 cwxpl xpl 0 {0.15f*wire_scale*cap_scale}
 cwxnl xnl 0 {0.15f*wire_scale*cap_scale}
 cql ql 0 3f

@@ -1,7 +1,7 @@
 sa_slicer threshold: decisions over repeated 6.25 GHz cycles at one input level, slicer E with its DACs
 .param vdiff=0
 .param t0=0 t1=0 t2=0 t3=0 t4=0 t5=0
-.param m0=0 m1=0 m2=0 m3=0 m4=0 m5=0 m6=0
+.param m0=0 m1=0 m2=0 m3=0 m4=0 m5=0 m6=0 m7=0
 
 * supplies and bias
 vsup vdd 0 {vdd}
@@ -28,7 +28,7 @@ rsn sn inn 230
 
 xdut inp inn clk q qb xp xn vdd 0 sa_slicer
 xtrim xp xn tr0 tr1 tr2 tr3 tr4 tr5 vbn vdd 0 slicer_trim
-xmargin xp xn mg0 mg1 mg2 mg3 mg4 mg5 mg6 vbn vdd 0 margin_dac
+xmargin xp xn mg0 mg1 mg2 mg3 mg4 mg5 mg6 mg7 vbn vdd 0 margin_dac
 cwxp xp 0 {0.15f*wire_scale*cap_scale}
 cwxn xn 0 {0.15f*wire_scale*cap_scale}
 
@@ -46,6 +46,7 @@ vmg3 mg3 0 {m3*vdd}
 vmg4 mg4 0 {m4*vdd}
 vmg5 mg5 0 {m5*vdd}
 vmg6 mg6 0 {m6*vdd}
+vmg7 mg7 0 {m7*vdd}
 
 * tap pair and deserialiser loads
 cq q 0 3f

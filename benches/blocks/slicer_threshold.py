@@ -15,7 +15,8 @@ CYCLES = (2, 3, 4, 5)
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 TRIM_CODES = [0, 1, -1, 31, -31]
-MARGIN_CODES = [1, -1, 31, -31, 32, -32, 62, -62, 63, -63]
+MARGIN_CODES = [1, -1, 63, -63, 64, -64, 126, -126, 127, -127]
+MARGIN_TOP = 127
 TRIM_GUESS_MV = 2.8
 MARGIN_GUESS_MV = 2.3
 SIGMA_1FIN = 0.020
@@ -67,7 +68,7 @@ def write_deck(path, vdiff, trim, margin, slicer, mismatch=None):
         elif line.startswith(".param t0="):
             line = ".param " + " ".join(f"t{k}={b}" for k, b in enumerate(code_bits(trim, 5)))
         elif line.startswith(".param m0="):
-            line = ".param " + " ".join(f"m{k}={b}" for k, b in enumerate(code_bits(margin, 6)))
+            line = ".param " + " ".join(f"m{k}={b}" for k, b in enumerate(code_bits(margin, 7)))
         elif line.startswith("xmargin") and slicer == "i":
             continue
         lines.append(line)
@@ -189,7 +190,7 @@ def main():
     parser.add_argument("--trim-codes", type=int, nargs="*", default=TRIM_CODES)
     parser.add_argument("--margin-codes", type=int, nargs="*", default=MARGIN_CODES)
     parser.add_argument("--margin-sweep", action="store_true",
-                        help="every margin code from -63 to 63")
+                        help="every margin code from -127 to 127")
     parser.add_argument("--mismatch-seeds", type=int, nargs=2, metavar=("FIRST", "LAST"),
                         help="offset before and after trim for each seed of the range")
     args = parser.parse_args()
@@ -215,7 +216,7 @@ def main():
     if args.slicer == "i":
         codes = []
     elif args.margin_sweep:
-        codes = list(range(0, 64)) + list(range(-1, -64, -1))
+        codes = list(range(0, MARGIN_TOP + 1)) + list(range(-1, -MARGIN_TOP - 1, -1))
     else:
         codes = ([0] if 0 not in margin else []) + args.margin_codes
     for code in codes:
@@ -238,12 +239,13 @@ def main():
         print(f"trim_range_neg_mv = {trim[0] - trim[-31]:.3f}")
         print(f"trim_step_mean_mv = {(trim[31] - trim[-31]) / 62:.3f}")
 
-    if {0, 63, -63}.issubset(margin):
-        mean = (margin[63] - margin[-63]) / 126
-        steps = [margin[code + 1] - margin[code] for code in range(-63, 63)
+    top = MARGIN_TOP
+    if {0, top, -top}.issubset(margin):
+        mean = (margin[top] - margin[-top]) / (2 * top)
+        steps = [margin[code + 1] - margin[code] for code in range(-top, top)
                  if code in margin and code + 1 in margin]
-        print(f"range_pos_mv = {margin[63] - margin[0]:.3f}")
-        print(f"range_neg_mv = {margin[0] - margin[-63]:.3f}")
+        print(f"range_pos_mv = {margin[top] - margin[0]:.3f}")
+        print(f"range_neg_mv = {margin[0] - margin[-top]:.3f}")
         print(f"step_mean_mv = {mean:.3f}")
         print(f"step_max_mv = {max(steps):.3f}")
         print(f"step_min_mv = {min(steps):.3f}")

@@ -1,22 +1,45 @@
 # Margin DAC
 
-margin_dac moves slicer E's threshold by a sign-and-magnitude code from −63 to 63, nominally 2.5 mV a step. It pulls a binary-weighted current from one integration node of sa_slicer (xn for sign 0, which raises the threshold). The units come from a local reference that tracks the NMOS strength, as in slicer_trim, so the full range stays between about ±140 and ±170 mV over the four corners.
+margin_dac moves slicer E's threshold by a sign-and-magnitude code from −127 to 127, about 2 mV a step. It pulls a binary-weighted current from one integration node of sa_slicer (xn for sign 0, which raises the threshold). The LMS loop parks slicer E on the data level, which lies between about 140 and 230 mV over the corners, so the code there stays near 100 or below and the scan has room above it.
+
+| Port | Use |
+|---|---|
+| xp, xn | slicer E's integration nodes |
+| m0 … m6 | magnitude, m0 the least significant bit |
+| m7 | sign, high for a negative code (threshold lowered) |
+| vbn | bias of the two bleeds |
+| vdd, vss | supplies |
+
+## Circuit
+
+Each side has its own cascode (24 fins, gate at vdd) and its own seven bit cells, and both sides' cells are switched by the same magnitude bits, so xp and xn always carry the same devices whatever the code. The sign only chooses which side's unit gates get their bias. This is the arrangement of slicer_trim, for the reasons in `doc/failures/slicer_trim-*.md`.
+
+A bit cell is a switch (gate on the magnitude bit) above a unit stack of 2^k fins three high. The unit is 2 uA at tt. It comes from a local reference that follows the NMOS strength rather than from vbn, as in slicer_trim: eight NMOS in series with their gates at vdd set 6 uA in a PMOS diode, N5 mirrors it 2:1 into a diode stack six units wide, and the pass switch of the selected side (4 fins) carries that bias onto an 80 fF gate line.
+
+Three things differ from the 7-bit DAC besides the seventh magnitude bit. Each is needed to hold the step rows over the wider range.
+
+- The units of each side return to vss through 170 Ω (times res_scale). The side's current raises the units' common source, so each further unit adds a little less current. This works against the slicer's own expansion at large thresholds, where the input pair runs out of transconductance and each further microamp needs more input (`doc/failures/margin_dac-expansion-at-large-thresholds.md`).
+- The top node of bit k's stack carries an added (2^k − 1) × 0.2 fF. Every switched node has the same wire load whatever its weight, and the charge it takes and returns each cycle costs a fixed amount of threshold for each bit switched on. With the padding that cost grows with the weight, like the current (`doc/failures/margin_dac-switched-node-loss.md`).
+- The diode stack runs at 12 uA and the pass switches have 4 fins, so the gate line recovers within a cycle from the kick of the cascode swing and from a code change (`doc/failures/margin_dac-slow-gate-line.md`).
+
+Each side also carries a bleed of 6.6 uA from vbn at every code, twice slicer_trim's, so the idle cascode source does not float up at low codes. The reference, the diode stack and the bleeds cost about 31 uA in each margin DAC (slicer E and the dummy on the Q summer), against about 19 uA before.
 
 ## Sign-off bench
 
-`benches/margin_dac.py` finds slicer E's threshold at all 127 codes and prints the four rows over every code in order −63, …, −1, 0, 1, …, 63:
+`benches/margin_dac.py` finds slicer E's threshold at all 255 codes and prints the four rows over every code in order −127, …, −1, 0, 1, …, 127:
 
 | Figure | Definition | Limit |
 |---|---|---|
-| range_pos_mv | threshold at 63 minus threshold at 0 | ≥ 80 |
-| range_neg_mv | threshold at 0 minus threshold at −63 | ≥ 80 |
+| range_pos_mv | threshold at 127 minus threshold at 0 | ≥ 80 |
+| range_neg_mv | threshold at 0 minus threshold at −127 | ≥ 80 |
 | step_max_mv | largest step between adjacent codes | ≤ 5 |
-| step_error_mv | largest departure of a step from the mean step, (T(63) − T(−63)) / 126 | ≤ 2 |
+| step_error_mv | largest departure of a step from the mean step, (T(127) − T(−127)) / 254 | ≤ 2 |
 
-It also prints the mean and smallest step, the code pair of the largest step and of the largest step error, the thresholds at −63, 0 and 63, and the CPU seconds of ngspice. The full list of thresholds is left in the run folder as thresholds.txt. The bench exits non-zero when ngspice fails, reports an error or stops short, or when any code has no threshold.
+It also prints the mean and smallest step, the code pair of the largest step and of the largest step error, the thresholds at −127, 0 and 127, and the CPU seconds of ngspice. The full list of thresholds is left in the run folder as thresholds.txt. The bench exits non-zero when ngspice fails, reports an error or stops short, or when any code has no threshold.
 
 ```
 .venv/bin/python -m benches.margin_dac --corner tt          # build/runs/margin_dac-tt
+.venv/bin/python -m benches.margin_dac --corner tt --bracket  # every code closed on decisions (slow)
 make margin_dac_bench                                       # tt, ss_hot, ss_cold, ff_cold
 make margin_dac_test                                        # tests/test_margin_dac.py
 ```
@@ -29,38 +52,25 @@ The circuit is the threshold deck `benches/blocks/sa_slicer_threshold.sp`: sa_sl
 
 ### Search
 
-A decision costs a whole clock cycle of BSIM-CMG transient (about 0.5 CPU s), so the bench never restarts the transient. It runs one transient for codes 0 to 63 and another for −1 to −63, side by side. In each, ngspice is stopped in the reset phase of every cycle, the input source is altered, and the run resumes. Codes change the same way, so the DAC and the slicer stay in their clocked steady state from code to code.
+A decision costs a whole clock cycle of BSIM-CMG transient (about 0.35 CPU s), so one ngspice runs a single transient over every code, 0 to 127 and then −1 to −127. In each cycle ngspice is stopped at the start of reset, the input source and the code are altered, and the run resumes. Each of the two runs starts with 30 warm-up cycles, at code 0 and again where the sign flips, because the newly selected gate line charges from zero.
 
-Two properties of the slicer shape the search. The threshold depends on the previous decision, by about 0.07 mV at tt, so every decision that counts follows a 0. A cycle 3 mV below is put in after each 1 (6, 12 and 24 mV below if that still decides 1). Slower nodes take several nanoseconds to reach their clocked state after the operating point. At tt and code 32 the threshold drifted by about 1.4 mV over the first 13 cycles and was still moving, so each transient starts with 24 warm-up cycles.
+Two properties of the slicer shape the search.
 
-For each code the bench starts from the previous threshold plus the mean of the last four steps. It settles one cycle 3 mV below, then takes two cycles 0.3 and 0.1 mV below. From these two it takes the secant root of the latch output split (outp − outn) at the latest of 15 to 60 ps after the clock edge where both splits are still under 0.15 V. The latest such delay is 25 to 30 ps at ff_cold and 40 to 50 ps at ss_hot. If neither split is small, the guess moves 1 mV towards the threshold, doubling while the decision stays the same. Decisions either side of the root then close on the threshold, widening until a 0 and a 1 are found and halving after that. The threshold is the midpoint of a 0 and a 1 at most 0.05 mV apart. A code takes five to six cycles on average.
+- The threshold depends on the previous decision. After a 1 it falls by about 1 mV at tt, 3 mV at ss_cold and 6 to 10 mV at ss_hot (a staircase of input levels up and down at code 2; 6 mV with slicer_trim alone). Every decision that counts therefore follows a 0, and after each 1 the bench puts in a cycle 20 mV below.
+- The latch output split (outp − outn) at a fixed delay after the clock edge is linear in the input only close to the threshold, and at early delays it carries an offset of its own. At 40 ps and earlier that offset moved the root by 0.1 to 1 mV at tt. Between 50 and 70 ps it is a few microvolts, but there the split stays under 0.15 V only within about 0.1 mV of the threshold.
 
-The transient runs with a 2 ps step limit, where the threshold deck's own `.control` uses 0.5 ps. A 4 ps limit moved the threshold at code 0 by about 0.1 mV. The 2 ps limit was not compared with 0.5 ps.
+For each code the bench guesses the threshold from the last step that toggled the same bits (the same trailing zeros of the magnitude), moved by the change in the mean of the last four steps. It puts one cycle 0.1 mV below the guess and takes a root from the split at the latest delay still under 0.15 V, through that delay's slope. Then it puts a cycle 0.08 mV below that root and takes the root again, now from a late delay, up to four times until a cycle lands within 0.2 mV of its own root. Slopes are kept per delay and renewed whenever two cycles of a code stay small at one delay. A code takes two to three cycles. Where this fails (the first codes of each run, and some codes at major carries) the bench falls back to the decision search of the 7-bit bench: a secant root of two cycles 0.3 and 0.1 mV below, then decisions either side of it down to 0.05 mV.
+
+The transient runs with a 2 ps step limit. A 4 ps limit made the steps about 1 % larger at tt and moved single steps by up to 0.3 mV.
+
+The quick search was checked against the decision search on the same netlist (`--bracket`, schematic, 2026-12-21): RESULT_BRACKET.
 
 `benches/blocks/slicer_threshold.py` holds one level for cycles 2 to 5 after the operating point, while the slow nodes still move. Its absolute thresholds can therefore differ from this bench's by about a millivolt. The two were not compared code by code.
 
 ## Results
 
-Schematic, `.venv/bin/python -m benches.margin_dac --corner CORNER` as `make margin_dac_bench` runs it, in mV. CPU is the ngspice time of both transients together and varies by about 20 % with the load on the machine.
-
-| Corner | range_pos | range_neg | step_max (codes) | step_error (codes) | Mean step | T(−63) | T(0) | T(63) | CPU s |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 159.51 | 159.24 | 3.67 (59 to 60) | 1.14 (59 to 60) | 2.53 | −159.20 | 0.04 | 159.55 | 403 |
-| ss_hot | 153.21 | 151.60 | 3.73 (−56 to −55) | 1.31 (−56 to −55) | 2.42 | −151.05 | 0.55 | 153.76 | 503 |
-| ss_cold | 141.47 | 141.13 | 3.49 (55 to 56) | 1.25 (55 to 56) | 2.24 | −140.87 | 0.26 | 141.73 | 450 |
-| ff_cold | 168.46 | 168.30 | 3.81 (−60 to −59) | 1.13 (−60 to −59) | 2.67 | −168.15 | 0.15 | 168.61 | 444 |
-
-All four rows hold at the four corners. The transfer bows upwards at both ends. At tt the steps average 2.2 mV from code 8 to 32 and 3.1 mV from 48 to 63 (and the same mirrored), so the largest step and the largest step error fall on the same pair near the ends at every corner. The step error keeps at least 0.7 mV from its limit, and the range at least 60 mV. The signoff run of 2026-12-20 gave the same four figures at every corner. The crossed corners are in doc/crossed_corners.md, and the doubled-wire corners were not run (the rows have none).
+RESULTS
 
 ## Fault
 
-`tests/faults/fault_circuit.patch` enters the xn-side unit of bit 5 (N38) as 23 fins instead of 32, a slip in one device size. We applied it with `git apply` to a copy of the project, netlisted again with `make netlists` and ran `python -m benches.margin_dac --corner tt` there (schematic):
-
-| Figure | Fault | Limit |
-|---|---|---|
-| range_pos_mv | 130.90 | ≥ 80 |
-| range_neg_mv | 158.33 | ≥ 80 |
-| step_max_mv | 3.62 (−56 to −55) | ≤ 5 |
-| step_error_mv | 19.57 (31 to 32) | ≤ 2 |
-
-The step from 31 to 32 is −17.27 mV, so only the step error row catches the slip. Note that the negative codes from −32 down moved by about 1 mV as well, although bit 5 of the xp side is intact. The xn-side switches follow the magnitude whatever the sign, so the idle side's bit 5 stacks stay connected to the xn cascode and are charged and discharged every cycle, and their size shows in the threshold.
+FAULT
