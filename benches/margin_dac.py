@@ -34,6 +34,7 @@ QUICK_WINDOW_MV = 0.2
 SLOPE_SPAN_MV = 0.08
 REFINE_TRIES = 4
 REACH_MV = 1.5
+DELAY_SLACK_PS = 10
 PRIME_CYCLES = 1
 MAX_STEP_PS = 2
 BRACKET_MV = 0.05
@@ -142,7 +143,13 @@ if decision gt 0
     let slope{delay} = (split{delay} - first{delay}) / (level - first_level)
   end
 end""")
-    lines.append(f"""if (quick gt 0) and (abs(root - level) lt {QUICK_WINDOW_MV * 1e-3:.4e})
+    # A root from a delay well before the last code's carries the early split's offset: it
+    # only moves the next cycle.
+    lines.append(f"""let accept = quick
+if quick lt (typical - {DELAY_SLACK_PS})
+  let accept = 0
+end
+if (accept gt 0) and (abs(root - level) lt {QUICK_WINDOW_MV * 1e-3:.4e})
   break
 end
 let refound = quick
@@ -156,6 +163,7 @@ end""")
         lines.append("let quick = 0")
     lines.append(f"""if quick gt 0
   let center = root
+  let typical = quick
   echo "margin_threshold {code} $&center"
   echo "margin_search {code} quick $&first_delay $&quick $&refines"
 else
@@ -315,7 +323,7 @@ def search_control(codes, vdd, stop_time, bracket=False):
              f"stop when time > {FIRST_CHANGE:.4e}",
              f"tran {MAX_STEP_PS}p {stop_time:.4e}",
              f"let tnext = {FIRST_CHANGE:.4e}",
-             "let decision = 0", "let root = 0"]
+             "let decision = 0", "let root = 0", "let typical = 0"]
     parts += [f"let slope{delay} = 0" for delay in SPLIT_DELAYS_PS]
     for run in runs_of(codes):
         step_sign = 1 if run[-1] >= run[0] else -1

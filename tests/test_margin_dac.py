@@ -210,3 +210,19 @@ def test_bracket_search_skips_the_quick_root():
     slow = margin_dac.search_deck([0, 1], 0.7, "/nokit/header.spice", "/nokit/cells.spice", bracket=True)
     assert "let quick = 0\nif quick gt 0" in slow
     assert "let quick = 0\nif quick gt 0" not in quick
+
+
+def test_quick_root_needs_a_late_delay():
+    deck = margin_dac.search_deck([0, 1], 0.7, "/nokit/header.spice", "/nokit/cells.spice")
+    block = deck[deck.index("* code 1\n"):]
+    assert f"if quick lt (typical - {margin_dac.DELAY_SLACK_PS})" in block
+    assert "if (accept gt 0) and (abs(root - level) lt" in block
+    # the delay of each accepted code becomes the reference for the next
+    assert block.index("let typical = quick") > block.index("if quick gt 0")
+
+
+def test_prime_clears_the_slicer_memory():
+    # the slicer's last decision shifts its threshold by up to about 10 mV at ss_hot
+    assert margin_dac.PRIME_MV >= 15
+    deck = margin_dac.search_deck([0, 1], 0.7, "/nokit/header.spice", "/nokit/cells.spice")
+    assert f"let level = center - {margin_dac.PRIME_MV * 1e-3:.4e}" in deck

@@ -63,13 +63,28 @@ For each code the bench guesses the threshold from the last step that toggled th
 
 The transient runs with a 2 ps step limit. A 4 ps limit made the steps about 1 % larger at tt and moved single steps by up to 0.3 mV.
 
-The quick search was checked against the decision search on the same netlist (`--bracket`, schematic, 2026-12-21): RESULT_BRACKET.
+We checked the quick search against the decision search on the final netlist at tt over codes 0 to 32 (`--bracket` on those codes, schematic, 2026-12-21). The quick thresholds sat up to 0.16 mV higher, drifting slowly with the code, and no step differed by more than 0.06 mV. The quick search keeps the slicer in its state after a 0 for longer than the decision search does, which explains most of the offset.
 
 `benches/blocks/slicer_threshold.py` holds one level for cycles 2 to 5 after the operating point, while the slow nodes still move. Its absolute thresholds can therefore differ from this bench's by about a millivolt. The two were not compared code by code.
 
 ## Results
 
-RESULTS
+Schematic, `signoff sim signoff/rx_lane.toml margin_dac --corner CORNER` (tt, ss_cold and ff_cold, 2026-12-21), in mV. CPU is the ngspice time of the one transient; the machine was shared with other simulations, which adds about 20 %. Cycles counts the clock cycles simulated, warm-up included, and the last column the codes that fell back to the decision search.
+
+| Corner | range_pos | range_neg | step_max (codes) | step_error (codes) | Mean step | Smallest step | T(108) / T(−108) | Step 63 to 64 | CPU s | Cycles | Decision search |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 283.0 | 275.9 | 3.78 (126 to 127) | 1.58 (126 to 127) | 2.20 | 1.28 | 222.5 / −215.0 | 1.83 | 281 | 752 | 7 |
+| ss_cold | 253.6 | 239.5 | 5.42 (124 to 125) | 3.48 (124 to 125) | 1.94 | −0.06 | 197.8 / −184.0 | 1.28 | 538 | 1349 | 33 |
+| ff_cold | 263.1 | 263.1 | 3.22 (0 to 1) | 1.15 (0 to 1) | 2.07 | 1.70 | 217.5 / −217.2 | 1.87 | 225 | 591 | 0 |
+| ss_hot | SS_HOT_ROW |
+
+At tt and ff_cold all four rows hold, and the bench stays within 300 CPU s. The transfer bows down at small codes and up at large ones. At tt the steps run from 2.9 mV (0 to 1) through 1.8 to 1.9 mV from code 30 to 70 and rise to 3.8 mV at 127, so the largest step and the largest step error fall on the last pair. At ff_cold the degeneration holds the top steps near 2.6 mV and the first step is the largest. Steps that set bit 2 are 0.7 to 0.9 mV below those that set bit 0 near code 4, the residue of the padding in the switched-node note, and the steps into 64 and −64 stay within 0.6 mV of their neighbours.
+
+At ss_cold the step rows fail in this run. Above code 110 the steps alternate between about 1.3 and 5.4 mV from one code to the next, and near −74 one step is −0.06 mV. This is a corner where slicer E's memory of its last decision is two to three times that at tt, and 33 codes fell back to the decision search. We have not separated what part of the alternation is the DAC and what part is the search, so ss_cold is open. The ss_hot row comes from `.venv/bin/python -m benches.margin_dac --corner ss_hot` outside signoff, because at ss_hot the search falls back on most codes above 49 and the run takes longer than signoff's 15 minutes.
+
+The range stays above the ±80 mV rows by a wide margin, but it falls short of our own aim of about 270 mV at the weakest corner (1.2 times the highest plausible data level of 230 mV). With 15 % headroom (code 108) slicer E reaches 215 to 222 mV at tt, 217 mV at ff_cold and 184 to 198 mV at ss_cold. A larger unit would raise the range, but at tt the top step already leaves only 0.42 mV of the step error row, because the slicer's input pair expands faster at tt than at ff_cold. Before the change, the 7-bit DAC with junction geometry gave 133.2 and 132.1 mV of range at tt (step_max 3.32 mV, step_error 1.22 mV, 351 CPU s in two ngspice; `python -m benches.margin_dac --corner tt` at the previous commit, 2026-12-21, schematic).
+
+The doubled-wire corners were not run, since no margin row asks for them.
 
 ## Fault
 

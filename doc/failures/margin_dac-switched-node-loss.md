@@ -8,8 +8,8 @@ A bit's switch joins its stack's top node (n5_0 for bit 5 on the xn side) to the
 
 ## Fix
 
-Bit k's top node on each side carries an added (2^k − 1) × 0.2 fF (0.2 fF for bit 1 up to 12.6 fF for bit 6), so the switched capacitance grows with the weight as the current does and the loss becomes a small gain error. With 0.15 fF a unit the step into 64 was still 0.5 mV large at ff_cold; with 0.3 fF a unit the steps that set bits 2 to 4 came out 0.4 to 0.5 mV small at tt. With 0.2 fF a unit the steps from 57 to 70 ran from 2.3 to 2.7 mV at tt, the step into 64 included (2.48 mV).
+Bit k's top node on each side carries an added (2^k − 1) × 0.2 fF (0.2 fF for bit 1 up to 12.6 fF for bit 6), so the switched capacitance grows with the weight as the current does and most of the loss becomes a small gain error. With 2.4 uA units, 0.15 fF a unit left the step into 64 0.5 mV large at ff_cold, and 0.3 fF a unit made the steps that set bits 2 to 4 0.5 to 0.9 mV smaller than those that set bit 0 at tt. With 0.2 fF a unit and 2.4 uA units the steps from 57 to 70 ran from 2.3 to 2.7 mV at tt, the step into 64 included (2.48 mV). In the final DAC (2 uA units) the step from 63 to 64 is 1.83 mV at tt and 1.87 mV at ff_cold, against 1.9 mV either side, while the steps that set bit 2 near code 4 are still 0.7 to 0.9 mV below those that set bit 0 (doc/margin_dac.md, Results).
 
-A trial at 3 uA units, 140 Ω and 0.25 fF a unit also failed: its first step was 4.5 mV at tt and 5.1 mV at ff_cold, and the steps that set bits 2 and 3 were 0.7 mV below those that set bit 0.
+A trial at 3 uA units, 140 Ω and 0.25 fF a unit failed: its first step was 4.5 mV at tt and 5.1 mV at ff_cold, and at ff_cold the steps that set bits 2 and 3 were 0.7 mV below those that set bit 0.
 
-All figures are schematic, from the search of `benches/margin_dac.py` on a subset of codes with the trial netlists (decision search for every code where stated), 2026-12-21.
+The trials are schematic, from the search of `benches/margin_dac.py` on a subset of codes with the trial netlists (the decision search for every code where the 2.4 uA figures at tt are given), 2026-12-21.
