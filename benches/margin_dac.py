@@ -134,8 +134,7 @@ def code_block(code, vdd, first, guess, bracket):
 end
 let refines = 0
 while refines lt {REFINE_TRIES}
-if decision gt 0
-{cycle(f"center - {PRIME_MV * 1e-3:.4e}") * PRIME_CYCLES}end
+{prime_lines("center")}
 {cycle(f"center - {REFINE_MV * 1e-3:.4e}")}{root_lines("split", "quick")}""")
     for delay in SPLIT_DELAYS_PS:
         lines.append(f"""if (abs(first{delay}) lt {LINEAR_LIMIT}) and (abs(split{delay}) lt {LINEAR_LIMIT}) and (abs(level - first_level) gt {SLOPE_SPAN_MV * 1e-3:.4e})
@@ -170,9 +169,23 @@ else
 echo "margin_quick_missed {code} $&quick $&root $&level"
 {full_search(code)}
 end""")
-    lines.append(f"""if decision gt 0
-{cycle(f"center - {PRIME_MV * 1e-3:.4e}") * PRIME_CYCLES}end""")
+    lines.append(prime_lines("center"))
     return "\n".join(lines)
+
+
+def prime_lines(reference):
+    """After a 1, cycles below REFERENCE until one decides 0, each twice as deep. At the slow
+    corners slicer E's last decision can hold it at 1 well below its threshold, more so at
+    high codes."""
+    return f"""if decision gt 0
+let depth = {PRIME_MV * 1e-3:.4e}
+repeat {PRIME_TRIES}
+{cycle(f"{reference} - depth") * PRIME_CYCLES}if decision lt 0
+  break
+end
+let depth = depth * 2
+end
+end"""
 
 
 def root_lines(name, found):
