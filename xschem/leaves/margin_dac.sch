@@ -118,7 +118,7 @@ C {lab_pin.sym} 2520 -570 0 0 {name=l59 lab=bleed_n1,bleed_n2,vss}
 C {lab_pin.sym} 2520 -600 0 0 {name=l60 lab=vss}
 T {as N13} 2530 -560 0 0 0.15 0.15 {}
 T {xp side, bit k: switch, then 2^k fins three high} 160 -450 0 0 0.2 0.2 {}
-T {Switches of 1 fin up to bit 2, then a quarter fin a unit, so each switch drops about the same at its current.} 160 -500 0 0 0.15 0.15 {}
+T {Switches: 1 fin up to bit 2, then a quarter fin a unit, as in the 7-bit DAC.} 160 -500 0 0 0.15 0.15 {}
 C {nfet.sym} 200 -400 0 0 {name=N15 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 220 -430 0 0 {name=l61 lab=casc_p}
 C {lab_pin.sym} 180 -400 0 0 {name=l62 lab=m0}
