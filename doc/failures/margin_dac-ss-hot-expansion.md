@@ -8,6 +8,8 @@ The same expansion as in `margin_dac-expansion-at-large-thresholds.md`, at its s
 
 A larger resistor alone does not cure it. With the decision search on codes 0, 16, …, 64, 72, …, 120 and 127 (`--bracket` on those codes, schematic, 2026-12-21), 250 Ω with 2 uA units gave 218 mV of range at tt, while at ss_hot the mean step over 8 codes still grew from 2.0 mV near code 48 to 6.6 mV near 120 (T(127) = 373 mV). 300 Ω with 2.4 uA units gave 245 mV at tt and 2.1 to 12.4 mV at ss_hot (T(127) = 494 mV). The resistor compresses by about the same share at every corner, while the slicer's expansion at the top is several times stronger at ss_hot than at tt.
 
+An NMOS in triode (gate at vdd) in place of each resistor follows the corner better but not enough. In the same decision search, 16 fins with 2 uA units held ss_hot to 8-code mean steps of 1.7 to 2.8 mV (T(127) = 252 mV) but left only 178 mV of range at tt. 18 fins with 2.4 uA units gave 245 mV at tt, 221 mV at ss_cold and 234 mV at ff_cold with steps of 1.5 to 2.7 mV, but 378 mV at ss_hot with steps growing to 6.2 mV. At the same code slicer E's threshold at ss_hot stays about 1.5 times that at tt, because the unit follows the NMOS strength while the slicer's shift per microamp grows at ss_hot.
+
 ## Status
 
-Open. A data level of 230 mV is reached near code 90 at ss_hot (237 mV), so stronger compression that sets in above about 200 mV at ss_hot only (a degeneration device that follows the slicer's corner rather than a resistor), or a smaller unit with a larger resistor, are the next things to try. Either changes the balance at tt and ff_cold, and every corner has to be run again.
+Open. A data level of 230 mV is reached near code 90 at ss_hot (237 mV), so the unit itself has to shrink at ss_hot relative to tt, for example by a reference that follows the slicer's shift per microamp rather than the NMOS strength, with the degeneration set after that. Any such change moves tt and ff_cold as well, and every corner has to be run again.
