@@ -125,14 +125,19 @@ def code_block(code, vdd, first, guess, bracket):
     # latest delay still small, through that delay's slope. Close to the threshold that delay
     # is late, where the split's own offset is small (at 40 ps and earlier it moves the root by
     # 0.1 to 1 mV). Slopes are taken wherever two cycles of a code stay small at one delay.
-    lines += [cycle(f"center - {PROBE_HIGH_MV * 1e-3:.4e}")]
+    # Every measured cycle follows a prime, whatever the last decision was.
+    lines += [prime_lines("center"), cycle(f"center - {PROBE_HIGH_MV * 1e-3:.4e}")]
     lines += [f"let first{delay} = split{delay}" for delay in SPLIT_DELAYS_PS]
     lines += ["let first_level = level", "let first_decision = decision", "let quick = 0"]
     lines += [root_lines("first", "first_delay")]
-    lines.append(f"""if first_delay gt 0
+    lines.append(f"""let refines = 0
+if (first_delay gt 0) and (first_delay ge (typical - {DELAY_SLACK_PS})) and (abs(root - level) lt {QUICK_WINDOW_MV * 1e-3:.4e})
+  let quick = first_delay
+  let refines = {REFINE_TRIES}
+end
+if first_delay gt 0
   let center = root
 end
-let refines = 0
 while refines lt {REFINE_TRIES}
 {prime_lines("center")}
 {cycle(f"center - {REFINE_MV * 1e-3:.4e}")}{root_lines("split", "quick")}""")
@@ -169,22 +174,19 @@ else
 echo "margin_quick_missed {code} $&quick $&root $&level"
 {full_search(code)}
 end""")
-    lines.append(prime_lines("center"))
     return "\n".join(lines)
 
 
 def prime_lines(reference):
-    """After a 1, cycles below REFERENCE until one decides 0, each twice as deep. At the slow
-    corners slicer E's last decision can hold it at 1 well below its threshold, more so at
-    high codes."""
-    return f"""if decision gt 0
-let depth = {PRIME_MV * 1e-3:.4e}
+    """Cycles below REFERENCE until one decides 0, each twice as deep. At the slow corners
+    slicer E's last decision can hold it at 1 well below its threshold, more so at high codes,
+    and even a narrow 0 leaves it in another state than a clear one."""
+    return f"""let depth = {PRIME_MV * 1e-3:.4e}
 repeat {PRIME_TRIES}
 {cycle(f"{reference} - depth") * PRIME_CYCLES}if decision lt 0
   break
 end
 let depth = depth * 2
-end
 end"""
 
 

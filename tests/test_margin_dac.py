@@ -226,3 +226,28 @@ def test_prime_clears_the_slicer_memory():
     assert margin_dac.PRIME_MV >= 15
     deck = margin_dac.search_deck([0, 1], 0.7, "/nokit/header.spice", "/nokit/cells.spice")
     assert f"let level = center - {margin_dac.PRIME_MV * 1e-3:.4e}" in deck
+
+
+def test_every_measured_cycle_follows_a_prime():
+    # a narrow 0 leaves slicer E in another state than a clear one, so the prime is unconditional
+    deck = margin_dac.search_deck([0, 1, 2], 0.7, "/nokit/header.spice", "/nokit/cells.spice")
+    block = deck[deck.index("* code 1\n"):deck.index("* code 2\n")]
+    prime = "let level = center - depth"
+    first = f"let level = center - {margin_dac.PROBE_HIGH_MV * 1e-3:.4e}"
+    refine = f"let level = center - {margin_dac.REFINE_MV * 1e-3:.4e}"
+    assert block.index(prime) < block.index(first) < block.index("while refines lt")
+    loop = block[block.index("while refines lt"):]
+    assert loop.index(prime) < loop.index(refine)
+    assert "if decision gt 0\nlet depth" not in deck
+    assert deck.count("let depth = depth * 2") > 0
+
+
+def test_first_cycle_can_close_a_code():
+    deck = margin_dac.search_deck([0, 1], 0.7, "/nokit/header.spice", "/nokit/cells.spice")
+    block = deck[deck.index("* code 1\n"):]
+    accept = block[block.index("let quick = first_delay"):]
+    before = block[:block.index("let quick = first_delay")]
+    assert f"(first_delay ge (typical - {margin_dac.DELAY_SLACK_PS}))" in before.rstrip().splitlines()[-1]
+    assert f"(abs(root - level) lt {margin_dac.QUICK_WINDOW_MV * 1e-3:.4e})" in before.rstrip().splitlines()[-1]
+    # the refinement is skipped, and the code still goes through the quick acceptance
+    assert accept.index(f"let refines = {margin_dac.REFINE_TRIES}") < accept.index("while refines lt")
