@@ -18,7 +18,7 @@ C {iopin.sym} -400 -350 0 1 {name=p10 lab=m7}
 C {iopin.sym} -400 -300 0 1 {name=p11 lab=vbn}
 C {iopin.sym} -400 -250 0 1 {name=p12 lab=vdd}
 C {iopin.sym} -400 -200 0 1 {name=p13 lab=vss}
-T {Built as slicer_trim, with two more magnitude bits, a unit of a third of the reference and degenerated units.
+T {Built as slicer_trim, with two more magnitude bits, a larger bleed and degenerated units.
 Sign 0 steers the current into xn and raises the threshold. m7 is the sign.} -400 -1200 0 0 0.2 0.2 {}
 T {The unit follows the NMOS strength, not vbn. With vbn units the ss_hot range ran to 295 mV and
 the slicer's own compression there made the top step 10 mV.} -400 -1130 0 0 0.2 0.2 {}
@@ -48,18 +48,18 @@ C {lab_pin.sym} 480 -650 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 520 -620 0 0 {name=l15 lab=ref_1,ref_2,ref_3,ref_4,ref_5,ref_6,ref_7,vss}
 C {lab_pin.sym} 520 -650 0 0 {name=l16 lab=vss}
 T {as in slicer_trim, 6 uA at tt} 530 -610 0 0 0.15 0.15 {}
-C {pfet.sym} 800 -800 0 0 {name=N5 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 800 -800 0 0 {name=N5 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 820 -830 0 0 {name=l17 lab=bias}
 C {lab_pin.sym} 780 -800 0 0 {name=l18 lab=ref}
 C {lab_pin.sym} 820 -770 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 820 -800 0 0 {name=l20 lab=vdd}
-T {2:1 of N3, 12 uA, so the gate lines recover within a cycle} 830 -760 0 0 0.15 0.15 {}
-C {nfet.sym} 800 -650 0 0 {name=N6[2:0] model=nmos_lvt l=20n nfin=6}
+T {4:1 of N3, 24 uA, so the gate lines recover within a cycle} 830 -760 0 0 0.15 0.15 {}
+C {nfet.sym} 800 -650 0 0 {name=N6[2:0] model=nmos_lvt l=20n nfin=13}
 C {lab_pin.sym} 820 -680 0 0 {name=l21 lab=bias,bias_1,bias_2}
 C {lab_pin.sym} 780 -650 0 0 {name=l22 lab=bias}
 C {lab_pin.sym} 820 -620 0 0 {name=l23 lab=bias_1,bias_2,vss}
 C {lab_pin.sym} 820 -650 0 0 {name=l24 lab=vss}
-T {six units wide: 2 uA units at tt} 830 -610 0 0 0.15 0.15 {}
+T {thirteen units wide: 1.85 uA units at tt, the most that keeps ss_hot out of the slicer's expansion} 830 -610 0 0 0.15 0.15 {}
 T {bias steering} 1060 -890 0 0 0.2 0.2 {}
 C {nfet.sym} 1100 -800 0 0 {name=N7 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1120 -830 0 0 {name=l25 lab=bias}
@@ -105,13 +105,14 @@ C {lab_pin.sym} 2480 -800 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 2520 -770 0 0 {name=l51 lab=casc_n}
 C {lab_pin.sym} 2520 -800 0 0 {name=l52 lab=vss}
 T {as N11} 2530 -760 0 0 0.15 0.15 {}
-C {nfet.sym} 2200 -600 0 0 {name=N13[2:0] model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 2200 -600 0 0 {name=N13[2:0] model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 2220 -630 0 0 {name=l53 lab=casc_p,bleed_p1,bleed_p2}
 C {lab_pin.sym} 2180 -600 0 0 {name=l54 lab=vbn}
 C {lab_pin.sym} 2220 -570 0 0 {name=l55 lab=bleed_p1,bleed_p2,vss}
 C {lab_pin.sym} 2220 -600 0 0 {name=l56 lab=vss}
-T {bleed, 6.6 uA, twice slicer_trim's: holds casc_p near casc_n at low codes} 2230 -560 0 0 0.15 0.15 {}
-C {nfet.sym} 2500 -600 0 0 {name=N14[2:0] model=nmos_lvt l=20n nfin=4}
+T {bleed, 20 uA: the cascode's gate-source voltage then moves little over the first units, which
+with 6.6 uA made the step from 0 to 1 half as large again as the steps near code 8} 2230 -560 0 0 0.15 0.15 {}
+C {nfet.sym} 2500 -600 0 0 {name=N14[2:0] model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 2520 -630 0 0 {name=l57 lab=casc_n,bleed_n1,bleed_n2}
 C {lab_pin.sym} 2480 -600 0 0 {name=l58 lab=vbn}
 C {lab_pin.sym} 2520 -570 0 0 {name=l59 lab=bleed_n1,bleed_n2,vss}
@@ -289,14 +290,19 @@ C {lab_pin.sym} 4120 -220 0 0 {name=l171 lab=n6_1,n6_2,deg_n}
 C {lab_pin.sym} 4120 -250 0 0 {name=l172 lab=vss}
 T {as N35} 4130 -210 0 0 0.15 0.15 {}
 T {degeneration} 4400 -450 0 0 0.2 0.2 {}
-C {res.sym} 4400 -300 0 0 {name=R1 value="\{170*res_scale\}" m=1}
-C {lab_pin.sym} 4400 -330 0 0 {name=l173 lab=deg_p}
-C {lab_pin.sym} 4400 -270 0 0 {name=l174 lab=vss}
-C {res.sym} 4700 -300 0 0 {name=R2 value="\{170*res_scale\}" m=1}
-C {lab_pin.sym} 4700 -330 0 0 {name=l175 lab=deg_n}
-C {lab_pin.sym} 4700 -270 0 0 {name=l176 lab=vss}
-T {Units return through 170 ohm a side, so each further unit adds a little less current. This offsets
-the slicer's own expansion at large thresholds: without it the step grew from 2.3 mV near code 10 to 8.5 mV at code 80.} 4400 -220 0 0 0.15 0.15 {}
+C {nfet.sym} 4400 -300 0 0 {name=N43 model=nmos_lvt l=20n nfin=14}
+C {lab_pin.sym} 4420 -330 0 0 {name=l173 lab=deg_p}
+C {lab_pin.sym} 4420 -270 0 0 {name=l174 lab=vss}
+C {lab_pin.sym} 4380 -300 0 0 {name=l301 lab=vdd}
+C {lab_pin.sym} 4420 -300 0 0 {name=l302 lab=vss}
+C {nfet.sym} 4700 -300 0 0 {name=N44 model=nmos_lvt l=20n nfin=14}
+C {lab_pin.sym} 4720 -330 0 0 {name=l175 lab=deg_n}
+C {lab_pin.sym} 4720 -270 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 4680 -300 0 0 {name=l303 lab=vdd}
+C {lab_pin.sym} 4720 -300 0 0 {name=l304 lab=vss}
+T {Units return through a 14-fin NMOS in triode a side, so each further unit adds a little less current, against the
+slicer's own expansion at large thresholds. It weakens hot, where that expansion is strongest: a 170 ohm resistor
+held tt and ff_cold but let the steps grow to 12 mV at ss_hot.} 4400 -220 0 0 0.15 0.15 {}
 T {Every switched node carries the same wire load whatever its bit, and each bit switched on lost about 0.4 mV
 (ff_cold). Bit k's node is padded with (2^k - 1) x 0.2 fF, so that loss grows with the weight as the current does.} 4400 -160 0 0 0.15 0.15 {}
 C {capa.sym} 4400 -20 0 0 {name=C21 value="\{0.20f*cap_scale\}" m=1}
