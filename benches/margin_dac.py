@@ -43,7 +43,7 @@ LINEAR_LIMIT = 0.15
 WARMUP_ROUNDS = 10
 COARSE_TRIES = 10
 BRACKET_STEPS = 24
-CYCLES_PER_CODE = (1 + REFINE_TRIES * (1 + PRIME_CYCLES) + PRIME_CYCLES + 3 * COARSE_TRIES
+CYCLES_PER_CODE = ((PRIME_CYCLES * PRIME_TRIES + 1) * (1 + REFINE_TRIES) + 4 * COARSE_TRIES
                    + (PRIME_CYCLES * PRIME_TRIES + 1) * BRACKET_STEPS)
 
 LOG_PROBLEM = re.compile(r"^\s*error\b|fatal|timestep too small|aborted|no such vector|syntax error|failed",
@@ -77,13 +77,13 @@ def cycle(level):
 
 
 def probe_pair():
-    """Settle well below, then two cycles below the centre; a secant root at the latest delay
+    """Two cycles below the centre, each after a cycle well below; a secant root at the latest delay
     whose split is still small on both."""
     lines = [cycle(f"center - {PRIME_MV * 1e-3:.4e}"), "let settle_decision = decision",
              cycle(f"center - {PROBE_LOW_MV * 1e-3:.4e}")]
     lines += [f"let first{delay} = split{delay}" for delay in SPLIT_DELAYS_PS]
-    lines += ["let first_decision = decision", cycle(f"center - {PROBE_HIGH_MV * 1e-3:.4e}"),
-              "let linear = 0"]
+    lines += ["let first_decision = decision", cycle(f"center - {PRIME_MV * 1e-3:.4e}"),
+              cycle(f"center - {PROBE_HIGH_MV * 1e-3:.4e}"), "let linear = 0"]
     spacing = (PROBE_LOW_MV - PROBE_HIGH_MV) * 1e-3
     for delay in SPLIT_DELAYS_PS:
         lines.append(f"""if (linear eq 0) and (abs(first{delay}) lt {LINEAR_LIMIT}) and (abs(split{delay}) lt {LINEAR_LIMIT}) and (split{delay} gt first{delay})
@@ -236,7 +236,7 @@ let last_decision = decision
 let window = center"""]
 
     # Test either side of the root, widen until bracketed, then halve. Every decision that
-    # counts follows a 0 (a prime after each 1), because the latch remembers the last decision.
+    # counts follows a prime, because the latch remembers the last decision.
     width = BRACKET_MV * 1e-3
     lines.append(f"""let found = 0
 let steps = 0
@@ -246,7 +246,6 @@ if (have_low gt 0) and (have_high gt 0) and ((high - low) lt {1.01 * width:.4e})
   let found = 1
   break
 end
-if last_decision gt 0
 let depth = {PRIME_MV * 1e-3:.4e}
 repeat {PRIME_TRIES}
 {cycle("window - depth") * PRIME_CYCLES}if decision lt 0
@@ -256,7 +255,6 @@ let depth = depth * 2
 end
 if decision gt 0
   break
-end
 end
 if (have_low gt 0) and (have_high gt 0)
   let level = (low + high) / 2

@@ -239,7 +239,17 @@ def test_every_measured_cycle_follows_a_prime():
     loop = block[block.index("while refines lt"):]
     assert loop.index(prime) < loop.index(refine)
     assert "if decision gt 0\nlet depth" not in deck
+    assert "if last_decision gt 0\nlet depth" not in deck
     assert deck.count("let depth = depth * 2") > 0
+
+
+def test_each_probe_follows_a_settle_cycle():
+    settle = f"let level = center - {margin_dac.PRIME_MV * 1e-3:.4e}"
+    low = f"let level = center - {margin_dac.PROBE_LOW_MV * 1e-3:.4e}"
+    high = f"let level = center - {margin_dac.PROBE_HIGH_MV * 1e-3:.4e}"
+    pair = margin_dac.probe_pair()
+    assert pair.count(settle) == 2
+    assert pair.index(settle) < pair.index(low) < pair.rindex(settle) < pair.index(high)
 
 
 def test_first_cycle_can_close_a_code():
