@@ -35,7 +35,9 @@ SLOPE_SPAN_MV = 0.08
 REFINE_TRIES = 4
 REACH_MV = 1.5
 DELAY_SLACK_PS = 10
-PRIME_CYCLES = 1
+# two cycles a prime: near the top of the ss_hot range slicer E still remembers the decision
+# before last, and with one the top steps scattered by up to 1.5 mV
+PRIME_CYCLES = 2
 MAX_STEP_PS = 2
 BRACKET_MV = 0.05
 COARSE_MV = 1.0

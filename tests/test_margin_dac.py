@@ -226,6 +226,9 @@ def test_prime_clears_the_slicer_memory():
     assert margin_dac.PRIME_MV >= 15
     deck = margin_dac.search_deck([0, 1], 0.7, "/nokit/header.spice", "/nokit/cells.spice")
     assert f"let level = center - {margin_dac.PRIME_MV * 1e-3:.4e}" in deck
+    # the decision before last still counts near the top of the ss_hot range
+    assert margin_dac.PRIME_CYCLES >= 2
+    assert margin_dac.prime_lines("center").count("let level = center - depth") == margin_dac.PRIME_CYCLES
 
 
 def test_every_measured_cycle_follows_a_prime():

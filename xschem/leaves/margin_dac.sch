@@ -54,12 +54,12 @@ C {lab_pin.sym} 780 -800 0 0 {name=l18 lab=ref}
 C {lab_pin.sym} 820 -770 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 820 -800 0 0 {name=l20 lab=vdd}
 T {4:1 of N3, 24 uA, so the gate lines recover within a cycle} 830 -760 0 0 0.15 0.15 {}
-C {nfet.sym} 800 -650 0 0 {name=N6[2:0] model=nmos_lvt l=20n nfin=13}
+C {nfet.sym} 800 -650 0 0 {name=N6[2:0] model=nmos_lvt l=20n nfin=15}
 C {lab_pin.sym} 820 -680 0 0 {name=l21 lab=bias,bias_1,bias_2}
 C {lab_pin.sym} 780 -650 0 0 {name=l22 lab=bias}
 C {lab_pin.sym} 820 -620 0 0 {name=l23 lab=bias_1,bias_2,vss}
 C {lab_pin.sym} 820 -650 0 0 {name=l24 lab=vss}
-T {thirteen units wide: 1.85 uA units at tt, the most that keeps ss_hot out of the slicer's expansion} 830 -610 0 0 0.15 0.15 {}
+T {fifteen units wide: 1.6 uA units at tt. With 1.85 uA the top steps at ss_hot broke the step error row} 830 -610 0 0 0.15 0.15 {}
 T {bias steering} 1060 -890 0 0 0.2 0.2 {}
 C {nfet.sym} 1100 -800 0 0 {name=N7 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1120 -830 0 0 {name=l25 lab=bias}

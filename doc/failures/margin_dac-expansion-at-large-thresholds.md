@@ -11,3 +11,5 @@ This is the effect recorded in `margin_dac-ss-hot-top-step.md`, now over twice t
 The unit stacks of each side now return to vss through a resistor of 170 Ω (times res_scale) instead of directly. The resistor raises the units' common source by the side's total current, so each further unit adds a little less current than the one before. That compression works against the slicer's expansion. With 200 Ω and 2 uA units the slope at tt stayed between 1.9 and 2.4 mV a code from code 16 to code 96 (202 mV), against 2.4 to 3.9 mV without it over half that range. A 400 Ω resistor compressed too much (0.8 to 1.4 mV a code above code 60).
 
 All figures are schematic, tt, from the search of `benches/margin_dac.py` run on a subset of codes with the trial netlists, 2026-12-21.
+
+The resistor was later replaced by a 14-fin NMOS in triode, because the resistor's compression did not grow at ss_hot, where the expansion is strongest (`margin_dac-ss-hot-expansion.md`).

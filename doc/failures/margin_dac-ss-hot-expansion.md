@@ -10,6 +10,6 @@ A larger resistor alone does not cure it. With the decision search on codes 0, 1
 
 An NMOS in triode (gate at vdd) in place of each resistor follows the corner better but not enough. In the same decision search, 16 fins with 2 uA units held ss_hot to 8-code mean steps of 1.7 to 2.8 mV (T(127) = 252 mV) but left only 178 mV of range at tt. 18 fins with 2.4 uA units gave 245 mV at tt, 221 mV at ss_cold and 234 mV at ff_cold with steps of 1.5 to 2.7 mV, but 378 mV at ss_hot with steps growing to 6.2 mV. At the same code slicer E's threshold at ss_hot stays about 1.5 times that at tt, because the unit follows the NMOS strength while the slicer's shift per microamp grows at ss_hot.
 
-## Status
+## Fix
 
-Open. A data level of 230 mV is reached near code 90 at ss_hot (237 mV), so the unit itself has to shrink at ss_hot relative to tt, for example by a reference that follows the slicer's shift per microamp rather than the NMOS strength, with the degeneration set after that. Any such change moves tt and ff_cold as well, and every corner has to be run again.
+The resistors are now 14-fin NMOS in triode, the unit is 1.6 uA at tt instead of 2 uA, and the bleeds are 20 uA (`margin_dac-first-step.md`). The triode NMOS suits the corners better than the resistor. Its resistance rises with temperature and falls at ff_cold, where the slicer expands least. The unit is the largest that keeps ss_hot out of the steep part of the expansion. At 2.2 uA the steps at ss_hot reached 5.0 mV near code 119 (T(121) = 314 mV), and at 1.85 uA the largest was 4.33 mV, 2.35 mV above the mean (`margin_dac-switch-headroom.md`). A reference that falls with temperature would have let tt and ss_cold keep more range, but the NMOS strength reference hardly does (`margin_dac-reference-temperature.md`), so the range at tt and ss_cold is now short of what we aimed for. The figures are in doc/margin_dac.md, Results.
