@@ -11,3 +11,5 @@ The bench primed only after a 1. A measured cycle therefore followed either a pr
 Every measured cycle now follows a prime: one cycle 20 mV below, repeated twice as deep until it decides 0, whatever the last decision. The prime after each code is gone, since the next code starts with its own. A code is now accepted from its first measured cycle when that cycle lands within 0.2 mV of its own root at a late delay, so a code still costs two cycles when the guess is good, four with one refinement. On the same ss_hot netlist the search then resolved codes 0 to 127 without a single fallback, and the steps ran smoothly (see doc/margin_dac.md, Results).
 
 This is also the likely cause of the jagged top steps at ss_cold in the first 8-bit runs (`margin_dac-ss-cold-top-steps.md`).
+
+One prime cycle was not enough near the top of the ss_hot range. With 1.6 uA units the steps from code 104 to 126 still scattered between 1.06 and 4.15 mV, which gave a step error of about 2.4 mV (`.venv/bin/python -m benches.margin_dac --corner ss_hot`, schematic, 2026-12-21, stopped at code −1). The same codes with a prime of two cycles ran smoothly from 1.53 to 3.15 mV (the bench's search on codes 0 and 100 to 117, same netlist and date), so the slicer there still remembers the decision before last. The prime is now two cycles. That costs about a third more CPU time.
