@@ -77,10 +77,10 @@ Schematic, `.venv/bin/python -m benches.margin_dac --corner CORNER` on the commi
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 144.9 | 142.5 | 2.11 (0 to 1) | 0.98 (0 to 1) | 1.13 | 0.59 | 125.6 / −122.8 | 0.95 | 391.5 | 0 |
 | ss_hot | 222.8 | 187.4 | 3.50 (−118 to −117) | 1.89 (−118 to −117) | 1.62 | 0.63 | 180.5 / −147.1 | 0.90 | 460.6 | 6 |
-| ss_cold | SS_COLD_ROW |
-| ff_cold | FF_COLD_ROW |
+| ss_cold | 139.0 | 133.9 | 1.88 (102 to 103) | 0.81 (102 to 103) | 1.07 | 0.63 | 118.0 / −111.4 | 0.87 | 413.6 | 2 |
+| ff_cold | 135.0 | 135.4 | 2.26 (0 to 1) | 1.43 (−108 to −107) | 1.07 | −0.37 | 121.7 / −121.4 | 0.99 | 409.1 | 1 |
 
-All four rows hold at the four corners. The narrowest margin is the step error at ss_hot, 0.11 mV inside its row. There the steps grow from about 1.5 mV near code 40 to 2 to 3 mV above code 100 as the slicer expands, and on the negative side a few single steps near the top still scatter by about a millivolt (3.50 mV from −118 to −117 against 2.98 and 2.41 mV either side). At the other corners the largest step is the first, and the transfer bows down gently. The carries stay smallest: at tt the step into 64 is 0.95 mV against about 1.05 mV either side.
+All four rows hold at the four corners. The narrowest margin is the step error at ss_hot, 0.11 mV inside its row. There the steps grow from about 1.5 mV near code 40 to 2 to 3 mV above code 100 as the slicer expands, and on the negative side a few single steps near the top still scatter by about a millivolt (3.50 mV from −118 to −117 against 2.98 and 2.41 mV either side). At the other corners the largest step is the first, and the transfer bows down gently. One step at ff_cold runs backwards (−0.37 mV from −108 to −107): code −108 fell back to the decision search, whose threshold sits about a millivolt off the quick search's there, as the steps of 0.62 and 0.47 mV either side show. The quick roots near the top of the ff_cold negative side came from the split at 40 ps, where its own offset is largest. The carries stay smallest: at tt the step into 64 is 0.95 mV against about 1.05 mV either side.
 
 The slicer is not symmetric at ss_hot. The same code pulls 223 mV of threshold from xn and 187 mV from xp, and code 0 already sits at 3.5 mV.
 
@@ -90,10 +90,10 @@ The range falls short of what we aimed for, at every corner except ss_hot. With 
 |---|---|---|---|---|
 | tt | about 145 | 174 | 142.5 | about 127 |
 | ss_hot | 112.7 | 135 | 187.4 | about 68 |
-| ss_cold | about 165 | 198 | SS_COLD_MIN | beyond 127 |
-| ff_cold | 139.4 | 167 | FF_COLD_MIN | FF_COLD_CODE |
+| ss_cold | about 165 | 198 | 133.9 | beyond 127 |
+| ff_cold | 139.4 | 167 | 135.0 | beyond 127 |
 
-So the LMS loop will clip slicer E at tt, ss_cold and likely ff_cold, as it did with the 7-bit DAC. A larger unit raises every corner together, and ss_hot cannot take it (`doc/failures/margin_dac-switch-headroom.md`). Getting the range the lane wants needs a unit that falls from ss_cold to ss_hot by about a third more than the NMOS strength does (`doc/failures/margin_dac-reference-temperature.md`), which is open.
+So the LMS loop will clip slicer E at tt, ss_cold and ff_cold, as it did with the 7-bit DAC, and only ss_hot keeps the 15 % headroom. A larger unit raises every corner together, and ss_hot cannot take it (`doc/failures/margin_dac-switch-headroom.md`). Getting the range the lane wants needs a unit that falls from ss_cold to ss_hot by about a third more than the NMOS strength does (`doc/failures/margin_dac-reference-temperature.md`), which is open.
 
 Before this change the DAC had 2 uA units with 170 Ω degeneration and 6.6 uA bleeds, and gave 283.0 / 275.9 mV at tt with step_max 3.78 mV, ss_cold failing both step rows and ss_hot unfinished with steps of 5 to 12 mV (`signoff sim signoff/rx_lane.toml margin_dac --corner CORNER`, schematic, 2026-12-21). The older 7-bit DAC with junction geometry gave 133.2 and 132.1 mV of range at tt.
 
@@ -101,13 +101,14 @@ The doubled-wire corners were not run, since no margin row asks for them.
 
 ## Fault
 
-`tests/faults/fault_circuit.patch` enters the xn-side unit of bit 5 (N41) as 23 fins instead of 32, a slip in one device size. Every positive code with bit 5 set loses 9 of that bit's 32 units. We applied it with `git apply` to a copy of the project, netlisted again with `make netlists` and ran `.venv/bin/python -m benches.margin_dac --corner tt` there (schematic, 2026-12-21):
+`tests/faults/fault_circuit.patch` enters the xn-side unit of bit 5 (N41) as 23 fins instead of 32, a slip in one device size. Every positive code with bit 5 set loses 9 of that bit's 32 units. We applied it with `git apply` to a copy of the project, netlisted again with `make netlists` and ran `.venv/bin/python -m benches.margin_dac --corner CORNER` there (schematic, 2026-12-21):
 
-| Figure | Fault | Limit |
-|---|---|---|
-| range_pos_mv | 251.49 | ≥ 80 |
-| range_neg_mv | 274.24 | ≥ 80 |
-| step_max_mv | 20.60 (63 to 64) | ≤ 5 |
-| step_error_mv | 22.26 (95 to 96) | ≤ 2 |
+| Figure | tt | ss_hot | Limit |
+|---|---|---|---|
+| range_pos_mv | 135.09 | FAULT_HOT_POS | ≥ 80 |
+| range_neg_mv | 143.20 | FAULT_HOT_NEG | ≥ 80 |
+| step_max_mv | 11.75 (63 to 64) | FAULT_HOT_MAX | ≤ 5 |
+| step_error_mv | 12.91 (31 to 32) | FAULT_HOT_ERR | ≤ 2 |
+| CPU s | 656.7 | FAULT_HOT_CPU | |
 
-The steps from 31 to 32 and from 95 to 96 run backwards (−16.92 and −20.19 mV), and the step from 63 to 64, where bit 5 switches off, is 20.60 mV. Both step rows catch the slip, while the negative codes keep their steps (1.98 mV into −32 and 1.76 mV into −64). The search fell back to the decision search at the faulty steps, so the run took 634 CPU s. That copy still had the bench's earlier single 20 mV prime, which changes nothing at tt, where one such prime always clears the slicer's last decision.
+At tt the steps from 31 to 32 and from 95 to 96 run backwards (−11.81 and −8.79 mV), and the step from 63 to 64, where bit 5 switches off, is 11.75 mV. Both step rows catch the slip, while the negative codes keep their steps (1.44 mV into −32, 0.20 mV into −64 against about 1 mV around it). The search falls back to the decision search at the faulty steps and around them, which is why the runs take longer than on the real netlist.
