@@ -85,7 +85,7 @@ C {lab_pin.sym} 1380 -650 0 0 {name=l38 lab=m7}
 C {lab_pin.sym} 1420 -620 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1420 -650 0 0 {name=l40 lab=vss}
 T {as N8} 1430 -610 0 0 0.15 0.15 {}
-T {80 fF for four times the trim's units; with N5 at 12 uA the line still settles within a cycle} 1660 -870 0 0 0.15 0.15 {}
+T {80 fF for four times the trim's units; with N5 at 24 uA the line settles well within a cycle} 1660 -870 0 0 0.15 0.15 {}
 C {capa.sym} 1700 -750 0 0 {name=C1 value="\{80f*cap_scale\}" m=1}
 C {lab_pin.sym} 1700 -780 0 0 {name=l41 lab=bias_p}
 C {lab_pin.sym} 1700 -720 0 0 {name=l42 lab=vss}
