@@ -105,10 +105,12 @@ The doubled-wire corners were not run, since no margin row asks for them.
 
 | Figure | tt | ss_hot | Limit |
 |---|---|---|---|
-| range_pos_mv | 135.09 | FAULT_HOT_POS | ≥ 80 |
-| range_neg_mv | 143.20 | FAULT_HOT_NEG | ≥ 80 |
-| step_max_mv | 11.75 (63 to 64) | FAULT_HOT_MAX | ≤ 5 |
-| step_error_mv | 12.91 (31 to 32) | FAULT_HOT_ERR | ≤ 2 |
-| CPU s | 656.7 | FAULT_HOT_CPU | |
+| range_pos_mv | 135.09 | no figure | ≥ 80 |
+| range_neg_mv | 143.20 | no figure | ≥ 80 |
+| step_max_mv | 11.75 (63 to 64) | no figure | ≤ 5 |
+| step_error_mv | 12.91 (31 to 32) | no figure | ≤ 2 |
+| CPU s | 656.7 | about 1400 (wall time) | |
 
 At tt the steps from 31 to 32 and from 95 to 96 run backwards (−11.81 and −8.79 mV), and the step from 63 to 64, where bit 5 switches off, is 11.75 mV. Both step rows catch the slip, while the negative codes keep their steps (1.44 mV into −32, 0.20 mV into −64 against about 1 mV around it). The search falls back to the decision search at the faulty steps and around them, which is why the runs take longer than on the real netlist.
+
+At ss_hot the bench fails on the fault without printing its rows: codes 122 to 127 found no threshold, so it exits with `margin_dac: no threshold at code 122`, which signoff counts as a failed check. The codes it did measure show the slip as plainly as at tt: −13.11 mV from 31 to 32, 14.39 mV from 63 to 64 and −11.28 mV from 95 to 96. We did not find out why the search gives up on the top six codes with the fault, so at ss_hot the fault is caught by the bench's own failure rather than by margin_step_error.
