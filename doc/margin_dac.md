@@ -109,7 +109,7 @@ The doubled-wire corners were not run, since no margin row asks for them.
 | range_neg_mv | 143.20 | no figure | ≥ 80 |
 | step_max_mv | 11.75 (63 to 64) | no figure | ≤ 5 |
 | step_error_mv | 12.91 (31 to 32) | no figure | ≤ 2 |
-| CPU s | 656.7 | about 1400 (wall time) | |
+| CPU s | 656.7 | not printed (23 minutes of wall time) | |
 
 At tt the steps from 31 to 32 and from 95 to 96 run backwards (−11.81 and −8.79 mV), and the step from 63 to 64, where bit 5 switches off, is 11.75 mV. Both step rows catch the slip, while the negative codes keep their steps (1.44 mV into −32, 0.20 mV into −64 against about 1 mV around it). The search falls back to the decision search at the faulty steps and around them, which is why the runs take longer than on the real netlist.
 
