@@ -17,7 +17,7 @@ xbias iref vbn vcm_in vcm_sum vdd 0 bias_gen
 vprecharge precharge 0 pwl(0 1 200p 1 210p 0)
 bprecharge vbn 0 i = 0.1*v(precharge)*(v(vbn) - v(iref))
 
-* Slicer E's margin DACs start near their settled bias, because from zero their 40 fF decaps
+* Slicer E's margin DACs start near their settled bias, because from zero their gate-line decaps
 * take 3 ns (ff_cold) to 6 ns (ss_cold, doubled wires) to charge and the threshold drifts with them.
 * bias_n carries the bias because the margin is positive.
 .ic v(xdfe.xmargin_e.bias)=0.34 v(xdfe.xmargin_e.bias_n)=0.34 v(xdfe.xmargin_e.bias_p)=0

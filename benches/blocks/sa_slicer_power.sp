@@ -34,7 +34,7 @@ rsn_i sn inn_i 230
 rsp_z sp inp_z 230
 rsn_z sn inn_z 230
 
-* slicer E: trim +5, margin +40 (a data level near 100 mV)
+* slicer E: trim +5, margin +40 (about 45 mV at tt)
 xslice_e inp_e inn_e clk_e q_e qb_e xp_e xn_e vdd_e 0 sa_slicer
 xtrim_e xp_e xn_e vdd_e 0 vdd_e 0 0 0 vbn vdd_e 0 slicer_trim
 xmargin_e xp_e xn_e 0 0 0 vdd_e 0 vdd_e 0 0 vbn vdd_e 0 margin_dac

@@ -14,7 +14,7 @@ Every locked row at every corner, with its source, is in doc/rows.md (generated 
 | Output | data[15:0] (bit 0 received first), err[7:0] from slicer E, word_clk at 781.25 MHz |
 | Supply | one vdd: 0.70 V at tt, 0.665 V at the ss corners, 0.735 V at ff_cold |
 | Reference | iref, 20 µA into the lane |
-| Codes | ctle_pole[1:0], ctle_mix[2:0], dfe_tap[5:0], trim_i/q/e[5:0], margin[6:0] (sign and magnitude), cal_en |
+| Codes | ctle_pole[1:0], ctle_mix[2:0], dfe_tap[5:0], trim_i/q/e[5:0], margin[7:0] (sign and magnitude), cal_en |
 | Ports and levels | doc/interfaces.md |
 
 ## Training

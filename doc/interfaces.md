@@ -45,7 +45,7 @@ Codes are static CMOS levels (0 or vdd), bit 0 the least significant. Trim, tap 
 | ctle_mix[2:0] | k turns on k high-pass unit pairs and 8 − k buffer unit pairs |
 | dfe_tap[5:0] | sign 0, magnitude m: the summer output moves by −m LSB when the other phase decided 1 and by +m LSB when it decided 0 (cancels a positive first post-cursor) |
 | trim_*[5:0] | sign 0, magnitude m: the slicer's threshold rises by m LSB (q = 1 needs inp − inn above it) |
-| margin[6:0] | as the trim, for slicer E, LSB 2.5 mV |
+| margin[7:0] | as the trim, for slicer E, about 1.1 mV a code at tt (doc/margin_dac.md) |
 | cal_en | 1 opens the series switches of ctle_input and shorts the CTLE side to vcm_in |
 
 ## Leaf ports
@@ -60,7 +60,7 @@ Codes are static CMOS levels (0 or vdd), bit 0 the least significant. Trim, tap 
 | dfe_summer | inp inn outp outn fbp fbn tap0 tap1 tap2 tap3 tap4 tap5 vbn vdd vss |
 | sa_slicer | inp inn clk q qb xp xn vdd vss |
 | slicer_trim | xp xn trim0 trim1 trim2 trim3 trim4 trim5 vbn vdd vss |
-| margin_dac | xp xn m0 m1 m2 m3 m4 m5 m6 vbn vdd vss |
+| margin_dac | xp xn m0 m1 m2 m3 m4 m5 m6 m7 vbn vdd vss |
 | bias_gen | iref vbn vcm_in vcm_sum vdd vss |
 | clk_buf | ckp ckn ck_i ck_ib dck_i dck_ib vdd vss |
 | des_1to8 | d clk ld q0 q1 q2 q3 q4 q5 q6 q7 vdd vss |
