@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who read only the requirements and the plan. They worked concrete cases through it by reading and calculation, with no simulation, and reported the faults below, each with its failing case. The plan was fixed as stated and no requirement was eased. A second reading of the plan added the cases S1 to S4. The first transistor lane was then read with its runs (L1 to L9), and the plan for training and corners once more (P1 to P5). The status column says what covers each case today: a test or run that exists and passes, one that runs and is still missed, or a part that is not built yet.
+The plan was reviewed before design work by reviewers who read only the requirements and the plan. They worked concrete cases through it by reading and calculation, with no simulation, and reported the faults below, each with its failing case. The plan was fixed as stated and no requirement was eased. A second reading of the plan added the cases S1 to S4. The first transistor lane was then read with its runs (L1 to L9), and the plan for training and corners once more (P1 to P5). The signed-off lane was read once more with its runs (V1 to V11). The status column says what covers each case today: a test or run that exists and passes, one that runs and is still missed, or a part that is not built yet.
 
 Review of the plan
 ------------------

@@ -609,7 +609,7 @@ def clock_deck(corner, dfe_bare):
         lines.append(lane.wrap(lane.pwl_line(f"vck_{leg}", f"ck_src_{leg}", "0", points)))
     lines += ["rck_p ck_src_p ckp 50", "rck_n ck_src_n ckn 50",
               "xclk ckp ckn ck_i ck_ib dck_i dck_ib vdd 0 clk_buf"]
-    zeros = " ".join(["0"] * 31)
+    zeros = " ".join(["0"] * 32)
     lines.append(f"xdfe ctlep ctlen ck_i ck_ib {zeros} vbn di dib dq dqb de deb vdd 0 dfe_bare")
     outputs = [f"data{k}" for k in range(16)] + [f"err{k}" for k in range(8)] + ["word_clk"]
     lines.append(lane.wrap("xdeser dck_i dck_ib di de dq " + " ".join(outputs) + " vdd 0 deser"))
@@ -902,7 +902,7 @@ def tap_wave_deck(corner):
               "rctp ctp_src ctlep {470*res_scale}", "rctn ctn_src ctlen {470*res_scale}"]
 
     bits = " ".join("vdd" if (TAP_WAVE_CODE >> k) & 1 else "0" for k in range(5))
-    zeros = " ".join(["0"] * 25)
+    zeros = " ".join(["0"] * 26)
     lines.append(f"xdfe ctlep ctlen ck_i ck_ib {bits} 0 {zeros} vbn di dib dq dqb de deb vdd 0 dfe")
     lines += [f"cw_{net} {net} 0 {{0.15f*wire_scale*cap_scale}}"
               for net in ("vbn", "vcm_in", "vcm_sum", "ctlep", "ctlen", "ck_i", "ck_ib", "dck_i", "dck_ib",

@@ -505,3 +505,25 @@ def test_slicer_copy_clock_inverters_have_junctions():
         fins = int(line.split("nfin=")[1].split()[0])
         assert f"asej={{{fins} * 27n * 34n}} adej={{{fins} * 27n * 34n}}" in line
         assert f"psej={{2 * ({fins} * 27n + 34n)}} pdej={{2 * ({fins} * 27n + 34n)}}" in line
+
+
+def dfe_port_count():
+    text = (ch.ROOT / "netlist" / "dfe.sp").read_text().replace("\n+", " ")
+    header = next(line for line in text.splitlines() if line.lower().startswith(".subckt dfe "))
+    return len(header.split()) - 2
+
+
+def instance_nodes(lines, name):
+    found = [line.replace("\n+", " ").split() for line in "\n".join(lines).replace("\n+", " ").splitlines()
+             if line.lower().startswith(f"{name} ")]
+    assert found, f"no {name} line"
+    return [len(words) - 2 for words in found]
+
+
+def test_every_dfe_instance_matches_the_level_ports(tmp_path):
+    corner = ch.Corner("tt", "tt", tmp_path / "h", tmp_path / "c", tmp_path, 0.7, 25.0, 1.0, 1.0, 1.0)
+    ports = dfe_port_count()
+    assert ports == 4 + 6 + 3 * 6 + 8 + 9
+    assert instance_nodes(ch.front_end_lines(corner, "dfe", "ac"), "xdfe") == [ports]
+    assert instance_nodes(ch.clock_deck(corner, tmp_path / "dfe_bare.sp")[0].splitlines(), "xdfe") == [ports]
+    assert instance_nodes(ch.tap_wave_deck(corner)[0].splitlines(), "xdfe") == [ports]
