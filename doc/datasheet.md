@@ -1,10 +1,10 @@
 # esker-scan receive lane: datasheet
 
-Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout) or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. The release run of 2026-12-20 (`signoff run signoff/rx_lane.toml --release`) met every locked row and caught every fault, and ended in SIGNOFF FAIL on a pending row that nothing failed under, which was then removed (doc/release.md). The CI run that followed on the same design ended in SIGNOFF PASS. Two of the project's own checks, which signoff does not judge, stay open in `signoff/pending` (below). Unless a section says otherwise, the figures come from the release run.
+Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of d6a4d78 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`). Its spec check ended OPEN with 24 of 28 items passed. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires. The run was still checking its faults when this page was written, so its last line is not given here.
 
-Every device carries junction geometry, from the kit's design rule manual (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4: fin pitch 27 nm, gate pitch 54 nm and gate width 20 nm, so 34 nm of source and drain between gates): asej = adej = nfin · 27 nm · 34 nm and psej = pdej = 2 (nfin · 27 nm + 34 nm), written once in the device symbols. The kit's model cards leave the junction section empty, so BSIM-CMG's default junction coefficients apply.
+Every device carries junction geometry, from the kit's design rule manual (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4: fin pitch 27 nm, gate pitch 54 nm and gate width 20 nm, so 34 nm of source and drain between gates): asej = adej = nfin · 27 nm · 34 nm and psej = pdej = 2 (nfin · 27 nm + 34 nm), written once in the device symbols. The kit's model cards leave the junction section empty, so BSIM-CMG's default junction coefficients apply. The release run of 2026-12-20 (doc/release.md) was on the design before junction geometry and before the circuit changes of 2026-12-21 (the SR latch, clk_div8's load path, the 8-bit margin DAC and the lane's start), and none of its figures is quoted here as current.
 
-Every locked row at every corner, with its source, is in doc/rows.md (generated from the run by `make rows-table`).
+doc/rows.md, the table of every locked row at every corner that `make rows-table` generates from a whole run's values.csv, still holds the release run of 2026-12-20, before junction geometry and the changes of 2026-12-21, because the generator, `scripts/rows_table.py`, stops on the rows that the lock has gained since (pi_step, pi_monotonic and pi_inl, whose bench pi_phase is not in its list of sources) and on the project's own row margin_headroom, which the lock does not name.
 
 ## What it is
 
@@ -14,58 +14,59 @@ Every locked row at every corner, with its source, is in doc/rows.md (generated 
 | Output | data[15:0] (bit 0 received first), err[7:0] from slicer E, word_clk at 781.25 MHz |
 | Supply | one vdd: 0.70 V at tt, 0.665 V at the ss corners, 0.735 V at ff_cold |
 | Reference | iref, 20 µA into the lane |
-| Codes | ctle_pole[1:0], ctle_mix[2:0], dfe_tap[5:0], trim_i/q/e[5:0], margin[7:0] (sign and magnitude), cal_en |
+| Codes | ctle_pole[1:0], ctle_mix[2:0], dfe_tap[5:0], trim_i/q/e[5:0], margin[7:0] (sign and magnitude, ±127), cal_en |
 | Ports and levels | doc/interfaces.md |
 
 ## Training
 
-The controller rx_ctrl trains the lane on the statistical model at each corner: offset calibration, the margin scan over the 32 pole and mix codes, calibration again at the picked code, and a last adaptation of 2048 words. The model's parameters come from block simulations of the schematic at the same corner (`model/characterise.py`). The codes below were found in the release run of 2026-12-20 (`signoff run signoff/rx_lane.toml --release`, bench lane), in Icarus around the model (`benches/train.py`). The model bench of the same run found the same codes at the four corners.
+The controller rx_ctrl trains the lane on the statistical model at each corner: offset calibration, the margin scan over the 32 pole and mix codes, calibration again at the picked code, and a last adaptation of 2048 words. The model's parameters come from block simulations of the schematic at the same corner (`model/characterise.py`). The codes below were found by the lane bench of the CI run, in Icarus around the model (`benches/train.py`). The model bench of the same run found the same codes at the four corners.
 
-| Corner | pole | mix | tap | trim I / Q / E | margin | scan margin (LSB) | words to train_done | characterisation / training CPU s |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3 | 16 | 0 / 0 / 0 | 63 | 100 | 58204 | 134 / 37 |
-| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 55 | 83 | 54378 | 127 / 33 |
-| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 63 | 122 | 65396 | 138 / 40 |
-| ff_cold | 0 | 3 | 17 | 0 / 0 / 0 | 60 | 92 | 57375 | 140 / 36 |
-| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 54 | 82 | 54242 | 112 / 32 |
-| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 63 | 122 | 65469 | 120 / 36 |
+| Corner | pole | mix | tap | trim I / Q / E | margin | margin headroom (%) | scan margin (LSB) | words to train_done | characterisation / training CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 3 | 17 | 0 / 0 / 0 | 73 | 42.5 | 109 | 60909 | 186 / 26 |
+| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55067 | 178 / 23 |
+| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67045 | 193 / 29 |
+| ff_cold | 0 | 3 | 18 | 0 / 0 / 0 | 68 | 46.5 | 106 | 59359 | 207 / 24 |
+| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55163 | 138 / 19 |
+| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67130 | 147 / 23 |
 
-The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level. At tt and ss_cold it sits on the DAC's end code, because the median data = 1 level lies above slicer E's threshold at code 63 (154.2 mV at tt and 139.4 mV at ss_cold, measured at the corner). At ss_cold the scan's upper edges stop at the end code too. The range still meets the ±80 mV that the specification asks, and a wider one would let the scan see the whole eye. The CPU times are from a run in which every bench shared eight cores.
+The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level on the 8-bit code, ±127 at 1.13 mV a code on average at tt (margin_dac, below). The margin headroom is the share of the range left beyond the adapted code, 100 (1 − |margin| / 127). The margin adapted to codes 57 to 90 at the four corners, which leaves 29 to 55 % of the code range beyond it. The model takes the margin DAC as linear at its step near ±16 codes, while the DAC's steps shrink towards its end codes, so these codes stand for higher levels in the model than slicer E reaches at them (Margin DAC, below). The CPU times are from a run in which every bench shared eight cores.
 
 ![Training trace at tt](training_tt.png)
 
-The trace above is the tt training of that run (`make plots`, drawn by `benches/plot_training.py`). The tap and margin adapt and the margin is stepped up and down at each of the 32 codes in turn, then the picked code is adapted once more.
+The trace above is the tt training of that run (model and RTL, `make plots`, drawn by `benches/plot_training.py`). The tap and margin adapt and the margin is stepped up and down at each of the 32 codes in turn, then the picked code is adapted once more.
 
 ![Margin scan at tt](margin_scan_tt.png)
 
-The margin scan of the same training (model): the vertical margin that margin_scan found at each of the 32 codes, upper minus lower edge, drawn by `benches/plot_margin_scan.py` from the training trace. No code timed out, and the scan picked pole 0 mix 3 at 100 LSB (about 219 mV at the characterised 2.19 mV a step).
+The margin scan of the same training (model and RTL): the vertical margin that margin_scan found at each of the 32 codes, upper minus lower edge, drawn by `benches/plot_margin_scan.py` from the training trace. No code timed out, and the scan picked pole 0 mix 3 at 109 LSB, about 203 mV at the model's 1.87 mV a step.
 
 ## Lane at the four corners (schematic)
 
-Run: the release run of 2026-12-20 (`benches/lane.py`), at the step that sign-off uses at each corner (1 ps at tt and ff_cold, 2 ps elsewhere, doc/lane_step.md). Each run is 224 UI: 8 UI of zero differential, then PRBS7 (800 mVppd, 20 ps edges) through the channel below, with a PRBS9 aggressor at the model's worst skew. The lane starts from initial conditions (doc/failures/lane-ss-cold-operating-point.md), runs on the codes above, and is clocked so that the slicer clocks cross at the model's eye centre. 160 bits are compared at each corner (ten 16-bit words, more than one PRBS7 period). A run this short proves no low error rate, and ngspice's devices carry no noise in a transient.
+Run: the lane bench (`benches/lane.py`) of the CI run, at the step that sign-off uses at each corner (1 ps at tt and ff_cold, 2 ps elsewhere, doc/lane_step.md). Each run is 224 UI: 8 UI of zero differential, then PRBS7 (800 mVppd, 20 ps edges) through the channel below, with a PRBS9 aggressor at the model's worst skew. The transient starts from the deck solved at 35 °C (doc/failures/lane-ss-cold-operating-point.md). Every node is held at that initial condition while ngspice solves the devices' internal nodes, and is let go at the first step. The lane no longer starts with `uic`, which left those internal nodes at 0 V and the CTLE input's common mode about 14 mV low (doc/failures/ctle_input-cm-error-junctions.md). The lane runs on the codes above and is clocked so that the slicer clocks cross at the model's eye centre. 160 bits are compared at each corner (ten 16-bit words, more than one PRBS7 period). A run this short proves no low error rate, and ngspice's devices carry no noise in a transient.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | bit errors / bits compared | 0 errors, ≥ 127 bits | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 |
-| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 206.0 | 148.5 | 216.6 | 199.6 |
-| eye height I / Q (mV) | | 214.2 / 206.0 | 163.3 / 148.5 | 222.1 / 216.6 | 199.6 / 200.3 |
-| worst opening from the crossing to 10 ps after it (mV) | | 173.4 | 122.8 | 172.7 | 165.6 |
-| model eye height on the same bits and crossings (mV) | | 221.8 | 167.6 | 247.4 | 208.0 |
-| model error against the transistors | ≤ 20 % | 7.7 % | 12.9 % | 14.3 % | 4.2 % |
-| model waveform alignment (ps) | within 2 ps | 0.26 | 0.02 | 0.02 | 0.26 |
-| err[7:0] errors / samples compared above and below slicer E's threshold | | 0 / 2 + 65 | 0 / 2 + 64 | 0 / 21 + 44 | 1 / 4 + 62 |
-| slicer E threshold at its trained codes (mV) | | 154.2 | 124.4 | 139.4 | 147.6 |
-| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at ss_hot (plan) | 9.0 | 12.3 | 10.1 | 7.5 |
-| clock path delay, ckp to ck_i (ps) | | 22.5 | 28.0 | 26.1 | 18.9 |
-| energy, vdd and iref over whole words (pJ/bit) | ≤ 1.0 at tt | 0.180 | 0.155 | 0.156 | 0.204 |
-| CTLE input common-mode error at the first compared bit (mV) | within 10 (plan) | −6.0 | −5.5 | −5.0 | −7.0 |
-| CTLE input baseline, R3 (mV) | under 1 (review) | 0.57 | 0.55 | 0.52 | 0.64 |
-| CTLE input offset fitted without the pattern's ISI (mV) | | 0.37 | 0.33 | 0.31 | 0.46 |
-| largest differential input of a CML pair (mV) | | 131.3 | 128.2 | 131.6 | 122.9 |
+| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 188.0 | 143.6 | 209.5 | 183.1 |
+| eye height I / Q (mV) | | 198.9 / 188.0 | 159.0 / 143.6 | 217.7 / 209.5 | 183.7 / 183.1 |
+| worst opening from the crossing to 10 ps after it (mV) | | 154.1 | 113.3 | 169.0 | 146.1 |
+| model eye height on the same bits and crossings (mV) | | 204.6 | 155.6 | 234.3 | 194.9 |
+| model error against the transistors | ≤ 20 % | 8.9 % | 8.4 % | 11.8 % | 6.5 % |
+| model waveform alignment (ps) | within 2 ps | 0.01 | 0.02 | 0.01 | 0.25 |
+| err[7:0] errors / samples compared above and below slicer E's threshold | | 0 / 35 + 40 | 0 / 26 + 41 | 0 / 37 + 40 | 0 / 33 + 40 |
+| slicer E threshold at its trained codes (mV) | | 103.7 | 91.1 | 108.4 | 98.2 |
+| margin headroom (%) | ≥ 15 (project's own row) | 42.5 | 55.1 | 29.1 | 46.5 |
+| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at ss_hot (plan) | 10.0 | 13.7 | 11.2 | 8.2 |
+| clock path delay, ckp to ck_i (ps) | | 26.1 | 33.0 | 30.8 | 21.6 |
+| energy, vdd and iref over whole words (pJ/bit) | ≤ 1.0 at tt | 0.201 | 0.172 | 0.174 | 0.227 |
+| CTLE input common-mode error at the first compared bit (mV) | within 10 (plan) | −2.5 | −2.8 | −2.4 | −2.3 |
+| CTLE input baseline, R3 (mV) | under 1 (review) | 0.72 | 0.71 | 0.68 | 0.75 |
+| CTLE input offset fitted without the pattern's ISI (mV) | | 0.42 | 0.38 | 0.36 | 0.48 |
+| largest differential input of a CML pair (mV) | | 126.3 | 126.6 | 126.3 | 117.2 |
 | aggressor skew, the model's worst (ps) | | 0 | 0 | 0 | 0 |
-| lane CPU s (ngspice) | | 1134 | 769 | 736 | 1178 |
+| lane CPU s (ngspice) | | 1058 | 660 | 742 | 1092 |
 
-The model eye height in this table is noise-free, read on the lane's own bits at the transistor lane's clock crossings, so that it compares with the transistors'. Only a few samples lie above slicer E's threshold, because the trained margin is the median data = 1 level and samples within 10 mV of it are not compared. The one err miss at ff_cold is a sample just outside the 10 mV guard above that threshold, which the slicers' kickback pulls below it within the aperture (doc/failures/lane-err-kickback-aperture.md, three attempts, still open). The CTLE input's baseline is the coupling network's wander on the pattern's running disparity. Its bias resistors are 800 kΩ, so the coupling corner sits at 0.7 to 1.1 MHz (doc/failures/ctle_input-baseline-wander.md).
+The model eye height in this table is noise-free, read on the lane's own bits at the transistor lane's clock crossings, so that it compares with the transistors'. The model's waveform carries the DFE tap in time (doc/model.md), and it samples where the tap has settled. Samples within 10 mV of slicer E's threshold are not compared. Slicer E sits at the threshold of the adapted margin code, which is below the model's data level (Margin DAC, below), so about a third to a half of the compared samples lie above it. err[7:0] matched slicer E's expected decisions at every corner and at ss_hot and ss_cold with doubled wires (err_errors 0). The CTLE input's baseline is the coupling network's wander on the pattern's running disparity. Its bias resistors are 800 kΩ, so the coupling corner sits at 0.7 to 1.1 MHz (doc/failures/ctle_input-baseline-wander.md).
 
 ![tt eye at the DFE summer outputs](eye_tt.png)
 
@@ -75,52 +76,53 @@ The eyes above and below are the tt and ss_hot runs of that table, folded on the
 
 ## Doubled wire load (schematic)
 
-On ASAP7 nothing analog is drawn, so every wire capacitance doubled (`wire_scale = 2`) stands in for layout. The same benches ran with doubled wires in the release run of 2026-12-20, each lane trained on the model characterised with doubled wires. The lock asks for the lane with doubled wires at ss_hot and ss_cold only, and for the CTLE and the DFE loop at every corner. The change against the same corner with single wires is in brackets.
+On ASAP7 nothing analog is drawn, so every wire capacitance doubled (`wire_scale = 2`) stands in for layout. The same benches ran with doubled wires in the CI run, each lane trained on the model characterised with doubled wires. The lock asks for the lane with doubled wires at ss_hot and ss_cold only, and for the CTLE and the DFE loop at every corner. The change against the same corner with single wires is in brackets.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | bits simulated in the lane (compared) | not run | 224 (160) | 224 (160) | not run |
 | bit errors | | 0 | 0 | |
-| eye height, worse of I and Q (mV) | | 143.8 (−4.6) | 216.5 (−0.1) | |
-| worst opening over 10 ps (mV) | | 116.5 (−6.3) | 172.3 (−0.4) | |
-| model error | | 13.9 % | 13.2 % | |
-| err[7:0] errors / compared | | 0 / 66 | 0 / 66 | |
-| energy (pJ/bit) | | 0.160 | 0.160 | |
-| slicer clock rise (ps) | | 12.6 | 10.2 | |
-| largest boost, ctle_ac (dB) | 17.39 (−0.11) | 18.22 (−0.13) | 17.17 (−0.13) | 17.30 (−0.17) |
-| boost at the scan's code, ctle_ac (dB) | | 4.16 (−0.13) | 5.02 (−0.10) | |
-| DFE settling, dfe_settle (ps) | 28.3 (+1.8) | 36.7 (+2.9) | 34.8 (+2.5) | 23.3 (+1.3) |
+| eye height, worse of I and Q (mV) | | 135.2 (−8.4) | 208.0 (−1.5) | |
+| worst opening over 10 ps (mV) | | 104.3 (−9.0) | 168.8 (−0.1) | |
+| model error | | 13.0 % | 11.8 % | |
+| err[7:0] errors / compared | | 0 / 62 | 0 / 77 | |
+| margin headroom (%) | | 55.1 | 29.1 | |
+| energy (pJ/bit) | | 0.177 | 0.178 | |
+| slicer clock rise (ps) | | 14.2 | 11.4 | |
+| largest boost, ctle_ac (dB) | 16.94 (−0.08) | 17.64 (−0.12) | 16.66 (−0.09) | 16.42 (−0.15) |
+| boost at the scan's code, ctle_ac (dB) | | 3.51 (−0.12) | 4.56 (−0.08) | |
+| DFE settling, dfe_settle (ps) | 33.3 (+1.8) | 45.7 (+3.1) | 42.6 (+2.7) | 25.6 (+1.1) |
 
-Doubling the wires costs 0.1 to 0.2 dB of boost, 1 to 3 ps of DFE settling and up to 5 mV of eye (6 mV over the aperture at ss_hot, where the tap trained one code higher with doubled wires). In the run before this one, with the CTLE input on 200 kΩ, two err samples at ss_cold with doubled wires were pulled across slicer E's threshold by the kickback; here that corner has none.
+Doubling the wires costs 0.1 to 0.15 dB of boost, 1 to 3 ps of DFE settling and 8.4 mV of eye at ss_hot (9.0 mV over the aperture), where the tap trained one code higher with doubled wires (14 against 13), against 1.5 mV at ss_cold. With junction geometry the deserialiser delivered no word at the slow corners with doubled wires until clk_div8's decode and load flops were resized for their half-cycle paths (doc/failures/deser-wire2x-junctions.md, doc/clocks_and_deserialiser.md).
 
 ## CTLE (ctle_ac, schematic)
 
-Bench ctle_ac (`benches/blocks/ctle_ac.sp`) runs `.ac` from the pads' differential voltage to the CTLE output at each of the 32 codes, with both DFE summers as load. The DC gain is taken at 100 MHz (S2). The row is the largest boost over the codes. The scan's code is the one that rx_ctrl picked at that corner on the model in the same sign-off run. The last row is characterisation's boost at that code, from the pads to the I summer's output, printed by the model bench as `scan_boost_db`.
+Bench ctle_ac (`benches/blocks/ctle_ac.sp`) runs `.ac` from the pads' differential voltage to the CTLE output at each of the 32 codes, with both DFE summers as load. The DC gain is taken at 100 MHz (S2). The row is the largest boost over the codes. The scan's code is the one that rx_ctrl picked at that corner on the model in the lane bench of the same run. The last row but one is characterisation's boost at that code, from the pads to the I summer's output, printed by the model bench as `scan_boost_db`.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| largest boost (dB) | ≥ 8, stretch ≥ 11 | 17.50 | 18.35 | 17.30 | 17.47 |
-| its code (pole, mix) | | 1, 7 | 2, 7 | 2, 7 | 0, 7 |
-| its DC gain / gain at 6.25 GHz (dB) | | −23.2 / −5.7 | −25.7 / −7.4 | −22.4 / −5.1 | −22.1 / −4.7 |
+| largest boost (dB) | ≥ 8, stretch ≥ 11 | 17.03 | 17.75 | 16.75 | 16.57 |
+| its code (pole, mix) | | 1, 7 | 2, 7 | 1, 7 | 0, 7 |
+| its DC gain / gain at 6.25 GHz (dB) | | −23.3 / −6.3 | −25.8 / −8.1 | −22.1 / −5.3 | −22.2 / −5.7 |
 | scan's code (pole, mix) | | 0, 3 | 0, 3 | 1, 4 | 0, 3 |
-| boost at the scan's code (dB) | | 4.01 | 4.29 | 5.11 | 3.89 |
-| DC gain / gain at 6.25 GHz at the scan's code (dB) | | −9.3 / −5.3 | −11.4 / −7.2 | −10.4 / −5.3 | −8.8 / −4.9 |
-| boost at the scan's code, pads to I summer (dB, model bench) | | 3.98 | 4.20 | 5.09 | 3.88 |
-| input divider at 100 MHz (dB) / coupling corner (MHz) | | −9.15 / 0.87 | −9.12 / 0.70 | −9.12 / 0.69 | −9.21 / 1.13 |
+| boost at the scan's code (dB) | | 3.42 | 3.63 | 4.64 | 3.36 |
+| DC gain / gain at 6.25 GHz at the scan's code (dB) | | −9.5 / −6.0 | −11.6 / −7.9 | −10.5 / −5.9 | −8.9 / −5.5 |
+| boost at the scan's code, pads to I summer (dB, model bench) | | 3.37 | 3.48 | 4.59 | 3.33 |
+| input divider at 100 MHz (dB) / coupling corner (MHz) | | −9.28 / 0.86 | −9.23 / 0.69 | −9.23 / 0.68 | −9.35 / 1.11 |
 
-Each high-pass unit of the summer carries 1.5 times a buffer unit's current, so the gain at 6.25 GHz rises with the mix code (at ss_hot from −7.9 dB at mix 0 to −6.2 dB at mix 7, pole 0) rather than staying put while the DC gain falls (doc/failures/ctle_summer-boost-from-dc-cut.md).
+Each high-pass unit of the summer carries 1.5 times a buffer unit's current, so the gain at 6.25 GHz rises with the mix code (at ss_hot from −8.3 dB at mix 0 to −7.2 dB at mix 7, pole 0) rather than staying put while the DC gain falls (doc/failures/ctle_summer-boost-from-dc-cut.md).
 
 ## DFE loop (dfe_settle, schematic)
 
-Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) holds the whole dfe level with the slicers clocked through clk_buf and each tap driven by the other phase's SR latch. One slicer decides on 10 mV after about 150 mV of the opposite sign. The figure runs from its clock's 50 % crossing to the last entry of the other summer's output into ±10 % of the tap step, the worst of I to Q, Q to I and both polarities, at tap code 18 (the largest trained). Unlike the rest of this page, the table is from `signoff sim signoff/rx_lane.toml dfe_settle --corner CORNER --at wire_scale=W` of 2026-12-21, with junction geometry on every device and the direct-drive SR latch (doc/failures/sa_slicer-sr-latch-junctions.md). Doubled wires are in brackets.
+Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) holds the whole dfe level with the slicers clocked through clk_buf and each tap driven by the other phase's SR latch. One slicer decides on 10 mV after about 150 mV of the opposite sign. The figure runs from its clock's 50 % crossing to the last entry of the other summer's output into ±10 % of the tap step, the worst of I to Q, Q to I and both polarities, at tap code 18 (the largest trained). The SR latch behind each slicer is driven from both StrongARM outputs at once, so both of its outputs move one gate after the StrongARM decides. With junction geometry the cross-coupled NAND latch it replaced took 45.2 ps from clock to SR output at ss_hot, over the 40 ps budget (doc/failures/sa_slicer-sr-latch-junctions.md). Doubled wires are in brackets.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| settling (ps) | ≤ 80 | 31.5 (33.3) | 42.6 (45.7) | 39.9 (42.6) | 24.6 (25.7) |
-| at full-scale tap, code 31 (ps) | | 32.5 | 43.9 | 41.8 | 25.0 |
-| slicer clock to SR output at 10 mV (ps) | 40 (budget) | 26.0 (27.8) | 36.2 (39.3) | 33.7 (36.4) | 19.8 (20.9) |
-| tap step at code 18 (mV) | | 123.7 | 133.9 | 135.8 | 109.4 |
-| slicer clock rise, 10–90 % (ps) | ≤ 15 (plan) | 10.1 | 13.7 | 10.9 | 8.2 |
+| settling (ps) | ≤ 80 | 31.5 (33.3) | 42.6 (45.7) | 39.9 (42.6) | 24.5 (25.6) |
+| at full-scale tap, code 31 (ps) | | 32.4 (34.3) | 43.8 (47.0) | 41.7 (44.6) | 25.0 (26.2) |
+| slicer clock to SR output at 10 mV (ps) | 40 (budget) | 26.0 (27.8) | 36.1 (39.2) | 33.6 (36.4) | 19.8 (20.9) |
+| tap step at code 18 (mV) | | 123.8 | 133.9 | 135.8 | 109.4 |
+| slicer clock rise, 10–90 % (ps) | ≤ 15 (plan) | 10.0 (10.2) | 13.6 (13.9) | 10.9 (11.1) | 8.2 (8.4) |
 
 ## Slicer offset (slicer_mc, schematic)
 
@@ -128,65 +130,78 @@ Bench slicer_mc (`benches/slicer_mc.py`, doc/slicer_mc.md) draws `delvtrand` wit
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| offset after trim, worst of 40 seeds (mV) | ≤ 10 | 5.05 | 4.35 | 4.15 | 5.35 |
-| offset before trim, worst / σ (mV) | | 35.1 / 10.7 | 35.0 / 10.5 | 32.3 / 10.1 | 35.8 / 10.9 |
-| mean trim step (mV/LSB) | | 3.37 | 3.11 | 2.82 | 3.70 |
+| offset after trim, worst of 40 seeds (mV) | ≤ 10 | 4.15 | 3.95 | 3.15 | 5.25 |
+| its seed | | 26 | 26 | 8 | 33 |
+| offset before trim, worst / σ (mV) | | 29.9 / 9.2 | 30.6 / 9.2 | 28.2 / 8.8 | 30.8 / 9.5 |
+| mean trim step (mV/LSB) | | 2.99 | 3.17 | 2.70 | 3.24 |
 | seeds on a saturated code | | 0 | 0 | 0 | 0 |
 
-The worst seed (seed 1 at every corner) stays at code 0, because its offset is smaller than its own first trim step. The search stops at the last code before the threshold changes sign, so the residual can be up to one whole step. It then runs above the plan's LSB/2 + 2 mV, though inside the row.
+At tt, ss_hot and ff_cold the worst seed stays at code 0, because its offset is smaller than its own first trim step. At ss_cold the worst seed goes one step, from 7.05 mV before trim to 3.15 mV after it. The search stops at the last code before the threshold changes sign, so the residual can be up to one whole step. It then runs above the plan's LSB/2 + 2 mV, though inside the row.
 
 ## Margin DAC (margin_dac, schematic)
 
-Bench margin_dac (`benches/margin_dac.py`, doc/margin_dac.md) finds slicer E's threshold at all 127 codes, −63 to 63, to 0.05 mV, with the trim at 0 and no mismatch.
+margin_dac moves slicer E's threshold by the 8-bit sign-and-magnitude code, −127 to 127 (margin[7] is the sign, high for a lower threshold). Each side of the slicer has its own cascode and seven binary-weighted bit cells of 1.6 µA units at tt, both sides switched by the same magnitude bits, so xp and xn carry the same devices at every code and the sign only chooses which side's units are biased. The unit comes from a local reference that follows the NMOS strength. The units return to vss through a 14-fin NMOS in triode, which compresses the large codes against the slicer's own expansion at large thresholds, and a bleed of about 20 µA on each side keeps the first steps in line with the rest. doc/margin_dac.md has the circuit and the reason for each choice.
+
+Bench margin_dac (`benches/margin_dac.py`) finds slicer E's threshold at all 255 codes in one transient, with the trim at 0 and no mismatch.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| threshold at 63 over code 0 (mV) | ≥ 80 | 159.5 | 153.2 | 141.5 | 168.5 |
-| threshold at code 0 over −63 (mV) | ≥ 80 | 159.2 | 151.6 | 141.1 | 168.3 |
-| largest step (mV) | ≤ 5 | 3.67 | 3.73 | 3.49 | 3.81 |
-| largest departure from the mean step (mV) | ≤ 2 | 1.14 | 1.31 | 1.25 | 1.13 |
-| mean step (mV/LSB) | | 2.53 | 2.42 | 2.24 | 2.67 |
+| threshold at 127 over code 0 (mV) | ≥ 80 | 144.9 | 222.8 | 139.0 | 135.0 |
+| threshold at code 0 over −127 (mV) | ≥ 80 | 142.5 | 187.4 | 133.9 | 135.4 |
+| largest step (mV) | ≤ 5 | 2.11 | 3.50 | 1.88 | 2.26 |
+| largest departure from the mean step (mV) | ≤ 2 | 0.98 | 1.89 | 0.81 | 1.43 |
+| mean step (mV/LSB) | | 1.13 | 1.61 | 1.07 | 1.06 |
+| smallest step (mV) | | 0.59 | 0.63 | 0.63 | −0.37 |
+| adapted margin code in the lane (training on the model) | | 73 | 57 | 90 | 68 |
+| slicer E's threshold at that code in the lane (mV) | | 103.7 | 91.1 | 108.4 | 98.2 |
+| model's margin step at ±16 codes (mV/LSB) | | 1.87 | 1.90 | 1.64 | 1.94 |
+| model's data level, code times that step (mV) | | 136 | 109 | 148 | 132 |
 
-The transfer bows upwards towards both ends (at tt, about 2.2 mV a step from codes 8 to 32 and 3.1 mV from 48 to 63), so the largest step and its error both sit near the end codes.
+Every step row holds at the four corners. The narrowest margin is the step error at ss_hot, 1.89 mV from −118 to −117 against the row's 2 mV, where the slicer expands near the end codes. At tt and ff_cold the largest step is the first, 0 to 1. One step at ff_cold runs backwards (−0.37 mV from −108 to −107), where the search fell back to its decision search (doc/margin_dac.md). The unit is set by ss_hot, where slicer E's threshold moves most per microamp and grows fastest at large thresholds. A larger unit, which would widen the range at the other corners, broke the step rows there (doc/failures/margin_dac-switch-headroom.md), and the unit's reference hardly falls with temperature (doc/failures/margin_dac-reference-temperature.md).
+
+The range falls short of the data level that the LMS loop parks slicer E on. The model takes the DAC as linear at its step near ±16 codes (the last row but one, from characterisation in the lane bench), while the DAC's steps shrink towards the end codes, so the model's data level is the adapted code times that step (the last row). Against 1.2 times that level the range is short at tt, ss_cold and ff_cold (142.5, 133.9 and 135.0 mV on the smaller side, against 163, 178 and 158 mV). In the transistor lane slicer E sits at the threshold of the adapted code (the row above the step), which is lower than the model's data level, and the lane's err comparison is made against that threshold. The project's own row margin_headroom, at least 15 % of the code range left beyond the adapted code, is met (29 to 55 % in this run), but the adapted code is the model's, so it overstates the transistors' headroom. The shortfall stands on signoff/pending as the project's own item margin_range, with three attempts on the unit. A unit current that falls about a third more than the NMOS strength from ss_cold to ss_hot is still open.
 
 ## Crossed corners (schematic, outside sign-off)
 
-`make crossed-corners` runs each block's shortest bench once at the crossings that the locked corners leave out: ss at −10 °C with low passives, ff at 105 °C and 0.665 V with low and with high passives, and ss at 105 °C with low passives. Every bench finished at every crossing and every locked row held, so no crossing needed a row of its own. The table, with its runs, is doc/crossed_corners.md (generated, 2026-12-20). The lane itself was not run at the crossings.
-
+`make crossed-corners` runs each block's shortest bench once at the crossings that the locked corners leave out: ss at −10 °C with low passives, ff at 105 °C and 0.665 V with low and with high passives, and ss at 105 °C with low passives. On 2026-12-20 every bench finished at every crossing and every locked row held, so no crossing needed a row of its own. The table, with its runs, is doc/crossed_corners.md (generated, 2026-12-20). Those runs were made before junction geometry and the circuit changes of 2026-12-21, and they were not run again. The lane itself was not run at the crossings.
 
 ## Model
 
-The statistical eye is taken at the trained codes, with the DFE tap's own waveform in time from characterisation (doc/model.md), at the aggressor's worst skew over one UI (16 steps). Its assumptions: random jitter 0.5 ps rms, dual-Dirac deterministic jitter 4 ps peak to peak, and the input noise that `.noise` gives at the corner and code, integrated from 10 MHz to 40 GHz at the DFE summer output. The error rate it gives is an estimate from those assumptions, not a measurement. Its eye height is the full vertical opening at 1e-12 on each rail, with no one-half weighting for the probability of a 1, read at the centre of the jittered eye, and it is negative when the eye is closed. Same signoff run as the lane table above (the model bench gave the same figures at the four corners).
+The statistical eye is taken at the trained codes, with the DFE tap's own waveform in time from characterisation, at the aggressor's worst skew over one UI (16 steps). Characterisation measures the tap's step at the other summer from the deciding slicer's clock crossing, through clk_buf and the SR latch, and the eye takes the first and third post-cursors from it at each sampling phase rather than a tap that is settled over the whole UI (doc/model.md). Its assumptions: random jitter 0.5 ps rms, dual-Dirac deterministic jitter 4 ps peak to peak, and the input noise that `.noise` gives at the corner and code, integrated from 10 MHz to 40 GHz at the DFE summer output. The error rate it gives is an estimate from those assumptions, not a measurement. Its eye height is the full vertical opening at 1e-12 on each rail, with no one-half weighting for the probability of a 1, read at the centre of the jittered eye, and it is negative when the eye is closed. The figures are the model bench's at the four corners and the lane bench's with doubled wires, from the CI run. The lane bench gave the same eye at the four corners.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot 2× wires | ss_cold 2× wires |
 |---|---|---|---|---|---|---|---|
-| eye width at 1e-12 (UI) | ≥ 0.35 | 0.641 | 0.600 | 0.636 | 0.606 | 0.599 | 0.637 |
-| eye height at the centre at 1e-12 (mV) | | 166.4 | 120.2 | 185.8 | 146.5 | 112.9 | 184.5 |
-| noise at the summer output (mV rms) | | 3.08 | 2.92 | 3.21 | 2.96 | 2.90 | 3.19 |
-| noise referred to the pads at pole 0 mix 4 (mV rms) | | 4.16 | 5.71 | 4.00 | 3.59 | 5.83 | 4.07 |
+| eye width at 1e-12 (UI) | ≥ 0.35 | 0.635 | 0.601 | 0.652 | 0.605 | 0.596 | 0.652 |
+| eye height at the centre at 1e-12 (mV) | | 151.9 | 111.5 | 178.6 | 138.9 | 106.9 | 177.1 |
+| noise at the summer output (mV rms) | | 2.88 | 2.71 | 2.99 | 2.79 | 2.70 | 2.97 |
+| noise referred to the pads at pole 0 mix 4 (mV rms) | | 4.50 | 6.35 | 4.36 | 3.84 | 6.44 | 4.41 |
+| codes (pole, mix, tap, margin) | | 0, 3, 17, 73 | 0, 3, 13, 57 | 1, 4, 15, 90 | 0, 3, 18, 68 | 0, 3, 14, 57 | 1, 4, 15, 90 |
 
 ![Bathtub at tt](bathtub_tt.png)
 
-The bathtub is the tt model at the trained codes of that run (`make plots`, `python -m model.stateye`).
+The bathtub is the tt model at the trained codes of the lane bench in that run (`make plots`, `python -m model.stateye`).
 
-The model's front end is the `.ac` response from the pads to the DFE summer output at every code, scaled by its large-signal gain: the pulse responses of three codes through the channel at 800 mVppd fit a gain of 1 − a p² against the code's small-signal pulse peak p. The transistors still compress at 800 mVppd by more than the 5 % that the check of R1 allows (800/400 mVppd pulse ratio 1.80 to 1.97 over the corners). Four attempts on the summer did not close it without losing pulse peak or the output common-mode band, so it stays open on signoff/pending as out of reach (doc/failures/dfe_summer-large-signal-compression.md).
+The model's front end is the `.ac` response from the pads to the DFE summer output at every code, scaled by its large-signal gain: the pulse responses of three codes through the channel at 800 mVppd fit a gain of 1 − a p² against the code's small-signal pulse peak p. The transistors still compress at 800 mVppd by more than the 5 % that the check of R1 allows (800/400 mVppd pulse ratio 1.81 to 1.96 over the corners in the table below). Four attempts on the summer did not close it without losing pulse peak or the output common-mode band, so it stays open on signoff/pending as out of reach (doc/failures/dfe_summer-large-signal-compression.md).
 
-| Characterisation figure | tt | ss_hot | ss_cold | ff_cold |
+| Characterisation figure (model bench) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| largest boost, pads to I summer (dB) | 17.47 | 18.27 | 17.29 | 17.46 |
-| its code (pole, mix) | 1, 7 | 2, 7 | 2, 7 | 0, 7 |
-| its DC gain / gain at 6.25 GHz (dB) | −17.6 / −0.1 | −21.3 / −3.0 | −16.4 / +0.9 | −16.3 / +1.2 |
-| boost and DC gain at pole 0 mix 4 (dB) | 6.1 / −5.7 | 6.5 / −8.9 | 5.8 / −4.1 | 5.9 / −4.9 |
-| 800/400 mVppd pulse ratio at pole 0 mix 4, the largest boost, pole 3 mix 0 | 1.88, 1.93, 1.85 | 1.93, 1.97, 1.92 | 1.84, 1.93, 1.82 | 1.86, 1.90, 1.80 |
+| largest boost, pads to I summer (dB) | 16.98 | 17.63 | 16.70 | 16.55 |
+| its code (pole, mix) | 1, 7 | 2, 7 | 1, 7 | 0, 7 |
+| its DC gain / gain at 6.25 GHz (dB) | −17.7 / −0.7 | −21.4 / −3.8 | −16.0 / +0.7 | −16.4 / +0.1 |
+| boost and DC gain at pole 0 mix 4 (dB) | 5.4 / −5.8 | 5.7 / −9.0 | 5.0 / −4.2 | 5.2 / −5.0 |
+| 800/400 mVppd pulse ratio at pole 0 mix 4, the largest boost, the least boost | 1.89, 1.94, 1.85 | 1.92, 1.96, 1.92 | 1.86, 1.92, 1.82 | 1.87, 1.91, 1.81 |
 | tap step (mV/LSB) | 3.40 | 3.55 | 3.67 | 3.01 |
-| trim step I / E (mV/LSB) | 3.00 / 2.75 | 2.82 / 2.62 | 2.60 / 2.41 | 3.09 / 2.82 |
-| margin step at ±16 codes (mV/LSB) | 2.19 | 2.10 | 1.90 | 2.24 |
+| tap waveform: 90 % of the step from the deciding clock crossing (ps) | 27.6 | 36.7 | 34.6 | 21.7 |
+| tap waveform at one UI (share of the settled step) | 1.008 | 1.003 | 1.007 | 1.006 |
+| trim step I / E (mV/LSB) | 2.74 / 2.62 | 2.68 / 2.68 | 2.37 / 2.32 | 2.93 / 2.71 |
+| margin step at ±16 codes (mV/LSB) | 1.87 | 1.90 | 1.64 | 1.94 |
+| characterisation / training / whole bench CPU s | 180 / 24 / 208 | 172 / 23 / 200 | 179 / 24 / 209 | 178 / 24 / 206 |
 
-`bitsim`, the word-by-word model that the controller trains on, ran at 381,000 to 437,000 bits/s in four runs of `make bitsim-benchmark` on 2026-12-20 (20,000 words each, on a loaded machine).
+`bitsim`, the word-by-word model that the controller trains on, ran at 381,000 to 437,000 bits/s in four runs of `make bitsim-benchmark` on 2026-12-20 (20,000 words each, on a loaded machine). That was before it took the tap's waveform in time, and it was not run again.
 
 ## Channel (model)
 
-The project's four-conductor RLGC model of a host trace and connector (`model/channel.py`, scikit-rf). The first two figures are printed by `python -m model.channel --figures` (2026-12-20); the SPICE form's comparison is from `tests/test_channel_spice.py`, which drives build/channel/channel.sp in ngspice and compares it with the scikit-rf pulse response on the same time axis, with no alignment.
+The project's four-conductor RLGC model of a host trace and connector (`model/channel.py`, scikit-rf). The first two figures are printed by `python -m model.channel --figures` (2026-12-20); the SPICE form's comparison is from `tests/test_channel_spice.py`, which drives build/channel/channel.sp in ngspice and compares it with the scikit-rf pulse response on the same time axis, with no alignment. The channel has not changed since.
 
 | Figure | Target | Model |
 |---|---|---|
@@ -198,47 +213,46 @@ Loss and crosstalk: doc/channel_loss.png.
 
 ## Blocks (schematic, block benches outside sign-off)
 
-Each figure names its deck under `benches/blocks/`, run with `scripts/run_deck.sh DECK CORNER` on 2026-12-20 (or, where marked, a Python bench). These are the designers' block benches behind the sign-off benches above.
+Each figure names its deck under `benches/blocks/`, run with `scripts/run_deck.sh DECK CORNER` (or, where marked, a Python bench), on the date given. These are the designers' block benches behind the sign-off benches above. The runs of 2026-12-20 were made before junction geometry and the circuit changes of 2026-12-21, and they were not run again.
 
 | Figure | Deck, corner | Value |
 |---|---|---|
-| DFE summer: tap feedback edge to 90 % of the tap step, largest code | dfe_summer_settle.sp, tt / ss_hot | 3.6 ps / 4.1 ps |
+| DFE summer: tap feedback edge to 90 % of the tap step, largest code (2026-12-20, before junction geometry) | dfe_summer_settle.sp, tt / ss_hot | 3.6 ps / 4.1 ps |
 | slicer clock to output at 10 mV after a large opposite bit, worst of both polarities, with junctions and the direct-drive SR latch (2026-12-21) | sa_slicer_tcq.sp, tt / ss_hot (the deck's own clock buffer, 11.9 / 16.2 ps edges) | 32.4 ps / 45.5 ps |
-| slicer clock rise at its real load, slower of I and IB | clk_buf.sp, ss_hot / ss_hot with doubled wires | 12.3 ps / 12.5 ps |
-| deserialiser: bit errors, and ld_i's rise before its loading edge | deser_word.py, every corner and both wire loads | 0 of 264, at least 128.7 ps |
+| slicer clock rise at its real load, slower of I and IB (2026-12-20, before junction geometry) | clk_buf.sp, ss_hot / ss_hot with doubled wires | 12.3 ps / 12.5 ps |
+| deserialiser: bit errors, and ld_i's and ld_q's rise before their loading edges, with junctions and the resized clk_div8 (2026-12-21) | deser_word.py, every corner and both wire loads | 0 of 264, at least 130.6 ps (ld_i) and 123.6 ps (ld_q) |
 
-doc/clocks_and_deserialiser.md has the clock buffer and deserialiser figures at every corner and wire load.
+doc/clocks_and_deserialiser.md has the clock buffer and deserialiser figures at every corner and wire load. clk_div8's Johnson counter now decodes state 0000 through a NOR with 4-fin series pull-ups, and its load flop and the outputs of flops a and e are wider than minimum, because with junction capacitance and doubled wires the decode missed the load flop's half-cycle window at ss_hot and ss_cold and ld_i never rose (doc/failures/deser-wire2x-junctions.md).
 
 ## Controller (RTL and routed layout)
 
-rx_ctrl (doc/controller.md) registers the lane's word and err bits before any logic uses them and runs every loop on word_clk. The bench logic_bench closes its loops around the model in cocotb on Icarus, and logic_reset drives random inputs through reset in Icarus and looks for unknown outputs. The flow figures are from the bench logic_flow, which runs `flow/run.sh`, the stock OpenROAD flow on asap7, and reads the flow's own reports on the routed layout with OpenRCX parasitics and the kit's NLDM Liberty (doc/flow.md). All from the release run of 2026-12-20.
+rx_ctrl (doc/controller.md) registers the lane's word and err bits before any logic uses them and runs every loop on word_clk. Its margin code is 8 bits of sign and magnitude: dfe_lms stops at ±127, margin_scan steps to ±127 and keeps the vertical margin as 0 to 254, and register 7 holds the whole byte (doc/failures/rx_ctrl-margin-end-code.md). The bench logic_bench closes its loops around the model in cocotb on Icarus, and logic_reset drives random inputs through reset in Icarus and looks for unknown outputs. The flow figures are from the bench logic_flow, which runs `flow/run.sh`, the stock OpenROAD flow on asap7, and reads the flow's own reports on the routed layout with OpenRCX parasitics and the kit's NLDM Liberty (doc/flow.md). All from the CI run.
 
-| Figure | Limit | Value |
-|---|---|---|
-| controller bench: failing cases / cases | 0 / ≥ 6 | 0 / 13 |
-| unknown outputs after reset | 0 | 0 in 512 cycles |
-| setup slack, slow corner (SS, 0.63 V, 100 °C), 5 % derate | ≥ 0 | 0.031 ns |
-| hold slack, slow corner | ≥ 0 | 0.022 ns |
-| setup slack, fast corner (FF, 0.77 V, 25 °C), 5 % derate | ≥ 0 | 0.281 ns |
-| hold slack, fast corner | ≥ 0 | 0.018 ns |
-| violations after detailed routing | 0 | 0 |
-| derate applied, early and late | ≥ 5 % | 5 % |
-| core area / cell area | | 972 µm² / 475 µm² |
-| cells without fill / flops | | 4035 / 364 |
-| word clock | | 781.25 MHz (1280 ps) |
-| flow wall time (3 cores) | | 727 s |
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| controller bench: failing cases / cases | 0 / ≥ 6 | 0 / 13 | RTL in Icarus around the model |
+| unknown outputs after reset | 0 | 0 in 512 cycles | RTL in Icarus |
+| setup slack, slow corner (SS, 0.63 V, 100 °C), 5 % derate | ≥ 0 | 0.032 ns | routed layout |
+| hold slack, slow corner | ≥ 0 | 0.029 ns | routed layout |
+| setup slack, fast corner (FF, 0.77 V, 25 °C), 5 % derate | ≥ 0 | 0.281 ns | routed layout |
+| hold slack, fast corner | ≥ 0 | 0.018 ns | routed layout |
+| violations after detailed routing | 0 | 0 | routed layout |
+| derate applied, early and late | ≥ 5 % | 5 % | routed layout |
+| core area / cell area | | 972 µm² / 476 µm² | routed layout |
+| cells without fill / flops | | 4048 / 369 | routed layout |
+| word clock | | 781.25 MHz (1280 ps) | |
 
 ![Routed controller](controller_layout.png)
 
-The picture is the routed controller of that run (6_final.gds), drawn with the platform's layer properties by `benches/plot_layout.py` (`make layout-plot`). Setup at the slow corner closes with 31 ps, on the register read path and the code comparison that guards each word after a code change (doc/flow.md).
+The picture is the routed controller of that run (6_final.gds), drawn with the platform's layer properties by `benches/plot_layout.py` (the target `make layout-plot`, pointed at the run's GDS). Setup at the slow corner closes with 32 ps (doc/flow.md has the paths).
 
 ## Long transistor run (schematic, outside CI)
 
-`make lane-long` runs the lane bench at tt for 1104 UI at a 1 ps step, on the codes it trains at that corner (doc/lane_long.md). The run on the current design (2026-12-20, 21:20 to 23:10 UTC, by hand with that target's options, leaves and controller of commit 2e4eaa2) trained to the release run's codes and compared 1040 bits, 8.2 PRBS7 periods, with 0 bit errors and 0 err errors. Its eye height was 202.5 mV (worse of I and Q) and 166.6 mV over the aperture, in 5685 s of ngspice CPU. An earlier run, before the 800 kΩ input bias and the registered controller inputs, gave the same counts and 197.6 mV. 1040 correct bits bound the error rate to about 3e-3 at 95 % confidence and no lower; the error rate at 1e-12 is the model's estimate above.
+`make lane-long` runs the lane bench at tt for 1104 UI at a 1 ps step, on the codes it trains at that corner (doc/lane_long.md). It was last run on 2026-12-20 (21:20 to 23:10 UTC, with the options of that target and the leaves and controller of commit 2e4eaa2), before junction geometry and the circuit changes of 2026-12-21, and it was not run again. That run compared 1040 bits, 8.2 PRBS7 periods, with 0 bit errors and 0 err errors. Its eye height was 202.5 mV (worse of I and Q) and 166.6 mV over the aperture, in 5685 s of ngspice CPU. 1040 correct bits bound the error rate to about 3e-3 at 95 % confidence and no lower; the error rate at 1e-12 is the model's estimate above.
 
 ## Faults
 
-Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. All four were caught in the release run.
+Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows, and the CI run named above was still checking them when this page was written, so which of the four it caught is not given here.
 
 | Fault | Slip | Row it fails |
 |---|---|---|
@@ -247,6 +261,8 @@ Each fault is a patch that signoff applies to a copy of the project, which must 
 | fault_circuit | margin_dac's bit-5 unit on the xn side entered as 23 fins instead of 32 | margin_step_error |
 | fault_layout | the flow's timing derate typed as 0.5 % instead of 5 % | flow_derate |
 
-## Not characterised
+## Open items and what is not characterised
 
-The lane at the crossed corners (the blocks' benches were run there), and the lane with mismatch (slicer_mc covers the slicers' offsets). Two of the project's own checks stay open in `signoff/pending` after three or more recorded attempts each: the 800/400 mVppd pulse ratio of characterisation (large_signal_ratio), and err[7:0] against slicer E's expected decisions near its threshold (err_check).
+signoff/pending lists what is open. The four locked rows of the timing-margin scan are not built yet: pi_step, pi_monotonic and pi_inl need slicer E's phase interpolator and its bench pi_phase, and timing_agreement needs the controller's timing scan, the model's timing bathtub and the lane's horizontal opening, so a run has no figure for them. Three of the project's own items, which signoff does not judge, stay open with their attempts: the margin DAC's range against the data level (margin_range, above), the 800/400 mVppd pulse ratio of characterisation (large_signal_ratio), and err[7:0] against slicer E's expected decisions near its threshold (err_check).
+
+The lane has not been run at the crossed corners (the blocks' benches were, before junction geometry), nor with mismatch (slicer_mc covers the slicers' offsets).
