@@ -93,7 +93,7 @@ On ASAP7 nothing analog is drawn, so every wire capacitance doubled (`wire_scale
 | boost at the scan's code, ctle_ac (dB) | | 3.51 (−0.12) | 4.56 (−0.08) | |
 | DFE settling, dfe_settle (ps) | 33.3 (+1.8) | 45.7 (+3.1) | 42.6 (+2.7) | 25.6 (+1.1) |
 
-Doubling the wires costs 0.1 to 0.15 dB of boost, 1 to 3 ps of DFE settling and 8.4 mV of eye at ss_hot (9.0 mV over the aperture), where the tap trained one code higher with doubled wires (14 against 13), against 1.5 mV at ss_cold. With junction geometry the deserialiser delivered no word at the slow corners with doubled wires until clk_div8's decode and load flops were resized for their half-cycle paths (doc/failures/deser-wire2x-junctions.md, doc/clocks_and_deserialiser.md).
+Doubling the wires costs 0.08 to 0.15 dB of boost, 1 to 3 ps of DFE settling and 8.4 mV of eye at ss_hot (9.0 mV over the aperture), where the tap trained one code higher with doubled wires (14 against 13), against 1.5 mV at ss_cold. With junction geometry the deserialiser delivered no word at the slow corners with doubled wires until clk_div8's decode and load flops were resized for their half-cycle paths (doc/failures/deser-wire2x-junctions.md, doc/clocks_and_deserialiser.md).
 
 ## CTLE (ctle_ac, schematic)
 
