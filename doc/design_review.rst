@@ -150,7 +150,7 @@ Review of the first lane
      - medium
      - At ss_hot with doubled wires 37 of 160 bits were wrong in the word, because ld_i rose only about 55 ps before the loading edge.
      - ld_i launched on dck_ib a whole cycle before its loading edge, ld_q retimed on dck_i (doc/failures/lane-ss-hot-wire2x-word-errors.md).
-     - ``benches/blocks/deser_word.py``: 0 errors in 264 bits and at least 128.7 ps of load setup at every corner and both wire loads. Bench lane with doubled wires at ss_hot and ss_cold (0 errors in 160 bits at both, release run of 2026-12-20).
+     - ``benches/blocks/deser_word.py``: 0 errors in 264 bits and at least 123.6 ps of load setup and 13.9 ps of hold at every corner and both wire loads, with junction geometry and clk_div8's resized decode and load flops (schematic, 2026-12-21, doc/failures/deser-wire2x-junctions.md). Bench lane with doubled wires at ss_hot and ss_cold (0 errors in 160 bits at both, eye height 135.2 and 208.0 mV, CI run of d6a4d78 on 2026-12-21).
    * - L8
      - medium
      - Figures that no run reproduced, or named the wrong command; unmeasured rows missing from pending; signoff's verdict judged by a grep.
@@ -199,3 +199,71 @@ Review of the plan for training and corners
      - A checker that counts any run of seven equal bits drops lock on clean PRBS7.
      - Only seven or more zeros count (S4).
      - logic_bench case ``prbs7_clean`` (covered, passes).
+
+Review of the signed-off lane
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - V1
+     - high
+     - No device carried junction geometry, so junction capacitance was zero everywhere. With it the slicer's clock to SR output at ss_hot went from 30.7 to 45.2 ps against its 40 ps budget, dfe_settle's calibration run stopped before the third clock edge, and the lane's CTLE input started 13 to 15 mV off its common mode.
+     - Every nmos_lvt and pmos_lvt carries asej, adej, psej and pdej as functions of nfin, written once in the device symbols from the kit's fin pitch (27 nm) and gate pitch (54 nm, 34 nm of source and drain between gates). The SR latch is driven from both StrongARM outputs at once (doc/failures/sa_slicer-sr-latch-junctions.md), dfe_settle's calibration run ends at 690 ps (doc/failures/dfe_settle-calibration-window.md), the lane lets ngspice solve the devices' internal nodes from its initial conditions (doc/failures/ctle_input-cm-error-junctions.md), and clk_div8's decode and load flops are sized for their half-cycle paths (doc/failures/deser-wire2x-junctions.md).
+     - ``tests/test_netlist_check.py`` fails any device of a built leaf without nonzero junction areas. Every row at every corner is from runs with junction geometry: the CI run of d6a4d78 on 2026-12-21 (doc/rows.md) met every locked row at every corner with them. Bench dfe_settle prints the slicer's clock to SR output (``tcq_ps``) and the calibration run's margin after its third clock edge (``calibration_margin_ps``), and the lane prints ``ctle_in_cm_error_mv`` (covered, figures in doc/datasheet.md).
+   * - V2
+     - medium-high
+     - The adapted margin sat on the 7-bit DAC's end code 63 at tt and ss_cold, so the data level, the tap's gradient and the vertical margins were clipped there.
+     - margin_dac is 8-bit sign and magnitude (±127 codes), and so are rx_ctrl's margin register, the lane's pins m0 to m7 and the model (doc/margin_dac.md).
+     - Bench margin_dac over all 255 codes; the lane prints ``code_margin`` and ``margin_headroom_pct``, held by the row ``margin_headroom`` (at least 15 %) of the project's configuration. The step rows hold at every code and corner, and the headroom row is met on the model's adapted codes. The DAC's range (134 to 187 mV over the corners) is still below 1.2 times the data level at tt, ss_cold and ff_cold, and the model takes the margin step fitted at 16 codes as constant while the DAC compresses, so the model's headroom overstates the transistors' (open, ``margin_range`` on signoff/pending with three attempts).
+   * - V3
+     - medium
+     - The model took the DFE tap as constant over the UI, while the half-rate direct-feedback tap arrives 30 to 50 ps after the other slicer's clock.
+     - Characterisation measures the tap's step in time from the deciding slicer's clock crossing, and pulse, stateye and bitsim use it (doc/model.md).
+     - ``tests/test_model_stateye.py`` (a tap settling 30 ps after the previous bit's clock closes the early side by the expected amount; a constant tap gives the former eye). The model bench's ``eye_width_ui`` and the lane's ``model_error_pct`` come from the model with the tap in time. The tap settles 28 to 45 ps after the deciding clock crossing, before the early 1e-12 edge of the eye at every corner, so the eye width moved by under 0.01 UI (covered, doc/model.md).
+   * - V4
+     - medium
+     - The CTLE boost row is met only by cutting DC gain, at a code the lane cannot use; the trained codes carry 3.3 to 4.6 dB.
+     - Not fixed yet: the high-pass path needs real gain at 6.25 GHz with the output common mode inside its band at every code.
+     - Open, for later work. ctle_ac and the lane print the boost, the DC gain and the 6.25 GHz gain at the trained code (``scan_boost_db``).
+   * - V5
+     - medium
+     - A dead slicer E, or an eye closed at every code, ends training as a success.
+     - Not fixed yet: a code is valid only if the first step on each side passes.
+     - Open, for later work (logic_bench case ``slicer_e_stuck``).
+   * - V6
+     - medium
+     - A calibration time-out strands the other slicers' trims in mid-search.
+     - Not fixed yet: each slicer's search advances on its own counts, and on cal_fail every unfinished trim returns to 0.
+     - Open, for later work.
+   * - V7
+     - medium
+     - The reset test cannot see a flop without reset whose unknown value an ``if`` absorbs.
+     - Not fixed yet: ``make rtl`` to fail on any flop without an asynchronous reset.
+     - Open, for later work.
+   * - V8
+     - medium
+     - The flow bench never reads back the clock period or the Liberty files of each corner, and the layout fault only changes a constant that the bench echoes.
+     - Not fixed yet: read back the period and the Liberty files; a layout fault that shows in slack or violations.
+     - Open, for later work.
+   * - V9
+     - medium
+     - Honesty slips in files, reasons and pending rows, and the controller's bench runs on synthetic parameters.
+     - Not fixed yet.
+     - Open, for later work.
+   * - V10
+     - low-medium
+     - The 2 ps step of the ss corners was shown before the last circuit changes; CI took 41.5 minutes against its 30-minute aim; characterisation lives in model/ and imports benches/.
+     - The step is shown again after every change to the lane's circuits. CI time and the move of characterisation are not fixed yet.
+     - Open. ``make lane-step`` was not run again after the circuit changes of 2026-12-21 (junction geometry, the SR latch, clk_div8, the 8-bit margin DAC): its 1 ps runs did not fit beside the CI run, so the ss corners still run at 2 ps on the comparison of 2026-12-20 (doc/lane_step.md). CI wall time and the move of characterisation are open too, for later work.
+   * - V11
+     - low
+     - No document said what the model's eye height is.
+     - The datasheet and doc/model.md say it: the full height at 1e-12 on each rail with no one-half weighting, read at the centre of the jittered eye, negative when the eye is closed.
+     - Read at this landing (doc/datasheet.md, doc/model.md).

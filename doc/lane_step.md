@@ -27,3 +27,5 @@ After the summer change of doc/failures/ctle_summer-boost-from-dc-cut.md, the fo
 | ss_cold | 2.57 | 0 | 1271 / 832 |
 | ss_hot, doubled wires | 1.27 | 0 | 1389 / 743 |
 | ss_cold, doubled wires | 0.87 | 0 | 1417 / 757 |
+
+The circuits changed on 2026-12-21 (junction geometry on every device, the SR latch of sa_slicer, clk_div8's decode and load flops, the 8-bit margin DAC), and the comparison has not been run again since. Four 1 ps runs were started beside a CI run that day and stopped unfinished, because they could not end within the time left. Until it is run again, the four corners above keep 2 ps on the comparison of 2026-12-20.
