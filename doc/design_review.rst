@@ -145,7 +145,7 @@ Review of the first lane
      - medium
      - Slicer E, its register and margin_dac were never judged.
      - The lane compares err[7:0] with the decisions expected at slicer E's threshold, measured at its trained trim and margin codes, over samples at least 10 mV from it.
-     - Bench lane prints ``err_errors`` and the samples compared: 2 to 22 above the threshold and 44 to 65 below (release run of 2026-12-20). Bench margin_dac holds the margin DAC's range and steps at every code. The lane counts 1 miss at ff_cold and none elsewhere, on a sample that the slicers' kickback pulls across slicer E's threshold within the aperture. Three attempts against the kickback did not clear the 10 mV guard at every corner (open, on signoff/pending as ``err_check``, doc/failures/lane-err-kickback-aperture.md).
+     - Bench lane prints ``err_errors`` and the samples compared: 2 to 22 above the threshold and 44 to 65 below (release run of 2026-12-20). Bench margin_dac holds the margin DAC's range and steps at every code. The release run of 2026-12-20 counted 1 miss at ff_cold, on a sample that the slicers' kickback pulls across slicer E's threshold within the aperture, and three attempts against the kickback did not clear the 10 mV guard at every corner (doc/failures/lane-err-kickback-aperture.md). The CI run of d6a4d78 on 2026-12-21 counted 0 at every corner and both wire loads, with 20 to 37 samples compared above the threshold, so ``err_check`` is off signoff/pending. The kickback itself is unchanged.
    * - L7
      - medium
      - At ss_hot with doubled wires 37 of 160 bits were wrong in the word, because ld_i rose only about 55 ps before the loading edge.

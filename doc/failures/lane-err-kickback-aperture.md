@@ -107,4 +107,4 @@ The kickback is out of reach of these changes. Neutralising Cgd, a quarter of Cg
 
 ## With junction geometry and the 8-bit margin DAC
 
-In the CI run of d6a4d78 on 2026-12-21 (schematic) err_errors was 0 at tt, ss_hot, ss_cold and ff_cold and at ss_hot and ss_cold with doubled wires, with 20 to 37 samples compared above slicer E's threshold over those runs (2 to 21 before). The adapted margin now sits at codes 57 to 90, where the threshold is 91 to 108 mV, instead of on the old end code, so fewer samples fall just outside the guard. The kickback itself was not changed, so a sample just outside the 10 mV guard can still be pulled across within the aperture; err_check was taken off signoff/pending because nothing fails under it in that run.
+In the CI run of d6a4d78 on 2026-12-21 (schematic) err_errors was 0 at tt, ss_hot, ss_cold and ff_cold and at ss_hot and ss_cold with doubled wires, with 20 to 37 samples compared above slicer E's threshold over those runs (2 to 21 before). The adapted margin now sits at codes 57 to 90, where the threshold is 91 to 108 mV, instead of on the old end code. Why no sample crossed in that run was not traced. The kickback itself was not changed, so a sample just outside the 10 mV guard can still be pulled across within the aperture; err_check was taken off signoff/pending because nothing fails under it in that run.
