@@ -263,6 +263,6 @@ Each fault is a patch that signoff applies to a copy of the project, which must 
 
 ## Open items and what is not characterised
 
-signoff/pending lists what is open. The four locked rows of the timing-margin scan are not built yet: pi_step, pi_monotonic and pi_inl need slicer E's phase interpolator and its bench pi_phase, and timing_agreement needs the controller's timing scan, the model's timing bathtub and the lane's horizontal opening, so a run has no figure for them. Three of the project's own items, which signoff does not judge, stay open with their attempts: the margin DAC's range against the data level (margin_range, above), the 800/400 mVppd pulse ratio of characterisation (large_signal_ratio), and err[7:0] against slicer E's expected decisions near its threshold (err_check).
+signoff/pending lists what is open. The four locked rows of the timing-margin scan are not built yet: pi_step, pi_monotonic and pi_inl need slicer E's phase interpolator and its bench pi_phase, and timing_agreement needs the controller's timing scan, the model's timing bathtub and the lane's horizontal opening, so a run has no figure for them. Two of the project's own items, which signoff does not judge, stay open with their attempts: the margin DAC's range against the data level (margin_range, above) and the 800/400 mVppd pulse ratio of characterisation (large_signal_ratio). err[7:0] now matches slicer E's expected decisions at every corner and wire load (Lane, above), so err_check is no longer open.
 
 The lane has not been run at the crossed corners (the blocks' benches were, before junction geometry), nor with mismatch (slicer_mc covers the slicers' offsets).
