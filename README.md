@@ -16,7 +16,7 @@ It is a pre-layout design on the kit's predictive models: leaves are xschem sche
 
 ## Results
 
-The figures below are from the CI run of d6a4d78 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`, the same checks that `make test` runs). Its spec check ended OPEN with 24 of 28 items passed: the four that failed are the rows of the timing-margin scan (pi_step, pi_monotonic, pi_inl and timing_agreement), which is not built yet and stands on signoff/pending, and every other locked row was met. The run was still checking its faults when this was written, so its last line is not given here. Every device carries junction geometry, and the run covers the circuit changes of 2026-12-21: the direct-drive SR latch of sa_slicer, the resized load path of clk_div8, the 8-bit margin DAC and the lane's start from solved initial conditions. The lane bench characterises, trains and runs each corner: 224 UI a corner, 160 bits compared at each. doc/datasheet.md has every corner, the doubled wire load, the model's assumptions, the block benches, the controller and the crossed corners, and doc/rows.md every locked row at every corner, though still from the release run of 2026-12-20, before junction geometry.
+The figures below are from the CI run of d6a4d78 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`, the same checks that `make test` runs). Its spec check ended OPEN with 24 of 28 items passed: the four that failed are the rows of the timing-margin scan (pi_step, pi_monotonic, pi_inl and timing_agreement), which is not built yet and stands on signoff/pending, and every other locked row was met. Its faults check gave 2 of 4 items passed, 1491 s, and its last line was `SIGNOFF FAIL rx_lane (not signed off): 1 passed; failed: faults; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The two faults it did not catch, fault_circuit_model (characterisation stops under the slip, so eye_width gives no value) and fault_circuit (margin_dac runs past 15 minutes at ss_hot under the slip), were put on signoff/pending after that run, with their reasons; no CI run has been made since. Every device carries junction geometry, and the run covers the circuit changes of 2026-12-21: the direct-drive SR latch of sa_slicer, the resized load path of clk_div8, the 8-bit margin DAC and the lane's start from solved initial conditions. The lane bench characterises, trains and runs each corner: 224 UI a corner, 160 bits compared at each. doc/datasheet.md has every corner, the doubled wire load, the model's assumptions, the block benches, the controller and the crossed corners, and doc/rows.md every locked row at every corner, though still from the release run of 2026-12-20, before junction geometry.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # esker-scan receive lane: datasheet
 
-Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of d6a4d78 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`). Its spec check ended OPEN with 24 of 28 items passed. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires. The run was still checking its faults when this page was written, so its last line is not given here.
+Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of d6a4d78 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`). Its spec check ended OPEN with 24 of 28 items passed. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires. Its faults check gave 2 of 4 items passed, 1491 s, and its last line was `SIGNOFF FAIL rx_lane (not signed off): 1 passed; failed: faults; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The two faults it did not catch, fault_circuit_model (characterisation stops under the slip, so eye_width gives no value) and fault_circuit (margin_dac runs past 15 minutes at ss_hot under the slip), were put on signoff/pending after that run, with their reasons; no CI run has been made since.
 
 Every device carries junction geometry, from the kit's design rule manual (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4: fin pitch 27 nm, gate pitch 54 nm and gate width 20 nm, so 34 nm of source and drain between gates): asej = adej = nfin · 27 nm · 34 nm and psej = pdej = 2 (nfin · 27 nm + 34 nm), written once in the device symbols. The kit's model cards leave the junction section empty, so BSIM-CMG's default junction coefficients apply. The release run of 2026-12-20 (doc/release.md) was on the design before junction geometry and before the circuit changes of 2026-12-21 (the SR latch, clk_div8's load path, the 8-bit margin DAC and the lane's start), and none of its figures is quoted here as current.
 
@@ -252,7 +252,7 @@ The picture is the routed controller of that run (6_final.gds), drawn with the p
 
 ## Faults
 
-Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows, and the CI run named above was still checking them when this page was written, so which of the four it caught is not given here.
+Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows, and in the CI run named above the faults check gave 2 of 4 items passed, 1491 s.
 
 | Fault | Slip | Row it fails |
 |---|---|---|
