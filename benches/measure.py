@@ -33,7 +33,7 @@ class Run:
     sent: np.ndarray
     t0: float
     first_compared_bit: int
-    e_threshold_mv: float = 0.0
+    e_threshold_mv: float
 
 
 class Table:
@@ -171,7 +171,7 @@ def run_from_description(description, source: str = "run") -> Run:
     if not 0 <= first < len(sent):
         raise MeasureError(f"{source}: first_compared_bit {first} is outside the {len(sent)} sent bits")
 
-    threshold = number("e_threshold_mv") if "e_threshold_mv" in description else 0.0
+    threshold = number("e_threshold_mv")
     return Run(ui=ui, vdd=vdd, sent=np.array(sent, dtype=int), t0=t0, first_compared_bit=first,
                e_threshold_mv=threshold)
 

@@ -223,6 +223,7 @@ def test_compared_bits_follow_the_run_length(run_ui, compared):
     _, description = lane.build_deck("tt", "header.spice", "cells.spice", [], 0.7, 37e-12,
                                      {"pole": 0, "mix": 3, "tap": 17, "trim_i": 0, "trim_q": 0,
                                       "trim_e": 0, "margin": 63}, 0.0, run_ui=run_ui)
+    description["e_threshold_mv"] = 154.0
     run = measure.run_from_description(description)
     latency = 36
     slots = np.arange(-5, len(run.sent), 16)

@@ -525,6 +525,8 @@ def test_empty_compared_span_raises():
         {"t0_s": float("nan")},
         {"first_compared_bit": SENT_BITS},
         {"first_compared_bit": 1.5},
+        {"e_threshold_mv": None},
+        {"e_threshold_mv": "154"},
     ],
 )
 def test_bad_run_description_raises(tmp_path, change):

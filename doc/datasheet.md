@@ -53,14 +53,14 @@ Run: the lane bench (`benches/lane.py`) of the CI run, at the step that sign-off
 | model eye height on the same bits and crossings (mV) | | 204.6 | 155.6 | 234.3 | 194.9 |
 | model error against the transistors | ≤ 20 % | 8.9 % | 8.4 % | 11.8 % | 6.5 % |
 | model waveform alignment (ps) | within 2 ps | 0.01 | 0.02 | 0.01 | 0.25 |
-| err[7:0] errors / samples compared above and below slicer E's threshold | | 0 / 35 + 40 | 0 / 26 + 41 | 0 / 37 + 40 | 0 / 33 + 40 |
+| err[7:0] errors / samples compared above and below slicer E's threshold | errors 0 (row err_check, the project's own) | 0 / 35 + 40 | 0 / 26 + 41 | 0 / 37 + 40 | 0 / 33 + 40 |
 | slicer E threshold at its trained codes (mV) | | 103.7 | 91.1 | 108.4 | 98.2 |
 | margin headroom (%) | ≥ 15 (project's own row) | 42.5 | 55.1 | 29.1 | 46.5 |
-| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at ss_hot (plan) | 10.0 | 13.7 | 11.2 | 8.2 |
+| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at every corner (row slicer_clock_rise, the project's own) | 10.0 | 13.7 | 11.2 | 8.2 |
 | clock path delay, ckp to ck_i (ps) | | 26.1 | 33.0 | 30.8 | 21.6 |
 | energy, vdd and iref over whole words (pJ/bit) | ≤ 1.0 at tt | 0.201 | 0.172 | 0.174 | 0.227 |
-| CTLE input common-mode error at the first compared bit (mV) | within 10 (plan) | −2.5 | −2.8 | −2.4 | −2.3 |
-| CTLE input baseline, R3 (mV) | under 1 (review) | 0.72 | 0.71 | 0.68 | 0.75 |
+| CTLE input common-mode error at the first compared bit (mV) | within ±10 (row ctle_input_cm, the project's own) | −2.5 | −2.8 | −2.4 | −2.3 |
+| CTLE input baseline, R3 (mV) | under 1 (design review R3; printed, no row) | 0.72 | 0.71 | 0.68 | 0.75 |
 | CTLE input offset fitted without the pattern's ISI (mV) | | 0.42 | 0.38 | 0.36 | 0.48 |
 | largest differential input of a CML pair (mV) | | 126.3 | 126.6 | 126.3 | 117.2 |
 | aggressor skew, the model's worst (ps) | | 0 | 0 | 0 | 0 |
@@ -114,7 +114,7 @@ Each high-pass unit of the summer carries 1.5 times a buffer unit's current, so 
 
 ## DFE loop (dfe_settle, schematic)
 
-Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) holds the whole dfe level with the slicers clocked through clk_buf and each tap driven by the other phase's SR latch. One slicer decides on 10 mV after about 150 mV of the opposite sign. The figure runs from its clock's 50 % crossing to the last entry of the other summer's output into ±10 % of the tap step, the worst of I to Q, Q to I and both polarities, at tap code 18 (the largest trained). The SR latch behind each slicer is driven from both StrongARM outputs at once, so both of its outputs move one gate after the StrongARM decides. With junction geometry the cross-coupled NAND latch it replaced took 45.2 ps from clock to SR output at ss_hot, over the 40 ps budget (doc/failures/sa_slicer-sr-latch-junctions.md). Doubled wires are in brackets.
+Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) holds the whole dfe level with the slicers clocked through clk_buf and each tap driven by the other phase's SR latch. One slicer decides on 10 mV after about 150 mV of the opposite sign. The figure runs from its clock's 50 % crossing to the last entry of the other summer's output into ±10 % of the tap step, the worst of I to Q, Q to I and both polarities, at tap code 18. The lane trained codes 13 to 18 over the corners and wire loads in the CI run of d6a4d78 (18 at ff_cold, 17 at tt, 15 at ss_cold, 13 and 14 at ss_hot), so 18 is the largest trained there. The SR latch behind each slicer is driven from both StrongARM outputs at once, so both of its outputs move one gate after the StrongARM decides. With junction geometry the cross-coupled NAND latch it replaced took 45.2 ps from clock to SR output at ss_hot, over the 40 ps budget (doc/failures/sa_slicer-sr-latch-junctions.md). Doubled wires are in brackets.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -122,7 +122,7 @@ Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) holds the w
 | at full-scale tap, code 31 (ps) | | 32.4 (34.3) | 43.8 (47.0) | 41.7 (44.6) | 25.0 (26.2) |
 | slicer clock to SR output at 10 mV (ps) | 40 (budget) | 26.0 (27.8) | 36.1 (39.2) | 33.6 (36.4) | 19.8 (20.9) |
 | tap step at code 18 (mV) | | 123.8 | 133.9 | 135.8 | 109.4 |
-| slicer clock rise, 10–90 % (ps) | ≤ 15 (plan) | 10.0 (10.2) | 13.6 (13.9) | 10.9 (11.1) | 8.2 (8.4) |
+| slicer clock rise, 10–90 % (ps) | ≤ 15 (row slicer_clock_rise) | 10.0 (10.2) | 13.6 (13.9) | 10.9 (11.1) | 8.2 (8.4) |
 
 ## Slicer offset (slicer_mc, schematic)
 

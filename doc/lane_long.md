@@ -59,7 +59,7 @@ The full output is in `build/long/tt.txt`, which `make lane-long` wrote.
 
 ## Run on the current design
 
-The design changed after that run: the CTLE input's bias resistors went to 800 kΩ (doc/failures/ctle_input-baseline-wander.md) and rx_ctrl registers its lane inputs and its LMS step (doc/failures/rx_ctrl-slow-corner-setup.md). The same bench ran again at tt over 1104 UI on 2026-12-20, from 21:20:44 to 23:10:33 UTC (6589 s of wall time, with the release run and CI sharing the machine), by hand with the options of `make lane-long` and the run folder `build/runs/lane-long-tt-final/` (output `build/long/tt-final.txt`). Its leaves, levels and controller are those of commit 2e4eaa2: the subcircuits of its `cells.spice` equal those of the release run at tt, and its deck differs from that run's only in the stop time and the lengths of the PWL sources. The training picked the release run's codes at tt (pole 0, mix 3, tap 16, margin 63, sampling phase 157.405 ps, slicer E threshold 154.175 mV).
+The design changed after that run: the CTLE input's bias resistors went to 800 kΩ (doc/failures/ctle_input-baseline-wander.md) and rx_ctrl registers its lane inputs and its LMS step (doc/failures/rx_ctrl-slow-corner-setup.md). The same bench ran again at tt over 1104 UI on 2026-12-20, from 21:20:44 to 23:10:33 UTC (6589 s of wall time, with the release run and CI sharing the machine), as a direct command with the options of `make lane-long` and the run folder `build/runs/lane-long-tt-final/` (output `build/long/tt-final.txt`). Its leaves, levels and controller are those of commit 2e4eaa2: the subcircuits of its `cells.spice` equal those of the release run at tt, and its deck differs from that run's only in the stop time and the lengths of the PWL sources. The training picked the release run's codes at tt (pole 0, mix 3, tap 16, margin 63, sampling phase 157.405 ps, slicer E threshold 154.175 mV).
 
 | Figure (schematic, tt) | 1104 UI, current design | 224 UI, release run |
 |---|---|---|

@@ -61,9 +61,9 @@ The gains below come from `benches/blocks/ctle_ac.sp` at tt with the leaf replac
 | attempt 2 | −9.15 | −9.33 | 4.01 / 6.14 | 17.50 | below the bench's 1 MHz sweep |
 | attempt 3 | −9.15 | −9.41 | 3.98 / 6.12 | 17.48 | none (DC coupled) |
 
-Attempt 1 doubles the load that the coupling network hangs on each pad, from about 52 fF (80 fF in series with the shunt) to about 101 fF, so the pad sees 251 fF instead of 202 fF. By hand, for a 50 Ω termination driven from 50 Ω, |S11| at 6.25 GHz rises from −14.2 dB to −12.4 dB. The divider also loses 0.5 dB of attenuation because the CTLE's own load is now a smaller share of the shunt. Start-up from rest takes twice as long.
+Attempt 1 doubles the load that the coupling network hangs on each pad, from about 52 fF (80 fF in series with the shunt) to about 101 fF, so the pad sees 251 fF instead of 202 fF. From the first-order formula for a 50 Ω termination driven from 50 Ω (not simulated), |S11| at 6.25 GHz rises from −14.2 dB to −12.4 dB. The divider also loses 0.5 dB of attenuation because the CTLE's own load is now a smaller share of the shunt. Start-up from rest takes twice as long.
 
-Attempt 2 leaves the pad, the divider and the boost as they were. Its cost is start-up from rest. The coupled nodes charge to vcm_in with τ = 184 ns instead of 46 ns, so by hand they come within 10 mV of vcm_in about 0.72 µs after the supply instead of 0.18 µs. offset_cal runs with cal_en set, which shorts cin to vcm_in behind open series switches, so only the scan that follows can see the slower start, and its first code alone takes 1088 words (1.4 µs). The lane bench starts these nodes at their corner value and does not see the change. A drawn resistor would take four times the area. Gate leakage at cin is of the order of 0.1 pA (the operating point of a 14-fin input device at ff_cold), or 0.1 µV across 800 kΩ.
+Attempt 2 leaves the pad, the divider and the boost as they were. Its cost is start-up from rest. The coupled nodes charge to vcm_in with τ = 184 ns instead of 46 ns, so by the first-order exponential (not simulated) they come within 10 mV of vcm_in about 0.72 µs after the supply instead of 0.18 µs. offset_cal runs with cal_en set, which shorts cin to vcm_in behind open series switches, so only the scan that follows can see the slower start, and its first code alone takes 1088 words (1.4 µs). The lane bench starts these nodes at their corner value and does not see the change. A drawn resistor would take four times the area. Gate leakage at cin is of the order of 0.1 pA (the operating point of a 14-fin input device at ff_cold), or 0.1 µV across 800 kΩ.
 
 Attempt 3 removes the wander but puts the CTLE input 67 to 84 mV below its common mode, against the 10 mV that the lane checks. The error follows the far end's common mode, which an AC-coupled receiver is meant to ignore. It would need a common-mode loop or a reference that tracks the pads.
 

@@ -71,7 +71,7 @@ Clock to output comes from `benches/blocks/sa_slicer_tcq.sp` (worst of both pola
 |---|---|---|---|---|
 | as built | 28.7 / 38.6 | 0.30 / 1.12 | σ 10.1 to 10.9 mV (doc/slicer_mc.md) | trim LSB 2.8 to 3.7 mV, margin step 2.4 mV |
 | attempt 1 | 29.1 / 39.2 | 0.46 / 1.28 | unchanged (the caps add no device) | unchanged |
-| attempt 2 | 34.0 / 45.8 | 0.16 / 0.56 | pair σ 10.7 mV instead of 7.6 mV, by hand | every step 1.69 times larger |
+| attempt 2 | 34.0 / 45.8 | 0.16 / 0.56 | pair σ 10.7 mV instead of 7.6 mV, estimated from σ ∝ 1/√area, not simulated | every step 1.69 times larger |
 | attempt 3 | unchanged | unchanged | unchanged | unchanged |
 
 Attempt 2 misses the 40 ps clock-to-output budget at ss_hot. Its DAC steps grow with the threshold, so the trim LSB would reach about 6.3 mV at ff_cold against the 4 mV that the trim row allows, and the trim and margin units would have to shrink to 0.6 of their size, which needs slicer_mc and margin_dac again. The whole slicer's σ before trim would rise from about 10.9 mV towards 14 mV, close to the 15 mV the pair was sized for.

@@ -1,6 +1,6 @@
 # rx_ctrl: setup missed at the slow corner
 
-The flow runs of 2026-12-20 (`signoff sim signoff/rx_lane.toml logic_flow` with 3 cores, and `.venv/bin/python -m benches.logic_flow` by hand with NUM_CORES=2, same figures, routed layout with OpenRCX parasitics) met every row except setup at the slow corner, where 173 endpoints failed and the worst slack was −0.584 ns.
+The flow runs of 2026-12-20 (`signoff sim signoff/rx_lane.toml logic_flow` with 3 cores, and `.venv/bin/python -m benches.logic_flow` run directly with NUM_CORES=2, same figures, routed layout with OpenRCX parasitics) met every row except setup at the slow corner, where 173 endpoints failed and the worst slack was −0.584 ns.
 
 ## Cause
 
