@@ -38,6 +38,8 @@ build/runs/dfe_ratio-tools/blocks.sh NAME CORNER              # summer block dec
 build/runs/dfe_ratio-tools/noise.py --corner tt --leaf LEAF --run-dir DIR   # .noise only
 ```
 
+The runner and the stand-in netlists stayed under build/ and were never committed, so no clone has them and these runs cannot be repeated from the repository as they stand. The options above and the sizes in the tables below are what each variant changed in the leaf.
+
 The middle ratio is at the code of the largest boost, which characterisation picks at each corner. It was pole 1 mix 7 at tt and pole 0 mix 7 at ff_cold for every variant. The as-built row was measured again the same way and agrees with the sign-off run of the same day.
 
 ## Attempt 3: a main pair with more overdrive
