@@ -73,6 +73,25 @@ def test_unknown_corner_and_row_fail(tmp_path):
     values = rows_table.read_values(write(tmp_path, "row,where,value\nsettle_typo,tt,1\n"))
     with pytest.raises(ValueError, match="no locked row"):
         rows_table.table(LIMITS, values)
+    with pytest.raises(ValueError, match="no locked row"):
+        rows_table.table(LIMITS, values, OWN)
+
+
+OWN = {"spec": [{"name": "margin_headroom", "figure": "lane.margin_headroom_pct", "min": 15, "unit": "%"}]}
+
+
+def test_project_rows_follow_the_locked_ones(tmp_path):
+    values = rows_table.read_values(write(tmp_path, "row,where,value\n"
+                                          "margin_headroom,ss_cold,29.13\n"
+                                          "dfe_settle,tt,26.55\n"))
+    text = rows_table.table(LIMITS, values, OWN)
+    assert text.index("| dfe_settle ") < text.index("## Rows of the project's own") < text.index("| margin_headroom ")
+    assert row_of(text, "margin_headroom").split("|")[4:8] == [" not measured ", " not measured ", " 29.13 ",
+                                                               " not measured "]
+    with pytest.raises(ValueError, match="no locked row"):
+        rows_table.table(LIMITS, values)
+    with pytest.raises(ValueError, match="both locked"):
+        rows_table.table(LIMITS, values, {"spec": [dict(LIMITS["spec"][1])]})
 
 
 def test_missing_or_empty_input_fails(tmp_path):
