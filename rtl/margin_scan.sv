@@ -75,6 +75,7 @@ module margin_scan (
   logic [7:0]        vertical;
   logic              edge_found;
   logic              code_over;
+  logic              code_valid;
   logic [4:0]        next_index;
 
   assign running = !hold;
@@ -98,6 +99,10 @@ module margin_scan (
   // a code ends at its lower edge or at a time-out, which leaves it invalid
   assign code_over = code_timeout || ((phase == UP || phase == DOWN) && step_timeout)
                   || (phase == DOWN && edge_found);
+
+  // A miss at margin 0 on either side leaves the code invalid, whatever the other side
+  // found. Slicer E stuck, or an eye closed at every code, then ends in scan_fail.
+  assign code_valid = phase == DOWN && edge_found && upper > 8'sd0 && step_margin < 8'sd0;
 
   // outputs of the state
   assign cal_start  = state == LAUNCH || (state == RECALIBRATE && best_valid);
@@ -174,7 +179,7 @@ module margin_scan (
             step_words  <= 9'd0;
             step_quiet  <= 4'd0;
             seen        <= 1'b0;
-            if (phase == DOWN && edge_found && (!best_valid || vertical > scan_margin)) begin
+            if (code_valid && (!best_valid || vertical > scan_margin)) begin
               best_valid  <= 1'b1;
               scan_margin <= vertical;
               scan_code   <= {mix, pole};

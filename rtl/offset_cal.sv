@@ -2,8 +2,9 @@
 // sees only its own offset and noise. Each trim is found by a successive approximation on
 // the ones-count of 64 samples (eight words): the sign at code 0, then the five magnitude
 // bits from the top, then a seventh count at the final code to judge a saturated code. The
-// three trims are searched on the same words, and a count is taken only once two counts in
-// a row fall on the same side of 32. A count of exactly 32 has no side and breaks the row.
+// three slicers count on the same words, but each search steps on its own counts once two
+// in a row fall on the same side of 32, so one slicer that chatters never holds the others.
+// At the time-out every search that has not finished puts its trim back to 0.
 module offset_cal (
   input  logic        clk,
   input  logic        rst_n,
@@ -33,10 +34,9 @@ module offset_cal (
   logic [2:0][6:0]  count;
   logic [2:0]       have_previous;
   logic [2:0]       previous_up;
-  logic [2:0]       agreed;
-  logic [2:0]       agreed_up;
-  logic [2:0]       agreed_bad;
-  logic [2:0]       step;
+  logic [2:0][2:0]  step;
+  logic [2:0]       finished;
+  logic [2:0]       failed;
   logic [2:0]       word_index;
 
   logic [2:0][7:0]  samples;
@@ -44,13 +44,14 @@ module offset_cal (
   logic [2:0]       up;
   logic [2:0]       sided;
   logic [2:0]       agree_now;
-  logic [2:0]       direction;
   logic [2:0]       bad;
   logic [2:0]       negative_next;
   logic [2:0][4:0]  magnitude_next;
   logic             running;
   logic             count_end;
-  logic             step_end;
+  logic [2:0]       last_step;
+  logic [2:0]       finished_next;
+  logic [2:0]       failed_next;
   logic             timeout;
 
   // samples of each slicer
@@ -70,22 +71,23 @@ module offset_cal (
     assign total[x]     = count[x] + 7'($countones(samples[x]));
     assign up[x]        = total[x] > HALF;
     assign sided[x]     = total[x] != HALF;
-    assign agree_now[x] = !agreed[x] && have_previous[x] && sided[x] && previous_up[x] == up[x];
-    assign direction[x] = agreed[x] ? agreed_up[x] : up[x];
-    assign bad[x]       = agreed[x] ? agreed_bad[x]
-                        : magnitude[x] == 5'd31 && (negative[x] ? total[x] < LOW : total[x] > HIGH);
+    assign agree_now[x] = count_end && !finished[x] && have_previous[x] && sided[x]
+                       && previous_up[x] == up[x];
+    assign bad[x]       = magnitude[x] == 5'd31 && (negative[x] ? total[x] < LOW : total[x] > HIGH);
+    assign last_step[x] = step[x] == 3'd6;
 
     // sign first, then one magnitude bit a step from the top
-    assign bit_tested = step == 3'd0 ? 5'd0 : 5'd16 >> (step - 3'd1);
-    assign kept       = direction[x] == negative[x] ? magnitude[x] & ~bit_tested : magnitude[x];
+    assign bit_tested = step[x] == 3'd0 ? 5'd0 : 5'd16 >> (step[x] - 3'd1);
+    assign kept       = up[x] == negative[x] ? magnitude[x] & ~bit_tested : magnitude[x];
 
-    assign negative_next[x]  = step == 3'd0 ? !direction[x] : negative[x];
-    assign magnitude_next[x] = step == 3'd0 ? 5'd16
-                             : step < 3'd5 ? kept | (bit_tested >> 1)
-                             : step == 3'd5 ? kept : magnitude[x];
+    assign negative_next[x]  = step[x] == 3'd0 ? !up[x] : negative[x];
+    assign magnitude_next[x] = step[x] == 3'd0 ? 5'd16
+                             : step[x] < 3'd5 ? kept | (bit_tested >> 1)
+                             : step[x] == 3'd5 ? kept : magnitude[x];
   end
 
-  assign step_end = count_end && &(agreed | agree_now);
+  assign finished_next = finished | (agree_now & last_step);
+  assign failed_next   = failed | (agree_now & last_step & bad);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -93,28 +95,28 @@ module offset_cal (
       done          <= 1'b0;
       fail          <= 1'b0;
       words         <= 16'd0;
-      step          <= 3'd0;
+      step          <= '0;
+      finished      <= 3'd0;
+      failed        <= 3'd0;
       word_index    <= 3'd0;
       negative      <= 3'd0;
       magnitude     <= '0;
       count         <= '0;
       have_previous <= 3'd0;
       previous_up   <= 3'd0;
-      agreed        <= 3'd0;
-      agreed_up     <= 3'd0;
-      agreed_bad    <= 3'd0;
     end else if (start && !hold) begin
       active        <= 1'b1;
       done          <= 1'b0;
       fail          <= 1'b0;
       words         <= 16'd0;
-      step          <= 3'd0;
+      step          <= '0;
+      finished      <= 3'd0;
+      failed        <= 3'd0;
       word_index    <= 3'd0;
       negative      <= 3'd0;
       magnitude     <= '0;
       count         <= '0;
       have_previous <= 3'd0;
-      agreed        <= 3'd0;
     end else if (running) begin
       if (words != 16'hFFFF)
         words <= words + 16'd1;
@@ -125,35 +127,37 @@ module offset_cal (
         count      <= word_index == 3'd7 ? '0 : total;
       end
 
-      // one count over
+      // one count over, and a step for every search whose last two counts agree
       if (count_end) begin
         have_previous <= sided;
         previous_up   <= up;
-        agreed        <= agreed | agree_now;
+        finished      <= finished_next;
+        failed        <= failed_next;
         for (int x = 0; x < 3; x++) begin
           if (agree_now[x]) begin
-            agreed_up[x]  <= up[x];
-            agreed_bad[x] <= bad[x];
+            have_previous[x] <= 1'b0;
+            if (!last_step[x]) begin
+              step[x]      <= step[x] + 3'd1;
+              negative[x]  <= negative_next[x];
+              magnitude[x] <= magnitude_next[x];
+            end
           end
         end
       end
 
-      // one code over
-      if (step_end) begin
-        have_previous <= 3'd0;
-        agreed        <= 3'd0;
-        if (step == 3'd6) begin
-          active <= 1'b0;
-          done   <= !(|bad);
-          fail   <= |bad;
-        end else begin
-          step      <= step + 3'd1;
-          negative  <= negative_next;
-          magnitude <= magnitude_next;
-        end
+      if (count_end && &finished_next) begin
+        active <= 1'b0;
+        done   <= !(|failed_next);
+        fail   <= |failed_next;
       end else if (timeout) begin
         active <= 1'b0;
         fail   <= 1'b1;
+        for (int x = 0; x < 3; x++) begin
+          if (!finished_next[x]) begin
+            negative[x]  <= 1'b0;
+            magnitude[x] <= 5'd0;
+          end
+        end
       end
     end
   end

@@ -60,7 +60,9 @@ module lane_tb;
               + (last_sent ? post_level[index] : -post_level[index])
               - (last_decided ? tap : -tap);
       decided = v > threshold_i;
-      if (chatter != 0 && cal_en)
+      if (chatter == 1 && cal_en)
+        decided = k % 2 == 0;
+      if (chatter == 2 && cal_en && threshold_i > -level(2.0) && threshold_i < level(2.0))
         decided = k % 2 == 0;
       if (stuck_i != 0 && !cal_en)
         decided = stuck_i == 2;
@@ -168,7 +170,7 @@ def sv_real(value):
 
 
 def run_lane(tmp_path, main_mv, post_mv, offsets=(0.0, 0.0, 0.0), offset_mix_mv=0.0,
-             noise_mv=0.9, chatter=False, stuck_i=0, stuck_e=0, glitch=False, words=120000,
+             noise_mv=0.9, chatter=0, stuck_i=0, stuck_e=0, glitch=False, words=120000,
              seed=7):
     lines = []
     for index in range(32):
@@ -176,7 +178,7 @@ def run_lane(tmp_path, main_mv, post_mv, offsets=(0.0, 0.0, 0.0), offset_mix_mv=
         lines.append(f"post_level[{index}] = {round(post_mv[index] * 100)};")
     lines += [f"offset_i = {sv_real(offsets[0])};", f"offset_q = {sv_real(offsets[1])};",
               f"offset_e = {sv_real(offsets[2])};", f"offset_mix_mv = {sv_real(offset_mix_mv)};",
-              f"noise_mv = {sv_real(noise_mv)};", f"chatter = {int(chatter)};",
+              f"noise_mv = {sv_real(noise_mv)};", f"chatter = {chatter};",
               f"stuck_i = {stuck_i};", f"stuck_e = {stuck_e};", f"glitch = {int(glitch)};",
               f"seed = {seed};", f"words = {words};"]
     testbench = tmp_path / "lane_tb.sv"
@@ -245,10 +247,23 @@ def test_offset_beyond_trim_range_fails(tmp_path):
 
 def test_chattering_slicer_times_out(tmp_path):
     main, post = eye_table(best=3)
-    result = run_lane(tmp_path, main, post, chatter=True, words=6000)
+    result = run_lane(tmp_path, main, post, chatter=1, words=6000)
     assert result["cal_fail"] == 1
     assert result["cal_words"] == 4096
     assert 4096 <= result["done_word"] <= 4105
+
+
+def test_chattering_slicer_strands_no_other_trim(tmp_path):
+    # slicer I's null at trim +16, where it chatters; Q and E finish on their own counts
+    main, post = eye_table(best=3)
+    offsets = (-16 * TRIM_MV, -12.0, 20.0)
+    result = run_lane(tmp_path, main, post, offsets=offsets, chatter=2, words=6000)
+    assert result["cal_fail"] == 1
+    assert result["cal_words"] == 4096
+    assert result["trim_i"] == 0
+    assert residual_lsb(offsets[1], result["trim_q"]) <= 1.0 and result["trim_q"] != 0
+    assert residual_lsb(offsets[2], result["trim_e"]) <= 1.0 and result["trim_e"] != 0
+    assert (result["pole"], result["mix"], result["tap"], result["margin"]) == (0, 4, 0, 0)
 
 
 # The stuck cases hold a slicer only while cal_en is clear, as a lane stuck behind the
@@ -264,11 +279,19 @@ def test_stuck_data_slicer_fails_scan(tmp_path):
     assert result["done_word"] < 32 * (64 + 1024 + 260) + 200
 
 
-def test_stuck_error_slicer_finishes(tmp_path):
-    # E stuck at 1 never misses going up and misses at once going down
+def test_stuck_error_slicer_fails_scan(tmp_path):
+    # E stuck at 1 never misses going up but misses at once going down, so no code is valid
     main, post = eye_table(best=3)
     result = run_lane(tmp_path, main, post, stuck_e=2)
-    assert result["cal_fail"] == 0 and result["scan_fail"] == 0
-    assert result["scan_margin"] == 127
-    assert result["scan_code"] == 0
+    assert result["cal_fail"] == 0 and result["scan_fail"] == 1
+    assert result["status"] & 0b1011111 == 0b0011011
+    assert (result["pole"], result["mix"], result["tap"], result["margin"]) == (0, 4, 0, 0)
+    assert result["scan_margin"] == 0 and result["scan_code"] == 0
     assert result["done_word"] > 0
+
+
+def test_stuck_error_slicer_at_zero_fails_scan(tmp_path):
+    main, post = eye_table(best=3)
+    result = run_lane(tmp_path, main, post, stuck_e=1)
+    assert result["cal_fail"] == 0 and result["scan_fail"] == 1
+    assert (result["pole"], result["mix"], result["tap"], result["margin"]) == (0, 4, 0, 0)
