@@ -12,7 +12,9 @@ MODULES = ["regs", "prbs7_check", "dfe_lms", "offset_cal", "margin_scan", "rx_ct
 TESTBENCH = ROOT / "benches" / "logic" / "reset_tb.sv"
 SEED = 20261220
 CYCLES = 512
+TRAINING_LIMIT = 80000
 FIGURES = ["unknown_outputs", "cycles_checked"]
+TRAINING_FIGURES = FIGURES + ["training_words", "training_failed"]
 
 
 class SimulationError(Exception):
@@ -53,7 +55,7 @@ def simulate(sources, top, work_dir, plusargs=()):
 def parse_figures(text, names):
     figures = {}
     for name in names:
-        found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
+        found = re.findall(rf"^{name} = (-?\d+)$", text, re.MULTILINE)
         if len(found) != 1:
             raise SimulationError(f"no single line '{name} = N' in the simulation output")
         figures[name] = int(found[0])
@@ -69,23 +71,40 @@ def run(rtl_dir, work_dir, seed=SEED, cycles=CYCLES):
     return figures
 
 
+def run_training(rtl_dir, work_dir, seed=SEED, limit=TRAINING_LIMIT):
+    """One run without register writes through a whole training; fails unless training succeeds."""
+    sources = rtl_sources(rtl_dir) + [TESTBENCH]
+    text = simulate(sources, "reset_tb", pathlib.Path(work_dir) / "training",
+                    [f"+seed={seed}", f"+cycles={limit}", "+training=1"])
+    figures = parse_figures(text, TRAINING_FIGURES)
+    if figures["training_words"] < 0:
+        raise SimulationError(f"training did not end in {limit} words")
+    if figures["training_failed"]:
+        raise SimulationError("training ended in cal_fail or scan_fail, so it skipped its last steps")
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the RTL")
     parser.add_argument("--work", help="run folder (default $SIGNOFF_DIR or build/logic_reset)")
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--training-limit", type=int, default=TRAINING_LIMIT,
+                        help="word limit of the run through a whole training")
     args = parser.parse_args(argv)
 
     # no corner bears on this test, so the SIGNOFF_* corner values are not read
     work_dir = args.work or os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic_reset")
     try:
-        figures = run(args.rtl, work_dir, args.seed, args.cycles)
+        random = run(args.rtl, work_dir, args.seed, args.cycles)
+        training = run_training(args.rtl, work_dir, args.seed, args.training_limit)
     except SimulationError as error:
         print(f"logic_reset: {error}", file=sys.stderr)
         return 1
-    for name in FIGURES:
-        print(f"{name} = {figures[name]}")
+    print(f"unknown_outputs = {random['unknown_outputs'] + training['unknown_outputs']}")
+    print(f"cycles_checked = {random['cycles_checked'] + training['cycles_checked']}")
+    print(f"training_words = {training['training_words']}")
     return 0
 
 

@@ -29,12 +29,29 @@ def test_register_without_reset_is_seen(tmp_path):
     assert figures["unknown_outputs"] > 0
 
 
+def test_training_run_reaches_the_end(tmp_path):
+    figures = logic_reset.run_training(ROOT / "rtl", tmp_path / "work")
+    assert figures["unknown_outputs"] == 0 and figures["training_failed"] == 0
+    # 32 codes of at least 64 + 1024 words, the last adaptation of 2048 and two calibrations
+    assert 32 * 1088 + 2048 + 2 * 126 < figures["training_words"] < logic_reset.TRAINING_LIMIT
+    assert figures["cycles_checked"] == figures["training_words"] + 257
+
+
+def test_training_run_short_of_the_end_fails(tmp_path):
+    with pytest.raises(logic_reset.SimulationError, match="did not end"):
+        logic_reset.run_training(ROOT / "rtl", tmp_path / "work", limit=20000)
+
+
 def test_command_prints_figures(tmp_path):
     ran = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "benches.logic_reset",
                           "--work", str(tmp_path), "--cycles", "64"],
                          cwd=ROOT, capture_output=True, text=True)
     assert ran.returncode == 0
-    assert ran.stdout.splitlines() == ["unknown_outputs = 0", "cycles_checked = 64"]
+    lines = ran.stdout.splitlines()
+    assert lines[0] == "unknown_outputs = 0"
+    words = int(lines[2].removeprefix("training_words = "))
+    assert lines[1] == f"cycles_checked = {64 + words + 257}"
+    assert len(lines) == 3
 
 
 def test_corner_is_ignored(tmp_path):
@@ -80,3 +97,9 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
 def test_garbled_output_fails(text):
     with pytest.raises(logic_reset.SimulationError):
         logic_reset.parse_figures(text, logic_reset.FIGURES)
+
+
+def test_training_figures_need_every_line():
+    text = "unknown_outputs = 0\ncycles_checked = 4\ntraining_words = 3\n"
+    with pytest.raises(logic_reset.SimulationError):
+        logic_reset.parse_figures(text, logic_reset.TRAINING_FIGURES)

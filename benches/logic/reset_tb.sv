@@ -5,23 +5,41 @@ module reset_tb;
 
   localparam int RESET_CYCLES = 8;
   localparam int OUTPUT_BITS  = 50;
+  localparam int AFTER_DONE   = 256;
+  // slicer E agrees with slicer I below this margin and is random above it
+  localparam logic [6:0] EYE_MARGIN = 7'd20;
 
   `include "rx_ctrl_dut.svh"
 
   logic [OUTPUT_BITS-1:0] outputs;
   integer seed;
   integer cycles;
+  integer training;
   integer unknown;
+  integer checked;
+  integer done_cycle;
 
   assign outputs = {ctle_pole, ctle_mix, dfe_tap, trim_i, trim_q, trim_e, margin, cal_en,
                     reg_rdata, train_done, cal_fail, scan_fail, prbs_lock};
 
+  function automatic logic [7:0] i_samples(input logic [15:0] word);
+    for (int k = 0; k < 8; k++)
+      i_samples[k] = word[2 * k];
+  endfunction
+
+  // In the training run nothing is written, and E sees an eye of EYE_MARGIN codes, so
+  // training goes through every step to its end.
   task automatic drive_random();
     data      = 16'($random(seed));
     err       = 8'($random(seed));
     reg_addr  = 4'($random(seed));
     reg_wdata = 8'($random(seed));
     reg_write = ($random(seed) & 7) == 0;
+    if (training != 0) begin
+      reg_write = 1'b0;
+      if (margin[6:0] < EYE_MARGIN)
+        err = i_samples(data);
+    end
   endtask
 
   function automatic int count_unknown(input logic [OUTPUT_BITS-1:0] value);
@@ -36,7 +54,11 @@ module reset_tb;
       seed = 1;
     if (!$value$plusargs("cycles=%d", cycles))
       cycles = 256;
+    if (!$value$plusargs("training=%d", training))
+      training = 0;
     unknown = 0;
+    checked = 0;
+    done_cycle = -1;
 
     // reset held with the inputs moving
     repeat (RESET_CYCLES) begin
@@ -44,7 +66,8 @@ module reset_tb;
       drive_random();
     end
 
-    // release, then one look a cycle just ahead of the rising edge
+    // release, then one look a cycle just ahead of the rising edge; the training run
+    // stops AFTER_DONE cycles past train_done, or at its limit of cycles
     @(negedge word_clk);
     rst_n = 1'b1;
     for (int cycle = 0; cycle < cycles; cycle++) begin
@@ -52,10 +75,19 @@ module reset_tb;
       drive_random();
       #1;
       unknown += count_unknown(outputs);
+      checked++;
+      if (training != 0 && train_done === 1'b1 && done_cycle < 0)
+        done_cycle = cycle;
+      if (done_cycle >= 0 && cycle == done_cycle + AFTER_DONE)
+        break;
     end
 
     $display("unknown_outputs = %0d", unknown);
-    $display("cycles_checked = %0d", cycles);
+    $display("cycles_checked = %0d", checked);
+    if (training != 0) begin
+      $display("training_words = %0d", done_cycle);
+      $display("training_failed = %0d", cal_fail !== 1'b0 || scan_fail !== 1'b0);
+    end
     $finish;
   end
 
