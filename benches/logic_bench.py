@@ -1,11 +1,14 @@
 """Controller bench: rx_ctrl in Icarus with its loops closed through the lane model."""
 import argparse
+import json
 import pathlib
 import resource
 import sys
 import time
 
-from benches.logic.run import BenchError, build_root, read_details, read_results, simulate
+from benches.logic.run import ROOT, BenchError, build_root, read_details, read_results, simulate
+
+PARAMS = ROOT / "tests" / "cases" / "params_tt.json"
 
 CASES = [
     "calibration",
@@ -30,6 +33,15 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def describe(path):
+    """The file's 'generated' line, else its origin; a synthetic stand-in says so."""
+    try:
+        data = json.loads(pathlib.Path(path).read_text())
+    except (OSError, json.JSONDecodeError):
+        return "parameters unreadable here; the cases will fail on them"
+    return data.get("generated") or data.get("origin") or "parameters of unknown origin"
+
+
 def tally(outcome, details, cases=CASES):
     """One (name, passed, text) a case; a case with no result in the file failed."""
     rows = []
@@ -47,7 +59,8 @@ def tally(outcome, details, cases=CASES):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", help="characterised model parameters (JSON); default model.params.example()")
+    parser.add_argument("--params", default=str(PARAMS),
+                        help="characterised model parameters (JSON); default tests/cases/params_tt.json")
     parser.add_argument("--case", action="append", help="run only this case (repeatable), for debugging")
     args = parser.parse_args(argv)
 
@@ -61,15 +74,13 @@ def main(argv=None):
     build_dir.mkdir(parents=True, exist_ok=True)
     details_file.unlink(missing_ok=True)
     settings = {"details": details_file}
-    if args.params:
-        params = pathlib.Path(args.params).resolve()
-        if not params.is_file():
-            print(f"logic_bench: no parameters file {params}", file=sys.stderr)
-            return 2
-        settings["params"] = params
-        print(f"# model parameters: {params}")
-    else:
-        print("# model parameters: model.params.example(), a synthetic stand-in, not a characterisation")
+    params = pathlib.Path(args.params).resolve()
+    if not params.is_file():
+        print(f"logic_bench: no parameters file {params}", file=sys.stderr)
+        return 2
+    settings["params"] = params
+    print(f"# model parameters: {params}")
+    print(f"# {describe(params)}")
     print("# rx_ctrl in Icarus (cocotb), loops closed through model.bitsim.LaneSim, one word of latency")
 
     start = time.monotonic()

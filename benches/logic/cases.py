@@ -65,6 +65,8 @@ def note(record, text):
 
 
 def params():
+    if not os.environ.get("LOGIC_BENCH_PARAMS"):
+        raise RuntimeError("no parameter file in LOGIC_BENCH_PARAMS; the bench's cases run on a characterisation")
     return reference.bench_params()
 
 
@@ -140,16 +142,29 @@ async def calibration_saturation(dut, record):
 
 @bench_case
 async def calibration_timeout(dut, record):
-    # slicer I's null jumps by +/-10 mV every 8 words under 5 mV of noise
-    harness = Harness(dut, lane(5, noise_rms_mv=5.0), hooks=[Chatter("i", 10.0, period=8)])
+    # slicer I's null at trim +16, where it jumps by +/-10 mV every 8 words under 5 mV of noise
+    lsb = params().trim_mv_per_lsb
+    offsets = {"i": -16 * lsb["i"], "q": -12.0, "e": 9.6}
+    harness = Harness(dut, lane(5, noise_rms_mv=5.0), offsets_mv=offsets, hooks=[Chatter("i", 10.0, period=8)])
     done = await train(harness, SHORT_TRAIN_LIMIT)
     check(record, done, f"no train_done in {SHORT_TRAIN_LIMIT} words")
     summary = await harness.read_summary()
     check(record, summary["cal_fail"], "cal_fail not set")
+    check(record, not summary["scan_done"], "scan ran after cal_fail")
     check(record, 4095 <= summary["cal_words"] <= 4096 + 8,
           f"cal_words = {summary['cal_words']}, not ended by the time-out of 4096 words")
-    check(record, abs(summary["trim_i"]) < 31, f"trim_i = {summary['trim_i']} is saturated")
-    note(record, f"cal_words = {summary['cal_words']}, trim_i = {summary['trim_i']}")
+    note(record, f"cal_words = {summary['cal_words']}, trims {summary['trim_i']}, {summary['trim_q']}, "
+                 f"{summary['trim_e']}, tap {summary['tap']}, margin {summary['margin']}")
+
+    # I never finished, so its trim is back at 0; Q and E finished at their own nulls
+    check(record, summary["trim_i"] == 0, f"trim_i = {summary['trim_i']}, not returned to 0 after the time-out")
+    for slicer in "qe":
+        trim = summary[f"trim_{slicer}"]
+        residual = reference.residual_mv(offsets[slicer], trim, lsb[slicer])
+        check(record, trim != 0 and abs(residual) <= lsb[slicer],
+              f"trim_{slicer} = {trim} leaves {residual:+.2f} mV of {offsets[slicer]} mV, stranded in its search")
+    codes = (summary["pole"], summary["mix"], summary["tap"], summary["margin"])
+    check(record, codes == (0, 4, 0, 0), f"pole, mix, tap and margin {codes}, not the reset codes (0, 4, 0, 0)")
 
 
 # tap and scan
@@ -194,14 +209,19 @@ async def scan_pick(dut, record):
 
 @bench_case
 async def slicer_e_stuck(dut, record):
+    # stuck at 1 no step up misses and the first step down does, so no code is valid
     stuck = StuckSlicer("e", 1, during="data")
     harness = Harness(dut, lane(6), hooks=[stuck])
     done = await train(harness)
     check(record, done, f"E stuck on data words: no train_done in {TRAIN_LIMIT} words")
     summary = await harness.read_summary()
     check(record, summary["scan_done"], "scan_done not set")
+    check(record, summary["scan_fail"], "scan_fail not set with slicer E stuck")
+    check(record, not summary["cal_fail"], "cal_fail set, so the scan did not meet the fault")
+    codes = (summary["pole"], summary["mix"], summary["tap"], summary["margin"])
+    check(record, codes == (0, 4, 0, 0), f"pole, mix, tap and margin {codes}, not the reset codes (0, 4, 0, 0)")
     note(record, f"stuck at 1 on data words: {harness.words} words, scan_fail {summary['scan_fail']}, "
-                 f"scan_margin {summary['scan_margin']} at p{summary['scan_pole']}m{summary['scan_mix']}")
+                 f"scan_margin {summary['scan_margin']}, codes {codes}")
 
     # stuck through calibration too
     stuck.during = "always"
@@ -321,6 +341,18 @@ async def prbs7_ones(dut, record):
 
 # register block
 
+async def codes_by_bus_and_ports(harness):
+    """(address, codes read, codes on the ports) for registers 2 to 7, each pair from one word."""
+    ctle = await harness.read(bus.CTLE)
+    pairs = [(bus.CTLE, {"pole": ctle & 3, "mix": (ctle >> 2) & 7},
+              {"pole": harness.codes["pole"], "mix": harness.codes["mix"]})]
+    for name, address, bits in (("tap", bus.TAP, 6), ("trim_i", bus.TRIM_I, 6), ("trim_q", bus.TRIM_Q, 6),
+                                ("trim_e", bus.TRIM_E, 6), ("margin", bus.MARGIN, 8)):
+        value = bus.from_sign_magnitude(await harness.read(address), bits)
+        pairs.append((address, {name: value}, {name: harness.codes[name]}))
+    return pairs
+
+
 @bench_case
 async def registers(dut, record):
     harness = Harness(dut, lane(10), offsets_mv={"i": 120.0})
@@ -350,12 +382,13 @@ async def registers(dut, record):
     by_bus = await harness.read_codes_by_bus()
     check(record, by_bus == wanted, f"override reads back {by_bus}, not {wanted}")
 
+    # Calibration moves the trims while the bus is read, so each read is compared with the
+    # ports of its own word.
     control = await harness.read(bus.CONTROL)
     await harness.write(bus.CONTROL, control & ~bus.OVERRIDE)
     await harness.run(2)
-    by_bus = await harness.read_codes_by_bus()
-    ports = {name: harness.codes[name] for name in wanted}
-    check(record, by_bus == ports, f"without override the bus reads {by_bus}, the ports give {ports}")
+    for address, by_bus, ports in await codes_by_bus_and_ports(harness):
+        check(record, by_bus == ports, f"without override register {address} reads {by_bus}, the ports give {ports}")
 
     # self-clearing bits
     await control_write(harness, bus.PRBS_CLEAR)
