@@ -93,13 +93,13 @@ A decision on a lane word reaches the codes two words after the word was sampled
 
 ## Offset calibration
 
-With cal_en set every slicer sees its own offset and noise only. offset_cal searches the three trims at once on the same words, each on the ones-count of 64 of its own samples (eight words). Slicer I counts the even data bits, slicer Q the odd bits and slicer E the err bits. A count above 32 means the threshold is too low, so the trim must rise.
+With cal_en set every slicer sees its own offset and noise only. offset_cal searches the three trims at once on the same words, each on the ones-count of 64 of its own samples (eight words). Slicer I counts the even data bits, slicer Q the odd bits and slicer E the err bits. A count above 32 means the threshold is too low, so the trim must rise. The three searches share the counting windows but not their steps. Each slicer moves to its next code as soon as its own counts allow, so a slicer that is slow to decide never holds the others back.
 
 The search is a successive approximation in sign and magnitude. The first count, at code 0, gives the sign. The next five test the magnitude bits 16, 8, 4, 2 and 1 in turn, each kept if the count still asks for a larger magnitude. A seventh count is then taken at the final code. For example, an offset of +7.3 mV (the threshold 7.3 mV high, with 2.8 mV a trim LSB) reads few ones at code 0, so the sign is negative, and the search ends at −2 or −3.
 
-A count is taken only when two counts in a row fall on the same side of 32, so each step costs at least 16 words. A count of exactly 32 has no side, which breaks the row, so the count is repeated. A slicer that chatters at its null (exactly half ones, or a side that alternates from count to count) therefore never settles and ends in the time-out. A search that reaches a saturated code (±31) fails only if its seventh count is still clearly on the far side, above 48 at +31 or below 16 at −31. A count within 16 to 48 means the offset lies within about two thirds of a noise sigma of the end, and the code is kept.
+A count is taken only when two counts in a row fall on the same side of 32, so each step costs at least 16 words. A count of exactly 32 has no side, which breaks the row, so the count is repeated. A slicer that chatters at its null (exactly half ones, or a side that alternates from count to count) therefore never settles and ends in the time-out, while the other two finish their searches on their own counts. A search that reaches a saturated code (±31) fails only if its seventh count is still clearly on the far side, above 48 at +31 or below 16 at −31. A count within 16 to 48 means the offset lies within about two thirds of a noise sigma of the end, and the code is kept.
 
-Calibration ends in cal_fail on a saturated code that fails that test, or when 4096 words have passed since its start. `cal_words` holds the words it took, about 126 when no count has to be repeated (126 in the test lane). That is seven counts of 16 words and two words kept out at each of the seven code changes, the start included.
+Calibration ends when all three searches have taken their seventh count. It ends in cal_fail on a saturated code that fails that test, or when 4096 words have passed since its start. At the time-out every trim whose search has not finished returns to 0, and the finished ones keep their codes. For example, with slicer I chattering at trim +16 and Q and E clean, calibration fails after 4096 words with trim_i at 0 and trim_q and trim_e at their nulls. `cal_words` holds the words it took, about 126 when no count has to be repeated (126 in the test lane). That is seven counts of 16 words and two words kept out at each of the seven code changes, the start included.
 
 ## Tap and margin loop
 
@@ -113,7 +113,7 @@ The loop runs only while training asks for it (the adapt phase of each scan code
 
 The scan takes the codes in the order index = pole·8 + mix. For each code it clears tap and margin and waits 64 words, then lets the LMS loop adapt both for 1024 words and freezes the tap. It then steps the margin up from 0. At each step it watches eight words for a miss, which is err = 0 on an I sample decided as 1. The first code that shows a miss, or +127 if none does, is the upper edge. It then steps down from 0 over the samples decided as 0, where a miss is err = 1, and takes the lower edge the same way, ending at −127. The vertical margin is the upper minus the lower code, so it runs from 0 to 254 and fits scan_margin's eight bits without a sign.
 
-A step ends after eight counted words, but only once it has seen at least one qualifying sample. A step that sees no qualifying sample in 256 words, or a code that takes 4096 words from its start, leaves the code invalid. A code whose edges lie beyond both end codes takes 3,648 words, that is 64 + 1024 words and 256 steps of 10, so only a step that waits for qualifying samples can run a code into the time-out (`tests/test_rtl_scan.py`, margin_scan alone in Icarus with rx_ctrl's two-word guard). The valid code with the largest vertical margin is picked, and the first of equal ones. With slicer I stuck, every code times out on its first step and the scan fails. With slicer E stuck at 1, no step up misses and the first step down does, so every code reads 127 and the first code is picked.
+A step ends after eight counted words, but only once it has seen at least one qualifying sample. A step that sees no qualifying sample in 256 words, or a code that takes 4096 words from its start, leaves the code invalid. A code whose edges lie beyond both end codes takes 3,648 words, that is 64 + 1024 words and 256 steps of 10, so only a step that waits for qualifying samples can run a code into the time-out (`tests/test_rtl_scan.py`, margin_scan alone in Icarus with rx_ctrl's two-word guard). A code is valid only if the step at margin 0 passes on both sides, so its upper edge is at +1 or above and its lower edge at −1 or below. The valid code with the largest vertical margin is picked, and the first of equal ones. A lane without a valid code ends in scan_fail at the reset codes. With slicer I stuck, every code times out on its first step. With slicer E stuck at 1, no step up misses but the first step down does, so the lower edge is 0 at every code, and with E stuck at 0 the upper edge is. An eye closed at every code misses at margin 0 as well.
 
 ## PRBS7 checker
 
@@ -123,12 +123,37 @@ A bit error in a clean stream counts three times, at the bit and at the two late
 
 ## Checks
 
-`make rtl` lints rx_ctrl and its modules with `verilator --lint-only -Wall` and synthesises it with Yosys (`read_slang`, `synth -top rx_ctrl`), writing build/rtl/. It fails if either tool is missing or reports an error, and it needs no waiver. The generic synthesis gives 2875 cells (`make rtl`, Yosys 0.69, 2026-12-21), 369 of them flops.
+`make rtl` lints rx_ctrl and its modules with `verilator --lint-only -Wall` and synthesises it with Yosys (`read_slang`, `proc`, `synth -top rx_ctrl`), writing build/rtl/. It fails if either tool is missing or reports an error, and it needs no waiver. The generic synthesis gives 2916 cells, 372 of them flops (`make rtl`, Yosys 0.69, RTL, 2026-12-21).
 
-`.venv/bin/python -m benches.logic_reset` runs the reset test in Icarus. It drives random data, err and register writes from a fixed seed, holds rst_n low for 8 words and counts the unknown output bits over the 512 words after release. It prints `unknown_outputs = 0` and `cycles_checked = 512`. It takes no corner and ignores the SIGNOFF_* corner variables, using only SIGNOFF_DIR as its run folder. With the override register left without reset (tests/faults/reset_override_unreset.patch, applied to a copy) it reports 132.
+`make rtl` then runs the reset check, `benches/logic/reset_check.py`, over the JSON netlists written after `proc` and after `synth`. Every flop must have an asynchronous reset or set to 0 or 1 on a pin that is not tied to a constant. A flop without one, a synchronous reset, a latch, a memory, a cell of unknown type or a missing or unreadable netlist fails `make rtl`. We check the netlist after proc as well, because synthesis can fold a flop without reset into a constant and leave nothing to find (doc/failures/rx_ctrl-flop-without-reset-unseen.md). On the present RTL it finds 68 flop cells after proc and 372 after synth, none without reset (`make rtl`, 2026-12-21). tests/faults/reset_removed.patch removes `trained <= 1'b0` from margin_scan's reset branch, and `tests/test_reset_check.py` applies it to a copy and shows that `make rtl` fails and names `scan.trained`.
 
-The directed tests run the RTL in Icarus with pytest. `tests/test_rtl_prbs.py`, `tests/test_rtl_regs.py`, `tests/test_rtl_lms.py` and `tests/test_rtl_scan.py` test one module or the register bus each, in 4 s or less a test. `tests/test_rtl_training.py` runs rx_ctrl through whole trainings in a behavioural lane written in SystemVerilog, and its four long cases take 8 to 17 s each.
+`.venv/bin/python -m benches.logic_reset` runs the reset test in Icarus. It takes no corner and ignores the SIGNOFF_* corner variables, using only SIGNOFF_DIR as its run folder. It runs rx_ctrl twice from a fixed seed, holding rst_n low for 8 words each time, and counts the unknown output bits on every word after release.
+
+| Run | Inputs | Length |
+|---|---|---|
+| random | random data, err and register writes | 512 words |
+| training | random data with no register writes, and err that follows slicer I's decisions while the margin is within ±19 and is random beyond | to train_done and 256 words past it, at most 80,000 words |
+
+The training run goes through both calibrations, all 32 scan codes, the last adaptation and the LMS loop after it. It fails unless training ends without cal_fail or scan_fail. The test prints the total of unknown output bits (it must be 0), the words checked and the words the training took. In `signoff sim signoff/rx_lane.toml logic_reset` (RTL, Icarus 13.0, 2026-12-21) it printed `unknown_outputs = 0`, `cycles_checked = 51137` and `training_words = 50368`, in 8.7 s of wall time and 8.8 s of CPU time. With the override register left without reset (tests/faults/reset_override_unreset.patch, applied to a copy) the random run reports unknown outputs. An unreset flop read only through an `if`, such as trained, gives no unknown output in either run, which is why the reset check above exists.
+
+The directed tests run the RTL in Icarus with pytest. `tests/test_rtl_prbs.py`, `tests/test_rtl_regs.py`, `tests/test_rtl_lms.py` and `tests/test_rtl_scan.py` test one module or the register bus each, in 4 s or less a test. `tests/test_rtl_training.py` runs rx_ctrl through whole trainings in a behavioural lane written in SystemVerilog, and its five long cases take 6 to 13 s each (pytest, 2026-12-21). `tests/test_reset_check.py` tests the reset check on small modules and runs `make rtl` on a copy of the RTL with and without the planted patch.
 
 ## Bench cases
 
-The bench closes its loops around the model and holds at least these cases: calibration that succeeds, an offset beyond the trim range (cal_fail by saturation), a slicer that chatters at its null (cal_fail by time-out), tap adaptation to a known first post-cursor, the PRBS7 cases above, register reads and writes with overrides, a scan that finds the code of the largest margin, slicer E stuck, slicer I stuck, a model offset that changes with the mix code (the residual after the whole sequence is within one trim LSB), and a glitch sample in the first word after a margin change.
+logic_bench (`.venv/bin/python -m benches.logic_bench`) runs rx_ctrl in Icarus under cocotb and closes its loops through the lane model, `model.bitsim.LaneSim`, with one word of latency. By default the model runs on tests/cases/params_tt.json, the parameters of a characterisation of the schematic leaves at tt. `make params-tt` regenerates that file (model.characterise at tt on two ngspice processes, 121.6 CPU s and 76 s of wall time in the run of 2026-12-21 that made the committed file), and its first key says so. The bench prints the file it used and that key, and it fails if the file is missing. `--params` takes another parameter file. The synthetic stand-in `model.params.example()` is used only by `make train`, the training demo.
+
+| Case | Lane | Pass when |
+|---|---|---|
+| calibration | offsets of +17.3, −23.9 and +9.6 mV on slicers I, Q and E | every trim within one LSB of its null, no cal_fail |
+| calibration_saturation | slicer I offset by 120 mV | cal_fail, trim_i at −31, no scan |
+| calibration_timeout | slicer I's null at trim +16, jumping by ±10 mV every 8 words, 5 mV rms noise, Q and E offset by −12.0 and +9.6 mV | cal_fail by the 4096-word time-out, trim_i at 0, trim_q and trim_e nonzero and within one LSB of their nulls, reset codes with tap and margin 0, no scan |
+| tap_adaptation | the model | after training and 4096 words of LMS, the tap within 2 LSB of h1 over the tap LSB, then PRBS7 locked with no errors |
+| prbs7_clean, prbs7_zeros, prbs7_ones | the model's data replaced by PRBS7, zeros or ones after calibration | lock and no errors on PRBS7, no lock and errors on the other two |
+| registers | slicer I offset by 120 mV | id, lms_shift, overrides on the ports and by the bus, each register read against the ports of its own word, the self-clearing bits, status read only, start restarts training |
+| scan_pick | the model | the picked code among the top 3 by the noiseless model's margin, and in use |
+| slicer_e_stuck | slicer E stuck at 1 on data words, then throughout | scan_fail with the reset codes, tap and margin 0 and no cal_fail, then cal_fail |
+| slicer_i_stuck | slicer I stuck at 0 on data words, then throughout | scan_fail with the reset codes, then cal_fail |
+| offset_follows_mix | offsets that move with the mix code | a code other than the reset code, every residual within one LSB, and the first trims would not have passed |
+| glitch_after_margin_change | every E sample a miss in the word after a margin change | the same code, scan_margin, words, tap and margin as without glitches |
+
+On tests/cases/params_tt.json all 13 cases passed (`signoff sim signoff/rx_lane.toml logic_bench`, RTL in Icarus around the model, 2026-12-21), in 101.2 s of wall time and 101.3 s of CPU time. Training picked pole 0, mix 4 with a scan_margin of 112, second by the noiseless model's margin (103 LSB against 111 at pole 0, mix 3). The tap settled at 15 against a first post-cursor of 14.59 tap LSB, and with slicer E stuck the scan ended in scan_fail after 76,042 words.
