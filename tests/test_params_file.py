@@ -25,7 +25,14 @@ def test_stamp_puts_generated_first_and_keeps_the_parameters(tmp_path):
     assert next(iter(data)) == "generated"
     assert data["generated"] == line
     assert "`make params-tt` on 2026-01-02" in line and "corner tt" in line
-    assert model_params.to_dict(model_params.load(target)) == model_params.to_dict(model_params.load(source))
+    expected = params_file.rounded(model_params.to_dict(model_params.load(source)))
+    assert model_params.to_dict(model_params.load(target)) == expected
+
+
+def test_rounding_keeps_seven_digits_and_the_structure():
+    assert params_file.rounded({"a": [1.23456789e-12, (2.5, 3)], "b": "text", "c": 7}) == \
+        {"a": [1.234568e-12, [2.5, 3]], "b": "text", "c": 7}
+    assert params_file.rounded(-9.87654321) == -9.876543
 
 
 def test_stamp_refuses_the_synthetic_stand_in(tmp_path):

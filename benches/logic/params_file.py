@@ -10,6 +10,20 @@ from model import params as model_params
 DEFAULT = pathlib.Path(__file__).resolve().parents[2] / "tests" / "cases" / "params_tt.json"
 
 
+SIGNIFICANT = 7
+
+
+def rounded(value):
+    """Every float to SIGNIFICANT digits, far below the model's own error, so the file stays small."""
+    if isinstance(value, float):
+        return float(f"{value:.{SIGNIFICANT}g}")
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item) for item in value]
+    return value
+
+
 def stamp(source, target, command, date=None):
     """Write source's parameters to target behind a 'generated' key; the result must load."""
     source, target = pathlib.Path(source), pathlib.Path(target)
@@ -19,7 +33,7 @@ def stamp(source, target, command, date=None):
     date = date or datetime.datetime.now(datetime.timezone.utc).date().isoformat()
     data = {"generated": f"generated file, do not edit: `{command}` on {date} "
                          f"(model.characterise at corner {params.corner}, schematic leaves)"}
-    data.update(model_params.to_dict(params))
+    data.update(rounded(model_params.to_dict(params)))
 
     # through a temporary file, so a failure never leaves a partial one
     temporary = target.with_name(target.name + ".partial")
