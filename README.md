@@ -33,8 +33,8 @@ The figures below are from the CI run of d6a4d78 on 2026-12-21 (`.ci/run` on a c
 | slicer offset after trim, worst of 40 mismatch seeds | ≤ 10 mV | 4.15 (tt), 3.95 (ss_hot), 3.15 (ss_cold), 5.25 (ff_cold) mV | schematic, slicer_mc |
 | margin DAC range above / below code 0, 8-bit code | ≥ 80 mV each | 144.9 / 142.5 mV (tt), 222.8 / 187.4 mV (ss_hot), 139.0 / 133.9 mV (ss_cold), 135.0 / 135.4 mV (ff_cold) | schematic, margin_dac |
 | margin DAC largest step / largest step error | ≤ 5 mV / ≤ 2 mV | 3.50 / 1.89 mV, worst over the corners | schematic, margin_dac |
-| controller bench: failures / cases | 0 / ≥ 6 | 0 / 13 | RTL in Icarus around the model, logic_bench |
-| unknown outputs after reset | 0 | 0 in 512 cycles | RTL in Icarus, logic_reset |
+| controller bench: failures / cases | 0 / ≥ 6 | 0 / 13 | RTL in Icarus around the model on the characterised tt parameters (tests/cases/params_tt.json), logic_bench |
+| unknown outputs after reset | 0 | 0 in 51,137 words, one random run of 512 words and one whole training (`signoff sim signoff/rx_lane.toml logic_reset`, 2026-12-21) | RTL in Icarus, logic_reset |
 | controller setup / hold slack at the slow corner, 5 % derate | ≥ 0 ns | 0.032 / 0.029 ns | routed layout, stock flow, logic_flow |
 | controller setup / hold slack at the fast corner, 5 % derate | ≥ 0 ns | 0.281 / 0.018 ns | routed layout, stock flow, logic_flow |
 | controller route violations / derate applied | 0 / ≥ 5 % | 0 / 5 % | routed layout, stock flow, logic_flow |
