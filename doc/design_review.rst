@@ -235,18 +235,18 @@ Review of the signed-off lane
    * - V5
      - medium
      - A dead slicer E, or an eye closed at every code, ends training as a success.
-     - Not fixed yet: a code is valid only if the first step on each side passes.
-     - Open, for later work (logic_bench case ``slicer_e_stuck``).
+     - margin_scan takes a code as valid only if margin 0 passes on both sides (upper edge at least +1, lower edge at most −1), so a stuck slicer E or an eye closed at every code ends in scan_fail (doc/failures/rx_ctrl-stuck-slicer-e-picks-a-code.md).
+     - logic_bench case ``slicer_e_stuck`` asserts scan_fail and the reset codes; the unit test that asserted success is inverted (``test_stuck_error_slicer_fails_scan``), with a stuck-at-0 case beside it (covered, doc/controller.md).
    * - V6
      - medium
      - A calibration time-out strands the other slicers' trims in mid-search.
-     - Not fixed yet: each slicer's search advances on its own counts, and on cal_fail every unfinished trim returns to 0.
-     - Open, for later work.
+     - offset_cal steps each slicer's search on its own counts, and on cal_fail every trim that did not finish returns to 0 (doc/failures/rx_ctrl-calibration-stranded-trims.md).
+     - logic_bench case ``calibration_timeout`` puts slicer I's null at +16 LSB with chatter and checks the three trims, the tap and the margin after cal_fail; ``test_chattering_slicer_strands_no_other_trim`` fails on the former RTL (covered, doc/controller.md).
    * - V7
      - medium
      - The reset test cannot see a flop without reset whose unknown value an ``if`` absorbs.
-     - Not fixed yet: ``make rtl`` to fail on any flop without an asynchronous reset.
-     - Open, for later work.
+     - ``make rtl`` fails on any flop without an asynchronous reset, checked on the netlist after proc and after synthesis by ``benches/logic/reset_check.py`` (doc/failures/rx_ctrl-flop-without-reset-unseen.md). logic_reset adds one run through a whole training.
+     - ``tests/test_reset_check.py`` applies the planted ``tests/faults/reset_removed.patch`` to a copy and shows ``make rtl`` failing on ``scan.trained``, and checks small modules with and without resets (covered).
    * - V8
      - medium
      - The flow bench never reads back the clock period or the Liberty files of each corner, and the layout fault only changes a constant that the bench echoes.
