@@ -844,6 +844,11 @@ def clock_path(corner, dfe_bare):
 
 TAP_WAVE_CODE = 16
 TAP_WAVE_LEVEL = 0.07               # summer input for a forced decision, differential
+TAP_WAVE_LEVEL_MAX = 0.3            # upper input leg at vdd, as far as the ctle_summer can pull it
+# Tries after the first hold the summer's forced output at these multiples of the tap, so that
+# the input's residual at the deciding sample keeps the same share of the tap whatever the
+# summer's gain. The schematic forces about 2.3 times the tap with 70 mV.
+TAP_WAVE_FORCE = (3.0, 6.0)
 TAP_WAVE_PHASE = 100e-12            # first rising crossing of the ckp source
 TAP_WAVE_STEP = 1e-12
 TAP_WAVE_SPAN = 160e-12             # up to the deciding slicer's next sample
@@ -853,7 +858,11 @@ TAP_WAVE_RAMP = (45e-12, 60e-12)    # input change after the ckp crossing of the
 TAP_WAVE_EVENTS = ((5, "q", 1), (10, "i", 1), (15, "q", 0), (20, "i", 0))
 
 
-def tap_wave_levels():
+class ForcedDecisionError(CharacteriseError):
+    pass
+
+
+def tap_wave_levels(level=TAP_WAVE_LEVEL):
     """Summer input level of every slot and the decisions it forces.
 
     Around each deciding slot p the input forces the deciding slicer's
@@ -867,18 +876,20 @@ def tap_wave_levels():
     decisions = {}
     for slot, _, decision in TAP_WAVE_EVENTS:
         sign = 1 if decision else -1
-        levels[slot - 2] = levels[slot - 1] = -sign * TAP_WAVE_LEVEL
-        levels[slot + 1] = TAP_WAVE_LEVEL
+        levels[slot - 2] = levels[slot - 1] = -sign * level
+        levels[slot + 1] = level
         decisions.update({slot - 2: 1 - decision, slot - 1: 1 - decision, slot: decision, slot + 1: 1})
     return levels, decisions
 
 
-def tap_wave_deck(corner):
+def tap_wave_deck(corner, code=TAP_WAVE_CODE, level=TAP_WAVE_LEVEL, name="tap_wave"):
     """The dfe level with its DACs at code 0, clocked through clk_buf, its input from behind the summer's load."""
+    if not 1 <= code <= 31 or not 0 < level <= TAP_WAVE_LEVEL_MAX:
+        raise CharacteriseError(f"tap waveform: no deck at tap code {code} and {1e3 * level:.1f} mV")
     lines = [f"* tap waveform in time, corner {corner.name} (written by model/characterise.py)",
              f".include {corner.header}", f".include {corner.cells}", f".include {ROOT / 'netlist' / 'dfe.sp'}"]
     vdd = corner.vdd
-    levels, _ = tap_wave_levels()
+    levels, _ = tap_wave_levels(level)
     stop = TAP_WAVE_PHASE + (len(levels) - 1) * UI + 60e-12
 
     # supply and bias from a ramp, as the dfe level has no operating point at ss_cold
@@ -901,7 +912,7 @@ def tap_wave_deck(corner):
     lines += [f"bctp ctp_src 0 v = {vdd - 0.15} + v(x)/2", f"bctn ctn_src 0 v = {vdd - 0.15} - v(x)/2",
               "rctp ctp_src ctlep {470*res_scale}", "rctn ctn_src ctlen {470*res_scale}"]
 
-    bits = " ".join("vdd" if (TAP_WAVE_CODE >> k) & 1 else "0" for k in range(5))
+    bits = " ".join("vdd" if (code >> k) & 1 else "0" for k in range(5))
     zeros = " ".join(["0"] * 26)
     lines.append(f"xdfe ctlep ctlen ck_i ck_ib {bits} 0 {zeros} vbn di dib dq dqb de deb vdd 0 dfe")
     lines += [f"cw_{net} {net} 0 {{0.15f*wire_scale*cap_scale}}"
@@ -912,8 +923,8 @@ def tap_wave_deck(corner):
               "let cki = v(ck_i)", "let ckib = v(ck_ib)",
               "let sumi = v(xdfe.sum_i_p) - v(xdfe.sum_i_n)", "let sumq = v(xdfe.sum_q_p) - v(xdfe.sum_q_n)",
               "let deci = v(di) - v(dib)", "let decq = v(dq) - v(dqb)",
-              "wrdata tap_wave.dat cki ckib sumi sumq deci decq", f"echo {END_MARK}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", ["tap_wave.dat"]
+              f"wrdata {name}.dat cki ckib sumi sumq deci decq", f"echo {END_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", [f"{name}.dat"]
 
 
 def tap_wave_from_table(table, vdd):
@@ -942,8 +953,8 @@ def tap_wave_from_table(table, vdd):
     for slot, decision in wanted.items():
         after = numpy.interp(crossing(slot) + 0.75 * UI, time, decision_i if slot % 2 == 0 else decision_q)
         if (after > half) != bool(decision) or abs(after) < half:
-            raise CharacteriseError(f"tap waveform: slot {slot} decided {after:+.3f} V, "
-                                    f"not {decision} as forced")
+            raise ForcedDecisionError(f"tap waveform: slot {slot} decided {after:+.3f} V, "
+                                      f"not {decision} as forced")
 
     grid = numpy.arange(0.0, TAP_WAVE_SPAN + TAP_WAVE_STEP / 2, TAP_WAVE_STEP)
     if time[-1] < crossing(last) + TAP_WAVE_SPAN:
@@ -988,11 +999,116 @@ def slower_wave(grid, waves):
     return direction, waves[direction]
 
 
-def tap_wave(corner):
-    text, outputs = tap_wave_deck(corner)
-    run_deck(corner, "tap_wave", text, outputs)
-    table = read_table(corner.run_dir / "tap_wave.dat", ["cki", "ckib", "sumi", "sumq", "deci", "decq"])
-    return tap_wave_from_table(table, corner.vdd)
+def tap_force_deck(corner, dfe_bare):
+    """Operating points of the I summer behind the tap waveform's drive, at +/- TAP_WAVE_LEVEL and both Q decisions."""
+    lines = deck_head(corner, "summer gain and tap at the tap waveform's drive", [dfe_bare])
+    vdd = corner.vdd
+    lines += ["vx x 0 0", f"bctp ctp_src 0 v = {vdd - 0.15} + v(x)/2", f"bctn ctn_src 0 v = {vdd - 0.15} - v(x)/2",
+              "rctp ctp_src ctlep {470*res_scale}", "rctn ctn_src ctlen {470*res_scale}",
+              "vck_i ck_i 0 0", "vck_ib ck_ib 0 0"]
+    for net, level in (("di", vdd), ("dib", 0), ("dq", vdd), ("dqb", 0), ("de", vdd), ("deb", 0)):
+        lines.append(f"v{net} {net} 0 {level}")
+    bits = " ".join("vdd" if (TAP_WAVE_CODE >> k) & 1 else "0" for k in range(5))
+    zeros = " ".join(["0"] * 26)
+    lines.append(f"xdfe ctlep ctlen ck_i ck_ib {bits} 0 {zeros} vbn di dib dq dqb de deb vdd 0 dfe_bare")
+    lines += [".control"]
+    outputs = []
+    for sign in (1, -1):
+        for decision in (1, 0):
+            name = f"tap_force_{'p' if sign > 0 else 'm'}_{decision}.txt"
+            lines += [f"alter vx dc = {sign * TAP_WAVE_LEVEL}", f"alter vdq dc = {vdd if decision else 0}",
+                      f"alter vdqb dc = {0 if decision else vdd}", "destroy all", "op",
+                      "let out = v(xdfe.sum_i_p) - v(xdfe.sum_i_n)", f"print out > {name}"]
+            outputs.append((sign, decision, name))
+    lines += [f"echo {END_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", outputs
+
+
+def summer_at_drive(outputs, level=TAP_WAVE_LEVEL):
+    """Gain of the summer and its tap in volts, from {(input sign, Q decision): output} at input +/- level."""
+    if set(outputs) != {(sign, decision) for sign in (1, -1) for decision in (0, 1)}:
+        raise CharacteriseError("summer at the tap waveform's drive needs both inputs at both decisions")
+    gain = sum(outputs[(1, decision)] - outputs[(-1, decision)] for decision in (0, 1)) / (4 * level)
+    tap = sum(outputs[(sign, 0)] - outputs[(sign, 1)] for sign in (1, -1)) / 4
+    if gain <= 0:
+        raise CharacteriseError(f"summer gain {gain:+.4f} at the tap waveform's drive is not positive")
+    if tap <= 0:
+        raise CharacteriseError(f"tap at code {TAP_WAVE_CODE} is {1e3 * tap:+.2f} mV at the summer, reversed")
+    return gain, tap
+
+
+def tap_wave_drive(gain, tap, force):
+    """Tap code and input level that make the summer's forced output `force` times the tap.
+
+    The code stays at TAP_WAVE_CODE while the level fits under TAP_WAVE_LEVEL_MAX,
+    and a summer too weak for that gets the largest code it can still overcome there.
+    The waveform is normalised, so a lower code still gives its shape. The level
+    never falls below TAP_WAVE_LEVEL, the first try's.
+    """
+    level = force * tap / gain
+    if level <= TAP_WAVE_LEVEL_MAX:
+        return TAP_WAVE_CODE, max(level, TAP_WAVE_LEVEL)
+    lsb = tap / TAP_WAVE_CODE
+    code = int(gain * TAP_WAVE_LEVEL_MAX / (force * lsb))
+    if code < 1:
+        raise CharacteriseError(f"tap waveform: summer gain {gain:.4f} cannot force {force:g} times one tap "
+                                f"LSB ({1e3 * lsb:.2f} mV) from {1e3 * TAP_WAVE_LEVEL_MAX:.0f} mV")
+    return code, max(force * code * lsb / gain, TAP_WAVE_LEVEL)
+
+
+@dataclasses.dataclass
+class TapDrive:
+    code: int
+    level: float
+    tries: int
+    gain: float = None
+    tap: float = None
+
+
+def tap_wave_tries(measure, summer, vdd):
+    """Tap waveform from the first drive whose forced decisions are all taken.
+
+    measure(code, level, name) runs the deck and returns its table. summer() gives
+    the summer's gain and tap at the standard drive, and is asked only once the
+    first try has failed.
+    """
+    failures = []
+    gain = tap = None
+    for attempt in range(1 + len(TAP_WAVE_FORCE)):
+        if attempt == 0:
+            code, level, name = TAP_WAVE_CODE, TAP_WAVE_LEVEL, "tap_wave"
+        else:
+            if gain is None:
+                gain, tap = summer()
+            try:
+                code, level = tap_wave_drive(gain, tap, TAP_WAVE_FORCE[attempt - 1])
+            except CharacteriseError as error:
+                raise CharacteriseError(f"{error}; {'; '.join(failures)}") from None
+            name = f"tap_wave_retry{attempt}"
+        try:
+            grid, waves, steps = tap_wave_from_table(measure(code, level, name), vdd)
+        except ForcedDecisionError as error:
+            failures.append(f"code {code} at {1e3 * level:.1f} mV: {error}")
+            continue
+        return grid, waves, steps, TapDrive(code, level, attempt + 1, gain, tap)
+    raise CharacteriseError(f"tap waveform: forced decisions not taken in {len(failures)} tries; "
+                            + "; ".join(failures))
+
+
+def tap_force(corner, dfe_bare):
+    text, outputs = tap_force_deck(corner, dfe_bare)
+    run_deck(corner, "tap_force", text, [name for _, _, name in outputs])
+    return summer_at_drive({(sign, decision): read_values(corner.run_dir / name, ["out"])["out"]
+                            for sign, decision, name in outputs})
+
+
+def tap_wave(corner, dfe_bare):
+    def measure(code, level, name):
+        text, outputs = tap_wave_deck(corner, code, level, name)
+        run_deck(corner, name, text, outputs)
+        return read_table(corner.run_dir / outputs[0], ["cki", "ckib", "sumi", "sumq", "deci", "decq"])
+
+    return tap_wave_tries(measure, lambda: tap_force(corner, dfe_bare), corner.vdd)
 
 
 def pulse_decks(corner, dfe_bare, codes):
@@ -1067,7 +1183,7 @@ def characterise(corner):
         draft = draft_params(corner, frequency, ohm, farad, response)
         decks = pulse_decks(corner, dfe_bare, pulse_codes)
         pulse_jobs = [pool.submit(run_deck, corner, name, text, outputs) for name, text, outputs in decks]
-        tap_job = pool.submit(tap_wave, corner)
+        tap_job = pool.submit(tap_wave, corner, dfe_bare)
         dac_error, dac_temp = dac_load_check(corner, dfe_bare)
         taps = tap_step(corner, dfe_bare)
         delay, rise_i, rise_ib = clock_path(corner, dfe_bare)
@@ -1075,7 +1191,7 @@ def characterise(corner):
             job.result()
         noise_mv, noise_uv = noise.result()
         found, rounds = thresholds.result()
-        wave_grid, waves, wave_steps = tap_job.result()
+        wave_grid, waves, wave_steps, drive = tap_job.result()
 
     figures = {}
     info = ["slicer clocks held low in the front-end decks: each StrongARM sits in reset, the state in "
@@ -1161,9 +1277,20 @@ def characterise(corner):
     figures["tap_wave_90_ps"] = 1e12 * rise
     figures["tap_wave_settle_ps"] = 1e12 * entry
     figures["tap_wave_at_ui"] = float(numpy.interp(UI, wave_grid, wave))
-    info.append(f"tap waveform at code {TAP_WAVE_CODE} from the deciding slicer's clock crossing, the other "
-                f"summer's step between a decision of 1 and one of 0 with the same input after them; "
+    figures["tap_wave_code"] = drive.code
+    figures["tap_wave_level_mv"] = 1e3 * drive.level
+    figures["tap_wave_tries"] = drive.tries
+    info.append(f"tap waveform at code {drive.code} from the deciding slicer's clock crossing, the other "
+                f"summer's step between a decision of 1 and one of 0 with the same input after them, "
+                f"decisions forced with {1e3 * drive.level:.1f} mV; "
                 f"the model takes {slower.replace('_', ' ')}, the later to settle")
+    if drive.gain is not None:
+        figures["tap_wave_summer_gain"] = drive.gain
+        figures["tap_wave_summer_tap_mv"] = 1e3 * drive.tap
+        info.append(f"tap waveform: forced decisions not taken at code {TAP_WAVE_CODE} and "
+                    f"{1e3 * TAP_WAVE_LEVEL:.0f} mV; summer gain {drive.gain:.4f} and tap "
+                    f"{1e3 * drive.tap:.2f} mV at that drive, so try {drive.tries} forced "
+                    f"{drive.level * drive.gain / (drive.tap * drive.code / TAP_WAVE_CODE):.2f} times the tap")
 
     figures["clock_delay_ps"] = 1e12 * delay
     figures["slicer_clock_rise_i_ps"] = 1e12 * rise_i

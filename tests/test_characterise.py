@@ -498,6 +498,144 @@ def test_tap_wave_deck_has_the_parts(tmp_path):
     assert "xdfe ctlep ctlen ck_i ck_ib 0 0 0 0 vdd 0 " in text
 
 
+def test_tap_wave_deck_at_another_drive(tmp_path):
+    corner = ch.Corner("tt", "tt", tmp_path / "h", tmp_path / "c", tmp_path, 0.7, 25.0, 1.0, 1.0, 1.0)
+    text, outputs = ch.tap_wave_deck(corner, 2, 0.2, "tap_wave_retry1")
+    assert outputs == ["tap_wave_retry1.dat"] and "wrdata tap_wave_retry1.dat" in text
+    assert "xdfe ctlep ctlen ck_i ck_ib 0 vdd 0 0 0 0 " in text
+    source = text.split("vx x 0 pwl(")[1].split(")")[0].replace("\n+", " ").split()
+    assert {float(value) for value in source[1::2]} == {0.0, 0.2, -0.2}
+    for code, level in ((0, 0.1), (32, 0.1), (4, 0.0), (4, ch.TAP_WAVE_LEVEL_MAX + 0.01)):
+        with pytest.raises(ch.CharacteriseError, match="no deck"):
+            ch.tap_wave_deck(corner, code, level)
+
+
+def test_tap_wave_levels_scale_with_the_level():
+    levels, decisions = ch.tap_wave_levels(0.2)
+    standard, same = ch.tap_wave_levels()
+    assert decisions == same
+    assert numpy.allclose(levels, numpy.array(standard) * 0.2 / ch.TAP_WAVE_LEVEL)
+
+
+def test_tap_force_deck_has_the_parts(tmp_path):
+    corner = ch.Corner("tt", "tt", tmp_path / "h", tmp_path / "c", tmp_path, 0.7, 25.0, 1.0, 1.0, 1.0)
+    text, outputs = ch.tap_force_deck(corner, tmp_path / "dfe_bare.sp")
+    assert sorted((sign, decision) for sign, decision, _ in outputs) == [(-1, 0), (-1, 1), (1, 0), (1, 1)]
+    assert text.count("\nop\n") == 4 and " dfe_bare\n" in text and "rctp ctp_src ctlep {470*res_scale}" in text
+    assert f"alter vx dc = {ch.TAP_WAVE_LEVEL}" in text and f"alter vx dc = {-ch.TAP_WAVE_LEVEL}" in text
+    assert "xdfe ctlep ctlen ck_i ck_ib 0 0 0 0 vdd 0 " in text
+    assert instance_nodes(text.splitlines(), "xdfe") == [dfe_port_count()]
+
+
+def summer_outputs(gain, tap, level=ch.TAP_WAVE_LEVEL, offset=0.013):
+    """I summer outputs at input +/- level after a Q decision of 1 or 0."""
+    return {(sign, decision): offset + sign * gain * level - (1 if decision else -1) * tap
+            for sign in (1, -1) for decision in (0, 1)}
+
+
+def test_summer_at_drive_known_answers():
+    assert ch.summer_at_drive(summer_outputs(1.8, 0.055)) == pytest.approx((1.8, 0.055))
+    assert ch.summer_at_drive(summer_outputs(0.1, 0.0586)) == pytest.approx((0.1, 0.0586))
+
+
+def test_summer_at_drive_reversed_or_missing_fails():
+    with pytest.raises(ch.CharacteriseError, match="reversed"):
+        ch.summer_at_drive(summer_outputs(1.8, -0.055))
+    with pytest.raises(ch.CharacteriseError, match="not positive"):
+        ch.summer_at_drive(summer_outputs(-0.1, 0.055))
+    outputs = summer_outputs(1.8, 0.055)
+    del outputs[(-1, 0)]
+    with pytest.raises(ch.CharacteriseError, match="both"):
+        ch.summer_at_drive(outputs)
+
+
+def test_tap_wave_drive_keeps_the_code_while_the_level_fits():
+    # forced output 3 times a 55.8 mV tap at gain 1.814
+    assert ch.tap_wave_drive(1.814, 0.0558, 3.0) == (16, pytest.approx(3 * 0.0558 / 1.814))
+    # never weaker than the first try
+    assert ch.tap_wave_drive(4.0, 0.05, 3.0) == (16, ch.TAP_WAVE_LEVEL)
+
+
+def test_tap_wave_drive_lowers_the_code_for_a_weak_summer():
+    # gain 0.1003: 3 times one LSB (3.66 mV) needs 110 mV, so code 2 fits under 300 mV and code 3 does not
+    code, level = ch.tap_wave_drive(0.1003, 0.05862, 3.0)
+    assert code == 2 and level == pytest.approx(3 * 2 * 0.05862 / 16 / 0.1003)
+    assert ch.tap_wave_drive(0.1003, 0.05862, 6.0)[0] == 1
+    with pytest.raises(ch.CharacteriseError, match="cannot force"):
+        ch.tap_wave_drive(0.03, 0.05862, 6.0)
+
+
+class TapWaveRuns:
+    """measure() of tap_wave_tries, handing out tables in turn and noting each drive."""
+
+    def __init__(self, *tables):
+        self.tables = list(tables)
+        self.calls = []
+
+    def __call__(self, code, level, name):
+        self.calls.append((code, level, name))
+        return self.tables.pop(0)
+
+
+def no_summer():
+    raise AssertionError("the summer was measured although the first try passed")
+
+
+def test_tap_wave_tries_first_drive_is_the_standard_one():
+    runs = TapWaveRuns(tap_wave_table())
+    grid, waves, steps, drive = ch.tap_wave_tries(runs, no_summer, 0.7)
+    assert runs.calls == [(ch.TAP_WAVE_CODE, ch.TAP_WAVE_LEVEL, "tap_wave")]
+    assert (drive.code, drive.level, drive.tries, drive.gain) == (ch.TAP_WAVE_CODE, ch.TAP_WAVE_LEVEL, 1, None)
+    expected = ch.tap_wave_from_table(tap_wave_table(), 0.7)
+    assert numpy.array_equal(grid, expected[0])
+    for direction in waves:
+        assert numpy.array_equal(waves[direction], expected[1][direction])
+        assert steps[direction] == expected[2][direction]
+
+
+def test_tap_wave_tries_again_from_the_summer_gain():
+    runs = TapWaveRuns(tap_wave_table(decisions={4: 1}), tap_wave_table(step_v=0.007))
+    asked = []
+
+    def summer():
+        asked.append(1)
+        return 0.1003, 0.05862
+
+    grid, waves, steps, drive = ch.tap_wave_tries(runs, summer, 0.7)
+    assert asked == [1]
+    level = 3 * 2 * 0.05862 / 16 / 0.1003
+    assert runs.calls == [(16, ch.TAP_WAVE_LEVEL, "tap_wave"), (2, pytest.approx(level), "tap_wave_retry1")]
+    assert (drive.code, drive.tries, drive.gain, drive.tap) == (2, 2, 0.1003, 0.05862)
+    assert drive.level == pytest.approx(level)
+    assert steps["q_to_i"] == pytest.approx(0.007, rel=1e-3)
+    assert numpy.max(numpy.abs(waves["i_to_q"] - true_wave(grid))) < 2e-3
+
+
+def test_tap_wave_tries_all_failing_raise():
+    runs = TapWaveRuns(*[tap_wave_table(decisions={4: 1}) for _ in range(3)])
+    with pytest.raises(ch.CharacteriseError, match="not taken in 3 tries") as error:
+        ch.tap_wave_tries(runs, lambda: (0.1003, 0.05862), 0.7)
+    assert [code for code, _, _ in runs.calls] == [16, 2, 1]
+    assert "slot 4" in str(error.value) and not isinstance(error.value, ch.ForcedDecisionError)
+
+
+def test_tap_wave_tries_stop_when_no_drive_is_left():
+    runs = TapWaveRuns(*[tap_wave_table(decisions={9: 1}) for _ in range(2)])
+    with pytest.raises(ch.CharacteriseError, match="cannot force.*slot 9"):
+        ch.tap_wave_tries(runs, lambda: (0.04, 0.05862), 0.7)
+    assert [code for code, _, _ in runs.calls] == [16, 1]
+
+
+def test_tap_wave_tries_never_retry_a_reversed_tap():
+    runs = TapWaveRuns(tap_wave_table(step_v=-0.05))
+    with pytest.raises(ch.CharacteriseError, match="reversed"):
+        ch.tap_wave_tries(runs, no_summer, 0.7)
+    runs = TapWaveRuns(tap_wave_table(decisions={4: 1}), tap_wave_table(step_v=-0.007))
+    with pytest.raises(ch.CharacteriseError, match="reversed"):
+        ch.tap_wave_tries(runs, lambda: (0.1003, 0.05862), 0.7)
+    assert len(runs.calls) == 2
+
+
 def test_slicer_copy_clock_inverters_have_junctions():
     lines = [line for line in ch.slicer_copy("s0", "i", 0, 0, 0.0, 0.7) if line.startswith("nck")]
     assert len(lines) == 4

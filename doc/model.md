@@ -53,6 +53,8 @@ There are four events, Q deciding and I deciding, each with a decision of 1 and 
 
 The decision here is on 49 to 61 mV. A deciding sample nearer the threshold regenerates more slowly, which `dfe_settle` covers with 10 mV.
 
+The 70 mV forcing level assumes a summer near its design gain, where the forced output is a little over twice the tap. A summer with far less gain cannot outweigh the tap, and the other slicer then follows the tap instead of the input. When any forced decision is not taken, characterisation measures the I summer by operating points behind the same 470 Ω drive (inputs at ±70 mV, Q decided 1 and then 0, slicers in reset, DACs left off) and tries again, at most twice. Each try sets the forcing level so that the summer's forced output is 3 and then 6 times the tap. The level is capped at 300 mV, where the upper input leg reaches vdd, and a summer too weak for code 16 there is run at the largest code that it can still force (but never below 1). Holding the forced output at a fixed multiple of the tap keeps the input's residual at the deciding sample at the same share of the tap as in the first try, and the waveform is normalised, so a lower code still gives its shape. Every try checks every decision, the sign and the settling as the first does. If no try passes, or even code 1 cannot be forced at 300 mV, characterisation stops. The schematic passes on the first try, and characterisation prints the code, level and number of tries that gave the waveform (`tap_wave_code`, `tap_wave_level_mv`, `tap_wave_tries`). doc/failures/characterise-weak-summer-tap-wave.md has the runs with a weak summer.
+
 ### Results
 
 Runs of `signoff sim signoff/rx_lane.toml model --corner CORNER` on 2026-12-21, model, with the schematic leaves (junction geometry on every device). The codes are those that rx_ctrl found on the model in each run. "Tap constant" is the same eye with the tap settled over the whole UI, on the same run's parameters and codes, as the model took it before.
