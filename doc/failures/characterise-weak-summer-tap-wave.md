@@ -29,4 +29,4 @@ At ss_cold characterisation and training passed, but `model.stateye` stopped wit
 
 ## Schematic unchanged
 
-On the schematic the first try passes at every corner, and the decks and results are those of before the change. `signoff sim signoff/rx_lane.toml model --corner tt` and `--corner ss_hot` on 2026-12-21, before and after the change, wrote byte-identical `tap_wave.sp` and `tap_wave.dat` and the same `params.json`. The eye width was 0.634894 UI at tt and 0.600541 UI at ss_hot and the eye height 151.905 and 111.466 mV in both runs (model, schematic). Characterisation took 124.3 and 187.3 CPU s at tt and 150.5 and 126.2 CPU s at ss_hot, before and after. The decks are the same, so the spread comes from the shared machine.
+On the schematic the first try passes at every corner, and the decks and results are those of before the change. `signoff sim signoff/rx_lane.toml model --corner tt` and `--corner ss_hot` on 2026-12-21, before and after the change, wrote byte-identical `tap_wave.sp` and `tap_wave.dat` and the same `params.json`. The eye width was 0.634894 UI at tt and 0.600541 UI at ss_hot and the eye height 151.905 and 111.466 mV in both runs (model, schematic). Characterisation took 124.3 and 187.3 CPU s at tt and 150.5 and 126.2 CPU s at ss_hot, before and after. The decks are the same, so the spread comes from the shared machine. The same bench at ss_cold and ff_cold after the change also passed on the first try, with eye widths of 0.65248 and 0.604513 UI (model, schematic).
