@@ -296,14 +296,31 @@ def centred_eyes(evaluate):
     found by secant steps from the settled eye's centre. A later tap can only
     close the early side, so the centre moves by at most half as much as the
     reference and the search converges.
+
+    Once two crossings bracket the fixed point the search bisects. The centre
+    moves in steps where a new phase of the eye's grid opens, so the fixed
+    point may sit on a step and have no crossing of its own. When the bracket
+    is narrower than the tolerance we take the narrower of its two eyes.
     """
     reference = evaluate(None).centre_s
     result = evaluate(reference)
-    points = [(reference, result.centre_s - reference)]
+    points = [(reference, result.centre_s - reference, result)]
     for _ in range(CENTRE_ROUNDS):
         gap = points[-1][1]
         if abs(gap) <= CENTRE_TOLERANCE_S:
-            return result
+            return points[-1][2]
+        early = [point for point in points if point[1] > 0]
+        late = [point for point in points if point[1] < 0]
+        if early and late:
+            low = max(early, key=lambda point: point[0])
+            high = min(late, key=lambda point: point[0])
+            if low[0] < high[0]:
+                if high[0] - low[0] <= CENTRE_TOLERANCE_S:
+                    return min((low[2], high[2]), key=lambda eye: eye.width_ui)
+                reference = (low[0] + high[0]) / 2
+                result = evaluate(reference)
+                points.append((reference, result.centre_s - reference, result))
+                continue
         if len(points) >= 2 and points[-1][0] != points[-2][0]:
             slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
             step = -gap / slope if -1.5 < slope < -0.2 else gap
@@ -311,7 +328,7 @@ def centred_eyes(evaluate):
             step = gap
         reference = points[-1][0] + step
         result = evaluate(reference)
-        points.append((reference, result.centre_s - reference))
+        points.append((reference, result.centre_s - reference, result))
     # a closed eye's centre is only its least bad phase, which need not settle
     if result.width_ui == 0:
         return result

@@ -279,3 +279,23 @@ def test_centre_search_converges_or_fails():
         stateye.centred_eyes(lambda reference: Eye(0.0 if reference is None else 2 * reference + 10e-12))
     closed = stateye.centred_eyes(lambda reference: Eye(0.0 if reference is None else 2 * reference + 10e-12, 0.0))
     assert closed.width_ui == 0.0
+
+
+@pytest.mark.parametrize("early_width, late_width", [(0.3815, 0.3808), (0.3808, 0.3815)])
+def test_centre_on_a_step_of_the_grid_takes_the_narrower_eye(early_width, late_width):
+    class Eye:
+        def __init__(self, centre, width):
+            self.centre_s, self.width_ui = centre, width
+
+    # the centre jumps from 20.028 to 19.972 ps as the crossing passes 20 ps: no fixed point
+    def evaluate(reference):
+        if reference is None:
+            return Eye(18e-12, 0.40)
+        if reference < 20e-12:
+            return Eye(20.028e-12, early_width)
+        return Eye(19.972e-12, late_width)
+
+    found = stateye.centred_eyes(evaluate)
+    assert found.width_ui == min(early_width, late_width)
+    assert found.centre_s == pytest.approx(20e-12, abs=0.03e-12)
+
