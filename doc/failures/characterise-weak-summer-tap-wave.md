@@ -18,7 +18,7 @@ Runs of `signoff sim signoff/rx_lane.toml model --corner CORNER` on 2026-12-21, 
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0.100 | 58.6 | 2, 219 mV | 31.9 | 104.2 | 0, 3, 1, 5 | 0 | −2.1 | 225.8 |
 | ss_hot | 0.146 | 64.1 | 3, 247 mV | 41.3 | 102.7 | 1, 4, 1, 7 | 0.205 | 2.6 | 196.6 |
-| ss_cold | 0.151 | 64.4 | 3, 240 mV | 37.8 | 104.5 | 0, 4, 3, 13 | none (below) | none | 195.7 |
+| ss_cold | 0.151 | 64.4 | 3, 240 mV | 37.8 | 104.5 | 0, 4, 3, 13 | none at first, 0.3746 with the centre search below | none at first | 195.7 |
 | ff_cold | 0.085 | 51.5 | 2, 228 mV | 25.2 | 99.8 | 0, 1, 1, 4 | 0 | −5.6 | 246.6 |
 
 The failed first try and the retry each took 35 to 46 CPU s, and the operating points about 1 s. The bench took 2 min 43 s to 3 min 13 s of wall time and 225 to 271 CPU s a corner.
@@ -26,6 +26,8 @@ The failed first try and the retry each took 35 to 46 CPU s, and the operating p
 At codes 2 and 3 the measured step is only 6 to 12 mV, and the other slicer's kickback, which does not cancel exactly between the two events, shows as a bump of 14 to 35 % of the step from about 85 ps on (2 to 4 % at code 16 on the schematic). Its size in millivolts is about the same as at code 16. It belongs to the measurement and not to the tap, so the waveform of a weak summer is rougher than the schematic's.
 
 At ss_cold characterisation and training passed, but `model.stateye` stopped with "the eye centre and the slicers' clock crossing still differ by 0.03 ps after 12 rounds". Tracing its centre search on that run's `params.json` and `codes.json` shows the reference swinging between 2100.710 and 2100.738 ps. The eye width is 0.3808 UI at one of them and 0.3815 UI at the other, the centre map's slope there is about −2, and the secant step falls back to a plain step, which repeats the swing. The kickback bump at 88 to 104 ps lies under the eye's late edge. With that bump flattened, or with the schematic's tt waveform in its place, the search converges (0.435 and 0.412 UI). With the tap taken as settled the eye is 0.404 UI wide. So the weak summer's eye at ss_cold is 0.38 to 0.43 UI wide on the model, above the row. The summer has its largest gain there, and the pulse peak is 22 mV against 1.1 mV rms of noise. This patch is therefore caught by the eye width at tt, ss_hot and ff_cold, and not at ss_cold.
+
+The centre search now bisects once two crossings bracket the centre, and when the bracket is narrower than its 0.02 ps tolerance it takes the narrower of the two eyes, because the centre moves in steps of the eye's phase grid and may have no fixed point (`model/stateye.py`, `centred_eyes`, with a test of both orders of the two widths). With it the same bench at ss_cold on the patched copy gave an eye width of 0.3746 UI (`signoff sim signoff/rx_lane.toml model --corner ss_cold`, 2026-12-21, model), a measured value that meets the row, and on the schematic 0.65248 UI as before.
 
 ## Schematic unchanged
 
