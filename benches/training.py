@@ -8,7 +8,7 @@ import resource
 import subprocess
 import sys
 
-from model import characterise as model_characterise
+from benches import characterise as characterisation
 from model import params as model_params
 from model import stateye
 
@@ -47,9 +47,9 @@ def echo(name, lines):
 
 
 def characterise(run_dir, corner=None):
-    """model.characterise at signoff's corner, or at a corner of build/corners outside signoff."""
+    """benches.characterise at signoff's corner, or at a corner of build/corners outside signoff."""
     output = run_dir / "params.json"
-    argv = [sys.executable, "-m", "model.characterise", "--out", str(output),
+    argv = [sys.executable, "-m", "benches.characterise", "--out", str(output),
             "--run-dir", str(run_dir / "characterise")]
     if not os.environ.get("SIGNOFF_HEADER"):
         argv += ["--corner", corner]
@@ -59,7 +59,7 @@ def characterise(run_dir, corner=None):
 
 def threshold_mv(run_dir, corner, slicer, trim, margin):
     """A slicer's threshold at its trained codes, by characterisation's bisection at the corner."""
-    argv = [sys.executable, "-m", "model.characterise", "--threshold", f"{slicer},{trim},{margin}",
+    argv = [sys.executable, "-m", "benches.characterise", "--threshold", f"{slicer},{trim},{margin}",
             "--run-dir", str(run_dir / f"threshold_{slicer}")]
     if not os.environ.get("SIGNOFF_HEADER"):
         argv += ["--corner", corner]
@@ -103,7 +103,7 @@ def trained(run_dir, corner=None):
 
 def scan_code_gains(params, codes):
     """Boost, DC gain and gain at 6.25 GHz in dB at the trained pole and mix, pads to I summer."""
-    return model_characterise.boost_db(params.front_end.freq_hz, params.response(codes["pole"], codes["mix"]))
+    return characterisation.boost_db(params.front_end.freq_hz, params.response(codes["pole"], codes["mix"]))
 
 
 def print_eye(codes, skew, eye, params=None):

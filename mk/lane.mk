@@ -1,6 +1,6 @@
 # lane at a 2 ps against a 1 ps maximum step, one pair of runs a corner (outside CI; make -j8 lane-step)
 STEP_CORNERS := $(CORNERS) ss_hot_wire2x ss_cold_wire2x
-LANE_INPUTS := benches/lane.py benches/measure.py benches/training.py benches/train.py model/characterise.py \
+LANE_INPUTS := benches/lane.py benches/measure.py benches/training.py benches/train.py benches/characterise.py \
   $(wildcard rtl/*.sv) $(wildcard netlist/*.sp) $(LEAF_NETLISTS) build/channel/channel.sp
 
 .PHONY: lane-step

@@ -2,7 +2,7 @@
 LANE_LONG_UI := 1104
 LANE_LONG_DIR := build/runs/lane-long-tt
 LANE_LONG_INPUTS := benches/lane.py benches/measure.py benches/agreement.py benches/training.py benches/train.py \
-  model/characterise.py $(wildcard rtl/*.sv) $(wildcard netlist/*.sp) $(LEAF_NETLISTS) build/channel/channel.sp
+  benches/characterise.py $(wildcard rtl/*.sv) $(wildcard netlist/*.sp) $(LEAF_NETLISTS) build/channel/channel.sp
 
 .PHONY: lane-long
 

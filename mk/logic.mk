@@ -25,7 +25,7 @@ logic-test: .venv/.stamp
 # the bench's parameter set: a characterisation at tt, committed as tests/cases/params_tt.json
 params-tt: build/corners/tt.spice $(CHARACTERISE_INPUTS) .venv/.stamp
 	@mkdir -p build/logic
-	$(PYTHON) -m model.characterise --corner tt --out build/logic/params_tt.json \
+	$(PYTHON) -m benches.characterise --corner tt --out build/logic/params_tt.json \
 	  --run-dir build/runs/params-tt > build/logic/params_tt.log 2>&1 \
 	  || { cat build/logic/params_tt.log; exit 1; }
 	@cat build/logic/params_tt.log

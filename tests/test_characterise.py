@@ -4,7 +4,7 @@ import pathlib
 import numpy
 import pytest
 
-from model import characterise as ch
+from benches import characterise as ch
 from model import params as model_params
 
 CASES = pathlib.Path(__file__).parent / "cases"

@@ -11,7 +11,7 @@ COMMITTED = params_file.DEFAULT
 
 def characterised(tmp_path):
     params = model_params.example("tt")
-    params.origin = "model/characterise.py at corner tt, schematic leaves"
+    params.origin = "benches/characterise.py at corner tt, schematic leaves"
     path = tmp_path / "params.json"
     model_params.save(params, path)
     return path
@@ -56,7 +56,7 @@ def test_committed_file_is_a_characterisation_at_tt():
     assert next(iter(data)) == "generated"
     assert "make params-tt" in data["generated"]
     params = model_params.load(COMMITTED)
-    assert params.corner == "tt" and params.origin.startswith("model/characterise.py")
+    assert params.corner == "tt" and params.origin.startswith("benches/characterise.py")
 
 
 def test_bench_runs_on_the_committed_file_by_default(monkeypatch, tmp_path, capsys):

@@ -32,7 +32,7 @@ def stamp(source, target, command, date=None):
         raise model_params.ParamsError(f"{source}: a synthetic stand-in, not a characterisation")
     date = date or datetime.datetime.now(datetime.timezone.utc).date().isoformat()
     data = {"generated": f"generated file, do not edit: `{command}` on {date} "
-                         f"(model.characterise at corner {params.corner}, schematic leaves)"}
+                         f"(benches.characterise at corner {params.corner}, schematic leaves)"}
     data.update(rounded(model_params.to_dict(params)))
 
     # through a temporary file, so a failure never leaves a partial one
@@ -45,7 +45,7 @@ def stamp(source, target, command, date=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("source", help="parameter file written by model.characterise")
+    parser.add_argument("source", help="parameter file written by benches.characterise")
     parser.add_argument("target", nargs="?", default=str(DEFAULT))
     parser.add_argument("--command", required=True, help="the command that re-creates the file")
     args = parser.parse_args(argv)
