@@ -22,9 +22,11 @@ for tool in yosys openroad klayout; do
   command -v "$tool" > /dev/null || { echo "flow: $tool not found" >&2; exit 1; }
 done
 
+# threads: NUM_CORES when given, else 3
 cores=${NUM_CORES:-3}
-if (( cores > 3 )); then
-  cores=3
+if ! [[ $cores =~ ^[1-9][0-9]*$ ]]; then
+  echo "flow: NUM_CORES must be a positive count, not '$cores'" >&2
+  exit 1
 fi
 
 rm -rf "$work"

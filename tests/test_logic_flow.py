@@ -9,6 +9,7 @@ from benches import logic_flow
 from benches.logic_flow import FlowError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "logic_flow"
+ROUTE_DRC_MARKERS = 5
 
 
 def case(name):
@@ -192,6 +193,219 @@ def test_route_garbled():
         logic_flow.parse_route_violations(text)
 
 
+# clock period
+def test_period_known():
+    assert logic_flow.parse_period(case("final.sdc"), 1e-3) == pytest.approx(1.28)
+
+
+def test_period_timer_unit():
+    assert logic_flow.parse_period(case("final.sdc"), 1.0) == pytest.approx(1280.0)
+
+
+@pytest.mark.parametrize("unit, expected", [("ns", 1280.0), ("ps", 1.28), ("10ps", 12.8)])
+def test_period_own_unit(unit, expected):
+    text = f"set_units -time {unit}\n" + case("final.sdc")
+    assert logic_flow.parse_period(text, 1.0) == pytest.approx(expected)
+
+
+def test_period_tenfold():
+    text = case("final.sdc").replace("-period 1280.0000", "-period 12800.0000")
+    assert logic_flow.parse_period(text, 1e-3) == pytest.approx(12.8)
+
+
+def test_period_among_clocks():
+    text = "create_clock -name host_clk -period 400.0000 [get_ports {host_clk}]\n" + case("final.sdc")
+    assert logic_flow.parse_period(text, 1e-3) == pytest.approx(1.28)
+
+
+def test_period_continued_line():
+    text = case("final.sdc").replace("create_clock -name word_clk -period 1280.0000",
+                                     "create_clock -name word_clk\\\n    -period 1280.0000")
+    assert logic_flow.parse_period(text, 1e-3) == pytest.approx(1.28)
+
+
+def test_period_missing_clock():
+    text = case("final.sdc").replace("create_clock -name word_clk", "create_clock -name host_clk")
+    with pytest.raises(FlowError, match="word_clk"):
+        logic_flow.parse_period(text, 1e-3)
+
+
+def test_period_twice():
+    text = case("final.sdc") + "create_clock -name word_clk -period 640.0000 [get_ports {word_clk}]\n"
+    with pytest.raises(FlowError, match="twice"):
+        logic_flow.parse_period(text, 1e-3)
+
+
+@pytest.mark.parametrize("old, new", [("-period 1280.0000", "-period 128O.0000"), ("-period 1280.0000 ", "")])
+def test_period_garbled(old, new):
+    with pytest.raises(FlowError):
+        logic_flow.parse_period(case("final.sdc").replace(old, new), 1e-3)
+
+
+def test_period_two_units():
+    text = "set_units -time ns\nset_units -time ps\n" + case("final.sdc")
+    with pytest.raises(FlowError, match="unit"):
+        logic_flow.parse_period(text, 1e-3)
+
+
+# Liberty of each corner
+def test_liberty_known():
+    libraries = logic_flow.parse_liberty(case("report.log"))
+    assert len(libraries["slow"]) == 5
+    assert len(libraries["fast"]) == 5
+    assert "asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib" in libraries["slow"]
+    assert "asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib" in libraries["fast"]
+    assert all("_SS_" in name for name in libraries["slow"])
+    assert all("_FF_" in name for name in libraries["fast"])
+
+
+def test_liberty_corner_without_files():
+    text = "\n".join(line for line in case("report.log").splitlines() if "-corner fast" not in line)
+    with pytest.raises(FlowError, match="fast"):
+        logic_flow.parse_liberty(text)
+
+
+def test_liberty_same_files_at_both_corners():
+    text = case("report.log").replace("_FF_", "_SS_")
+    with pytest.raises(FlowError, match="same Liberty"):
+        logic_flow.parse_liberty(text)
+
+
+@pytest.mark.parametrize("old, new", [("-corner slow", "-corner"), ("-corner fast ", "")])
+def test_liberty_garbled(old, new):
+    with pytest.raises(FlowError):
+        logic_flow.parse_liberty(case("report.log").replace(old, new, 1))
+
+
+# design rules
+def test_design_rules_known():
+    assert logic_flow.parse_design_rules(case("finish.rpt")) == {
+        "max_slew_violations": 0, "max_capacitance_violations": 0, "max_fanout_violations": 0}
+
+
+def test_design_rules_each_count():
+    text = (case("finish.rpt").replace("max slew violation count 0", "max slew violation count 3")
+            .replace("max cap violation count 0", "max cap violation count 12")
+            .replace("max fanout violation count 0", "max fanout violation count 1"))
+    assert logic_flow.parse_design_rules(text) == {
+        "max_slew_violations": 3, "max_capacitance_violations": 12, "max_fanout_violations": 1}
+
+
+@pytest.mark.parametrize("line", ["max slew violation count 0", "max cap violation count 0",
+                                  "max fanout violation count 0"])
+def test_design_rules_missing(line):
+    with pytest.raises(FlowError, match=line[:-2]):
+        logic_flow.parse_design_rules(case("finish.rpt").replace(line, ""))
+
+
+@pytest.mark.parametrize("value", ["O", "1.5", "-2", ""])
+def test_design_rules_garbled(value):
+    text = case("finish.rpt").replace("max cap violation count 0", f"max cap violation count {value}")
+    with pytest.raises(FlowError):
+        logic_flow.parse_design_rules(text)
+
+
+def test_fanout_limit_none():
+    assert logic_flow.parse_fanout_limit(case("finish.rpt")) is None
+
+
+def test_fanout_limit_set():
+    text = case("finish.rpt").replace("max_fanout_check_limit\n" + "-" * 74 + "\n1.0000000150474662e+30",
+                                      "max_fanout_check_limit\n" + "-" * 74 + "\n32.0")
+    assert logic_flow.parse_fanout_limit(text) == pytest.approx(32.0)
+
+
+def test_fanout_limit_missing():
+    text = case("finish.rpt").replace("finish max_fanout_check_limit", "finish max_fanout_check")
+    with pytest.raises(FlowError, match="fanout"):
+        logic_flow.parse_fanout_limit(text)
+
+
+# antennas
+def test_antennas_known():
+    assert logic_flow.parse_antennas(case("route.log")) == (0, 0)
+
+
+@pytest.mark.parametrize("first, last", [(("4", "6"), ("0", "0")), (("0", "0"), ("4", "6"))])
+def test_antennas_last_check(first, last):
+    head, tail = case("route.log").split("[INFO ANT-0002]", 1)
+    checks = [f"[INFO ANT-0002] Found {nets} net violations.\n[INFO ANT-0001] Found {pins} pin violations.\n"
+              for nets, pins in (first, last)]
+    text = head + "".join(checks)
+    assert logic_flow.parse_antennas(text) == (int(last[0]), int(last[1]))
+
+
+def test_antennas_missing():
+    text = "\n".join(line for line in case("route.log").splitlines() if "ANT-0001" not in line)
+    with pytest.raises(FlowError, match="antenna"):
+        logic_flow.parse_antennas(text)
+
+
+def test_antennas_before_routing_completed():
+    text = case("route.log").replace("[INFO DRT-0198] Complete detail routing.\n", "")
+    with pytest.raises(FlowError):
+        logic_flow.parse_antennas(text)
+
+
+def test_antennas_garbled():
+    text = case("route.log").replace("Found 0 net violations", "Found O net violations")
+    with pytest.raises(FlowError):
+        logic_flow.parse_antennas(text)
+
+
+def test_antenna_rules(tmp_path):
+    lef = tmp_path / "tech.lef"
+    lef.write_text("LAYER M2\n  TYPE ROUTING ;\n  ANTENNADIFFAREARATIO 1000 ;\nEND M2\n")
+    log = f"[INFO ODB-0227] LEF file: {lef}, created 30 layers, 9 vias\n"
+    assert logic_flow.antenna_rules(log)
+    lef.write_text("LAYER M2\n  TYPE ROUTING ;\nEND M2\n")
+    assert not logic_flow.antenna_rules(log)
+
+
+def test_antenna_rules_without_lef(tmp_path):
+    with pytest.raises(FlowError):
+        logic_flow.antenna_rules(f"[INFO ODB-0227] LEF file: {tmp_path / 'none.lef'}, created 30 layers, 9 vias\n")
+    with pytest.raises(FlowError, match="LEF"):
+        logic_flow.antenna_rules("[INFO ODB-0227] LEF file: cells.lef, created 212 library cells\n")
+
+
+# DRC report
+def test_drc_report_empty():
+    assert logic_flow.parse_drc_report("") == 0
+
+
+def test_drc_report_known():
+    assert logic_flow.parse_drc_report(case("route_drc.rpt")) == ROUTE_DRC_MARKERS
+
+
+def test_drc_report_one_marker_less():
+    text = case("route_drc.rpt")
+    cut = text.index("violation type:", 1)
+    assert logic_flow.parse_drc_report(text[cut:]) == ROUTE_DRC_MARKERS - 1
+
+
+def test_drc_report_marker_with_comment():
+    text = case("route_drc.rpt").replace("\tsrcs: net:data[11]\n", "\tsrcs: net:data[11]\n\tcomment: via cut\n")
+    assert logic_flow.parse_drc_report(text) == ROUTE_DRC_MARKERS
+
+
+def test_drc_report_garbled():
+    text = case("route_drc.rpt").replace("bbox = (", "bbox = [", 1)
+    with pytest.raises(FlowError):
+        logic_flow.parse_drc_report(text)
+
+
+def test_drc_report_marker_without_box():
+    text = "\n".join(line for line in case("route_drc.rpt").splitlines() if "on Layer V4" not in line)
+    with pytest.raises(FlowError, match="box"):
+        logic_flow.parse_drc_report(text)
+
+
+def test_drc_report_stray_line():
+    with pytest.raises(FlowError, match="unparsed"):
+        logic_flow.parse_drc_report("no violations\n")
+
+
 # area and cells
 def test_metrics_known():
     figures = logic_flow.parse_metrics(case("report.json"))
@@ -222,16 +436,33 @@ def run_folder(root):
     shutil.copy(CASES / "applied.sdc", reports / "6_applied.sdc")
     shutil.copy(CASES / "route.log", logs / "5_2_route.log")
     shutil.copy(CASES / "report.json", logs / "6_report.json")
+    shutil.copy(CASES / "report.log", logs / "6_report.log")
+    lef = root / "tech.lef"
+    lef.write_text("LAYER M2\n  TYPE ROUTING ;\nEND M2\n")
+    (logs / "1_synth.log").write_text(f"[INFO ODB-0227] LEF file: {lef}, created 30 layers, 9 vias\n")
+    shutil.copy(CASES / "finish.rpt", reports / "6_finish.rpt")
+    (reports / "5_route_drc.rpt").write_text("")
+    (reports / "drt_antennas.log").write_text("")
+    results = root / "results" / logic_flow.STAGE
+    results.mkdir(parents=True)
+    shutil.copy(CASES / "final.sdc", results / "6_final.sdc")
     return reports, logs
 
 
 def test_collect_known(tmp_path):
     run_folder(tmp_path)
-    figures = logic_flow.collect(tmp_path)
+    figures, notes = logic_flow.collect(tmp_path)
     assert figures["setup_slack_slow_ns"] == pytest.approx(-0.577275)
     assert figures["hold_slack_fast_ns"] == pytest.approx(0.018358)
+    assert figures["period_ns"] == pytest.approx(1.28)
+    assert figures["liberty_slow_count"] == 5
+    assert figures["liberty_fast"][-1] == "asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib"
+    assert figures["max_slew_violations"] == 0
     assert figures["route_violations"] == 0
+    assert figures["antenna_violations"] == 0
     assert figures["derate_percent"] == pytest.approx(5.0)
+    assert any("max fanout" in note for note in notes)
+    assert any("antenna rules" in note for note in notes)
 
 
 def test_collect_summary_and_paths_disagree(tmp_path):
@@ -242,9 +473,55 @@ def test_collect_summary_and_paths_disagree(tmp_path):
         logic_flow.collect(tmp_path)
 
 
-def test_collect_missing_report(tmp_path):
+def test_collect_period_written_and_timed_disagree(tmp_path):
     reports, _ = run_folder(tmp_path)
-    (reports / "6_applied.sdc").unlink()
+    applied = reports / "6_applied.sdc"
+    applied.write_text(applied.read_text().replace("-period 1280.0000", "-period 12800.0000"))
+    with pytest.raises(FlowError, match="period"):
+        logic_flow.collect(tmp_path)
+
+
+def test_collect_drc_report_and_log_disagree(tmp_path):
+    reports, _ = run_folder(tmp_path)
+    (reports / "5_route_drc.rpt").write_text(case("route_drc.rpt"))
+    with pytest.raises(FlowError, match="DRC report"):
+        logic_flow.collect(tmp_path)
+
+
+def test_collect_route_violations_from_report(tmp_path):
+    reports, logs = run_folder(tmp_path)
+    (reports / "5_route_drc.rpt").write_text(case("route_drc.rpt"))
+    route = logs / "5_2_route.log"
+    route.write_text(route.read_text().replace("Number of violations = 0.",
+                                               f"Number of violations = {ROUTE_DRC_MARKERS}."))
+    figures, _ = logic_flow.collect(tmp_path)
+    assert figures["route_violations"] == ROUTE_DRC_MARKERS
+
+
+def test_collect_antenna_report_without_count(tmp_path):
+    reports, _ = run_folder(tmp_path)
+    (reports / "drt_antennas.log").write_text("Net: n1\n")
+    with pytest.raises(FlowError, match="antenna"):
+        logic_flow.collect(tmp_path)
+
+
+def test_collect_no_notes_with_limits(tmp_path):
+    reports, logs = run_folder(tmp_path)
+    (tmp_path / "tech.lef").write_text("LAYER M2\n  ANTENNAAREARATIO 300 ;\nEND M2\n")
+    finish = reports / "6_finish.rpt"
+    finish.write_text(finish.read_text().replace("max_fanout_check_limit\n" + "-" * 74 + "\n1.0000000150474662e+30",
+                                                 "max_fanout_check_limit\n" + "-" * 74 + "\n32.0"))
+    _, notes = logic_flow.collect(tmp_path)
+    assert notes == []
+
+
+@pytest.mark.parametrize("folder, name", [
+    ("reports", "6_applied.sdc"), ("reports", "6_finish.rpt"), ("reports", "5_route_drc.rpt"),
+    ("reports", "drt_antennas.log"), ("logs", "6_report.log"), ("logs", "1_synth.log"), ("results", "6_final.sdc"),
+])
+def test_collect_missing_report(tmp_path, folder, name):
+    run_folder(tmp_path)
+    (tmp_path / folder / logic_flow.STAGE / name).unlink()
     with pytest.raises(FlowError, match="missing"):
         logic_flow.collect(tmp_path)
 
@@ -259,3 +536,13 @@ def test_failed_flow_fails(tmp_path, monkeypatch):
     script.write_text("echo 'flow: ORFS failed' >&2\nexit 1\n")
     monkeypatch.setattr(logic_flow, "SCRIPT", script)
     assert logic_flow.main(["--work", str(tmp_path / "flow")]) == 1
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    run_folder(tmp_path)
+    assert logic_flow.main(["--reuse", "--work", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "period_ns = 1.2800" in lines
+    assert "liberty_slow_count = 5" in lines
+    assert any(line.startswith("liberty_fast = asap7sc7p5t_AO_RVT_FF_nldm_211120.lib.gz ") for line in lines)
+    assert "route_violations = 0" in lines
