@@ -9,7 +9,7 @@ from benches import logic_flow
 from benches.logic_flow import FlowError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "logic_flow"
-ROUTE_DRC_MARKERS = 5
+ROUTE_DRC_MARKERS = 6
 
 
 def case(name):
