@@ -250,8 +250,8 @@ Review of the signed-off lane
    * - V8
      - medium
      - The flow bench never reads back the clock period or the Liberty files of each corner, and the layout fault only changes a constant that the bench echoes.
-     - Not fixed yet: read back the period and the Liberty files; a layout fault that shows in slack or violations.
-     - Open, for later work.
+     - logic_flow reads the clock period back from the flow's final SDC (``period_ns``) and names the Liberty files that each corner read, and counts slew, capacitance, fanout and antenna violations and the final DRC report's route markers. fault_layout stops the detailed router after its first iteration, which leaves 956 route violations (doc/failures/flow-layout-fault.md).
+     - Row ``flow_period`` of the project's configuration holds period_ns at 1.28 ns (met, 1.2800, ``signoff sim signoff/rx_lane.toml logic_flow`` of 2026-12-21); fault_layout fails ``flow_route`` with a value (956 on a copy, 465 s of flow). ``tests/test_logic_flow.py`` covers the parsers. The fanout and antenna counts are against no limit, because neither the Liberty nor the SDC sets a max fanout and the tech LEF has no antenna rules (printed, no row).
    * - V9
      - medium
      - Honesty slips in files, reasons and pending rows, and the controller's bench runs on synthetic parameters.

@@ -259,7 +259,7 @@ Each fault is a patch that signoff applies to a copy of the project, which must 
 | fault_logic | the sign of the previous bit swapped in dfe_lms's tap step | logic_bench |
 | fault_circuit_model | the DFE summer's degeneration entered as 20k instead of 20 Ω | eye_width (model) |
 | fault_circuit | margin_dac's bit-5 unit on the xn side entered as 23 fins instead of 32 | margin_step_error |
-| fault_layout | the flow's timing derate typed as 0.5 % instead of 5 % | flow_derate |
+| fault_layout | the flow's detailed router stopped after its first iteration (`DETAILED_ROUTE_END_ITERATION = 0` in flow/config.mk) | flow_route |
 
 ## Open items and what is not characterised
 
