@@ -255,8 +255,8 @@ Review of the signed-off lane
    * - V9
      - medium
      - Honesty slips in files, reasons and pending rows, and the controller's bench runs on synthetic parameters.
-     - Not fixed yet.
-     - Open, for later work.
+     - No file says "by hand" any more. Every cell reason names the row that holds the figure it cites and says which figures are only printed, and three printed lane figures became rows of the project's own (``err_check``, ``slicer_clock_rise``, ``ctle_input_cm``). The large-signal ratio's pending reason gives attempt 4a as measured (3 % of the peak lost, ratio 1.815 at ff_cold, tap range ±89.9 mV) and says that its runner and stand-in netlists stayed under build/ and are lost; margin_range's attempts are named by the commits of the leaf that each one was. A missing ``e_threshold_mv`` fails the lane's measurement. The datasheet gives the trained taps (13 to 18) beside dfe_settle's code 18 and marks no limit "(plan)". logic_bench runs on a parameter set characterised at tt (``tests/cases/params_tt.json``, ``make params-tt``).
+     - ``tests/test_measure.py`` (a description without ``e_threshold_mv`` fails), ``tests/test_params_file.py`` (the committed set is a characterisation at tt and the bench uses it). The rest was read at this landing. The large-signal attempts' netlists cannot be committed, because they were not kept (open, stated in signoff/pending).
    * - V10
      - low-medium
      - The 2 ps step of the ss corners was shown before the last circuit changes; CI took 41.5 minutes against its 30-minute aim; characterisation lives in model/ and imports benches/.
