@@ -10,6 +10,7 @@ import sys
 import tomllib
 import resource
 
+from benches import corner_inputs as corner_source
 from model.prbs import prbs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -331,29 +332,9 @@ def max_step_for(key, table_text):
 
 
 def corner_inputs(args):
-    """Header, cells and vdd: signoff's when it runs us, else the project's build."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        return (os.environ["SIGNOFF_CORNER"], pathlib.Path(os.environ["SIGNOFF_HEADER"]),
-                pathlib.Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
-                pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve())
-    corner = args.corner
-    header = ROOT / "build" / "corners" / f"{corner}.spice"
-    header_text = header.read_text()
-    vdd = float(re.search(r"^\.param vdd=([0-9.]+)", header_text, re.M).group(1))
-    run_dir = pathlib.Path(args.run_dir or ROOT / "build" / "runs" / f"lane-{corner}").resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    cells = run_dir / "cells.spice"
-    leaves = sorted((ROOT / "build" / "xschem").glob("*.spice"))
-    keep = {name.lower() for name in args.keep}
-    stand_ins = []
-    for path in args.leaves:
-        blocks = re.findall(r"^(\.subckt\s+(\S+).*?^\.ends.*?$)", pathlib.Path(path).read_text(),
-                            re.M | re.I | re.S)
-        stand_ins += [(name.lower(), text) for text, name in blocks if name.lower() not in keep]
-    replaced = {name for name, _ in stand_ins}
-    parts = [leaf.read_text() for leaf in leaves if leaf.stem.lower() not in replaced]
-    cells.write_text("\n".join(parts + [text for _, text in stand_ins]) + "\n")
-    return corner, header, cells, vdd, run_dir
+    """Corner name, header, cells, vdd and run folder: signoff's when it runs us, else the project's build."""
+    found = corner_source.read(args.corner, args.run_dir, "lane", stand_ins=args.leaves, keep=args.keep)
+    return found.name, found.header, found.cells, found.vdd, found.run_dir
 
 
 def run_ngspice(run_dir, deck_text, name="lane", data_name="lane.dat"):

@@ -10,6 +10,7 @@ import time
 
 import numpy
 
+from benches import corner_inputs as corner_source
 from benches.blocks import slicer_threshold
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -105,24 +106,11 @@ class Ngspice:
 
 def corner_inputs(corner, run_dir):
     """Corner name, header and leaf netlist: signoff's when it runs us, else the project's build."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        for path in (header, cells):
-            if not path.exists():
-                raise BenchError(f"missing {path}")
-        return os.environ.get("SIGNOFF_CORNER", corner), header, cells
-    if not corner:
-        raise BenchError("no corner: give --corner outside signoff")
-    header = ROOT / "build" / "corners" / f"{corner}.spice"
-    if not header.exists():
-        raise BenchError(f"no corner header {header} (make corners)")
-    leaves = sorted((ROOT / "build" / "xschem").glob("*.spice"))
-    if not leaves:
-        raise BenchError("no leaves in build/xschem (make netlists)")
-    cells = run_dir / "cells.spice"
-    cells.write_text("".join(leaf.read_text() + "\n" for leaf in leaves))
-    return corner, header.resolve(), cells.resolve()
+    try:
+        found = corner_source.read(corner, run_dir, "slicer_mc")
+    except corner_source.CornerError as error:
+        raise BenchError(str(error)) from None
+    return found.name, found.header, found.cells.resolve()
 
 
 def osdi_path():

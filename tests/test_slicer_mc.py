@@ -301,6 +301,8 @@ def test_signoff_inputs(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.63")
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
     assert slicer_mc.corner_inputs(None, tmp_path) == ("ss_hot", header.resolve(), netlist.resolve())
     netlist.unlink()
     with pytest.raises(slicer_mc.BenchError, match="missing"):
