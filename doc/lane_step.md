@@ -28,4 +28,15 @@ After the summer change of doc/failures/ctle_summer-boost-from-dc-cut.md, the fo
 | ss_hot, doubled wires | 1.27 | 0 | 1389 / 743 |
 | ss_cold, doubled wires | 0.87 | 0 | 1417 / 757 |
 
-The circuits changed on 2026-12-21 (junction geometry on every device, the SR latch of sa_slicer, clk_div8's decode and load flops, the 8-bit margin DAC), and the comparison has not been run again since. Four 1 ps runs were started beside a CI run that day and stopped unfinished, because they could not end within the time left. Until it is run again, the four corners above keep 2 ps on the comparison of 2026-12-20.
+The circuits changed on 2026-12-21 (junction geometry on every device, the SR latch of sa_slicer, clk_div8's decode and load flops, the 8-bit margin DAC). `make -j2 lane-step` ran again on 2026-12-21 from 08:10 to 10:04 UTC at commit 803c0a5, whose leaves and levels are those of this page's commit (schematic), and compared all six cases. Both runs of every case trained to the same codes and sampling phase. The machine was shared with other runs, so the CPU times are those of a loaded machine.
+
+| Corner | largest summer sample difference (mV) | bits differing of 224 | lane CPU s, 1 ps / 2 ps | trained codes (pole, mix, tap, margin) |
+|---|---|---|---|---|
+| tt | 1.43 | 0 | 1080 / 673 | 0, 3, 17, 73 |
+| ss_hot | 0.42 | 0 | 1093 / 673 | 0, 3, 13, 57 |
+| ss_cold | 0.38 | 0 | 1166 / 760 | 1, 4, 15, 90 |
+| ff_cold | 0.78 | 0 | 1279 / 830 | 0, 3, 18, 68 |
+| ss_hot, doubled wires | 0.42 | 0 | 1151 / 775 | 0, 3, 14, 57 |
+| ss_cold, doubled wires | 0.45 | 0 | 1116 / 696 | 1, 4, 15, 90 |
+
+The 2 ps step is shown at every corner and wire load now. With junction capacitance the nodes that moved by 4 to 5.5 mV at tt and ff_cold are slower and smoother, and they moved by 1.4 and 0.8 mV. `benches/lane_step.toml` lists all six cases at 2 ps, and the lane bench no longer runs at 1 ps anywhere in sign-off. The 2 ps runs took 0.60 to 0.67 of the CPU time of the 1 ps runs.
