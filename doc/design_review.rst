@@ -260,8 +260,8 @@ Review of the signed-off lane
    * - V10
      - low-medium
      - The 2 ps step of the ss corners was shown before the last circuit changes; CI took 41.5 minutes against its 30-minute aim; characterisation lives in model/ and imports benches/.
-     - The step is shown again after every change to the lane's circuits. CI time and the move of characterisation are not fixed yet.
-     - Open. ``make lane-step`` was not run again after the circuit changes of 2026-12-21 (junction geometry, the SR latch, clk_div8, the 8-bit margin DAC): its 1 ps runs did not fit beside the CI run, so the ss corners still run at 2 ps on the comparison of 2026-12-20 (doc/lane_step.md). CI wall time and the move of characterisation are open too, for later work.
+     - The step is shown again after every change to the lane's circuits. Characterisation is ``benches/characterise.py`` and model/ holds only the equations; the lane, slicer_mc and margin_dac read their corner inputs through one reader (``benches/corner_inputs.py``).
+     - ``make -j2 lane-step`` of 2026-12-21 showed 2 ps against 1 ps at all four corners and both doubled-wire cases (0.38 to 1.43 mV, no bit different, doc/lane_step.md), so every lane runs at 2 ps. ``tests/test_layout.py`` fails on any import of benches/ under model/, and ``tests/test_corner_inputs.py`` covers the reader (covered). CI wall time is still over its 30-minute aim (open; the time of each landing's CI run is in its record).
    * - V11
      - low
      - No document said what the model's eye height is.
