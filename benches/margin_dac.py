@@ -34,6 +34,8 @@ QUICK_WINDOW_MV = 0.2
 SLOPE_SPAN_MV = 0.08
 REFINE_TRIES = 4
 REACH_MV = 1.5
+OUTLIER_MV = 5.0
+SECANT_REACH_MV = 20.0
 DELAY_SLACK_PS = 10
 # two cycles a prime: near the top of the ss_hot range slicer E still remembers the decision
 # before last, and with one the top steps scattered by up to 1.5 mV
@@ -78,9 +80,10 @@ def cycle(level):
     return "\n".join(lines) + "\n"
 
 
-def probe_pair():
+def probe_pair(reach_mv=None):
     """Two cycles below the centre, each after a cycle well below; a secant root at the latest delay
-    whose split is still small on both."""
+    whose split is still small on both. With REACH_MV, a root further than that from the upper
+    cycle counts as nothing linear, and the pair leaves the slopes alone."""
     lines = [cycle(f"center - {PRIME_MV * 1e-3:.4e}"), "let settle_decision = decision",
              cycle(f"center - {PROBE_LOW_MV * 1e-3:.4e}")]
     lines += [f"let first{delay} = split{delay}" for delay in SPLIT_DELAYS_PS]
@@ -92,9 +95,24 @@ def probe_pair():
   let root = center - {PROBE_HIGH_MV * 1e-3:.4e} - split{delay} * {spacing:.4e} / (split{delay} - first{delay})
   let linear = {delay}
 end""")
-        lines.append(f"""if (abs(first{delay}) lt {LINEAR_LIMIT}) and (abs(split{delay}) lt {LINEAR_LIMIT}) and (split{delay} gt first{delay})
+
+    # Far from the threshold an early delay can still look linear, and its secant then lands
+    # anywhere (600 mV off at ss_hot with the circuit fault), with a slope that is wrong too.
+    # From further than REACH_MV the bracket cannot climb back within its steps, so the coarse
+    # steps move the centre instead.
+    update = "let update = 1"
+    if reach_mv is not None:
+        update += f"""
+if (linear gt 0) and (abs(root - level) gt {reach_mv * 1e-3:.4e})
+  let linear = 0
+  let update = 0
+end"""
+    lines.append(update)
+    for delay in SPLIT_DELAYS_PS:
+        lines.append(f"""if (update gt 0) and (abs(first{delay}) lt {LINEAR_LIMIT}) and (abs(split{delay}) lt {LINEAR_LIMIT}) and (split{delay} gt first{delay})
   let slope{delay} = (split{delay} - first{delay}) / {spacing:.4e}
 end""")
+
     # nothing linear: a coarse step towards the threshold, doubled while the decision holds
     lines.append(f"""if linear eq 0
   if (decision * coarse_sign) gt 0
@@ -211,7 +229,7 @@ def full_search(code):
     """Settle, secant root, then decisions either side of it down to BRACKET_MV."""
     lines = [f"""let tries = 0
 while tries lt {COARSE_TRIES}
-{probe_pair()}if linear gt 0
+{probe_pair(SECANT_REACH_MV)}if linear gt 0
   break
 end
 let tries = tries + 1
@@ -327,12 +345,31 @@ def trailing_zeros(magnitude):
     return (magnitude & -magnitude).bit_length() - 1
 
 
+def median_lines(target, names):
+    """Control lines that set TARGET to the median of four scalars, the mean of the middle two."""
+    first, second, third, fourth = names
+    return [f"let upper_a = ({first} + {second} + abs({first} - {second})) / 2",
+            f"let lower_a = {first} + {second} - upper_a",
+            f"let upper_b = ({third} + {fourth} + abs({third} - {fourth})) / 2",
+            f"let lower_b = {third} + {fourth} - upper_b",
+            "let upper = (upper_a + upper_b + abs(upper_a - upper_b)) / 2",
+            "let lower = (lower_a + lower_b - abs(lower_a - lower_b)) / 2",
+            f"let {target} = ({first} + {second} + {third} + {fourth} - upper - lower) / 2"]
+
+
+def outlier_test(median, names):
+    """Nutmeg condition, true when any of NAMES lies more than OUTLIER_MV from MEDIAN."""
+    return " or ".join(f"(abs({name} - {median}) gt {OUTLIER_MV * 1e-3:.4e})" for name in names)
+
+
 def search_control(codes, vdd, stop_time, bracket=False):
     """The .control section that finds every code in one transient.
 
     A step's guess is the last step that toggled the same bits (the same trailing zeros of the
     magnitude), moved by the change in the mean step since then, so the guess follows both the
-    DAC's bit weights and its bow."""
+    DAC's bit weights and its bow. The mean is over the last four steps, or their median when
+    one of them lies more than OUTLIER_MV from it: a faulty carry (13 mV backwards at ss_hot)
+    would otherwise throw the guesses of the next four codes by several millivolts."""
     parts = [".control",
              "save v(q) v(qb) v(xdut.outp) v(xdut.outn)",
              f"stop when time > {FIRST_CHANGE:.4e}",
@@ -342,7 +379,8 @@ def search_control(codes, vdd, stop_time, bracket=False):
     parts += [f"let slope{delay} = 0" for delay in SPLIT_DELAYS_PS]
     for run in runs_of(codes):
         step_sign = 1 if run[-1] >= run[0] else -1
-        parts.append(f"let mean_step = {step_sign * NOMINAL_STEP_MV * 1e-3:.4e}")
+        parts += [f"let {name} = {step_sign * NOMINAL_STEP_MV * 1e-3:.4e}"
+                  for name in ("mean_step", "recent1", "recent2", "recent3", "recent4")]
         seen = set()
         for index, code in enumerate(run):
             adjacent = index > 0 and abs(code - run[index - 1]) == 1
@@ -358,12 +396,19 @@ def search_control(codes, vdd, stop_time, bracket=False):
                 parts += [f"let step{kind} = center - last", f"let mean{kind} = mean_step"]
                 seen.add(kind)
             # mean of the last four steps
+            if index > 0:
+                parts += ["let recent4 = recent3", "let recent3 = recent2", "let recent2 = recent1",
+                          f"let recent1 = (center - last) / {abs(code - run[index - 1])}"]
             if index == 0:
                 parts.append("let first = center")
             elif index < 4:
                 parts.append(f"let mean_step = (center - first) / {abs(code - run[0])}")
             else:
                 parts.append(f"let mean_step = (center - back3) / {abs(code - run[index - 4])}")
+                parts += median_lines("median_step", ["recent1", "recent2", "recent3", "recent4"])
+                parts.append(f"""if {outlier_test("median_step", ["recent1", "recent2", "recent3", "recent4"])}
+  let mean_step = median_step
+end""")
             if index >= 2:
                 parts.append("let back3 = back2")
             if index >= 1:
