@@ -61,7 +61,7 @@ Two properties of the slicer shape the search.
 - The threshold depends on the previous decision. After a 1 it falls by about 1 mV at tt, 3 mV at ss_cold and 6 to 10 mV at ss_hot (a staircase of input levels up and down at code 2; 6 mV with slicer_trim alone), and even a narrow 0 leaves the slicer in a different state from a clear one. Every measured cycle therefore follows a prime: two cycles 20 mV below, and further pairs twice as deep each time until one decides 0. Near the top of the ss_hot range the slicer still remembers the decision before last, so a single prime cycle left the top steps scattered by up to 1.5 mV (`doc/failures/margin_dac-bench-quick-history.md`).
 - The latch output split (outp − outn) at a fixed delay after the clock edge is linear in the input only close to the threshold, and at early delays it carries an offset of its own. At 40 ps and earlier that offset moved the root by 0.1 to 1 mV at tt. Between 50 and 70 ps it is a few microvolts, but there the split stays under 0.15 V only within about 0.1 mV of the threshold.
 
-For each code the bench guesses the threshold from the last step that toggled the same bits (the same trailing zeros of the magnitude), moved by the change in the mean of the last four steps. It puts one cycle 0.1 mV below the guess and takes a root from the split at the latest delay still under 0.15 V, through that delay's slope. If that cycle lands within 0.2 mV of its own root at a late delay, the code is done. Otherwise it puts a cycle 0.08 mV below that root and takes the root again, up to four times until a cycle lands within 0.2 mV of its own root. Slopes are kept per delay and renewed whenever two cycles of a code stay small at one delay. With its primes a code takes three cycles when the guess is good and six with one refinement. Where this fails (the first codes of each run, and some codes at major carries) the bench falls back to the decision search of the 7-bit bench: a secant root of two cycles 0.3 and 0.1 mV below, each after a cycle 20 mV below, then decisions either side of it down to 0.05 mV, each after a prime.
+For each code the bench guesses the threshold from the last step that toggled the same bits (the same trailing zeros of the magnitude), moved by the change in the mean of the last four steps. When one of those steps lies more than 5 mV from their median, the median takes the place of the mean, so that a single odd step (a faulty carry) does not throw the guesses of the four codes after it. It puts one cycle 0.1 mV below the guess and takes a root from the split at the latest delay still under 0.15 V, through that delay's slope. If that cycle lands within 0.2 mV of its own root at a late delay, the code is done. Otherwise it puts a cycle 0.08 mV below that root and takes the root again, up to four times until a cycle lands within 0.2 mV of its own root. Slopes are kept per delay and renewed whenever two cycles of a code stay small at one delay. With its primes a code takes three cycles when the guess is good and six with one refinement. Where this fails (the first codes of each run, and some codes at major carries) the bench falls back to the decision search of the 7-bit bench: a secant root of two cycles 0.3 and 0.1 mV below, each after a cycle 20 mV below, then decisions either side of it down to 0.05 mV, each after a prime. Far from the threshold only an early delay looks linear, and its secant can land hundreds of millivolts off, out of the bracket's reach. A secant root more than 20 mV from its cycles is therefore not taken, and coarse steps move the centre until a pair gives a nearer one (`doc/failures/margin_dac-fault-unresolved-ss-hot.md`).
 
 The transient runs with a 2 ps step limit. A 4 ps limit made the steps about 1 % larger at tt and moved single steps by up to 0.3 mV.
 
@@ -101,16 +101,16 @@ The doubled-wire corners were not run, since no margin row asks for them.
 
 ## Fault
 
-`tests/faults/fault_circuit.patch` enters the xn-side unit of bit 5 (N41) as 23 fins instead of 32, a slip in one device size. Every positive code with bit 5 set loses 9 of that bit's 32 units. We applied it with `git apply` to a copy of the project, netlisted again with `make netlists` and ran `.venv/bin/python -m benches.margin_dac --corner CORNER` there (schematic, 2026-12-21):
+`tests/faults/fault_circuit.patch` enters the xn-side unit of bit 5 (N41) as 23 fins instead of 32, a slip in one device size. Every positive code with bit 5 set loses 9 of that bit's 32 units. We applied it with `git apply` to a copy of the project, netlisted again with `make netlists` and ran `.venv/bin/python -m benches.margin_dac --corner CORNER` there with the bench of `doc/failures/margin_dac-fault-unresolved-ss-hot.md` (schematic, 2026-12-21):
 
 | Figure | tt | ss_hot | Limit |
 |---|---|---|---|
-| range_pos_mv | 135.09 | no figure | ≥ 80 |
-| range_neg_mv | 143.20 | no figure | ≥ 80 |
-| step_max_mv | 11.75 (63 to 64) | no figure | ≤ 5 |
-| step_error_mv | 12.91 (31 to 32) | no figure | ≤ 2 |
-| CPU s | 656.7 | not printed (23 minutes of wall time) | |
+| range_pos_mv | 135.11 | 204.15 | ≥ 80 |
+| range_neg_mv | 143.61 | 188.12 | ≥ 80 |
+| step_max_mv | 11.75 (63 to 64) | 14.50 (63 to 64) | ≤ 5 |
+| step_error_mv | 12.91 (31 to 32) | 15.35 (95 to 96) | ≤ 2 |
+| CPU s | 500.9 | 1024.2 (17 minutes of wall time) | |
 
-At tt the steps from 31 to 32 and from 95 to 96 run backwards (−11.81 and −8.79 mV), and the step from 63 to 64, where bit 5 switches off, is 11.75 mV. Both step rows catch the slip, while the negative codes keep their steps (1.44 mV into −32, 0.20 mV into −64 against about 1 mV around it). The search falls back to the decision search at the faulty steps and around them, which is why the runs take longer than on the real netlist.
+At ss_hot the steps from 31 to 32 and from 95 to 96 run backwards (−13.17 and −13.81 mV), and the step from 63 to 64, where bit 5 switches off, is 14.50 mV. At tt the same steps are −11.81, −8.81 and 11.75 mV. Both step rows catch the slip at both corners, while the negative codes keep their steps (1.49 mV into −32 and 1.25 mV into −64 at ss_hot, 1.21 and 0.92 mV at tt). The search falls back to the decision search at the faulty steps and around them, which is why the runs take longer than on the real netlist. At ss_hot the run takes longer than signoff's 15 minutes, so under signoff that corner still gives no value.
 
-At ss_hot the bench fails on the fault without printing its rows: codes 122 to 127 found no threshold, so it exits with `margin_dac: no threshold at code 122`, which signoff counts as a failed check. The codes it did measure show the slip as plainly as at tt: −13.11 mV from 31 to 32, 14.39 mV from 63 to 64 and −11.28 mV from 95 to 96. We did not find out why the search gives up on the top six codes with the fault, so at ss_hot the fault is caught by the bench's own failure rather than by margin_step_error.
+Before the search change, codes 122 to 127 found no threshold at ss_hot, so the bench exited with `margin_dac: no threshold at code 122` after about 23 minutes. The cause and the change are in `doc/failures/margin_dac-fault-unresolved-ss-hot.md`.
