@@ -1,6 +1,5 @@
 """Slicer E threshold at every margin code, and the range and step figures of margin_dac."""
 import argparse
-import os
 import pathlib
 import re
 import resource
@@ -8,6 +7,7 @@ import subprocess
 import sys
 import tempfile
 
+from benches import corner_inputs as corner_source
 from benches.blocks.slicer_threshold import code_bits, write_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -501,36 +501,11 @@ def figures(thresholds):
 
 def corner_inputs(corner, run_dir):
     """Header, cells, vdd, run folder and .spiceinit lines: signoff's, else the project's build."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = pathlib.Path(run_dir or os.environ["SIGNOFF_DIR"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        spiceinit = f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
-    else:
-        if not corner:
-            raise BenchError("no corner: give --corner outside signoff")
-        header = ROOT / "build" / "corners" / f"{corner}.spice"
-        if not header.exists():
-            raise BenchError(f"no corner header {header} (make corners)")
-        match = re.search(r"^\.param vdd=([0-9.]+)", header.read_text(), re.M)
-        if not match:
-            raise BenchError(f"{header} sets no vdd")
-        vdd = float(match.group(1))
-        folder = pathlib.Path(run_dir or ROOT / "build" / "runs" / f"margin_dac-{corner}").resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        leaves = sorted((ROOT / "build" / "xschem").glob("*.spice"))
-        if not leaves:
-            raise BenchError("no leaf netlists in build/xschem (make netlists)")
-        cells = folder / "cells.spice"
-        cells.write_text("\n".join(leaf.read_text() for leaf in leaves) + "\n")
-        spiceinit = (ROOT / "build" / "spiceinit").read_text()
-    for path in (header, cells):
-        if not path.exists():
-            raise BenchError(f"missing input {path}")
-    folder.mkdir(parents=True, exist_ok=True)
-    return header, cells, vdd, folder, spiceinit
+    try:
+        found = corner_source.read(corner, run_dir, "margin_dac")
+    except corner_source.CornerError as error:
+        raise BenchError(str(error)) from None
+    return found.header, found.cells, found.vdd, found.run_dir, found.spiceinit
 
 
 def run_search(header, cells, vdd, folder, spiceinit, codes=ORDER, bracket=False):

@@ -158,6 +158,7 @@ def test_signoff_inputs_come_from_the_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     found_header, found_cells, vdd, folder, spiceinit = margin_dac.corner_inputs(None, None)
     assert (found_header, found_cells, folder) == (header, cells, tmp_path / "run")
