@@ -150,7 +150,7 @@ Review of the first lane
      - medium
      - At ss_hot with doubled wires 37 of 160 bits were wrong in the word, because ld_i rose only about 55 ps before the loading edge.
      - ld_i launched on dck_ib a whole cycle before its loading edge, ld_q retimed on dck_i (doc/failures/lane-ss-hot-wire2x-word-errors.md).
-     - ``benches/blocks/deser_word.py``: 0 errors in 264 bits and at least 123.6 ps of load setup and 13.9 ps of hold at every corner and both wire loads, with junction geometry and clk_div8's resized decode and load flops (schematic, 2026-12-21, doc/failures/deser-wire2x-junctions.md). Bench lane with doubled wires at ss_hot and ss_cold (0 errors in 160 bits at both, eye height 135.2 and 208.0 mV, CI run of d6a4d78 on 2026-12-21).
+     - ``benches/blocks/deser_word.py``: 0 errors in 264 bits and at least 123.6 ps of load setup and 13.9 ps of hold at every corner and both wire loads, with junction geometry and clk_div8's resized decode and load flops (schematic, 2026-12-21, doc/failures/deser-wire2x-junctions.md). Bench lane with doubled wires at ss_hot and ss_cold (0 errors in 160 bits at both, eye height 135.2 and 208.0 mV, CI run of 32ff5f4 on 2026-12-21).
    * - L8
      - medium
      - Figures that no run reproduced, or named the wrong command; unmeasured rows missing from pending; signoff's verdict judged by a grep.
@@ -216,12 +216,12 @@ Review of the signed-off lane
      - high
      - No device carried junction geometry, so junction capacitance was zero everywhere. With it the slicer's clock to SR output at ss_hot went from 30.7 to 45.2 ps against its 40 ps budget, dfe_settle's calibration run stopped before the third clock edge, and the lane's CTLE input started 13 to 15 mV off its common mode.
      - Every nmos_lvt and pmos_lvt carries asej, adej, psej and pdej as functions of nfin, written once in the device symbols from the kit's fin pitch (27 nm) and gate pitch (54 nm, 34 nm of source and drain between gates). The SR latch is driven from both StrongARM outputs at once (doc/failures/sa_slicer-sr-latch-junctions.md), dfe_settle's calibration run ends at 690 ps (doc/failures/dfe_settle-calibration-window.md), the lane lets ngspice solve the devices' internal nodes from its initial conditions (doc/failures/ctle_input-cm-error-junctions.md), and clk_div8's decode and load flops are sized for their half-cycle paths (doc/failures/deser-wire2x-junctions.md).
-     - ``tests/test_netlist_check.py`` fails any device of a built leaf without nonzero junction areas. Every row at every corner is from runs with junction geometry: the CI run of d6a4d78 on 2026-12-21 (doc/rows.md) met every locked row at every corner with them. Bench dfe_settle prints the slicer's clock to SR output (``tcq_ps``) and the calibration run's margin after its third clock edge (``calibration_margin_ps``), and the lane prints ``ctle_in_cm_error_mv`` (covered, figures in doc/datasheet.md).
+     - ``tests/test_netlist_check.py`` fails any device of a built leaf without nonzero junction areas. Every row at every corner is from runs with junction geometry: the CI run of 32ff5f4 on 2026-12-21 (doc/rows.md) met every locked row outside the timing-margin scan, and every row of the project's own, at every corner with them. Bench dfe_settle prints the slicer's clock to SR output (``tcq_ps``) and the calibration run's margin after its third clock edge (``calibration_margin_ps``), and the lane prints ``ctle_in_cm_error_mv`` (covered, figures in doc/datasheet.md).
    * - V2
      - medium-high
      - The adapted margin sat on the 7-bit DAC's end code 63 at tt and ss_cold, so the data level, the tap's gradient and the vertical margins were clipped there.
      - margin_dac is 8-bit sign and magnitude (±127 codes), and so are rx_ctrl's margin register, the lane's pins m0 to m7 and the model (doc/margin_dac.md).
-     - Bench margin_dac over all 255 codes; the lane prints ``code_margin`` and ``margin_headroom_pct``, held by the row ``margin_headroom`` (at least 15 %) of the project's configuration. The step rows hold at every code and corner, and the headroom row is met on the model's adapted codes. The DAC's range (134 to 187 mV over the corners) is still below 1.2 times the data level at tt, ss_cold and ff_cold, and the model takes the margin step fitted at 16 codes as constant while the DAC compresses, so the model's headroom overstates the transistors' (open, ``margin_range`` on signoff/pending with three attempts).
+     - Bench margin_dac over all 255 codes; the lane prints ``code_margin`` and ``margin_headroom_pct``, held by the row ``margin_headroom`` (at least 15 %) of the project's configuration. In the CI run of 32ff5f4 on 2026-12-21 the step rows hold at every code and corner (step error at most 1.89 mV), and the headroom row is met on the model's adapted codes (29.1 to 55.1 %). The DAC's range (134 to 187 mV on the smaller side over the corners) is still below 1.2 times the data level at tt, ss_cold and ff_cold, and the model takes the margin step fitted at 16 codes as constant while the DAC compresses, so the model's headroom overstates the transistors' (open, ``margin_range`` on signoff/pending with three attempts).
    * - V3
      - medium
      - The model took the DFE tap as constant over the UI, while the half-rate direct-feedback tap arrives 30 to 50 ps after the other slicer's clock.
@@ -251,7 +251,7 @@ Review of the signed-off lane
      - medium
      - The flow bench never reads back the clock period or the Liberty files of each corner, and the layout fault only changes a constant that the bench echoes.
      - logic_flow reads the clock period back from the flow's final SDC (``period_ns``) and names the Liberty files that each corner read, and counts slew, capacitance, fanout and antenna violations and the final DRC report's route markers. fault_layout stops the detailed router after its first iteration, which leaves 956 route violations (doc/failures/flow-layout-fault.md).
-     - Row ``flow_period`` of the project's configuration holds period_ns at 1.28 ns (met, 1.2800, ``signoff sim signoff/rx_lane.toml logic_flow`` of 2026-12-21); fault_layout fails ``flow_route`` with a value (956 on a copy, 465 s of flow). ``tests/test_logic_flow.py`` covers the parsers. The fanout and antenna counts are against no limit, because neither the Liberty nor the SDC sets a max fanout and the tech LEF has no antenna rules (printed, no row).
+     - Row ``flow_period`` of the project's configuration holds period_ns at 1.28 ns (met, 1.2800, CI run of 32ff5f4 on 2026-12-21); fault_layout fails ``flow_route`` with a value (956 on a copy, 465 s of flow). ``tests/test_logic_flow.py`` covers the parsers. The fanout and antenna counts are against no limit, because neither the Liberty nor the SDC sets a max fanout and the tech LEF has no antenna rules (printed, no row).
    * - V9
      - medium
      - Honesty slips in files, reasons and pending rows, and the controller's bench runs on synthetic parameters.

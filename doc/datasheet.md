@@ -1,10 +1,10 @@
 # esker-scan receive lane: datasheet
 
-Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of d6a4d78 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`). Its spec check ended OPEN with 24 of 28 items passed. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires. Its faults check gave 2 of 4 items passed, 1491 s, and its last line was `SIGNOFF FAIL rx_lane (not signed off): 1 passed; failed: faults; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The two faults it did not catch, fault_circuit_model (characterisation stops under the slip, so eye_width gives no value) and fault_circuit (margin_dac runs past 15 minutes at ss_hot under the slip), were put on signoff/pending after that run, with their reasons; no CI run has been made since.
+Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of 32ff5f4 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`), in which every lane ran at a 2 ps step. Its spec check ended OPEN with 28 of 32 items passed, 1840 s. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires and the project's own rows (margin_headroom, err_check, slicer_clock_rise, ctle_input_cm and flow_period). The run was still checking its faults when this was written, so its last line is not given here.
 
 Every device carries junction geometry, from the kit's design rule manual (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4: fin pitch 27 nm, gate pitch 54 nm and gate width 20 nm, so 34 nm of source and drain between gates): asej = adej = nfin · 27 nm · 34 nm and psej = pdej = 2 (nfin · 27 nm + 34 nm), written once in the device symbols. The kit's model cards leave the junction section empty, so BSIM-CMG's default junction coefficients apply. The release run of 2026-12-20 (doc/release.md) was on the design before junction geometry and before the circuit changes of 2026-12-21 (the SR latch, clk_div8's load path, the 8-bit margin DAC and the lane's start), and none of its figures is quoted here as current.
 
-doc/rows.md, the table of every locked row at every corner that `make rows-table` generates from a whole run's values.csv, still holds the release run of 2026-12-20, before junction geometry and the changes of 2026-12-21, because the generator, `scripts/rows_table.py`, stops on the rows that the lock has gained since (pi_step, pi_monotonic and pi_inl, whose bench pi_phase is not in its list of sources) and on the project's own row margin_headroom, which the lock does not name.
+doc/rows.md holds every locked row and every row of the project's own at every corner, as signoff read them in that run. `make rows-table` generates it from the run's values.csv with `scripts/rows_table.py`.
 
 ## What it is
 
@@ -19,22 +19,22 @@ doc/rows.md, the table of every locked row at every corner that `make rows-table
 
 ## Training
 
-The controller rx_ctrl trains the lane on the statistical model at each corner: offset calibration, the margin scan over the 32 pole and mix codes, calibration again at the picked code, and a last adaptation of 2048 words. The model's parameters come from block simulations of the schematic at the same corner (`model/characterise.py`). The codes below were found by the lane bench of the CI run, in Icarus around the model (`benches/train.py`). The model bench of the same run found the same codes at the four corners.
+The controller rx_ctrl trains the lane on the statistical model at each corner: offset calibration, the margin scan over the 32 pole and mix codes, calibration again at the picked code, and a last adaptation of 2048 words. The model's parameters come from block simulations of the schematic at the same corner (`benches/characterise.py`). The codes below were found by the lane bench of the CI run, in Icarus around the model (`benches/train.py`). The model bench of the same run found the same codes at the four corners.
 
 | Corner | pole | mix | tap | trim I / Q / E | margin | margin headroom (%) | scan margin (LSB) | words to train_done | characterisation / training CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3 | 17 | 0 / 0 / 0 | 73 | 42.5 | 109 | 60909 | 186 / 26 |
-| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55067 | 178 / 23 |
-| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67045 | 193 / 29 |
-| ff_cold | 0 | 3 | 18 | 0 / 0 / 0 | 68 | 46.5 | 106 | 59359 | 207 / 24 |
-| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55163 | 138 / 19 |
-| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67130 | 147 / 23 |
+| tt | 0 | 3 | 17 | 0 / 0 / 0 | 73 | 42.5 | 109 | 60855 | 174 / 23 |
+| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55103 | 162 / 22 |
+| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67049 | 176 / 28 |
+| ff_cold | 0 | 3 | 18 | 0 / 0 / 0 | 67 | 47.2 | 106 | 59371 | 196 / 23 |
+| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55163 | 168 / 28 |
+| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67130 | 182 / 32 |
 
 The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level on the 8-bit code, ±127 at 1.13 mV a code on average at tt (margin_dac, below). The margin headroom is the share of the range left beyond the adapted code, 100 (1 − |margin| / 127). The margin adapted to codes 57 to 90 at the four corners, which leaves 29 to 55 % of the code range beyond it. The model takes the margin DAC as linear at its step near ±16 codes, while the DAC's steps shrink towards its end codes, so these codes stand for higher levels in the model than slicer E reaches at them (Margin DAC, below). The CPU times are from a run in which every bench shared eight cores.
 
 ![Training trace at tt](training_tt.png)
 
-The trace above is the tt training of that run (model and RTL, `make plots`, drawn by `benches/plot_training.py`). The tap and margin adapt and the margin is stepped up and down at each of the 32 codes in turn, then the picked code is adapted once more.
+The trace above is the tt training of the CI run (model and RTL, drawn by `benches/plot_training.py`, the command of `make plots` pointed at that run's lane folder). The tap and margin adapt and the margin is stepped up and down at each of the 32 codes in turn, then the picked code is adapted once more.
 
 ![Margin scan at tt](margin_scan_tt.png)
 
@@ -42,35 +42,35 @@ The margin scan of the same training (model and RTL): the vertical margin that m
 
 ## Lane at the four corners (schematic)
 
-Run: the lane bench (`benches/lane.py`) of the CI run, at the step that sign-off uses at each corner (1 ps at tt and ff_cold, 2 ps elsewhere, doc/lane_step.md). Each run is 224 UI: 8 UI of zero differential, then PRBS7 (800 mVppd, 20 ps edges) through the channel below, with a PRBS9 aggressor at the model's worst skew. The transient starts from the deck solved at 35 °C (doc/failures/lane-ss-cold-operating-point.md). Every node is held at that initial condition while ngspice solves the devices' internal nodes, and is let go at the first step. The lane no longer starts with `uic`, which left those internal nodes at 0 V and the CTLE input's common mode about 14 mV low (doc/failures/ctle_input-cm-error-junctions.md). The lane runs on the codes above and is clocked so that the slicer clocks cross at the model's eye centre. 160 bits are compared at each corner (ten 16-bit words, more than one PRBS7 period). A run this short proves no low error rate, and ngspice's devices carry no noise in a transient.
+Run: the lane bench (`benches/lane.py`) of the CI run, at a 2 ps maximum step at every corner and wire load, which `make lane-step` showed against 1 ps on 2026-12-21 (doc/lane_step.md). Each run is 224 UI: 8 UI of zero differential, then PRBS7 (800 mVppd, 20 ps edges) through the channel below, with a PRBS9 aggressor at the model's worst skew. The transient starts from the deck solved at 35 °C (doc/failures/lane-ss-cold-operating-point.md). Every node is held at that initial condition while ngspice solves the devices' internal nodes, and is let go at the first step. The lane no longer starts with `uic`, which left those internal nodes at 0 V and the CTLE input's common mode about 14 mV low (doc/failures/ctle_input-cm-error-junctions.md). The lane runs on the codes above and is clocked so that the slicer clocks cross at the model's eye centre. 160 bits are compared at each corner (ten 16-bit words, more than one PRBS7 period). A run this short proves no low error rate, and ngspice's devices carry no noise in a transient.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | bit errors / bits compared | 0 errors, ≥ 127 bits | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 |
-| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 188.0 | 143.6 | 209.5 | 183.1 |
-| eye height I / Q (mV) | | 198.9 / 188.0 | 159.0 / 143.6 | 217.7 / 209.5 | 183.7 / 183.1 |
-| worst opening from the crossing to 10 ps after it (mV) | | 154.1 | 113.3 | 169.0 | 146.1 |
-| model eye height on the same bits and crossings (mV) | | 204.6 | 155.6 | 234.3 | 194.9 |
-| model error against the transistors | ≤ 20 % | 8.9 % | 8.4 % | 11.8 % | 6.5 % |
-| model waveform alignment (ps) | within 2 ps | 0.01 | 0.02 | 0.01 | 0.25 |
-| err[7:0] errors / samples compared above and below slicer E's threshold | errors 0 (row err_check, the project's own) | 0 / 35 + 40 | 0 / 26 + 41 | 0 / 37 + 40 | 0 / 33 + 40 |
-| slicer E threshold at its trained codes (mV) | | 103.7 | 91.1 | 108.4 | 98.2 |
-| margin headroom (%) | ≥ 15 (project's own row) | 42.5 | 55.1 | 29.1 | 46.5 |
-| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at every corner (row slicer_clock_rise, the project's own) | 10.0 | 13.7 | 11.2 | 8.2 |
+| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 186.9 | 143.6 | 209.5 | 183.7 |
+| eye height I / Q (mV) | | 197.5 / 186.9 | 159.0 / 143.6 | 217.7 / 209.5 | 184.1 / 183.7 |
+| worst opening from the crossing to 10 ps after it (mV) | | 153.4 | 113.3 | 169.0 | 145.5 |
+| model eye height on the same bits and crossings (mV) | | 204.4 | 155.6 | 234.3 | 195.0 |
+| model error against the transistors | ≤ 20 % | 9.4 % | 8.4 % | 11.8 % | 6.1 % |
+| model waveform alignment (ps) | within 2 ps | 0.005 | 0.02 | 0.01 | 0.24 |
+| err[7:0] errors / samples compared above and below slicer E's threshold | errors 0 (row err_check, the project's own) | 0 / 33 + 40 | 0 / 26 + 41 | 0 / 37 + 40 | 0 / 34 + 40 |
+| slicer E threshold at its trained codes (mV) | | 103.7 | 91.1 | 108.4 | 97.1 |
+| margin headroom (%) | ≥ 15 (row margin_headroom, the project's own) | 42.5 | 55.1 | 29.1 | 47.2 |
+| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at every corner (row slicer_clock_rise, the project's own) | 10.1 | 13.7 | 11.2 | 8.4 |
 | clock path delay, ckp to ck_i (ps) | | 26.1 | 33.0 | 30.8 | 21.6 |
 | energy, vdd and iref over whole words (pJ/bit) | ≤ 1.0 at tt | 0.201 | 0.172 | 0.174 | 0.227 |
 | CTLE input common-mode error at the first compared bit (mV) | within ±10 (row ctle_input_cm, the project's own) | −2.5 | −2.8 | −2.4 | −2.3 |
 | CTLE input baseline, R3 (mV) | under 1 (design review R3; printed, no row) | 0.72 | 0.71 | 0.68 | 0.75 |
 | CTLE input offset fitted without the pattern's ISI (mV) | | 0.42 | 0.38 | 0.36 | 0.48 |
-| largest differential input of a CML pair (mV) | | 126.3 | 126.6 | 126.3 | 117.2 |
+| largest differential input of a CML pair (mV) | | 126.4 | 126.6 | 126.3 | 117.4 |
 | aggressor skew, the model's worst (ps) | | 0 | 0 | 0 | 0 |
-| lane CPU s (ngspice) | | 1058 | 660 | 742 | 1092 |
+| lane CPU s (ngspice) | | 692 | 609 | 711 | 736 |
 
 The model eye height in this table is noise-free, read on the lane's own bits at the transistor lane's clock crossings, so that it compares with the transistors'. The model's waveform carries the DFE tap in time (doc/model.md), and it samples where the tap has settled. Samples within 10 mV of slicer E's threshold are not compared. Slicer E sits at the threshold of the adapted margin code, which is below the model's data level (Margin DAC, below), so about a third to a half of the compared samples lie above it. err[7:0] matched slicer E's expected decisions at every corner and at ss_hot and ss_cold with doubled wires (err_errors 0). The CTLE input's baseline is the coupling network's wander on the pattern's running disparity. Its bias resistors are 800 kΩ, so the coupling corner sits at 0.7 to 1.1 MHz (doc/failures/ctle_input-baseline-wander.md).
 
 ![tt eye at the DFE summer outputs](eye_tt.png)
 
-The eyes above and below are the tt and ss_hot runs of that table, folded on the slicer clocks by `benches/plot_eye.py` (`make plots`). The dashed line is the sampling instant, and the notch just after it is the slicers' kickback.
+The eyes above and below are the tt and ss_hot runs of that table, folded on the slicer clocks by `benches/plot_eye.py` (the command of `make plots`). The dashed line is the sampling instant, and the notch just after it is the slicers' kickback.
 
 ![ss_hot eye at the DFE summer outputs](eye_ss_hot.png)
 
@@ -114,7 +114,7 @@ Each high-pass unit of the summer carries 1.5 times a buffer unit's current, so 
 
 ## DFE loop (dfe_settle, schematic)
 
-Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) holds the whole dfe level with the slicers clocked through clk_buf and each tap driven by the other phase's SR latch. One slicer decides on 10 mV after about 150 mV of the opposite sign. The figure runs from its clock's 50 % crossing to the last entry of the other summer's output into ±10 % of the tap step, the worst of I to Q, Q to I and both polarities, at tap code 18. The lane trained codes 13 to 18 over the corners and wire loads in the CI run of d6a4d78 (18 at ff_cold, 17 at tt, 15 at ss_cold, 13 and 14 at ss_hot), so 18 is the largest trained there. The SR latch behind each slicer is driven from both StrongARM outputs at once, so both of its outputs move one gate after the StrongARM decides. With junction geometry the cross-coupled NAND latch it replaced took 45.2 ps from clock to SR output at ss_hot, over the 40 ps budget (doc/failures/sa_slicer-sr-latch-junctions.md). Doubled wires are in brackets.
+Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) holds the whole dfe level with the slicers clocked through clk_buf and each tap driven by the other phase's SR latch. One slicer decides on 10 mV after about 150 mV of the opposite sign. The figure runs from its clock's 50 % crossing to the last entry of the other summer's output into ±10 % of the tap step, the worst of I to Q, Q to I and both polarities, at tap code 18. The lane trained codes 13 to 18 over the corners and wire loads in the CI run (18 at ff_cold, 17 at tt, 15 at ss_cold, 13 and 14 at ss_hot), so 18 is the largest trained there. The SR latch behind each slicer is driven from both StrongARM outputs at once, so both of its outputs move one gate after the StrongARM decides. With junction geometry the cross-coupled NAND latch it replaced took 45.2 ps from clock to SR output at ss_hot, over the 40 ps budget (doc/failures/sa_slicer-sr-latch-junctions.md). Doubled wires are in brackets.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -152,14 +152,14 @@ Bench margin_dac (`benches/margin_dac.py`) finds slicer E's threshold at all 255
 | largest departure from the mean step (mV) | ≤ 2 | 0.98 | 1.89 | 0.81 | 1.43 |
 | mean step (mV/LSB) | | 1.13 | 1.61 | 1.07 | 1.06 |
 | smallest step (mV) | | 0.59 | 0.63 | 0.63 | −0.37 |
-| adapted margin code in the lane (training on the model) | | 73 | 57 | 90 | 68 |
-| slicer E's threshold at that code in the lane (mV) | | 103.7 | 91.1 | 108.4 | 98.2 |
+| adapted margin code in the lane (training on the model) | | 73 | 57 | 90 | 67 |
+| slicer E's threshold at that code in the lane (mV) | | 103.7 | 91.1 | 108.4 | 97.1 |
 | model's margin step at ±16 codes (mV/LSB) | | 1.87 | 1.90 | 1.64 | 1.94 |
-| model's data level, code times that step (mV) | | 136 | 109 | 148 | 132 |
+| model's data level, code times that step (mV) | | 136 | 109 | 148 | 130 |
 
-Every step row holds at the four corners. The narrowest margin is the step error at ss_hot, 1.89 mV from −118 to −117 against the row's 2 mV, where the slicer expands near the end codes. At tt and ff_cold the largest step is the first, 0 to 1. One step at ff_cold runs backwards (−0.37 mV from −108 to −107), where the search fell back to its decision search (doc/margin_dac.md). The unit is set by ss_hot, where slicer E's threshold moves most per microamp and grows fastest at large thresholds. A larger unit, which would widen the range at the other corners, broke the step rows there (doc/failures/margin_dac-switch-headroom.md), and the unit's reference hardly falls with temperature (doc/failures/margin_dac-reference-temperature.md).
+Every step row holds at the four corners. The narrowest margin is the step error at ss_hot, 1.89 mV from −118 to −117 against the row's 2 mV, where the slicer expands near the end codes. At tt and ff_cold the largest step is the first, 0 to 1. One step at ff_cold runs backwards (−0.37 mV from −108 to −107), and it sets the step error there (doc/margin_dac.md). The unit is set by ss_hot, where slicer E's threshold moves most per microamp and grows fastest at large thresholds. A larger unit, which would widen the range at the other corners, broke the step rows there (doc/failures/margin_dac-switch-headroom.md), and the unit's reference hardly falls with temperature (doc/failures/margin_dac-reference-temperature.md).
 
-The range falls short of the data level that the LMS loop parks slicer E on. The model takes the DAC as linear at its step near ±16 codes (the last row but one, from characterisation in the lane bench), while the DAC's steps shrink towards the end codes, so the model's data level is the adapted code times that step (the last row). Against 1.2 times that level the range is short at tt, ss_cold and ff_cold (142.5, 133.9 and 135.0 mV on the smaller side, against 163, 178 and 158 mV). In the transistor lane slicer E sits at the threshold of the adapted code (the row above the step), which is lower than the model's data level, and the lane's err comparison is made against that threshold. The project's own row margin_headroom, at least 15 % of the code range left beyond the adapted code, is met (29 to 55 % in this run), but the adapted code is the model's, so it overstates the transistors' headroom. The shortfall stands on signoff/pending as the project's own item margin_range, with three attempts on the unit. A unit current that falls about a third more than the NMOS strength from ss_cold to ss_hot is still open.
+The range falls short of the data level that the LMS loop parks slicer E on. The model takes the DAC as linear at its step near ±16 codes (the last row but one, from characterisation in the lane bench), while the DAC's steps shrink towards the end codes, so the model's data level is the adapted code times that step (the last row). Against 1.2 times that level the range is short at tt, ss_cold and ff_cold (142.5, 133.9 and 135.0 mV on the smaller side, against 163, 177 and 156 mV). In the transistor lane slicer E sits at the threshold of the adapted code (the row above the step), which is lower than the model's data level, and the lane's err comparison is made against that threshold. The project's own row margin_headroom, at least 15 % of the code range left beyond the adapted code, is met (29 to 55 % in this run), but the adapted code is the model's, so it overstates the transistors' headroom. The shortfall stands on signoff/pending as the project's own item margin_range, with three attempts on the unit. A unit current that falls about a third more than the NMOS strength from ss_cold to ss_hot is still open.
 
 ## Crossed corners (schematic, outside sign-off)
 
@@ -175,11 +175,11 @@ The statistical eye is taken at the trained codes, with the DFE tap's own wavefo
 | eye height at the centre at 1e-12 (mV) | | 151.9 | 111.5 | 178.6 | 138.9 | 106.9 | 177.1 |
 | noise at the summer output (mV rms) | | 2.88 | 2.71 | 2.99 | 2.79 | 2.70 | 2.97 |
 | noise referred to the pads at pole 0 mix 4 (mV rms) | | 4.50 | 6.35 | 4.36 | 3.84 | 6.44 | 4.41 |
-| codes (pole, mix, tap, margin) | | 0, 3, 17, 73 | 0, 3, 13, 57 | 1, 4, 15, 90 | 0, 3, 18, 68 | 0, 3, 14, 57 | 1, 4, 15, 90 |
+| codes (pole, mix, tap, margin) | | 0, 3, 17, 73 | 0, 3, 13, 57 | 1, 4, 15, 90 | 0, 3, 18, 67 | 0, 3, 14, 57 | 1, 4, 15, 90 |
 
 ![Bathtub at tt](bathtub_tt.png)
 
-The bathtub is the tt model at the trained codes of the lane bench in that run (`make plots`, `python -m model.stateye`).
+The bathtub is the tt model at the trained codes of the lane bench in the CI run (`python -m model.stateye` on that run's parameters, as `make plots` calls it).
 
 The model's front end is the `.ac` response from the pads to the DFE summer output at every code, scaled by its large-signal gain: the pulse responses of three codes through the channel at 800 mVppd fit a gain of 1 − a p² against the code's small-signal pulse peak p. The transistors still compress at 800 mVppd by more than the 5 % that the check of R1 allows (800/400 mVppd pulse ratio 1.81 to 1.96 over the corners in the table below). Four attempts on the summer did not close it without losing pulse peak or the output common-mode band, so it stays open on signoff/pending as out of reach (doc/failures/dfe_summer-large-signal-compression.md).
 
@@ -195,7 +195,7 @@ The model's front end is the `.ac` response from the pads to the DFE summer outp
 | tap waveform at one UI (share of the settled step) | 1.008 | 1.003 | 1.007 | 1.006 |
 | trim step I / E (mV/LSB) | 2.74 / 2.62 | 2.68 / 2.68 | 2.37 / 2.32 | 2.93 / 2.71 |
 | margin step at ±16 codes (mV/LSB) | 1.87 | 1.90 | 1.64 | 1.94 |
-| characterisation / training / whole bench CPU s | 180 / 24 / 208 | 172 / 23 / 200 | 179 / 24 / 209 | 178 / 24 / 206 |
+| characterisation / training / whole bench CPU s | 199 / 28 / 232 | 190 / 27 / 223 | 193 / 30 / 230 | 211 / 28 / 245 |
 
 `bitsim`, the word-by-word model that the controller trains on, ran at 381,000 to 437,000 bits/s in four runs of `make bitsim-benchmark` on 2026-12-20 (20,000 words each, on a loaded machine). That was before it took the tap's waveform in time, and it was not run again.
 
@@ -231,20 +231,24 @@ rx_ctrl (doc/controller.md) registers the lane's word and err bits before any lo
 | Figure | Limit | Value | Source |
 |---|---|---|---|
 | controller bench: failing cases / cases | 0 / ≥ 6 | 0 / 13 | RTL in Icarus around the model |
-| unknown outputs after reset | 0 | 0 in 512 cycles | RTL in Icarus |
-| setup slack, slow corner (SS, 0.63 V, 100 °C), 5 % derate | ≥ 0 | 0.032 ns | routed layout |
-| hold slack, slow corner | ≥ 0 | 0.029 ns | routed layout |
+| unknown outputs after reset | 0 | 0 in 51,137 cycles (512 of random inputs, then one whole training of 50,368 words) | RTL in Icarus |
+| word clock period read back from the final SDC | 1.28 ns (row flow_period, the project's own) | 1.2800 ns | routed layout |
+| setup slack, slow corner (SS, 0.63 V, 100 °C), 5 % derate | ≥ 0 | 0.034 ns | routed layout |
+| hold slack, slow corner | ≥ 0 | 0.036 ns | routed layout |
 | setup slack, fast corner (FF, 0.77 V, 25 °C), 5 % derate | ≥ 0 | 0.281 ns | routed layout |
 | hold slack, fast corner | ≥ 0 | 0.018 ns | routed layout |
-| violations after detailed routing | 0 | 0 | routed layout |
+| violations after detailed routing (final DRC report's markers) | 0 | 0 | routed layout |
+| max slew / max capacitance violations | | 0 / 0 | routed layout |
+| max fanout / antenna violations (neither the Liberty nor the SDC sets a max fanout, and the tech LEF has no antenna rules) | | 0 / 0 | routed layout |
+| Liberty files read, slow / fast corner | | 5 / 5 (the kit's RVT NLDM SS and FF files) | routed layout |
 | derate applied, early and late | ≥ 5 % | 5 % | routed layout |
-| core area / cell area | | 972 µm² / 476 µm² | routed layout |
-| cells without fill / flops | | 4048 / 369 | routed layout |
+| core area / cell area | | 967 µm² / 473 µm² | routed layout |
+| cells without fill / flops | | 4021 / 372 | routed layout |
 | word clock | | 781.25 MHz (1280 ps) | |
 
 ![Routed controller](controller_layout.png)
 
-The picture is the routed controller of that run (6_final.gds), drawn with the platform's layer properties by `benches/plot_layout.py` (the target `make layout-plot`, pointed at the run's GDS). Setup at the slow corner closes with 32 ps (doc/flow.md has the paths).
+The picture is the routed controller of the earlier CI run of d6a4d78 on 2026-12-21 (6_final.gds), before the controller changes of V5 to V7 in doc/design_review.rst, drawn with the platform's layer properties by `benches/plot_layout.py` (the target `make layout-plot`, pointed at that run's GDS). It was not drawn again from the run above. Setup at the slow corner closes with 34 ps in the run above (doc/flow.md has the paths).
 
 ## Long transistor run (schematic, outside CI)
 
@@ -252,7 +256,7 @@ The picture is the routed controller of that run (6_final.gds), drawn with the p
 
 ## Faults
 
-Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows, and in the CI run named above the faults check gave 2 of 4 items passed, 1491 s.
+Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows. The run was still checking its faults when this was written, so its last line is not given here.
 
 | Fault | Slip | Row it fails |
 |---|---|---|
@@ -263,6 +267,6 @@ Each fault is a patch that signoff applies to a copy of the project, which must 
 
 ## Open items and what is not characterised
 
-signoff/pending lists what is open. The four locked rows of the timing-margin scan are not built yet: pi_step, pi_monotonic and pi_inl need slicer E's phase interpolator and its bench pi_phase, and timing_agreement needs the controller's timing scan, the model's timing bathtub and the lane's horizontal opening, so a run has no figure for them. Two of the project's own items, which signoff does not judge, stay open with their attempts: the margin DAC's range against the data level (margin_range, above) and the 800/400 mVppd pulse ratio of characterisation (large_signal_ratio). err[7:0] now matches slicer E's expected decisions at every corner and wire load (Lane, above), so err_check is no longer open.
+signoff/pending lists what is open, and it holds six items. The four locked rows of the timing-margin scan are not built yet: pi_step, pi_monotonic and pi_inl need slicer E's phase interpolator and its bench pi_phase, and timing_agreement needs the controller's timing scan, the model's timing bathtub and the lane's horizontal opening, so a run has no figure for them. Two of the project's own items, which signoff does not judge, stay open with their attempts: the 800/400 mVppd pulse ratio of characterisation (large_signal_ratio) and the margin DAC's range against the data level (margin_range, above). Every fault is off the list, so each must be caught in a whole run.
 
 The lane has not been run at the crossed corners (the blocks' benches were, before junction geometry), nor with mismatch (slicer_mc covers the slicers' offsets).
