@@ -248,7 +248,7 @@ rx_ctrl (doc/controller.md) registers the lane's word and err bits before any lo
 
 ![Routed controller](controller_layout.png)
 
-The picture is the routed controller of the earlier CI run of d6a4d78 on 2026-12-21 (6_final.gds), before the controller changes of V5 to V7 in doc/design_review.rst, drawn with the platform's layer properties by `benches/plot_layout.py` (the target `make layout-plot`, pointed at that run's GDS). It was not drawn again from the run above. Setup at the slow corner closes with 34 ps in the run above (doc/flow.md has the paths).
+The picture is the routed controller of the CI run of 32ff5f4 (6_final.gds), drawn with the platform's layer properties by `benches/plot_layout.py` (the target `make layout-plot`, pointed at that run's GDS). Setup at the slow corner closes with 34 ps in the run above (doc/flow.md has the paths).
 
 ## Long transistor run (schematic, outside CI)
 
