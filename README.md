@@ -16,7 +16,7 @@ It is a pre-layout design on the kit's predictive models: leaves are xschem sche
 
 ## Results
 
-The figures below are from the CI run of 32ff5f4 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`, the same checks that `make test` runs). Its spec check ended OPEN with 28 of 32 items passed, 1840 s. The four that failed are the rows of the timing-margin scan (pi_step, pi_monotonic, pi_inl and timing_agreement), which is not built yet and stands on signoff/pending. Every other locked row was met, and so were the project's own rows. The run was still checking its faults when this was written, so its last line is not given here. Every device carries junction geometry, and every lane runs at a 2 ps step, shown against 1 ps at every corner and wire load (doc/lane_step.md). The lane bench characterises, trains and runs each corner: 224 UI a corner, 160 bits compared at each. doc/datasheet.md has every corner, the doubled wire load, the model's assumptions, the block benches, the controller and the crossed corners, and doc/rows.md every locked row and every row of the project's own at every corner, from the same run.
+The figures below are from the CI run of 32ff5f4 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`, the same checks that `make test` runs). Its spec check ended OPEN with 28 of 32 items passed, 1840 s. The four that failed are the rows of the timing-margin scan (pi_step, pi_monotonic, pi_inl and timing_agreement), which is not built yet and stands on signoff/pending. Every other locked row was met, and so were the project's own rows. Its faults check caught all four faults (4 of 4 items passed, 1320 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0, 3380 s of wall time for the whole of `.ci/run`). Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet. Every device carries junction geometry, and every lane runs at a 2 ps step, shown against 1 ps at every corner and wire load (doc/lane_step.md). The lane bench characterises, trains and runs each corner: 224 UI a corner, 160 bits compared at each. doc/datasheet.md has every corner, the doubled wire load, the model's assumptions, the block benches, the controller and the crossed corners, and doc/rows.md every locked row and every row of the project's own at every corner, from the same run.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|

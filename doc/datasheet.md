@@ -1,6 +1,6 @@
 # esker-scan receive lane: datasheet
 
-Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of 32ff5f4 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`), in which every lane ran at a 2 ps step. Its spec check ended OPEN with 28 of 32 items passed, 1840 s. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires and the project's own rows (margin_headroom, err_check, slicer_clock_rise, ctle_input_cm and flow_period). The run was still checking its faults when this was written, so its last line is not given here.
+Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of 32ff5f4 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`), in which every lane ran at a 2 ps step. Its spec check ended OPEN with 28 of 32 items passed, 1840 s. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires and the project's own rows (margin_headroom, err_check, slicer_clock_rise, ctle_input_cm and flow_period). Its faults check caught all four faults (4 of 4 items passed, 1320 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0, 3380 s of wall time for the whole of `.ci/run`). Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet.
 
 Every device carries junction geometry, from the kit's design rule manual (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4: fin pitch 27 nm, gate pitch 54 nm and gate width 20 nm, so 34 nm of source and drain between gates): asej = adej = nfin · 27 nm · 34 nm and psej = pdej = 2 (nfin · 27 nm + 34 nm), written once in the device symbols. The kit's model cards leave the junction section empty, so BSIM-CMG's default junction coefficients apply. The release run of 2026-12-20 (doc/release.md) was on the design before junction geometry and before the circuit changes of 2026-12-21 (the SR latch, clk_div8's load path, the 8-bit margin DAC and the lane's start), and none of its figures is quoted here as current.
 
@@ -256,7 +256,7 @@ The picture is the routed controller of the CI run of 32ff5f4 (6_final.gds), dra
 
 ## Faults
 
-Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows. The run was still checking its faults when this was written, so its last line is not given here.
+Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows. In the CI run named above the faults check caught all four (4 of 4 items passed, 1320 s). fault_logic failed 2 of logic_bench's cases. fault_circuit_model gave an eye width of 0 UI at tt, ss_hot and ff_cold and 0.422 UI at ss_cold, where the weakened summer keeps the most gain, so the row fails at three corners. fault_circuit gave a step error of 11.5 to 15.3 mV at every corner. fault_layout left 749 route violations.
 
 | Fault | Slip | Row it fails |
 |---|---|---|
