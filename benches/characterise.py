@@ -14,6 +14,7 @@ import time as clock
 
 import numpy
 
+from benches import corner_inputs as corner_source
 from benches import lane
 from model import params as model_params
 from model import pulse as model_pulse
@@ -99,24 +100,17 @@ def header_figures(text):
 def corner_setup(name, work_dir=None):
     """Header, leaves and run folder: signoff's when it runs us, else the project's build."""
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
-    if not signoff:
-        if not name:
-            raise CharacteriseError("no corner: give --corner outside signoff")
-        if not (ROOT / "build" / "corners" / f"{name}.spice").exists():
-            raise CharacteriseError(f"no corner header build/corners/{name}.spice (make corners)")
     if work_dir:
         run_dir = pathlib.Path(work_dir)
     elif signoff:
         run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "characterise"
     else:
-        run_dir = ROOT / "build" / "runs" / f"characterise-{name}"
-    run_dir.mkdir(parents=True, exist_ok=True)
-    arguments = argparse.Namespace(corner=name, run_dir=str(run_dir), leaves=[], keep=[])
-    corner, header, cells, vdd, _ = lane.corner_inputs(arguments)
-    for path in (header, cells):
-        if not pathlib.Path(path).exists():
-            raise CharacteriseError(f"missing input {path}")
-    figures = header_figures(pathlib.Path(header).read_text())
+        run_dir = None
+    try:
+        found = corner_source.read(name, run_dir, "characterise")
+    except corner_source.CornerError as error:
+        raise CharacteriseError(str(error)) from None
+    figures = header_figures(found.header.read_text())
 
     def scale(key):
         variable = os.environ.get(f"SIGNOFF_{key.upper()}")
@@ -131,8 +125,8 @@ def corner_setup(name, work_dir=None):
     if not process:
         raise CharacteriseError("the corner header names no process model")
     # decks run inside the run folder, so every path they include must be absolute
-    return Corner(name=corner, process=process, header=pathlib.Path(header).resolve(),
-                  cells=pathlib.Path(cells).resolve(), run_dir=run_dir.resolve(), vdd=float(vdd),
+    return Corner(name=found.name, process=process, header=found.header.resolve(),
+                  cells=found.cells.resolve(), run_dir=found.run_dir, vdd=found.vdd,
                   temp_c=figures["temp"], res_scale=scale("res_scale"), cap_scale=scale("cap_scale"),
                   wire_scale=scale("wire_scale"))
 

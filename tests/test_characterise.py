@@ -665,3 +665,25 @@ def test_every_dfe_instance_matches_the_level_ports(tmp_path):
     assert instance_nodes(ch.front_end_lines(corner, "dfe", "ac"), "xdfe") == [ports]
     assert instance_nodes(ch.clock_deck(corner, tmp_path / "dfe_bare.sp")[0].splitlines(), "xdfe") == [ports]
     assert instance_nodes(ch.tap_wave_deck(corner)[0].splitlines(), "xdfe") == [ports]
+
+
+def test_corner_setup_reads_signoff_inputs_and_fails_on_a_missing_corner(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text(".temp 100\n.param vdd=0.665 res_scale=1.1 cap_scale=1.1 wire_scale=1\n"
+                      ".include /nokit/7nm_SS.pm\n")
+    cells.write_text("* cells\n")
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": cells, "SIGNOFF_CORNER": "ss_hot",
+                        "SIGNOFF_VDD": "0.665", "SIGNOFF_DIR": tmp_path / "run", "PDK_ROOT": "/nokit"}.items():
+        monkeypatch.setenv(name, str(value))
+    for name in ("SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE", "SIGNOFF_WIRE_SCALE", "SIGNOFF_PROCESS"):
+        monkeypatch.delenv(name, raising=False)
+    corner = ch.corner_setup(None)
+    assert (corner.name, corner.process, corner.vdd, corner.temp_c) == ("ss_hot", "ss", 0.665, 100.0)
+    assert corner.res_scale == 1.1 and corner.run_dir == (tmp_path / "run" / "characterise").resolve()
+    cells.unlink()
+    with pytest.raises(ch.CharacteriseError, match="missing input"):
+        ch.corner_setup(None)
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(ch.CharacteriseError, match="no corner header"):
+        ch.corner_setup("nokit_corner", tmp_path / "work")
