@@ -140,7 +140,7 @@ The directed tests run the RTL in Icarus with pytest. `tests/test_rtl_prbs.py`, 
 
 ## Bench cases
 
-logic_bench (`.venv/bin/python -m benches.logic_bench`) runs rx_ctrl in Icarus under cocotb and closes its loops through the lane model, `model.bitsim.LaneSim`, with one word of latency. By default the model runs on tests/cases/params_tt.json, the parameters of a characterisation of the schematic leaves at tt. `make params-tt` regenerates that file (model.characterise at tt on two ngspice processes, 121.6 CPU s and 76 s of wall time in the run of 2026-12-21 that made the committed file), and its first key says so. The bench prints the file it used and that key, and it fails if the file is missing. `--params` takes another parameter file. The synthetic stand-in `model.params.example()` is used only by `make train`, the training demo.
+logic_bench (`.venv/bin/python -m benches.logic_bench`) runs rx_ctrl in Icarus under cocotb and closes its loops through the lane model, `model.bitsim.LaneSim`, with one word of latency. By default the model runs on tests/cases/params_tt.json, the parameters of a characterisation of the schematic leaves at tt. `make params-tt` regenerates that file (benches.characterise at tt on two ngspice processes, 121.6 CPU s and 76 s of wall time in the run of 2026-12-21 that made the committed file), and its first key says so. The bench prints the file it used and that key, and it fails if the file is missing. `--params` takes another parameter file. The synthetic stand-in `model.params.example()` is used only by `make train`, the training demo.
 
 | Case | Lane | Pass when |
 |---|---|---|

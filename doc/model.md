@@ -6,10 +6,11 @@ The lane model is a Python package (`model/`) on numpy, scipy and scikit-rf. It 
 |---|---|
 | `channel` | the four-conductor RLGC line and connector (victim and aggressor pairs), as a scikit-rf network and as the SPICE channel |
 | `params` | the parameters file (JSON, schema 2): reading, writing and checking it |
-| `characterise` | the block decks at one corner, and the parameters fitted to them |
 | `pulse` | pulse responses at the DFE summer output, and the summer waveform of a bit pattern |
 | `stateye` | the statistical eye, its width, height and centre, at the aggressor's worst skew |
 | `bitsim` | the lane decided word by word, for training and long runs |
+
+The block decks at one corner, and the fit of the parameters to them, are a bench, `benches/characterise.py` (`python -m benches.characterise --corner NAME`), because they run ngspice. Nothing under `model/` imports `benches/`.
 
 ## Parameters
 
