@@ -122,7 +122,7 @@ while j < 2
   alterparam xh1 = $&hold_j
   alterparam xd1 = 5m
   reset
-  tran 1p $&calibration_stop 0 1p uic
+  tran 2p $&calibration_stop 0 2p uic
   let half = vecmax(v(vdd))/2
   let tp = -1
   let tc = -1
@@ -180,7 +180,7 @@ while sample_error > 1m
     let k = k + 1
   end
   reset
-  tran 1p 3480p 0 1p uic
+  tran 2p 3480p 0 2p uic
   let runs = runs + 1
 
   let half = vecmax(v(vdd))/2

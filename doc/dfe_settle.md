@@ -21,7 +21,7 @@ The summers' common input (ctlep, ctlen) comes from an ideal level source behind
 | 5 | I | 1 | Q | 31 |
 | 6 | Q | 0 | I | 31 |
 
-The cases are 560 ps apart in one transient of 3.48 ns with a 1 ps maximum step, the first decision at about 442 ps. Code 18, the largest tap that the lane trains, is the row's code. Full scale (31) is printed beside it at the cost of two more cases. The code steps from 18 to 31 at 2.38 ns, 300 ps before the fifth decision.
+The cases are 560 ps apart in one transient of 3.48 ns with a 2 ps maximum step, the first decision at about 442 ps. Code 18, the largest tap that the lane trains, is the row's code. Full scale (31) is printed beside it at the cost of two more cases. The code steps from 18 to 31 at 2.38 ns, 300 ps before the fifth decision.
 
 The levels that give 10 mV depend on the corner's summer gain, so the deck finds them itself. A short run of the first case (690 ps) at each code measures the deciding sample, and 160 ps later a second sample with 5 mV more at the summer input, which gives the gain near 10 mV. That second sample is on the third ck_i edge of the run, and `calibration_margin_ps` is the time left after it, the smaller of the two codes (doc/failures/dfe_settle-calibration-window.md). Both levels are corrected from it, and the other cases take the same levels, mirrored for a decision of 0. The whole transient is repeated with corrected levels until every deciding sample is within 1 mV of 10 mV, three times at most. One run was enough at every corner below.
 
@@ -53,7 +53,7 @@ The dfe level has no DC operating point at ss_cold: gmin stepping, source steppi
 
 ## Results
 
-Every device carries its junction geometry, and the SR latch is the direct-drive one of doc/failures/sa_slicer-sr-latch-junctions.md. The runs are `signoff sim signoff/rx_lane.toml dfe_settle --corner CORNER --at wire_scale=W` on 2026-12-21, schematic, one at a time beside other work, with W = 1 and 2.
+Every device carries its junction geometry, and the SR latch is the direct-drive one of doc/failures/sa_slicer-sr-latch-junctions.md. The runs are `signoff sim signoff/rx_lane.toml dfe_settle --corner CORNER --at wire_scale=W` on 2026-12-21, schematic, one at a time beside other work, with W = 1 and 2. They were made at a 1 ps maximum step, before the deck went to 2 ps (Maximum step, below).
 
 | Corner | settle_ps | I to Q, 1 / 0 (ps) | Q to I, 1 / 0 (ps) | tap step (mV) | clock to SR output (ps) | ck_rise_ps | full scale (ps) | full-scale step (mV) | calibration margin (ps) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -78,6 +78,23 @@ Before the latch changed, the same deck with junctions and the NAND latch gave t
 | ff_cold | 31.7 | 25.2 | 32.7 | 26.2 |
 
 With its old 610 ps calibration run the deck stopped at ss_hot before printing a figure (doc/failures/dfe_settle-calibration-window.md), so every case but tt with single wires ran with the 690 ps run, which changes no figure of the cases.
+
+## Maximum step
+
+The deck runs every transient at a 2 ps maximum step. ngspice takes that step almost everywhere in the deck, so the time points and the CPU time scale with it. At 1 ps the two calibration runs took 768 time points each and the measured run 3821, so the calibration is 29 % of the work. At 2 ps the same runs take 420 and 2053 points, 0.54 of the total. No run is repeated (every case needed one measured run), and the measured run ends 11 ps after the last time it reads. The calibration runs keep 76 to 90 ps after their third clock edge on purpose (doc/failures/dfe_settle-calibration-window.md), so there is no length to cut.
+
+Against 1 ps, every figure moved by 0.31 ps at most at all eight cases (settle_ps and ck_rise_ps at ff_cold), tcq_ps by 0.16 ps and the deciding samples by 0.06 mV. The 1 ps runs are `make -j2 dfe_settle_bench` with the deck at 1 ps, and the 2 ps runs are `scripts/run_deck.sh benches/blocks/dfe_settle.sp CORNER` (two at a time) with an `rusage trantime tranpoints` line after each transient to count the points, both on 2026-12-21, schematic. CPU is the user time of ngspice on a machine shared with other runs, which moves it by about 20 % from run to run.
+
+| Case | settle_ps, 1 / 2 ps | settle_full_scale_ps, 1 / 2 ps | tcq_ps, 1 / 2 ps | ck_rise_ps, 1 / 2 ps | CPU s, 1 / 2 ps |
+|---|---|---|---|---|---|
+| tt | 31.49 / 31.46 | 32.42 / 32.29 | 25.98 / 25.91 | 10.04 / 10.03 | 142 / 88 |
+| ss_hot | 42.57 / 42.48 | 43.83 / 43.83 | 36.14 / 36.10 | 13.62 / 13.82 | 137 / 88 |
+| ss_cold | 39.88 / 39.75 | 41.75 / 41.65 | 33.65 / 33.64 | 10.93 / 11.06 | 145 / 77 |
+| ff_cold | 24.52 / 24.22 | 24.98 / 24.84 | 19.76 / 19.67 | 8.21 / 8.52 | 149 / 80 |
+| tt, doubled wires | 33.30 / 33.24 | 34.33 / 34.19 | 27.76 / 27.69 | 10.20 / 10.23 | 143 / 65 |
+| ss_hot, doubled wires | 45.66 / 45.56 | 46.99 / 46.95 | 39.25 / 39.19 | 13.94 / 13.96 | 139 / 67 |
+| ss_cold, doubled wires | 42.59 / 42.45 | 44.62 / 44.59 | 36.35 / 36.30 | 11.12 / 11.28 | 150 / 72 |
+| ff_cold, doubled wires | 25.63 / 25.32 | 26.20 / 26.10 | 20.87 / 20.71 | 8.36 / 8.50 | 153 / 78 |
 
 ## Not covered
 
