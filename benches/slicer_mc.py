@@ -35,6 +35,11 @@ DECIDING_RISE = CLOCK_DELAY + CLOCK_PERIOD
 SAMPLE_AFTER = 80e-12
 LATE_SAMPLE_AFTER = 127.5e-12
 
+# StrongARM output difference after the deciding edge, kept to estimate the next level
+WAVE_TIMES = DECIDING_RISE + numpy.arange(0.0, SAMPLE_AFTER + 1e-15, 0.5e-12)
+REGENERATION_START = 0.05
+REGENERATION_LEVEL = 0.3
+
 
 class BenchError(Exception):
     pass
@@ -155,6 +160,54 @@ def read_figure(lines, name):
     return value
 
 
+def read_wave(path):
+    """A wrdata file of one vector, interpolated onto WAVE_TIMES; short, garbled or missing is an error."""
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"unreadable waveform {path.name}: {error}") from None
+    if data.shape[1] != 2 or len(data) < 2 or not numpy.isfinite(data).all():
+        raise BenchError(f"waveform {path.name} is not one finite vector against time")
+    time, value = data[:, 0], data[:, 1]
+    if (numpy.diff(time) <= 0).any() or time[0] > WAVE_TIMES[0] or time[-1] < WAVE_TIMES[-1]:
+        raise BenchError(f"waveform {path.name} does not cover the deciding cycle in order")
+    return numpy.interp(WAVE_TIMES, time, value)
+
+
+def regeneration_time(wave, level=REGENERATION_LEVEL, start=REGENERATION_START):
+    """When the difference first reaches the level (interpolated in its log) and its growth rate there."""
+    size = numpy.abs(wave)
+    above = numpy.nonzero(size >= level)[0]
+    if len(above) == 0 or above[0] == 0:
+        return None
+    end = above[0]
+    growing = numpy.nonzero(size[:end] < start)[0]
+    first = growing[-1] + 1 if len(growing) else 0
+    if end - first < 2:
+        return None
+    times = WAVE_TIMES[first:end + 1]
+    logs = numpy.log(size[first:end + 1])
+    rate = numpy.polyfit(times, logs, 1)[0]
+    if rate <= 0:
+        return None
+    time = times[-2] + (math.log(level) - logs[-2]) / (logs[-1] - logs[-2]) * (times[-1] - times[-2])
+    return time, rate
+
+
+def crossing_estimate(near, near_wave, far, far_wave):
+    """Input between two levels decided either way, from how soon each regenerated.
+
+    The time to regenerate grows with the log of the distance from the threshold, at the
+    rate the difference grows, so the distances are in the ratio exp(rate * (t_far - t_near)).
+    """
+    near_time, far_time = regeneration_time(near_wave), regeneration_time(far_wave)
+    if near_time is None or far_time is None or near_wave[-1] * far_wave[-1] >= 0:
+        return None
+    rate = 0.5 * (near_time[1] + far_time[1])
+    ratio = math.exp(min(max(rate * (far_time[0] - near_time[0]), -50.0), 50.0))
+    return near + (far - near) * ratio / (1 + ratio)
+
+
 # one seed's slicer in the session
 
 class Slicer:
@@ -168,6 +221,7 @@ class Slicer:
         self.step_ps = step_ps
         self.code = None
         self.cache = {}
+        self.waves = {}
         self.runs = 0
         self.late = 0
 
@@ -181,7 +235,8 @@ class Slicer:
         self.ngspice.load(self.deck)
         self.code = code
 
-    def sample(self, vdiff, after):
+    def sample(self, vdiff, after, wave=False):
+        """q - qb at a time after the deciding edge, and the StrongARM's regeneration if asked."""
         self.ngspice.command(f"alter vdp dc={vdiff / 2:.9e}")
         self.ngspice.command(f"alter vdn dc={vdiff / 2:.9e}")
         at = DECIDING_RISE + after
@@ -189,21 +244,36 @@ class Slicer:
         self.runs += 1
         q = read_figure(self.ngspice.command(f"meas tran q_out find v(q) at={at:.4e}"), "q_out")
         qb = read_figure(self.ngspice.command(f"meas tran qb_out find v(qb) at={at:.4e}"), "qb_out")
+        regeneration = None
+        if wave:
+            path = self.deck.with_name("regeneration.txt")
+            path.unlink(missing_ok=True)
+            self.ngspice.command("let regeneration = v(xdut.outp) - v(xdut.outn)")
+            self.ngspice.command(f"wrdata {path} regeneration")
+            regeneration = read_wave(path)
         self.ngspice.command("destroy all")
-        return q - qb
+        return q - qb, regeneration
 
     def decide(self, vdiff, code):
         """q = 1 on the second cycle at this input and trim code."""
         key = (code, round(vdiff, 9))
         if key not in self.cache:
             self.set_code(code)
-            difference = self.sample(vdiff, SAMPLE_AFTER)
+            difference, self.waves[key] = self.sample(vdiff, SAMPLE_AFTER, wave=True)
             if abs(difference) < RESOLVED:
                 # still regenerating: read the latch after the clock has fallen
                 self.late += 1
-                difference = self.sample(vdiff, LATE_SAMPLE_AFTER)
+                difference, _ = self.sample(vdiff, LATE_SAMPLE_AFTER)
             self.cache[key] = difference > 0
         return self.cache[key]
+
+    def estimate(self, code, near, far):
+        """Crossing between two decided levels, from their regeneration."""
+        near_wave = self.waves.get((code, round(near, 9)))
+        far_wave = self.waves.get((code, round(far, 9)))
+        if near_wave is None or far_wave is None:
+            return None
+        return crossing_estimate(near, near_wave, far, far_wave)
 
 
 # controller's search and the thresholds
@@ -240,10 +310,29 @@ def search_trim(decide):
     return code, failed, counts
 
 
-def threshold(decide, code, inside, guess, resolution=RESOLUTION):
+def next_level(near, far, resolution, estimate):
+    """The next level to decide: on the grid of the resolution from near, strictly between near and far.
+
+    An estimate of the crossing picks the grid level nearest to it, otherwise the middle is taken.
+    """
+    cells = round(abs(far - near) / resolution)
+    if estimate is not None and min(near, far) < estimate < max(near, far):
+        steps = min(max(round(abs(estimate - near) / resolution), 1), cells - 1)
+    elif cells & (cells - 1) == 0:
+        return 0.5 * (near + far)
+    else:
+        steps = cells // 2
+    return near + math.copysign(steps * resolution, far - near)
+
+
+def threshold(decide, code, inside, guess, resolution=RESOLUTION, estimate=None):
     """Input where q turns to 1, by bisection from a decided level towards a guess beyond it.
 
-    The guess itself is decided only if the bisection never moved away from it.
+    The guess itself is decided only if the bisection never moved away from it. Every level
+    decided lies on the grid of the resolution from the inside level, so the bracket that is
+    left, and the threshold returned, do not depend on which levels were tried. Once both ends
+    are decided, estimate(code, near, far) may name a level to try instead of the middle. After
+    two tries in a row that do not halve the bracket, the middle is tried once.
     """
     inside_up = decide(inside, code)
     near, outside = inside, guess
@@ -251,12 +340,17 @@ def threshold(decide, code, inside, guess, resolution=RESOLUTION):
         if abs(outside) > INPUT_LIMIT:
             break
         far, far_decided = outside, False
+        misses = 0
         while abs(far - near) > resolution * (1 + 1e-9):
-            middle = 0.5 * (near + far)
+            crossing = estimate(code, near, far) if estimate and far_decided and misses < 2 else None
+            width = abs(far - near)
+            middle = next_level(near, far, resolution, crossing)
             if decide(middle, code) == inside_up:
                 near = middle
             else:
                 far, far_decided = middle, True
+            halved = abs(far - near) <= 0.5 * width * (1 + 1e-9)
+            misses = 0 if crossing is None or halved else misses + 1
         if far_decided or decide(far, code) != inside_up:
             if (far < near) != inside_up:
                 raise BenchError(f"q falls as the input rises at trim code {code}")
@@ -270,17 +364,18 @@ def guess(span):
     return RESOLUTION * 2 ** math.ceil(math.log2(max(abs(span), RESOLUTION) / RESOLUTION))
 
 
-def seed_offsets(decide):
+def seed_offsets(decide, estimate=None):
     """Offset before trim, the trim code, offset after trim (V) and cal_fail for one slicer."""
     code, failed, counts = search_trim(decide)
     up_at_zero = counts[0][1]
-    before = threshold(decide, 0, 0.0, guess(STEP_GUESS * (abs(code) + 1)) * (-1 if up_at_zero else 1))
+    before = threshold(decide, 0, 0.0, guess(STEP_GUESS * (abs(code) + 1)) * (-1 if up_at_zero else 1),
+                       estimate=estimate)
     if code == 0:
         return before, code, before, failed
     # the search leaves at most about one step, which mismatch makes anything from 1.5 to 6 mV
     step = max(abs(before) / abs(code), STEP_GUESS / 2)
     up_at_code = counts[-1][1]
-    after = threshold(decide, code, 0.0, guess(1.5 * step) * (-1 if up_at_code else 1))
+    after = threshold(decide, code, 0.0, guess(1.5 * step) * (-1 if up_at_code else 1), estimate=estimate)
     return before, code, after, failed
 
 
@@ -346,7 +441,7 @@ def run(corner, seeds, run_dir, step_ps):
         mismatch = run_dir / f"mismatch_{seed}.spice"
         slicer_threshold.write_mismatch(mismatch, seed, "i", source=cells)
         slicer = Slicer(ngspice, deck, header, cells, mismatch, nodesets, step_ps)
-        before, code, after, failed = seed_offsets(slicer.decide)
+        before, code, after, failed = seed_offsets(slicer.decide, slicer.estimate)
         rows.append((seed, before, code, after, failed))
         table.append(f"{seed},{before * 1e3:.3f},{code},{after * 1e3:.3f},{int(failed)},{slicer.runs}")
         (run_dir / "seeds.csv").write_text("\n".join(table) + "\n")

@@ -1,5 +1,6 @@
 """slicer_mc: offset_cal's trim search, thresholds and figures on stand-in slicers of known thresholds."""
 
+import math
 import pathlib
 import re
 import sys
@@ -196,6 +197,12 @@ def test_missing_or_garbled_figure_fails(lines):
         slicer_mc.read_figure(lines, "q_out")
 
 
+def regenerating(times, overdrive, gain=4.0, tau=3.5e-12, rail=0.7):
+    """A StrongARM difference that grows from the deciding edge as overdrive times exp(t / tau)."""
+    after = numpy.clip(times - slicer_mc.DECIDING_RISE, 0.0, None)
+    return numpy.clip(gain * overdrive * numpy.exp(after / tau) * (after > 0), -rail, rail)
+
+
 class FakeNgspice:
     """Answers the bench's commands like ngspice, from a stand-in threshold."""
 
@@ -219,6 +226,12 @@ class FakeNgspice:
         if text.startswith("print all"):
             return ["xp = 6.9e-01", "xtrim.ref_1 = 2.6e-01", "vsup#branch = -2.6e-05"]
         one = self.vdiff > self.threshold
+        found = re.match(r"wrdata (\S+) regeneration$", text)
+        if found:
+            times = numpy.arange(0.0, slicer_mc.DECIDING_RISE + slicer_mc.SAMPLE_AFTER + 2.1e-12, 1e-12)
+            wave = regenerating(times, self.vdiff - self.threshold)
+            pathlib.Path(found.group(1)).write_text("".join(f"{t:e} {v:e}\n" for t, v in zip(times, wave)))
+            return []
         if text.startswith("meas tran q_out"):
             return [self.q_text if self.q_text is not None else f"q_out = {0.7 if one else 0.0:e}"]
         if text.startswith("meas tran qb_out"):
@@ -358,3 +371,125 @@ def test_ngspice_error_fails(tmp_path):
         ngspice.command("meas op nothing find v(zz) at=1")
     assert "ngspice -> op" in (tmp_path / "ngspice.log").read_text()
 
+
+
+# regeneration and the estimate of the next level
+
+def wave_file(path, times, values):
+    path.write_text("".join(f"{t:e} {v:e}\n" for t, v in zip(times, values)))
+    return path
+
+
+def test_read_wave_interpolates_onto_the_deciding_cycle(tmp_path):
+    times = numpy.arange(0.0, 300e-12, 2e-12)
+    wave = slicer_mc.read_wave(wave_file(tmp_path / "wave.txt", times, 1e9 * times))
+    assert len(wave) == len(slicer_mc.WAVE_TIMES)
+    assert wave == pytest.approx(1e9 * slicer_mc.WAVE_TIMES)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("text", ["", "0 0.1\n", "0 0.1 0.2\n1e-9 0.1 0.2\n", "0 nan\n1e-9 0.1\n",
+                                  "0 0.1\n1e-9 zero\n", "0 0.1\n2e-10 0.2\n", "3e-10 0.1\n0 0.2\n"])
+def test_short_garbled_or_unordered_wave_fails(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(slicer_mc.BenchError):
+        slicer_mc.read_wave(path)
+
+
+def test_missing_wave_fails(tmp_path):
+    with pytest.raises(slicer_mc.BenchError):
+        slicer_mc.read_wave(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("overdrive", [2e-3, -2e-3, 0.05e-3, -0.05e-3])
+def test_regeneration_time_and_rate(overdrive):
+    tau = 3.5e-12
+    wave = regenerating(slicer_mc.WAVE_TIMES, overdrive, tau=tau)
+    time, rate = slicer_mc.regeneration_time(wave)
+    expected = slicer_mc.DECIDING_RISE + tau * math.log(slicer_mc.REGENERATION_LEVEL / (4.0 * abs(overdrive)))
+    assert time == pytest.approx(expected, abs=0.1e-12)
+    assert rate == pytest.approx(1 / tau, rel=0.05)
+
+
+def test_no_regeneration_time_without_regeneration():
+    assert slicer_mc.regeneration_time(numpy.zeros(len(slicer_mc.WAVE_TIMES))) is None
+    assert slicer_mc.regeneration_time(regenerating(slicer_mc.WAVE_TIMES, 1e-13)) is None
+
+
+@pytest.mark.parametrize("truth, near, far", [(3.27e-3, 0.0, 6.4e-3), (3.27e-3, 6.4e-3, 0.0), (-11.6e-3, 0.0, -12.8e-3),
+                                              (0.43e-3, 0.4e-3, 3.2e-3), (0.43e-3, 3.2e-3, 0.4e-3)])
+def test_crossing_estimate_from_two_sides(truth, near, far):
+    near_wave = regenerating(slicer_mc.WAVE_TIMES, near - truth)
+    far_wave = regenerating(slicer_mc.WAVE_TIMES, far - truth)
+    found = slicer_mc.crossing_estimate(near, near_wave, far, far_wave)
+    assert found == pytest.approx(truth, abs=0.02 * abs(far - near))
+
+
+def test_no_crossing_estimate_from_one_side():
+    near_wave = regenerating(slicer_mc.WAVE_TIMES, -1e-3)
+    far_wave = regenerating(slicer_mc.WAVE_TIMES, -3e-3)
+    assert slicer_mc.crossing_estimate(0.0, near_wave, 2e-3, far_wave) is None
+
+
+@pytest.mark.parametrize("near, far, estimate, level", [(0.0, 6.4e-3, None, 3.2e-3), (0.0, -6.4e-3, None, -3.2e-3),
+                                                        (0.0, 0.7e-3, None, 0.3e-3), (0.7e-3, 0.0, None, 0.4e-3),
+                                                        (0.0, 6.4e-3, 4.13e-3, 4.1e-3), (0.0, -6.4e-3, -4.17e-3, -4.2e-3),
+                                                        (1.0e-3, 6.4e-3, 1.01e-3, 1.1e-3), (1.0e-3, 6.4e-3, 6.39e-3, 6.3e-3),
+                                                        (0.0, 6.4e-3, 7.0e-3, 3.2e-3), (0.0, 6.4e-3, -1e-3, 3.2e-3)])
+def test_next_level_keeps_to_the_grid(near, far, estimate, level):
+    assert slicer_mc.next_level(near, far, slicer_mc.RESOLUTION, estimate) == pytest.approx(level, abs=1e-12)
+
+
+def decided_on_grid(decisions):
+    return all(abs(vdiff / slicer_mc.RESOLUTION - round(vdiff / slicer_mc.RESOLUTION)) < 1e-6 for vdiff, _ in decisions)
+
+
+def estimates_for(slicer, error):
+    """An estimate off the stand-in's threshold by error times the bracket."""
+    def estimate(code, near, far):
+        return slicer.levels[code] + error * abs(far - near)
+    return estimate
+
+
+@pytest.mark.parametrize("error", [0.0, 0.03, -0.03, 0.45, -0.45, 3.0])
+@pytest.mark.parametrize("truth, guess", [(29.93e-3, 51.2e-3), (-3.27e-3, -6.4e-3), (0.04e-3, 0.1e-3), (9.03e-3, 6.4e-3)])
+def test_threshold_with_estimates_matches_bisection(truth, guess, error):
+    plain = StandIn(truth)
+    expected = slicer_mc.threshold(plain.decide, 0, 0.0, guess)
+    slicer = StandIn(truth)
+    found = slicer_mc.threshold(slicer.decide, 0, 0.0, guess, estimate=estimates_for(slicer, error))
+    assert found == pytest.approx(expected, abs=1e-12)
+    assert decided_on_grid(slicer.decisions)
+    # a poor estimate costs at most one level in three more than bisection
+    assert len(slicer.decisions) <= len(plain.decisions) * 4 // 3 + 1
+
+
+def test_good_estimates_save_levels():
+    plain = StandIn(29.93e-3)
+    slicer_mc.threshold(plain.decide, 0, 0.0, 51.2e-3)
+    slicer = StandIn(29.93e-3)
+    slicer_mc.threshold(slicer.decide, 0, 0.0, 51.2e-3, estimate=estimates_for(slicer, 0.0))
+    assert len(slicer.decisions) <= len(plain.decisions) - 4
+
+
+def test_slicer_estimates_from_its_regeneration(tmp_path):
+    ngspice = FakeNgspice(3.27e-3)
+    slicer = fake_slicer(tmp_path, ngspice)
+    assert slicer.estimate(0, 0.0, 6.4e-3) is None
+    slicer.decide(0.0, 0)
+    slicer.decide(6.4e-3, 0)
+    assert slicer.estimate(0, 0.0, 6.4e-3) == pytest.approx(3.27e-3, abs=0.15e-3)
+    assert slicer.estimate(-1, 0.0, 6.4e-3) is None
+    found = slicer_mc.threshold(slicer.decide, 0, 0.0, 6.4e-3, estimate=slicer.estimate)
+    assert found == pytest.approx(3.27e-3, abs=HALF)
+
+
+def test_slicer_fails_on_a_missing_regeneration(tmp_path):
+    class Silent(FakeNgspice):
+        def command(self, text):
+            return [] if text.startswith("wrdata") else super().command(text)
+
+    slicer = fake_slicer(tmp_path, Silent(0.0))
+    with pytest.raises(slicer_mc.BenchError, match="waveform"):
+        slicer.decide(1e-3, 0)

@@ -12,7 +12,7 @@ Each seed copies both leaves as `sa_slicer_mismatch` and `slicer_trim_mismatch` 
 
 A decision is one transient at a fixed input level and trim code. It starts from the operating point and reads q − qb on the second clock cycle, 80 ps after the edge, or after the clock has fallen if the latch has not yet resolved. The first cycle after the operating point reads 0.25 to 0.3 mV away from the later ones, while the second agrees with the later ones (up to the 14th) within 0.08 mV (a trial on seed 1 at tt, codes 0 and −2, bisecting on each cycle's decision in runs of up to 15 cycles). In a noiseless simulation every count of 64 is all ones or all zeros, so one decision stands for a count.
 
-The search follows rtl/offset_cal.sv: the sign from the decision at code 0, then the five magnitude bits from the top, then a last count at the final code. A saturated code (magnitude 31) whose last count is still on the far side is counted as cal_fail. The offset before trim is the threshold at code 0 and the offset after trim is the threshold at the final code, both by bisection on the input to a bracket of 0.1 mV. The bench prints:
+The search follows rtl/offset_cal.sv: the sign from the decision at code 0, then the five magnitude bits from the top, then a last count at the final code. A saturated code (magnitude 31) whose last count is still on the far side is counted as cal_fail. The offset before trim is the threshold at code 0 and the offset after trim is the threshold at the final code, both by a search on the input to a bracket of 0.1 mV (Threshold search, below). The bench prints:
 
 | Figure | Meaning |
 |---|---|
@@ -28,6 +28,25 @@ The search follows rtl/offset_cal.sv: the sign from the decision at code 0, then
 The per-seed results go to `seeds.csv` in the run folder. All decisions of a corner run in one ngspice session (libngspice in the bench's own process), which alters the input sources between transients. Each trim code has its own deck with node sets from an operating point at that code, because the DAC references otherwise need gmin stepping on every transient. Transients use a 2 ps step.
 
 Outside signoff the bench runs as `.venv/bin/python -m benches.slicer_mc --corner NAME`, with `--seeds N` for seeds 1 to N and `--run-dir` for the run folder (build/runs/slicer_mc-NAME by default). `make slicer_mc_bench` runs the four corners into build/blocks/slicer_mc-CORNER.txt, and `make slicer_mc-test` runs the tests.
+
+## Threshold search
+
+A decision is one transient of 252 ps at a 2 ps step, about 150 time points and 0.45 to 0.5 s of CPU at tt, and the decisions are almost the whole cost of the bench. The operating points for the node sets add about 0.6 s for each trim code, the first time any seed of the corner reaches it. A seed takes 6 decisions for the trim search and 4 to 11 for each threshold, and before the change below a corner took 694 to 718 transients over its 40 seeds, 13 of them late reads over the four corners.
+
+Every level tried lies on a 0.1 mV grid from 0 V. The bracket left at the end is therefore the grid cell where the decision changes, whatever levels were tried on the way, and the search only needs levels that shrink the bracket quickly. Once both ends of the bracket are decided, the bench tries the grid level nearest to where the two regenerations put the threshold instead of the middle. The StrongARM's output difference (xdut.outp − xdut.outn) grows as exp(t/τ) once it regenerates, so the time it takes to reach 0.3 V grows with the log of the input's distance from the threshold. Two levels on either side of the threshold are then at distances in the ratio exp((t_far − t_near)/τ), with 1/τ the mean growth rate of the two waveforms between 0.05 and 0.3 V. On seed 3 (levels 0.05 to 20 mV either side of the threshold) the estimate fell within a median of 5 % of the bracket from the threshold at tt and 13 % at ss_hot. After two tries in a row that do not halve the bracket, the middle is tried once. An estimate only chooses levels, so the thresholds stay those of bisection wherever the decision changes once along the input, which bisection assumes as well. A level near the threshold whose StrongARM has not regenerated within the window gives no estimate, and the search takes the middle.
+
+Two cheaper decisions were looked at and not taken. Reading the deciding cycle earlier saves little, because the StrongARM difference reaches 0.5 V only 45 to 70 ps after the deciding edge at tt (seed 3, 0.05 to 20 mV from the threshold), against the read at 80 ps. Deciding on the first cycle, or shortening it, would save up to half of each run (a transient to the first read takes 0.24 s against 0.52 s), but the first cycle reads 0.25 to 0.3 mV away from the later ones, several grid cells, so it would move the thresholds. Neither was run on the 40 seeds.
+
+The bench before and after this search was run as `.venv/bin/python -m benches.slicer_mc --corner CORNER` on 2026-12-21 (schematic, 40 seeds, the bench before it as of commit a87b278). At every corner every seed kept its trim code and both thresholds, so every printed figure is the same. The transients include the late reads, which were the same 13 in both. CPU is user time on a machine shared with other runs (load average 5 to 13 on 8 cores), which moved it by up to 30 % between runs of the same work, so the transients are the better measure of the saving. Run side by side at tt, the two took 366 and 285 CPU s.
+
+| Corner | offset_after_trim_mv (worst seed) | offset_before_trim_mv | trim codes | transients, before / after | CPU s, before / after |
+|---|---|---|---|---|---|
+| tt | 4.15 (26) | 29.85 | −20 to 4 | 710 / 537 | 296 / 282 |
+| ss_hot | 3.95 (26) | 30.55 | −19 to 4 | 706 / 659 | 283 / 328 |
+| ss_cold | 3.15 (8) | 28.25 | −24 to 4 | 718 / 630 | 383 / 327 |
+| ff_cold | 5.25 (33) | 30.75 | −19 to 4 | 694 / 519 | 295 / 310 |
+
+The saving is smallest at ss_hot, where the StrongARM regenerates more slowly. On seed 3 there the estimate was poorer (above), and at code −19 the levels within 0.15 mV of the threshold did not reach 0.3 V within the window, so they gave no estimate. ss_cold was not looked into.
 
 ## Results
 
@@ -49,5 +68,9 @@ The search leaves up to one whole step, not half a step. It stops on the last co
 Mismatch spreads the trim step a good deal, because the DAC's reference and units are single-fin devices. Over the seeds that trimmed, the mean step (after − before) / code ran from 1.3 to 5.4 mV across the corners (seeds.csv of each run). The largest residuals come from seeds whose first step is large, such as seed 1 above, whose step from code 0 to −1 is larger than its whole offset of 4.2 to 5.4 mV at every corner.
 
 The 2 ps step was checked against 1 ps on seeds 1 to 8 at tt (`--seeds 8 --step-ps 1`, 101 CPU s). The thresholds before trim moved by −0.25 to +0.18 mV and those after trim by 0 to +0.53 mV. Seed 3 ended on code −22 instead of −21, with the same 0.15 mV after trim. The 1 ps run was made before the last change to the bracket guesses, which moves no threshold by more than the 0.1 mV bracket. The worst of the eight after trim went from 5.05 mV (seed 1) to 4.83 mV (seed 1), so we read the figure as good to about 0.5 mV.
+
+Near a threshold the StrongARM can still be unresolved at the read while the SR latch holds the first cycle's decision, and q − qb then passes as resolved. On seed 3 at ss_hot, code −19 and 0.8 mV, the read 80 ps after the edge saw xdut.outp at 0.303 V, xdut.outn at 0.322 V and q − qb at +0.405 V, and q − qb was −0.685 V after the clock had fallen (a trial of that seed alone on 2026-12-21). The level is then taken with the first cycle's decision, and that seed's threshold after trim (0.75 mV) would be 0.85 mV with the later read. Reading late whenever the StrongARM difference is below 0.3 V at the read would fix it. That changes figures, so it was not done here.
+
+Node sets for a code come from the first seed that reaches it, and they can move a threshold by one bracket. Seed 3 run alone at tt gives 29.95 mV before trim, against 29.85 mV in the run of seeds 1 to 40. A run with `--seeds N` still gives the full run's figures for seeds 1 to N, because the seeds run in the same order.
 
 The signoff run of 2026-12-20 gave the same figures at the four corners. The doubled-wire corners were not run (the row has none). The crossed corners ran with 10 seeds (doc/crossed_corners.md).
