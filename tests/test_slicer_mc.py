@@ -493,3 +493,14 @@ def test_slicer_fails_on_a_missing_regeneration(tmp_path):
     slicer = fake_slicer(tmp_path, Silent(0.0))
     with pytest.raises(slicer_mc.BenchError, match="waveform"):
         slicer.decide(1e-3, 0)
+
+
+@pytest.mark.parametrize("near, far, unresolved, level", [(0.0, 0.8e-3, "far", 0.7e-3), (0.8e-3, 0.0, "near", 0.7e-3),
+                                                          (0.0, -0.8e-3, "far", -0.7e-3)])
+def test_unresolved_level_is_taken_as_next_to_the_threshold(near, far, unresolved, level):
+    resolved = regenerating(slicer_mc.WAVE_TIMES, 2e-3 * (1 if far > near else -1) * (-1 if unresolved == "far" else 1))
+    flat = numpy.full(len(slicer_mc.WAVE_TIMES), 0.019)
+    waves = {"near": flat if unresolved == "near" else resolved, "far": flat if unresolved == "far" else resolved}
+    estimate = slicer_mc.crossing_estimate(near, waves["near"], far, waves["far"])
+    assert slicer_mc.next_level(near, far, slicer_mc.RESOLUTION, estimate) == pytest.approx(level, abs=1e-12)
+    assert slicer_mc.crossing_estimate(near, flat, far, flat) is None

@@ -33,20 +33,20 @@ Outside signoff the bench runs as `.venv/bin/python -m benches.slicer_mc --corne
 
 A decision is one transient of 252 ps at a 2 ps step, about 150 time points and 0.45 to 0.5 s of CPU at tt, and the decisions are almost the whole cost of the bench. The operating points for the node sets add about 0.6 s for each trim code, the first time any seed of the corner reaches it. A seed takes 6 decisions for the trim search and 4 to 11 for each threshold, and before the change below a corner took 694 to 718 transients over its 40 seeds, 13 of them late reads over the four corners.
 
-Every level tried lies on a 0.1 mV grid from 0 V. The bracket left at the end is therefore the grid cell where the decision changes, whatever levels were tried on the way, and the search only needs levels that shrink the bracket quickly. Once both ends of the bracket are decided, the bench tries the grid level nearest to where the two regenerations put the threshold instead of the middle. The StrongARM's output difference (xdut.outp − xdut.outn) grows as exp(t/τ) once it regenerates, so the time it takes to reach 0.3 V grows with the log of the input's distance from the threshold. Two levels on either side of the threshold are then at distances in the ratio exp((t_far − t_near)/τ), with 1/τ the mean growth rate of the two waveforms between 0.05 and 0.3 V. On seed 3 (levels 0.05 to 20 mV either side of the threshold) the estimate fell within a median of 5 % of the bracket from the threshold at tt and 13 % at ss_hot. After two tries in a row that do not halve the bracket, the middle is tried once. An estimate only chooses levels, so the thresholds stay those of bisection wherever the decision changes once along the input, which bisection assumes as well. A level near the threshold whose StrongARM has not regenerated within the window gives no estimate, and the search takes the middle.
+Every level tried lies on a 0.1 mV grid from 0 V. The bracket left at the end is therefore the grid cell where the decision changes, whatever levels were tried on the way, and the search only needs levels that shrink the bracket quickly. Once both ends of the bracket are decided, the bench tries the grid level nearest to where the two regenerations put the threshold instead of the middle. The StrongARM's output difference (xdut.outp − xdut.outn) grows as exp(t/τ) once it regenerates, so the time it takes to reach 0.3 V grows with the log of the input's distance from the threshold. Two levels on either side of the threshold are then at distances in the ratio exp((t_far − t_near)/τ), with 1/τ the mean growth rate of the two waveforms between 0.05 and 0.3 V. On seed 3 (levels 0.05 to 20 mV either side of the threshold) the estimate fell within a median of 5 % of the bracket from the threshold at tt and 13 % at ss_hot. After two tries in a row that do not halve the bracket, the middle is tried once. An estimate only chooses levels, so the thresholds stay those of bisection wherever the decision changes once along the input, which bisection assumes as well. A level whose StrongARM difference has not reached 0.3 V by the read is taken as next to the threshold, and the search tries the grid level beside it. At ss_hot, on seed 3 at code −19, that was the case for levels within 0.15 mV of the threshold.
 
 Two cheaper decisions were looked at and not taken. Reading the deciding cycle earlier saves little, because the StrongARM difference reaches 0.5 V only 45 to 70 ps after the deciding edge at tt (seed 3, 0.05 to 20 mV from the threshold), against the read at 80 ps. Deciding on the first cycle, or shortening it, would save up to half of each run (a transient to the first read takes 0.24 s against 0.52 s), but the first cycle reads 0.25 to 0.3 mV away from the later ones, several grid cells, so it would move the thresholds. Neither was run on the 40 seeds.
 
-The bench before and after this search was run as `.venv/bin/python -m benches.slicer_mc --corner CORNER` on 2026-12-21 (schematic, 40 seeds, the bench before it as of commit a87b278). At every corner every seed kept its trim code and both thresholds, so every printed figure is the same. The transients include the late reads, which were the same 13 in both. CPU is user time on a machine shared with other runs (load average 5 to 13 on 8 cores), which moved it by up to 30 % between runs of the same work, so the transients are the better measure of the saving. Run side by side at tt, the two took 366 and 285 CPU s.
+The bench before and after this search was run as `.venv/bin/python -m benches.slicer_mc --corner CORNER` on 2026-12-21 (schematic, 40 seeds, the bench before it as of commit a87b278). At every corner every seed kept its trim code and both thresholds, so every printed figure is the same. The transients include the late reads, 13 before and 12 after over the four corners. CPU is user time on a machine shared with other runs (load average 5 to 13 on 8 cores), which moved it by up to 30 % between runs of the same work, so the transients are the better measure of the saving. Run side by side at tt, the two took 366 and 285 CPU s (the second before the rule for unresolved levels, which took the same 537 transients there).
 
 | Corner | offset_after_trim_mv (worst seed) | offset_before_trim_mv | trim codes | transients, before / after | CPU s, before / after |
 |---|---|---|---|---|---|
-| tt | 4.15 (26) | 29.85 | −20 to 4 | 710 / 537 | 296 / 282 |
-| ss_hot | 3.95 (26) | 30.55 | −19 to 4 | 706 / 659 | 283 / 328 |
-| ss_cold | 3.15 (8) | 28.25 | −24 to 4 | 718 / 630 | 383 / 327 |
-| ff_cold | 5.25 (33) | 30.75 | −19 to 4 | 694 / 519 | 295 / 310 |
+| tt | 4.15 (26) | 29.85 | −20 to 4 | 710 / 537 | 296 / 191 |
+| ss_hot | 3.95 (26) | 30.55 | −19 to 4 | 706 / 656 | 283 / 285 |
+| ss_cold | 3.15 (8) | 28.25 | −24 to 4 | 718 / 615 | 383 / 284 |
+| ff_cold | 5.25 (33) | 30.75 | −19 to 4 | 694 / 519 | 295 / 189 |
 
-The saving is smallest at ss_hot, where the StrongARM regenerates more slowly. On seed 3 there the estimate was poorer (above), and at code −19 the levels within 0.15 mV of the threshold did not reach 0.3 V within the window, so they gave no estimate. ss_cold was not looked into.
+The saving is smallest at ss_hot, where the StrongARM regenerates more slowly. On seed 3 there the estimate was poorer (above). ss_cold was not looked into.
 
 ## Results
 
