@@ -83,7 +83,7 @@ With its old 610 ps calibration run the deck stopped at ss_hot before printing a
 
 The deck runs every transient at a 2 ps maximum step. ngspice takes that step almost everywhere in the deck, so the time points and the CPU time scale with it. At 1 ps the two calibration runs took 768 time points each and the measured run 3821, so the calibration is 29 % of the work. At 2 ps the same runs take 420 and 2053 points, 0.54 of the total. No run is repeated (every case needed one measured run), and the measured run ends 11 ps after the last time it reads. The calibration runs keep 76 to 90 ps after their third clock edge on purpose (doc/failures/dfe_settle-calibration-window.md), so there is no length to cut.
 
-Against 1 ps, every figure moved by 0.31 ps at most at all eight cases (settle_ps and ck_rise_ps at ff_cold), tcq_ps by 0.16 ps and the deciding samples by 0.06 mV. The 1 ps runs are `make -j2 dfe_settle_bench` with the deck at 1 ps, and the 2 ps runs are `scripts/run_deck.sh benches/blocks/dfe_settle.sp CORNER` (two at a time) with an `rusage trantime tranpoints` line after each transient to count the points, both on 2026-12-21, schematic. CPU is the user time of ngspice on a machine shared with other runs, which moves it by about 20 % from run to run. Run side by side at tt, the deck took 124 CPU s at 1 ps and 77 CPU s at 2 ps.
+Against 1 ps, every figure moved by 0.31 ps at most at all eight cases (settle_ps and ck_rise_ps at ff_cold), tcq_ps by 0.16 ps and the deciding samples by 0.06 mV. The 1 ps runs are `make -j2 dfe_settle_bench` with the deck at 1 ps, and the 2 ps runs are `scripts/run_deck.sh benches/blocks/dfe_settle.sp CORNER` (two at a time) with an `rusage trantime tranpoints` line after each transient to count the points, both on 2026-12-21, schematic. CPU is the user time of ngspice on a machine shared with other runs, which moves it by about 20 % from run to run. Run side by side at tt, the deck took 124 CPU s at 1 ps and 77 CPU s at 2 ps. At 2 ps `signoff sim signoff/rx_lane.toml dfe_settle --corner tt` gives the same 31.46 ps, and 33.24 ps with doubled wires.
 
 | Case | settle_ps, 1 / 2 ps | settle_full_scale_ps, 1 / 2 ps | tcq_ps, 1 / 2 ps | ck_rise_ps, 1 / 2 ps | CPU s, 1 / 2 ps |
 |---|---|---|---|---|---|

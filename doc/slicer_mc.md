@@ -46,7 +46,7 @@ The bench before and after this search was run as `.venv/bin/python -m benches.s
 | ss_cold | 3.15 (8) | 28.25 | −24 to 4 | 718 / 615 | 383 / 284 |
 | ff_cold | 5.25 (33) | 30.75 | −19 to 4 | 694 / 519 | 295 / 189 |
 
-The saving is smallest at ss_hot, where the StrongARM regenerates more slowly. On seed 3 there the estimate was poorer (above). ss_cold was not looked into.
+`signoff sim signoff/rx_lane.toml slicer_mc --corner tt`, with the leaves from signoff's netlist, gave the same seeds.csv in 537 transients and 246 CPU s. The saving is smallest at ss_hot, where the StrongARM regenerates more slowly. On seed 3 there the estimate was poorer (above). ss_cold was not looked into.
 
 ## Results
 
