@@ -69,6 +69,23 @@ Before the unconditional prime, we checked the quick search against the decision
 
 `benches/blocks/slicer_threshold.py` holds one level for cycles 2 to 5 after the operating point, while the slow nodes still move. Its absolute thresholds can therefore differ from this bench's by about a millivolt. The two were not compared code by code.
 
+### CPU
+
+Nearly all of the bench's CPU time is the transient itself. A cycle at tt takes about 94 time points (80 from the 2 ps limit, the rest after the four breakpoints of the clock) at 3.2 Newton iterations a point, and loading the devices takes about nine tenths of that. A code needs at least three cycles, two of prime and one measured, so with the warm-ups no corner can fall much below 850 cycles, about 365 s at the 0.43 CPU s a cycle that CI records. The split readings cost about 1 % of a run, and reading them off each cycle's own points saved nothing measurable (`doc/failures/margin_dac-bench-cpu-in-the-transient.md`).
+
+| Run | Cycles | CPU s | step_error_mv |
+|---|---|---|---|
+| tt | 1005 | 691.5 | 0.982 |
+| ss_hot | 1266 | 826.4 | 1.887 |
+| ss_cold | 1046 | 708.7 | 0.809 |
+| ff_cold | 931 | 498.2 | 1.431 |
+| tt, fault_circuit | 1199 | 537.1 | 12.911 (31 to 32) |
+| ss_hot, fault_circuit | 2356 | 1275.1 | 15.349 (95 to 96) |
+| ss_cold, fault_circuit | 1151 | 535.4 | 11.462 (31 to 32) |
+| ff_cold, fault_circuit | 1074 | 514.1 | 12.849 (31 to 32) |
+
+Schematic, `.venv/bin/python -m benches.margin_dac --corner CORNER --run-dir build/runs/base-CORNER` on the committed netlist and bench (2026-12-21). The fault rows ran the same bench in a copy of the project with `tests/faults/fault_circuit.patch` applied and `make netlists` run again. Every figure that Results and Fault give came out the same to its last printed digit. The machine ran up to ten other simulations at the same time, so these CPU figures are about 1.5 times CI's (432 s at tt) and scatter by a fifth or more from run to run, while the cycle counts do not. On that machine the faulted ss_hot run took 27.7 minutes of wall time, more than the bench's time-out of 25 minutes in signoff/rx_lane.toml.
+
 ## Results
 
 Schematic, `.venv/bin/python -m benches.margin_dac --corner CORNER` on the committed netlist (2026-12-21), in mV. This is the bench that signoff runs, outside signoff, since signoff's run folder holds one corner at a time. CPU is the ngspice time of the one transient. These runs shared the machine with three other ngspice processes of ours and with other simulations, so the CPU figures are high by an unknown share. None of the corners was run alone. The last column counts the codes that fell back to the decision search.
