@@ -79,12 +79,12 @@ Nearly all of the bench's CPU time is the transient itself. A cycle at tt takes 
 | ss_hot | 1266 | 826.4 | 1.887 |
 | ss_cold | 1046 | 708.7 | 0.809 |
 | ff_cold | 931 | 498.2 | 1.431 |
-| tt, fault_circuit | 1199 | 537.1 | 12.911 (31 to 32) |
-| ss_hot, fault_circuit | 2356 | 1275.1 | 15.349 (95 to 96) |
-| ss_cold, fault_circuit | 1151 | 535.4 | 11.462 (31 to 32) |
-| ff_cold, fault_circuit | 1074 | 514.1 | 12.849 (31 to 32) |
+| tt, fault_margin_dac | 1199 | 537.1 | 12.911 (31 to 32) |
+| ss_hot, fault_margin_dac | 2356 | 1275.1 | 15.349 (95 to 96) |
+| ss_cold, fault_margin_dac | 1151 | 535.4 | 11.462 (31 to 32) |
+| ff_cold, fault_margin_dac | 1074 | 514.1 | 12.849 (31 to 32) |
 
-Schematic, `.venv/bin/python -m benches.margin_dac --corner CORNER --run-dir build/runs/base-CORNER` on the committed netlist and bench (2026-12-21). The fault rows ran the same bench in a copy of the project with `tests/faults/fault_circuit.patch` applied and `make netlists` run again. Every figure that Results and Fault give came out the same to its last printed digit. The machine ran up to ten other simulations at the same time, so these CPU figures are about 1.5 times CI's (432 s at tt) and scatter by a fifth or more from run to run, while the cycle counts do not. On that machine the faulted ss_hot run took 27.7 minutes of wall time, more than the bench's time-out of 25 minutes in signoff/rx_lane.toml.
+Schematic, `.venv/bin/python -m benches.margin_dac --corner CORNER --run-dir build/runs/base-CORNER` on the committed netlist and bench (2026-12-21). The fault rows ran the same bench in a copy of the project with `tests/faults/fault_margin_dac.patch` applied and `make netlists` run again. Every figure that Results and Fault give came out the same to its last printed digit. The machine ran up to ten other simulations at the same time, so these CPU figures are about 1.5 times CI's (432 s at tt) and scatter by a fifth or more from run to run, while the cycle counts do not. On that machine the faulted ss_hot run took 27.7 minutes of wall time, more than the bench's time-out of 25 minutes then, which is now 40 minutes.
 
 ## Results
 
@@ -118,7 +118,7 @@ The doubled-wire corners were not run, since no margin row asks for them.
 
 ## Fault
 
-`tests/faults/fault_circuit.patch` enters the xn-side unit of bit 5 (N41) as 23 fins instead of 32, a slip in one device size. Every positive code with bit 5 set loses 9 of that bit's 32 units. We applied it with `git apply` to a copy of the project, netlisted again with `make netlists` and ran `.venv/bin/python -m benches.margin_dac --corner CORNER` there with the bench of `doc/failures/margin_dac-fault-unresolved-ss-hot.md` (schematic, 2026-12-21):
+`tests/faults/fault_margin_dac.patch` (the fault fault_margin_dac) enters the xn-side unit of bit 5 (N41) as 23 fins instead of 32, a slip in one device size. Every positive code with bit 5 set loses 9 of that bit's 32 units. We applied it with `git apply` to a copy of the project, netlisted again with `make netlists` and ran `.venv/bin/python -m benches.margin_dac --corner CORNER` there with the bench of `doc/failures/margin_dac-fault-unresolved-ss-hot.md` (schematic, 2026-12-21):
 
 | Figure | tt | ss_hot | Limit |
 |---|---|---|---|
@@ -128,6 +128,6 @@ The doubled-wire corners were not run, since no margin row asks for them.
 | step_error_mv | 12.91 (31 to 32) | 15.35 (95 to 96) | ≤ 2 |
 | CPU s | 500.9 | 1024.2 (17 minutes of wall time) | |
 
-At ss_hot the steps from 31 to 32 and from 95 to 96 run backwards (−13.17 and −13.81 mV), and the step from 63 to 64, where bit 5 switches off, is 14.50 mV. At tt the same steps are −11.81, −8.81 and 11.75 mV. Both step rows catch the slip at both corners, while the negative codes keep their steps (1.49 mV into −32 and 1.25 mV into −64 at ss_hot, 1.21 and 0.92 mV at tt). The search falls back to the decision search at the faulty steps and around them, which is why the runs take longer than on the real netlist. At ss_hot the run takes longer than signoff's 15 minutes, so under signoff that corner still gives no value.
+At ss_hot the steps from 31 to 32 and from 95 to 96 run backwards (−13.17 and −13.81 mV), and the step from 63 to 64, where bit 5 switches off, is 14.50 mV. At tt the same steps are −11.81, −8.81 and 11.75 mV. Both step rows catch the slip at both corners, while the negative codes keep their steps (1.49 mV into −32 and 1.25 mV into −64 at ss_hot, 1.21 and 0.92 mV at tt). The search falls back to the decision search at the faulty steps and around them, which is why the runs take longer than on the real netlist. The faulted search takes up to 28 minutes at ss_hot, longer than the whole of CI may take, so this fault runs only in `signoff run --release` (`release = true` in signoff/rx_lane.toml). In CI the circuit fault is fault_circuit, a slip in the CTLE that the ctle_ac bench catches in seconds (doc/datasheet.md, Faults).
 
 Before the search change, codes 122 to 127 found no threshold at ss_hot, so the bench exited with `margin_dac: no threshold at code 122` after about 23 minutes. The cause and the change are in `doc/failures/margin_dac-fault-unresolved-ss-hot.md`.
