@@ -13,6 +13,7 @@ import threading
 import time as clock
 
 import numpy
+import scipy.interpolate
 
 from benches import corner_inputs as corner_source
 from benches import lane
@@ -25,6 +26,13 @@ TX_CM = lane.TX_CM
 TX_EDGE = 20e-12 / 0.6
 GRID_STEP = model_params.GRID_STEP_HZ
 GRID_POINTS = int(round(model_params.GRID_STOP_HZ / GRID_STEP))
+# The .ac and .noise sweeps are logarithmic, and a cubic spline in log frequency fills in the
+# grid. Against the whole grid at tt the spline was within 7e-8 of the peak response, and the
+# noise within 2e-8 of its rms. The front end has a pole and zero below 100 MHz, where a
+# linear step would need every grid point.
+AC_PER_DECADE = 100
+NOISE_PER_DECADE = 50
+SPLINE_LIMIT = 1e-5
 DC_HZ = 1e8
 NYQUIST_HZ = 6.25e9
 NOISE_POINTS = 1000
@@ -57,6 +65,8 @@ AMPLITUDES = (0.8, 0.4)
 
 CLOCK_PHASE = 100e-12
 CLOCK_EDGES = 2
+# the run ends where the source falls after the last measured rise, as every figure comes before it
+CLOCK_STOP = CLOCK_PHASE + (2 * CLOCK_EDGES - 1) * UI
 
 # decks that do not solve below this temperature are solved or checked here instead
 SEED_TEMPERATURE_C = 35.0
@@ -215,12 +225,6 @@ def read_complex(path, names):
     return table[:, 0], [table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(len(names))]
 
 
-def check_grid(frequency, path):
-    expected = GRID_STEP * numpy.arange(1, GRID_POINTS + 1)
-    if len(frequency) != GRID_POINTS or numpy.max(numpy.abs(frequency - expected)) > 1e-3 * GRID_STEP:
-        raise CharacteriseError(f"{path}: not the {GRID_POINTS}-point grid of {GRID_STEP:g} Hz steps")
-
-
 def operating_point(path):
     """Every `name = number` of an ngspice `print all`, each checked as read_values does."""
     path = pathlib.Path(path)
@@ -324,17 +328,58 @@ def tap_lsb(outputs):
 def bisect_thresholds(evaluate, guesses, width, resolution, expansions=6, rounds=30):
     """Input levels where each case's decision flips, by bisection of all cases at once.
 
-    `evaluate` takes {case: level} and returns {case: True when the decision is 1};
-    a decision must be 0 below the threshold and 1 above it.
+    `evaluate` takes {key: level} and returns {key: True when the decision is 1}, where a key
+    is a case, or (case, "low") and (case, "high") for the ends of its bracket; a decision
+    must be 0 below the threshold and 1 above it. The bisection starts on the bracket around
+    the guess without deciding its ends. An end is decided afterwards only if the bisection
+    never moved from it, because a bracket that moved from both ends held. A bracket that
+    did not hold is widened as far as `expansions` allows and halved again.
     """
+    known = {}
+
+    def case_of(key):
+        return key if isinstance(key, str) else key[0]
+
+    def decide(levels):
+        wanted = {key: level for key, level in levels.items() if (case_of(key), level) not in known}
+        if wanted:
+            decisions = evaluate(wanted)
+            known.update({(case_of(key), level): decisions[key] for key, level in wanted.items()})
+        return {key: known[(case_of(key), level)] for key, level in levels.items()}
+
     low = {case: guess - width for case, guess in guesses.items()}
     high = {case: guess + width for case, guess in guesses.items()}
-    span = {case: width for case in guesses}
-    open_cases = set(guesses)
+    first_low, first_high = dict(low), dict(high)
+
+    def halve(cases):
+        for _ in range(rounds):
+            pending = [case for case in cases if high[case] - low[case] > resolution]
+            if not pending:
+                return
+            decisions = decide({case: 0.5 * (low[case] + high[case]) for case in pending})
+            for case in pending:
+                middle = 0.5 * (low[case] + high[case])
+                if decisions[case]:
+                    high[case] = middle
+                else:
+                    low[case] = middle
+        raise CharacteriseError("bisection did not reach its resolution")
+
+    halve(list(guesses))
+    ends = {(case, "low"): low[case] for case in guesses if low[case] == first_low[case]}
+    ends.update({(case, "high"): high[case] for case in guesses if high[case] == first_high[case]})
+    failed = {key[0] for key, decision in decide(ends).items() if decision != (key[1] == "high")}
+
+    open_cases = set(failed)
+    span = {case: width for case in failed}
+    low.update({case: first_low[case] for case in failed})
+    high.update({case: first_high[case] for case in failed})
     for _ in range(expansions):
+        if not open_cases:
+            break
         levels = {(case, "low"): low[case] for case in open_cases}
         levels.update({(case, "high"): high[case] for case in open_cases})
-        decisions = evaluate(levels)
+        decisions = decide(levels)
         for case in list(open_cases):
             below, above = decisions[(case, "low")], decisions[(case, "high")]
             if not below and above:
@@ -345,23 +390,10 @@ def bisect_thresholds(evaluate, guesses, width, resolution, expansions=6, rounds
             if not above:
                 high[case] += 2 * span[case]
             span[case] *= 2
-        if not open_cases:
-            break
-    else:
+    if open_cases:
         raise CharacteriseError(f"no bracket for {', '.join(sorted(map(str, open_cases)))}")
-
-    for _ in range(rounds):
-        pending = [case for case in guesses if high[case] - low[case] > resolution]
-        if not pending:
-            return {case: 0.5 * (low[case] + high[case]) for case in guesses}
-        decisions = evaluate({case: 0.5 * (low[case] + high[case]) for case in pending})
-        for case in pending:
-            middle = 0.5 * (low[case] + high[case])
-            if decisions[case]:
-                high[case] = middle
-            else:
-                low[case] = middle
-    raise CharacteriseError("bisection did not reach its resolution")
+    halve(sorted(failed))
+    return {case: 0.5 * (low[case] + high[case]) for case in guesses}
 
 
 def crossings(time, value, level, direction):
@@ -432,9 +464,20 @@ def pulse_figures(time, tran_800, tran_400, model_time, model_800):
 
 # deck pieces
 
-def deck_head(corner, title, levels, extra=()):
+def deck_head(corner, title, levels, extra=(), first_newton=True, klu=False):
+    """Title, corner, leaves, supply and bias; first_newton False skips ngspice's first Newton attempt.
+
+    Every operating point from scratch of the .ac, .noise and clock decks failed that attempt
+    and was found by gmin stepping, so they skip it. Their .ac responses stayed the same to the
+    last digit and the clock delay within 2e-6. The pulse decks and the tap's operating points
+    keep it, as there it saved little and moved the figures by up to 2e-5.
+    """
     lines = [f"* {title}, corner {corner.name} (written by benches/characterise.py)",
              f".include {corner.header}", f".include {corner.cells}"]
+    if klu:
+        lines.append(".options klu")
+    if not first_newton:
+        lines.append(".options noopiter")
     lines += [f".include {path}" for path in list(extra) + list(levels)]
     lines += [f"vsupply vdd 0 {corner.vdd}", "iiref 0 iref 20u", ".nodeset v(iref)=0.33",
               "xbias iref vbn vcm_in vcm_sum vdd 0 bias_gen"]
@@ -503,16 +546,17 @@ def key(pole, mix):
     return model_params.code_key(pole, mix)
 
 
-def ac_deck(corner, dfe_level, codes, points, start, stop, prefix):
-    lines = deck_head(corner, "front end small-signal response", [ROOT / "netlist" / "ctle.sp", dfe_level])
-    lines.insert(3, ".options klu")
+def ac_deck(corner, dfe_level, codes, sweep, prefix):
+    lines = deck_head(corner, "front end small-signal response", [ROOT / "netlist" / "ctle.sp", dfe_level],
+                      first_newton=False, klu=True)
     lines += front_end_lines(corner, "dfe_bare" if "bare" in dfe_level.name else "dfe", "ac")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     outputs = []
     for pole, mix in codes:
         name = f"{prefix}_{key(pole, mix)}.dat"
         lines += code_alters(corner.vdd, pole, mix)
-        lines += ["destroy all", f"ac lin {points} {start:g} {stop:g}",
+        # only the vectors written below, as keeping every node took a fifth of the time
+        lines += ["destroy all", "save v(xdfe.sum_i_p) v(xdfe.sum_i_n) i(epad_n) i(epad_p)", f"ac {sweep}",
                   "let h = v(xdfe.sum_i_p) - v(xdfe.sum_i_n)",
                   # per-side admittance: the pads carry +/-0.5 V, so I(p) - I(n) is Y per side
                   "let y = i(epad_n) - i(epad_p)",
@@ -522,8 +566,63 @@ def ac_deck(corner, dfe_level, codes, points, start, stop, prefix):
     return "\n".join(lines) + "\n", outputs
 
 
+def log_sweep(per_decade, stop=model_params.GRID_STOP_HZ):
+    return f"dec {per_decade} {GRID_STEP:g} {stop:g}"
+
+
+def log_fill(frequency, values, grid, per_decade, what):
+    """`values` on `grid` by a cubic spline in log frequency through the sweep's points.
+
+    Returns the filled values and a spline through every other point, on the same grid,
+    whose distance from the first bounds the error of the fill.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    values = numpy.asarray(values)
+    decades = math.log10(grid[-1] / grid[0])
+    if len(frequency) < 4 or numpy.any(numpy.diff(frequency) <= 0) or \
+            abs(frequency[0] / grid[0] - 1) > 1e-6 or frequency[-1] < grid[-1] * (1 - 1e-9):
+        raise CharacteriseError(f"{what}: the sweep is not a rising one from {grid[0]:g} to {grid[-1]:g} Hz")
+    if len(frequency) < per_decade * decades - 1:
+        raise CharacteriseError(f"{what}: {len(frequency)} points over {decades:.2f} decades, "
+                                f"not {per_decade} a decade")
+    position = numpy.log(frequency)
+    target = numpy.log(grid)
+    whole = scipy.interpolate.CubicSpline(position, values)(target)
+    kept = numpy.arange(0, len(frequency), 2)
+    if kept[-1] != len(frequency) - 1:
+        kept = numpy.append(kept, len(frequency) - 1)
+    half = scipy.interpolate.CubicSpline(position[kept], values[kept])(target)
+    return whole, half
+
+
+def response_on_grid(frequency, values, what):
+    """An .ac response on the model grid, failing if the spline is further than SPLINE_LIMIT of its peak."""
+    grid = GRID_STEP * numpy.arange(1, GRID_POINTS + 1)
+    whole, half = log_fill(frequency, values, grid, AC_PER_DECADE, what)
+    peak = float(numpy.max(numpy.abs(values)))
+    if peak <= 0:
+        raise CharacteriseError(f"{what}: the .ac response is zero at every point")
+    error = float(numpy.max(numpy.abs(half - whole))) / peak
+    if error > SPLINE_LIMIT:
+        raise CharacteriseError(f"{what}: the .ac response is not smooth enough to fill in the grid "
+                                f"({error:.2g} of its peak)")
+    return whole, error
+
+
+def noise_on_grid(frequency, density, what):
+    """rms of a noise density filled in on NOISE_POINTS from 10 MHz to 40 GHz, by trapezoids."""
+    if numpy.any(numpy.asarray(density) < 0):
+        raise CharacteriseError(f"{what}: a negative noise density")
+    grid = numpy.linspace(GRID_STEP, model_params.GRID_STOP_HZ, NOISE_POINTS)
+    whole, half = log_fill(frequency, density, grid, NOISE_PER_DECADE, what)
+    rms, check = noise_rms(grid, numpy.maximum(whole, 0)), noise_rms(grid, numpy.maximum(half, 0))
+    if rms <= 0 or abs(check / rms - 1) > SPLINE_LIMIT:
+        raise CharacteriseError(f"{what}: the noise density is not smooth enough to fill in the grid")
+    return rms
+
+
 def noise_deck(corner, dfe_level, codes):
-    lines = deck_head(corner, "front end noise", [ROOT / "netlist" / "ctle.sp", dfe_level])
+    lines = deck_head(corner, "front end noise", [ROOT / "netlist" / "ctle.sp", dfe_level], first_newton=False)
     lines += front_end_lines(corner, "dfe_bare", "ac")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     outputs = []
@@ -532,8 +631,9 @@ def noise_deck(corner, dfe_level, codes):
         lines += code_alters(corner.vdd, pole, mix)
         # after destroy all the plot numbers start again, so the spectrum is noise1 every time
         lines += ["destroy all",
-                  f"noise v(xdfe.sum_i_p,xdfe.sum_i_n) vdrive lin {NOISE_POINTS} {GRID_STEP:g} "
-                  f"{model_params.GRID_STOP_HZ:g}",
+                  # a .noise sweep by decades ends below its stop, so it is asked one step past 40 GHz
+                  "noise v(xdfe.sum_i_p,xdfe.sum_i_n) vdrive "
+                  + log_sweep(NOISE_PER_DECADE, model_params.GRID_STOP_HZ * 10 ** (1 / NOISE_PER_DECADE)),
                   "setplot noise1",
                   f"wrdata {name} onoise_spectrum inoise_spectrum"]
         outputs.append(name)
@@ -593,7 +693,8 @@ def pulse_deck(corner, dfe_level, channel, pole, mix, amplitude, name):
 def clock_deck(corner, dfe_bare):
     # The slicers' DACs hang on the integration nodes, not on the clock. With the bare dfe level
     # the delay was within 0.01 ps and the rise time within 0.4 ps of the whole level at tt.
-    lines = deck_head(corner, "clock path delay at the real load", [dfe_bare, ROOT / "netlist" / "deser.sp"])
+    lines = deck_head(corner, "clock path delay at the real load", [dfe_bare, ROOT / "netlist" / "deser.sp"],
+                      first_newton=False, klu=True)
     vdd = corner.vdd
     stop = CLOCK_PHASE + CLOCK_EDGES * 2 * UI
     # the summers see a fixed 50 mV so that every slicer decides the same way each cycle
@@ -611,7 +712,7 @@ def clock_deck(corner, dfe_bare):
     lines += [f"cw_{net} {net} 0 {{0.15f*wire_scale*cap_scale}}"
               for net in ("ck_i", "ck_ib", "dck_i", "dck_ib", "di", "dib", "dq", "dqb", "de", "deb")]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop + 40e-12:.4e} 0 2p",
+              f"tran 1p {CLOCK_STOP:.4e} 0 2p",
               "let ckp_pad = v(ckp)", "let cki = v(ck_i)", "let ckib = v(ck_ib)",
               "wrdata clock.dat ckp_pad cki ckib", f"echo {END_MARK}", ".endc", ".end"]
     return "\n".join(lines) + "\n", ["clock.dat"]
@@ -710,17 +811,18 @@ def slicer_nodesets(values, tags):
 # the parts
 
 def front_end_response(corner, dfe_bare):
-    text, outputs = ac_deck(corner, dfe_bare, model_params.CODES, GRID_POINTS, GRID_STEP,
-                            model_params.GRID_STOP_HZ, "ac")
+    text, outputs = ac_deck(corner, dfe_bare, model_params.CODES, log_sweep(AC_PER_DECADE), "ac")
     run_deck(corner, "front_end_ac", text, outputs)
-    response, admittance = {}, None
+    response, admittance, worst = {}, None, 0.0
+    frequency = GRID_STEP * numpy.arange(1, GRID_POINTS + 1)
     for (pole, mix), output in zip(model_params.CODES, outputs):
-        frequency, (gain, pad) = read_complex(corner.run_dir / output, ["h", "y"])
-        check_grid(frequency, output)
-        response[key(pole, mix)] = gain
+        samples, (gain, pad) = read_complex(corner.run_dir / output, ["h", "y"])
+        response[key(pole, mix)], gain_error = response_on_grid(samples, gain, output)
+        pad, pad_error = response_on_grid(samples, pad, output)
+        worst = max(worst, gain_error, pad_error)
         if (pole, mix) == (0, 4):
             admittance = (frequency, pad)
-    return frequency, response, admittance
+    return frequency, response, admittance, worst
 
 
 def dac_load_check(corner, dfe_bare):
@@ -732,8 +834,8 @@ def dac_load_check(corner, dfe_bare):
     check = warm_copy(corner) if corner.temp_c < SEED_TEMPERATURE_C else corner
     gains = {}
     for prefix, level in (("full", ROOT / "netlist" / "dfe.sp"), ("bare", dfe_bare)):
-        text, outputs = ac_deck(check, level, [(0, 4)], GRID_POINTS // 10, 10 * GRID_STEP,
-                                model_params.GRID_STOP_HZ, prefix)
+        text, outputs = ac_deck(check, level, [(0, 4)], f"lin {GRID_POINTS // 10} {10 * GRID_STEP:g} "
+                                f"{model_params.GRID_STOP_HZ:g}", prefix)
         run_deck(corner, f"front_end_ac_{prefix}", text, outputs)
         _, (gains[prefix], _) = read_complex(corner.run_dir / outputs[0], ["h", "y"])
     return float(numpy.max(numpy.abs(gains["full"] - gains["bare"])) / numpy.max(numpy.abs(gains["bare"]))), \
@@ -746,11 +848,8 @@ def front_end_noise(corner, dfe_bare):
     output_mv, input_uv = {}, {}
     for (pole, mix), output in zip(model_params.CODES, outputs):
         table = read_table(corner.run_dir / output, ["onoise_spectrum", "inoise_spectrum"])
-        if len(table) != NOISE_POINTS or abs(table[0, 0] - GRID_STEP) > 1 or \
-                abs(table[-1, 0] - model_params.GRID_STOP_HZ) > 1e3:
-            raise CharacteriseError(f"{output}: not {NOISE_POINTS} points from 10 MHz to 40 GHz")
-        output_mv[key(pole, mix)] = 1e3 * noise_rms(table[:, 0], table[:, 1])
-        input_uv[key(pole, mix)] = 1e6 * noise_rms(table[:, 0], table[:, 2])
+        output_mv[key(pole, mix)] = 1e3 * noise_on_grid(table[:, 0], table[:, 1], output)
+        input_uv[key(pole, mix)] = 1e6 * noise_on_grid(table[:, 0], table[:, 2], output)
     return output_mv, input_uv
 
 
@@ -768,18 +867,18 @@ def slicer_thresholds(corner, cases):
         _, trim, margin = SLICER_CASES[case]
         guesses[case] = 1e-3 * (trim * TRIM_GUESS_MV + margin * MARGIN_GUESS_MV)
 
-    # One operating point of every case gives the node sets of its copies in every round:
-    # from scratch, each round spent most of its time in gmin stepping. Seeds of another
-    # code left ss_cold without an operating point.
     # Each copy runs in a deck of its own, with node sets from its case solved once: at
     # ss_cold several copies in one deck found no operating point even from exact node
-    # sets, and from scratch every round spent most of its time in gmin stepping.
-    solved = {}
-    for case, level in guesses.items():
+    # sets, and from scratch every round spent most of its time in gmin stepping. Seeds of
+    # another code left ss_cold without an operating point.
+    def solve(case):
         name = f"slicer_op_{slicer_tag(case)}"
-        text, _, _ = slicer_deck(corner, {(case, ""): level}, f"{name}.txt")
+        text, _, _ = slicer_deck(corner, {(case, ""): guesses[case]}, f"{name}.txt")
         run_deck(corner, name, text, [f"{name}.txt"])
-        solved[case] = operating_point(corner.run_dir / f"{name}.txt")
+        return operating_point(corner.run_dir / f"{name}.txt")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        solved = dict(zip(guesses, pool.map(solve, guesses)))
     rounds = []
 
     def decide(copy, level, name):
@@ -819,8 +918,7 @@ def clock_path(corner, dfe_bare):
     run_deck(corner, "clock_path", text, outputs)
     table = read_table(corner.run_dir / "clock.dat", ["ckp_pad", "cki", "ckib"])
     time, pad, clock_i, clock_ib = table.T
-    stop = CLOCK_PHASE + CLOCK_EDGES * 2 * UI
-    if time[-1] < stop:
+    if time[-1] < 0.999 * CLOCK_STOP:
         raise CharacteriseError(f"clock transient stopped at {time[-1]:g} s")
     half = corner.vdd / 2
     period = 2 * UI
@@ -881,7 +979,9 @@ def tap_wave_deck(corner, code=TAP_WAVE_CODE, level=TAP_WAVE_LEVEL, name="tap_wa
     if not 1 <= code <= 31 or not 0 < level <= TAP_WAVE_LEVEL_MAX:
         raise CharacteriseError(f"tap waveform: no deck at tap code {code} and {1e3 * level:.1f} mV")
     lines = [f"* tap waveform in time, corner {corner.name} (written by benches/characterise.py)",
-             f".include {corner.header}", f".include {corner.cells}", f".include {ROOT / 'netlist' / 'dfe.sp'}"]
+             f".include {corner.header}", f".include {corner.cells}", f".include {ROOT / 'netlist' / 'dfe.sp'}",
+             # KLU took 0.72 of the CPU time of ngspice's own solver and moved the tap step by 1e-5
+             ".options klu"]
     vdd = corner.vdd
     levels, _ = tap_wave_levels(level)
     stop = TAP_WAVE_PHASE + (len(levels) - 1) * UI + 60e-12
@@ -1163,11 +1263,17 @@ def characterise(corner):
     DECK_CPU.clear()
     dfe_bare = dfe_without_dacs(corner)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        thresholds = pool.submit(slicer_thresholds, corner, list(SLICER_CASES))
-        ac = front_end_response(corner, dfe_bare)
+    # Longest decks first, so that both ngspice slots stay busy to the end. The pool may hold
+    # more threads than slots because run_deck waits for a slot.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as pool:
+        ac = pool.submit(front_end_response, corner, dfe_bare)
+        tap_job = pool.submit(tap_wave, corner, dfe_bare)
         noise = pool.submit(front_end_noise, corner, dfe_bare)
-        frequency, response, admittance = ac
+        clock_job = pool.submit(clock_path, corner, dfe_bare)
+        thresholds = pool.submit(slicer_thresholds, corner, list(SLICER_CASES))
+        dac_job = pool.submit(dac_load_check, corner, dfe_bare)
+        taps_job = pool.submit(tap_step, corner, dfe_bare)
+        frequency, response, admittance, spline_error = ac.result()
         fit_band = admittance[0] <= 20e9
         ohm, farad, fit_error = fit_pad_load(admittance[0][fit_band], admittance[1][fit_band])
         boosts = {code: boost_db(frequency, response[key(*code)]) for code in model_params.CODES}
@@ -1177,12 +1283,11 @@ def characterise(corner):
         draft = draft_params(corner, frequency, ohm, farad, response)
         decks = pulse_decks(corner, dfe_bare, pulse_codes)
         pulse_jobs = [pool.submit(run_deck, corner, name, text, outputs) for name, text, outputs in decks]
-        tap_job = pool.submit(tap_wave, corner, dfe_bare)
-        dac_error, dac_temp = dac_load_check(corner, dfe_bare)
-        taps = tap_step(corner, dfe_bare)
-        delay, rise_i, rise_ib = clock_path(corner, dfe_bare)
         for job in pulse_jobs:
             job.result()
+        dac_error, dac_temp = dac_job.result()
+        taps = taps_job.result()
+        delay, rise_i, rise_ib = clock_job.result()
         noise_mv, noise_uv = noise.result()
         found, rounds = thresholds.result()
         wave_grid, waves, wave_steps, drive = tap_job.result()
@@ -1193,6 +1298,8 @@ def characterise(corner):
     gain_best = boosts[best]
     info.append(f"pad load {ohm:.2f} ohm and {farad * 1e15:.1f} fF a side, fitted to 20 GHz, worst "
                 f"admittance error {100 * fit_error:.1f} %")
+    info.append(f".ac at {AC_PER_DECADE} points a decade, filled in on the {GRID_POINTS}-point grid by a "
+                f"cubic spline in log frequency, within {spline_error:.2g} of the peak by one through half the points")
     figures["pad_ohm_per_side"] = ohm
     figures["pad_ff_per_side"] = farad * 1e15
     figures["dac_load_ac_error_pct"] = 100 * dac_error
@@ -1289,8 +1396,8 @@ def characterise(corner):
     figures["clock_delay_ps"] = 1e12 * delay
     figures["slicer_clock_rise_i_ps"] = 1e12 * rise_i
     figures["slicer_clock_rise_ib_ps"] = 1e12 * rise_ib
-    info.append(f"noise by .noise at all 32 codes on {NOISE_POINTS} points from 10 MHz to 40 GHz, "
-                "integrated by trapezoids")
+    info.append(f"noise by .noise at all 32 codes at {NOISE_PER_DECADE} points a decade, filled in on "
+                f"{NOISE_POINTS} points from 10 MHz to 40 GHz and integrated by trapezoids")
     figures["noise_rms_mv_max"] = max(noise_mv.values())
     figures["noise_rms_mv_min"] = min(noise_mv.values())
     figures["noise_rms_mv_p0m4"] = noise_mv[key(0, 4)]

@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 
 import numpy
 import pytest
@@ -54,18 +55,98 @@ def ac_file(path, frequency, gain, admittance):
     return write(path, "\n".join(lines) + "\n")
 
 
+def front_end_like(frequency):
+    """A CTLE's zero at 1 GHz and poles at 6, 12 and 20 GHz, a pole and zero at tens of MHz, a 15 ps delay."""
+    s = 1j * frequency
+    low = (s + 20e6) / (s + 60e6)
+    boost = (1 + s / 1e9) / ((1 + s / 6e9) * (1 + s / 12e9) * (1 + s / 20e9))
+    return 0.2 * low * boost * numpy.exp(-2j * math.pi * frequency * 15e-12)
+
+
 def test_complex_and_grid(tmp_path):
     frequency = ch.GRID_STEP * numpy.arange(1, ch.GRID_POINTS + 1)
     gain = 0.5 * numpy.exp(-2j * math.pi * frequency * 30e-12)
     admittance = 0.02 + 2j * math.pi * frequency * 2e-13
     grid, (h, y) = ch.read_complex(ac_file(tmp_path / "ac.dat", frequency, gain, admittance), ["h", "y"])
-    ch.check_grid(grid, "ac.dat")
     assert h[1000] == pytest.approx(gain[1000], rel=1e-6)
     assert y[-1] == pytest.approx(admittance[-1], rel=1e-6)
-    with pytest.raises(ch.CharacteriseError):
-        ch.check_grid(numpy.delete(grid, 17), "ac.dat")
-    with pytest.raises(ch.CharacteriseError):
-        ch.check_grid(grid * 1.001, "ac.dat")
+
+
+def decades(per_decade, stop=40e9):
+    """The points of an ngspice sweep by decades from 10 MHz, its last point at `stop`."""
+    count = int(math.floor(per_decade * math.log10(stop / 10e6) + 1e-9))
+    return 10e6 * (stop / 10e6) ** (numpy.arange(count + 1) / count)
+
+
+def test_response_on_grid_recovers_a_front_end():
+    samples = decades(ch.AC_PER_DECADE)
+    whole, error = ch.response_on_grid(samples, front_end_like(samples), "ac.dat")
+    grid = ch.GRID_STEP * numpy.arange(1, ch.GRID_POINTS + 1)
+    truth = front_end_like(grid)
+    assert numpy.max(numpy.abs(whole - truth)) < 1e-6 * numpy.max(numpy.abs(truth))
+    assert 0 < error < ch.SPLINE_LIMIT
+
+
+def test_response_on_grid_refuses_a_sharp_resonance():
+    samples = decades(ch.AC_PER_DECADE)
+    s = 1j * samples
+    sharp = front_end_like(samples) * (1 + 0.2 / (1 + s / (5e9 * 300) + (s / 5e9) ** 2))
+    with pytest.raises(ch.CharacteriseError, match="smooth"):
+        ch.response_on_grid(samples, sharp, "ac.dat")
+
+
+def test_response_on_grid_refuses_a_short_or_garbled_sweep():
+    samples = decades(ch.AC_PER_DECADE)
+    for wrong in (samples[:-1], samples[1:], samples[::-1], decades(10), samples * 1.01):
+        with pytest.raises(ch.CharacteriseError, match="sweep|points"):
+            ch.response_on_grid(wrong, front_end_like(wrong), "ac.dat")
+    with pytest.raises(ch.CharacteriseError, match="zero"):
+        ch.response_on_grid(samples, 0 * samples, "ac.dat")
+
+
+def white_and_rolled_off(frequency, level=4e-9, corner=8e9):
+    return level / numpy.sqrt(1 + (frequency / corner) ** 4)
+
+
+def test_noise_on_grid_known_rms():
+    samples = decades(ch.NOISE_PER_DECADE, 40e9 * 10 ** (1 / ch.NOISE_PER_DECADE))
+    grid = numpy.linspace(ch.GRID_STEP, 40e9, ch.NOISE_POINTS)
+    expected = ch.noise_rms(grid, white_and_rolled_off(grid))
+    assert ch.noise_on_grid(samples, white_and_rolled_off(samples), "noise.dat") == pytest.approx(expected, rel=1e-6)
+    # twice the density is twice the rms
+    assert ch.noise_on_grid(samples, 2 * white_and_rolled_off(samples), "noise.dat") == \
+        pytest.approx(2 * expected, rel=1e-6)
+    with pytest.raises(ch.CharacteriseError, match="sweep"):
+        ch.noise_on_grid(samples[samples < 39e9], white_and_rolled_off(samples[samples < 39e9]), "noise.dat")
+    with pytest.raises(ch.CharacteriseError, match="negative"):
+        ch.noise_on_grid(samples, -white_and_rolled_off(samples), "noise.dat")
+    sparse = numpy.append(samples[:-1:3], samples[-1])
+    with pytest.raises(ch.CharacteriseError, match="points"):
+        ch.noise_on_grid(sparse, white_and_rolled_off(sparse), "noise.dat")
+
+
+def test_clock_deck_stops_after_the_edges_it_measures(tmp_path):
+    text, _ = ch.clock_deck(bare_corner(tmp_path), tmp_path / "dfe_bare.sp")
+    stop = float(re.search(r"^tran 1p (\S+) 0 2p$", text, re.M).group(1))
+    assert stop == pytest.approx(ch.CLOCK_STOP)
+    # half a UI past the last rise that is measured, and short of the next rise
+    last_rise = ch.CLOCK_PHASE + (ch.CLOCK_EDGES - 1) * 2 * ch.UI
+    assert last_rise + ch.UI / 2 < stop < last_rise + 2 * ch.UI
+
+
+def test_ngspice_sweeps_cover_the_grid(tmp_path):
+    corner = bare_corner(tmp_path)
+    deck = ["* rc", "v1 in 0 dc 0 ac 1", "r1 in out 1k", "c1 out 0 10f", ".control", "set wr_singlescale",
+            f"ac {ch.log_sweep(ch.AC_PER_DECADE)}", "wrdata ac.dat v(out)", "destroy all",
+            f"noise v(out) v1 {ch.log_sweep(ch.NOISE_PER_DECADE, 40e9 * 10 ** (1 / ch.NOISE_PER_DECADE))}",
+            "setplot noise1", "wrdata noise.dat onoise_spectrum", f"echo {ch.END_MARK}", ".endc", ".end"]
+    ch.run_deck(corner, "rc", "\n".join(deck) + "\n", ["ac.dat", "noise.dat"])
+    ac = numpy.loadtxt(tmp_path / "ac.dat")
+    whole, _ = ch.response_on_grid(ac[:, 0], ac[:, 1] + 1j * ac[:, 2], "ac.dat")
+    grid = ch.GRID_STEP * numpy.arange(1, ch.GRID_POINTS + 1)
+    assert whole == pytest.approx(1 / (1 + 2j * math.pi * grid * 1e3 * 10e-15), rel=1e-6)
+    noise = numpy.loadtxt(tmp_path / "noise.dat")
+    assert ch.noise_on_grid(noise[:, 0], noise[:, 1], "noise.dat") > 0
 
 
 def test_print_values():
@@ -187,10 +268,28 @@ def test_slope_per_lsb():
 def comparator(thresholds, calls=None):
     def evaluate(levels):
         if calls is not None:
-            calls.append(len(levels))
+            calls.append(dict(levels))
         return {case: level >= thresholds[case if isinstance(case, str) else case[0]]
                 for case, level in levels.items()}
     return evaluate
+
+
+def ends_first(decide, guess, width, resolution):
+    """Bisection that decides the ends of its bracket before halving it, widening it until it holds."""
+    low, high, span = guess - width, guess + width, width
+    while decide(low) or not decide(high):
+        if decide(low):
+            low -= 2 * span
+        if not decide(high):
+            high += 2 * span
+        span *= 2
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
 
 
 def test_bisection_known():
@@ -200,7 +299,28 @@ def test_bisection_known():
                                  8e-3, 1e-4)
     for case, value in thresholds.items():
         assert found[case] == pytest.approx(value, abs=1e-4)
-    assert len(calls) < 12
+    # b lies outside its first bracket, so it is halved a second time after the bracket is widened
+    assert len(calls) < 20
+
+
+@pytest.mark.parametrize("threshold", [3.3e-3, -0.26e-3, 7.9e-3, -7.95e-3, 12.7e-3, -30.1e-3, 8e-3, -8e-3])
+def test_bisection_matches_deciding_the_ends_first(threshold):
+    found = ch.bisect_thresholds(comparator({"a": threshold}), {"a": 0.0}, 8e-3, 5e-4)
+    assert found["a"] == ends_first(lambda level: level >= threshold, 0.0, 8e-3, 5e-4)
+
+
+def test_bisection_decides_no_end_that_it_left():
+    calls = []
+    ch.bisect_thresholds(comparator({"a": 3.3e-3, "b": -5.1e-3}, calls), {"a": 0.0, "b": 0.0}, 8e-3, 5e-4)
+    assert all(isinstance(key, str) for call in calls for key in call)
+    assert sum(len(call) for call in calls) == 10
+
+
+@pytest.mark.parametrize("threshold, end", [(7.9e-3, "high"), (-7.95e-3, "low")])
+def test_bisection_decides_an_end_it_never_left(threshold, end):
+    calls = []
+    ch.bisect_thresholds(comparator({"a": threshold}, calls), {"a": 0.0}, 8e-3, 5e-4)
+    assert [key for call in calls for key in call if not isinstance(key, str)] == [("a", end)]
 
 
 def test_bisection_inverted():

@@ -16,15 +16,58 @@ The block decks at one corner, and the fit of the parameters to them, are a benc
 
 | Parameter | Source deck |
 |---|---|
-| front end at the 32 pole and mix codes, pads to I summer output, 10 MHz to 40 GHz | `.ac` of the CTLE and both DFE summers, slicers in reset |
+| front end at the 32 pole and mix codes, pads to I summer output, 10 MHz to 40 GHz | `.ac` of the CTLE and both DFE summers, slicers in reset, 100 points a decade filled in on the 10 MHz grid |
 | pad load (R and C a side) | the same `.ac`, fitted to 20 GHz |
 | large-signal gain 1 − a p² | pulses through the channel at 800 and 400 mVppd at three codes |
 | tap, trim and margin steps | operating points of the summer, bisection of the slicers' thresholds |
 | clock path delay | ckp to ck_i through clk_buf at the real load |
-| noise at the summer output | `.noise` at all 32 codes |
+| noise at the summer output | `.noise` at all 32 codes, 50 points a decade filled in on 1000 points and integrated by trapezoids |
 | the tap's waveform in time | transient of the dfe level through clk_buf (below) |
 
 A file that lacks a key, holds a number that is not finite, or carries a tap waveform whose times do not rise from the clock crossing or whose last entry is not settled fails on reading, and the benches stop.
+
+### Decks and their cost
+
+Characterisation runs its decks two at a time (`JOBS = 2`) and starts the longest first, so that both ngspice processes stay busy to the end. The following keep its CPU time down and move no parameter by more than 4e-6.
+
+- The `.ac` sweep runs 100 points a decade from 10 MHz to 40 GHz (361 points) rather than the 4000 points of the model's grid, and a cubic spline in log frequency fills in the grid for the response and the pad admittance. The front end has a pole and zero below 100 MHz, so a linear sweep would need every grid point there, while a logarithmic one is dense where the response bends. A spline through every other point must stay within 1e-5 of the peak response, or the run fails. Against the whole grid at tt the fill was within 7e-8 of the peak.
+- The `.noise` sweep runs 50 points a decade (182 points). The density is filled in on the 1000 points from 10 MHz to 40 GHz and integrated by trapezoids as before, and the rms from every other point must agree within 1e-5. ngspice ends a `.noise` sweep by decades below its stop frequency, so the sweep is asked for one step past 40 GHz.
+- The `.ac` decks keep only the four vectors that they write. Keeping every node took a fifth of their time.
+- The `.ac`, `.noise` and clock decks skip ngspice's first Newton attempt (`.options noopiter`). Every operating point from scratch in them failed that attempt and was then found by gmin stepping, and the `.ac` responses did not change in any digit.
+- The clock and tap waveform decks use KLU, as the `.ac` decks already did. In the tap waveform deck at tt it took 0.72 of the CPU time of ngspice's own solver, and it moved the tap step by 1e-5 and the normalised waveform by 2e-6. The pulse decks keep ngspice's own solver, because KLU moved their figures enough to change a trained code at ff_cold.
+- The clock deck ends at 340 ps, where its source falls after the last rise that is measured, instead of 460 ps.
+- The slicers' bisection starts on the bracket around its guess without deciding the bracket's ends first. An end is decided afterwards only if the bisection never moved from it, since a bracket that moved from both ends held. A bracket that does not hold is widened and halved as before, so the thresholds are those that deciding the ends first gives. At the guesses of a whole characterisation this saves 16 of the 60 slicer decks.
+
+The other decks are as they were. The pulses have not settled when the run ends (at pole 3 mix 0 the 800 mVppd pulse is still at 2.4 mV, 1.6 % of its peak, 3 ns after the bit), and their first 2 ns are the channel's delay, so their length stays. The slicer and tap waveform decks keep their 1 ps step, because a 2 ps step moved the trim steps and the trained codes (doc/failures/characterise-cuts-that-moved-codes.md).
+
+| Deck | Before | After | tt before | tt after | ss_hot before | ss_hot after |
+|---|---|---|---|---|---|---|
+| front_end_ac | `.ac` at 32 codes, 4000 points on the grid | `.ac` at 32 codes, 361 points, 100 a decade | 59.4 | 5.9 | 55.6 | 6.2 |
+| front_end_noise | `.noise` at 32 codes, 1000 points | `.noise` at 32 codes, 182 points, 50 a decade | 32.8 | 6.9 | 31.8 | 6.6 |
+| front_end_ac_full | `.ac` of the whole dfe level, 400 points | the same | 1.8 | 0.6 | 1.9 | 1.0 |
+| front_end_ac_bare | `.ac` with the DACs left off, 400 points | the same | 0.4 | 0.2 | 0.5 | 0.2 |
+| tap_step | 8 operating points | the same | 3.2 | 2.6 | 2.8 | 1.8 |
+| slicer_op (8 decks) | operating point of each case | the same, two at a time | 8.4 | 5.1 | 8.0 | 4.7 |
+| slicer rounds | transient, 90 ps at 1 ps, 60 to 62 decks | the same, 44 to 46 decks | 36.2 | 19.7 | 35.3 | 19.5 |
+| pulse (6 decks) | transient, 3.05 ns at 4 ps | the same | 34.0 | 23.2 | 34.3 | 23.6 |
+| clock_path | transient, 460 ps at 2 ps | transient, 340 ps at 2 ps, KLU | 28.9 | 11.7 | 24.1 | 15.8 |
+| tap_wave | transient, 1.92 ns at 1 ps | the same, KLU | 58.4 | 32.2 | 54.7 | 41.7 |
+| all decks | | | 263.6 | 108.1 | 248.8 | 121.1 |
+| wall time (s), two at a time | | | 207 | 57 | 189 | 64 |
+
+CPU s of each deck from `python -m benches.characterise --corner CORNER` on the schematic leaves, at commit a87b278 (before) and with these changes (after), on 2026-12-21. The machine was shared with other runs (a load of 8 to 13 on its 8 cores), so every CPU figure is inflated and varies from run to run. The pulse decks did not change and took 34 s before and 23 s after, which shows how far the load moves the figures. Run 20 minutes apart at tt, the code before took 205.3 CPU s (150 s of wall time) and the code after 109.8 CPU s (57 s).
+
+For each corner the model bench's steps were run on the same parameters: characterisation as above, then rx_ctrl trained on the model (`benches.train`, seed 1) and the model's statistical eye at the trained codes, as `benches/training.py` does. Every parameter of the two files was compared. The response is compared as its largest change over the grid against its peak, and the tap waveform as its largest change in the normalised waveform.
+
+| Corner | characterisation CPU s, before / after | wall time (s), before / after | largest change of a parameter | next largest | codes | eye width (UI), before / after |
+|---|---|---|---|---|---|---|
+| tt | 266.0 / 109.8 | 207 / 57 | tap waveform, 1.8e-06 | noise_rms_mv at p2m5, 1.2e-07 | 0, 3, 17, 0, 0, 0, 73 | 0.634894 / 0.634894 |
+| ss_hot | 251.2 / 122.6 | 189 / 64 | tap waveform, 1.6e-07 | noise_input_rms_uv at p2m2, 1.3e-07 | 0, 3, 13, 0, 0, 0, 57 | 0.600541 / 0.600541 |
+| ss_cold | 283.3 / 137.1 | 205 / 71 | clock delay, 1.2e-06 | noise_input_rms_uv at p3m0, 1.5e-07 | 1, 4, 15, 0, 0, 0, 90 | 0.65248 / 0.65248 |
+| ff_cold | 255.7 / 179.5 | 169 / 93 | tap waveform, 4.6e-07 | noise_rms_mv at p2m1, 1.6e-07 | 0, 3, 18, 0, 0, 0, 67 | 0.604512 / 0.604512 |
+| ss_hot_wire2x | 224.0 / 133.5 | 145 / 70 | clock delay, 3.9e-06 | noise_input_rms_uv at p2m2, 1.4e-07 | 0, 3, 14, 0, 0, 0, 57 | 0.596317 / 0.596317 |
+
+Codes are pole, mix, tap, trim I, Q and E, and margin, and they are the same before and after at every corner. The pulse responses that the model forms from the two files agree within 2e-9 of their peak at every code, cursor by cursor, and the eye widths are equal to the last printed digit.
 
 ## Statistical eye
 
