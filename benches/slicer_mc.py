@@ -267,8 +267,11 @@ class Slicer:
         key = (code, round(vdiff, 9))
         if key not in self.cache:
             self.set_code(code)
-            difference, self.waves[key] = self.sample(vdiff, SAMPLE_AFTER, wave=True)
-            if abs(difference) < RESOLVED:
+            difference, wave = self.sample(vdiff, SAMPLE_AFTER, wave=True)
+            self.waves[key] = wave
+            # Until the StrongARM resolves, the SR latch still shows the first cycle's
+            # decision, so an unresolved StrongARM is read again too.
+            if abs(difference) < RESOLVED or abs(wave[-1]) < RESOLVED:
                 # still regenerating: read the latch after the clock has fallen
                 self.late += 1
                 difference, _ = self.sample(vdiff, LATE_SAMPLE_AFTER)

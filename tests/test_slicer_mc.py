@@ -287,6 +287,16 @@ def test_unresolved_latch_is_read_again_late(tmp_path):
     assert samples[1].endswith(f"at={late:.4e}")
 
 
+def test_resolved_latch_over_an_unresolved_strongarm_is_read_again_late(tmp_path):
+    # the latch shows a clear 1 while the StrongARM difference is still millivolts at the read
+    ngspice = FakeNgspice(1e-3)
+    slicer = fake_slicer(tmp_path, ngspice)
+    assert slicer.decide(1e-3 + 1e-13, 0) is True
+    assert slicer.late == 1 and slicer.runs == 2
+    assert slicer.decide(1.5e-3, 0) is True
+    assert slicer.late == 1 and slicer.runs == 3
+
+
 # decks and inputs
 
 def test_deck_carries_code_clock_and_node_sets(tmp_path):

@@ -69,7 +69,7 @@ Mismatch spreads the trim step a good deal, because the DAC's reference and unit
 
 The 2 ps step was checked against 1 ps on seeds 1 to 8 at tt (`--seeds 8 --step-ps 1`, 101 CPU s). The thresholds before trim moved by −0.25 to +0.18 mV and those after trim by 0 to +0.53 mV. Seed 3 ended on code −22 instead of −21, with the same 0.15 mV after trim. The 1 ps run was made before the last change to the bracket guesses, which moves no threshold by more than the 0.1 mV bracket. The worst of the eight after trim went from 5.05 mV (seed 1) to 4.83 mV (seed 1), so we read the figure as good to about 0.5 mV.
 
-Near a threshold the StrongARM can still be unresolved at the read while the SR latch holds the first cycle's decision, and q − qb then passes as resolved. On seed 3 at ss_hot, code −19 and 0.8 mV, the read 80 ps after the edge saw xdut.outp at 0.303 V, xdut.outn at 0.322 V and q − qb at +0.405 V, and q − qb was −0.685 V after the clock had fallen (a trial of that seed alone on 2026-12-21). The level is then taken with the first cycle's decision, and that seed's threshold after trim (0.75 mV) would be 0.85 mV with the later read. Reading late whenever the StrongARM difference is below 0.3 V at the read would fix it. That changes figures, so it was not done here.
+Near a threshold the StrongARM can still be unresolved at the read while the SR latch holds the first cycle's decision, and q − qb then passes as resolved. On seed 3 at ss_hot, code −19 and 0.8 mV, the read 80 ps after the edge saw xdut.outp at 0.303 V, xdut.outn at 0.322 V and q − qb at +0.405 V, and q − qb was −0.685 V after the clock had fallen (a trial of that seed alone on 2026-12-21). The level was then taken with the first cycle's decision. The bench now reads the latch again after the clock has fallen whenever the StrongARM difference is below 0.3 V at the read, as well as when q − qb is. That seed's offset after trim went from 0.75 to 0.85 mV, and the worst seed and the row's figure stayed the same at all four corners (4.15 / 3.95 / 3.15 / 5.25 mV at tt / ss_hot / ss_cold / ff_cold, `make -j4 slicer_mc_bench`, schematic, 2026-12-21).
 
 Node sets for a code come from the first seed that reaches it, and they can move a threshold by one bracket. Seed 3 run alone at tt gives 29.95 mV before trim, against 29.85 mV in the run of seeds 1 to 40. A run with `--seeds N` still gives the full run's figures for seeds 1 to N, because the seeds run in the same order.
 
