@@ -13,7 +13,7 @@ LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNER_HEADERS := $(CORNERS:%=build/corners/%.spice) $(CORNERS:%=build/corners/%_wire2x.spice)
 SYMBOLS := $(wildcard xschem/symbols/*.sym)
 
-.PHONY: all netlists corners channel venv test lane signoff clean
+.PHONY: all netlists corners channel venv test lane clean
 .DELETE_ON_ERROR:
 
 all: venv netlists corners channel build/spiceinit
@@ -58,9 +58,17 @@ build/spiceinit:
 lane: all
 	signoff sim signoff/rx_lane.toml lane --corner tt
 
-# tests, then the whole sign-off: the README's second command
-test: all rtl
+# the build, then unit tests beside the whole sign-off: the README's second command
+# The unit tests take about two minutes of one core, which the sign-off would otherwise wait for.
+test:
+	$(MAKE) --no-print-directory -j8 all rtl
+	$(MAKE) --no-print-directory -j2 --output-sync=target unit-tests sign-off
+
+.PHONY: unit-tests sign-off
+unit-tests: all rtl
 	$(PYTHON) -m pytest -q tests
+
+sign-off: all rtl
 	set -o pipefail; signoff run signoff/rx_lane.toml | tee build/signoff.log; status=$$?; \
 	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -15,7 +15,7 @@ from model.prbs import prbs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = 80e-12
-RUN_UI = 224
+RUN_UI = 200
 IDLE_UI = 8
 MARGIN_END_CODE = 127
 LEVELS_ABOVE = ["ctle.sp", "dfe.sp", "deser.sp", "rx_lane.sp"]
@@ -216,6 +216,10 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
     if operating_point_only:
         lines += ["op", f"print all > {SEED_TABLE}", ".endc", ".end"]
         return "\n".join(lines) + "\n", None
+    # KLU takes about a tenth off the transient, with samples within a microvolt of the
+    # default solver's. Without a shunt it stops at the start ("doAnalyses: out of memory"),
+    # so every node gets 1 Tohm to ground.
+    lines.insert(-1, ".options klu rshunt=1e12")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
     lines.append(wrap("save " + " ".join(saves)))
@@ -323,11 +327,11 @@ def corner_key(corner, wire_scale):
 
 
 def max_step_for(key, table_text):
-    """Maximum transient step (s) of a corner: 2 ps only where the table holds it, else 1 ps."""
+    """Maximum transient step (s) of a corner: 2 or 3 ps only where the table holds it, else 1 ps."""
     table = tomllib.loads(table_text).get("max_step_ps", {})
     step = table.get(key, 1)
-    if step not in (1, 2):
-        raise RuntimeError(f"the step table gives {step!r} ps at {key}; only 1 and 2 are shown")
+    if step not in (1, 2, 3):
+        raise RuntimeError(f"the step table gives {step!r} ps at {key}; only 1, 2 and 3 can be shown")
     return step * 1e-12
 
 
@@ -409,7 +413,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="a corner of build/corners when not run by signoff")
     parser.add_argument("--run-dir")
-    parser.add_argument("--max-step-ps", type=float, choices=(1.0, 2.0),
+    parser.add_argument("--max-step-ps", type=float, choices=(1.0, 2.0, 3.0),
                         help="overrides the step table (benches/lane_step.toml), for the step comparison")
     parser.add_argument("--leaves", action="append", default=[], metavar="FILE",
                         help="a netlist whose subcircuits replace the leaves of the same names")

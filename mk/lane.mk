@@ -1,4 +1,5 @@
-# lane at a 2 ps against a 1 ps maximum step, one pair of runs a corner (outside CI; make -j8 lane-step)
+# lane at a coarse against a 1 ps maximum step, one pair of runs a corner (outside CI; make -j8 lane-step)
+STEP_COARSE_PS ?= 3
 STEP_CORNERS := $(CORNERS) ss_hot_wire2x ss_cold_wire2x
 LANE_INPUTS := benches/lane.py benches/measure.py benches/training.py benches/train.py benches/characterise.py \
   $(wildcard rtl/*.sv) $(wildcard netlist/*.sp) $(LEAF_NETLISTS) build/channel/channel.sp
@@ -14,7 +15,7 @@ build/step/%-fine.txt: build/corners/%.spice $(LANE_INPUTS) .venv/.stamp
 
 build/step/%-coarse.txt: build/corners/%.spice $(LANE_INPUTS) .venv/.stamp
 	@mkdir -p build/step
-	$(PYTHON) -m benches.lane --corner $* --max-step-ps 2 --run-dir build/runs/step-$*-coarse > $@ 2>&1 || { tail -20 $@; exit 1; }
+	$(PYTHON) -m benches.lane --corner $* --max-step-ps $(STEP_COARSE_PS) --run-dir build/runs/step-$*-coarse > $@ 2>&1 || { tail -20 $@; exit 1; }
 
 build/step/%.txt: build/step/%-fine.txt build/step/%-coarse.txt
 	$(PYTHON) -m benches.step_check build/runs/step-$*-fine build/runs/step-$*-coarse > $@

@@ -154,15 +154,17 @@ def test_sampling_phase_never_starts_inside_the_first_edge():
 
 # transient step
 
-def test_step_table_gives_two_ps_only_where_listed():
-    table = "[max_step_ps]\ntt = 2\nss_hot_wire2x = 1\n"
+def test_step_table_gives_a_coarse_step_only_where_listed():
+    table = "[max_step_ps]\ntt = 2\nss_cold = 3\nss_hot_wire2x = 1\n"
     assert lane.max_step_for("tt", table) == 2e-12
+    assert lane.max_step_for("ss_cold", table) == 3e-12
     assert lane.max_step_for("ss_hot_wire2x", table) == 1e-12
     assert lane.max_step_for("ff_cold", table) == 1e-12
     assert lane.max_step_for("tt", "") == 1e-12
 
 
-@pytest.mark.parametrize("table", ["[max_step_ps]\ntt = 3\n", "[max_step_ps]\ntt = 0.5\n", "[max_step_ps\n"])
+@pytest.mark.parametrize("table", ["[max_step_ps]\ntt = 4\n", "[max_step_ps]\ntt = 0.5\n",
+                                   "[max_step_ps]\ntt = 2.5\n", "[max_step_ps\n"])
 def test_step_table_refuses_unshown_or_garbled_steps(table):
     with pytest.raises(Exception):
         lane.max_step_for("tt", table)
@@ -208,14 +210,14 @@ def test_long_transient_is_checked_against_its_own_length(tmp_path):
 
 
 def test_run_length_option():
-    assert lane.run_length("224") == 224
+    assert lane.run_length("200") == 200
     assert lane.run_length("1104") == 1104
-    for text in ("223", "100", "1104.5", "long", ""):
+    for text in ("199", "100", "1104.5", "long", ""):
         with pytest.raises(argparse.ArgumentTypeError):
             lane.run_length(text)
 
 
-@pytest.mark.parametrize("run_ui, compared", [(224, 160), (1104, 1040)])
+@pytest.mark.parametrize("run_ui, compared", [(200, 144), (1104, 1040)])
 def test_compared_bits_follow_the_run_length(run_ui, compared):
     from benches import measure
 

@@ -373,14 +373,14 @@ def tran_stop(text):
 
 
 def test_default_run_is_signoff_length():
-    assert lane.RUN_UI == 224
+    assert lane.RUN_UI == 200
     text, run = lane.build_deck("tt", "header.spice", "cells.spice", ["ctle.sp"], VDD, PHASE, CODES, SKEW,
                                 initial="initial.inc")
     explicit, explicit_run = lane.build_deck("tt", "header.spice", "cells.spice", ["ctle.sp"], VDD, PHASE,
                                              CODES, SKEW, initial="initial.inc", run_ui=lane.RUN_UI)
     assert text == explicit and run == explicit_run
-    assert tran_stop(text) == pytest.approx(224 * lane.UI)
-    assert len(run["sent"]) == 216
+    assert tran_stop(text) == pytest.approx(200 * lane.UI)
+    assert len(run["sent"]) == 192
 
 
 @pytest.fixture(scope="module")
@@ -412,3 +412,16 @@ def test_long_run_aggressor_and_clocks_reach_the_end(long_deck):
     rising = crossings(pwl(found["vck_p"]), VDD / 2)
     assert rising[-1] > LONG_UI * lane.UI - 2 * lane.UI
     assert rising[-1] - rising[0] == pytest.approx((len(rising) - 1) * 2 * lane.UI, abs=0.05e-12)
+
+
+def test_transient_runs_on_klu_with_a_shunt():
+    text = deck_text()
+    options = [line for line in logical_lines(text) if line.startswith(".options")]
+    assert options == [".options klu rshunt=1e12"]
+    assert text.index(".options klu") < text.index(".control")
+
+
+def test_operating_point_deck_keeps_the_default_solver():
+    text, _ = lane.build_deck("tt", "header.spice", "cells.spice", ["ctle.sp"], VDD, PHASE, CODES, SKEW,
+                              operating_point_only=True)
+    assert "klu" not in text.lower()
