@@ -8,4 +8,4 @@ The first iteration still left 862 markers, the router still needed four iterati
 
 ## Fix
 
-None needed: the floorplan stays at 45 % and 0.60. The markers of the first iteration come from pin access and end-of-line rules that the sparser placement does not remove.
+None needed: the floorplan stays at 45 % and 0.60. The density is not what sets the router's iteration count here, so the CI time has to come from the simulations instead.
