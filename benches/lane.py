@@ -15,7 +15,7 @@ from model.prbs import prbs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = 80e-12
-RUN_UI = 200
+RUN_UI = 208
 IDLE_UI = 8
 MARGIN_END_CODE = 127
 LEVELS_ABOVE = ["ctle.sp", "dfe.sp", "deser.sp", "rx_lane.sp"]

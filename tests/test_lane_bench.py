@@ -210,14 +210,14 @@ def test_long_transient_is_checked_against_its_own_length(tmp_path):
 
 
 def test_run_length_option():
-    assert lane.run_length("200") == 200
+    assert lane.run_length("208") == 208
     assert lane.run_length("1104") == 1104
-    for text in ("199", "100", "1104.5", "long", ""):
+    for text in ("207", "100", "1104.5", "long", ""):
         with pytest.raises(argparse.ArgumentTypeError):
             lane.run_length(text)
 
 
-@pytest.mark.parametrize("run_ui, compared", [(200, 144), (1104, 1040)])
+@pytest.mark.parametrize("run_ui, compared", [(208, 144), (1104, 1040)])
 def test_compared_bits_follow_the_run_length(run_ui, compared):
     from benches import measure
 

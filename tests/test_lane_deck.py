@@ -373,14 +373,14 @@ def tran_stop(text):
 
 
 def test_default_run_is_signoff_length():
-    assert lane.RUN_UI == 200
+    assert lane.RUN_UI == 208
     text, run = lane.build_deck("tt", "header.spice", "cells.spice", ["ctle.sp"], VDD, PHASE, CODES, SKEW,
                                 initial="initial.inc")
     explicit, explicit_run = lane.build_deck("tt", "header.spice", "cells.spice", ["ctle.sp"], VDD, PHASE,
                                              CODES, SKEW, initial="initial.inc", run_ui=lane.RUN_UI)
     assert text == explicit and run == explicit_run
-    assert tran_stop(text) == pytest.approx(200 * lane.UI)
-    assert len(run["sent"]) == 192
+    assert tran_stop(text) == pytest.approx(208 * lane.UI)
+    assert len(run["sent"]) == 200
 
 
 @pytest.fixture(scope="module")
