@@ -8,6 +8,8 @@ from model.prbs import prbs
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "blocks" / "ctle_input_wander.sp"
+# the deck runs 224 UI, the lane bench's run when it was made; the lane now runs the first 208
+WANDER_UI = 224
 
 
 def element(text, name):
@@ -18,7 +20,7 @@ def element(text, name):
 
 
 def expected(name, bits, start, high, low):
-    points = lane.nrz_pwl(bits, start, high, low, lane.TX_CM, lane.TX_EDGE_2080)
+    points = lane.nrz_pwl(bits, start, high, low, lane.TX_CM, lane.TX_EDGE_2080, WANDER_UI)
     body = lane.wrap(lane.pwl_line(name, f"tx_{name[4:]}", "0", points))
     return " ".join(line.lstrip("+ ").strip() for line in body.splitlines())
 
@@ -27,8 +29,8 @@ def test_transmitters_are_the_lane_s():
     text = DECK.read_text()
     t0 = lane.IDLE_UI * lane.UI
     high, low = lane.TX_CM + lane.TX_SWING, lane.TX_CM - lane.TX_SWING
-    victim = prbs(7, lane.RUN_UI - lane.IDLE_UI)
-    aggressor = prbs(9, lane.RUN_UI - lane.IDLE_UI + 1)
+    victim = prbs(7, WANDER_UI - lane.IDLE_UI)
+    aggressor = prbs(9, WANDER_UI - lane.IDLE_UI + 1)
     assert element(text, "vtx_vp") == expected("vtx_vp", victim, t0, high, low)
     assert element(text, "vtx_vn") == expected("vtx_vn", victim, t0, low, high)
     assert element(text, "vtx_ap") == expected("vtx_ap", aggressor, t0, high, low)
@@ -39,7 +41,7 @@ def test_transmitters_differ_from_another_pattern():
     text = DECK.read_text()
     t0 = lane.IDLE_UI * lane.UI
     high, low = lane.TX_CM + lane.TX_SWING, lane.TX_CM - lane.TX_SWING
-    inverted = [1 - bit for bit in prbs(7, lane.RUN_UI - lane.IDLE_UI)]
+    inverted = [1 - bit for bit in prbs(7, WANDER_UI - lane.IDLE_UI)]
     assert element(text, "vtx_vp") != expected("vtx_vp", inverted, t0, high, low)
 
 
