@@ -1,8 +1,8 @@
 ctle_input_wander: CTLE input baseline from rest under the lane's PRBS7, front end alone
 
 * The transmitter lines are generated from benches.lane (PRBS7, and PRBS9 at the tt lane run's
-* aggressor skew of 0 ps), so the bits, edges and t0 are the lane's and a lane.json describes this
-* run too. tests/test_ctle_input_wander.py checks them against benches.lane.
+* aggressor skew of 0 ps) over 224 UI, the lane run's length when this deck was made, so the bits,
+* edges and t0 are the lane's. tests/test_ctle_input_wander.py checks them against benches.lane.
 
 * the lane's tt codes and slicer clock crossings (ck_i at 18.845 ps, ck_ib at 98.819 ps modulo 160 ps)
 .param pole=0 mix=3 clock_i_delay=11.345p clock_ib_delay=91.319p
