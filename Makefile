@@ -65,10 +65,10 @@ test:
 	$(MAKE) --no-print-directory -j2 --output-sync=target unit-tests sign-off
 
 .PHONY: unit-tests sign-off
-unit-tests: all rtl
+unit-tests: all
 	$(PYTHON) -m pytest -q tests
 
-sign-off: all rtl
+sign-off: all
 	set -o pipefail; signoff run signoff/rx_lane.toml | tee build/signoff.log; status=$$?; \
 	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
