@@ -1,6 +1,6 @@
 # Lane transient step
 
-The lane bench runs its transient at a 2 ps maximum step where that step is shown against 1 ps on the same lane, and at 1 ps everywhere else. `make -j12 lane-step` runs the whole lane bench (characterisation, training on the model and the transistor lane) twice at each corner, once with `--max-step-ps 1` and once with `--max-step-ps 2`, and `benches/step_check.py` compares the two runs: every I and Q summer sample at its own slicer clock crossing, matched by the bit it belongs to, and every bit of every word. The step is shown when the samples agree within 3 mV and every bit is equal. `benches/lane_step.toml` lists the corners that run at 2 ps, and `benches/lane.py` reads it.
+The lane bench runs its transient at a 2 or 3 ps maximum step where that step is shown against 1 ps on the same lane, and at 1 ps everywhere else. `make -j12 lane-step` runs the whole lane bench (characterisation, training on the model and the transistor lane) twice at each corner, once with `--max-step-ps 1` and once with the coarse step (`STEP_COARSE_PS`, 3 ps unless given), and `benches/step_check.py` compares the two runs: every I and Q summer sample at its own slicer clock crossing, matched by the bit it belongs to, and every bit of every word. The step is shown when the samples agree within 3 mV and every bit is equal. `benches/lane_step.toml` gives the step of each corner, and `benches/lane.py` reads it.
 
 The comparison is not part of CI. It must be run again after a change to the lane's circuits.
 
@@ -40,3 +40,18 @@ The circuits changed on 2026-12-21 (junction geometry on every device, the SR la
 | ss_cold, doubled wires | 0.45 | 0 | 1116 / 696 | 1, 4, 15, 90 |
 
 The 2 ps step is shown at every corner and wire load now. With junction capacitance the nodes that moved by 4 to 5.5 mV at tt and ff_cold are slower and smoother, and they moved by 1.4 and 0.8 mV. `benches/lane_step.toml` lists all six cases at 2 ps, and the lane bench no longer runs at 1 ps anywhere in sign-off. The 2 ps runs took 0.60 to 0.67 of the CPU time of the 1 ps runs.
+
+## 3 ps, on the 208 UI lane
+
+The lane now runs 208 UI instead of 224 (144 bits compared at tt, and the CTLE input's offset fit still spans a whole PRBS7 period) and solves its transient with KLU, which gave samples within 0.0002 mV of the default solver at tt. `make -j6 lane-step` with a coarse step of 3 ps ran from 15:21 to 16:17 UTC on 2026-12-21 at the commit that set the steps below (schematic, the leaves and levels of the CI run of 32ff5f4). Both runs of every case trained to the same codes. The machine ran other simulations at the same time, so the CPU times are those of a loaded machine.
+
+| Corner | largest summer sample difference (mV) | bits differing of 208 | lane CPU s, 1 ps / 3 ps | eye height (mV), 1 ps / 3 ps | slicer clock rise (ps), 1 ps / 3 ps | step used |
+|---|---|---|---|---|---|---|
+| tt | 2.08 | 0 | 1340 / 683 | 193.1 / 189.5 | 9.98 / 10.42 | 3 ps |
+| ss_hot | 1.48 | 0 | 1338 / 686 | 145.3 / 144.4 | 13.65 / 14.02 | 3 ps |
+| ss_cold | 1.21 | 0 | 1378 / 679 | 209.7 / 208.0 | 10.99 / 11.37 | 3 ps |
+| ff_cold | 4.20 | 0 | 1393 / 682 | 183.7 / 178.3 | 8.20 / 8.60 | 2 ps |
+| ss_hot, doubled wires | 1.28 | 0 | 1345 / 712 | 135.7 / 134.1 | 13.97 / 14.41 | 3 ps |
+| ss_cold, doubled wires | 1.33 | 0 | 1334 / 653 | 208.7 / 206.4 | 11.25 / 11.55 | 3 ps |
+
+At ff_cold the samples moved by 4.2 mV, so that corner keeps 2 ps, which the run above showed at 0.78 mV. The 3 ps runs took about half the CPU time of the 1 ps runs. The coarser step reads the eye 0.8 to 5.3 mV lower and the clock's rise 0.3 to 0.4 ps slower, since the edge is interpolated between fewer points, so both figures err towards their limits. An earlier try of the same runs at 200 UI stopped in the measurement after the transient, because the CTLE input's offset fit found 126 samples, fewer than one PRBS7 period; their transients matched these runs' first 200 UI.
