@@ -54,4 +54,4 @@ The lane now runs 208 UI instead of 224 (144 bits compared at tt, and the CTLE i
 | ss_hot, doubled wires | 1.28 | 0 | 1345 / 712 | 135.7 / 134.1 | 13.97 / 14.41 | 3 ps |
 | ss_cold, doubled wires | 1.33 | 0 | 1334 / 653 | 208.7 / 206.4 | 11.25 / 11.55 | 3 ps |
 
-At ff_cold the samples moved by 4.2 mV, so that corner keeps 2 ps, which the run above showed at 0.78 mV. The 3 ps runs took about half the CPU time of the 1 ps runs. The coarser step reads the eye 0.8 to 5.3 mV lower and the clock's rise 0.3 to 0.4 ps slower, since the edge is interpolated between fewer points, so both figures err towards their limits. An earlier try of the same runs at 200 UI stopped in the measurement after the transient, because the CTLE input's offset fit found 126 samples, fewer than one PRBS7 period; their transients matched these runs' first 200 UI.
+At ff_cold the samples moved by 4.2 mV, so that corner keeps 2 ps, which the run above showed at 0.78 mV. The 3 ps runs took about half the CPU time of the 1 ps runs. The coarser step reads the eye 0.8 to 5.3 mV lower and the clock's rise 0.3 to 0.4 ps slower, since the edge is interpolated between fewer points, so both figures err towards their limits. An earlier try of the same runs at 200 UI stopped in the measurement after the transient, because the CTLE input's offset fit found 126 samples, fewer than one PRBS7 period. Their comparisons at tt, ss_hot and ss_cold, made from the finished transients, gave the same largest sample differences as the table.
