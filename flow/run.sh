@@ -29,6 +29,10 @@ if ! [[ $cores =~ ^[1-9][0-9]*$ ]]; then
   exit 1
 fi
 
+# A make above this script (make -j test, through signoff) must not hand its job server to
+# the flow's Makefile, whose stages are not safe to run in parallel.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 rm -rf "$work"
 mkdir -p "$work/home"
 
