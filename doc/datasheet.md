@@ -1,10 +1,10 @@
 # esker-scan receive lane: datasheet
 
-Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of 32ff5f4 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`), in which every lane ran at a 2 ps step. Its spec check ended OPEN with 28 of 32 items passed, 1840 s. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires and the project's own rows (margin_headroom, err_check, slicer_clock_rise, ctle_input_cm and flow_period). Its faults check caught all four faults (4 of 4 items passed, 1320 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0, 3380 s of wall time for the whole of `.ci/run`). Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet.
+Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of 9b840f8 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`). In that run every lane ran 208 UI, solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, and dfe_settle ran at a 2 ps step. Its spec check ended OPEN with 28 of 32 items passed, 1840 s. [flow TBD] [time TBD] The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires and the project's own rows (margin_headroom, err_check, slicer_clock_rise, ctle_input_cm and flow_period). [flow TBD] Its faults check caught all four faults (4 of 4 items passed, 1320 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0, 3380 s of wall time for the whole of `.ci/run`). [flow TBD] [time TBD] Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet.
 
 Every device carries junction geometry, from the kit's design rule manual (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4: fin pitch 27 nm, gate pitch 54 nm and gate width 20 nm, so 34 nm of source and drain between gates): asej = adej = nfin · 27 nm · 34 nm and psej = pdej = 2 (nfin · 27 nm + 34 nm), written once in the device symbols. The kit's model cards leave the junction section empty, so BSIM-CMG's default junction coefficients apply. The release run of 2026-12-20 (doc/release.md) was on the design before junction geometry and before the circuit changes of 2026-12-21 (the SR latch, clk_div8's load path, the 8-bit margin DAC and the lane's start), and none of its figures is quoted here as current.
 
-doc/rows.md holds every locked row and every row of the project's own at every corner, as signoff read them in that run. `make rows-table` generates it from the run's values.csv with `scripts/rows_table.py`.
+doc/rows.md holds every locked row and every row of the project's own at every corner, as signoff read them in the CI run of 32ff5f4 on 2026-12-21, whose lane ran 224 UI at a 2 ps step. `make rows-table` generates it from a run's values.csv with `scripts/rows_table.py`.
 
 ## What it is
 
@@ -21,16 +21,16 @@ doc/rows.md holds every locked row and every row of the project's own at every c
 
 The controller rx_ctrl trains the lane on the statistical model at each corner: offset calibration, the margin scan over the 32 pole and mix codes, calibration again at the picked code, and a last adaptation of 2048 words. The model's parameters come from block simulations of the schematic at the same corner (`benches/characterise.py`). The codes below were found by the lane bench of the CI run, in Icarus around the model (`benches/train.py`). The model bench of the same run found the same codes at the four corners.
 
-| Corner | pole | mix | tap | trim I / Q / E | margin | margin headroom (%) | scan margin (LSB) | words to train_done | characterisation / training CPU s |
+| Corner | pole | mix | tap | trim I / Q / E | margin | margin headroom (%) | scan margin (LSB) | words to train_done | characterisation / training CPU s [time TBD] |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3 | 17 | 0 / 0 / 0 | 73 | 42.5 | 109 | 60855 | 174 / 23 |
-| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55103 | 162 / 22 |
-| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67049 | 176 / 28 |
-| ff_cold | 0 | 3 | 18 | 0 / 0 / 0 | 67 | 47.2 | 106 | 59371 | 196 / 23 |
-| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55163 | 168 / 28 |
-| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67130 | 182 / 32 |
+| tt | 0 | 3 | 17 | 0 / 0 / 0 | 73 | 42.5 | 109 | 60855 | 186 / 51 |
+| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55103 | 176 / 44 |
+| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67049 | 196 / 57 |
+| ff_cold | 0 | 3 | 18 | 0 / 0 / 0 | 67 | 47.2 | 106 | 59371 | 221 / 51 |
+| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55163 | 166 / 50 |
+| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67130 | 188 / 60 |
 
-The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level on the 8-bit code, ±127 at 1.13 mV a code on average at tt (margin_dac, below). The margin headroom is the share of the range left beyond the adapted code, 100 (1 − |margin| / 127). The margin adapted to codes 57 to 90 at the four corners, which leaves 29 to 55 % of the code range beyond it. The model takes the margin DAC as linear at its step near ±16 codes, while the DAC's steps shrink towards its end codes, so these codes stand for higher levels in the model than slicer E reaches at them (Margin DAC, below). The CPU times are from a run in which every bench shared eight cores.
+The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level on the 8-bit code, ±127 at 1.13 mV a code on average at tt (margin_dac, below). The margin headroom is the share of the range left beyond the adapted code, 100 (1 − |margin| / 127). The margin adapted to codes 57 to 90 at the four corners, which leaves 29 to 55 % of the code range beyond it. The model takes the margin DAC as linear at its step near ±16 codes, while the DAC's steps shrink towards its end codes, so these codes stand for higher levels in the model than slicer E reaches at them (Margin DAC, below). The CPU times are from a run in which every bench shared eight cores, with the unit tests running beside the sign-off. [time TBD]
 
 ![Training trace at tt](training_tt.png)
 
@@ -42,29 +42,29 @@ The margin scan of the same training (model and RTL): the vertical margin that m
 
 ## Lane at the four corners (schematic)
 
-Run: the lane bench (`benches/lane.py`) of the CI run, at a 2 ps maximum step at every corner and wire load, which `make lane-step` showed against 1 ps on 2026-12-21 (doc/lane_step.md). Each run is 224 UI: 8 UI of zero differential, then PRBS7 (800 mVppd, 20 ps edges) through the channel below, with a PRBS9 aggressor at the model's worst skew. The transient starts from the deck solved at 35 °C (doc/failures/lane-ss-cold-operating-point.md). Every node is held at that initial condition while ngspice solves the devices' internal nodes, and is let go at the first step. The lane no longer starts with `uic`, which left those internal nodes at 0 V and the CTLE input's common mode about 14 mV low (doc/failures/ctle_input-cm-error-junctions.md). The lane runs on the codes above and is clocked so that the slicer clocks cross at the model's eye centre. 160 bits are compared at each corner (ten 16-bit words, more than one PRBS7 period). A run this short proves no low error rate, and ngspice's devices carry no noise in a transient.
+Run: the lane bench (`benches/lane.py`) of the CI run. Its transient is solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, each step shown against 1 ps by `make lane-step` on 2026-12-21 (doc/lane_step.md). Against 1 ps the 3 ps step read the eye 0.9 to 3.6 mV lower and the clock's rise 0.3 to 0.4 ps slower, so both figures err towards their limits. Each run is 208 UI: 8 UI of zero differential, then PRBS7 (800 mVppd, 20 ps edges) through the channel below, with a PRBS9 aggressor at the model's worst skew. The transient starts from the deck solved at 35 °C (doc/failures/lane-ss-cold-operating-point.md). Every node is held at that initial condition while ngspice solves the devices' internal nodes, and is let go at the first step. The lane no longer starts with `uic`, which left those internal nodes at 0 V and the CTLE input's common mode about 14 mV low (doc/failures/ctle_input-cm-error-junctions.md). The lane runs on the codes above and is clocked so that the slicer clocks cross at the model's eye centre. 144 bits are compared at each corner (nine 16-bit words, more than one PRBS7 period). A run this short proves no low error rate, and ngspice's devices carry no noise in a transient.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| bit errors / bits compared | 0 errors, ≥ 127 bits | 0 / 160 | 0 / 160 | 0 / 160 | 0 / 160 |
-| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 186.9 | 143.6 | 209.5 | 183.7 |
-| eye height I / Q (mV) | | 197.5 / 186.9 | 159.0 / 143.6 | 217.7 / 209.5 | 184.1 / 183.7 |
-| worst opening from the crossing to 10 ps after it (mV) | | 153.4 | 113.3 | 169.0 | 145.5 |
-| model eye height on the same bits and crossings (mV) | | 204.4 | 155.6 | 234.3 | 195.0 |
-| model error against the transistors | ≤ 20 % | 9.4 % | 8.4 % | 11.8 % | 6.1 % |
-| model waveform alignment (ps) | within 2 ps | 0.005 | 0.02 | 0.01 | 0.24 |
-| err[7:0] errors / samples compared above and below slicer E's threshold | errors 0 (row err_check, the project's own) | 0 / 33 + 40 | 0 / 26 + 41 | 0 / 37 + 40 | 0 / 34 + 40 |
+| bit errors / bits compared | 0 errors, ≥ 127 bits | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 |
+| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 189.5 | 144.4 | 208.0 | 184.1 |
+| eye height I / Q (mV) | | 195.2 / 189.5 | 158.9 / 144.4 | 216.2 / 208.0 | 184.1 / 191.4 |
+| worst opening from the crossing to 10 ps after it (mV) | | 155.8 | 112.8 | 169.3 | 147.0 |
+| model eye height on the same bits and crossings (mV) | | 208.2 | 155.6 | 235.7 | 195.0 |
+| model error against the transistors | ≤ 20 % | 9.9 % | 7.7 % | 13.4 % | 5.9 % |
+| model waveform alignment (ps) | within 2 ps | −0.24 | −0.05 | 0.0005 | 0.24 |
+| err[7:0] errors / samples compared above and below slicer E's threshold | errors 0 (row err_check, the project's own) | 0 / 30 + 35 | 0 / 25 + 36 | 0 / 34 + 35 | 0 / 33 + 35 |
 | slicer E threshold at its trained codes (mV) | | 103.7 | 91.1 | 108.4 | 97.1 |
 | margin headroom (%) | ≥ 15 (row margin_headroom, the project's own) | 42.5 | 55.1 | 29.1 | 47.2 |
-| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at every corner (row slicer_clock_rise, the project's own) | 10.1 | 13.7 | 11.2 | 8.4 |
+| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at every corner (row slicer_clock_rise, the project's own) | 10.4 | 14.0 | 11.4 | 8.4 |
 | clock path delay, ckp to ck_i (ps) | | 26.1 | 33.0 | 30.8 | 21.6 |
 | energy, vdd and iref over whole words (pJ/bit) | ≤ 1.0 at tt | 0.201 | 0.172 | 0.174 | 0.227 |
-| CTLE input common-mode error at the first compared bit (mV) | within ±10 (row ctle_input_cm, the project's own) | −2.5 | −2.8 | −2.4 | −2.3 |
-| CTLE input baseline, R3 (mV) | under 1 (design review R3; printed, no row) | 0.72 | 0.71 | 0.68 | 0.75 |
-| CTLE input offset fitted without the pattern's ISI (mV) | | 0.42 | 0.38 | 0.36 | 0.48 |
-| largest differential input of a CML pair (mV) | | 126.4 | 126.6 | 126.3 | 117.4 |
+| CTLE input common-mode error at the first compared bit (mV) | within ±10 (row ctle_input_cm, the project's own) | −2.5 | −2.8 | −2.4 | −2.2 |
+| CTLE input baseline, R3 (mV) | under 1 (design review R3; printed, no row) | 0.69 | 0.69 | 0.67 | 0.72 |
+| CTLE input offset fitted without the pattern's ISI (mV) | | 0.42 | 0.40 | 0.39 | 0.48 |
+| largest differential input of a CML pair (mV) | | 126.3 | 126.6 | 126.3 | 117.4 |
 | aggressor skew, the model's worst (ps) | | 0 | 0 | 0 | 0 |
-| lane CPU s (ngspice) | | 692 | 609 | 711 | 736 |
+| lane CPU s (ngspice) [time TBD] | | 700 | 721 | 698 | 905 |
 
 The model eye height in this table is noise-free, read on the lane's own bits at the transistor lane's clock crossings, so that it compares with the transistors'. The model's waveform carries the DFE tap in time (doc/model.md), and it samples where the tap has settled. Samples within 10 mV of slicer E's threshold are not compared. Slicer E sits at the threshold of the adapted margin code, which is below the model's data level (Margin DAC, below), so about a third to a half of the compared samples lie above it. err[7:0] matched slicer E's expected decisions at every corner and at ss_hot and ss_cold with doubled wires (err_errors 0). The CTLE input's baseline is the coupling network's wander on the pattern's running disparity. Its bias resistors are 800 kΩ, so the coupling corner sits at 0.7 to 1.1 MHz (doc/failures/ctle_input-baseline-wander.md).
 
@@ -80,20 +80,20 @@ On ASAP7 nothing analog is drawn, so every wire capacitance doubled (`wire_scale
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bits simulated in the lane (compared) | not run | 224 (160) | 224 (160) | not run |
+| bits simulated in the lane (compared) | not run | 208 (144) | 208 (144) | not run |
 | bit errors | | 0 | 0 | |
-| eye height, worse of I and Q (mV) | | 135.2 (−8.4) | 208.0 (−1.5) | |
-| worst opening over 10 ps (mV) | | 104.3 (−9.0) | 168.8 (−0.1) | |
-| model error | | 13.0 % | 11.8 % | |
-| err[7:0] errors / compared | | 0 / 62 | 0 / 77 | |
+| eye height, worse of I and Q (mV) | | 134.1 (−10.3) | 206.4 (−1.6) | |
+| worst opening over 10 ps (mV) | | 103.9 (−9.0) | 168.4 (−0.9) | |
+| model error | | 14.0 % | 13.4 % | |
+| err[7:0] errors / compared | | 0 / 58 | 0 / 69 | |
 | margin headroom (%) | | 55.1 | 29.1 | |
 | energy (pJ/bit) | | 0.177 | 0.178 | |
-| slicer clock rise (ps) | | 14.2 | 11.4 | |
+| slicer clock rise (ps) | | 14.4 | 11.5 | |
 | largest boost, ctle_ac (dB) | 16.94 (−0.08) | 17.64 (−0.12) | 16.66 (−0.09) | 16.42 (−0.15) |
 | boost at the scan's code, ctle_ac (dB) | | 3.51 (−0.12) | 4.56 (−0.08) | |
-| DFE settling, dfe_settle (ps) | 33.3 (+1.8) | 45.7 (+3.1) | 42.6 (+2.7) | 25.6 (+1.1) |
+| DFE settling, dfe_settle (ps) | 33.2 (+1.8) | 45.6 (+3.1) | 42.5 (+2.7) | 25.3 (+1.1) |
 
-Doubling the wires costs 0.08 to 0.15 dB of boost, 1 to 3 ps of DFE settling and 8.4 mV of eye at ss_hot (9.0 mV over the aperture), where the tap trained one code higher with doubled wires (14 against 13), against 1.5 mV at ss_cold. With junction geometry the deserialiser delivered no word at the slow corners with doubled wires until clk_div8's decode and load flops were resized for their half-cycle paths (doc/failures/deser-wire2x-junctions.md, doc/clocks_and_deserialiser.md).
+Doubling the wires costs 0.08 to 0.15 dB of boost, 1 to 3 ps of DFE settling and 10.3 mV of eye at ss_hot (9.0 mV over the aperture), where the tap trained one code higher with doubled wires (14 against 13), against 1.6 mV at ss_cold (0.9 mV over the aperture). With junction geometry the deserialiser delivered no word at the slow corners with doubled wires until clk_div8's decode and load flops were resized for their half-cycle paths (doc/failures/deser-wire2x-junctions.md, doc/clocks_and_deserialiser.md).
 
 ## CTLE (ctle_ac, schematic)
 
@@ -114,19 +114,19 @@ Each high-pass unit of the summer carries 1.5 times a buffer unit's current, so 
 
 ## DFE loop (dfe_settle, schematic)
 
-Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) holds the whole dfe level with the slicers clocked through clk_buf and each tap driven by the other phase's SR latch. One slicer decides on 10 mV after about 150 mV of the opposite sign. The figure runs from its clock's 50 % crossing to the last entry of the other summer's output into ±10 % of the tap step, the worst of I to Q, Q to I and both polarities, at tap code 18. The lane trained codes 13 to 18 over the corners and wire loads in the CI run (18 at ff_cold, 17 at tt, 15 at ss_cold, 13 and 14 at ss_hot), so 18 is the largest trained there. The SR latch behind each slicer is driven from both StrongARM outputs at once, so both of its outputs move one gate after the StrongARM decides. With junction geometry the cross-coupled NAND latch it replaced took 45.2 ps from clock to SR output at ss_hot, over the 40 ps budget (doc/failures/sa_slicer-sr-latch-junctions.md). Doubled wires are in brackets.
+Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) runs at a 2 ps maximum step and holds the whole dfe level with the slicers clocked through clk_buf and each tap driven by the other phase's SR latch. One slicer decides on 10 mV after about 150 mV of the opposite sign. The figure runs from its clock's 50 % crossing to the last entry of the other summer's output into ±10 % of the tap step, the worst of I to Q, Q to I and both polarities, at tap code 18. The lane trained codes 13 to 18 over the corners and wire loads in the CI run (18 at ff_cold, 17 at tt, 15 at ss_cold, 13 and 14 at ss_hot), so 18 is the largest trained there. The SR latch behind each slicer is driven from both StrongARM outputs at once, so both of its outputs move one gate after the StrongARM decides. With junction geometry the cross-coupled NAND latch it replaced took 45.2 ps from clock to SR output at ss_hot, over the 40 ps budget (doc/failures/sa_slicer-sr-latch-junctions.md). Doubled wires are in brackets.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| settling (ps) | ≤ 80 | 31.5 (33.3) | 42.6 (45.7) | 39.9 (42.6) | 24.5 (25.6) |
-| at full-scale tap, code 31 (ps) | | 32.4 (34.3) | 43.8 (47.0) | 41.7 (44.6) | 25.0 (26.2) |
-| slicer clock to SR output at 10 mV (ps) | 40 (budget) | 26.0 (27.8) | 36.1 (39.2) | 33.6 (36.4) | 19.8 (20.9) |
-| tap step at code 18 (mV) | | 123.8 | 133.9 | 135.8 | 109.4 |
-| slicer clock rise, 10–90 % (ps) | ≤ 15 (row slicer_clock_rise) | 10.0 (10.2) | 13.6 (13.9) | 10.9 (11.1) | 8.2 (8.4) |
+| settling (ps) | ≤ 80 | 31.5 (33.2) | 42.5 (45.6) | 39.8 (42.5) | 24.2 (25.3) |
+| at full-scale tap, code 31 (ps) | | 32.3 (34.2) | 43.8 (46.9) | 41.6 (44.6) | 24.8 (26.1) |
+| slicer clock to SR output at 10 mV (ps) | 40 (budget) | 25.9 (27.7) | 36.1 (39.2) | 33.6 (36.3) | 19.7 (20.7) |
+| tap step at code 18 (mV) | | 123.8 | 134.0 | 135.8 | 109.5 |
+| slicer clock rise, 10–90 % (ps) | ≤ 15 (row slicer_clock_rise) | 10.0 (10.2) | 13.8 (14.0) | 11.1 (11.3) | 8.5 (8.5) |
 
 ## Slicer offset (slicer_mc, schematic)
 
-Bench slicer_mc (`benches/slicer_mc.py`, doc/slicer_mc.md) draws `delvtrand` with σ = 20 mV/√nfin on every device of sa_slicer and slicer_trim for 40 fixed seeds. For each seed it finds the trim by offset_cal's own search (the sign at code 0, then five magnitude bits from the top) on the slicer's decisions with the input shorted, and measures the threshold left at that code.
+Bench slicer_mc (`benches/slicer_mc.py`, doc/slicer_mc.md) draws `delvtrand` with σ = 20 mV/√nfin on every device of sa_slicer and slicer_trim for 40 fixed seeds. For each seed it finds the trim by offset_cal's own search (the sign at code 0, then five magnitude bits from the top) on the slicer's decisions with the input shorted, and measures the threshold left at that code. The threshold search steers by the StrongARM's regeneration time, and the latch is read again after the clock has fallen whenever the StrongARM is still unresolved at the read (doc/slicer_mc.md).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -195,7 +195,7 @@ The model's front end is the `.ac` response from the pads to the DFE summer outp
 | tap waveform at one UI (share of the settled step) | 1.008 | 1.003 | 1.007 | 1.006 |
 | trim step I / E (mV/LSB) | 2.74 / 2.62 | 2.68 / 2.68 | 2.37 / 2.32 | 2.93 / 2.71 |
 | margin step at ±16 codes (mV/LSB) | 1.87 | 1.90 | 1.64 | 1.94 |
-| characterisation / training / whole bench CPU s | 199 / 28 / 232 | 190 / 27 / 223 | 193 / 30 / 230 | 211 / 28 / 245 |
+| characterisation / training / whole bench CPU s [time TBD] | 167 / 54 / 231 | 162 / 50 / 224 | 181 / 60 / 255 | 214 / 53 / 279 |
 
 `bitsim`, the word-by-word model that the controller trains on, ran at 381,000 to 437,000 bits/s in four runs of `make bitsim-benchmark` on 2026-12-20 (20,000 words each, on a loaded machine). That was before it took the tap's waveform in time, and it was not run again.
 
@@ -226,29 +226,29 @@ doc/clocks_and_deserialiser.md has the clock buffer and deserialiser figures at 
 
 ## Controller (RTL and routed layout)
 
-rx_ctrl (doc/controller.md) registers the lane's word and err bits before any logic uses them and runs every loop on word_clk. Its margin code is 8 bits of sign and magnitude: dfe_lms stops at ±127, margin_scan steps to ±127 and keeps the vertical margin as 0 to 254, and register 7 holds the whole byte (doc/failures/rx_ctrl-margin-end-code.md). The bench logic_bench closes its loops in cocotb on Icarus around the model built from a characterisation at tt (tests/cases/params_tt.json, regenerated by `make params-tt`), and logic_reset drives random inputs through reset in Icarus, then runs one whole training without register writes, and looks for unknown outputs. `make rtl` fails on any flop without an asynchronous reset, checked on the netlist after proc and after synthesis. The flow figures are from the bench logic_flow, which runs `flow/run.sh`, the stock OpenROAD flow on asap7, and reads the flow's own reports on the routed layout with OpenRCX parasitics and the kit's NLDM Liberty (doc/flow.md). All from the CI run.
+rx_ctrl (doc/controller.md) registers the lane's word and err bits before any logic uses them and runs every loop on word_clk. Its margin code is 8 bits of sign and magnitude: dfe_lms stops at ±127, margin_scan steps to ±127 and keeps the vertical margin as 0 to 254, and register 7 holds the whole byte (doc/failures/rx_ctrl-margin-end-code.md). The bench logic_bench closes its loops in cocotb on Icarus around the model built from a characterisation at tt (tests/cases/params_tt.json, regenerated by `make params-tt`), and logic_reset drives random inputs through reset in Icarus, then runs one whole training without register writes, and looks for unknown outputs. `make rtl` fails on any flop without an asynchronous reset, checked on the netlist after proc and after synthesis. The flow figures are from the bench logic_flow, which runs `flow/run.sh`, the stock OpenROAD flow on asap7, and reads the flow's own reports on the routed layout with OpenRCX parasitics and the kit's NLDM Liberty (doc/flow.md). All from the CI run. [flow TBD]
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
 | controller bench: failing cases / cases | 0 / ≥ 6 | 0 / 13 | RTL in Icarus around the model |
 | unknown outputs after reset | 0 | 0 in 51,137 cycles (512 of random inputs, then one whole training of 50,368 words) | RTL in Icarus |
-| word clock period read back from the final SDC | 1.28 ns (row flow_period, the project's own) | 1.2800 ns | routed layout |
-| setup slack, slow corner (SS, 0.63 V, 100 °C), 5 % derate | ≥ 0 | 0.034 ns | routed layout |
-| hold slack, slow corner | ≥ 0 | 0.036 ns | routed layout |
-| setup slack, fast corner (FF, 0.77 V, 25 °C), 5 % derate | ≥ 0 | 0.281 ns | routed layout |
-| hold slack, fast corner | ≥ 0 | 0.018 ns | routed layout |
-| violations after detailed routing (final DRC report's markers) | 0 | 0 | routed layout |
-| max slew / max capacitance violations | | 0 / 0 | routed layout |
-| max fanout / antenna violations (neither the Liberty nor the SDC sets a max fanout, and the tech LEF has no antenna rules) | | 0 / 0 | routed layout |
-| Liberty files read, slow / fast corner | | 5 / 5 (the kit's RVT NLDM SS and FF files) | routed layout |
-| derate applied, early and late | ≥ 5 % | 5 % | routed layout |
-| core area / cell area | | 967 µm² / 473 µm² | routed layout |
-| cells without fill / flops | | 4021 / 372 | routed layout |
+| word clock period read back from the final SDC | 1.28 ns (row flow_period, the project's own) | 1.2800 ns [flow TBD] | routed layout |
+| setup slack, slow corner (SS, 0.63 V, 100 °C), 5 % derate | ≥ 0 | 0.034 ns [flow TBD] | routed layout |
+| hold slack, slow corner | ≥ 0 | 0.036 ns [flow TBD] | routed layout |
+| setup slack, fast corner (FF, 0.77 V, 25 °C), 5 % derate | ≥ 0 | 0.281 ns [flow TBD] | routed layout |
+| hold slack, fast corner | ≥ 0 | 0.018 ns [flow TBD] | routed layout |
+| violations after detailed routing (final DRC report's markers) | 0 | 0 [flow TBD] | routed layout |
+| max slew / max capacitance violations | | 0 / 0 [flow TBD] | routed layout |
+| max fanout / antenna violations (neither the Liberty nor the SDC sets a max fanout, and the tech LEF has no antenna rules) | | 0 / 0 [flow TBD] | routed layout |
+| Liberty files read, slow / fast corner | | 5 / 5 (the kit's RVT NLDM SS and FF files) [flow TBD] | routed layout |
+| derate applied, early and late | ≥ 5 % | 5 % [flow TBD] | routed layout |
+| core area / cell area | | 967 µm² / 473 µm² [flow TBD] | routed layout |
+| cells without fill / flops | | 4021 / 372 [flow TBD] | routed layout |
 | word clock | | 781.25 MHz (1280 ps) | |
 
 ![Routed controller](controller_layout.png)
 
-The picture is the routed controller of the CI run of 32ff5f4 (6_final.gds), drawn with the platform's layer properties by `benches/plot_layout.py` (the target `make layout-plot`, pointed at that run's GDS). Setup at the slow corner closes with 34 ps in the run above (doc/flow.md has the paths).
+The picture is the routed controller of the CI run of 32ff5f4 (6_final.gds), drawn with the platform's layer properties by `benches/plot_layout.py` (the target `make layout-plot`, pointed at that run's GDS). Setup at the slow corner closes with 34 ps in the run above (doc/flow.md has the paths). [flow TBD]
 
 ## Long transistor run (schematic, outside CI)
 
@@ -256,13 +256,14 @@ The picture is the routed controller of the CI run of 32ff5f4 (6_final.gds), dra
 
 ## Faults
 
-Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows. In the CI run named above the faults check caught all four (4 of 4 items passed, 1320 s). fault_logic failed 2 of logic_bench's cases. fault_circuit_model gave an eye width of 0 UI at tt, ss_hot and ff_cold and 0.422 UI at ss_cold, where the weakened summer keeps the most gain, so the row fails at three corners. fault_circuit gave a step error of 11.5 to 15.3 mV at every corner. fault_layout left 749 route violations.
+Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows. In the CI run named above the faults check caught all four that CI plants (4 of 4 items passed, 1320 s). [flow TBD] [time TBD] fault_logic failed 2 of logic_bench's cases. fault_circuit_model gave an eye width of 0 UI at tt, ss_hot and ff_cold and 0.422 UI at ss_cold, where the weakened summer keeps the most gain, so the row fails at three corners. fault_circuit cut the largest boost to 6.64 dB at tt, 8.14 dB at ss_hot, 6.95 dB at ss_cold and 5.62 dB at ff_cold, so ctle_ac fails the row at three corners. fault_layout left 749 route violations. [flow TBD] fault_margin_dac is planted only by `signoff run --release`, because its faulted search takes up to 28 minutes at ss_hot (doc/margin_dac.md, Fault), so the CI run did not run it.
 
 | Fault | Slip | Row it fails |
 |---|---|---|
 | fault_logic | the sign of the previous bit swapped in dfe_lms's tap step | logic_bench |
 | fault_circuit_model | the DFE summer's degeneration entered as 20k instead of 20 Ω | eye_width (model) |
-| fault_circuit | margin_dac's bit-5 unit on the xn side entered as 23 fins instead of 32 | margin_step_error |
+| fault_circuit | the CTLE's series capacitors C1 and C2 in ctle_hpf entered as 2 fF instead of 20 fF | ctle_boost |
+| fault_margin_dac (release only) | margin_dac's bit-5 unit on the xn side entered as 23 fins instead of 32 | margin_step_error |
 | fault_layout | the flow's detailed router stopped after its first iteration (`DETAILED_ROUTE_END_ITERATION = 0` in flow/config.mk) | flow_route |
 
 ## Open items and what is not characterised
