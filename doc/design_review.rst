@@ -261,7 +261,7 @@ Review of the signed-off lane
      - low-medium
      - The 2 ps step of the ss corners was shown before the last circuit changes; CI took 41.5 minutes against its 30-minute aim; characterisation lives in model/ and imports benches/.
      - The step is shown again after every change to the lane's circuits. Characterisation is ``benches/characterise.py`` and model/ holds only the equations; the lane, slicer_mc and margin_dac read their corner inputs through one reader (``benches/corner_inputs.py``).
-     - ``make -j6 lane-step`` of 2026-12-21 showed 3 ps against 1 ps on the 208 UI lane at tt, ss_hot, ss_cold and both doubled-wire cases (1.21 to 2.08 mV, no bit different). ff_cold moved by 4.2 mV at 3 ps, so it keeps the 2 ps that ``make -j2 lane-step`` showed earlier that day at 0.78 mV (doc/lane_step.md). ``tests/test_layout.py`` fails on any import of benches/ under model/, and ``tests/test_corner_inputs.py`` covers the reader (covered). To cut CI's time the lane runs 208 UI with 144 bits compared, solved with KLU, at 3 ps where shown. dfe_settle runs at 2 ps (doc/dfe_settle.md). slicer_mc finds the same thresholds in fewer transients (doc/slicer_mc.md), and characterisation gives the same parameters for about half the CPU time (doc/model.md). The circuit fault that CI plants is now fault_circuit, a slip in the CTLE that ctle_ac catches, and the margin DAC's bit-5 slip is fault_margin_dac, which runs only in ``signoff run --release``. ``make test`` runs the unit tests beside the sign-off. The CI run of 9b840f8 on 2026-12-21 took [time TBD] of wall time for the whole of ``.ci/run``, against the 30-minute aim.
+     - ``make -j6 lane-step`` of 2026-12-21 showed 3 ps against 1 ps on the 208 UI lane at tt, ss_hot, ss_cold and both doubled-wire cases (1.21 to 2.08 mV, no bit different). ff_cold moved by 4.2 mV at 3 ps, so it keeps the 2 ps that ``make -j2 lane-step`` showed earlier that day at 0.78 mV (doc/lane_step.md). ``tests/test_layout.py`` fails on any import of benches/ under model/, and ``tests/test_corner_inputs.py`` covers the reader (covered). To cut CI's time the lane runs 208 UI with 144 bits compared, solved with KLU, at 3 ps where shown. dfe_settle runs at 2 ps (doc/dfe_settle.md). slicer_mc finds the same thresholds in fewer transients (doc/slicer_mc.md), and characterisation gives the same parameters for about half the CPU time (doc/model.md). The circuit fault that CI plants is now fault_circuit, a slip in the CTLE that ctle_ac catches, and the margin DAC's bit-5 slip is fault_margin_dac, which runs only in ``signoff run --release``. ``make test`` runs the unit tests beside the sign-off. The CI run of 9b840f8 on 2026-12-21 took 2840 s (47.3 minutes) of wall time and 16,051 CPU s for the whole of ``.ci/run``, so the 30-minute aim is still missed (open). Its critical path was the two doubled-wire lanes, which the locked row order starts after every block bench (1105 to 1971 s), and the controller's flow (1103 to 2067 s), then the faults (698 s, fault_circuit_model's four model runs two at a time).
    * - V11
      - low
      - No document said what the model's eye height is.

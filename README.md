@@ -16,7 +16,7 @@ It is a pre-layout design on the kit's predictive models: leaves are xschem sche
 
 ## Results
 
-The figures below are from the CI run of 9b840f8 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`, the same checks that `make test` runs). Its spec check ended OPEN with 28 of 32 items passed, 1840 s. [flow TBD] [time TBD] The four that failed are the rows of the timing-margin scan (pi_step, pi_monotonic, pi_inl and timing_agreement), which is not built yet and stands on signoff/pending. Every other locked row was met, and so were the project's own rows. [flow TBD] Its faults check caught all four faults (4 of 4 items passed, 1320 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0, 3380 s of wall time for the whole of `.ci/run`). [flow TBD] [time TBD] Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet. Every device carries junction geometry. The lane bench characterises, trains and runs each corner, 208 UI a corner with 144 bits compared at each. Its transient is solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, each step shown against 1 ps on the same lane (doc/lane_step.md). doc/datasheet.md has every corner, the doubled wire load, the model's assumptions, the block benches, the controller and the crossed corners from the same run. doc/rows.md has every locked row and every row of the project's own at every corner, from the CI run of 32ff5f4, which ran the lane over 224 UI.
+The figures below are from the CI run of 9b840f8 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`, the same checks that `make test` runs). Its spec check ended OPEN with 28 of 32 items passed, 2067 s. The four that failed are the rows of the timing-margin scan (pi_step, pi_monotonic, pi_inl and timing_agreement), which is not built yet and stands on signoff/pending. Every other locked row was met, and so were the project's own rows. Its faults check caught all four faults that CI plants (4 of 4 items passed, 698 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0, 2840 s of wall time and 16,051 CPU s for the whole of `.ci/run`, against its 30-minute aim). Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet. Every device carries junction geometry. The lane bench characterises, trains and runs each corner, 208 UI a corner with 144 bits compared at each. Its transient is solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, each step shown against 1 ps on the same lane (doc/lane_step.md). doc/datasheet.md has every corner, the doubled wire load, the model's assumptions, the block benches, the controller and the crossed corners from the same run. doc/rows.md has every locked row and every row of the project's own at every corner, from the same run.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
@@ -38,11 +38,11 @@ The figures below are from the CI run of 9b840f8 on 2026-12-21 (`.ci/run` on a c
 | margin DAC largest step / largest step error | ≤ 5 mV / ≤ 2 mV | 3.50 / 1.89 mV, worst over the corners | schematic, margin_dac |
 | controller bench: failures / cases | 0 / ≥ 6 | 0 / 13 | RTL in Icarus around the model on the characterised tt parameters (tests/cases/params_tt.json), logic_bench |
 | unknown outputs after reset | 0 | 0 in 51,137 cycles, 512 of random inputs and one whole training of 50,368 words | RTL in Icarus, logic_reset |
-| controller setup / hold slack at the slow corner, 5 % derate | ≥ 0 ns | 0.034 / 0.036 ns [flow TBD] | routed layout, stock flow, logic_flow |
-| controller setup / hold slack at the fast corner, 5 % derate | ≥ 0 ns | 0.281 / 0.018 ns [flow TBD] | routed layout, stock flow, logic_flow |
-| controller route violations / derate applied | 0 / ≥ 5 % | 0 / 5 % [flow TBD] | routed layout, stock flow, logic_flow |
-| word clock period read back from the flow's final SDC (project's own row flow_period) | 1.28 ns | 1.2800 ns [flow TBD] | routed layout, stock flow, logic_flow |
-| controller area and cells | | 967 µm² core, 473 µm² of cells, 4021 cells, 372 flops [flow TBD] | routed layout, stock flow, logic_flow |
+| controller setup / hold slack at the slow corner, 5 % derate | ≥ 0 ns | 0.034 / 0.036 ns | routed layout, stock flow, logic_flow |
+| controller setup / hold slack at the fast corner, 5 % derate | ≥ 0 ns | 0.281 / 0.018 ns | routed layout, stock flow, logic_flow |
+| controller route violations / derate applied | 0 / ≥ 5 % | 0 / 5 % | routed layout, stock flow, logic_flow |
+| word clock period read back from the flow's final SDC (project's own row flow_period) | 1.28 ns | 1.2800 ns | routed layout, stock flow, logic_flow |
+| controller area and cells | | 967 µm² core, 473 µm² of cells, 4021 cells, 372 flops | routed layout, stock flow, logic_flow |
 | channel Sdd21 / far-end crosstalk at 6.25 GHz | −14 ± 0.3 dB / −28 ± 0.5 dB | −14.00 dB / −28.00 dB | model, `python -m model.channel --figures`, 2026-12-20 |
 | long run at tt, 1104 UI (outside CI) | | 0 errors in 1040 bits, eye 202.5 mV, before junction geometry and the changes of 2026-12-21 | schematic, `make lane-long`'s bench and options, 2026-12-20 (doc/lane_long.md) |
 

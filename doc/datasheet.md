@@ -1,10 +1,10 @@
 # esker-scan receive lane: datasheet
 
-Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of 9b840f8 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`). In that run every lane ran 208 UI, solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, and dfe_settle ran at a 2 ps step. Its spec check ended OPEN with 28 of 32 items passed, 1840 s. [flow TBD] [time TBD] The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires and the project's own rows (margin_headroom, err_check, slicer_clock_rise, ctle_input_cm and flow_period). [flow TBD] Its faults check caught all four faults (4 of 4 items passed, 1320 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0, 3380 s of wall time for the whole of `.ci/run`). [flow TBD] [time TBD] Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet.
+Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of 9b840f8 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`). In that run every lane ran 208 UI, solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, and dfe_settle ran at a 2 ps step. Its spec check ended OPEN with 28 of 32 items passed, 2067 s. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires and the project's own rows (margin_headroom, err_check, slicer_clock_rise, ctle_input_cm and flow_period). Its faults check caught all four faults that CI plants (4 of 4 items passed, 698 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0, 2840 s of wall time and 16,051 CPU s for the whole of `.ci/run`, against its 30-minute aim). Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet.
 
 Every device carries junction geometry, from the kit's design rule manual (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4: fin pitch 27 nm, gate pitch 54 nm and gate width 20 nm, so 34 nm of source and drain between gates): asej = adej = nfin · 27 nm · 34 nm and psej = pdej = 2 (nfin · 27 nm + 34 nm), written once in the device symbols. The kit's model cards leave the junction section empty, so BSIM-CMG's default junction coefficients apply. The release run of 2026-12-20 (doc/release.md) was on the design before junction geometry and before the circuit changes of 2026-12-21 (the SR latch, clk_div8's load path, the 8-bit margin DAC and the lane's start), and none of its figures is quoted here as current.
 
-doc/rows.md holds every locked row and every row of the project's own at every corner, as signoff read them in the CI run of 32ff5f4 on 2026-12-21, whose lane ran 224 UI at a 2 ps step. `make rows-table` generates it from a run's values.csv with `scripts/rows_table.py`.
+doc/rows.md holds every locked row and every row of the project's own at every corner, as signoff read them in the same CI run. `make rows-table` generates it from a run's values.csv with `scripts/rows_table.py`.
 
 ## What it is
 
@@ -21,16 +21,16 @@ doc/rows.md holds every locked row and every row of the project's own at every c
 
 The controller rx_ctrl trains the lane on the statistical model at each corner: offset calibration, the margin scan over the 32 pole and mix codes, calibration again at the picked code, and a last adaptation of 2048 words. The model's parameters come from block simulations of the schematic at the same corner (`benches/characterise.py`). The codes below were found by the lane bench of the CI run, in Icarus around the model (`benches/train.py`). The model bench of the same run found the same codes at the four corners.
 
-| Corner | pole | mix | tap | trim I / Q / E | margin | margin headroom (%) | scan margin (LSB) | words to train_done | characterisation / training CPU s [time TBD] |
+| Corner | pole | mix | tap | trim I / Q / E | margin | margin headroom (%) | scan margin (LSB) | words to train_done | characterisation / training CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3 | 17 | 0 / 0 / 0 | 73 | 42.5 | 109 | 60855 | 186 / 51 |
-| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55103 | 176 / 44 |
-| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67049 | 196 / 57 |
-| ff_cold | 0 | 3 | 18 | 0 / 0 / 0 | 67 | 47.2 | 106 | 59371 | 221 / 51 |
-| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55163 | 166 / 50 |
-| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67130 | 188 / 60 |
+| tt | 0 | 3 | 17 | 0 / 0 / 0 | 73 | 42.5 | 109 | 60855 | 155 / 49 |
+| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55103 | 149 / 44 |
+| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67049 | 165 / 53 |
+| ff_cold | 0 | 3 | 18 | 0 / 0 / 0 | 67 | 47.2 | 106 | 59371 | 186 / 49 |
+| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55163 | 158 / 50 |
+| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67130 | 185 / 60 |
 
-The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level on the 8-bit code, ±127 at 1.13 mV a code on average at tt (margin_dac, below). The margin headroom is the share of the range left beyond the adapted code, 100 (1 − |margin| / 127). The margin adapted to codes 57 to 90 at the four corners, which leaves 29 to 55 % of the code range beyond it. The model takes the margin DAC as linear at its step near ±16 codes, while the DAC's steps shrink towards its end codes, so these codes stand for higher levels in the model than slicer E reaches at them (Margin DAC, below). The CPU times are from a run in which every bench shared eight cores, with the unit tests running beside the sign-off. [time TBD]
+The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level on the 8-bit code, ±127 at 1.13 mV a code on average at tt (margin_dac, below). The margin headroom is the share of the range left beyond the adapted code, 100 (1 − |margin| / 127). The margin adapted to codes 57 to 90 at the four corners, which leaves 29 to 55 % of the code range beyond it. The model takes the margin DAC as linear at its step near ±16 codes, while the DAC's steps shrink towards its end codes, so these codes stand for higher levels in the model than slicer E reaches at them (Margin DAC, below). The CPU times are from a run in which every bench shared eight cores, with the unit tests running beside the sign-off.
 
 ![Training trace at tt](training_tt.png)
 
@@ -64,7 +64,7 @@ Run: the lane bench (`benches/lane.py`) of the CI run. Its transient is solved w
 | CTLE input offset fitted without the pattern's ISI (mV) | | 0.42 | 0.40 | 0.39 | 0.48 |
 | largest differential input of a CML pair (mV) | | 126.3 | 126.6 | 126.3 | 117.4 |
 | aggressor skew, the model's worst (ps) | | 0 | 0 | 0 | 0 |
-| lane CPU s (ngspice) [time TBD] | | 700 | 721 | 698 | 905 |
+| lane CPU s (ngspice) | | 637 | 687 | 631 | 838 |
 
 The model eye height in this table is noise-free, read on the lane's own bits at the transistor lane's clock crossings, so that it compares with the transistors'. The model's waveform carries the DFE tap in time (doc/model.md), and it samples where the tap has settled. Samples within 10 mV of slicer E's threshold are not compared. Slicer E sits at the threshold of the adapted margin code, which is below the model's data level (Margin DAC, below), so about a third to a half of the compared samples lie above it. err[7:0] matched slicer E's expected decisions at every corner and at ss_hot and ss_cold with doubled wires (err_errors 0). The CTLE input's baseline is the coupling network's wander on the pattern's running disparity. Its bias resistors are 800 kΩ, so the coupling corner sits at 0.7 to 1.1 MHz (doc/failures/ctle_input-baseline-wander.md).
 
@@ -195,7 +195,7 @@ The model's front end is the `.ac` response from the pads to the DFE summer outp
 | tap waveform at one UI (share of the settled step) | 1.008 | 1.003 | 1.007 | 1.006 |
 | trim step I / E (mV/LSB) | 2.74 / 2.62 | 2.68 / 2.68 | 2.37 / 2.32 | 2.93 / 2.71 |
 | margin step at ±16 codes (mV/LSB) | 1.87 | 1.90 | 1.64 | 1.94 |
-| characterisation / training / whole bench CPU s [time TBD] | 167 / 54 / 231 | 162 / 50 / 224 | 181 / 60 / 255 | 214 / 53 / 279 |
+| characterisation / training / whole bench CPU s | 139 / 53 / 199 | 131 / 47 / 189 | 157 / 51 / 219 | 192 / 53 / 257 |
 
 `bitsim`, the word-by-word model that the controller trains on, ran at 381,000 to 437,000 bits/s in four runs of `make bitsim-benchmark` on 2026-12-20 (20,000 words each, on a loaded machine). That was before it took the tap's waveform in time, and it was not run again.
 
@@ -226,29 +226,29 @@ doc/clocks_and_deserialiser.md has the clock buffer and deserialiser figures at 
 
 ## Controller (RTL and routed layout)
 
-rx_ctrl (doc/controller.md) registers the lane's word and err bits before any logic uses them and runs every loop on word_clk. Its margin code is 8 bits of sign and magnitude: dfe_lms stops at ±127, margin_scan steps to ±127 and keeps the vertical margin as 0 to 254, and register 7 holds the whole byte (doc/failures/rx_ctrl-margin-end-code.md). The bench logic_bench closes its loops in cocotb on Icarus around the model built from a characterisation at tt (tests/cases/params_tt.json, regenerated by `make params-tt`), and logic_reset drives random inputs through reset in Icarus, then runs one whole training without register writes, and looks for unknown outputs. `make rtl` fails on any flop without an asynchronous reset, checked on the netlist after proc and after synthesis. The flow figures are from the bench logic_flow, which runs `flow/run.sh`, the stock OpenROAD flow on asap7, and reads the flow's own reports on the routed layout with OpenRCX parasitics and the kit's NLDM Liberty (doc/flow.md). All from the CI run. [flow TBD]
+rx_ctrl (doc/controller.md) registers the lane's word and err bits before any logic uses them and runs every loop on word_clk. Its margin code is 8 bits of sign and magnitude: dfe_lms stops at ±127, margin_scan steps to ±127 and keeps the vertical margin as 0 to 254, and register 7 holds the whole byte (doc/failures/rx_ctrl-margin-end-code.md). The bench logic_bench closes its loops in cocotb on Icarus around the model built from a characterisation at tt (tests/cases/params_tt.json, regenerated by `make params-tt`), and logic_reset drives random inputs through reset in Icarus, then runs one whole training without register writes, and looks for unknown outputs. `make rtl` fails on any flop without an asynchronous reset, checked on the netlist after proc and after synthesis. The flow figures are from the bench logic_flow, which runs `flow/run.sh`, the stock OpenROAD flow on asap7, and reads the flow's own reports on the routed layout with OpenRCX parasitics and the kit's NLDM Liberty (doc/flow.md). All from the CI run.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
 | controller bench: failing cases / cases | 0 / ≥ 6 | 0 / 13 | RTL in Icarus around the model |
 | unknown outputs after reset | 0 | 0 in 51,137 cycles (512 of random inputs, then one whole training of 50,368 words) | RTL in Icarus |
-| word clock period read back from the final SDC | 1.28 ns (row flow_period, the project's own) | 1.2800 ns [flow TBD] | routed layout |
-| setup slack, slow corner (SS, 0.63 V, 100 °C), 5 % derate | ≥ 0 | 0.034 ns [flow TBD] | routed layout |
-| hold slack, slow corner | ≥ 0 | 0.036 ns [flow TBD] | routed layout |
-| setup slack, fast corner (FF, 0.77 V, 25 °C), 5 % derate | ≥ 0 | 0.281 ns [flow TBD] | routed layout |
-| hold slack, fast corner | ≥ 0 | 0.018 ns [flow TBD] | routed layout |
-| violations after detailed routing (final DRC report's markers) | 0 | 0 [flow TBD] | routed layout |
-| max slew / max capacitance violations | | 0 / 0 [flow TBD] | routed layout |
-| max fanout / antenna violations (neither the Liberty nor the SDC sets a max fanout, and the tech LEF has no antenna rules) | | 0 / 0 [flow TBD] | routed layout |
-| Liberty files read, slow / fast corner | | 5 / 5 (the kit's RVT NLDM SS and FF files) [flow TBD] | routed layout |
-| derate applied, early and late | ≥ 5 % | 5 % [flow TBD] | routed layout |
-| core area / cell area | | 967 µm² / 473 µm² [flow TBD] | routed layout |
-| cells without fill / flops | | 4021 / 372 [flow TBD] | routed layout |
+| word clock period read back from the final SDC | 1.28 ns (row flow_period, the project's own) | 1.2800 ns | routed layout |
+| setup slack, slow corner (SS, 0.63 V, 100 °C), 5 % derate | ≥ 0 | 0.034 ns | routed layout |
+| hold slack, slow corner | ≥ 0 | 0.036 ns | routed layout |
+| setup slack, fast corner (FF, 0.77 V, 25 °C), 5 % derate | ≥ 0 | 0.281 ns | routed layout |
+| hold slack, fast corner | ≥ 0 | 0.018 ns | routed layout |
+| violations after detailed routing (final DRC report's markers) | 0 | 0 | routed layout |
+| max slew / max capacitance violations | | 0 / 0 | routed layout |
+| max fanout / antenna violations (neither the Liberty nor the SDC sets a max fanout, and the tech LEF has no antenna rules) | | 0 / 0 | routed layout |
+| Liberty files read, slow / fast corner | | 5 / 5 (the kit's RVT NLDM SS and FF files) | routed layout |
+| derate applied, early and late | ≥ 5 % | 5 % | routed layout |
+| core area / cell area | | 967 µm² / 473 µm² | routed layout |
+| cells without fill / flops | | 4021 / 372 | routed layout |
 | word clock | | 781.25 MHz (1280 ps) | |
 
 ![Routed controller](controller_layout.png)
 
-The picture is the routed controller of the CI run of 32ff5f4 (6_final.gds), drawn with the platform's layer properties by `benches/plot_layout.py` (the target `make layout-plot`, pointed at that run's GDS). Setup at the slow corner closes with 34 ps in the run above (doc/flow.md has the paths). [flow TBD]
+The picture is the routed controller of the CI run of 32ff5f4 (6_final.gds), drawn with the platform's layer properties by `benches/plot_layout.py` (the target `make layout-plot`, pointed at that run's GDS). Setup at the slow corner closes with 34 ps in the run above (doc/flow.md has the paths).
 
 ## Long transistor run (schematic, outside CI)
 
@@ -256,7 +256,7 @@ The picture is the routed controller of the CI run of 32ff5f4 (6_final.gds), dra
 
 ## Faults
 
-Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows. In the CI run named above the faults check caught all four that CI plants (4 of 4 items passed, 1320 s). [flow TBD] [time TBD] fault_logic failed 2 of logic_bench's cases. fault_circuit_model gave an eye width of 0 UI at tt, ss_hot and ff_cold and 0.422 UI at ss_cold, where the weakened summer keeps the most gain, so the row fails at three corners. fault_circuit cut the largest boost to 6.64 dB at tt, 8.14 dB at ss_hot, 6.95 dB at ss_cold and 5.62 dB at ff_cold, so ctle_ac fails the row at three corners. fault_layout left 749 route violations. [flow TBD] fault_margin_dac is planted only by `signoff run --release`, because its faulted search takes up to 28 minutes at ss_hot (doc/margin_dac.md, Fault), so the CI run did not run it.
+Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows. In the CI run named above the faults check caught all four that CI plants (4 of 4 items passed, 698 s). fault_logic failed 2 of logic_bench's cases. fault_circuit_model gave an eye width of 0 UI at tt, ss_hot and ff_cold and 0.422 UI at ss_cold, where the weakened summer keeps the most gain, so the row fails at three corners. fault_circuit cut the largest boost to 6.64 dB at tt, 8.14 dB at ss_hot, 6.95 dB at ss_cold and 5.62 dB at ff_cold, so ctle_ac fails the row at three corners. fault_layout left 749 route violations. fault_margin_dac is planted only by `signoff run --release`, because its faulted search takes up to 28 minutes at ss_hot (doc/margin_dac.md, Fault), so the CI run did not run it.
 
 | Fault | Slip | Row it fails |
 |---|---|---|
