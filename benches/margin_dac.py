@@ -20,6 +20,7 @@ ORDER = list(range(0, TOP + 1)) + list(range(-1, -TOP - 1, -1))
 # Codes and levels change at the start of reset, 195 ps + k * 160 ps. Changed 30 ps before the
 # rising edge instead, the first cycle's threshold was off by a millivolt or more.
 PERIOD = 160e-12
+CLOCK_PULSE = re.compile(r"^vck ck_src 0 pulse\(0 \{vdd\} (\S+)p (\S+)p (\S+)p (\S+)p (\S+)p\)$", re.M)
 FIRST_CHANGE = 195e-12
 EDGE_DELAY = 65e-12
 SPLIT_DELAYS_PS = [70, 65, 60, 55, 50, 45, 40, 35, 30, 25, 20, 15]
@@ -50,6 +51,8 @@ BRACKET_STEPS = 24
 CYCLES_PER_CODE = ((PRIME_CYCLES * PRIME_TRIES + 1) * (1 + REFINE_TRIES) + 4 * COARSE_TRIES
                    + (PRIME_CYCLES * PRIME_TRIES + 1) * BRACKET_STEPS)
 
+COUNT_LINES = {"transient_points": re.compile(r"^Transient timepoints\s*=\s*(\d+)\s*$", re.M),
+               "newton_iterations": re.compile(r"^Transient iterations\s*=\s*(\d+)\s*$", re.M)}
 LOG_PROBLEM = re.compile(r"^\s*error\b|fatal|timestep too small|aborted|no such vector|syntax error|failed",
                          re.I | re.M)
 STOP_MET = re.compile(r"condition met: stop", re.I)
@@ -415,8 +418,24 @@ end""")
                 parts.append("let back2 = back1")
             parts.append("let back1 = last" if index else "let back1 = center")
             parts.append("let last = center")
-    parts += [f"echo \"{DONE_LINE}\"", "rusage time", ".endc", ".end"]
+    parts += [f"echo \"{DONE_LINE}\"", "rusage all", ".endc", ".end"]
     return "\n".join(parts) + "\n"
+
+
+def clock_source(body):
+    """The deck's clock pulse as a B source on the phase within the period. A pulse puts a
+    breakpoint at each of its four corners, and after each ngspice restarts at a tenth of the
+    step with first-order integration, which cost 14 of the 94 time points of a cycle."""
+    match = CLOCK_PULSE.search(body)
+    if not match:
+        raise BenchError("sa_slicer_threshold.sp no longer has the clock pulse this bench replaces")
+    delay, rise, fall, width, period = (float(value) * 1e-12 for value in match.groups())
+    if abs(period - PERIOD) > 1e-15 or not delay + rise + width + fall < FIRST_CHANGE < delay + period:
+        raise BenchError(f"the clock pulse of sa_slicer_threshold.sp no longer fits this bench: {match.group(0)}")
+    phase = f"time - {delay:.4e} - {period:.4e} * floor((time - {delay:.4e}) / {period:.4e})"
+    corners = [(0.0, "0"), (rise, "{vdd}"), (rise + width, "{vdd}"), (rise + width + fall, "0"), (period, "0")]
+    source = f"bck ck_src 0 v = pwl({phase}, " + ", ".join(f"{time:.4e}, {level}" for time, level in corners) + ")"
+    return body.replace(match.group(0), source)
 
 
 def search_deck(codes, vdd, header, cells, bracket=False):
@@ -429,6 +448,7 @@ def search_deck(codes, vdd, header, cells, bracket=False):
     body = body.replace("vdp sp cm {vdiff/2}", "vdp sp cm 0").replace("vdn cm sn {vdiff/2}", "vdn cm sn 0")
     if "vdp sp cm 0" not in body or "vdn cm sn 0" not in body:
         raise BenchError("sa_slicer_threshold.sp no longer has the vdp and vdn sources this bench alters")
+    body = clock_source(body)
     title, rest = body.split("\n", 1)
     warmups = len(runs_of(codes))
     stop_time = FIRST_CHANGE + PERIOD * (3 * WARMUP_ROUNDS * warmups + len(codes) * CYCLES_PER_CODE + 2)
@@ -473,6 +493,17 @@ def parse_log(text, codes):
     return found
 
 
+def solver_counts(text):
+    """Time points and Newton iterations of the transient, from the log's rusage."""
+    counts = {}
+    for name, pattern in COUNT_LINES.items():
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise BenchError(f"the log holds {len(found)} lines for {name}")
+        counts[name] = int(found[0])
+    return counts
+
+
 def figures(thresholds):
     """Range and step figures over codes -127..127 in order, thresholds in mV."""
     missing = [code for code in CODES if code not in thresholds]
@@ -509,7 +540,7 @@ def corner_inputs(corner, run_dir):
 
 
 def run_search(header, cells, vdd, folder, spiceinit, codes=ORDER, bracket=False):
-    """Every code in one ngspice; thresholds in mV and the CPU seconds."""
+    """Every code in one ngspice; thresholds in mV, the CPU seconds and the solver counts."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / ".spiceinit").write_text(spiceinit)
     (folder / "margin.sp").write_text(search_deck(codes, vdd, header, cells, bracket))
@@ -522,7 +553,8 @@ def run_search(header, cells, vdd, folder, spiceinit, codes=ORDER, bracket=False
     cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
     if returncode != 0:
         raise BenchError(f"ngspice exited {returncode}")
-    return parse_log(log.read_text(), codes), cpu
+    text = log.read_text()
+    return parse_log(text, codes), cpu, solver_counts(text)
 
 
 def main(argv=None):
@@ -534,7 +566,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         header, cells, vdd, folder, spiceinit = corner_inputs(args.corner, args.run_dir)
-        thresholds, cpu = run_search(header, cells, vdd, folder, spiceinit, bracket=args.bracket)
+        thresholds, cpu, counts = run_search(header, cells, vdd, folder, spiceinit, bracket=args.bracket)
         results = figures(thresholds)
     except BenchError as error:
         print(f"margin_dac: {error}", file=sys.stderr)
@@ -545,6 +577,8 @@ def main(argv=None):
     for name, value in results.items():
         print(f"{name} = {value}" if name.endswith("_code") else f"{name} = {value:.3f}")
     print(f"codes_measured = {len(thresholds)}")
+    for name, value in counts.items():
+        print(f"{name} = {value}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
