@@ -20,7 +20,6 @@ ORDER = list(range(0, TOP + 1)) + list(range(-1, -TOP - 1, -1))
 # Codes and levels change at the start of reset, 195 ps + k * 160 ps. Changed 30 ps before the
 # rising edge instead, the first cycle's threshold was off by a millivolt or more.
 PERIOD = 160e-12
-CLOCK_PULSE = re.compile(r"^vck ck_src 0 pulse\(0 \{vdd\} (\S+)p (\S+)p (\S+)p (\S+)p (\S+)p\)$", re.M)
 FIRST_CHANGE = 195e-12
 EDGE_DELAY = 65e-12
 SPLIT_DELAYS_PS = [70, 65, 60, 55, 50, 45, 40, 35, 30, 25, 20, 15]
@@ -422,22 +421,6 @@ end""")
     return "\n".join(parts) + "\n"
 
 
-def clock_source(body):
-    """The deck's clock pulse as a B source on the phase within the period. A pulse puts a
-    breakpoint at each of its four corners, and after each ngspice restarts at a tenth of the
-    step with first-order integration, which cost 14 of the 94 time points of a cycle."""
-    match = CLOCK_PULSE.search(body)
-    if not match:
-        raise BenchError("sa_slicer_threshold.sp no longer has the clock pulse this bench replaces")
-    delay, rise, fall, width, period = (float(value) * 1e-12 for value in match.groups())
-    if abs(period - PERIOD) > 1e-15 or not delay + rise + width + fall < FIRST_CHANGE < delay + period:
-        raise BenchError(f"the clock pulse of sa_slicer_threshold.sp no longer fits this bench: {match.group(0)}")
-    phase = f"time - {delay:.4e} - {period:.4e} * floor((time - {delay:.4e}) / {period:.4e})"
-    corners = [(0.0, "0"), (rise, "{vdd}"), (rise + width, "{vdd}"), (rise + width + fall, "0"), (period, "0")]
-    source = f"bck ck_src 0 v = pwl({phase}, " + ", ".join(f"{time:.4e}, {level}" for time, level in corners) + ")"
-    return body.replace(match.group(0), source)
-
-
 def search_deck(codes, vdd, header, cells, bracket=False):
     """The threshold deck of sa_slicer_threshold.sp, its own .control replaced by the search."""
     with tempfile.TemporaryDirectory() as scratch:
@@ -448,7 +431,6 @@ def search_deck(codes, vdd, header, cells, bracket=False):
     body = body.replace("vdp sp cm {vdiff/2}", "vdp sp cm 0").replace("vdn cm sn {vdiff/2}", "vdn cm sn 0")
     if "vdp sp cm 0" not in body or "vdn cm sn 0" not in body:
         raise BenchError("sa_slicer_threshold.sp no longer has the vdp and vdn sources this bench alters")
-    body = clock_source(body)
     title, rest = body.split("\n", 1)
     warmups = len(runs_of(codes))
     stop_time = FIRST_CHANGE + PERIOD * (3 * WARMUP_ROUNDS * warmups + len(codes) * CYCLES_PER_CODE + 2)

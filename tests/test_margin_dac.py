@@ -1,7 +1,4 @@
 """margin_dac figures from known threshold lists, and the search log parser."""
-import re
-import subprocess
-
 import pytest
 
 from benches import margin_dac
@@ -268,44 +265,6 @@ def test_first_cycle_can_close_a_code():
     assert f"(abs(root - level) lt {margin_dac.QUICK_WINDOW_MV * 1e-3:.4e})" in before.rstrip().splitlines()[-1]
     # the refinement is skipped, and the code still goes through the quick acceptance
     assert accept.index(f"let refines = {margin_dac.REFINE_TRIES}") < accept.index("while refines lt")
-
-
-def test_clock_is_a_breakpoint_free_source():
-    deck = margin_dac.search_deck([0, 1], 0.7, "/nokit/header.spice", "/nokit/cells.spice")
-    assert "pulse(" not in deck
-    assert [line.split()[0] for line in deck.splitlines() if " ck_src " in f" {line} "] == ["bck", "rck"]
-
-
-@pytest.mark.parametrize("change", [
-    lambda text: text.replace("pulse(0 {vdd} 92.5p", "pulse(0 {vdd} 10p"),
-    lambda text: text.replace("65p 160p)", "65p 150p)"),
-    lambda text: text.replace("vck ck_src", "vck ck_in"),
-    lambda text: text.replace("15p 15p", "15n 15p"),
-])
-def test_unexpected_clock_pulse_fails(change):
-    body = "title\nvck ck_src 0 pulse(0 {vdd} 92.5p 15p 15p 65p 160p)\n"
-    assert "bck ck_src 0" in margin_dac.clock_source(body)
-    with pytest.raises(BenchError):
-        margin_dac.clock_source(change(body))
-
-
-def test_clock_source_follows_the_pulse(tmp_path):
-    # both sources side by side, read where the pulse's edges sit mid-way and flat
-    pulse = "vck ck_src 0 pulse(0 {vdd} 92.5p 15p 15p 65p 160p)"
-    source = margin_dac.clock_source(pulse).replace("bck ck_src 0", "bck b 0")
-    times = [50, 100, 130, 180, 200, 260, 340, 470]
-    lines = ["clock", ".param vdd=0.7", pulse, "ra ck_src 0 1k", source, "rb b 0 1k", ".control",
-             "tran 0.5p 700p"]
-    lines += [f"meas tran a{time} find v(ck_src) at={time}p\nmeas tran b{time} find v(b) at={time}p" for time in times]
-    lines += [".endc", ".end"]
-    (tmp_path / "clock.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    values = dict(re.findall(r"^([ab]\d+)\s*=\s*(\S+)", result.stdout, re.M))
-    expected = {50: 0.0, 100: 0.35, 130: 0.7, 180: 0.35, 200: 0.0, 260: 0.35, 340: 0.35, 470: 0.7}
-    for time, level in expected.items():
-        assert float(values[f"a{time}"]) == pytest.approx(level, abs=1e-3)
-        assert float(values[f"b{time}"]) == pytest.approx(level, abs=1e-3)
 
 
 def test_solver_counts_come_from_the_log():
