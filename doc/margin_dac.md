@@ -37,7 +37,7 @@ The unit is set by ss_hot. There the slicer's threshold per microamp is the high
 | step_max_mv | largest step between adjacent codes | ≤ 5 |
 | step_error_mv | largest departure of a step from the mean step, (T(127) − T(−127)) / 254 | ≤ 2 |
 
-It also prints the mean and smallest step, the code pair of the largest step and of the largest step error, the thresholds at −127, 0 and 127, and the CPU seconds of ngspice. The full list of thresholds is left in the run folder as thresholds.txt. The bench exits non-zero when ngspice fails, reports an error or stops short, or when any code has no threshold.
+It also prints the mean and smallest step, the code pair of the largest step and of the largest step error, the thresholds at −127, 0 and 127, the transient's time points and Newton iterations (transient_points, newton_iterations) and the CPU seconds of ngspice. The two counts do not depend on the machine's load, so they are the figures to compare when the bench's cost changes. The full list of thresholds is left in the run folder as thresholds.txt. The bench exits non-zero when ngspice fails, reports an error or stops short, or when any code has no threshold.
 
 ```
 .venv/bin/python -m benches.margin_dac --corner tt          # build/runs/margin_dac-tt
@@ -63,7 +63,7 @@ Two properties of the slicer shape the search.
 
 For each code the bench guesses the threshold from the last step that toggled the same bits (the same trailing zeros of the magnitude), moved by the change in the mean of the last four steps. When one of those steps lies more than 5 mV from their median, the median takes the place of the mean, so that a single odd step (a faulty carry) does not throw the guesses of the four codes after it. It puts one cycle 0.1 mV below the guess and takes a root from the split at the latest delay still under 0.15 V, through that delay's slope. If that cycle lands within 0.2 mV of its own root at a late delay, the code is done. Otherwise it puts a cycle 0.08 mV below that root and takes the root again, up to four times until a cycle lands within 0.2 mV of its own root. Slopes are kept per delay and renewed whenever two cycles of a code stay small at one delay. With its primes a code takes three cycles when the guess is good and six with one refinement. Where this fails (the first codes of each run, and some codes at major carries) the bench falls back to the decision search of the 7-bit bench: a secant root of two cycles 0.3 and 0.1 mV below, each after a cycle 20 mV below, then decisions either side of it down to 0.05 mV, each after a prime. Far from the threshold only an early delay looks linear, and its secant can land hundreds of millivolts off, out of the bracket's reach. A secant root more than 20 mV from its cycles is therefore not taken, and coarse steps move the centre until a pair gives a nearer one (`doc/failures/margin_dac-fault-unresolved-ss-hot.md`).
 
-The transient runs with a 2 ps step limit. A 4 ps limit made the steps about 1 % larger at tt and moved single steps by up to 0.3 mV.
+The transient runs with a 2 ps step limit. A 4 ps limit made the steps about 1 % larger at tt and moved single steps by up to 0.3 mV, and 3 ps broke the step error row at ss_hot (`doc/failures/margin_dac-bench-3ps-step.md`). The same bench at a 1 ps limit (`MAX_STEP_PS = 1`, `--corner tt`, schematic, 2026-12-21, 943 cycles) gave thresholds within 1.08 mV of the 2 ps ones, 0.24 mV apart on average, with the largest differences at the end codes of the negative side. Its range_pos and range_neg were 145.71 and 143.57 mV, its step_max 2.08 mV and its step_error 0.94 mV.
 
 Before the unconditional prime, we checked the quick search against the decision search on the previous netlist (2 uA units, 170 Ω) at tt over codes 0 to 32 (`--bracket` on those codes, schematic, 2026-12-21). The quick thresholds sat up to 0.16 mV higher, drifting slowly with the code, and no step differed by more than 0.06 mV. The decision search still primes only after a 1, and at ss_hot its thresholds scatter by a millivolt or two from code to code, so it is no longer a reference there.
 
@@ -85,6 +85,32 @@ Nearly all of the bench's CPU time is the transient itself. A cycle at tt takes 
 | ff_cold, fault_margin_dac | 1074 | 514.1 | 12.849 (31 to 32) |
 
 Schematic, `.venv/bin/python -m benches.margin_dac --corner CORNER --run-dir build/runs/base-CORNER` on the committed netlist and bench (2026-12-21). The fault rows ran the same bench in a copy of the project with `tests/faults/fault_margin_dac.patch` applied and `make netlists` run again. Every figure that Results and Fault give came out the same to its last printed digit. The machine ran up to ten other simulations at the same time, so these CPU figures are about 1.5 times CI's (432 s at tt) and scatter by a fifth or more from run to run, while the cycle counts do not. On that machine the faulted ss_hot run took 27.7 minutes of wall time, more than the bench's time-out of 25 minutes then, which is now 40 minutes.
+
+#### Against the CI budget
+
+The bench's budget is 300 CPU s a run in CI, and the CI run of 43f39e7 took 447 to 581 s a run with eight jobs at a time. Measured with no more than one other run of ours beside it, the bench takes about 0.24 CPU s a cycle, so it would need to come down to about 200 s at every corner. At today's cost a cycle that is about 830 cycles, below the floor of about 845 that three cycles a code and the two warm-ups set. We measured five ways to cut it. The solver options kept the thresholds but saved 3 % at most, and the changes that saved more moved thresholds by a millivolt or more or broke a row. So the bench is unchanged apart from printing its two counts.
+
+| Change | Cost | Thresholds and rows | Note |
+|---|---|---|---|
+| Clock as a B source without breakpoints | 83 instead of 94 time points a cycle, 9 % less CPU at tt and ss_hot | up to 1.3 mV off at tt and 3.5 mV at ss_hot, further from a 1 ps run than the bench; step_error 1.96 mV at ss_hot | `doc/failures/margin_dac-bench-breakpoint-free-clock.md` |
+| B-source clock at a 3 ps step | 56 time points a cycle | step_error 4.34 mV at ss_hot, range_neg down by 7 mV | `doc/failures/margin_dac-bench-3ps-step.md` |
+| One prime cycle | 68 % more cycles at 20 mV, 31 % fewer at 80 mV (ss_hot, codes 96 to 120) | up to 1.0 mV off at 20 mV, 4.4 to 9.8 mV higher at 80 mV | `doc/failures/margin_dac-bench-single-prime.md` |
+| KLU | the same iterations, factor and solve are 4 % of the transient | unchanged | `doc/failures/margin_dac-bench-solver-options.md` |
+| reltol 2e-3, or vntol 1e-5 with abstol 1e-10 | 1.6 and 2.6 % fewer Newton iterations | within 0.008 mV | `doc/failures/margin_dac-bench-solver-options.md` |
+
+The bench as committed ran again at three corners after the counts were added (schematic, 2026-12-21). At tt and ss_hot its thresholds came out identical to those of the bench before the change to the last digit of thresholds.txt, and at ff_cold every figure of Results came out the same.
+
+| Run | Cycles | Time points | Newton iterations | CPU s |
+|---|---|---|---|---|
+| tt | 1005 | 94493 | 298295 | 239.0 |
+| ss_hot | 1266 | 119027 | 365725 | 294.2 |
+| ss_cold | 1046 | 98347 | 306796 | 256.6 |
+| ff_cold | 931 | 87537 | 284296 | 232.9 |
+| tt, fault_margin_dac | 1199 | 112729 | 356001 | 297.2 |
+
+`.venv/bin/python -m benches.margin_dac --corner CORNER --run-dir RUN` at commit 2a2a4c6, the fault row in a copy of the project with the same bench, `tests/faults/fault_margin_dac.patch` applied and `make netlists` run again. Each ran beside one other job of ours on a machine whose load stayed near eight, so the CPU figures are only roughly those of a run alone. The fault run gave the figures of the Fault section to the last printed digit (step_error 12.911 mV from 31 to 32), so margin_step_error still catches it. The ss_cold row ran the bench of 43f39e7 with `rusage all` in place of `rusage time`, the same deck apart from that line.
+
+What is left is the number of cycles and the cost of each. The rows need every step, the thresholds need the two-cycle prime, and nine tenths of a cycle goes into loading the BSIM-CMG devices. Meeting the budget therefore needs another way of measuring the steps, not a tuning of this search.
 
 ## Results
 
