@@ -50,6 +50,8 @@ BRACKET_STEPS = 24
 CYCLES_PER_CODE = ((PRIME_CYCLES * PRIME_TRIES + 1) * (1 + REFINE_TRIES) + 4 * COARSE_TRIES
                    + (PRIME_CYCLES * PRIME_TRIES + 1) * BRACKET_STEPS)
 
+COUNT_LINES = {"transient_points": re.compile(r"^Transient timepoints\s*=\s*(\d+)\s*$", re.M),
+               "newton_iterations": re.compile(r"^Transient iterations\s*=\s*(\d+)\s*$", re.M)}
 LOG_PROBLEM = re.compile(r"^\s*error\b|fatal|timestep too small|aborted|no such vector|syntax error|failed",
                          re.I | re.M)
 STOP_MET = re.compile(r"condition met: stop", re.I)
@@ -415,7 +417,7 @@ end""")
                 parts.append("let back2 = back1")
             parts.append("let back1 = last" if index else "let back1 = center")
             parts.append("let last = center")
-    parts += [f"echo \"{DONE_LINE}\"", "rusage time", ".endc", ".end"]
+    parts += [f"echo \"{DONE_LINE}\"", "rusage all", ".endc", ".end"]
     return "\n".join(parts) + "\n"
 
 
@@ -473,6 +475,17 @@ def parse_log(text, codes):
     return found
 
 
+def solver_counts(text):
+    """Time points and Newton iterations of the transient, from the log's rusage."""
+    counts = {}
+    for name, pattern in COUNT_LINES.items():
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise BenchError(f"the log holds {len(found)} lines for {name}")
+        counts[name] = int(found[0])
+    return counts
+
+
 def figures(thresholds):
     """Range and step figures over codes -127..127 in order, thresholds in mV."""
     missing = [code for code in CODES if code not in thresholds]
@@ -509,7 +522,7 @@ def corner_inputs(corner, run_dir):
 
 
 def run_search(header, cells, vdd, folder, spiceinit, codes=ORDER, bracket=False):
-    """Every code in one ngspice; thresholds in mV and the CPU seconds."""
+    """Every code in one ngspice; thresholds in mV, the CPU seconds and the solver counts."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / ".spiceinit").write_text(spiceinit)
     (folder / "margin.sp").write_text(search_deck(codes, vdd, header, cells, bracket))
@@ -522,7 +535,8 @@ def run_search(header, cells, vdd, folder, spiceinit, codes=ORDER, bracket=False
     cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
     if returncode != 0:
         raise BenchError(f"ngspice exited {returncode}")
-    return parse_log(log.read_text(), codes), cpu
+    text = log.read_text()
+    return parse_log(text, codes), cpu, solver_counts(text)
 
 
 def main(argv=None):
@@ -534,7 +548,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         header, cells, vdd, folder, spiceinit = corner_inputs(args.corner, args.run_dir)
-        thresholds, cpu = run_search(header, cells, vdd, folder, spiceinit, bracket=args.bracket)
+        thresholds, cpu, counts = run_search(header, cells, vdd, folder, spiceinit, bracket=args.bracket)
         results = figures(thresholds)
     except BenchError as error:
         print(f"margin_dac: {error}", file=sys.stderr)
@@ -545,6 +559,8 @@ def main(argv=None):
     for name, value in results.items():
         print(f"{name} = {value}" if name.endswith("_code") else f"{name} = {value:.3f}")
     print(f"codes_measured = {len(thresholds)}")
+    for name, value in counts.items():
+        print(f"{name} = {value}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

@@ -265,3 +265,12 @@ def test_first_cycle_can_close_a_code():
     assert f"(abs(root - level) lt {margin_dac.QUICK_WINDOW_MV * 1e-3:.4e})" in before.rstrip().splitlines()[-1]
     # the refinement is skipped, and the code still goes through the quick acceptance
     assert accept.index(f"let refines = {margin_dac.REFINE_TRIES}") < accept.index("while refines lt")
+
+
+def test_solver_counts_come_from_the_log():
+    text = "Transient iterations = 28954\nTransient timepoints = 8905\nAccepted timepoints = 8905\n"
+    assert margin_dac.solver_counts(text) == {"transient_points": 8905, "newton_iterations": 28954}
+    with pytest.raises(BenchError):
+        margin_dac.solver_counts(text.replace("Transient timepoints", "Transient points"))
+    with pytest.raises(BenchError):
+        margin_dac.solver_counts(text + text)
