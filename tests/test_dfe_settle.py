@@ -234,3 +234,64 @@ def test_tap_bits_of_the_deck(tmp_path):
     for code in (18, 31, 5):
         for bit in range(5):
             assert found[f"{code}_{bit}"] == (code >> bit) & 1, (code, bit)
+
+
+# the deck's sources
+
+def deck_element(text, name):
+    """One element of the deck with its continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.findall(rf"^{name} .*$", joined, re.M)
+    assert len(found) == 1, f"{name} missing from the deck"
+    return found[0]
+
+
+def test_clocks_of_the_deck_are_the_pulse(tmp_path):
+    text = DECK.read_text()
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    lines = [
+        "deck clocks against pulse sources",
+        ".param vdd=0.7",
+        deck_element(text, "bckp"),
+        deck_element(text, "bckn"),
+        "vrefp refp 0 pulse(0 {vdd} 92.5p 15p 15p 65p 160p)",
+        "vrefn refn 0 pulse({vdd} 0 92.5p 15p 15p 65p 160p)",
+        ".control",
+        "tran 0.25p 3480p 0 0.25p",
+        "let error_p = vecmax(abs(v(sckp) - v(refp)))",
+        "let error_n = vecmax(abs(v(sckn) - v(refn)))",
+        "meas tran mid_rise find v(sckp) at=100p",
+        "meas tran mid_late find v(sckp) at=3300p",
+        "meas tran high find v(sckp) at=3212.5p",
+        "echo clock_errors = $&error_p $&error_n",
+        ".endc",
+        ".end",
+    ]
+    (tmp_path / "clocks.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run([ngspice, "-b", "clocks.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:]
+    errors = [float(value) for value in re.search(r"^clock_errors = (\S+) (\S+)$", result.stdout, re.M).groups()]
+    assert max(errors) < 1e-6
+    # half way up the first edge and a late one, and the top of the falling edge between
+    for name, value in (("mid_rise", 0.35), ("mid_late", 0.35), ("high", 0.7)):
+        assert float(re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, re.M).group(1)) == pytest.approx(value, abs=1e-6)
+
+
+def test_markers_sit_on_the_source_edges_of_every_timed_clock_edge():
+    body = re.search(r"pwl\((.*)\)", deck_element(DECK.read_text(), "vmark")).group(1).split()
+    times = [float(value[:-1]) for value in body[2::2]]
+    assert times == sorted(times)
+    # every marker is a corner of a source edge, 15 ps apart in pairs
+    assert all((time - 92.5) % 80 in (0.0, 15.0) for time in times)
+    # the edges behind the calibration samples and, for each case, its deciding edge and the other slicer's next
+    edges = [252.5, 412.5, 572.5] + [412.5 + 560 * case + shift for case in range(6) for shift in (0, 80)]
+    assert sorted(set(times)) == sorted({edge + corner for edge in edges for corner in (0.0, 15.0)})
+
+
+@pytest.mark.parametrize("name", ["bx", "btap0", "btap1", "btap2", "btap3", "btap4"])
+def test_level_sources_end_flat_past_the_run(name):
+    # pwl in a B source extrapolates its last segment
+    ending = re.search(r", (\S+|\{[^}]*\}), 10n, (\S+|\{[^}]*\})\)$", deck_element(DECK.read_text(), name))
+    assert ending and ending.group(1) == ending.group(2)

@@ -19,8 +19,18 @@ vprecharge precharge 0 pwl(0 1 200p 1 210p 0)
 bprecharge vbn 0 i = 0.1*v(precharge)*(v(vbn) - v(iref))
 
 * 6.25 GHz clocks, 15 ps edges through 50 ohm; ck_i rises near 122 ps, then every 160 ps
-vckp sckp 0 pulse(0 {vdd} 92.5p 15p 15p 65p 160p)
-vckn sckn 0 pulse({vdd} 0 92.5p 15p 15p 65p 160p)
+* The clocks are the trapezoids of pulse(0 vdd 92.5p 15p 15p 65p 160p) written as B sources,
+* which set no breakpoints. vmark puts back the breakpoints of the source edges behind every
+* clock edge that the deck times, so those edges keep the time points of a pulse source.
+bckp sckp 0 v = {vdd}*(time > 92.5p)*max(0, min(min(1, (time - 92.5p - 160p*floor((time - 92.5p)/160p))/15p),
++ (95p - (time - 92.5p - 160p*floor((time - 92.5p)/160p)))/15p))
+bckn sckn 0 v = {vdd}*(1 - (time > 92.5p)*max(0, min(min(1, (time - 92.5p - 160p*floor((time - 92.5p)/160p))/15p),
++ (95p - (time - 92.5p - 160p*floor((time - 92.5p)/160p)))/15p)))
+vmark mark 0 pwl(0 0 252.5p 0 267.5p 1 412.5p 1 427.5p 0 492.5p 0 507.5p 1 572.5p 1 587.5p 0
++ 972.5p 0 987.5p 1 1052.5p 1 1067.5p 0 1532.5p 0 1547.5p 1 1612.5p 1 1627.5p 0
++ 2092.5p 0 2107.5p 1 2172.5p 1 2187.5p 0 2652.5p 0 2667.5p 1 2732.5p 1 2747.5p 0
++ 3212.5p 0 3227.5p 1 3292.5p 1 3307.5p 0)
+rmark mark 0 1k
 rckp sckp ckp 50
 rckn sckn ckn 50
 xclk ckp ckn ck_i ck_ib dck_i dck_ib vdd 0 clk_buf
@@ -30,23 +40,25 @@ xclk ckp ckn ck_i ck_ib dck_i dck_ib vdd 0 clk_buf
 * row's code, then 1, 0 at full scale. A case holds its pre level from just after its own
 * slicer's sample 320 ps ahead, then its hold level from just after the other slicer's sample
 * 80 ps ahead until that slicer's sample 240 ps after.
-vx x 0 pwl(0 {xp1} 382p {xp1} 402p {xh1} 542p {xh1} 562p {xh1+xd1} 702p {xh1+xd1} 722p {xp2}
-+ 942p {xp2} 962p {xh2} 1262p {xh2} 1282p {xp3}
-+ 1502p {xp3} 1522p {xh3} 1822p {xh3} 1842p {xp4}
-+ 2062p {xp4} 2082p {xh4} 2382p {xh4} 2402p {xp5}
-+ 2622p {xp5} 2642p {xh5} 2942p {xh5} 2962p {xp6}
-+ 3182p {xp6} 3202p {xh6})
+* pwl in a B source extrapolates its last segment, so each ends on a flat one past the run.
+bx x 0 v = pwl(time, 0, {xp1}, 382p, {xp1}, 402p, {xh1}, 542p, {xh1},
++ 562p, {xh1+xd1}, 702p, {xh1+xd1}, 722p, {xp2}, 942p, {xp2},
++ 962p, {xh2}, 1262p, {xh2}, 1282p, {xp3}, 1502p, {xp3},
++ 1522p, {xh3}, 1822p, {xh3}, 1842p, {xp4}, 2062p, {xp4},
++ 2082p, {xh4}, 2382p, {xh4}, 2402p, {xp5}, 2622p, {xp5},
++ 2642p, {xh5}, 2942p, {xh5}, 2962p, {xp6}, 3182p, {xp6},
++ 3202p, {xh6}, 10n, {xh6})
 bctp ctp_src 0 v = {vdd-0.15} + v(x)/2
 bctn ctn_src 0 v = {vdd-0.15} - v(x)/2
 rctp ctp_src ctlep {470*res_scale}
 rctn ctn_src ctlen {470*res_scale}
 
 * tap magnitude, sign 0; the code steps after the fourth case
-vtap0 tap0 0 pwl(0 {vdd*tap_bit(tap_first, 1)} 2382p {vdd*tap_bit(tap_first, 1)} 2392p {vdd*tap_bit(tap_second, 1)})
-vtap1 tap1 0 pwl(0 {vdd*tap_bit(tap_first, 2)} 2382p {vdd*tap_bit(tap_first, 2)} 2392p {vdd*tap_bit(tap_second, 2)})
-vtap2 tap2 0 pwl(0 {vdd*tap_bit(tap_first, 4)} 2382p {vdd*tap_bit(tap_first, 4)} 2392p {vdd*tap_bit(tap_second, 4)})
-vtap3 tap3 0 pwl(0 {vdd*tap_bit(tap_first, 8)} 2382p {vdd*tap_bit(tap_first, 8)} 2392p {vdd*tap_bit(tap_second, 8)})
-vtap4 tap4 0 pwl(0 {vdd*tap_bit(tap_first, 16)} 2382p {vdd*tap_bit(tap_first, 16)} 2392p {vdd*tap_bit(tap_second, 16)})
+btap0 tap0 0 v = pwl(time, 0, {vdd*tap_bit(tap_first, 1)}, 2382p, {vdd*tap_bit(tap_first, 1)}, 2392p, {vdd*tap_bit(tap_second, 1)}, 10n, {vdd*tap_bit(tap_second, 1)})
+btap1 tap1 0 v = pwl(time, 0, {vdd*tap_bit(tap_first, 2)}, 2382p, {vdd*tap_bit(tap_first, 2)}, 2392p, {vdd*tap_bit(tap_second, 2)}, 10n, {vdd*tap_bit(tap_second, 2)})
+btap2 tap2 0 v = pwl(time, 0, {vdd*tap_bit(tap_first, 4)}, 2382p, {vdd*tap_bit(tap_first, 4)}, 2392p, {vdd*tap_bit(tap_second, 4)}, 10n, {vdd*tap_bit(tap_second, 4)})
+btap3 tap3 0 v = pwl(time, 0, {vdd*tap_bit(tap_first, 8)}, 2382p, {vdd*tap_bit(tap_first, 8)}, 2392p, {vdd*tap_bit(tap_second, 8)}, 10n, {vdd*tap_bit(tap_second, 8)})
+btap4 tap4 0 v = pwl(time, 0, {vdd*tap_bit(tap_first, 16)}, 2382p, {vdd*tap_bit(tap_first, 16)}, 2392p, {vdd*tap_bit(tap_second, 16)}, 10n, {vdd*tap_bit(tap_second, 16)})
 
 * dfe level, trims and margin at 0
 xdfe ctlep ctlen ck_i ck_ib
