@@ -81,7 +81,7 @@ With its old 610 ps calibration run the deck stopped at ss_hot before printing a
 
 ## Maximum step
 
-The deck runs every transient at a 2 ps maximum step. ngspice takes that step almost everywhere in the deck, so the time points and the CPU time scale with it. At 1 ps the two calibration runs took 768 time points each and the measured run 3821, so the calibration is 29 % of the work. At 2 ps the same runs take 420 and 2053 points, 0.54 of the total. No run is repeated (every case needed one measured run), and the measured run ends 11 ps after the last time it reads. The calibration runs keep 76 to 90 ps after their third clock edge on purpose (doc/failures/dfe_settle-calibration-window.md), so there is no length to cut.
+The deck runs every transient at a 2 ps maximum step. ngspice takes that step almost everywhere in the deck, so the time points and the CPU time scale with it. The counts in this section are those of the deck with pulse sources, before the change in Sources and breakpoints. At 1 ps the two calibration runs took 768 time points each and the measured run 3821, so the calibration is 29 % of the work. At 2 ps the same runs take 420 and 2053 points, 0.54 of the total. No run is repeated (every case needed one measured run), and the measured run ends 11 ps after the last time it reads. The calibration runs keep 76 to 90 ps after their third clock edge on purpose (doc/failures/dfe_settle-calibration-window.md), so there is no length to cut.
 
 Against 1 ps, every figure moved by 0.31 ps at most at all eight cases (settle_ps and ck_rise_ps at ff_cold), tcq_ps by 0.16 ps and the deciding samples by 0.06 mV. The 1 ps runs are `make -j2 dfe_settle_bench` with the deck at 1 ps, and the 2 ps runs are `scripts/run_deck.sh benches/blocks/dfe_settle.sp CORNER` (two at a time) with an `rusage trantime tranpoints` line after each transient to count the points, both on 2026-12-21, schematic. CPU is the user time of ngspice on a machine shared with other runs, which moves it by about 20 % from run to run. Run side by side at tt, the deck took 124 CPU s at 1 ps and 77 CPU s at 2 ps. At 2 ps `signoff sim signoff/rx_lane.toml dfe_settle --corner tt` gives the same 31.46 ps, and 33.24 ps with doubled wires.
 
@@ -95,6 +95,29 @@ Against 1 ps, every figure moved by 0.31 ps at most at all eight cases (settle_p
 | ss_hot, doubled wires | 45.66 / 45.56 | 46.99 / 46.95 | 39.25 / 39.19 | 13.94 / 13.96 | 139 / 67 |
 | ss_cold, doubled wires | 42.59 / 42.45 | 44.62 / 44.59 | 36.35 / 36.30 | 11.12 / 11.28 | 150 / 72 |
 | ff_cold, doubled wires | 25.63 / 25.32 | 26.20 / 26.10 | 20.87 / 20.71 | 8.36 / 8.50 | 153 / 78 |
+
+## Sources and breakpoints
+
+A pulse or PWL source sets a breakpoint at each of its corners, and ngspice restarts at a tenth of the step after every one. The two clocks alone have about 88 corners in the measured run, and with the CTLE level and the tap code they cost about 300 of its 2053 time points at 2 ps. The deck therefore gives the clocks as B sources, the trapezoids of pulse(0 vdd 92.5p 15p 15p 65p 160p) written as a function of time, and the CTLE level and the tap code as B sources with pwl(time, ...). A pwl in a B source extrapolates its last segment, so each ends on a flat segment at 10 ns.
+
+Without any breakpoints on the clocks, the full-scale settling at ff_cold moved 0.19 ps further from the 1 ps run (doc/failures/dfe_settle-breakpoint-free-clocks.md). The deck keeps the breakpoints that its figures depend on. vmark, a PWL source across 1 kΩ that drives nothing, has its corners at the source edges behind every clock edge that the deck times: the three ck_i edges of the calibration run, and for each case the deciding edge (its source edge starts 29.5 ps before the nominal decision at 442 + 560k ps) and the other slicer's next edge 80 ps later. These are 26 corners. The markers follow the case timing, so they must move with it. `tests/test_dfe_settle.py` checks that the clocks match pulse sources within 1 µV over the whole run and that every marker sits on a corner of those edges.
+
+The table compares the deck as of commit 7f8beb0 with the one before it (43f39e7), both at 2 ps, and with the earlier deck at 1 ps. The runs are `scripts/run_deck.sh benches/blocks/dfe_settle.sp CORNER` with an `rusage all` line at the end, one at a time beside other work, schematic, 2026-12-21. The time points and iterations are those of the measured run. CPU is the user and system time of ngspice on a shared machine (load average 7 to 10 on 8 cores), which moves it by 10 to 20 % between runs.
+
+| Case | settle_ps | settle_full_scale_ps | time points, before / after | iterations, before / after | largest change of a ps figure | largest change of an mV figure | largest ps difference from 1 ps | CPU s, before / after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 31.46 | 32.29 | 2053 / 1832 | 7184 / 6558 | 0.001 | 0.03 | 0.14 | 32 / 25 |
+| ss_hot | 42.48 | 43.83 | 2053 / 1832 | 6990 / 6393 | 0.003 | 0.01 | 0.20 | 30 / 26 |
+| ss_cold | 39.75 | 41.65 | 2053 / 1832 | 7185 / 6633 | 0.001 | 0.02 | 0.13 | 35 / 27 |
+| ff_cold | 24.22 | 24.84 | 2054 / 1832 | 7185 / 6542 | 0.000 | 0.18 | 0.31 | 34 / 25 |
+| tt, doubled wires | 33.24 | 34.19 | 2053 / 1832 | 7248 / 6647 | 0.000 | 0.02 | 0.17 | 32 / 27 |
+| ss_hot, doubled wires | 45.56 | 46.95 | 2053 / 1832 | 6864 / 6244 | 0.003 | 0.02 | 0.12 | 30 / 25 |
+| ss_cold, doubled wires | 42.45 | 44.59 | 2053 / 1832 | 7151 / 6524 | 0.002 | 0.01 | 0.17 | 29 / 27 |
+| ff_cold, doubled wires | 25.32 | 26.10 | 2054 / 1832 | 7182 / 6582 | 0.000 | 0.06 | 0.31 | 29 / 25 |
+
+Every figure in ps stayed within 0.003 ps of the deck with pulse sources, and every case needed one measured run. The figures in mV that moved most are the smallest previous samples (previous_min_mv and previous_full_scale_min_mv), by up to 0.18 mV at ff_cold, towards the 1 ps values. The previous samples are read on source edges that carry no marker. `signoff sim signoff/rx_lane.toml dfe_settle --corner tt` at 7f8beb0 gave 31.46 ps and 33.24 ps with doubled wires, as before.
+
+The largest difference from the 1 ps run is 0.311 ps, in ck_rise_ps at ff_cold and settle_ps at ff_cold with doubled wires. It was the same with pulse sources at 2 ps, so the deck at 2 ps sits 0.01 ps beyond 0.3 ps of the 1 ps run at ff_cold. Two other attempts saved nothing we could keep: KLU left every figure and count the same (doc/failures/dfe_settle-klu.md), and calibration runs at 4 ps moved calibration_margin_ps by 0.63 ps from the 1 ps run (doc/failures/dfe_settle-coarse-calibration.md).
 
 ## Not covered
 
