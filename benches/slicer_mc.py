@@ -26,6 +26,7 @@ NODE = re.compile(r"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # gmin and source stepping print "failed" on the way to a solution, so only their end counts
 PROBLEM = re.compile(r"^\s*error\b|fatal|timestep too small|aborted|interrupted|iteration limit|"
                      r"source stepping failed|no such vector|out of interval", re.I)
+PAUSED = re.compile(r"^\s*tran simulation interrupted\s*$", re.I)
 
 # The first cycle after the operating point reads about 0.25 mV off the later ones, so
 # each run decides on its second cycle, after one cycle at the same input.
@@ -91,13 +92,17 @@ class Ngspice:
                              None, None, Ngspice._callbacks[3], None)
         return library
 
-    def command(self, text):
+    def command(self, text, pausing=False):
+        """Run one command; pausing expects an analysis stopped by a stop condition, and nothing else."""
         self.output = []
         result = Ngspice._library.ngSpice_Command(text.encode())
         lines = [re.sub(r"^(stdout|stderr) ?", "", line) for line in self.output]
         with open(self.log_path, "a") as log:
             log.write(f"ngspice -> {text}\n" + "".join(line + "\n" for line in lines))
-        problems = [line for line in lines if PROBLEM.search(line)]
+        paused = [line for line in lines if PAUSED.search(line)]
+        problems = [line for line in lines if PROBLEM.search(line) and not (pausing and PAUSED.search(line))]
+        if pausing and not paused:
+            problems.append("the analysis did not stop where asked")
         if result != 0 or self.exited or problems:
             raise BenchError(f"ngspice: {text}: " + "; ".join(problems[:3] or [f"returned {result}"]))
         return lines
@@ -243,39 +248,46 @@ class Slicer:
         self.ngspice.load(self.deck)
         self.code = code
 
-    def sample(self, vdiff, after, wave=False):
-        """q - qb at a time after the deciding edge, and the StrongARM's regeneration if asked."""
-        self.ngspice.command(f"alter vdp dc={vdiff / 2:.9e}")
-        self.ngspice.command(f"alter vdn dc={vdiff / 2:.9e}")
-        at = DECIDING_RISE + after
-        self.ngspice.command(f"tran {self.step_ps:g}p {(at * 1e12) + 2:.1f}p")
-        self.runs += 1
+    def read(self, at):
         q = read_figure(self.ngspice.command(f"meas tran q_out find v(q) at={at:.4e}"), "q_out")
         qb = read_figure(self.ngspice.command(f"meas tran qb_out find v(qb) at={at:.4e}"), "qb_out")
-        regeneration = None
-        if wave:
-            path = self.deck.with_name("regeneration.txt")
-            path.unlink(missing_ok=True)
-            self.ngspice.command("let regeneration = v(xdut.outp) - v(xdut.outn)")
-            self.ngspice.command(f"wrdata {path} regeneration")
-            regeneration = read_wave(path)
-        self.ngspice.command("destroy all")
-        return q - qb, regeneration
+        return q - qb
 
     def decide(self, vdiff, code):
         """q = 1 on the second cycle at this input and trim code."""
         key = (code, round(vdiff, 9))
-        if key not in self.cache:
-            self.set_code(code)
-            difference, wave = self.sample(vdiff, SAMPLE_AFTER, wave=True)
-            self.waves[key] = wave
-            # Until the StrongARM resolves, the SR latch still shows the first cycle's
-            # decision, so an unresolved StrongARM is read again too.
-            if abs(difference) < RESOLVED or abs(wave[-1]) < RESOLVED:
-                # still regenerating: read the latch after the clock has fallen
-                self.late += 1
-                difference, _ = self.sample(vdiff, LATE_SAMPLE_AFTER)
-            self.cache[key] = difference > 0
+        if key in self.cache:
+            return self.cache[key]
+        self.set_code(code)
+        self.ngspice.command(f"alter vdp dc={vdiff / 2:.9e}")
+        self.ngspice.command(f"alter vdn dc={vdiff / 2:.9e}")
+
+        # The run is set up for the late read and stopped just after the first. Up to the
+        # first read it takes the same time points as a run that ends there, and resuming
+        # it saves a second run when the late read is needed.
+        at = DECIDING_RISE + SAMPLE_AFTER
+        late = DECIDING_RISE + LATE_SAMPLE_AFTER
+        self.ngspice.command(f"stop when time > {at:.4e}")
+        self.ngspice.command(f"tran {self.step_ps:g}p {(late * 1e12) + 2:.1f}p", pausing=True)
+        self.runs += 1
+        difference = self.read(at)
+        path = self.deck.with_name("regeneration.txt")
+        path.unlink(missing_ok=True)
+        self.ngspice.command("let regeneration = v(xdut.outp) - v(xdut.outn)")
+        self.ngspice.command(f"wrdata {path} regeneration")
+        wave = read_wave(path)
+        self.waves[key] = wave
+        self.ngspice.command("delete all")
+
+        # Until the StrongARM resolves, the SR latch still shows the first cycle's
+        # decision, so an unresolved StrongARM is read again too.
+        if abs(difference) < RESOLVED or abs(wave[-1]) < RESOLVED:
+            # still regenerating: read the latch after the clock has fallen
+            self.late += 1
+            self.ngspice.command("resume")
+            difference = self.read(late)
+        self.ngspice.command("destroy all")
+        self.cache[key] = difference > 0
         return self.cache[key]
 
     def estimate(self, code, near, far):

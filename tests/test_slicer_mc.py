@@ -216,8 +216,10 @@ class FakeNgspice:
     def load(self, deck):
         self.loads.append(pathlib.Path(deck).read_text())
 
-    def command(self, text):
+    def command(self, text, pausing=False):
         self.commands.append(text)
+        # a run stops only where asked, and only the run is asked to
+        assert pausing == text.startswith("tran ")
         found = re.match(r"alter vdp dc=(\S+)", text)
         if found:
             self.vdiff = 2 * float(found.group(1))
@@ -279,12 +281,26 @@ def test_slicer_fails_on_a_garbled_latch(tmp_path, text):
 def test_unresolved_latch_is_read_again_late(tmp_path):
     ngspice = FakeNgspice(0.0, q_text="q_out = 0.2")
     slicer = fake_slicer(tmp_path, ngspice)
-    # q - qb = 0.2 both times: read twice, taken as 1
+    # q - qb = 0.2 both times: read twice from one run, taken as 1
     assert slicer.decide(1e-3, 0) is True
-    assert slicer.late == 1 and slicer.runs == 2
-    samples = [command for command in ngspice.commands if command.startswith("meas tran q_out")]
+    assert slicer.late == 1 and slicer.runs == 1
+    first = slicer_mc.DECIDING_RISE + slicer_mc.SAMPLE_AFTER
     late = slicer_mc.DECIDING_RISE + slicer_mc.LATE_SAMPLE_AFTER
-    assert samples[1].endswith(f"at={late:.4e}")
+    order = [command for command in ngspice.commands
+             if command.split()[0] in ("stop", "tran", "resume", "delete") or command.startswith("meas tran q_out")]
+    assert order == [f"stop when time > {first:.4e}", f"tran 2p {late * 1e12 + 2:.1f}p", f"meas tran q_out find v(q) at={first:.4e}",
+                     "delete all", "resume", f"meas tran q_out find v(q) at={late:.4e}"]
+
+
+def test_resolved_latch_is_read_once_from_a_stopped_run(tmp_path):
+    ngspice = FakeNgspice(0.0)
+    slicer = fake_slicer(tmp_path, ngspice)
+    assert slicer.decide(-2e-3, 0) is False
+    assert slicer.late == 0 and slicer.runs == 1
+    assert "resume" not in ngspice.commands
+    # the stop condition goes before the next run
+    assert ngspice.commands.index("delete all") < len(ngspice.commands) - 1
+    assert ngspice.commands[-1] == "destroy all"
 
 
 def test_resolved_latch_over_an_unresolved_strongarm_is_read_again_late(tmp_path):
@@ -292,9 +308,9 @@ def test_resolved_latch_over_an_unresolved_strongarm_is_read_again_late(tmp_path
     ngspice = FakeNgspice(1e-3)
     slicer = fake_slicer(tmp_path, ngspice)
     assert slicer.decide(1e-3 + 1e-13, 0) is True
-    assert slicer.late == 1 and slicer.runs == 2
+    assert slicer.late == 1 and slicer.runs == 1
     assert slicer.decide(1.5e-3, 0) is True
-    assert slicer.late == 1 and slicer.runs == 3
+    assert slicer.late == 1 and slicer.runs == 2
 
 
 # decks and inputs
@@ -380,6 +396,43 @@ def test_ngspice_error_fails(tmp_path):
     with pytest.raises(slicer_mc.BenchError):
         ngspice.command("meas op nothing find v(zz) at=1")
     assert "ngspice -> op" in (tmp_path / "ngspice.log").read_text()
+
+
+def rc_ngspice(tmp_path):
+    ngspice = slicer_mc.Ngspice(tmp_path / "ngspice.log")
+    deck = tmp_path / "rc.sp"
+    deck.write_text("rc\nv1 a 0 pulse(0 1 10p 1p 1p 1n 2n)\nr1 a b 1k\nc1 b 0 20f\n.end\n")
+    ngspice.load(deck)
+    return ngspice
+
+
+def test_stopped_run_resumes_as_one_run(tmp_path):
+    ngspice = rc_ngspice(tmp_path)
+    ngspice.command("tran 1p 100p")
+    whole = slicer_mc.read_figure(ngspice.command("meas tran late find v(b) at=90p"), "late")
+    ngspice.command("destroy all")
+    ngspice.command("stop when time > 40p")
+    ngspice.command("tran 1p 100p", pausing=True)
+    early = slicer_mc.read_figure(ngspice.command("meas tran early find v(b) at=40p"), "early")
+    with pytest.raises(slicer_mc.BenchError):
+        ngspice.command("meas tran late find v(b) at=90p")
+    ngspice.command("delete all")
+    ngspice.command("resume")
+    # 1 - exp(-(t - 10.5 ps) / 20 ps)
+    assert early == pytest.approx(1 - numpy.exp(-29.5 / 20), abs=0.01)
+    resumed = slicer_mc.read_figure(ngspice.command("meas tran late find v(b) at=90p"), "late")
+    assert resumed == pytest.approx(1 - numpy.exp(-79.5 / 20), abs=0.002)
+    # the steps after the stop differ a little from the whole run's
+    assert resumed == pytest.approx(whole, rel=1e-4)
+
+
+def test_run_that_does_not_stop_fails_when_a_stop_is_expected(tmp_path):
+    ngspice = rc_ngspice(tmp_path)
+    with pytest.raises(slicer_mc.BenchError, match="did not stop"):
+        ngspice.command("tran 1p 100p", pausing=True)
+    ngspice.command("stop when time > 40p")
+    with pytest.raises(slicer_mc.BenchError, match="interrupted"):
+        ngspice.command("tran 1p 100p")
 
 
 
@@ -497,8 +550,8 @@ def test_slicer_estimates_from_its_regeneration(tmp_path):
 
 def test_slicer_fails_on_a_missing_regeneration(tmp_path):
     class Silent(FakeNgspice):
-        def command(self, text):
-            return [] if text.startswith("wrdata") else super().command(text)
+        def command(self, text, pausing=False):
+            return [] if text.startswith("wrdata") else super().command(text, pausing)
 
     slicer = fake_slicer(tmp_path, Silent(0.0))
     with pytest.raises(slicer_mc.BenchError, match="waveform"):
