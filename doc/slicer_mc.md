@@ -10,7 +10,7 @@ Each seed copies both leaves as `sa_slicer_mismatch` and `slicer_trim_mismatch` 
 
 ## Method
 
-A decision is one transient at a fixed input level and trim code. It starts from the operating point and reads q − qb on the second clock cycle, 80 ps after the edge, or after the clock has fallen if the latch has not yet resolved. The first cycle after the operating point reads 0.25 to 0.3 mV away from the later ones, while the second agrees with the later ones (up to the 14th) within 0.08 mV (a trial on seed 1 at tt, codes 0 and −2, bisecting on each cycle's decision in runs of up to 15 cycles). In a noiseless simulation every count of 64 is all ones or all zeros, so one decision stands for a count.
+A decision is one transient at a fixed input level and trim code. It starts from the operating point and reads q − qb on the second clock cycle, 80 ps after the edge, or after the clock has fallen if the latch has not yet resolved. The transient is set up to run to the late read, with a stop condition just after the first read, and it is resumed only when the late read is needed (Late reads, below). The first cycle after the operating point reads 0.25 to 0.3 mV away from the later ones, while the second agrees with the later ones (up to the 14th) within 0.08 mV (a trial on seed 1 at tt, codes 0 and −2, bisecting on each cycle's decision in runs of up to 15 cycles). In a noiseless simulation every count of 64 is all ones or all zeros, so one decision stands for a count.
 
 The search follows rtl/offset_cal.sv: the sign from the decision at code 0, then the five magnitude bits from the top, then a last count at the final code. A saturated code (magnitude 31) whose last count is still on the far side is counted as cal_fail. The offset before trim is the threshold at code 0 and the offset after trim is the threshold at the final code, both by a search on the input to a bracket of 0.1 mV (Threshold search, below). The bench prints:
 
@@ -31,7 +31,7 @@ Outside signoff the bench runs as `.venv/bin/python -m benches.slicer_mc --corne
 
 ## Threshold search
 
-A decision is one transient of 252 ps at a 2 ps step, about 150 time points and 0.45 to 0.5 s of CPU at tt, and the decisions are almost the whole cost of the bench. The operating points for the node sets add about 0.6 s for each trim code, the first time any seed of the corner reaches it. A seed takes 6 decisions for the trim search and 4 to 11 for each threshold, and before the change below a corner took 694 to 718 transients over its 40 seeds, 13 of them late reads over the four corners.
+A decision was one transient of 252 ps at a 2 ps step, about 150 time points and 0.45 to 0.5 s of CPU at tt, and the decisions are almost the whole cost of the bench. The operating points for the node sets add about 0.6 s for each trim code, the first time any seed of the corner reaches it. A seed takes 6 decisions for the trim search and 4 to 11 for each threshold, and before the change below a corner took 694 to 718 transients over its 40 seeds, 13 of them late reads over the four corners.
 
 Every level tried lies on a 0.1 mV grid from 0 V. The bracket left at the end is therefore the grid cell where the decision changes, whatever levels were tried on the way, and the search only needs levels that shrink the bracket quickly. Once both ends of the bracket are decided, the bench tries the grid level nearest to where the two regenerations put the threshold instead of the middle. The StrongARM's output difference (xdut.outp − xdut.outn) grows as exp(t/τ) once it regenerates, so the time it takes to reach 0.3 V grows with the log of the input's distance from the threshold. Two levels on either side of the threshold are then at distances in the ratio exp((t_far − t_near)/τ), with 1/τ the mean growth rate of the two waveforms between 0.05 and 0.3 V. On seed 3 (levels 0.05 to 20 mV either side of the threshold) the estimate fell within a median of 5 % of the bracket from the threshold at tt and 13 % at ss_hot. After two tries in a row that do not halve the bracket, the middle is tried once. An estimate only chooses levels, so the thresholds stay those of bisection wherever the decision changes once along the input, which bisection assumes as well. A level whose StrongARM difference has not reached 0.3 V by the read is taken as next to the threshold, and the search tries the grid level beside it. At ss_hot, on seed 3 at code −19, that was the case for levels within 0.15 mV of the threshold.
 
@@ -47,6 +47,23 @@ The bench before and after this search was run as `.venv/bin/python -m benches.s
 | ff_cold | 5.25 (33) | 30.75 | −19 to 4 | 694 / 519 | 295 / 189 |
 
 `signoff sim signoff/rx_lane.toml slicer_mc --corner tt`, with the leaves from signoff's netlist, gave the same seeds.csv in 537 transients and 246 CPU s. The saving is smallest at ss_hot, where the StrongARM regenerates more slowly. On seed 3 there the estimate was poorer (above). ss_cold was not looked into.
+
+## Late reads
+
+Up to the first read, a transient set up for the late read takes the same time points as one that ends 2 ps after the first read, because both start with the same step, both are limited to 2 ps, and the last breakpoint before the read is the clock's falling edge at the read itself. So every decision runs `stop when time > 250p` and then `tran 2p 299.5p`, reads q − qb and the StrongARM's regeneration from the stopped run, and either drops it or removes the stop and resumes it for the late read. The stopped run ends at 250.2 ps instead of 252 ps (149 time points instead of 152), and a late read no longer costs a second transient. The resumed part is not exactly the run it replaces, because the steps after the stop differ a little, but in a trial on one decision of seed 40 at tt it read the same q to seven digits, with the StrongARM outputs within 0.12 µV. A run that does not stop where asked, or stops for any other reason, fails the bench.
+
+The bench before and after this change was run as `.venv/bin/python -m benches.slicer_mc --corner CORNER` on 2026-12-21 (schematic, 40 seeds, before as of commit 43f39e7 and after as of 5ea4a2e), one corner at a time beside other work. At every corner every seed kept its trim code and both thresholds to the last printed digit, so every figure is the same. Transients here count a late read as a transient before the change and as part of its run after it. CPU is the user and system time of the bench's process, libngspice included, on a machine with a load average of 7 to 10 on 8 cores.
+
+| Corner | offset_after_trim_mv (worst seed) | offset_before_trim_mv | late reads | transients, before / after | time points, before / after | CPU s, before / after |
+|---|---|---|---|---|---|---|
+| tt | 4.15 (26) | 29.85 | 3 | 537 / 534 | 81702 / 79653 | 141 / 135 |
+| ss_hot | 3.95 (26) | 30.55 | 2 | 657 / 655 | 99916 / 97653 | 153 / 135 |
+| ss_cold | 3.15 (8) | 28.25 | 14 | 622 / 608 | 94908 / 90998 | 150 / 145 |
+| ff_cold | 5.25 (33) | 30.75 | 0 | 519 / 519 | 78888 / 77331 | 117 / 116 |
+
+Run side by side at tt, the two took 128.5 and 126.4 CPU s, so the change saves about 2 % at tt and more where late reads are common (ss_cold). `signoff sim signoff/rx_lane.toml slicer_mc --corner tt` at 5ea4a2e, with the leaves from signoff's netlist, gave the same seeds.csv in 123 CPU s.
+
+The transients take about 90 % of the CPU time (102 of 116 s at ff_cold), the operating points for the node sets about 6 s and the deck loads about 4.5 s. A transient spends most of its time evaluating the devices, so the CPU time follows the time points. Changes that move the time points of a decision, even in the first cycle only, move some thresholds by a grid cell, and a seed whose threshold at its final code lies within a cell of zero then changes its code (doc/failures/slicer_mc-breakpoint-free-clock.md, seed 10 at ss_hot). Node sets solved from a neighbouring code do the same (doc/failures/slicer_mc-node-sets-from-a-neighbour.md). So the bench only takes changes that leave every decision the same. Extrapolating the threshold from one side was one such change, and it saved nothing (doc/failures/slicer_mc-one-sided-extrapolation.md).
 
 ## Results
 
