@@ -115,7 +115,7 @@ The table compares the deck as of commit 7f8beb0 with the one before it (43f39e7
 | ss_cold, doubled wires | 42.45 | 44.59 | 2053 / 1832 | 7151 / 6524 | 0.002 | 0.01 | 0.17 | 29 / 27 |
 | ff_cold, doubled wires | 25.32 | 26.10 | 2054 / 1832 | 7182 / 6582 | 0.000 | 0.06 | 0.31 | 29 / 25 |
 
-Every figure in ps stayed within 0.003 ps of the deck with pulse sources, and every case needed one measured run. The figures in mV that moved most are the smallest previous samples (previous_min_mv and previous_full_scale_min_mv), by up to 0.18 mV at ff_cold, towards the 1 ps values. The previous samples are read on source edges that carry no marker. `signoff sim signoff/rx_lane.toml dfe_settle --corner tt` at 7f8beb0 gave 31.46 ps and 33.24 ps with doubled wires, as before.
+Run side by side, the deck before and after took 28.2 and 25.5 CPU s at tt and 26.7 and 24.6 CPU s at ss_hot, about 9 % less, as the iterations of the measured run. Every figure in ps stayed within 0.003 ps of the deck with pulse sources, and every case needed one measured run. The figures in mV that moved most are the smallest previous samples (previous_min_mv and previous_full_scale_min_mv), by up to 0.18 mV at ff_cold, towards the 1 ps values. The previous samples are read on source edges that carry no marker. `signoff sim signoff/rx_lane.toml dfe_settle --corner tt` at 7f8beb0 gave 31.46 ps and 33.24 ps with doubled wires, as before.
 
 The largest difference from the 1 ps run is 0.311 ps, in ck_rise_ps at ff_cold and settle_ps at ff_cold with doubled wires. It was the same with pulse sources at 2 ps, so the deck at 2 ps sits 0.01 ps beyond 0.3 ps of the 1 ps run at ff_cold. Two other attempts saved nothing we could keep: KLU left every figure and count the same (doc/failures/dfe_settle-klu.md), and calibration runs at 4 ps moved calibration_margin_ps by 0.63 ps from the 1 ps run (doc/failures/dfe_settle-coarse-calibration.md).
 
