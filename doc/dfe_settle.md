@@ -117,7 +117,7 @@ The table compares the deck as of commit 7f8beb0 with the one before it (43f39e7
 
 Run side by side, the deck before and after took 28.2 and 25.5 CPU s at tt and 26.7 and 24.6 CPU s at ss_hot, about 9 % less, as the iterations of the measured run. Every figure in ps stayed within 0.003 ps of the deck with pulse sources, and every case needed one measured run. The figures in mV that moved most are the smallest previous samples (previous_min_mv and previous_full_scale_min_mv), by up to 0.18 mV at ff_cold, towards the 1 ps values. The previous samples are read on source edges that carry no marker. `signoff sim signoff/rx_lane.toml dfe_settle --corner tt` at 7f8beb0 gave 31.46 ps and 33.24 ps with doubled wires, as before.
 
-The largest difference from the 1 ps run is 0.311 ps, in ck_rise_ps at ff_cold and settle_ps at ff_cold with doubled wires. It was the same with pulse sources at 2 ps, so the deck at 2 ps sits 0.01 ps beyond 0.3 ps of the 1 ps run at ff_cold. Two other attempts saved nothing we could keep: KLU left every figure and count the same (doc/failures/dfe_settle-klu.md), and calibration runs at 4 ps moved calibration_margin_ps by 0.63 ps from the 1 ps run (doc/failures/dfe_settle-coarse-calibration.md).
+The largest difference from the 1 ps run is 0.311 ps, in ck_rise_ps at ff_cold and settle_ps at ff_cold with doubled wires. It was the same with pulse sources at 2 ps, so the deck at 2 ps sits 0.01 ps beyond 0.3 ps of the 1 ps run at ff_cold. The same deck at a 1.9 ps step came within 0.27 ps of the 1 ps run at all eight cases (0.26 ps at ff_cold, 0.18 ps at ff_cold with doubled wires), in 1939 time points and 6489 to 6995 iterations, 3 to 6 % fewer than the pulse sources at 2 ps. Its figures in ps moved by up to 0.21 ps from those at 2 ps, and previous_min_mv at ff_cold by 1.1 mV (the same runs, on the deck of 7f8beb0 with both steps at 1.9 ps). The deck stays at 2 ps. Two other attempts saved nothing we could keep: KLU left every figure and count the same (doc/failures/dfe_settle-klu.md), and calibration runs at 4 ps moved calibration_margin_ps by 0.63 ps from the 1 ps run (doc/failures/dfe_settle-coarse-calibration.md).
 
 ## Not covered
 
