@@ -63,7 +63,7 @@ The bench before and after this change was run as `.venv/bin/python -m benches.s
 
 Run side by side at tt, the two took 128.5 and 126.4 CPU s, so the change saves about 2 % at tt and more where late reads are common (ss_cold). `signoff sim signoff/rx_lane.toml slicer_mc --corner tt` at 5ea4a2e, with the leaves from signoff's netlist, gave the same seeds.csv in 123 CPU s.
 
-The transients take about 90 % of the CPU time (102 of 116 s at ff_cold), the operating points for the node sets about 6 s and the deck loads about 4.5 s. A transient spends most of its time evaluating the devices, so the CPU time follows the time points. Changes that move the time points of a decision, even in the first cycle only, move some thresholds by a grid cell, and a seed whose threshold at its final code lies within a cell of zero then changes its code (doc/failures/slicer_mc-breakpoint-free-clock.md, seed 10 at ss_hot). Node sets solved from a neighbouring code do the same (doc/failures/slicer_mc-node-sets-from-a-neighbour.md). So the bench only takes changes that leave every decision the same. Extrapolating the threshold from one side was one such change, and it saved nothing (doc/failures/slicer_mc-one-sided-extrapolation.md).
+The transients take about 90 % of the CPU time (102 of 116 s at ff_cold), the operating points for the node sets about 6 s and the deck loads about 4.5 s. A transient spends most of its time evaluating the devices, so the CPU time follows the time points. Changes that move the time points of a decision, even in the first cycle only, move some thresholds by a grid cell, and a seed whose threshold at its final code lies within a cell of zero then changes its code (doc/failures/slicer_mc-breakpoint-free-clock.md, seed 10 at ss_hot). Node sets solved from a neighbouring code do the same (doc/failures/slicer_mc-node-sets-from-a-neighbour.md). So the bench only takes changes that leave every decision the same. Extrapolating the threshold from one side was one such change, and it saved nothing (doc/failures/slicer_mc-one-sided-extrapolation.md). A steeper regeneration rule in the estimate took more decisions (doc/failures/slicer_mc-estimate-slope.md).
 
 ## Results
 

@@ -6,7 +6,7 @@ In the bench it did the opposite. Dividing the exponent by 0.8 took 554 transien
 
 ## Cause
 
-The fit was made on the levels that the search had already chosen, and the search uses the estimate mostly on brackets of a few tenths of a millivolt, where the error is set by the grid and by levels next to the threshold rather than by the slope.
+We think the fit misleads because it was made on the levels that the search had already chosen. The search uses the estimate mostly on brackets of a few tenths of a millivolt, where the error comes from the grid and from levels next to the threshold rather than from the slope.
 
 ## Fix
 
