@@ -151,6 +151,9 @@ def warm_copy(corner):
 # ngspice runs
 
 DECK_CPU = {}
+# Newton iterations and time points of every deck, which unlike its CPU time do not depend on the machine's load
+DECK_COUNTS = {}
+COUNT_REQUEST = "rusage totiter tranpoints"
 SLOTS = threading.BoundedSemaphore(JOBS)
 INIT_LOCK = threading.Lock()
 
@@ -175,6 +178,9 @@ def run_deck(corner, name, text, outputs):
             temporary.replace(path)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
+    counted = f"\necho {END_MARK}\n" in text
+    if counted:
+        text = text.replace(f"\necho {END_MARK}\n", f"\n{COUNT_REQUEST}\necho {END_MARK}\n")
     (folder / f"{name}.sp").write_text(text)
     with SLOTS, open(folder / f"{name}.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
@@ -188,7 +194,28 @@ def run_deck(corner, name, text, outputs):
     if process.returncode != 0 or problems or END_MARK not in log_text or missing:
         detail = "; ".join(problems[:5]) or (f"missing {', '.join(missing[:3])}" if missing else "no end mark")
         raise CharacteriseError(f"ngspice failed on {folder / name}.sp (exit {process.returncode}): {detail}")
+    if counted:
+        DECK_COUNTS[name] = deck_counts(log_text, f"{folder / name}.log")
     return log_text
+
+
+def deck_counts(log_text, where):
+    """Newton iterations and transient time points from the log of a deck that asked for them."""
+    iterations = re.findall(r"^Total iterations = (\d+)\s*$", log_text, re.M)
+    points = re.findall(r"^Transient timepoints = (\d+)\s*$", log_text, re.M)
+    if len(iterations) != 1 or len(points) != 1:
+        raise CharacteriseError(f"{where}: no single count of iterations and time points")
+    return int(iterations[0]), int(points[0])
+
+
+def counts_by_group(counts):
+    """Iterations and time points summed over the decks of each group (slicer, pulse, ...)."""
+    groups = {}
+    for name, (iterations, points) in counts.items():
+        group = re.match(r"slicer|pulse|[a-z_]+", name).group(0)
+        total = groups.get(group, (0, 0))
+        groups[group] = (total[0] + iterations, total[1] + points)
+    return groups
 
 
 # output parsers
@@ -325,7 +352,7 @@ def tap_lsb(outputs):
     return lsb, worst
 
 
-def bisect_thresholds(evaluate, guesses, width, resolution, expansions=6, rounds=30):
+def bisect_thresholds(evaluate, guesses, width, resolution, expansions=6, rounds=30, ends_first=False):
     """Input levels where each case's decision flips, by bisection of all cases at once.
 
     `evaluate` takes {key: level} and returns {key: True when the decision is 1}, where a key
@@ -334,18 +361,28 @@ def bisect_thresholds(evaluate, guesses, width, resolution, expansions=6, rounds
     the guess without deciding its ends. An end is decided afterwards only if the bisection
     never moved from it, because a bracket that moved from both ends held. A bracket that
     did not hold is widened as far as `expansions` allows and halved again.
+
+    With ends_first the ends of every bracket are decided before any halving, which costs
+    two decisions a case where the guess is good and saves the halving of a bracket that
+    does not hold where it is poor. For a decision that rises with the level, both orders
+    end on the same brackets and so give the same thresholds.
     """
     known = {}
 
     def case_of(key):
         return key if isinstance(key, str) else key[0]
 
+    # A level reached by halving can differ in its last bits from the same level reached by
+    # widening, so levels are compared at 1e-12 V.
+    def known_key(key, level):
+        return case_of(key), round(level, 12)
+
     def decide(levels):
-        wanted = {key: level for key, level in levels.items() if (case_of(key), level) not in known}
+        wanted = {key: level for key, level in levels.items() if known_key(key, level) not in known}
         if wanted:
             decisions = evaluate(wanted)
-            known.update({(case_of(key), level): decisions[key] for key, level in wanted.items()})
-        return {key: known[(case_of(key), level)] for key, level in levels.items()}
+            known.update({known_key(key, level): decisions[key] for key, level in wanted.items()})
+        return {key: known[known_key(key, level)] for key, level in levels.items()}
 
     low = {case: guess - width for case, guess in guesses.items()}
     high = {case: guess + width for case, guess in guesses.items()}
@@ -365,10 +402,13 @@ def bisect_thresholds(evaluate, guesses, width, resolution, expansions=6, rounds
                     low[case] = middle
         raise CharacteriseError("bisection did not reach its resolution")
 
-    halve(list(guesses))
-    ends = {(case, "low"): low[case] for case in guesses if low[case] == first_low[case]}
-    ends.update({(case, "high"): high[case] for case in guesses if high[case] == first_high[case]})
-    failed = {key[0] for key, decision in decide(ends).items() if decision != (key[1] == "high")}
+    if ends_first:
+        failed = set(guesses)
+    else:
+        halve(list(guesses))
+        ends = {(case, "low"): low[case] for case in guesses if low[case] == first_low[case]}
+        ends.update({(case, "high"): high[case] for case in guesses if high[case] == first_high[case]})
+        failed = {key[0] for key, decision in decide(ends).items() if decision != (key[1] == "high")}
 
     open_cases = set(failed)
     span = {case: width for case in failed}
@@ -861,7 +901,7 @@ def tap_step(corner, dfe_bare):
     return results
 
 
-def slicer_thresholds(corner, cases):
+def slicer_thresholds(corner, cases, ends_first=False):
     guesses = {}
     for case in cases:
         _, trim, margin = SLICER_CASES[case]
@@ -902,14 +942,19 @@ def slicer_thresholds(corner, cases):
                     for case, copy in copies.items()}
             return {case: job.result() for case, job in jobs.items()}
 
-    return bisect_thresholds(evaluate, guesses, THRESHOLD_WIDTH, THRESHOLD_RESOLUTION), len(rounds)
+    return bisect_thresholds(evaluate, guesses, THRESHOLD_WIDTH, THRESHOLD_RESOLUTION, ends_first=ends_first), \
+        len(rounds)
 
 
 def threshold_at(corner, slicer, trim, margin):
-    """Threshold (V) of slicer I or E at one trim and margin code, by the same bisection."""
+    """Threshold (V) of slicer I or E at one trim and margin code, by the same bisection.
+
+    The guess is far off at large margin codes (153 mV against 104 mV at code 73 and tt),
+    so the bracket's ends are decided first, which finds the same threshold in fewer decks.
+    """
     case = f"{slicer}_at"
     SLICER_CASES[case] = (slicer, trim, margin)
-    found, rounds = slicer_thresholds(corner, [case])
+    found, rounds = slicer_thresholds(corner, [case], ends_first=True)
     return found[case], rounds
 
 
@@ -974,6 +1019,17 @@ def tap_wave_levels(level=TAP_WAVE_LEVEL):
     return levels, decisions
 
 
+def smooth_pwl(name, plus, minus, points, quantity="v"):
+    """A B source through the points that holds the last one, without a PWL source's breakpoints.
+
+    ngspice restarts at a small first-order step at every corner of a PWL source. The pwl()
+    of a B source carries on along its last segment, so a flat one is added far past the run.
+    """
+    points = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
+    body = ", ".join(f"{time:.6e}, {value:.6g}" for time, value in points)
+    return lane.wrap(f"{name} {plus} {minus} {quantity} = pwl(time, {body})")
+
+
 def tap_wave_deck(corner, code=TAP_WAVE_CODE, level=TAP_WAVE_LEVEL, name="tap_wave"):
     """The dfe level with its DACs at code 0, clocked through clk_buf, its input from behind the summer's load."""
     if not 1 <= code <= 31 or not 0 < level <= TAP_WAVE_LEVEL_MAX:
@@ -987,13 +1043,14 @@ def tap_wave_deck(corner, code=TAP_WAVE_CODE, level=TAP_WAVE_LEVEL, name="tap_wa
     stop = TAP_WAVE_PHASE + (len(levels) - 1) * UI + 60e-12
 
     # supply and bias from a ramp, as the dfe level has no operating point at ss_cold
-    lines += [f"vsupply vdd 0 pwl(0 0 100p {vdd})", "iiref 0 iref pwl(0 0 100p 20u)",
+    lines += [smooth_pwl("bsupply", "vdd", "0", [(0.0, 0.0), (100e-12, vdd)]),
+              smooth_pwl("biref", "0", "iref", [(0.0, 0.0), (100e-12, 20e-6)], "i"),
               "xbias iref vbn vcm_in vcm_sum vdd 0 bias_gen",
-              "vprecharge precharge 0 pwl(0 1 200p 1 210p 0)",
+              smooth_pwl("bprecharge_on", "precharge", "0", [(0.0, 1.0), (200e-12, 1.0), (210e-12, 0.0)]),
               "bprecharge vbn 0 i = 0.1*v(precharge)*(v(vbn) - v(iref))"]
     for leg, invert in (("p", False), ("n", True)):
         points = lane.clock_pwl(TAP_WAVE_PHASE, stop, vdd, 0.0, invert)
-        lines.append(lane.wrap(lane.pwl_line(f"vck_{leg}", f"ck_src_{leg}", "0", points)))
+        lines.append(smooth_pwl(f"bck_{leg}", f"ck_src_{leg}", "0", points))
     lines += ["rck_p ck_src_p ckp 50", "rck_n ck_src_n ckn 50",
               "xclk ckp ckn ck_i ck_ib dck_i dck_ib vdd 0 clk_buf"]
 
@@ -1002,7 +1059,7 @@ def tap_wave_deck(corner, code=TAP_WAVE_CODE, level=TAP_WAVE_LEVEL, name="tap_wa
         if levels[slot] != levels[slot - 1]:
             before = TAP_WAVE_PHASE + (slot - 1) * UI
             points += [(before + TAP_WAVE_RAMP[0], levels[slot - 1]), (before + TAP_WAVE_RAMP[1], levels[slot])]
-    lines.append(lane.wrap(lane.pwl_line("vx", "x", "0", points)))
+    lines.append(smooth_pwl("bx", "x", "0", points))
     lines += [f"bctp ctp_src 0 v = {vdd - 0.15} + v(x)/2", f"bctn ctn_src 0 v = {vdd - 0.15} - v(x)/2",
               "rctp ctp_src ctlep {470*res_scale}", "rctn ctn_src ctlen {470*res_scale}"]
 
@@ -1261,6 +1318,7 @@ def compressed(response, peak, coefficient):
 def characterise(corner):
     started = clock.process_time()
     DECK_CPU.clear()
+    DECK_COUNTS.clear()
     dfe_bare = dfe_without_dacs(corner)
 
     # Longest decks first, so that both ngspice slots stay busy to the end. The pool may hold
@@ -1420,6 +1478,8 @@ def characterise(corner):
         group = re.match(r"slicer|pulse|[a-z_]+", name).group(0)
         groups[group] = groups.get(group, 0.0) + seconds
     info.append("CPU s by deck: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in groups.items()))
+    info.append("ngspice iterations and time points by deck: " + ", ".join(
+        f"{name} {iterations} and {points}" for name, (iterations, points) in counts_by_group(DECK_COUNTS).items()))
     figures["characterise_cpu_s"] = cpu
     return result, figures, info
 
@@ -1488,8 +1548,11 @@ def main(argv=None):
             slicer, trim, margin = parse_threshold(arguments.threshold)
             started = clock.process_time()
             DECK_CPU.clear()
+            DECK_COUNTS.clear()
             value, rounds = threshold_at(corner, slicer, trim, margin)
             print(f"# slicer {slicer} at trim {trim} and margin {margin}, {rounds} bisection rounds")
+            iterations, points = map(sum, zip(*DECK_COUNTS.values()))
+            print(f"# ngspice: {len(DECK_COUNTS)} decks, {iterations} iterations and {points} time points")
             print(f"threshold_mv = {1e3 * value:.6g}")
             print(f"threshold_cpu_s = {clock.process_time() - started + sum(DECK_CPU.values()):.1f}")
             return 0

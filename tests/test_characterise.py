@@ -323,6 +323,27 @@ def test_bisection_decides_an_end_it_never_left(threshold, end):
     assert [key for call in calls for key in call if not isinstance(key, str)] == [("a", end)]
 
 
+@pytest.mark.parametrize("threshold, guess", [(103.675e-3, 153.3e-3), (3.3e-3, 0.0), (-7.95e-3, 0.0),
+                                              (-40.2e-3, 8.1e-3), (61.0e-3, 60.9e-3)])
+def test_bisection_with_the_ends_first_finds_the_same_threshold(threshold, guess):
+    calls = []
+    first = ch.bisect_thresholds(comparator({"a": threshold}, calls), {"a": guess}, 8e-3, 5e-4, ends_first=True)
+    assert first["a"] == ch.bisect_thresholds(comparator({"a": threshold}), {"a": guess}, 8e-3, 5e-4)["a"]
+    assert first["a"] == pytest.approx(ends_first(lambda level: level >= threshold, guess, 8e-3, 5e-4), abs=1e-12)
+    # no level is decided twice
+    levels = [round(level, 12) for call in calls for level in call.values()]
+    assert len(levels) == len(set(levels))
+
+
+def test_bisection_with_the_ends_first_saves_decisions_on_a_poor_guess():
+    counts = {}
+    for order in (False, True):
+        calls = []
+        ch.bisect_thresholds(comparator({"a": 103.675e-3}, calls), {"a": 153.3e-3}, 8e-3, 5e-4, ends_first=order)
+        counts[order] = sum(len(call) for call in calls)
+    assert counts[True] == 11 and counts[False] == 17
+
+
 def test_bisection_inverted():
     def evaluate(levels):
         return {case: level < 0.0 for case, level in levels.items()}
@@ -449,6 +470,34 @@ def test_run_deck_passes(tmp_path):
     ch.run_deck(corner, "divider", divider_deck(["op", "print v(out) > out.txt", f"echo {ch.END_MARK}"]),
                 ["out.txt"])
     assert ch.read_values(tmp_path / "out.txt", ["v(out)"])["v(out)"] == pytest.approx(0.5)
+
+
+def test_run_deck_counts_iterations_and_time_points(tmp_path):
+    ch.DECK_COUNTS.clear()
+    corner = bare_corner(tmp_path)
+    ch.run_deck(corner, "divider", divider_deck(["op", "print v(out) > out.txt", f"echo {ch.END_MARK}"]),
+                ["out.txt"])
+    iterations, points = ch.DECK_COUNTS["divider"]
+    assert iterations >= 1 and points == 0
+    ch.run_deck(corner, "divider_tran", divider_deck(["tran 1p 50p 0 1p", "wrdata out.txt v(out)",
+                                                      f"echo {ch.END_MARK}"]), ["out.txt"])
+    # 50 ps at a 1 ps maximum step
+    assert 50 <= ch.DECK_COUNTS["divider_tran"][1] <= 80
+
+
+def test_deck_counts_known_and_missing():
+    log = "Total iterations = 716\n\nTransient timepoints = 197\ncharacterise_end\n"
+    assert ch.deck_counts(log, "x.log") == (716, 197)
+    for broken in ("Total iterations = 716\n", "Transient timepoints = 197\n", log + log,
+                   log.replace("716", "seven")):
+        with pytest.raises(ch.CharacteriseError, match="count"):
+            ch.deck_counts(broken, "x.log")
+
+
+def test_counts_by_group():
+    counts = {"slicer_0_s1": (290, 104), "slicer_op_s1": (772, 0), "pulse_p0m4_800": (1850, 785),
+              "pulse_p3m0_400": (1800, 780), "tap_wave": (6000, 1932)}
+    assert ch.counts_by_group(counts) == {"slicer": (1062, 104), "pulse": (3650, 1565), "tap_wave": (6000, 1932)}
 
 
 @pytest.mark.parametrize("control", [
@@ -623,11 +672,34 @@ def test_tap_wave_deck_at_another_drive(tmp_path):
     text, outputs = ch.tap_wave_deck(corner, 2, 0.2, "tap_wave_retry1")
     assert outputs == ["tap_wave_retry1.dat"] and "wrdata tap_wave_retry1.dat" in text
     assert "xdfe ctlep ctlen ck_i ck_ib 0 vdd 0 0 0 0 " in text
-    source = text.split("vx x 0 pwl(")[1].split(")")[0].replace("\n+", " ").split()
+    source = text.split("bx x 0 v = pwl(time, ")[1].split(")")[0].replace("\n+", " ").split(",")
     assert {float(value) for value in source[1::2]} == {0.0, 0.2, -0.2}
     for code, level in ((0, 0.1), (32, 0.1), (4, 0.0), (4, ch.TAP_WAVE_LEVEL_MAX + 0.01)):
         with pytest.raises(ch.CharacteriseError, match="no deck"):
             ch.tap_wave_deck(corner, code, level)
+
+
+def test_tap_wave_deck_has_no_pwl_source(tmp_path):
+    text, _ = ch.tap_wave_deck(bare_corner(tmp_path))
+    assert "pwl(" in text
+    for line in text.splitlines():
+        assert not (line[:1].lower() in "vi" and "pwl" in line.lower()), line
+
+
+def test_smooth_pwl_follows_the_points_and_holds_the_last(tmp_path):
+    points = [(0.0, 0.0), (20e-12, 0.0), (35e-12, 0.7), (60e-12, 0.7), (70e-12, 0.2)]
+    deck = ["* smooth pwl", ch.smooth_pwl("bsource", "in", "0", points), "rload in 0 1k",
+            ch.smooth_pwl("bcurrent", "0", "out", [(0.0, 0.0), (10e-12, 2e-3)], "i"), "rout out 0 100",
+            ".control", "set wr_singlescale", "tran 1p 200p 0 1p", "wrdata pwl.dat v(in) v(out)",
+            f"echo {ch.END_MARK}", ".endc", ".end"]
+    ch.run_deck(bare_corner(tmp_path), "pwl", "\n".join(deck) + "\n", ["pwl.dat"])
+    table = numpy.loadtxt(tmp_path / "pwl.dat")
+    time = table[:, 0]
+    expected = numpy.interp(time, *zip(*points))
+    assert table[:, 1] == pytest.approx(expected, abs=1e-9)
+    # held after the last point, where pwl() on its own would go on falling
+    assert table[time > 100e-12, 1] == pytest.approx(0.2, abs=1e-9)
+    assert table[time > 50e-12, 2] == pytest.approx(0.2, abs=1e-9)
 
 
 def test_tap_wave_levels_scale_with_the_level():
