@@ -28,7 +28,7 @@ A file that lacks a key, holds a number that is not finite, or carries a tap wav
 
 ### Decks and their cost
 
-Characterisation runs its decks two at a time (`JOBS = 2`) and starts the longest first, so that both ngspice processes stay busy to the end. The following keep its CPU time down and move no parameter by more than 4e-6.
+Characterisation runs its decks two at a time (`JOBS = 2`) and starts the longest first, so that both ngspice processes stay busy to the end. The following keep its CPU time down. Only the breakpoint-free sources move a parameter by more than 4e-6 (the tap waveform, by up to 0.004 of its step), and none of them changes a trained code.
 
 - The `.ac` sweep runs 100 points a decade from 10 MHz to 40 GHz (361 points) rather than the 4000 points of the model's grid, and a cubic spline in log frequency fills in the grid for the response and the pad admittance. The front end has a pole and zero below 100 MHz, so a linear sweep would need every grid point there, while a logarithmic one is dense where the response bends. A spline through every other point must stay within 1e-5 of the peak response, or the run fails. Against the whole grid at tt the fill was within 7e-8 of the peak.
 - The `.noise` sweep runs 50 points a decade (182 points). The density is filled in on the 1000 points from 10 MHz to 40 GHz and integrated by trapezoids as before, and the rms from every other point must agree within 1e-5. ngspice ends a `.noise` sweep by decades below its stop frequency, so the sweep is asked for one step past 40 GHz.
@@ -37,8 +37,12 @@ Characterisation runs its decks two at a time (`JOBS = 2`) and starts the longes
 - The clock and tap waveform decks use KLU, as the `.ac` decks already did. In the tap waveform deck at tt it took 0.72 of the CPU time of ngspice's own solver, and it moved the tap step by 1e-5 and the normalised waveform by 2e-6. The pulse decks keep ngspice's own solver, because KLU moved their figures enough to change a trained code at ff_cold.
 - The clock deck ends at 340 ps, where its source falls after the last rise that is measured, instead of 460 ps.
 - The slicers' bisection starts on the bracket around its guess without deciding the bracket's ends first. An end is decided afterwards only if the bisection never moved from it, since a bracket that moved from both ends held. A bracket that does not hold is widened and halved as before, so the thresholds are those that deciding the ends first gives. At the guesses of a whole characterisation this saves 16 of the 60 slicer decks.
+- The tap waveform deck drives its supply ramp, reference current, precharge, clocks and input from B sources (`b... v = pwl(time, t1, v1, ...)`) instead of PWL sources. ngspice sets a breakpoint at every corner of a PWL source and restarts there at a tenth of its step with first-order integration, while the B source gives the same waveform without breakpoints. Its `pwl()` goes on along its last segment, so each source ends on a flat segment far past the run. The deck took 1932 time points instead of 2156 and 8 to 10 % fewer Newton iterations at every corner.
+- `--threshold`, the lane bench's threshold of slicer E at its trained codes, decides the two ends of its bracket before it halves it. Its guess (2.8 mV a trim code and 2.1 mV a margin code) is far off at the margin codes that training finds (153 mV against 104 mV at code 73 and tt), so halving first spent five decks on a bracket that did not hold. Both orders end on the same bracket, and a level that halving and widening both reach is decided once. The run took 10 to 12 bisection rounds instead of 17 to 20, and the thresholds were the same.
 
 The other decks are as they were. The pulses have not settled when the run ends (at pole 3 mix 0 the 800 mVppd pulse is still at 2.4 mV, 1.6 % of its peak, 3 ns after the bit), and their first 2 ns are the channel's delay, so their length stays. The slicer and tap waveform decks keep their 1 ps step, because a 2 ps step moved the trim steps and the trained codes (doc/failures/characterise-cuts-that-moved-codes.md).
+
+The slicer decks also keep their PWL clock, and their operating-point decks keep the first Newton attempt. The last rounds of the bisection decide within 0.25 mV of the threshold, where the latch has not resolved at the read instant, so any change in the time steps or in the node sets flips some of them (doc/failures/characterise-cuts-not-taken.md).
 
 | Deck | Before | After | tt before | tt after | ss_hot before | ss_hot after |
 |---|---|---|---|---|---|---|
@@ -68,6 +72,23 @@ For each corner the model bench's steps were run on the same parameters: charact
 | ss_hot_wire2x | 224.0 / 133.5 | 145 / 70 | clock delay, 3.9e-06 | noise_input_rms_uv at p2m2, 1.4e-07 | 0, 3, 14, 0, 0, 0, 57 | 0.596317 / 0.596317 |
 
 Codes are pole, mix, tap, trim I, Q and E, and margin, and they are the same before and after at every corner. The pulse responses that the model forms from the two files agree within 2e-9 of their peak at every code, cursor by cursor, and the eye widths are equal to the last printed digit.
+
+Every deck asks ngspice for its Newton iterations and transient time points (`rusage totiter tranpoints` before the end mark), and the run prints them by deck after the CPU seconds. Unlike CPU time they do not depend on the machine's load, so two versions can be compared by them on a shared machine.
+
+The breakpoint-free sources and the `--threshold` search were compared in the same way on 2026-12-21. Characterisation ran at commit 43f39e7 with the deck counts added (before) and at commit 2add315 (after), one after the other at each corner on the shared machine (a load of about 8 on its 8 cores), and rx_ctrl was trained on each file (`benches.train`, seed 1) and the model's eye taken at the trained codes. `python -m benches.characterise --threshold e,0,MARGIN` ran at the margin code trained at the corner. Every parameter other than the tap waveform was equal to the last digit, and so was every slicer threshold of the whole characterisation. The tap waveform's largest change is in its normalised fraction, during the dip 20 ps after the clock crossing. The tap step moved by at most 7e-5 and s(UI) by at most 4e-5.
+
+| Corner | CPU s, before / after | ngspice iterations, before / after | tap waveform deck, iterations and CPU s, before / after | tap waveform, largest change | 90 % of the tap step (ps), before / after | codes | eye width (UI), before / after | slicer E threshold (mV) at the trained margin | threshold run, CPU s and iterations, before / after |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 65.3 / 58.1 | 46,758 / 46,242 | 6523, 20.5 / 6007, 16.0 | 0.0036 | 27.56 / 27.53 | 0, 3, 17, 0, 0, 0, 73 | 0.634894 / 0.634946 | 103.675 | 5.7, 5684 / 4.9, 3950 |
+| ss_hot | 57.1 / 53.4 | 42,778 / 42,154 | 6491, 18.7 / 5867, 15.0 | 0.0026 | 36.65 / 36.65 | 0, 3, 13, 0, 0, 0, 57 | 0.600541 / 0.600541 | 91.075 | 5.9, 5838 / 4.7, 3823 |
+| ss_cold | 69.9 / 71.2 | 50,788 / 50,198 | 6630, 20.5 / 6040, 19.9 | 0.0008 | 34.55 / 34.55 | 1, 4, 15, 0, 0, 0, 90 | 0.652480 / 0.652480 | 108.375 | 10.9, 7329 / 6.9, 5055 |
+| ff_cold | 71.5 / 70.9 | 59,226 / 58,714 | 6502, 18.2 / 5990, 18.2 | 0.0010 | 21.67 / 21.67 | 0, 3, 18, 0, 0, 0, 67 | 0.604513 / 0.604513 | 97.075 | 6.2, 5927 / 5.1, 3884 |
+| ss_hot_wire2x | 58.6 / 58.2 | 42,640 / 42,047 | 6412, 18.5 / 5819, 15.9 | 0.0009 | 39.06 / 39.06 | 0, 3, 14, 0, 0, 0, 57 | 0.596317 / 0.596317 | 90.325 | 6.9, 5848 / 5.2, 3832 |
+| ss_cold_wire2x | 75.5 / 67.6 | 51,535 / 50,897 | 6603, 21.4 / 5965, 17.9 | 0.0041 | 36.79 / 36.79 | 1, 4, 15, 0, 0, 0, 90 | 0.652198 / 0.652305 | 107.125 | 7.0, 7323 / 4.9, 5049 |
+
+CPU s are user and system time of the whole process (`/usr/bin/time`), and the threshold was the same before and after at every corner. The counts are ngspice's own and repeat exactly; the CPU figures move by 10 % or more from run to run on the shared machine, so a run before and one after were also made side by side at tt and ss_cold, one ngspice process each (`JOBS = 1`). They took 72.2 and 74.0 CPU s at tt and 64.6 and 62.4 at ss_cold, with the tap waveform deck at 21.1 and 17.6 and at 18.3 and 17.5 CPU s.
+
+Characterisation therefore still takes 53 to 71 CPU s a corner on this machine, more than the 50 s or so that the model bench's budget leaves it. Its remaining decks are at what their figures allow. The slicer decks (18,594 iterations at tt, 40 % of the total) flip decisions with any change in their time steps or node sets, and the pulse, `.ac` and `.noise` decks feed the front end, whose gain moved the trained codes when it was scaled by 2e-4 (doc/failures/characterise-cuts-not-taken.md).
 
 ## Statistical eye
 
