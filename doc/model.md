@@ -86,7 +86,7 @@ The breakpoint-free sources and the `--threshold` search were compared in the sa
 | ss_hot_wire2x | 58.6 / 58.2 | 42,640 / 42,047 | 6412, 18.5 / 5819, 15.9 | 0.0009 | 39.06 / 39.06 | 0, 3, 14, 0, 0, 0, 57 | 0.596317 / 0.596317 | 90.325 | 6.9, 5848 / 5.2, 3832 |
 | ss_cold_wire2x | 75.5 / 67.6 | 51,535 / 50,897 | 6603, 21.4 / 5965, 17.9 | 0.0041 | 36.79 / 36.79 | 1, 4, 15, 0, 0, 0, 90 | 0.652198 / 0.652305 | 107.125 | 7.0, 7323 / 4.9, 5049 |
 
-CPU s are user and system time of the whole process (`/usr/bin/time`), and the threshold was the same before and after at every corner. The counts are ngspice's own and repeat exactly; the CPU figures move by 10 % or more from run to run on the shared machine, so a run before and one after were also made side by side at tt and ss_cold, one ngspice process each (`JOBS = 1`). They took 72.2 and 74.0 CPU s at tt and 64.6 and 62.4 at ss_cold, with the tap waveform deck at 21.1 and 17.6 and at 18.3 and 17.5 CPU s.
+CPU s are user and system time of the whole process (`/usr/bin/time`), and the threshold was the same before and after at every corner. The counts are ngspice's own and repeat exactly; the CPU figures move by 10 % or more from run to run on the shared machine, so a run before and one after were also made side by side at tt and ss_cold, one ngspice process each (`JOBS = 1`). They took 72.2 and 74.0 CPU s at tt and 64.6 and 62.4 at ss_cold, with the tap waveform deck at 21.1 and 17.6 and at 18.3 and 17.5 CPU s. The tap waveform deck of tt alone, its two versions run side by side twice, took 16.9 and 18.9 CPU s with PWL sources and 15.7 and 17.6 with B sources. Its saving is therefore about the 8 % of its iterations, 1.3 to 1.5 CPU s a run, and the larger drops in the table are the machine's load.
 
 Characterisation therefore still takes 53 to 71 CPU s a corner on this machine, more than the 50 s or so that the model bench's budget leaves it. Its remaining decks are at what their figures allow. The slicer decks (18,594 iterations at tt, 40 % of the total) flip decisions with any change in their time steps or node sets, and the pulse, `.ac` and `.noise` decks feed the front end, whose gain moved the trained codes when it was scaled by 2e-4 (doc/failures/characterise-cuts-not-taken.md).
 

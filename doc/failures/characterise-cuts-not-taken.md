@@ -8,11 +8,13 @@ The slicer operating-point decks spend 500 iterations in the first Newton attemp
 
 We then moved the slicer clock's edge 18 ps earlier and made it breakpoint-free, since the first 20 ps of each 90 ps transient only hold the operating point. Over the 44 transient decks at tt this took 3610 time points and 10,432 iterations instead of 4553 and 12,573, but 3 of the 44 decisions flipped. The last rounds of the bisection sit within 0.25 mV of the threshold, where the latch has not resolved by the read instant (outputs of 0.018 to 0.07 V at 85 ps), so any change in the time steps can flip them. Rerunning the same deck gives the same output to the last digit, so the decks keep their time steps exactly.
 
+Ending the 44 transients at the read instant (85 ps) instead of 90 ps saved 2.4 % of their iterations at tt and flipped nothing there. It changed every deck's time steps from the start, though, because ngspice sizes its first step from the stop time when that is under 100 times the print step, and the outputs at 85 ps moved by up to 2.6 %. The decks keep 90 ps.
+
 ## Transient steps
 
 With breakpoint-free sources the tap waveform deck took 4349 iterations at a 1.5 ps step and 3474 at 2 ps, against 6006 at 1 ps. s(UI) moved from 1.00791 to 1.00576 and 1.00648, and the normalised waveform by up to 0.020 and 0.030. That is as far as the 2 ps run that moved the margin code, so the deck keeps its 1 ps step.
 
-A breakpoint-free clock in the clock-path deck took 575 transient iterations instead of 630 (179 time points against 197), but the slicer clock's rise time moved from 10.61 to 10.41 ps and the delay by 0.01 ps. A breakpoint-free transmitter in a pulse deck took 1652 iterations instead of 1676 and moved the 800 mVppd pulse peak at pole 0 mix 4 by 2.4e-4. Neither saving is worth a change in the figures, so both decks keep their PWL sources.
+A breakpoint-free clock in the clock-path deck took 575 transient iterations instead of 630 (179 time points against 197), and the slicer clock's rise time moved from 10.61 to 10.41 ps and the delay by 0.01 ps (at a 1 ps step they are 10.35 ps and 25.95 ps). Run side by side twice with the deck as it is, it took 6.99 and 6.63 CPU s against 6.50 and 6.94, since most of the deck's time is its operating point. With the breakpoint-free clock at 3 and 4 ps the delay moved by 0.33 and 0.84 ps. A breakpoint-free transmitter in a pulse deck took 1652 iterations instead of 1676 and moved the 800 mVppd pulse peak at pole 0 mix 4 by 2.4e-4. Neither saving is worth a change in the figures, so both decks keep their PWL sources.
 
 ## Operating points of the front end and the clock path
 
