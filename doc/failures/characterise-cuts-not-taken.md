@@ -12,7 +12,7 @@ Ending the 44 transients at the read instant (85 ps) instead of 90 ps saved 2.4 
 
 ## Transient steps
 
-With breakpoint-free sources the tap waveform deck took 4349 iterations at a 1.5 ps step and 3474 at 2 ps, against 6006 at 1 ps. s(UI) moved from 1.00791 to 1.00576 and 1.00648, and the normalised waveform by up to 0.020 and 0.030. That is as far as the 2 ps run that moved the margin code, so the deck keeps its 1 ps step.
+With breakpoint-free sources the tap waveform deck took 4349 iterations at a 1.5 ps step and 3474 at 2 ps, against 6006 at 1 ps. s(UI) moved from 1.00791 to 1.00576 and 1.00648, and the normalised waveform by up to 0.020 and 0.030. That is as far as the 2 ps run that moved the margin code. At 1.25 ps the deck took 4800 to 5029 iterations at the six corners instead of 5819 to 6040, and at tt it moved s(UI) from 1.00792 to 1.00725, the tap step by 4.5e-4 and the waveform by up to 0.013. Training on the parameters of commit 2add315 with only the tap waveform taken from the 1.25 ps runs kept the codes at tt, ss_hot and both doubled-wire corners, but moved the margin code at ff_cold from 67 to 68 and the tap at ss_cold from 15 to 16. The deck keeps its 1 ps step.
 
 A breakpoint-free clock in the clock-path deck took 575 transient iterations instead of 630 (179 time points against 197), and the slicer clock's rise time moved from 10.61 to 10.41 ps and the delay by 0.01 ps (at a 1 ps step they are 10.35 ps and 25.95 ps). Run side by side twice with the deck as it is, it took 6.99 and 6.63 CPU s against 6.50 and 6.94, since most of the deck's time is its operating point. With the breakpoint-free clock at 3 and 4 ps the delay moved by 0.33 and 0.84 ps. A breakpoint-free transmitter in a pulse deck took 1652 iterations instead of 1676 and moved the 800 mVppd pulse peak at pole 0 mix 4 by 2.4e-4. Neither saving is worth a change in the figures, so both decks keep their PWL sources.
 
