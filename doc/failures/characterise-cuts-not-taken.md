@@ -1,6 +1,6 @@
 # characterise: CPU cuts that were measured and not taken
 
-While cutting the CPU time of `benches/characterise.py` we measured the following on the decks of a run at commit 43f39e7, each rerun by hand with `rusage` in its control block. The counts are ngspice's own (Newton iterations and transient time points), which do not depend on the machine's load. Only breakpoint-free sources in the tap waveform deck and the order of the `--threshold` search were kept (doc/model.md).
+While cutting the CPU time of `benches/characterise.py` we measured the following on the decks of a run at commit 43f39e7, each rerun on its own with `rusage` in its control block. The counts are ngspice's own (Newton iterations and transient time points), which do not depend on the machine's load. Only breakpoint-free sources in the tap waveform deck and the order of the `--threshold` search were kept (doc/model.md).
 
 ## Slicer decks
 
@@ -8,7 +8,7 @@ The slicer operating-point decks spend 500 iterations in the first Newton attemp
 
 We then moved the slicer clock's edge 18 ps earlier and made it breakpoint-free, since the first 20 ps of each 90 ps transient only hold the operating point. Over the 44 transient decks at tt this took 3610 time points and 10,432 iterations instead of 4553 and 12,573, but 3 of the 44 decisions flipped. The last rounds of the bisection sit within 0.25 mV of the threshold, where the latch has not resolved by the read instant (outputs of 0.018 to 0.07 V at 85 ps), so any change in the time steps can flip them. Rerunning the same deck gives the same output to the last digit, so the decks keep their time steps exactly.
 
-Ending the 44 transients at the read instant (85 ps) instead of 90 ps saved 2.4 % of their iterations at tt and flipped nothing there. It changed every deck's time steps from the start, though, because ngspice sizes its first step from the stop time when that is under 100 times the print step, and the outputs at 85 ps moved by up to 2.6 %. The decks keep 90 ps.
+Ending the 44 transients at the read instant (85 ps) instead of 90 ps saved 2.4 % of their iterations at tt and flipped nothing there. It changed every deck's time steps from the start, though, because ngspice's first step follows the stop time (a thousandth of it here), and the outputs at 85 ps moved by up to 2.6 %. The decks keep 90 ps.
 
 ## Transient steps
 
