@@ -10,6 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 STAGE = pathlib.Path("asap7") / "rx_ctrl" / "base"
+FLOORPLAN_SLACK = "2_corner_slack.rpt"
 CORNERS = ("slow", "fast")
 CLOCK = "word_clk"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -72,6 +73,24 @@ def parse_corner_slack(text):
             if side not in slack.get(corner, {}):
                 raise FlowError(f"corner slack report: no {side} slack for corner {corner}")
     return slack
+
+
+# floorplan gate
+def floorplan_setup(text):
+    """{corner: worst setup ns} from 2_corner_slack.rpt, written after the floorplan's own repair."""
+    slack = parse_corner_slack(text)
+    return {corner: slack[corner]["setup"] for corner in CORNERS}
+
+
+def collect_floorplan(work):
+    """(figures, notes) of a flow that must stop after the floorplan, or None when setup passes there."""
+    setup = floorplan_setup(read(work / "reports" / STAGE / FLOORPLAN_SLACK))
+    if min(setup.values()) >= 0:
+        return None
+    figures = {f"setup_slack_{corner}_ns": setup[corner] for corner in CORNERS}
+    notes = ["the flow stopped after the floorplan, whose setup slack is taken with ideal clocks and no wires; "
+             "placement, routing and the final timing were not run"]
+    return figures, notes
 
 
 def parse_path_slack(text, scale):
@@ -353,14 +372,14 @@ def show(name, value):
     return f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}"
 
 
-def run_flow(work):
+def run_flow(work, target, resume=False):
     log = work.parent / f"{work.name}.run.log"
     work.parent.mkdir(parents=True, exist_ok=True)
-    with open(log, "w") as output:
-        done = subprocess.run(["bash", str(SCRIPT), str(work)], cwd=ROOT, stdout=output,
-                              stderr=subprocess.STDOUT)
+    command = ["bash", str(SCRIPT)] + ["--continue"] * resume + [str(work), target]
+    with open(log, "a" if resume else "w") as output:
+        done = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
     if done.returncode != 0:
-        raise FlowError(f"flow/run.sh failed (exit {done.returncode}):\n{log.read_text()[-3000:]}")
+        raise FlowError(f"flow/run.sh {target} failed (exit {done.returncode}):\n{log.read_text()[-3000:]}")
 
 
 def main(argv=None):
@@ -378,10 +397,18 @@ def main(argv=None):
         work = ROOT / "build" / "flow"
     work = work if work.is_absolute() else ROOT / work
 
+    # We don't place and route a netlist that fails setup before it has any wire or
+    # clock tree. The flow stops after the floorplan and the rows see that slack.
     try:
         if not args.reuse:
-            run_flow(work)
-        figures, notes = collect(work)
+            run_flow(work, "floorplan")
+        stopped = collect_floorplan(work)
+        if stopped:
+            figures, notes = stopped
+        else:
+            if not args.reuse:
+                run_flow(work, "finish", resume=True)
+            figures, notes = collect(work)
     except FlowError as error:
         print(f"logic_flow: {error}", file=sys.stderr)
         return 1

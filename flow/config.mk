@@ -41,6 +41,7 @@ export SKIP_LAST_GASP = 1
 # hook, which reads the SDC again with the clock propagated. ORFS has unset
 # SDC_FILE by the time the hook runs, so the path travels under its own name.
 export SKIP_CTS_REPAIR_TIMING = 1
+export POST_FLOORPLAN_TCL = $(FLOW_DIR)/stage_hooks.tcl
 export POST_CTS_TCL = $(FLOW_DIR)/stage_hooks.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/stage_hooks.tcl
 export CONTROLLER_SDC = $(FLOW_DIR)/constraint.sdc

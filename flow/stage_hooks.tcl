@@ -1,17 +1,10 @@
-# ORFS hooks after clock tree synthesis and after the final report
+# ORFS hooks after the floorplan, after clock tree synthesis and after the final report
 
 # Each stage runs in its own openroad session, and ORFS unsets the other stages'
 # variables, so the hook that is set tells us which stage sourced us.
-if {[info exists ::env(POST_CTS_TCL)]} {
-  set ::clock_tree_built 1
-  read_sdc $::env(CONTROLLER_SDC)
-  estimate_parasitics -placement
-  repair_timing_helper
-  detailed_placement
-  check_placement -verbose
-} else {
-  # worst slack for each corner
-  set report_file $::env(REPORTS_DIR)/6_corner_slack.rpt
+
+# worst slack for each corner
+proc write_corner_slack { report_file } {
   set channel [open $report_file w]
   puts $channel "time unit [sta::unit_scale_suffix time]"
   foreach corner $::env(CORNERS) {
@@ -22,6 +15,21 @@ if {[info exists ::env(POST_CTS_TCL)]} {
     }
   }
   close $channel
+}
+
+if {[info exists ::env(POST_FLOORPLAN_TCL)]} {
+  # Slack after the floorplan's own setup repair, with ideal clocks and no wires.
+  # The bench stops the flow here when setup already fails.
+  write_corner_slack $::env(REPORTS_DIR)/2_corner_slack.rpt
+} elseif {[info exists ::env(POST_CTS_TCL)]} {
+  set ::clock_tree_built 1
+  read_sdc $::env(CONTROLLER_SDC)
+  estimate_parasitics -placement
+  repair_timing_helper
+  detailed_placement
+  check_placement -verbose
+} else {
+  write_corner_slack $::env(REPORTS_DIR)/6_corner_slack.rpt
   set paths_file $::env(REPORTS_DIR)/6_corner_paths.rpt
   file delete -force $paths_file
   foreach corner $::env(CORNERS) {

@@ -10,6 +10,10 @@ from benches.logic_flow import FlowError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "logic_flow"
 ROUTE_DRC_MARKERS = 6
+FLOORPLAN_SETUP_SLOW = 0.073856
+FLOORPLAN_SETUP_FAST = 0.304914
+FAULT_SETUP_SLOW = -0.353455
+FAULT_SETUP_FAST = 0.311805
 
 
 def case(name):
@@ -98,6 +102,99 @@ def test_corner_slack_stray_line():
     text = case("corner_slack.rpt").replace("corner fast\n", "corner fast\nworst slack -3\n")
     with pytest.raises(FlowError, match="unparsed"):
         logic_flow.parse_corner_slack(text)
+
+
+# floorplan gate
+def test_floorplan_setup_known():
+    setup = logic_flow.floorplan_setup(case("floorplan_slack.rpt"))
+    assert setup["slow"] == pytest.approx(FLOORPLAN_SETUP_SLOW)
+    assert setup["fast"] == pytest.approx(FLOORPLAN_SETUP_FAST)
+
+
+def test_floorplan_passing_setup_goes_on(tmp_path):
+    reports = tmp_path / "reports" / logic_flow.STAGE
+    reports.mkdir(parents=True)
+    shutil.copy(CASES / "floorplan_slack.rpt", reports / "2_corner_slack.rpt")
+    assert logic_flow.collect_floorplan(tmp_path) is None
+
+
+def test_floorplan_fault_stops(tmp_path):
+    reports = tmp_path / "reports" / logic_flow.STAGE
+    reports.mkdir(parents=True)
+    shutil.copy(CASES / "floorplan_slack_fault.rpt", reports / "2_corner_slack.rpt")
+    figures, notes = logic_flow.collect_floorplan(tmp_path)
+    assert figures == {"setup_slack_slow_ns": pytest.approx(FAULT_SETUP_SLOW),
+                       "setup_slack_fast_ns": pytest.approx(FAULT_SETUP_FAST)}
+    assert "stopped after the floorplan" in notes[0]
+
+
+@pytest.mark.parametrize("slow, fast", [(-0.5, 25.0), (25.0, -0.5)])
+def test_floorplan_either_corner_stops(tmp_path, slow, fast):
+    reports = tmp_path / "reports" / logic_flow.STAGE
+    reports.mkdir(parents=True)
+    (reports / "2_corner_slack.rpt").write_text(
+        f"time unit 1ps\ncorner slow\nworst slack max {slow}\nworst slack min 40.0\n"
+        f"corner fast\nworst slack max {fast}\nworst slack min -30.0\n")
+    figures, _ = logic_flow.collect_floorplan(tmp_path)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(slow * 1e-3)
+    assert figures["setup_slack_fast_ns"] == pytest.approx(fast * 1e-3)
+
+
+def test_floorplan_hold_alone_goes_on(tmp_path):
+    # hold is repaired only after the clock tree
+    reports = tmp_path / "reports" / logic_flow.STAGE
+    reports.mkdir(parents=True)
+    (reports / "2_corner_slack.rpt").write_text(
+        "time unit 1ps\ncorner slow\nworst slack max 10.0\nworst slack min -40.0\n"
+        "corner fast\nworst slack max 0.0\nworst slack min -30.0\n")
+    assert logic_flow.collect_floorplan(tmp_path) is None
+
+
+def test_floorplan_report_missing(tmp_path):
+    with pytest.raises(FlowError, match="missing"):
+        logic_flow.collect_floorplan(tmp_path)
+
+
+@pytest.mark.parametrize("old, new", [("worst slack max ", "worst slack max x"), ("corner fast", "corner late"),
+                                      ("time unit 1ps", "")])
+def test_floorplan_report_garbled(tmp_path, old, new):
+    reports = tmp_path / "reports" / logic_flow.STAGE
+    reports.mkdir(parents=True)
+    (reports / "2_corner_slack.rpt").write_text(case("floorplan_slack_fault.rpt").replace(old, new, 1))
+    with pytest.raises(FlowError):
+        logic_flow.collect_floorplan(tmp_path)
+
+
+def fake_flow(tmp_path, floorplan_case):
+    """A run.sh that makes the floorplan report, logs each call and fails on finish."""
+    script = tmp_path / "run.sh"
+    calls = tmp_path / "calls.txt"
+    report = tmp_path / "flow" / "reports" / logic_flow.STAGE / "2_corner_slack.rpt"
+    script.write_text(f"""echo "$*" >> {calls}
+if [[ $1 == --continue ]]; then exit 1; fi
+mkdir -p {report.parent}
+cp {CASES / floorplan_case} {report}
+""")
+    return script, calls
+
+
+def test_main_stops_after_failing_floorplan(tmp_path, monkeypatch, capsys):
+    script, calls = fake_flow(tmp_path, "floorplan_slack_fault.rpt")
+    monkeypatch.setattr(logic_flow, "SCRIPT", script)
+    assert logic_flow.main(["--work", str(tmp_path / "flow")]) == 0
+    assert calls.read_text().split() == [str(tmp_path / "flow"), "floorplan"]
+    lines = capsys.readouterr().out.splitlines()
+    assert f"setup_slack_slow_ns = {FAULT_SETUP_SLOW:.4f}" in lines
+    assert not any(line.startswith(("hold_slack", "route_violations")) for line in lines)
+
+
+def test_main_continues_after_passing_floorplan(tmp_path, monkeypatch, capsys):
+    script, calls = fake_flow(tmp_path, "floorplan_slack.rpt")
+    monkeypatch.setattr(logic_flow, "SCRIPT", script)
+    assert logic_flow.main(["--work", str(tmp_path / "flow")]) == 1
+    work = str(tmp_path / "flow")
+    assert calls.read_text().splitlines() == [f"{work} floorplan", f"--continue {work} finish"]
+    assert "finish failed" in capsys.readouterr().err
 
 
 # path report
@@ -431,6 +528,7 @@ def run_folder(root):
     logs = root / "logs" / logic_flow.STAGE
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
+    shutil.copy(CASES / "floorplan_slack.rpt", reports / "2_corner_slack.rpt")
     shutil.copy(CASES / "corner_slack.rpt", reports / "6_corner_slack.rpt")
     shutil.copy(CASES / "corner_paths.rpt", reports / "6_corner_paths.rpt")
     shutil.copy(CASES / "applied.sdc", reports / "6_applied.sdc")
