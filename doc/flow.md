@@ -1,6 +1,6 @@
 # Controller layout flow
 
-The controller rx_ctrl (rtl/) is taken to a routed asap7 block by the stock OpenROAD-flow-scripts in `$FLOW_HOME`, with no scripts of our own beyond one hook file. `flow/run.sh` calls the flow's Makefile with `flow/config.mk`, reads the RTL with Yosys's built-in `read_slang` (SYNTH_HDL_FRONTEND = slang), synthesises at the slow corner and times and repairs at the slow and fast corners together. The routed database and GDS land in `build/flow/results/asap7/rx_ctrl/base/` (6_final.odb, 6_final.gds). Under signoff, the bench puts the whole run in its own `$SIGNOFF_DIR/flow`.
+The controller rx_ctrl (rtl/) is taken to a routed asap7 block by the stock OpenROAD-flow-scripts in `$FLOW_HOME`, with no scripts of our own beyond one hook file. `flow/run.sh` calls the flow's Makefile with `flow/config.mk`, reads the RTL with Yosys's built-in `read_slang` (SYNTH_HDL_FRONTEND = slang), synthesises at the slow corner and times and repairs at the slow and fast corners together. The routed database and GDS land in `build/flow/results/asap7/rx_ctrl/base/` (6_final.odb, 6_final.gds). Under signoff, the bench puts the whole run in its own `$SIGNOFF_DIR/flow`. The bench runs the flow in two steps, to the floorplan and then on to the end, and stops after the first when setup already fails there (section Floorplan check).
 
 ![Routed controller](controller_layout.png)
 
@@ -11,11 +11,11 @@ The picture shows the routing layers M2 to M7 of the 6_final.gds that the bench 
 | Command | What it does |
 |---|---|
 | `make flow` | `flow/run.sh build/flow`: the whole flow, from an empty folder |
-| `make flow-bench` | `.venv/bin/python -m benches.logic_flow --work build/flow`: the flow again, then the figures |
+| `make flow-bench` | `.venv/bin/python -m benches.logic_flow --work build/flow`: the flow again in its two steps, then the figures |
 | `make layout-plot` | doc/controller_layout.png from the routed GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make flow-test` | the bench's parsers on trimmed reports in tests/cases/logic_flow/ |
 
-`flow/run.sh [FOLDER]` takes the work folder relative to the project root and empties it first. It runs the flow's tools with NUM_CORES threads when the caller sets it (any positive count, so a run alone on the machine can take more) and with 3 otherwise. It sets TMPDIR to /tmp (Yosys's abc hangs on a long one) and points HOME into the work folder. It writes nothing into `$FLOW_HOME`.
+`flow/run.sh [--continue] [FOLDER] [floorplan|finish]` takes the work folder relative to the project root and makes the ORFS target named (finish by default). It empties the folder first, unless `--continue` asks it to carry on from the floorplan already there. It runs the flow's tools with NUM_CORES threads when the caller sets it (any positive count, so a run alone on the machine can take more) and with 1 otherwise, because more threads buy wall time only (section CPU time). It sets TMPDIR to /tmp (Yosys's abc hangs on a long one) and points HOME into the work folder. It writes nothing into `$FLOW_HOME`.
 
 The bench prints one `name = value` line for each figure and exits 1, with the reason, when the flow fails or a report is missing, can't be read or disagrees with its cross-check. `--reuse` reads the reports of a finished run without starting the flow.
 
@@ -32,7 +32,13 @@ The bench prints one `name = value` line for each figure and exits 1, with the r
 | SKIP_CTS_REPAIR_TIMING | 1 | repair after the tree is done in POST_CTS_TCL instead |
 | OR_SEED | 1 | the flow's only seed |
 
-`flow/stage_hooks.tcl` serves two hooks. After the clock tree (POST_CTS_TCL) it sets `::clock_tree_built`, reads the SDC again so that the clock is propagated, repairs timing and legalises. ORFS has unset SDC_FILE by then, so the path comes in CONTROLLER_SDC. After the final report (POST_FINAL_REPORT_TCL) it writes the worst setup and hold slack of each corner to `reports/.../6_corner_slack.rpt`, the worst path of each path group at each corner to `6_corner_paths.rpt`, and the constraints as the timer holds them to `6_applied.sdc`. The flow's own 6_finish.rpt gives only the worst over both corners.
+`flow/stage_hooks.tcl` serves three hooks. After the floorplan (POST_FLOORPLAN_TCL) it writes the worst setup and hold slack of each corner to `reports/.../2_corner_slack.rpt`. After the clock tree (POST_CTS_TCL) it sets `::clock_tree_built`, reads the SDC again so that the clock is propagated, repairs timing and legalises. ORFS has unset SDC_FILE by then, so the path comes in CONTROLLER_SDC. After the final report (POST_FINAL_REPORT_TCL) it writes the worst setup and hold slack of each corner to `reports/.../6_corner_slack.rpt`, the worst path of each path group at each corner to `6_corner_paths.rpt`, and the constraints as the timer holds them to `6_applied.sdc`. The flow's own 6_finish.rpt gives only the worst over both corners.
+
+## Floorplan check
+
+We don't place and route a netlist that fails setup before it has any wire or clock tree. After `flow/run.sh FOLDER floorplan` the bench reads 2_corner_slack.rpt, which holds the slack after the floorplan's own setup repair (sizing, swaps and buffer removal, with ideal clocks and no parasitics). When setup is at least 0 at both corners it calls `flow/run.sh --continue FOLDER finish` and reads the final reports as below. The clean controller passes with 73.856 ps at the slow corner and 304.914 ps at the fast one (`flow/run.sh build/runs/flowcpu/fp floorplan` at f782ecf, 2026-12-21), so the check costs the clean run nothing but a second call of make.
+
+When setup fails at either corner, the bench prints setup_slack_slow_ns and setup_slack_fast_ns from that report, adds a `note:` that the flow stopped after the floorplan, and exits 0. The rows flow_setup_slow and flow_setup_fast then judge the floorplan's figures, and the other flow rows have no figure, so signoff counts them as not measured. Hold is left out of the check, because it is only repaired after the clock tree. A missing or unreadable 2_corner_slack.rpt fails the bench like any other report.
 
 ## Constraints
 
@@ -53,6 +59,7 @@ Every figure comes from a file that the flow wrote into its work folder, and mos
 
 | Figures | Read from | Checked against |
 |---|---|---|
+| setup_slack_slow_ns, setup_slack_fast_ns of a flow stopped after the floorplan | reports 2_corner_slack.rpt | |
 | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns | reports 6_corner_slack.rpt | the worst path of each corner and side in 6_corner_paths.rpt, within 2 ps |
 | period_ns | `create_clock -period` of word_clk in results 6_final.sdc | the same clock in reports 6_applied.sdc, the constraints as the final timing held them |
 | liberty_slow, liberty_fast, liberty_slow_count, liberty_fast_count | the `read_liberty -corner` commands in logs 6_report.log | each corner reads at least one file, and no file is read at both |
@@ -72,39 +79,56 @@ Two of the counts can't be anything but 0 on asap7 today, and the bench says so 
 
 ## Results
 
-Run: `NUM_CORES=2 signoff sim signoff/rx_lane.toml logic_flow` on 2026-12-21, RTL with the 8-bit margin code. The figures are the flow's own reports at the asap7 NLDM Liberty, on the routed layout with OpenRCX parasitics. The same flow through `NUM_CORES=2 flow/run.sh build/flow` earlier that day gave every figure the same. The run of 2026-12-20 with the 7-bit margin code gave the same setup slack at both corners, 0.022 ns of hold slack at the slow corner, 4035 cells and 364 flops.
+Run: `signoff sim signoff/rx_lane.toml logic_flow --corner tt` at f782ecf on 2026-12-21, one thread. The figures are the flow's own reports at the asap7 NLDM Liberty, on the routed layout with OpenRCX parasitics. The same bench at 43f39e7 with 3 threads, and `NUM_CORES=1 flow/run.sh` on the same RTL, gave every figure the same on that day, and the detailed router left 749, 70, 43 and 0 violations after its four iterations in all three runs.
 
 | Figure | Value | Row |
 |---|---|---|
-| setup slack, slow (SS, 0.63 V, 100 °C) | 0.0318 ns | flow_setup_slow, ≥ 0 |
-| hold slack, slow | 0.0285 ns | flow_hold_slow, ≥ 0 |
-| setup slack, fast (FF, 0.77 V, 25 °C) | 0.2808 ns | flow_setup_fast, ≥ 0 |
-| hold slack, fast | 0.0185 ns | flow_hold_fast, ≥ 0 |
+| setup slack, slow (SS, 0.63 V, 100 °C) | 0.0343 ns | flow_setup_slow, ≥ 0 |
+| hold slack, slow | 0.0359 ns | flow_hold_slow, ≥ 0 |
+| setup slack, fast (FF, 0.77 V, 25 °C) | 0.2811 ns | flow_setup_fast, ≥ 0 |
+| hold slack, fast | 0.0184 ns | flow_hold_fast, ≥ 0 |
 | word_clk period in 6_final.sdc | 1.2800 ns | flow_period, 1.2799 to 1.2801 ns |
 | Liberty files, slow / fast | 5 / 5 (AO, INVBUF, OA, SEQ, SIMPLE, RVT, SS and FF) | |
 | max slew / max capacitance / max fanout violations | 0 / 0 / 0 (no fanout limit) | |
 | violations after detailed routing | 0 | flow_route, 0 |
 | antenna violations, nets / pins | 0 / 0 (no antenna rules) | |
 | derate applied | 5 % | flow_derate, ≥ 5 % |
-| core area | 972 µm² | |
-| cell area | 476 µm² | |
-| cells (without fill) | 4048 | |
-| flops | 369 | |
-| wall time at NUM_CORES=2 | 672 s | |
+| core area | 967 µm² | |
+| cell area | 473 µm² | |
+| cells (without fill) | 4021 | |
+| flops | 372 | |
+| setup slack after the floorplan, slow / fast | 73.9 / 304.9 ps | (floorplan check) |
 
-The wall time is that of `signoff sim` from start to finish, of which flow/run.sh took 670 s and the detailed router 407 s (956, 77, 48 and 0 violations after its four iterations). `flow/run.sh build/flow` alone took 642 s at NUM_CORES=2 on the same day. The same bench at 3 cores, earlier on 2026-12-21, took 608 s.
+## CPU time
+
+The detailed router takes three quarters of the flow's CPU, and its work does not shrink with fewer threads. Each stage's CPU and wall time below come from the `Elapsed time ... CPU time` line that ORFS writes at the end of every log in `logs/asap7/rx_ctrl/base/`. Both runs are `signoff sim signoff/rx_lane.toml logic_flow --corner tt` on 2026-12-21, one after the other on the shared machine (load average about 8 on 8 cores), so a few seconds either way are noise.
+
+| Stage | 3 threads (43f39e7), CPU / wall s | 1 thread (f782ecf), CPU / wall s |
+|---|---|---|
+| synthesis (1_1 to 1_synth) | 18 / 18 | 14 / 16 |
+| floorplan (2_1 to 2_4) | 20 / 21 | 18 / 18 |
+| placement (3_1 to 3_5) | 66 / 54 | 36 / 36 |
+| clock tree and its repair hook (4_1) | 20 / 18 | 14 / 14 |
+| global routing and its repair (5_1) | 76 / 59 | 63 / 63 |
+| detailed routing (5_2) | 497 / 263 | 478 / 495 |
+| fill cells, density fill (5_3, 6_1) | 9 / 9 | 9 / 11 |
+| GDS merge and final report (6_1_merge, 6_report) | 18 / 17 | 18 / 24 |
+| every stage | 723 / 459 | 651 / 677 |
+| whole bench (`/usr/bin/time`, user + sys) | 746 / 486 | 671 / 705 |
+
+The router's own count splits its 478 s into pin access (46 s), iterations 0 to 3 (166, 155, 74 and 24 s) and the rest. Placement, the clock tree and global routing spend about 50 s more at 3 threads for the same result, so the flow now runs on one thread unless NUM_CORES says otherwise. The bench's 30 minutes leave room for the longer wall time. Note that the CI run of 43f39e7, eight jobs at once, charged the bench about 1,100 CPU s at 3 threads. The finish stage has little to give: IR drop, extraction, the final report and the GDS merge take 18 s together, and the hook's own reports are read by the rows.
 
 The run before, with data and err used in the cycle they arrive, missed setup at the slow corner by 0.584 ns on 173 endpoints. doc/failures/rx_ctrl-slow-corner-setup.md has the cause, the fix and the slack of each path before and after, listed with OpenSTA on the run's 6_final.odb, 6_final.spef and 6_final.sdc at the slow Liberty (build/runs/rtl_timing-sta/paths.tcl, in a session of our own outside the bench).
 
 ## Layout fault
 
-The fault fault_layout (tests/faults/fault_layout.patch) is a slip in flow/config.mk that a long bench tempts one to make: `DETAILED_ROUTE_END_ITERATION = 0`, left in after a quick look at the routed timing. The router then stops after its first iteration. We ran it on a copy of the project (`NUM_CORES=2 flow/run.sh build/flow` with the patch applied, then `.venv/bin/python -m benches.logic_flow --reuse`, 2026-12-21, RTL). The DRC report held 956 markers (413 Recheck, 319 Lef58EolKeepOut, 91 Metal Spacing, 75 Short, 54 Lef58SpacingEndOfLine and 4 Lef58CutSpacingTable), the same as the router's own count, so route_violations = 956 fails flow_route (at most 0) by 956. Slack at both corners moved by 1.0 ps at most and every other row passed, so the route row alone catches it. The run took 465 s against 642 s for the clean flow, because the router's last three iterations are skipped.
+The fault fault_layout (tests/faults/fault_layout.patch) removes the empty `export ADDER_MAP_FILE =` from flow/config.mk with its comment, as a tidy-up that takes it for a leftover would. The asap7 platform's adder map then applies again, and synthesis maps the adders onto chains of the kit's full- and half-adder cells (73 FAx1 and 195 HAxp5, against none in the clean netlist). After the floorplan's own repair, setup slack at the slow corner is −353.455 ps (fast corner +311.805 ps), so the floorplan check stops the flow. On a copy of d647d90 with the patch applied (`patch -p1`, then `signoff sim signoff/rx_lane.toml logic_flow --corner tt`, 2026-12-21) the bench printed setup_slack_slow_ns = −0.3535 and flow_setup_slow missed by 0.3535 ns. The run took 37 s of wall time and 33.8 CPU s, and every other flow row was reported as not measured.
 
-Note that the router counts its iterations from 0. With `DETAILED_ROUTE_END_ITERATION = 1` it runs two, which left 77 violations (42 Lef58EolKeepOut, 19 Metal Spacing, 9 Lef58SpacingEndOfLine, 5 Short and 2 Lef58CutSpacingTable) and took 584 s in a run on the same day.
+The fault held the detailed router to its first iteration before (doc/failures/flow-layout-fault-cost.md). flow_route caught it, but the faulted copy ran the flow up to the router and cost most of a clean run under the faults check.
 
 ## Open: thin setup margin at the slow corner
 
-Setup at the slow corner closes with 32 ps. The worst path is reg_addr to reg_rdata, with the 30 % budgets on both sides of the bus. Next come the paths from the override register through the code multiplexers and the 38-bit comparison of the codes with the previous word's (the guard word) into the counters of margin_scan (46 ps) and into offset_cal (54 ps), from OpenSTA's `report_checks -format end` on the 2026-12-21 run's 6_final.odb, 6_final.spef and 6_final.sdc at the slow Liberty, in a session of our own outside the bench. In the run of 2026-12-20 they had 33 and 41 ps. A change to that logic, or another flow seed, can push them below zero. The read path then needs registered read data, which the cocotb harness does not expect yet, and the guard comparison needs a register, for example by registering the lane codes and flagging a change a word ahead, at the cost of one more word in every loop.
+Setup at the slow corner closes with 34 ps (section Results). The worst path is reg_addr to reg_rdata, with the 30 % budgets on both sides of the bus. Next come the paths from the override register through the code multiplexers and the 38-bit comparison of the codes with the previous word's (the guard word) into the counters of margin_scan (46 ps) and into offset_cal (54 ps), from OpenSTA's `report_checks -format end` on the 2026-12-21 run's 6_final.odb, 6_final.spef and 6_final.sdc at the slow Liberty, in a session of our own outside the bench. In the run of 2026-12-20 they had 33 and 41 ps. A change to that logic, or another flow seed, can push them below zero. The read path then needs registered read data, which the cocotb harness does not expect yet, and the guard comparison needs a register, for example by registering the lane codes and flagging a change a word ahead, at the cost of one more word in every loop.
 
 ## Known warnings
 
