@@ -75,7 +75,7 @@ def parse_corner_slack(text):
     return slack
 
 
-# floorplan gate
+# floorplan check
 def floorplan_setup(text):
     """{corner: worst setup ns} from 2_corner_slack.rpt, written after the floorplan's own repair."""
     slack = parse_corner_slack(text)

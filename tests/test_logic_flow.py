@@ -104,7 +104,7 @@ def test_corner_slack_stray_line():
         logic_flow.parse_corner_slack(text)
 
 
-# floorplan gate
+# floorplan check
 def test_floorplan_setup_known():
     setup = logic_flow.floorplan_setup(case("floorplan_slack.rpt"))
     assert setup["slow"] == pytest.approx(FLOORPLAN_SETUP_SLOW)
