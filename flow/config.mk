@@ -27,6 +27,11 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
+# One free site either side of every cell after detailed placement. Pin access
+# then takes about 10 CPU s in the router instead of about 50, and its first
+# iterations have less to repair.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # timing repair, margins in ps
 export HOLD_SLACK_MARGIN = 15
 export SETUP_SLACK_MARGIN = 10
