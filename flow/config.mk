@@ -27,9 +27,8 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
-# One free site either side of every cell after detailed placement. Pin access
-# then takes about 10 CPU s in the router instead of about 50, and its first
-# iterations have less to repair.
+# One free site either side of every cell after detailed placement. Pin access,
+# which runs in both routing stages, then takes about a quarter of the CPU.
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # timing repair, margins in ps
