@@ -4,7 +4,7 @@ The controller rx_ctrl (rtl/) is taken to a routed asap7 block by the stock Open
 
 ![Routed controller](controller_layout.png)
 
-The picture shows the routing layers M2 to M7 of the 6_final.gds that the bench logic_flow made in the release run of 2026-12-20 (`signoff run signoff/rx_lane.toml --release`), drawn with the platform's layer properties by benches/plot_layout.py (`$PYTHON_EXE -m benches.plot_layout --gds build/signoff/rx_lane/spec/logic_flow/tt/flow/results/asap7/rx_ctrl/base/6_final.gds`).
+The picture shows the routing layers M2 to M7 of the 6_final.gds that the bench logic_flow made at 2dd4690 (`signoff sim signoff/rx_lane.toml logic_flow --corner tt`, 2026-12-21), drawn with the platform's layer properties by benches/plot_layout.py (`python3 -m benches.plot_layout --gds build/signoff/rx_lane.sim.logic_flow/spec/logic_flow/tt/flow/results/asap7/rx_ctrl/base/6_final.gds`).
 
 ## Running it
 
@@ -27,6 +27,7 @@ The bench prints one `name = value` line for each figure and exits 1, with the r
 | CORNERS | slow fast | SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES), FAST_LIB_FILES = $(BC_NLDM_LIB_FILES), so every repair sees both |
 | ADDER_MAP_FILE | empty | the platform's adder map gave ripple chains of full-adder cells (doc/failures/flow-ripple-adders.md) |
 | CORE_UTILIZATION, PLACE_DENSITY | 45 %, 0.60 | routes to zero violations in four iterations of the detailed router |
+| CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1 | pin access in both routing stages at a quarter of the CPU (section CPU time); global placement is not padded (doc/failures/flow-global-padding.md) |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 15 ps, 10 ps | repair works on estimated parasitics, and the final timing is on extracted ones |
 | TNS_END_PERCENT, SKIP_LAST_GASP | 10, 1 | kept the run within the bench's 30 minutes while setup could not close |
 | SKIP_CTS_REPAIR_TIMING | 1 | repair after the tree is done in POST_CTS_TCL instead |
@@ -79,50 +80,57 @@ Two of the counts can't be anything but 0 on asap7 today, and the bench says so 
 
 ## Results
 
-Run: `signoff sim signoff/rx_lane.toml logic_flow --corner tt` at f782ecf on 2026-12-21, one thread. The figures are the flow's own reports at the asap7 NLDM Liberty, on the routed layout with OpenRCX parasitics. The same bench at 43f39e7 with 3 threads, and `NUM_CORES=1 flow/run.sh` on the same RTL, gave every figure the same on that day, and the detailed router left 749, 70, 43 and 0 violations after its four iterations in all three runs.
+Run: `signoff sim signoff/rx_lane.toml logic_flow --corner tt` at 2dd4690 on 2026-12-21, one thread. The figures are the flow's own reports at the asap7 NLDM Liberty, on the routed layout with OpenRCX parasitics. The same settings at 3 threads (`NUM_CORES=3 flow/run.sh` on a copy) gave every figure the same, and the detailed router left 703, 71, 36 and 0 violations after its four iterations in both runs.
 
-| Figure | Value | Row |
-|---|---|---|
-| setup slack, slow (SS, 0.63 V, 100 °C) | 0.0343 ns | flow_setup_slow, ≥ 0 |
-| hold slack, slow | 0.0359 ns | flow_hold_slow, ≥ 0 |
-| setup slack, fast (FF, 0.77 V, 25 °C) | 0.2811 ns | flow_setup_fast, ≥ 0 |
-| hold slack, fast | 0.0184 ns | flow_hold_fast, ≥ 0 |
-| word_clk period in 6_final.sdc | 1.2800 ns | flow_period, 1.2799 to 1.2801 ns |
-| Liberty files, slow / fast | 5 / 5 (AO, INVBUF, OA, SEQ, SIMPLE, RVT, SS and FF) | |
-| max slew / max capacitance / max fanout violations | 0 / 0 / 0 (no fanout limit) | |
-| violations after detailed routing | 0 | flow_route, 0 |
-| antenna violations, nets / pins | 0 / 0 (no antenna rules) | |
-| derate applied | 5 % | flow_derate, ≥ 5 % |
-| core area | 967 µm² | |
-| cell area | 473 µm² | |
-| cells (without fill) | 4021 | |
-| flops | 372 | |
-| setup slack after the floorplan, slow / fast | 73.9 / 304.9 ps | (floorplan check) |
+| Figure | Value | Before the padding | Row |
+|---|---|---|---|
+| setup slack, slow (SS, 0.63 V, 100 °C) | 0.0345 ns | 0.0343 ns | flow_setup_slow, ≥ 0 |
+| hold slack, slow | 0.0241 ns | 0.0359 ns | flow_hold_slow, ≥ 0 |
+| setup slack, fast (FF, 0.77 V, 25 °C) | 0.2812 ns | 0.2811 ns | flow_setup_fast, ≥ 0 |
+| hold slack, fast | 0.0187 ns | 0.0184 ns | flow_hold_fast, ≥ 0 |
+| word_clk period in 6_final.sdc | 1.2800 ns | 1.2800 ns | flow_period, 1.2799 to 1.2801 ns |
+| Liberty files, slow / fast | 5 / 5 (AO, INVBUF, OA, SEQ, SIMPLE, RVT, SS and FF) | 5 / 5 | |
+| max slew / max capacitance / max fanout violations | 0 / 0 / 0 (no fanout limit) | 0 / 0 / 0 | |
+| violations after detailed routing | 0 | 0 | flow_route, 0 |
+| antenna violations, nets / pins | 0 / 0 (no antenna rules) | 0 / 0 | |
+| derate applied | 5 % | 5 % | flow_derate, ≥ 5 % |
+| core area | 967 µm² | 967 µm² | |
+| cell area | 472 µm² | 473 µm² | |
+| cells (without fill) | 4017 | 4021 | |
+| flops | 372 | 372 | |
+| routed wire | 10804 µm | 10596 µm | |
+| setup slack after the floorplan, slow / fast | 73.9 / 304.9 ps | the same | (floorplan check) |
 
-## CPU time
-
-The detailed router takes three quarters of the flow's CPU, and its work does not shrink with fewer threads. Each stage's CPU and wall time below come from the `Elapsed time ... CPU time` line that ORFS writes at the end of every log in `logs/asap7/rx_ctrl/base/`. Both runs are `signoff sim signoff/rx_lane.toml logic_flow --corner tt` on 2026-12-21, one after the other on the shared machine (load average about 8 on 8 cores), so a few seconds either way are noise.
-
-| Stage | 3 threads (43f39e7), CPU / wall s | 1 thread (f782ecf), CPU / wall s |
-|---|---|---|
-| synthesis (1_1 to 1_synth) | 18 / 18 | 14 / 16 |
-| floorplan (2_1 to 2_4) | 20 / 21 | 18 / 18 |
-| placement (3_1 to 3_5) | 66 / 54 | 36 / 36 |
-| clock tree and its repair hook (4_1) | 20 / 18 | 14 / 14 |
-| global routing and its repair (5_1) | 76 / 59 | 63 / 63 |
-| detailed routing (5_2) | 497 / 263 | 478 / 495 |
-| fill cells, density fill (5_3, 6_1) | 9 / 9 | 9 / 11 |
-| GDS merge and final report (6_1_merge, 6_report) | 18 / 17 | 18 / 24 |
-| every stage | 723 / 459 | 651 / 677 |
-| whole bench (`/usr/bin/time`, user + sys) | 746 / 486 | 671 / 705 |
-
-The router's own count splits its 478 s into pin access (46 s), iterations 0 to 3 (166, 155, 74 and 24 s) and the rest. Placement, the clock tree and global routing spend about 50 s more at 3 threads for the same result, so the flow now runs on one thread unless NUM_CORES says otherwise. The bench's 30 minutes leave room for the longer wall time. Note that the CI run of 43f39e7, eight jobs at once, charged the bench about 1,100 CPU s at 3 threads. The finish stage has little to give: IR drop, extraction, the final report and the GDS merge take 18 s together, and the hook's own reports are read by the rows.
+The column before the padding is the same bench at 43f39e7 with 3 threads and at f782ecf with one, which agreed in every figure. The padding costs 2.0 % of wire and 11.8 ps of hold slack at the slow corner, which stays above the 15 ps that the repair aims for. The wire length is the detailed router's `Total wire length` in logs 5_2_route.log.
 
 The run before, with data and err used in the cycle they arrive, missed setup at the slow corner by 0.584 ns on 173 endpoints. doc/failures/rx_ctrl-slow-corner-setup.md has the cause, the fix and the slack of each path before and after, listed with OpenSTA on the run's 6_final.odb, 6_final.spef and 6_final.sdc at the slow Liberty (build/runs/rtl_timing-sta/paths.tcl, in a session of our own outside the bench).
 
+## CPU time
+
+The detailed router takes three quarters of the flow's CPU, and its routing iterations cost the same on one thread as on three. Each stage's CPU and wall time below come from the `Elapsed time ... CPU time` line that ORFS writes at the end of every log in `logs/asap7/rx_ctrl/base/`. All three runs are `signoff sim signoff/rx_lane.toml logic_flow --corner tt` on 2026-12-21, one after the other on the shared machine (load average about 8 on 8 cores), so a few seconds either way are noise.
+
+| Stage | 3 threads (43f39e7), CPU / wall s | 1 thread (f782ecf), CPU / wall s | 1 thread, padded (2dd4690), CPU / wall s |
+|---|---|---|---|
+| synthesis (1_1 to 1_synth) | 18 / 18 | 14 / 16 | 13 / 13 |
+| floorplan (2_1 to 2_4) | 20 / 21 | 18 / 18 | 18 / 18 |
+| placement (3_1 to 3_5) | 66 / 54 | 36 / 36 | 38 / 38 |
+| clock tree and its repair hook (4_1) | 20 / 18 | 14 / 14 | 16 / 16 |
+| global routing and its repair (5_1) | 76 / 59 | 63 / 63 | 29 / 29 |
+| detailed routing (5_2) | 497 / 263 | 478 / 495 | 430 / 430 |
+| fill cells, density fill (5_3, 6_1) | 9 / 9 | 9 / 11 | 9 / 9 |
+| GDS merge and final report (6_1_merge, 6_report) | 18 / 17 | 18 / 24 | 17 / 17 |
+| every stage | 723 / 459 | 651 / 677 | 570 / 570 |
+| whole bench (`/usr/bin/time`, user + sys) | 746 / 486 | 671 / 705 | 591 / 590 |
+
+The router's own count splits its CPU into pin access and four iterations: 53, 157, 168, 79 and 24 s at 3 threads, 46, 166, 155, 74 and 24 s on one thread, and 12, 157, 166, 65 and 18 s padded. Placement, the clock tree and global routing spend about 50 s more at 3 threads for the same result, so the flow runs on one thread unless NUM_CORES says otherwise. The bench's 30 minutes leave room for the longer wall time. Note that the CI run of 43f39e7, eight jobs at once, charged the bench about 1,100 CPU s at 3 threads.
+
+The padding saves pin access in both routing stages. Global routing runs pin access before it routes (51 CPU s at 3 threads unpadded), and the detailed router runs it again on the netlist that the repair after global routing changed. We did not trace why the padded placement is so much quicker there.
+
+The finish stage has little to give: IR drop, extraction, the final report and the GDS merge take 17 s together, and the hook's own reports are read by the rows.
+
 ## Layout fault
 
-The fault fault_layout (tests/faults/fault_layout.patch) removes the empty `export ADDER_MAP_FILE =` from flow/config.mk with its comment, as a tidy-up that takes it for a leftover would. The asap7 platform's adder map then applies again, and synthesis maps the adders onto chains of the kit's full- and half-adder cells (73 FAx1 and 195 HAxp5, against none in the clean netlist). After the floorplan's own repair, setup slack at the slow corner is −353.455 ps (fast corner +311.805 ps), so the floorplan check stops the flow. On a copy of d647d90 with the patch applied (`patch -p1`, then `signoff sim signoff/rx_lane.toml logic_flow --corner tt`, 2026-12-21) the bench printed setup_slack_slow_ns = −0.3535 and flow_setup_slow missed by 0.3535 ns. The run took 37 s of wall time and 33.8 CPU s, and every other flow row was reported as not measured.
+The fault fault_layout (tests/faults/fault_layout.patch) removes the empty `export ADDER_MAP_FILE =` from flow/config.mk with its comment, as a tidy-up that takes it for a leftover would. The asap7 platform's adder map then applies again, and synthesis maps the adders onto chains of the kit's full- and half-adder cells (73 FAx1 and 195 HAxp5, against none in the clean netlist). After the floorplan's own repair, setup slack at the slow corner is −353.455 ps (fast corner +311.805 ps), so the floorplan check stops the flow. On a copy of d647d90 with the patch applied (`patch -p1`, then `signoff sim signoff/rx_lane.toml logic_flow --corner tt`, 2026-12-21) the bench printed setup_slack_slow_ns = −0.3535 and flow_setup_slow missed by 0.3535 ns. The run took 37 s of wall time and 33.8 CPU s, and every other flow row was reported as not measured. The same check on a copy of ac7db79, with the padding, gave the same figures in 40 s and 41.3 CPU s.
 
 The fault held the detailed router to its first iteration before (doc/failures/flow-layout-fault-cost.md). flow_route caught it, but the faulted copy ran the flow up to the router and cost most of a clean run under the faults check.
 
