@@ -4,7 +4,7 @@ The controller rx_ctrl (rtl/) is taken to a routed asap7 block by the stock Open
 
 ![Routed controller](controller_layout.png)
 
-The picture shows the routing layers M2 to M7 of the 6_final.gds that the bench logic_flow made at 2dd4690 (`signoff sim signoff/rx_lane.toml logic_flow --corner tt`, 2026-12-21), drawn with the platform's layer properties by benches/plot_layout.py (`python3 -m benches.plot_layout --gds build/signoff/rx_lane.sim.logic_flow/spec/logic_flow/tt/flow/results/asap7/rx_ctrl/base/6_final.gds`).
+The picture shows the routing layers M2 to M7 of the 6_final.gds that the bench logic_flow made at 2dd4690 (`signoff sim signoff/rx_lane.toml logic_flow --corner tt`, 2026-12-21), drawn with the platform's layer properties by benches/plot_layout.py (`python3 -m benches.plot_layout --gds build/signoff/rx_lane.sim.logic_flow/spec/logic_flow/tt/flow/results/asap7/rx_ctrl/base/6_final.gds --title "rx_ctrl on asap7, logic_flow bench at 2dd4690, 2026-12-21"`).
 
 ## Running it
 
