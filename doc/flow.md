@@ -130,7 +130,7 @@ The finish stage has little to give: IR drop, extraction, the final report and t
 
 ## Layout fault
 
-The fault fault_layout (tests/faults/fault_layout.patch) removes the empty `export ADDER_MAP_FILE =` from flow/config.mk with its comment, as a tidy-up that takes it for a leftover would. The asap7 platform's adder map then applies again, and synthesis maps the adders onto chains of the kit's full- and half-adder cells (73 FAx1 and 195 HAxp5, against none in the clean netlist). After the floorplan's own repair, setup slack at the slow corner is −353.455 ps (fast corner +311.805 ps), so the floorplan check stops the flow. On a copy of d647d90 with the patch applied (`patch -p1`, then `signoff sim signoff/rx_lane.toml logic_flow --corner tt`, 2026-12-21) the bench printed setup_slack_slow_ns = −0.3535 and flow_setup_slow missed by 0.3535 ns. The run took 37 s of wall time and 33.8 CPU s, and every other flow row was reported as not measured. The same check on a copy of ac7db79, with the padding, gave the same figures in 40 s and 41.3 CPU s.
+The fault fault_layout (tests/faults/fault_layout.patch) removes the empty `export ADDER_MAP_FILE =` from flow/config.mk with its comment, as a tidy-up that takes it for a leftover would. The asap7 platform's adder map then applies again, and synthesis maps the adders onto chains of the kit's full- and half-adder cells (73 FAx1 and 195 HAxp5, against none in the clean netlist). After the floorplan's own repair, setup slack at the slow corner is −353.455 ps (fast corner +311.805 ps), so the floorplan check stops the flow. On a copy of d647d90 with the patch applied (`patch -p1`, then `signoff sim signoff/rx_lane.toml logic_flow --corner tt`, 2026-12-21) the bench printed setup_slack_slow_ns = −0.3535 and flow_setup_slow missed by 0.3535 ns. The run took 37 s of wall time and 33.8 CPU s. flow_setup_fast was met (0.3118 ns), and the other flow rows were reported as not measured. The same check on a copy of ac7db79, with the padding, gave the same figures in 40 s and 41.3 CPU s.
 
 The fault held the detailed router to its first iteration before (doc/failures/flow-layout-fault-cost.md). flow_route caught it, but the faulted copy ran the flow up to the router and cost most of a clean run under the faults check.
 
