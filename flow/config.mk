@@ -27,6 +27,10 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
+# One free site either side of every cell after detailed placement. Pin access,
+# which runs in both routing stages, then takes about a quarter of the CPU.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # timing repair, margins in ps
 export HOLD_SLACK_MARGIN = 15
 export SETUP_SLACK_MARGIN = 10
@@ -41,6 +45,7 @@ export SKIP_LAST_GASP = 1
 # hook, which reads the SDC again with the clock propagated. ORFS has unset
 # SDC_FILE by the time the hook runs, so the path travels under its own name.
 export SKIP_CTS_REPAIR_TIMING = 1
+export POST_FLOORPLAN_TCL = $(FLOW_DIR)/stage_hooks.tcl
 export POST_CTS_TCL = $(FLOW_DIR)/stage_hooks.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/stage_hooks.tcl
 export CONTROLLER_SDC = $(FLOW_DIR)/constraint.sdc
