@@ -121,6 +121,12 @@ def pwl_line(name, plus, minus, points):
     return f"{name} {plus} {minus} pwl({body})"
 
 
+def behavioural_pwl_line(name, plus, minus, points):
+    """The same waveform as pwl_line from a B source, which sets no breakpoint at its corners."""
+    body = ", ".join(f"{t:.6e}, {v:.5f}" for t, v in points)
+    return f"{name} {plus} {minus} v = pwl(time, {body})"
+
+
 def wrap(line, width=100):
     words = line.split(" ")
     lines, current = [], ""
@@ -134,6 +140,15 @@ def wrap(line, width=100):
     return "\n".join(lines)
 
 
+# A PWL V source sets a breakpoint at each of its corners, and ngspice restarts after every one
+# at a tenth of the step with backward Euler. The transmitters and clocks have about 820 corner
+# times in a run, so the bench drives the same waveforms from B sources instead.
+STIMULUS_FORMS = {
+    "behavioural": lambda stem, plus, minus, points: behavioural_pwl_line(f"b{stem}", plus, minus, points),
+    "pwl": lambda stem, plus, minus, points: pwl_line(f"v{stem}", plus, minus, points),
+}
+
+
 def lane_ports():
     text = (ROOT / "netlist" / "rx_lane.sp").read_text()
     match = re.search(r"^\.subckt\s+rx_lane\s+(.*?)(?=^\*|^x|^c)", text, re.S | re.M | re.I)
@@ -143,7 +158,11 @@ def lane_ports():
 
 
 def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
-               initial=None, operating_point_only=False, max_step=1e-12, run_ui=RUN_UI):
+               initial=None, operating_point_only=False, max_step=1e-12, run_ui=RUN_UI,
+               stimulus="behavioural"):
+    if stimulus not in STIMULUS_FORMS:
+        raise ValueError(f"no stimulus form {stimulus!r}")
+    source_line = STIMULUS_FORMS[stimulus]
     sent = prbs(7, run_ui - IDLE_UI)
     aggressor = prbs(9, run_ui - IDLE_UI + 1)
     t0 = IDLE_UI * UI
@@ -164,10 +183,10 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
 
     lines.append("* transmitters, 50 ohm a side, zero differential until t0")
     for leg, high, low in (("p", TX_CM + TX_SWING, TX_CM - TX_SWING), ("n", TX_CM - TX_SWING, TX_CM + TX_SWING)):
-        lines.append(wrap(pwl_line(f"vtx_v{leg}", f"tx_v{leg}", "0",
+        lines.append(wrap(source_line(f"tx_v{leg}", f"tx_v{leg}", "0",
                                    nrz_pwl(sent, t0, high, low, TX_CM, TX_EDGE_2080, run_ui))))
         lines.append(f"rtx_v{leg} tx_v{leg} ch_v{leg} 50")
-        lines.append(wrap(pwl_line(f"vtx_a{leg}", f"tx_a{leg}", "0",
+        lines.append(wrap(source_line(f"tx_a{leg}", f"tx_a{leg}", "0",
                                    nrz_pwl(aggressor, t0 + aggressor_skew, high, low, TX_CM, TX_EDGE_2080,
                                            run_ui))))
         lines.append(f"rtx_a{leg} tx_a{leg} ch_a{leg} 50")
@@ -176,8 +195,8 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
     lines.append("rfar_an far_an 0 50")
 
     lines.append("* clocks, 50 ohm a side")
-    lines.append(wrap(pwl_line("vck_p", "ck_src_p", "0", clock_pwl(phase, stop, vdd, 0.0, False))))
-    lines.append(wrap(pwl_line("vck_n", "ck_src_n", "0", clock_pwl(phase, stop, vdd, 0.0, True))))
+    lines.append(wrap(source_line("ck_p", "ck_src_p", "0", clock_pwl(phase, stop, vdd, 0.0, False))))
+    lines.append(wrap(source_line("ck_n", "ck_src_n", "0", clock_pwl(phase, stop, vdd, 0.0, True))))
     lines.append("rck_p ck_src_p ckp 50")
     lines.append("rck_n ck_src_n ckn 50")
 
@@ -224,6 +243,8 @@ def build_deck(config, header, cells, levels, vdd, phase, codes, aggressor_skew,
     lines.append("set wr_vecnames")
     lines.append(wrap("save " + " ".join(saves)))
     lines.append(f"tran 1p {stop:.4e} 0 {max_step:.4e}")
+    # time points, rejections and iterations in the log, which machine load doesn't move
+    lines.append("rusage all")
     for name, expression in probes.items():
         lines.append(f"let {name} = {expression}")
     lines.append(wrap("wrdata lane.dat " + " ".join(probes)))
@@ -421,6 +442,8 @@ def main():
                         help="a transistor leaf kept although --leaves has a stand-in for it")
     parser.add_argument("--level", action="append", default=[], metavar="FILE",
                         help="a file that replaces the level above (or channel) of the same file name")
+    parser.add_argument("--stimulus", choices=sorted(STIMULUS_FORMS), default="behavioural",
+                        help="form of the transient's transmitter and clock sources (pwl: V sources, for comparison)")
     parser.add_argument("--run-ui", type=run_length, default=RUN_UI, metavar="N",
                         help=f"UI simulated, {RUN_UI} or more (default {RUN_UI}, as signoff runs it)")
     args = parser.parse_args()
@@ -439,6 +462,8 @@ def main():
     print(f"max_step_ps = {max_step * 1e12:g}")
     if args.run_ui != RUN_UI:
         print(f"run_ui = {args.run_ui}")
+    if args.stimulus != "behavioural":
+        print(f"# transmitters and clocks as {args.stimulus} sources")
     params, codes, skew, eye, cpu = training.trained(run_dir / "model", args.corner)
     training.print_eye(codes, skew, eye, params)
     print(f"margin_headroom_pct = {margin_headroom_pct(codes['margin']):.6g}")
@@ -456,8 +481,10 @@ def main():
     header_text = header.read_text()
     seed_header = run_dir / "seed_header.spice"
     seed_header.write_text(header_at(header_text, SEED_TEMPERATURE_C))
+    # The seed solve keeps the PWL V sources. Its flops are bistable, and with the B sources
+    # it settled the deserialisers' registers in other states (doc/failures/lane-seed-stimulus-form.md).
     seed_deck, _ = build_deck(corner, seed_header, cells, levels, vdd, phase, codes, skew,
-                              operating_point_only=True, run_ui=args.run_ui)
+                              operating_point_only=True, run_ui=args.run_ui, stimulus="pwl")
     lane_cpu = run_ngspice(run_dir, seed_deck, name="seed", data_name=SEED_TABLE)
     lane_cpu += run_ngspice(run_dir, bias_deck(header, cells, vdd), name="bias", data_name=BIAS_TABLE)
     initial = run_dir / "initial.inc"
@@ -467,7 +494,7 @@ def main():
     print(f"# transient from initial conditions: the deck solved at {SEED_TEMPERATURE_C:g} C, "
           "bias nodes from bias_gen at the corner")
     deck, run = build_deck(corner, header, cells, levels, vdd, phase, codes, skew, initial=initial,
-                           max_step=max_step, run_ui=args.run_ui)
+                           max_step=max_step, run_ui=args.run_ui, stimulus=args.stimulus)
     run["e_threshold_mv"] = e_threshold
     (run_dir / "lane.json").write_text(json.dumps(run))
     lane_cpu += run_ngspice(run_dir, deck)

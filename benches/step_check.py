@@ -1,6 +1,7 @@
-"""Compare two lane runs of the same deck at different maximum steps: summer samples and words."""
+"""Compare two lane runs of the same codes and bits: summer samples, data words and err bits."""
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -10,8 +11,22 @@ from benches.measure import MeasureError, phase_samples, read_run, read_table, r
 SAMPLE_LIMIT_MV = 3.0
 
 
+@dataclass(frozen=True)
+class Comparison:
+    sample_difference_mv: float
+    bits_differing: int
+    bits_compared: int
+    err_differing: int
+    err_compared: int
+
+    @property
+    def shown(self):
+        return (self.sample_difference_mv < SAMPLE_LIMIT_MV and self.bits_differing == 0
+                and self.err_differing == 0)
+
+
 def compare(fine_dir, coarse_dir):
-    """Largest summer sample difference (mV) over the compared bits, and data bits that differ.
+    """Largest summer sample difference (mV) over the compared bits, and data and err bits that differ.
 
     Each run is sampled at its own slicer clock crossings, and the samples are matched by
     the sent bit that they belong to. Words are matched by their word clock edges, which
@@ -38,26 +53,34 @@ def compare(fine_dir, coarse_dir):
         raise MeasureError("the runs delivered different numbers of words")
     if np.max(np.abs(fine_words.times - coarse_words.times)) > fine_run.ui:
         raise MeasureError("the word clocks of the two runs are more than a UI apart")
-    differing = int(np.count_nonzero(fine_words.bits != coarse_words.bits))
-    return largest, differing, int(fine_words.bits.size)
+    if fine_words.errors is None or coarse_words.errors is None:
+        raise MeasureError("a run has no err columns")
+    return Comparison(
+        sample_difference_mv=largest,
+        bits_differing=int(np.count_nonzero(fine_words.bits != coarse_words.bits)),
+        bits_compared=int(fine_words.bits.size),
+        err_differing=int(np.count_nonzero(fine_words.errors != coarse_words.errors)),
+        err_compared=int(fine_words.errors.size),
+    )
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m benches.step_check", description=__doc__)
-    parser.add_argument("fine", help="run folder of the 1 ps lane")
-    parser.add_argument("coarse", help="run folder of the 2 ps lane")
+    parser.add_argument("fine", help="run folder of the reference lane (1 ps, or the bench as it was)")
+    parser.add_argument("coarse", help="run folder of the lane under test")
     arguments = parser.parse_args(argv)
     try:
-        largest, differing, bits = compare(arguments.fine, arguments.coarse)
+        result = compare(arguments.fine, arguments.coarse)
     except MeasureError as error:
         print(f"step_check: {error}", file=sys.stderr)
         return 1
-    print(f"sample_difference_mv = {largest:.4g}")
-    print(f"bits_differing = {differing}")
-    print(f"bits_compared = {bits}")
-    shown = largest < SAMPLE_LIMIT_MV and differing == 0
-    print(f"# the coarse step is {'shown' if shown else 'not shown'} against the fine one "
-          f"(samples within {SAMPLE_LIMIT_MV:g} mV and every bit equal)")
+    print(f"sample_difference_mv = {result.sample_difference_mv:.4g}")
+    print(f"bits_differing = {result.bits_differing}")
+    print(f"bits_compared = {result.bits_compared}")
+    print(f"err_bits_differing = {result.err_differing}")
+    print(f"err_bits_compared = {result.err_compared}")
+    print(f"# the second run is {'shown' if result.shown else 'not shown'} against the first "
+          f"(samples within {SAMPLE_LIMIT_MV:g} mV, every data and err bit equal)")
     return 0
 
 

@@ -2,6 +2,8 @@
 
 import pathlib
 import re
+import shutil
+import subprocess
 import sys
 
 import numpy
@@ -62,10 +64,15 @@ def nodes(element):
 
 
 def pwl(element):
+    """Corner points of a PWL V source, or of a B source written as v = pwl(time, ...)."""
     match = re.fullmatch(r"(\S+) (\S+) pwl\(([^)]*)\)", element)
-    if not match:
+    behavioural = re.fullmatch(r"(\S+) (\S+) v = pwl\(time, ([^)]*)\)", element)
+    if match:
+        values = [float(value) for value in match.group(3).split()]
+    elif behavioural:
+        values = [float(value) for value in behavioural.group(3).split(",")]
+    else:
         raise ValueError(f"not a PWL source: {element}")
-    values = [float(value) for value in match.group(3).split()]
     if len(values) % 2:
         raise ValueError("odd count of PWL values")
     points = numpy.array(values).reshape(-1, 2)
@@ -143,7 +150,7 @@ def bit_centres(count, start):
 
 def test_victim_polarity_after_t0(deck):
     sent = prbs(7, lane.RUN_UI - lane.IDLE_UI)
-    positive, negative = pwl(deck["vtx_vp"]), pwl(deck["vtx_vn"])
+    positive, negative = pwl(deck["btx_vp"]), pwl(deck["btx_vn"])
     centres = bit_centres(len(sent), T0)
     high, low = lane.TX_CM + lane.TX_SWING, lane.TX_CM - lane.TX_SWING
     assert level(positive, centres) == pytest.approx(numpy.where(sent == 1, high, low))
@@ -152,7 +159,7 @@ def test_victim_polarity_after_t0(deck):
 
 
 def test_victim_at_common_mode_before_t0(deck):
-    positive, negative = pwl(deck["vtx_vp"]), pwl(deck["vtx_vn"])
+    positive, negative = pwl(deck["btx_vp"]), pwl(deck["btx_vn"])
     ramp = lane.TX_EDGE_2080 / 0.6
     before = numpy.linspace(0, T0 - ramp / 2 - 0.1e-12, 1001)
     assert level(positive, before) == pytest.approx(lane.TX_CM, abs=1e-9)
@@ -166,7 +173,7 @@ def test_victim_at_common_mode_before_t0(deck):
 def test_victim_reaches_lane_positive_input(deck):
     channel = channel_connections(deck)
     for leg, port in (("p", "rxp"), ("n", "rxn")):
-        source = nodes(deck[f"vtx_v{leg}"])[0]
+        source = nodes(deck[f"btx_v{leg}"])[0]
         resistor = nodes(deck[f"rtx_v{leg}"])
         assert resistor[:2] == [source, channel[f"vin_{leg}"]]
         assert value(resistor[2]) == 50
@@ -184,7 +191,7 @@ def test_run_record_matches_deck():
 
 def test_aggressor_bits_polarity_and_skew(deck):
     bits = prbs(9, lane.RUN_UI - lane.IDLE_UI + 1)
-    positive, negative = pwl(deck["vtx_ap"]), pwl(deck["vtx_an"])
+    positive, negative = pwl(deck["btx_ap"]), pwl(deck["btx_an"])
     centres = bit_centres(len(bits), T0 + SKEW)
     high, low = lane.TX_CM + lane.TX_SWING, lane.TX_CM - lane.TX_SWING
     assert level(positive, centres) == pytest.approx(numpy.where(bits == 1, high, low))
@@ -201,10 +208,10 @@ def test_aggressor_edges_follow_the_skew(skew):
     bits = prbs(9, lane.RUN_UI - lane.IDLE_UI + 1)
     expected = edge_times(bits, T0 + skew)
     for leg in ("p", "n"):
-        edges = ramps(pwl(deck[f"vtx_a{leg}"]))
+        edges = ramps(pwl(deck[f"btx_a{leg}"]))
         assert edges[0] == pytest.approx(T0 + skew, abs=0.01e-12)
         assert edges == pytest.approx(expected, abs=RESOLUTION)
-        assert ramps(pwl(deck[f"vtx_v{leg}"])) == pytest.approx(
+        assert ramps(pwl(deck[f"btx_v{leg}"])) == pytest.approx(
             edge_times(prbs(7, lane.RUN_UI - lane.IDLE_UI), T0), abs=RESOLUTION)
 
 
@@ -212,7 +219,7 @@ def test_aggressor_drives_the_aggressor_pair(deck):
     channel = channel_connections(deck)
     for leg in ("p", "n"):
         resistor = nodes(deck[f"rtx_a{leg}"])
-        assert resistor[:2] == [nodes(deck[f"vtx_a{leg}"])[0], channel[f"ain_{leg}"]]
+        assert resistor[:2] == [nodes(deck[f"btx_a{leg}"])[0], channel[f"ain_{leg}"]]
         far = [item for item in deck.values() if nodes(item)[:2] == [channel[f"aout_{leg}"], "0"]]
         assert len(far) == 1 and value(nodes(far[0])[2]) == 50
 
@@ -222,7 +229,7 @@ def test_aggressor_drives_the_aggressor_pair(deck):
 @pytest.mark.parametrize("phase", [PHASE, 120e-12])
 def test_clock_phase_period_and_inversion(phase):
     deck = elements(deck_text(phase=phase))
-    positive, negative = pwl(deck["vck_p"]), pwl(deck["vck_n"])
+    positive, negative = pwl(deck["bck_p"]), pwl(deck["bck_n"])
     rising = crossings(positive, VDD / 2)
     falling = crossings(positive, VDD / 2, rising=False)
     expected = phase + numpy.arange(len(rising)) * 2 * lane.UI
@@ -238,9 +245,9 @@ def test_clock_phase_period_and_inversion(phase):
 
 def test_edges_within_10_fs():
     deck = elements(deck_text())
-    rising = crossings(pwl(deck["vck_p"]), VDD / 2)
+    rising = crossings(pwl(deck["bck_p"]), VDD / 2)
     assert rising == pytest.approx(PHASE + numpy.arange(len(rising)) * 2 * lane.UI, abs=0.01e-12)
-    edges = ramps(pwl(deck["vtx_vp"]))
+    edges = ramps(pwl(deck["btx_vp"]))
     assert edges == pytest.approx(edge_times(prbs(7, lane.RUN_UI - lane.IDLE_UI), T0), abs=0.01e-12)
 
 
@@ -248,7 +255,7 @@ def test_clocks_reach_their_own_pins(deck):
     pins = lane_connections(deck)
     for leg in ("p", "n"):
         resistor = nodes(deck[f"rck_{leg}"])
-        assert resistor[0] == nodes(deck[f"vck_{leg}"])[0]
+        assert resistor[0] == nodes(deck[f"bck_{leg}"])[0]
         assert resistor[1] == pins[f"ck{leg}"]
 
 
@@ -356,6 +363,12 @@ def test_readers_reject_garbled_text():
     with pytest.raises(ValueError):
         pwl("a 0 0.7")
     with pytest.raises(ValueError):
+        pwl("a 0 v = pwl(time, 0, 0, 1e-12)")
+    with pytest.raises(ValueError):
+        pwl("a 0 v = pwl(time, 0 0 1e-12 1)")
+    with pytest.raises(ValueError):
+        pwl("a 0 v = 0.7")
+    with pytest.raises(ValueError):
         value("0.7v")
     with pytest.raises(ValueError):
         elements("va a 0 1\nva a 0 2\n")
@@ -396,7 +409,7 @@ def test_long_run_stops_later_and_sends_more_bits(long_deck):
     assert run["sent"] == [int(bit) for bit in sent]
     assert len(sent) == 1096
     found = elements(text)
-    positive = pwl(found["vtx_vp"])
+    positive = pwl(found["btx_vp"])
     centres = bit_centres(len(sent), T0)
     assert level(positive, centres) == pytest.approx(
         numpy.where(sent == 1, lane.TX_CM + lane.TX_SWING, lane.TX_CM - lane.TX_SWING))
@@ -406,10 +419,10 @@ def test_long_run_stops_later_and_sends_more_bits(long_deck):
 def test_long_run_aggressor_and_clocks_reach_the_end(long_deck):
     found = elements(long_deck[0])
     bits = prbs(9, LONG_UI - lane.IDLE_UI + 1)
-    edges = ramps(pwl(found["vtx_ap"]))
+    edges = ramps(pwl(found["btx_ap"]))
     assert edges == pytest.approx(edge_times(bits, T0 + SKEW), abs=RESOLUTION)
-    assert pwl(found["vtx_an"])[-1, 0] > LONG_UI * lane.UI
-    rising = crossings(pwl(found["vck_p"]), VDD / 2)
+    assert pwl(found["btx_an"])[-1, 0] > LONG_UI * lane.UI
+    rising = crossings(pwl(found["bck_p"]), VDD / 2)
     assert rising[-1] > LONG_UI * lane.UI - 2 * lane.UI
     assert rising[-1] - rising[0] == pytest.approx((len(rising) - 1) * 2 * lane.UI, abs=0.05e-12)
 
@@ -425,3 +438,79 @@ def test_operating_point_deck_keeps_the_default_solver():
     text, _ = lane.build_deck("tt", "header.spice", "cells.spice", ["ctle.sp"], VDD, PHASE, CODES, SKEW,
                               operating_point_only=True)
     assert "klu" not in text.lower()
+
+
+# stimulus form
+
+STIMULUS_STEMS = ("tx_vp", "tx_vn", "tx_ap", "tx_an", "ck_p", "ck_n")
+
+
+def test_stimulus_sets_no_breakpoints(deck):
+    for stem in STIMULUS_STEMS:
+        assert f"v{stem}" not in deck
+        assert " v = pwl(time, " in deck[f"b{stem}"]
+    assert not [name for name, rest in deck.items() if name.startswith("v") and "pwl(" in rest]
+
+
+def test_pwl_sources_give_the_same_waveforms():
+    text, run = lane.build_deck("tt", "header.spice", "cells.spice", ["ctle.sp"], VDD, PHASE, CODES, SKEW)
+    plain, plain_run = lane.build_deck("tt", "header.spice", "cells.spice", ["ctle.sp"], VDD, PHASE, CODES, SKEW,
+                                       stimulus="pwl")
+    behavioural, sources = elements(text), elements(plain)
+    assert run == plain_run
+    for stem in STIMULUS_STEMS:
+        expected = pwl(sources[f"v{stem}"])
+        assert len(expected) > 100
+        assert pwl(behavioural[f"b{stem}"]) == pytest.approx(expected, rel=0, abs=1e-18)
+        assert nodes(behavioural[f"b{stem}"])[:2] == nodes(sources[f"v{stem}"])[:2]
+    others = {name for name in behavioural if not name.startswith("b")}
+    assert others == {name for name in sources if not name.startswith("v") or name[1:] not in STIMULUS_STEMS}
+    assert all(behavioural[name] == sources[name] for name in others)
+
+
+def test_unknown_stimulus_form_fails():
+    with pytest.raises(ValueError):
+        lane.build_deck("tt", "header.spice", "cells.spice", [], VDD, PHASE, CODES, SKEW, stimulus="pulse")
+
+
+def run_sources(folder, form, points, name):
+    """The lane's source line of `form` into 50 ohm and 100 fF in ngspice; the table and the log."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    line = lane.STIMULUS_FORMS[form]("src", "drive", "0", points)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / f"{name}.sp").write_text("\n".join([
+        f"* {form} source", lane.wrap(line), "rload drive out 50", "cload out 0 100f",
+        ".control", "tran 1p 2n 0 3p", "rusage all", f"wrdata {name}.txt v(drive) v(out)", ".endc", ".end", ""]))
+    result = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
+        pytest.fail(f"ngspice failed ({result.returncode}):\n{log[-2000:]}")
+    table = numpy.loadtxt(folder / f"{name}.txt")
+    points_taken = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
+    assert points_taken, "no time point count in the log"
+    return table, int(points_taken.group(1))
+
+
+def test_behavioural_source_follows_the_pwl_without_breakpoints(tmp_path):
+    clock = lane.clock_pwl(37e-12, 2e-9, VDD, 0.0, False)
+    behavioural, behavioural_points = run_sources(tmp_path, "behavioural", clock, "behavioural")
+    plain, plain_points = run_sources(tmp_path, "pwl", clock, "plain")
+    corners = numpy.array(clock)
+    for table in (behavioural, plain):
+        assert table[:, 1] == pytest.approx(numpy.interp(table[:, 0], corners[:, 0], corners[:, 1]), abs=1e-6)
+    # the RC outputs agree, and the edges sit where the clock puts them
+    settled = numpy.interp(plain[:, 0], behavioural[:, 0], behavioural[:, 3])
+    assert numpy.max(numpy.abs(settled - plain[:, 3])) < 0.02 * VDD
+    rising = crossings(numpy.column_stack([behavioural[:, 0], behavioural[:, 1]]), VDD / 2)
+    assert rising[0] == pytest.approx(37e-12, abs=0.01e-12)
+    assert rising[1] - rising[0] == pytest.approx(2 * lane.UI, abs=0.01e-12)
+    # every clock corner is a breakpoint of the V source only
+    assert behavioural_points < plain_points - len(clock)
+
+
+def test_transient_logs_its_counts():
+    lines = logical_lines(deck_text())
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[tran + 1] == "rusage all"

@@ -19,10 +19,11 @@ def lane_folder(tmp_path, name, lane=None, change=None):
 
 
 def test_equal_runs_differ_by_nothing(tmp_path):
-    largest, differing, bits = step_check.compare(lane_folder(tmp_path, "fine"), lane_folder(tmp_path, "coarse"))
-    assert largest == pytest.approx(0.0, abs=1e-9)
-    assert differing == 0
-    assert bits > 100
+    result = step_check.compare(lane_folder(tmp_path, "fine"), lane_folder(tmp_path, "coarse"))
+    assert result.sample_difference_mv == pytest.approx(0.0, abs=1e-9)
+    assert result.bits_differing == 0 and result.err_differing == 0
+    assert result.bits_compared > 100 and result.err_compared == result.bits_compared // 2
+    assert result.shown
 
 
 @pytest.mark.parametrize("column, shift", [("sum_i", 2.5e-3), ("sum_q", -4.0e-3)])
@@ -30,9 +31,12 @@ def test_sample_difference_is_the_largest_of_either_phase(tmp_path, column, shif
     def moved(columns):
         columns[column] = columns[column] + shift
 
-    largest, differing, _ = step_check.compare(lane_folder(tmp_path, "fine"), lane_folder(tmp_path, "coarse", change=moved))
-    assert largest == pytest.approx(abs(shift) * 1e3, abs=1e-6)
-    assert differing == 0
+    result = step_check.compare(lane_folder(tmp_path, "fine"), lane_folder(tmp_path, "coarse", change=moved))
+    assert result.sample_difference_mv == pytest.approx(abs(shift) * 1e3, abs=1e-6)
+    assert result.bits_differing == 0
+    assert result.shown == (abs(shift) < 3e-3)
+    reverse = step_check.compare(tmp_path / "coarse", tmp_path / "fine")
+    assert reverse.sample_difference_mv == pytest.approx(abs(shift) * 1e3, abs=1e-6)
 
 
 def test_a_flipped_bit_is_counted(tmp_path):
@@ -43,8 +47,31 @@ def test_a_flipped_bit_is_counted(tmp_path):
         inside = abs(columns["time"] - edge) < 4 * UI
         columns["data6"][inside] = VDD - columns["data6"][inside]
 
-    _, differing, _ = step_check.compare(lane_folder(tmp_path, "fine"), lane_folder(tmp_path, "coarse", change=flipped))
-    assert differing == 1
+    result = step_check.compare(lane_folder(tmp_path, "fine"), lane_folder(tmp_path, "coarse", change=flipped))
+    assert result.bits_differing == 1 and result.err_differing == 0
+    assert not result.shown
+
+
+def test_a_flipped_err_bit_is_counted(tmp_path):
+    lane = Lane()
+    edges = lane.word_times()
+
+    def flipped(columns):
+        for edge in (edges[6], edges[9]):
+            inside = abs(columns["time"] - edge) < 4 * UI
+            columns["err3"][inside] = VDD - columns["err3"][inside]
+
+    result = step_check.compare(lane_folder(tmp_path, "fine"), lane_folder(tmp_path, "coarse", change=flipped))
+    assert result.err_differing == 2 and result.bits_differing == 0
+    assert not result.shown
+
+
+def test_runs_without_err_columns_fail(tmp_path):
+    def dropped(columns):
+        del columns["err5"]
+
+    with pytest.raises(MeasureError):
+        step_check.compare(lane_folder(tmp_path, "fine"), lane_folder(tmp_path, "coarse", change=dropped))
 
 
 def test_runs_of_other_bits_fail(tmp_path):
