@@ -142,7 +142,8 @@ def wrap(line, width=100):
 
 # A PWL V source sets a breakpoint at each of its corners, and ngspice restarts after every one
 # at a tenth of the step with backward Euler. The transmitters and clocks have about 820 corner
-# times in a run, so the bench drives the same waveforms from B sources instead.
+# times in a run, so where benches/lane_step.toml says so the bench drives the same waveforms
+# from B sources, which set none.
 STIMULUS_FORMS = {
     "behavioural": lambda stem, plus, minus, points: behavioural_pwl_line(f"b{stem}", plus, minus, points),
     "pwl": lambda stem, plus, minus, points: pwl_line(f"v{stem}", plus, minus, points),
@@ -356,6 +357,14 @@ def max_step_for(key, table_text):
     return step * 1e-12
 
 
+def stimulus_for(key, table_text):
+    """Source form of a corner's transient: B sources only where the table holds them, else PWL V sources."""
+    form = tomllib.loads(table_text).get("stimulus", {}).get(key, "pwl")
+    if form not in STIMULUS_FORMS:
+        raise RuntimeError(f"the step table gives stimulus {form!r} at {key}; only {sorted(STIMULUS_FORMS)} exist")
+    return form
+
+
 def corner_inputs(args):
     """Corner name, header, cells, vdd and run folder: signoff's when it runs us, else the project's build."""
     found = corner_source.read(args.corner, args.run_dir, "lane", stand_ins=args.leaves, keep=args.keep)
@@ -442,8 +451,8 @@ def main():
                         help="a transistor leaf kept although --leaves has a stand-in for it")
     parser.add_argument("--level", action="append", default=[], metavar="FILE",
                         help="a file that replaces the level above (or channel) of the same file name")
-    parser.add_argument("--stimulus", choices=sorted(STIMULUS_FORMS), default="behavioural",
-                        help="form of the transient's transmitter and clock sources (pwl: V sources, for comparison)")
+    parser.add_argument("--stimulus", choices=sorted(STIMULUS_FORMS),
+                        help="overrides the step table's form of the transmitter and clock sources, for comparison")
     parser.add_argument("--run-ui", type=run_length, default=RUN_UI, metavar="N",
                         help=f"UI simulated, {RUN_UI} or more (default {RUN_UI}, as signoff runs it)")
     args = parser.parse_args()
@@ -452,18 +461,20 @@ def main():
     from benches.measure import measure_lane, read_run, read_table
 
     corner, header, cells, vdd, run_dir = corner_inputs(args)
+    if os.environ.get("SIGNOFF_HEADER"):
+        key = corner_key(corner, float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")))
+    else:
+        key = args.corner
+    step_table = STEP_TABLE.read_text()
     if args.max_step_ps is not None:
         max_step = args.max_step_ps * 1e-12
-    elif os.environ.get("SIGNOFF_HEADER"):
-        key = corner_key(corner, float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")))
-        max_step = max_step_for(key, STEP_TABLE.read_text())
     else:
-        max_step = max_step_for(args.corner, STEP_TABLE.read_text())
+        max_step = max_step_for(key, step_table)
+    stimulus = args.stimulus or stimulus_for(key, step_table)
     print(f"max_step_ps = {max_step * 1e12:g}")
+    print(f"# transmitters and clocks as {'B' if stimulus == 'behavioural' else 'PWL V'} sources")
     if args.run_ui != RUN_UI:
         print(f"run_ui = {args.run_ui}")
-    if args.stimulus != "behavioural":
-        print(f"# transmitters and clocks as {args.stimulus} sources")
     params, codes, skew, eye, cpu = training.trained(run_dir / "model", args.corner)
     training.print_eye(codes, skew, eye, params)
     print(f"margin_headroom_pct = {margin_headroom_pct(codes['margin']):.6g}")
@@ -494,7 +505,7 @@ def main():
     print(f"# transient from initial conditions: the deck solved at {SEED_TEMPERATURE_C:g} C, "
           "bias nodes from bias_gen at the corner")
     deck, run = build_deck(corner, header, cells, levels, vdd, phase, codes, skew, initial=initial,
-                           max_step=max_step, run_ui=args.run_ui, stimulus=args.stimulus)
+                           max_step=max_step, run_ui=args.run_ui, stimulus=stimulus)
     run["e_threshold_mv"] = e_threshold
     (run_dir / "lane.json").write_text(json.dumps(run))
     lane_cpu += run_ngspice(run_dir, deck)

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.measure import MeasureError, phase_samples, read_run, read_table, received_words
+from benches.measure import (ERR_GUARD, WORD_BITS, MeasureError, bit_errors, phase_samples, read_run, read_table,
+                             received_words)
 
 SAMPLE_LIMIT_MV = 3.0
 
@@ -18,6 +19,7 @@ class Comparison:
     bits_compared: int
     err_differing: int
     err_compared: int
+    err_differing_near_threshold: int = 0
 
     @property
     def shown(self):
@@ -55,13 +57,34 @@ def compare(fine_dir, coarse_dir):
         raise MeasureError("the word clocks of the two runs are more than a UI apart")
     if fine_words.errors is None or coarse_words.errors is None:
         raise MeasureError("a run has no err columns")
+    flipped = np.argwhere(fine_words.errors != coarse_words.errors)
+    near = [near_threshold(table, run, words, flipped)
+            for table, run, words in ((fine_table, fine_run, fine_words), (coarse_table, coarse_run, coarse_words))]
     return Comparison(
         sample_difference_mv=largest,
         bits_differing=int(np.count_nonzero(fine_words.bits != coarse_words.bits)),
         bits_compared=int(fine_words.bits.size),
         err_differing=int(np.count_nonzero(fine_words.errors != coarse_words.errors)),
         err_compared=int(fine_words.errors.size),
+        err_differing_near_threshold=int(np.count_nonzero(near[0] | near[1])),
     )
+
+
+def near_threshold(table, run, words, positions):
+    """For each (word, k), whether data[2k]'s I sample lies inside the err check's guard band.
+
+    There slicer E decides on its own offset and noise, and benches.measure does not compare it.
+    A bit before the first sent bit has no sample and counts as outside.
+    """
+    latency = bit_errors(table, run, words).latency_ui
+    phase_i = phase_samples(table, run)[0]
+    sample_of = dict(zip(phase_i.sent_index.tolist(), phase_i.values.tolist()))
+    threshold = 1e-3 * run.e_threshold_mv
+    near = np.zeros(len(positions), dtype=bool)
+    for index, (word, k) in enumerate(positions):
+        sent = int(words.slots[word] - (WORD_BITS - 1) + 2 * k - latency)
+        near[index] = sent in sample_of and abs(sample_of[sent] - threshold) < ERR_GUARD
+    return near
 
 
 def main(argv=None):
@@ -79,6 +102,7 @@ def main(argv=None):
     print(f"bits_compared = {result.bits_compared}")
     print(f"err_bits_differing = {result.err_differing}")
     print(f"err_bits_compared = {result.err_compared}")
+    print(f"err_bits_differing_near_threshold = {result.err_differing_near_threshold}")
     print(f"# the second run is {'shown' if result.shown else 'not shown'} against the first "
           f"(samples within {SAMPLE_LIMIT_MV:g} mV, every data and err bit equal)")
     return 0

@@ -170,6 +170,20 @@ def test_step_table_refuses_unshown_or_garbled_steps(table):
         lane.max_step_for("tt", table)
 
 
+def test_step_table_gives_b_sources_only_where_listed():
+    table = '[max_step_ps]\ntt = 3\n[stimulus]\ntt = "behavioural"\nss_hot = "pwl"\n'
+    assert lane.stimulus_for("tt", table) == "behavioural"
+    assert lane.stimulus_for("ss_hot", table) == "pwl"
+    assert lane.stimulus_for("ff_cold", table) == "pwl"
+    assert lane.stimulus_for("tt", "[max_step_ps]\ntt = 3\n") == "pwl"
+
+
+@pytest.mark.parametrize("table", ['[stimulus]\ntt = "pulse"\n', "[stimulus]\ntt = 1\n", "[stimulus\n"])
+def test_step_table_refuses_unknown_stimulus(table):
+    with pytest.raises(Exception):
+        lane.stimulus_for("tt", table)
+
+
 def test_corner_key_names_doubled_wires():
     assert lane.corner_key("ss_hot", 1.0) == "ss_hot"
     assert lane.corner_key("ss_hot", 2.0) == "ss_hot_wire2x"
@@ -236,3 +250,10 @@ def test_compared_bits_follow_the_run_length(run_ui, compared):
     errors = measure.bit_errors(None, run, words)
     assert errors.latency_ui == latency and errors.bit_errors == 0
     assert errors.bits_checked == compared
+
+
+def test_step_table_serves_every_signoff_case():
+    table = lane.STEP_TABLE.read_text()
+    for key in ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_wire2x", "ss_cold_wire2x"):
+        assert lane.max_step_for(key, table) in (1e-12, 2e-12, 3e-12)
+        assert lane.stimulus_for(key, table) in lane.STIMULUS_FORMS

@@ -87,3 +87,25 @@ def test_missing_run_fails(tmp_path):
     with pytest.raises(MeasureError):
         step_check.compare(fine, tmp_path / "nothing")
     assert step_check.main([str(fine), str(tmp_path / "nothing")]) == 1
+
+
+@pytest.mark.parametrize("threshold_mv", [95.0, -95.0, 0.0])
+def test_err_flips_near_slicer_e_threshold_are_told_apart(tmp_path, threshold_mv):
+    # no ISI, so every I sample is +100 or -100 mV and only one sign lies inside the guard band
+    lane = Lane(isi=0.0, e_threshold_mv=threshold_mv)
+    edges = lane.word_times()
+    word = 7
+    data = lane.expected_words()[word]
+
+    def flipped(columns):
+        inside = abs(columns["time"] - edges[word]) < 4 * UI
+        for k in range(8):
+            columns[f"err{k}"][inside] = VDD - columns[f"err{k}"][inside]
+
+    result = step_check.compare(lane_folder(tmp_path, "fine", lane=lane),
+                                lane_folder(tmp_path, "coarse", lane=lane, change=flipped))
+    ones = int(sum(data[0::2]))
+    assert 0 < ones < 8
+    assert result.err_differing == 8
+    expected = {95.0: ones, -95.0: 8 - ones, 0.0: 0}[threshold_mv]
+    assert result.err_differing_near_threshold == expected

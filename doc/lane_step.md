@@ -1,6 +1,8 @@
 # Lane transient step
 
-The lane bench runs its transient at a 2 or 3 ps maximum step where that step is shown against 1 ps on the same lane, and at 1 ps everywhere else. `make -j12 lane-step` runs the whole lane bench (characterisation, training on the model and the transistor lane) twice at each corner, once with `--max-step-ps 1` and once with the coarse step (`STEP_COARSE_PS`, 3 ps unless given), and `benches/step_check.py` compares the two runs: every I and Q summer sample at its own slicer clock crossing, matched by the bit it belongs to, and every bit of every word. The step is shown when the samples agree within 3 mV and every bit is equal. `benches/lane_step.toml` gives the step of each corner, and `benches/lane.py` reads it.
+The lane bench runs its transient at a 2 or 3 ps maximum step where that step is shown against 1 ps on the same lane, and at 1 ps everywhere else. `make -j12 lane-step` runs the whole lane bench (characterisation, training on the model and the transistor lane) twice at each corner, once with `--max-step-ps 1` and once with the coarse step (`STEP_COARSE_PS`, 3 ps unless given), and `benches/step_check.py` compares the two runs: every I and Q summer sample at its own slicer clock crossing, matched by the bit it belongs to, and every bit of every word, data and err alike. The step is shown when the samples agree within 3 mV and every bit is equal. `benches/lane_step.toml` gives the step of each corner and the form of its transmitter and clock sources (section B sources below), and `benches/lane.py` reads it.
+
+The transient logs its own counts (`rusage all`), so `lane.log` gives the time points, rejected points and Newton iterations of every run. These don't depend on the machine's load, while the CPU times below do.
 
 The comparison is not part of CI. It must be run again after a change to the lane's circuits.
 
@@ -55,3 +57,59 @@ The lane now runs 208 UI instead of 224 (144 bits compared at tt, and the CTLE i
 | ss_cold, doubled wires | 1.33 | 0 | 1334 / 653 | 208.7 / 206.4 | 11.25 / 11.55 | 3 ps |
 
 At ff_cold the samples moved by 4.2 mV, so that corner keeps 2 ps, which the run above showed at 0.78 mV. The 3 ps runs took about half the CPU time of the 1 ps runs. The coarser step reads the eye 0.8 to 5.3 mV lower and the clock's rise 0.3 to 0.4 ps slower, since the edge is interpolated between fewer points, so both figures err towards their limits. An earlier try of the same runs at 200 UI stopped in the measurement after the transient, because the CTLE input's offset fit found 126 samples, fewer than one PRBS7 period. Their comparisons at tt, ss_hot and ss_cold, made from the finished transients, gave the same largest sample differences as the table.
+
+## B sources
+
+A PWL V source sets a breakpoint at each of its corners, and after every breakpoint ngspice restarts at a tenth of the last step with backward Euler. The transmitters' four legs and the two clock legs have about 820 corner times in a 208 UI run. At tt and 3 ps the lane took 7969 time points, where the 3 ps limit alone gives 5547, at 3.67 Newton iterations a point and none rejected, and device loading took 282 of the 307 s of transient analysis. About 2400 of those points, three in ten, came from the breakpoints.
+
+A B source written as `v = pwl(time, t1, v1, t2, v2, ...)` with the same corners gives the same piecewise-linear waveform and sets no breakpoint. With it the transient runs at the maximum step from start to end (5556 time points at 3 ps at every corner, 4.0 to 4.2 iterations a point). `tests/test_lane_deck.py` checks that both forms carry the same corners, and in ngspice that the B source passes through them. The seed operating point keeps the V sources, because with B sources it left the deserialisers' registers in other start-up states (doc/failures/lane-seed-stimulus-form.md). The bench runs on B sources only in the cases that `[stimulus]` of `benches/lane_step.toml` lists, and `--stimulus pwl` or `--stimulus behavioural` overrides the table.
+
+### How the forms were compared
+
+All runs are schematic, made on 2026-12-21 from 22:44 to @END@ UTC with the leaves and levels of 43f39e7 and the lane bench of c986236. For each case, characterisation, training and the E threshold ran once, through the same calls that `benches/lane.py` makes (`training.trained`, `lane.sampling_phase`, `training.threshold_mv`), from a script under build/. From those codes, that sampling phase and that aggressor skew, the seed and bias operating points and the transient then ran once with each source form, by `lane.build_deck` and `lane.run_ngspice`, and `benches/step_check.py` compared them. The V-source decks are the bench's own (the same text as the deck that `python -m benches.lane --corner tt` wrote at 43f39e7). At tt the run with V sources is that whole bench run. The figures were taken by `benches/measure.py` and `benches/agreement.py`, as the bench takes them.
+
+Two lane runs went side by side while the machine carried other simulations (load average 7 to 9 on 8 cores), so the CPU times are those of a loaded machine. The CPU figure is ngspice's for the seed operating point, the bias operating point and the transient together (the seed took 6 to 17 s of it, the bias operating point under 0.1 s).
+
+### Against the V sources, at each case's own step
+
+Each pair gives the V sources first and the B sources second. The err bits differing are counted over every word, including those that the err check leaves out inside its 10 mV guard band.
+
+| Case | step (ps) | largest summer sample difference (mV) | data bits differing | err bits differing | eye height (mV) | ck_rise_ps | ctle_in_cm_error_mv | energy (pJ/bit) | model_error_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 1.30 | 0 of 208 | 0 of 104 | 189.5 / 190.3 | 10.42 / 10.60 | -2.54 / -2.56 | 0.2007 / 0.2007 | 9.87 / 9.40 |
+| ss_hot | 3 | 0.96 | 0 of 208 | 0 of 104 | 144.4 / 143.0 | 14.02 / 14.07 | -2.80 / -2.82 | 0.1721 / 0.1721 | 7.69 / 8.81 |
+| ss_cold | 3 | 1.49 | 0 of 208 | 0 of 104 | 208.0 / 207.2 | 11.37 / 11.55 | -2.39 / -2.41 | 0.1739 / 0.1739 | 13.35 / 13.80 |
+| ff_cold | 2 | 2.13 | 0 of 192 | 1 (inside the guard band) of 96 | 184.1 / 180.7 | 8.38 / 8.37 | -2.25 / -2.27 | 0.2271 / 0.2271 | 5.89 / 7.82 |
+| ss_hot, doubled wires | 3 | 0.80 | 0 of 208 | 1 (inside the guard band) of 104 | 134.1 / 135.0 | 14.41 / 14.37 | -1.08 / -1.08 | 0.1766 / 0.1766 | 14.01 / 13.29 |
+| ss_cold, doubled wires | 3 | 1.30 | 0 of 208 | 0 of 104 | 206.4 / 206.8 | 11.55 / 11.78 | -2.41 / -2.42 | 0.1775 / 0.1775 | 13.40 / 13.16 |
+
+| Case | time points | Newton iterations | iterations a point | rejected points | ngspice CPU s |
+|---|---|---|---|---|---|
+| tt | 7969 / 5556 | 29254 / 22647 | 3.67 / 4.08 | 0 / 0 | 276 / 215 |
+| ss_hot | 8037 / 5556 | 29188 / 22335 | 3.63 / 4.02 | 0 / 0 | 271 / 199 |
+| ss_cold | 7677 / 5556 | 28388 / 22496 | 3.70 / 4.05 | 0 / 0 | 262 / 220 |
+| ff_cold | 10555 / 8329 | 37749 / 31977 | 3.58 / 3.84 | 0 / 0 | 334 / 283 |
+| ss_hot, doubled wires | 8244 / 5556 | 29116 / 21837 | 3.53 / 3.93 | 0 / 0 | 245 / 188 |
+| ss_cold, doubled wires | 7531 / 5556 | 27916 / 22601 | 3.71 / 4.07 | 0 / 0 | 293 / 249 |
+
+### Against 1 ps at tt and ff_cold
+
+The tightest corners were also run at 1 ps with the V sources, from the same training. Each row compares one run with that 1 ps run.
+
+| Case | run | largest summer sample difference (mV) | data bits differing | err bits differing | eye height (mV) | ck_rise_ps | model_error_pct | time points | ngspice CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 ps, V sources | reference | |  | 193.1 | 9.98 | 7.79 | 18761 | 507 |
+| tt | 3 ps, V sources | 2.08 | 0 of 208 | 0 of 104 | 189.5 | 10.42 | 9.87 | 7969 | 276 |
+| tt | 3 ps, B sources | 3.02 | 0 of 208 | 0 of 104 | 190.3 | 10.60 | 9.40 | 5556 | 215 |
+| ff_cold | 1 ps, V sources | reference | |  | 183.7 | 8.20 | 6.10 | 18760 | 550 |
+| ff_cold | 2 ps, V sources | 0.78 | 0 of 192 | 0 of 96 | 184.1 | 8.38 | 5.89 | 10555 | 334 |
+| ff_cold | 2 ps, B sources | 1.66 | 0 of 192 | 1 of 96 | 180.7 | 8.37 | 7.82 | 8329 | 283 |
+| ff_cold | 3 ps, B sources | 4.15 | 0 of 192 | 0 of 96 | 181.2 | 8.93 | 7.65 | 5556 | 224 |
+
+### What the table sets
+
+At ss_hot, ss_cold and ss_cold with doubled wires the B sources kept every data and err bit and the samples within 1.49 mV of the V sources. The V sources at 3 ps were within 1.21 to 1.48 mV of 1 ps at those cases in the run of 2026-12-21 above, on the same circuits (its tt row, 2.08 mV, was reproduced exactly here), so the B sources lie within 2.7 mV of 1 ps there. They save 26 to 31 % of the time points and 15 to 27 % of the ngspice CPU time. `benches/lane_step.toml` lists these three cases under `[stimulus]`.
+
+The other three cases keep the V sources (doc/failures/lane-b-sources-not-shown.md). At tt the B sources moved the worst sample by 3.02 mV against 1 ps. At ff_cold and at ss_hot with doubled wires they flipped one err bit whose I sample lies within 10 mV of slicer E's threshold, inside the err check's guard band, so that `err_errors` did not move, but the comparison asks for every err bit equal. With B sources, 3 ps at ff_cold moved the samples by 4.15 mV against 1 ps.
+
+In the three cases on B sources, they read the eye 1.5 mV lower to 0.4 mV higher than the V sources, the slicer clock's rise 0.05 to 0.23 ps slower, model_error_pct 0.2 points lower to 1.1 points higher, ctle_in_cm_error_mv within 0.02 mV and the energy within 0.0001 pJ/bit. The rise is slower because its edge is interpolated between fewer points, so it errs towards its 15 ps limit (14.07 ps at ss_hot). The cases on V sources run exactly as before.
