@@ -66,7 +66,7 @@ A B source written as `v = pwl(time, t1, v1, t2, v2, ...)` with the same corners
 
 ### How the forms were compared
 
-All runs are schematic, made on 2026-12-21 from 22:44 to @END@ UTC with the leaves and levels of 43f39e7 and the lane bench of c986236. For each case, characterisation, training and the E threshold ran once, through the same calls that `benches/lane.py` makes (`training.trained`, `lane.sampling_phase`, `training.threshold_mv`), from a script under build/. From those codes, that sampling phase and that aggressor skew, the seed and bias operating points and the transient then ran once with each source form, by `lane.build_deck` and `lane.run_ngspice`, and `benches/step_check.py` compared them. The V-source decks are the bench's own (the same text as the deck that `python -m benches.lane --corner tt` wrote at 43f39e7). At tt the run with V sources is that whole bench run. The figures were taken by `benches/measure.py` and `benches/agreement.py`, as the bench takes them.
+All runs are schematic, made on 2026-12-21 from 22:44 UTC to 00:09 UTC on 2026-12-22 with the leaves and levels of 43f39e7 and the lane bench of c986236. For each case, characterisation, training and the E threshold ran once, through the same calls that `benches/lane.py` makes (`training.trained`, `lane.sampling_phase`, `training.threshold_mv`), from a script under build/. From those codes, that sampling phase and that aggressor skew, the seed and bias operating points and the transient then ran once with each source form, by `lane.build_deck` and `lane.run_ngspice`, and `benches/step_check.py` compared them. The V-source decks are the bench's own (the same text as the deck that `python -m benches.lane --corner tt` wrote at 43f39e7). At tt the run with V sources is that whole bench run. The figures were taken by `benches/measure.py` and `benches/agreement.py`, as the bench takes them.
 
 Two lane runs went side by side while the machine carried other simulations (load average 7 to 9 on 8 cores), so the CPU times are those of a loaded machine. The CPU figure is ngspice's for the seed operating point, the bias operating point and the transient together (the seed took 6 to 17 s of it, the bias operating point under 0.1 s).
 
@@ -92,9 +92,9 @@ Each pair gives the V sources first and the B sources second. The err bits diffe
 | ss_hot, doubled wires | 8244 / 5556 | 29116 / 21837 | 3.53 / 3.93 | 0 / 0 | 245 / 188 |
 | ss_cold, doubled wires | 7531 / 5556 | 27916 / 22601 | 3.71 / 4.07 | 0 / 0 | 293 / 249 |
 
-### Against 1 ps at tt and ff_cold
+### Against 1 ps
 
-The tightest corners were also run at 1 ps with the V sources, from the same training. Each row compares one run with that 1 ps run.
+The tightest corners, tt and ff_cold, and the three cases that now run on B sources were also run at 1 ps with the V sources, from the same training. Each row compares one run with the 1 ps run of its case.
 
 | Case | run | largest summer sample difference (mV) | data bits differing | err bits differing | eye height (mV) | ck_rise_ps | model_error_pct | time points | ngspice CPU s |
 |---|---|---|---|---|---|---|---|---|---|
@@ -105,10 +105,19 @@ The tightest corners were also run at 1 ps with the V sources, from the same tra
 | ff_cold | 2 ps, V sources | 0.78 | 0 of 192 | 0 of 96 | 184.1 | 8.38 | 5.89 | 10555 | 334 |
 | ff_cold | 2 ps, B sources | 1.66 | 0 of 192 | 1 of 96 | 180.7 | 8.37 | 7.82 | 8329 | 283 |
 | ff_cold | 3 ps, B sources | 4.15 | 0 of 192 | 0 of 96 | 181.2 | 8.93 | 7.65 | 5556 | 224 |
+| ss_hot | 1 ps, V sources | reference | |  | 145.3 | 13.65 | 7.10 | 18761 | 507 |
+| ss_hot | 3 ps, V sources | 1.48 | 0 of 208 | 0 of 104 | 144.4 | 14.02 | 7.69 | 8037 | 271 |
+| ss_hot | 3 ps, B sources | 1.57 | 0 of 208 | 0 of 104 | 143.0 | 14.07 | 8.81 | 5556 | 199 |
+| ss_cold | 1 ps, V sources | reference | |  | 209.7 | 10.99 | 12.44 | 18760 | 538 |
+| ss_cold | 3 ps, V sources | 1.21 | 0 of 208 | 0 of 104 | 208.0 | 11.37 | 13.35 | 7677 | 262 |
+| ss_cold | 3 ps, B sources | 1.63 | 0 of 208 | 0 of 104 | 207.2 | 11.55 | 13.80 | 5556 | 220 |
+| ss_cold, doubled wires | 1 ps, V sources | reference | |  | 208.7 | 11.25 | 12.18 | 18760 | 518 |
+| ss_cold, doubled wires | 3 ps, V sources | 1.32 | 0 of 208 | 0 of 104 | 206.4 | 11.55 | 13.40 | 7531 | 293 |
+| ss_cold, doubled wires | 3 ps, B sources | 1.56 | 0 of 208 | 0 of 104 | 206.8 | 11.78 | 13.16 | 5556 | 249 |
 
 ### What the table sets
 
-At ss_hot, ss_cold and ss_cold with doubled wires the B sources kept every data and err bit and the samples within 1.49 mV of the V sources. The V sources at 3 ps were within 1.21 to 1.48 mV of 1 ps at those cases in the run of 2026-12-21 above, on the same circuits (its tt row, 2.08 mV, was reproduced exactly here), so the B sources lie within 2.7 mV of 1 ps there. They save 26 to 31 % of the time points and 15 to 27 % of the ngspice CPU time. `benches/lane_step.toml` lists these three cases under `[stimulus]`.
+At ss_hot, ss_cold and ss_cold with doubled wires the B sources kept every data and err bit and the samples within 1.49 mV of the V sources, and within 1.57, 1.63 and 1.56 mV of 1 ps with every bit equal, where the V sources gave 1.48, 1.21 and 1.32 mV (the first two as in the run of 2026-12-21 above, the third 0.01 mV from it). They save 26 to 31 % of the time points and 15 to 27 % of the ngspice CPU time. `benches/lane_step.toml` lists these three cases under `[stimulus]`. The whole bench with that table, `python -m benches.lane --corner ss_hot` at d655fb6, ran on B sources and printed the B-source figures of the ss_hot rows above to every digit, with the same 5556 time points and 22335 iterations (192.8 CPU s of ngspice).
 
 The other three cases keep the V sources (doc/failures/lane-b-sources-not-shown.md). At tt the B sources moved the worst sample by 3.02 mV against 1 ps. At ff_cold and at ss_hot with doubled wires they flipped one err bit whose I sample lies within 10 mV of slicer E's threshold, inside the err check's guard band, so that `err_errors` did not move, but the comparison asks for every err bit equal. With B sources, 3 ps at ff_cold moved the samples by 4.15 mV against 1 ps.
 
