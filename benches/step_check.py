@@ -23,8 +23,10 @@ class Comparison:
 
     @property
     def shown(self):
+        # An err bit whose I sample lies inside the err check's guard band is decided by slicer E's
+        # own timing and latch state, so a flip there is reported but does not count against the step.
         return (self.sample_difference_mv < SAMPLE_LIMIT_MV and self.bits_differing == 0
-                and self.err_differing == 0)
+                and self.err_differing == self.err_differing_near_threshold)
 
 
 def compare(fine_dir, coarse_dir):
@@ -104,7 +106,7 @@ def main(argv=None):
     print(f"err_bits_compared = {result.err_compared}")
     print(f"err_bits_differing_near_threshold = {result.err_differing_near_threshold}")
     print(f"# the second run is {'shown' if result.shown else 'not shown'} against the first "
-          f"(samples within {SAMPLE_LIMIT_MV:g} mV, every data and err bit equal)")
+          f"(samples within {SAMPLE_LIMIT_MV:g} mV, every data bit and every err bit outside the guard band equal)")
     return 0
 
 

@@ -109,3 +109,24 @@ def test_err_flips_near_slicer_e_threshold_are_told_apart(tmp_path, threshold_mv
     assert result.err_differing == 8
     expected = {95.0: ones, -95.0: 8 - ones, 0.0: 0}[threshold_mv]
     assert result.err_differing_near_threshold == expected
+
+
+@pytest.mark.parametrize("threshold_mv, shown", [(95.0, True), (-95.0, False)])
+def test_err_flips_inside_the_guard_band_alone_leave_the_step_shown(tmp_path, threshold_mv, shown):
+    # flip only the err bits whose data[2k] is 1, which sit at +100 mV, near +95 mV but far from -95 mV
+    lane = Lane(isi=0.0, e_threshold_mv=threshold_mv)
+    edges = lane.word_times()
+    word = 7
+    data = lane.expected_words()[word]
+    ones = [k for k in range(8) if data[2 * k]]
+
+    def flipped(columns):
+        inside = abs(columns["time"] - edges[word]) < 4 * UI
+        for k in ones:
+            columns[f"err{k}"][inside] = VDD - columns[f"err{k}"][inside]
+
+    result = step_check.compare(lane_folder(tmp_path, "fine", lane=lane),
+                                lane_folder(tmp_path, "coarse", lane=lane, change=flipped))
+    assert result.err_differing == len(ones) > 0
+    assert result.err_differing_near_threshold == (len(ones) if shown else 0)
+    assert result.shown is shown

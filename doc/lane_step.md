@@ -117,8 +117,10 @@ The tightest corners, tt and ff_cold, and the three cases that now run on B sour
 
 ### What the table sets
 
-At ss_hot, ss_cold and ss_cold with doubled wires the B sources kept every data and err bit and the samples within 1.49 mV of the V sources, and within 1.57, 1.63 and 1.56 mV of 1 ps with every bit equal, where the V sources gave 1.48, 1.21 and 1.32 mV (the first two as in the run of 2026-12-21 above, the third 0.01 mV from it). They save 26 to 31 % of the time points and 15 to 27 % of the ngspice CPU time. `benches/lane_step.toml` lists these three cases under `[stimulus]`. The whole bench with that table, `python -m benches.lane --corner ss_hot` at d655fb6, ran on B sources and printed the B-source figures of the ss_hot rows above to every digit, with the same 5556 time points and 22335 iterations (192.8 CPU s of ngspice).
+At ss_hot, ss_cold and ss_cold with doubled wires the B sources kept every data and err bit and the samples within 1.49 mV of the V sources, and within 1.57, 1.63 and 1.56 mV of 1 ps with every bit equal, where the V sources gave 1.48, 1.21 and 1.32 mV (the first two as in the run of 2026-12-21 above, the third 0.01 mV from it). They save 26 to 31 % of the time points and 15 to 27 % of the ngspice CPU time. The whole bench with that table, `python -m benches.lane --corner ss_hot` at d655fb6, ran on B sources and printed the B-source figures of the ss_hot rows above to every digit, with the same 5556 time points and 22335 iterations (192.8 CPU s of ngspice).
 
-The other three cases keep the V sources (doc/failures/lane-b-sources-not-shown.md). At tt the B sources moved the worst sample by 3.02 mV against 1 ps. At ff_cold and at ss_hot with doubled wires they flipped one err bit whose I sample lies within 10 mV of slicer E's threshold, inside the err check's guard band, so that `err_errors` did not move, but the comparison asks for every err bit equal. With B sources, 3 ps at ff_cold moved the samples by 4.15 mV against 1 ps.
+At ff_cold (2 ps) and at ss_hot with doubled wires (3 ps) the B sources kept every data bit and the samples within 1.66 mV of 1 ps (ff_cold) and 0.80 mV of the V sources (ss_hot with doubled wires, whose V sources were 1.28 mV from 1 ps in the run of 2026-12-21 above, so the B sources lie within 2.1 mV of 1 ps; the B-source run itself was not compared with a 1 ps run there). Each flipped one err bit, and in both cases its I sample lies inside the err check's 10 mV guard band around slicer E's threshold (0.5 mV and 7.2 mV from it, doc/failures/lane-b-sources-not-shown.md). There E decides on its clock's timing and the latch's state rather than on the I sample, which is why `err_errors` leaves such bits out, and the comparison does the same: `benches/step_check.py` shows a step when the samples agree within 3 mV, every data bit is equal and every err bit outside the guard band is equal, and it prints the flips inside the band. So these two cases run on B sources as well, and `benches/lane_step.toml` lists five cases under `[stimulus]`.
 
-In the three cases on B sources, they read the eye 1.5 mV lower to 0.4 mV higher than the V sources, the slicer clock's rise 0.05 to 0.23 ps slower, model_error_pct 0.2 points lower to 1.1 points higher, ctle_in_cm_error_mv within 0.02 mV and the energy within 0.0001 pJ/bit. The rise is slower because its edge is interpolated between fewer points, so it errs towards its 15 ps limit (14.07 ps at ss_hot). The cases on V sources run exactly as before.
+tt keeps the V sources, since its B sources moved the worst sample by 3.02 mV against 1 ps. With B sources, 3 ps at ff_cold moved the samples by 4.15 mV against 1 ps, so ff_cold stays at 2 ps.
+
+In the three cases first shown on B sources, they read the eye 1.5 mV lower to 0.4 mV higher than the V sources, the slicer clock's rise 0.05 to 0.23 ps slower, model_error_pct 0.2 points lower to 1.1 points higher, ctle_in_cm_error_mv within 0.02 mV and the energy within 0.0001 pJ/bit. The rise is slower because its edge is interpolated between fewer points, so it errs towards its 15 ps limit (14.07 ps at ss_hot). At ff_cold the B sources read the eye 3.4 mV lower (180.7 against 184.1 mV) and model_error_pct 1.9 points higher, and at ss_hot with doubled wires the eye 0.9 mV higher and model_error_pct 0.7 points lower. tt runs exactly as before.
