@@ -159,8 +159,8 @@ class LaneSim:
         self.phases = {}
         self._tables = {}
         self._random = numpy.random.default_rng(seed)
-        self._noise = numpy.empty((0, WORD_BITS))
-        self._noise_index = 0
+        self._noise_blocks = {}
+        self._noise_row = 0
         self._checked = None
 
     @staticmethod
@@ -171,23 +171,27 @@ class LaneSim:
 
     # per code
 
-    def phase(self, pole, mix):
+    def phase(self, pole, mix, responses=None):
         if self.phase_s is not None:
             return self.phase_s
         if (pole, mix) not in self.phases:
-            self.phases[(pole, mix)] = stateye.centre_phase(self.params, pole, mix, self.skew_s)
+            self.phases[(pole, mix)] = stateye.centre_phase(self.params, pole, mix, self.skew_s, responses)
         return self.phases[(pole, mix)]
 
     def _table(self, pole, mix):
         """Linear part of every sample (mV) over the patterns' common period, each part wrapped by a word."""
         key = (pole, mix)
         if key not in self._tables:
-            phase = self.phase(pole, mix)
-            victim = pulse.cursors(self.params, pole, mix, phase, COUNT_PRE, SPAN - 1 - COUNT_PRE) * 1e3
+            # one pair of pulse responses serves both the eye centre and the cursors
+            responses = stateye.pulses(self.params, pole, mix)
+            time, victim_pulse, aggressor_pulse = responses
+            phase = self.phase(pole, mix, responses)
+            ui = self.params.ui_s
+            victim = pulse.sample(time, victim_pulse, ui, phase, COUNT_PRE, SPAN - 1 - COUNT_PRE) * 1e3
             parts = [periodic_sum(victim, 2.0 * self.victim - 1.0, COUNT_PRE)]
             if self.aggressor is not None:
-                aggressor = pulse.cursors(self.params, pole, mix, phase, COUNT_PRE + 1, SPAN - 2 - COUNT_PRE,
-                                          aggressor=True, skew_s=self.skew_s) * 1e3
+                aggressor = pulse.sample(time, aggressor_pulse, ui, phase - self.skew_s, COUNT_PRE + 1,
+                                         SPAN - 2 - COUNT_PRE) * 1e3
                 parts.append(periodic_sum(aggressor, 2.0 * self.aggressor - 1.0, COUNT_PRE + 1))
             period = int(numpy.lcm.reduce([len(part) for part in parts]))
             if period <= MAX_TABLE:
@@ -206,12 +210,21 @@ class LaneSim:
         return result
 
     def _standard_noise(self):
-        if self._noise_index >= len(self._noise):
-            self._noise = self._random.standard_normal((NOISE_BLOCK, WORD_BITS))
-            self._noise_index = 0
-        row = self._noise[self._noise_index]
-        self._noise_index += 1
-        return row
+        # Blocks are kept by number, so a lane set back by set_state() reads the same rows again.
+        block, row = divmod(self._noise_row, NOISE_BLOCK)
+        if block not in self._noise_blocks:
+            self._noise_blocks[block] = self._random.standard_normal((NOISE_BLOCK, WORD_BITS))
+            self._noise_blocks.pop(block - 2, None)
+        self._noise_row += 1
+        return self._noise_blocks[block][row]
+
+    # state, for words worked out ahead
+
+    def state(self):
+        return self.position, self.previous, self.history, self._noise_row
+
+    def set_state(self, state):
+        self.position, self.previous, self.history, self._noise_row = state
 
     # one word
 
@@ -246,6 +259,79 @@ class LaneSim:
             self.previous = bool(self.history & 1)
         self.position += WORD_BITS
         return data, errors
+
+    def ahead(self, codes, count):
+        """count words at fixed codes, and the state before each word and after the last.
+
+        The words are exactly those of count calls of word(). The voltages of
+        all of them are worked out in one go, and only the DFE's decisions run
+        bit by bit.
+        """
+        if self.offset_fn is not None or self.tap_share == 1.0:
+            states = [self.state()]
+            words = []
+            for _ in range(count):
+                words.append(self.word(codes))
+                states.append(self.state())
+            return words, states
+
+        values = tuple(codes.get(name) for name in RANGES)
+        if values != self._checked:
+            check_codes(codes)
+            self._checked = values
+        params = self.params
+        pole, mix = codes["pole"], codes["mix"]
+        offsets = self.offsets_mv
+        noise = self.noise_rms_mv if self.noise_rms_mv is not None else params.noise_mv(pole, mix)
+
+        rows = numpy.empty((count, WORD_BITS))
+        for index in range(count):
+            rows[index] = self._standard_noise()
+        self._noise_row -= count
+        voltage = noise * rows
+        tap_mv = 0.0
+        if not codes["cal_en"]:
+            positions = self.position + WORD_BITS * numpy.arange(count)
+            linear = None
+            for length, table in self._table(pole, mix):
+                part = table[(positions % length)[:, None] + numpy.arange(WORD_BITS)]
+                linear = part if linear is None else linear + part
+            voltage = voltage + linear
+            tap_mv = codes["tap"] * params.tap_mv_per_lsb
+
+        trims = params.trim_mv_per_lsb
+        threshold_i = offsets["i"] + codes["trim_i"] * trims["i"]
+        threshold_q = offsets["q"] + codes["trim_q"] * trims["q"]
+        threshold_e = offsets["e"] + codes["trim_e"] * trims["e"] + codes["margin"] * params.margin_mv_per_lsb
+
+        # as decide_timed, over every word at once up to the decisions
+        share = self.tap_share
+        weights = tap_mv * numpy.array([1.0, 2 * share - 1, 1 - 2 * share, -1.0])
+        thresholds = numpy.where(_THRESHOLD_SLICER, threshold_q, threshold_i)
+        flags = ((voltage[:, :, None] - weights) > thresholds[:, None]).tolist()
+        error_flags = ((voltage[:, 0::2, None] - weights) > threshold_e).tolist()
+
+        states = [self.state()]
+        words = []
+        history = self.history
+        for word_flags, word_errors in zip(flags, error_flags):
+            first, second, last = history >> 2 & 1, history >> 1 & 1, history & 1
+            data = errors = 0
+            for index in range(WORD_BITS):
+                combo = (0 if last else 2) + (0 if first else 1)
+                if index % 2 == 0 and word_errors[index // 2][combo]:
+                    errors |= 1 << (index // 2)
+                bit = word_flags[index][combo]
+                data |= bit << index
+                first, second, last = second, last, bit
+            history = last | second << 1 | first << 2
+            words.append((data, errors))
+            self.history = history
+            self.previous = bool(history & 1)
+            self.position += WORD_BITS
+            self._noise_row += 1
+            states.append(self.state())
+        return words, states
 
 
 # speed

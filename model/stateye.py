@@ -52,14 +52,31 @@ def isi_distribution(levels_mv, step_mv, base=None):
     first bin and the probabilities.
     """
     shifts = numpy.abs(numpy.rint(numpy.asarray(levels_mv, dtype=float) / step_mv).astype(int))
-    shifts = shifts[shifts > 0]
+    shifts = sorted(shifts[shifts > 0].tolist(), reverse=True)
     probability = numpy.ones(1) if base is None else base[1]
-    for shift in sorted(shifts, reverse=True):
-        grown = numpy.zeros(len(probability) + 2 * shift)
-        grown[:len(probability)] += 0.5 * probability
-        grown[2 * shift:] += 0.5 * probability
-        probability = grown
-    return -(len(probability) // 2) * step_mv, probability
+    length = len(probability)
+    total = length + 2 * sum(shifts)
+
+    # Each step halves the distribution and adds it to itself moved by two shifts, in two
+    # buffers taken in turn. Every bin gets the same sums in the same order as a fresh
+    # zeroed array would, so the result is the same to the last bit.
+    source, target = numpy.empty(total), numpy.empty(total)
+    numpy.multiply(probability, 1.0, out=source[:length])
+    for shift in shifts:
+        moved = 2 * shift
+        half = source[:length]
+        numpy.multiply(half, 0.5, out=half)
+        if moved < length:
+            target[:moved] = half[:moved]
+            numpy.add(half[moved:], half[:length - moved], out=target[moved:length])
+            target[length:length + moved] = half[length - moved:]
+        else:
+            target[:length] = half
+            target[length:moved] = 0.0
+            target[moved:moved + length] = half
+        source, target = target, source
+        length += moved
+    return -(length // 2) * step_mv, source[:length]
 
 
 def _support(start_mv, probability, step_mv):
@@ -113,7 +130,7 @@ def _crossing(phase, log_ber, index, target, direction):
 
 
 def eye_from_cursors(phase_s, main_mv, isi_mv, noise_rms_mv, ui_s, *, rj_rms_s=RJ_RMS_S, dj_pp_s=DJ_PP_S,
-                     ber=BER, voltage_step_mv=VOLTAGE_STEP_MV, skew_s=0.0, base=None):
+                     ber=BER, voltage_step_mv=VOLTAGE_STEP_MV, skew_s=0.0, base=None, height=True):
     """Eye from the main cursor and every other term at each phase of a uniform grid.
 
     Every column of isi_mv is one independent term of +/- its value (the
@@ -122,7 +139,8 @@ def eye_from_cursors(phase_s, main_mv, isi_mv, noise_rms_mv, ui_s, *, rj_rms_s=R
     Noise is Gaussian at the summer output. Jitter moves the sampling
     instant: the bathtub without jitter is convolved in time with the
     dual-Dirac and Gaussian jitter, and the height at the centre is read from
-    the same mixture of distributions.
+    the same mixture of distributions. height=False leaves the height out
+    (NaN) where only the width and centre are wanted.
     """
     phase_s = numpy.asarray(phase_s, dtype=float)
     main_mv = numpy.asarray(main_mv, dtype=float)
@@ -182,6 +200,10 @@ def eye_from_cursors(phase_s, main_mv, isi_mv, noise_rms_mv, ui_s, *, rj_rms_s=R
 
     # height at the centre from the jittered mixture
     where = inner[centre_index]
+    if not height:
+        return EyeResult(width_ui=float(width), height_mv=float("nan"), centre_s=float(centre), phase_s=phases,
+                         ber=bathtub, ber_target=ber, skew_s=skew_s, rj_rms_s=rj_rms_s, dj_pp_s=dj_pp_s,
+                         noise_rms_mv=float(noise_rms_mv), main_mv=float(main_mv[where]))
     members = [(weight, main_mv[where + offset], distributions[where + offset])
                for offset, weight in zip(offsets, weights)]
 
@@ -220,13 +242,27 @@ def _settled(voltage):
     return millivolt - numpy.median(millivolt)
 
 
-def cursor_table(params, pole, mix, skew_s, *, count_pre=COUNT_PRE, count_post=COUNT_POST,
-                 phase_step_s=PHASE_STEP_S, margin_s=0.0):
-    """Phases, then main cursor, first post-cursor, other victim cursors and aggressor cursors (mV) at each."""
-    ui = params.ui_s
+def pulses(params, pole, mix):
+    """Time grid and the victim's and the aggressor's pulse responses at a code."""
     time, victim = pulse.pulse_response(params, pole, mix)
     _, aggressor = pulse.pulse_response(params, pole, mix, aggressor=True)
-    victim, aggressor = _settled(victim), _settled(aggressor)
+    return time, victim, aggressor
+
+
+def settled_pulses(params, pole, mix, responses=None):
+    """pulses() about their settled levels, from responses already worked out if given."""
+    time, victim, aggressor = pulses(params, pole, mix) if responses is None else responses
+    return time, _settled(victim), _settled(aggressor)
+
+
+def cursor_table(params, pole, mix, skew_s, *, count_pre=COUNT_PRE, count_post=COUNT_POST,
+                 phase_step_s=PHASE_STEP_S, margin_s=0.0, settled=None):
+    """Phases, then main cursor, first post-cursor, other victim cursors and aggressor cursors (mV) at each.
+
+    settled takes settled_pulses() of the same code, which several calls can share.
+    """
+    ui = params.ui_s
+    time, victim, aggressor = settled_pulses(params, pole, mix) if settled is None else settled
     peak = time[numpy.argmax(victim)]
     half = WINDOW_UI * ui / 2 + margin_s
     count = int(numpy.ceil(half / phase_step_s))
@@ -251,7 +287,8 @@ def tap_shares(params, phases, reference_s):
     return params.tap_wave.at(numpy.asarray(phases) - reference_s + params.ui_s)
 
 
-def _eyes(params, pole, mix, tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber, reference_s=None):
+def _eyes(params, pole, mix, tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber, reference_s=None, settled=None,
+          height=True):
     """Eyes at several aggressor skews, sharing the victim's own ISI distributions.
 
     The victim's first post-cursor carries the tap's share on bit n - 1 and
@@ -259,7 +296,10 @@ def _eyes(params, pole, mix, tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber
     tap has moved. tap_mv None cancels the first post-cursor exactly.
     """
     margin = dj_pp_s / 2 + RJ_SPAN * rj_rms_s + 2 * PHASE_STEP_S
-    phases, main, first_post, others, _ = cursor_table(params, pole, mix, 0.0, margin_s=margin)
+    if settled is None:
+        settled = settled_pulses(params, pole, mix)
+    phases, main, first_post, others, unskewed = cursor_table(params, pole, mix, 0.0, margin_s=margin,
+                                                              settled=settled)
     if noise_rms_mv is None:
         noise_rms_mv = params.noise_mv(pole, mix)
     if tap_mv is None:
@@ -275,9 +315,12 @@ def _eyes(params, pole, mix, tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber
 
     results = []
     for skew in skews:
-        aggressor = cursor_table(params, pole, mix, skew, margin_s=margin)[4]
+        if skew == 0.0:
+            aggressor = unskewed
+        else:
+            aggressor = cursor_table(params, pole, mix, skew, margin_s=margin, settled=settled)[4]
         result = eye_from_cursors(phases, main, aggressor, noise_rms_mv, params.ui_s, rj_rms_s=rj_rms_s,
-                                  dj_pp_s=dj_pp_s, ber=ber, skew_s=skew, base=base)
+                                  dj_pp_s=dj_pp_s, ber=ber, skew_s=skew, base=base, height=height)
         result.residual_h1_mv = float(numpy.interp(result.centre_s, phases, residual))
         results.append(result)
     return results
@@ -344,19 +387,25 @@ def eye(params, codes, skew_s, *, rj_rms_s=RJ_RMS_S, dj_pp_s=DJ_PP_S, ber=BER, n
     given; centred=False takes the tap as settled at every phase.
     """
     tap_mv = codes["tap"] * params.tap_mv_per_lsb
+    settled = settled_pulses(params, codes["pole"], codes["mix"])
 
     def evaluate(reference):
         return _eyes(params, codes["pole"], codes["mix"], tap_mv, [skew_s], noise_rms_mv, rj_rms_s, dj_pp_s, ber,
-                     reference)[0]
+                     reference, settled)[0]
 
     if reference_s is not None or not centred:
         return evaluate(reference_s)
     return centred_eyes(evaluate)
 
 
-def centre_phase(params, pole, mix, skew_s=0.0):
-    """Eye centre at a CTLE code with the first post-cursor cancelled exactly, the default sampling instant."""
-    return _eyes(params, pole, mix, None, [skew_s], None, RJ_RMS_S, DJ_PP_S, BER)[0].centre_s
+def centre_phase(params, pole, mix, skew_s=0.0, responses=None):
+    """Eye centre at a CTLE code with the first post-cursor cancelled exactly, the default sampling instant.
+
+    responses takes pulses() of the same code when the caller has them already.
+    """
+    settled = settled_pulses(params, pole, mix, responses)
+    return _eyes(params, pole, mix, None, [skew_s], None, RJ_RMS_S, DJ_PP_S, BER, settled=settled,
+                 height=False)[0].centre_s
 
 
 def pick_worst(results):
@@ -370,11 +419,12 @@ def worst_skew(params, codes, steps=16, *, rj_rms_s=RJ_RMS_S, dj_pp_s=DJ_PP_S, b
         raise ValueError("steps must be at least 1")
     skews = [index * params.ui_s / steps for index in range(steps)]
     tap_mv = codes["tap"] * params.tap_mv_per_lsb
+    settled = settled_pulses(params, codes["pole"], codes["mix"])
     chosen = {}
 
     def evaluate(reference):
         results = _eyes(params, codes["pole"], codes["mix"], tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber,
-                        reference)
+                        reference, settled)
         worst = pick_worst(results)
         chosen["skew"] = skews[worst]
         return results[worst]

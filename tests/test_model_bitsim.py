@@ -1,6 +1,7 @@
 """Word-by-word lane simulation: decisions, DFE sign, trims and margin."""
 
 import dataclasses
+import pathlib
 
 import numpy
 import pytest
@@ -285,3 +286,53 @@ def test_samples_agree_with_the_pulse_waveform(stand_in):
                               prbs(9, position + 24), skew, instants) * 1e3
     assert numpy.max(numpy.abs(linear - waveform)) < 3.0
     assert numpy.max(numpy.abs(waveform)) > 100.0
+
+
+# words worked out ahead
+
+CASE_PARAMS = pathlib.Path(__file__).resolve().parent / "cases" / "params_tt.json"
+
+
+@pytest.fixture(scope="module")
+def characterised():
+    return params.load(CASE_PARAMS)
+
+
+def code_runs(seed, runs):
+    """Random codes, each with a count of words and how many of them are kept."""
+    generator = numpy.random.default_rng(seed)
+    for _ in range(runs):
+        codes = lane_codes(pole=int(generator.integers(0, 2)), mix=int(generator.integers(3, 5)),
+                           tap=int(generator.integers(-25, 26)), trim_i=int(generator.integers(-4, 5)),
+                           trim_q=int(generator.integers(-4, 5)), trim_e=int(generator.integers(-4, 5)),
+                           margin=int(generator.integers(-90, 91)), cal_en=int(generator.random() < 0.2))
+        count = int(generator.integers(1, 40))
+        yield codes, count, int(generator.integers(0, count + 1))
+
+
+@pytest.mark.parametrize("which", ["characterised", "stand_in"])
+def test_words_ahead_are_the_words_one_by_one(which, request, monkeypatch):
+    # small noise blocks, so that kept and dropped words cross block edges
+    monkeypatch.setattr(bitsim, "NOISE_BLOCK", 24)
+    model = request.getfixturevalue(which)
+    ahead, single = bitsim.LaneSim(model, seed=4), bitsim.LaneSim(model, seed=4)
+    single.phases = ahead.phases
+    kept = 0
+    for codes, count, used in code_runs(8, 120):
+        words, states = ahead.ahead(codes, count)
+        assert len(words) == count and len(states) == count + 1
+        ahead.set_state(states[used])
+        assert [single.word(codes) for _ in range(used)] == words[:used]
+        assert ahead.state() == single.state()
+        kept += used
+    assert kept > 10 * 24
+
+
+def test_a_lane_set_back_gives_the_same_words(characterised):
+    lane = bitsim.LaneSim(characterised, seed=2)
+    codes = lane_codes(mix=3, tap=15, margin=60)
+    first, states = lane.ahead(codes, 30)
+    lane.set_state(states[12])
+    again, _ = lane.ahead(codes, 18)
+    assert again == first[12:]
+    assert len(set(first)) > 20

@@ -299,3 +299,39 @@ def test_centre_on_a_step_of_the_grid_takes_the_narrower_eye(early_width, late_w
     assert found.width_ui == min(early_width, late_width)
     assert found.centre_s == pytest.approx(20e-12, abs=0.03e-12)
 
+
+
+def plain_isi(levels_mv, step_mv, base=None):
+    shifts = numpy.abs(numpy.rint(numpy.asarray(levels_mv, dtype=float) / step_mv).astype(int))
+    probability = numpy.ones(1) if base is None else base[1]
+    for shift in sorted(shifts[shifts > 0], reverse=True):
+        grown = numpy.zeros(len(probability) + 2 * shift)
+        grown[:len(probability)] += 0.5 * probability
+        grown[2 * shift:] += 0.5 * probability
+        probability = grown
+    return -(len(probability) // 2) * step_mv, probability
+
+
+def test_isi_distribution_is_the_plain_sum_to_the_last_bit():
+    generator = numpy.random.default_rng(3)
+    for _ in range(300):
+        levels = generator.normal(0.0, generator.choice([0.2, 2.0, 20.0]), generator.integers(0, 80))
+        base = plain_isi(generator.normal(0.0, 4.0, generator.integers(0, 40)), 0.1) \
+            if generator.random() < 0.5 else None
+        start, probability = stateye.isi_distribution(levels, 0.1, base)
+        expected_start, expected = plain_isi(levels, 0.1, base)
+        assert start == expected_start and probability.tobytes() == expected.tobytes()
+
+
+def test_eye_without_height_keeps_width_and_centre():
+    phases, main = triangle()
+    isi = numpy.column_stack([0.3 * main, -0.1 * main])
+    full = stateye.eye_from_cursors(phases, main, isi, 2.0, UI)
+    bare = stateye.eye_from_cursors(phases, main, isi, 2.0, UI, height=False)
+    assert (bare.width_ui, bare.centre_s) == (full.width_ui, full.centre_s)
+    assert numpy.isnan(bare.height_mv) and full.height_mv > 0
+
+
+def test_centre_phase_from_given_responses(stand_in):
+    responses = stateye.pulses(stand_in, 1, 5)
+    assert stateye.centre_phase(stand_in, 1, 5, responses=responses) == stateye.centre_phase(stand_in, 1, 5)

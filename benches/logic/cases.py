@@ -76,14 +76,14 @@ def lane(seed, **options):
 
 async def train(harness, limit=TRAIN_LIMIT):
     await harness.reset()
-    return await harness.run_until(lambda h: h.flags["train_done"], limit)
+    return await harness.run_until(lambda h: h.flags["train_done"], limit, batched=True)
 
 
 async def restart(harness, limit):
     """Writes start and runs until training is over again; False at the limit."""
     await control_write(harness, bus.START)
     dropped = await harness.run_until(lambda h: not h.flags["train_done"], 4)
-    return dropped and await harness.run_until(lambda h: h.flags["train_done"], limit)
+    return dropped and await harness.run_until(lambda h: h.flags["train_done"], limit, batched=True)
 
 
 async def control_write(harness, bits):

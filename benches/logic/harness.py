@@ -1,11 +1,15 @@
 """Closed loop of rx_ctrl in Icarus around the lane model, one word per word_clk cycle."""
+import gc
+
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly
+from cocotb.triggers import FallingEdge, ReadOnly, ValueChange, with_timeout
 from cocotb.types import LogicArray
 
 from benches.logic.hooks import HookedLane
 
 WORD_CLOCK_PS = 1280
+BATCH_WORDS = 64                    # rx_ctrl_bench.sv's BATCH_WORDS
+BATCH_GUESS = 16                    # words worked out ahead; the margin steps take 10
 RESET_CODES = {"pole": 0, "mix": 4, "tap": 0, "trim_i": 0, "trim_q": 0, "trim_e": 0,
                "margin": 0, "cal_en": 0}
 FLAG_PORTS = ["train_done", "cal_fail", "scan_fail", "prbs_lock"]
@@ -17,6 +21,10 @@ LANE_OUT = [("prbs_lock", "prbs_lock", 1, False), ("scan_fail", "scan_fail", 1, 
             ("trim_e", "trim_e", 6, True), ("trim_q", "trim_q", 6, True),
             ("trim_i", "trim_i", 6, True), ("tap", "dfe_tap", 6, True),
             ("mix", "ctle_mix", 3, False), ("pole", "ctle_pole", 2, False)]
+
+# The model's short-lived lists would run the cycle collector every few words, and a run
+# makes few cycles, so it runs far less often.
+gc.set_threshold(100_000, 50, 100)
 
 # register map
 CONTROL, STATUS, CTLE, TAP, TRIM_I, TRIM_Q, TRIM_E, MARGIN = range(8)
@@ -53,6 +61,11 @@ def decode_status(raw):
 
 
 _clock = None
+
+# A batch that ends leaves us at a falling edge that no word has used yet. batch_load keeps
+# its value from one test to the next, so its toggle count lives here too.
+_edge_pending = False
+_loads = 0
 
 
 class UnknownOutput(AssertionError):
@@ -105,15 +118,23 @@ class Harness:
         self.codes = {name: fields[name] for name in RESET_CODES}
         self.flags = {name: fields[name] for name in FLAG_PORTS}
 
+    async def falling_edge(self):
+        global _edge_pending
+        if _edge_pending:
+            _edge_pending = False
+        else:
+            await FallingEdge(self.dut.word_clk)
+
     async def reset(self, cycles=4):
-        global _clock
+        global _clock, _edge_pending
         dut = self.dut
 
         # one clock a test: cocotb ends the last test's, and a second harness in a test reuses it
         if _clock is None or _clock.done():
             _clock = Clock(dut.word_clk, WORD_CLOCK_PS, unit="ps", impl="gpi").start()
+            _edge_pending = False
         else:
-            await FallingEdge(dut.word_clk)
+            await self.falling_edge()
         dut.rst_n.value = 0
         dut.data.value = 0
         dut.err.value = 0
@@ -129,7 +150,7 @@ class Harness:
     async def next_word(self):
         """Codes and flags at the falling edge, and the model's word for them."""
         dut = self.dut
-        await FallingEdge(dut.word_clk)
+        await self.falling_edge()
         self.read_outputs()
         data, err = self.lane.word(self.codes)
         dut.data.value = data
@@ -158,12 +179,15 @@ class Harness:
         await self.next_word()
         self.dut.reg_write.value = 0
 
-    async def run(self, words):
-        for _ in range(words):
-            await self.quiet_step()
+    async def run(self, words, batched=True):
+        await self.run_until(lambda harness: False, words, batched=batched)
 
-    async def run_until(self, condition, limit, poll_status=False):
-        """Words until condition(self) holds; False when the limit is reached first."""
+    async def run_until(self, condition, limit, poll_status=False, batched=False):
+        """Words until condition(self) holds; False when the limit is reached first.
+
+        batched plays the words that follow each word in batches worked out
+        ahead, which holds only for a condition on codes and flags alone.
+        """
         start = self.words
         while self.words - start < limit:
             if poll_status:
@@ -172,7 +196,37 @@ class Harness:
                 await self.quiet_step()
             if condition(self):
                 return True
+            if batched and self.words - start < limit:
+                await self.play(limit - (self.words - start))
         return False
+
+    async def play(self, limit):
+        """Words from a batch at the present codes until lane_out moves; the falling edge that ends it is left pending.
+
+        Codes and flags stay as they are over every word played, so the trace
+        and a condition on them see exactly what word-by-word steps would.
+        """
+        global _edge_pending, _loads
+        dut = self.dut
+        count = min(BATCH_GUESS, limit)
+        words, states = self.lane.ahead(self.codes, count)
+        packed = 0
+        for index, (data, err) in enumerate(words):
+            packed |= (err << 16 | data) << (24 * index)
+        dut.batch.value = packed
+        dut.batch_count.value = count
+        _loads += 1
+        dut.batch_load.value = _loads & 1
+        await with_timeout(ValueChange(dut.batch_end), (count + 2) * WORD_CLOCK_PS, "ps")
+        _edge_pending = True
+
+        used = int(dut.batch_used.value)
+        self.lane.set_state(states[used])
+        for _ in range(used):
+            if self.trace is not None:
+                self.trace(self)
+            self.words += 1
+        return used
 
     async def read(self, address):
         return await self.step(address)

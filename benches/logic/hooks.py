@@ -162,3 +162,33 @@ class HookedLane:
         for hook in self.hooks:
             data, err = hook.apply(codes, data, err)
         return data & WORD_MASK, err & ERR_MASK
+
+    def state(self):
+        return self.lane.state(), [dict(vars(hook)) for hook in self.hooks]
+
+    def set_state(self, state):
+        lane, hooks = state
+        self.lane.set_state(lane)
+        for hook, saved in zip(self.hooks, hooks):
+            vars(hook).update(saved)
+
+    def ahead(self, codes, count):
+        """The next count words at fixed codes, and the state before each word and after the last."""
+        if self.lane.offset_fn is not None:
+            words, states = [], [self.state()]
+            for _ in range(count):
+                words.append(self.word(codes))
+                states.append(self.state())
+            return words, states
+
+        # offsets that do not move leave the lane's words free of the hooks' state
+        lane_words, lane_states = self.lane.ahead(codes, count)
+        words, states = [], [(lane_states[0], [dict(vars(hook)) for hook in self.hooks])]
+        for (data, err), lane_state in zip(lane_words, lane_states[1:]):
+            for hook in self.hooks:
+                hook.advance(codes)
+            for hook in self.hooks:
+                data, err = hook.apply(codes, data, err)
+            words.append((data & WORD_MASK, err & ERR_MASK))
+            states.append((lane_state, [dict(vars(hook)) for hook in self.hooks]))
+        return words, states

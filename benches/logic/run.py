@@ -51,6 +51,10 @@ def simulate(test_module, build_dir, settings, testcase=None):
     os.environ.pop("PYTEST_CURRENT_TEST", None)
 
     environment = {f"LOGIC_BENCH_{key.upper()}": str(value) for key, value in settings.items()}
+
+    # OpenBLAS's idle threads spin for CPU while the simulator runs, and the model's
+    # products are too short to be split over threads anyway
+    environment.setdefault("OPENBLAS_NUM_THREADS", "1")
     runner = get_runner("icarus")
     try:
         runner.build(sources=rtl_sources() + [BENCH_TOP], hdl_toplevel=BENCH_TOP.stem, build_dir=build_dir,

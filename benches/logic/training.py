@@ -58,7 +58,7 @@ async def training(dut):
     harness = Harness(dut, lambda **options: reference.make_lane(params, int(settings["seed"]), **options),
                       offsets_mv=offsets, trace=trace)
     await harness.reset()
-    reached = await harness.run_until(lambda h: h.flags["train_done"], limit)
+    reached = await harness.run_until(lambda h: h.flags["train_done"], limit, batched=True)
     words = harness.words
     trace.close()
     harness.trace = None
