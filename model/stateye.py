@@ -423,10 +423,15 @@ def worst_skew(params, codes, steps=16, *, rj_rms_s=RJ_RMS_S, dj_pp_s=DJ_PP_S, b
     chosen = {}
 
     def evaluate(reference):
+        # heights only for the narrowest eyes, where they can break a tie
         results = _eyes(params, codes["pole"], codes["mix"], tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber,
-                        reference, settled)
+                        reference, settled, height=False)
+        narrowest = min(result.width_ui for result in results)
+        tied = [index for index, result in enumerate(results) if result.width_ui == narrowest]
+        results = _eyes(params, codes["pole"], codes["mix"], tap_mv, [skews[index] for index in tied], noise_rms_mv,
+                        rj_rms_s, dj_pp_s, ber, reference, settled)
         worst = pick_worst(results)
-        chosen["skew"] = skews[worst]
+        chosen["skew"] = skews[tied[worst]]
         return results[worst]
 
     result = centred_eyes(evaluate)

@@ -28,7 +28,8 @@ module lane_tb;
   logic   last_sent, last_decided;
   logic [7:0] margin_before;
   int     index, v, tap, threshold_i, threshold_q, threshold_e, shift;
-  logic   sent, decided;
+  int     main, post, tap_lsb, trim_lsb, margin_lsb, level_i, level_q, level_e, level_mix, band;
+  logic   sent, decided, live, chatter_now, stuck_now, stuck_e_now, glitch_now;
 
   function automatic int sign_magnitude(input logic [7:0] code, input int bits);
     int magnitude;
@@ -40,37 +41,33 @@ module lane_tb;
     level = int'(mv * 100.0);
   endfunction
 
-  // one word from the codes in use
+  // one word from the codes in use; the levels in 10 uV are set with the lane
   always @(negedge word_clk) begin
     index = ctle_pole * 8 + ctle_mix;
-    tap = sign_magnitude({2'b0, dfe_tap}, 6) * level(TAP_MV);
-    shift = level(offset_mix_mv) * ctle_mix;
-    threshold_i = level(offset_i) + shift + sign_magnitude({2'b0, trim_i}, 6) * level(TRIM_MV);
-    threshold_q = level(offset_q) - shift + sign_magnitude({2'b0, trim_q}, 6) * level(TRIM_MV);
-    threshold_e = level(offset_e) + shift + sign_magnitude({2'b0, trim_e}, 6) * level(TRIM_MV)
-                + sign_magnitude(margin, 8) * level(MARGIN_MV);
+    live = !cal_en;
+    main = live ? main_level[index] : 0;
+    post = live ? post_level[index] : 0;
+    tap = live ? sign_magnitude({2'b0, dfe_tap}, 6) * tap_lsb : 0;
+    shift = level_mix * ctle_mix;
+    threshold_i = level_i + shift + sign_magnitude({2'b0, trim_i}, 6) * trim_lsb;
+    threshold_q = level_q - shift + sign_magnitude({2'b0, trim_q}, 6) * trim_lsb;
+    threshold_e = level_e + shift + sign_magnitude({2'b0, trim_e}, 6) * trim_lsb
+                + sign_magnitude(margin, 8) * margin_lsb;
+    chatter_now = cal_en && (chatter == 1 || (chatter == 2 && threshold_i > -band && threshold_i < band));
+    stuck_now = stuck_i != 0 && live;
+    stuck_e_now = stuck_e != 0 && live;
+    // a false miss on the word after a margin step
+    glitch_now = glitch != 0 && margin != margin_before;
     for (int k = 0; k < 8; k++) begin
       // I sample and slicer E
       sent = prbs[6] ^ prbs[5];
       prbs = {prbs[5:0], sent};
       noise_index = (noise_index + 1) & 8191;
-      v = noise_table[noise_index];
-      if (!cal_en)
-        v = v + (sent ? main_level[index] : -main_level[index])
-              + (last_sent ? post_level[index] : -post_level[index])
-              - (last_decided ? tap : -tap);
-      decided = v > threshold_i;
-      if (chatter == 1 && cal_en)
-        decided = k % 2 == 0;
-      if (chatter == 2 && cal_en && threshold_i > -level(2.0) && threshold_i < level(2.0))
-        decided = k % 2 == 0;
-      if (stuck_i != 0 && !cal_en)
-        decided = stuck_i == 2;
+      v = noise_table[noise_index] + (sent ? main : -main) + (last_sent ? post : -post)
+        - (last_decided ? tap : -tap);
+      decided = chatter_now ? k % 2 == 0 : stuck_now ? stuck_i == 2 : v > threshold_i;
       data[2 * k] = decided;
-      err[k] = stuck_e != 0 && !cal_en ? stuck_e == 2 : v > threshold_e;
-      // a false miss on the word after a margin step
-      if (glitch != 0 && margin != margin_before && decided)
-        err[k] = 1'b0;
+      err[k] = (stuck_e_now ? stuck_e == 2 : v > threshold_e) && !(glitch_now && decided);
       last_sent = sent;
       last_decided = decided;
 
@@ -78,11 +75,8 @@ module lane_tb;
       sent = prbs[6] ^ prbs[5];
       prbs = {prbs[5:0], sent};
       noise_index = (noise_index + 1) & 8191;
-      v = noise_table[noise_index];
-      if (!cal_en)
-        v = v + (sent ? main_level[index] : -main_level[index])
-              + (last_sent ? post_level[index] : -post_level[index])
-              - (last_decided ? tap : -tap);
+      v = noise_table[noise_index] + (sent ? main : -main) + (last_sent ? post : -post)
+        - (last_decided ? tap : -tap);
       decided = v > threshold_q;
       data[2 * k + 1] = decided;
       last_sent = sent;
@@ -116,6 +110,14 @@ module lane_tb;
     // SETUP
     for (int n = 0; n < 8192; n++)
       noise_table[n] = int'(noise_mv * 100.0 * $dist_normal(seed, 0, 1000) / 1000.0);
+    tap_lsb = level(TAP_MV);
+    trim_lsb = level(TRIM_MV);
+    margin_lsb = level(MARGIN_MV);
+    level_i = level(offset_i);
+    level_q = level(offset_q);
+    level_e = level(offset_e);
+    level_mix = level(offset_mix_mv);
+    band = level(2.0);
     noise_index = 0;
     prbs = 7'h7F;
     last_sent = 1'b0;

@@ -23,8 +23,7 @@ module reset_tb;
                     reg_rdata, train_done, cal_fail, scan_fail, prbs_lock};
 
   function automatic logic [7:0] i_samples(input logic [15:0] word);
-    for (int k = 0; k < 8; k++)
-      i_samples[k] = word[2 * k];
+    i_samples = {word[14], word[12], word[10], word[8], word[6], word[4], word[2], word[0]};
   endfunction
 
   // In the training run nothing is written, and E sees an eye of EYE_MARGIN codes, so
@@ -42,11 +41,13 @@ module reset_tb;
     end
   endtask
 
+  // The reduction XOR is unknown as soon as one bit is, so the bit loop runs only then.
   function automatic int count_unknown(input logic [OUTPUT_BITS-1:0] value);
     count_unknown = 0;
-    for (int n = 0; n < OUTPUT_BITS; n++)
-      if (value[n] !== 1'b0 && value[n] !== 1'b1)
-        count_unknown++;
+    if (^value === 1'bx)
+      for (int n = 0; n < OUTPUT_BITS; n++)
+        if (value[n] !== 1'b0 && value[n] !== 1'b1)
+          count_unknown++;
   endfunction
 
   initial begin
