@@ -260,14 +260,15 @@ class LaneSim:
         self.position += WORD_BITS
         return data, errors
 
-    def ahead(self, codes, count):
+    def ahead(self, codes, count, offsets=None):
         """count words at fixed codes, and the state before each word and after the last.
 
         The words are exactly those of count calls of word(). The voltages of
         all of them are worked out in one go, and only the DFE's decisions run
-        bit by bit.
+        bit by bit. offsets stand for offset_fn where the caller knows that
+        it gives the same at these codes on every word.
         """
-        if self.offset_fn is not None or self.tap_share == 1.0:
+        if (self.offset_fn is not None and offsets is None) or self.tap_share == 1.0:
             states = [self.state()]
             words = []
             for _ in range(count):
@@ -281,7 +282,7 @@ class LaneSim:
             self._checked = values
         params = self.params
         pole, mix = codes["pole"], codes["mix"]
-        offsets = self.offsets_mv
+        offsets = self.offsets_mv if offsets is None else self._check_offsets(offsets)
         noise = self.noise_rms_mv if self.noise_rms_mv is not None else params.noise_mv(pole, mix)
 
         rows = numpy.empty((count, WORD_BITS))

@@ -57,26 +57,21 @@ def isi_distribution(levels_mv, step_mv, base=None):
     length = len(probability)
     total = length + 2 * sum(shifts)
 
-    # Each step halves the distribution and adds it to itself moved by two shifts, in two
-    # buffers taken in turn. Every bin gets the same sums in the same order as a fresh
-    # zeroed array would, so the result is the same to the last bit.
-    source, target = numpy.empty(total), numpy.empty(total)
-    numpy.multiply(probability, 1.0, out=source[:length])
+    # Each step adds the distribution to itself moved by two shifts, in place, and the halving
+    # of every step is taken once at the end. Scaling by a power of two commutes with rounding,
+    # so the result is the same to the last bit as halving at each step.
+    sums = numpy.empty(total)
+    sums[:length] = probability
     for shift in shifts:
         moved = 2 * shift
-        half = source[:length]
-        numpy.multiply(half, 0.5, out=half)
         if moved < length:
-            target[:moved] = half[:moved]
-            numpy.add(half[moved:], half[:length - moved], out=target[moved:length])
-            target[length:length + moved] = half[length - moved:]
+            sums[length:length + moved] = sums[length - moved:length]
+            sums[moved:length] += sums[:length - moved]
         else:
-            target[:length] = half
-            target[length:moved] = 0.0
-            target[moved:moved + length] = half
-        source, target = target, source
+            sums[length:moved] = 0.0
+            sums[moved:moved + length] = sums[:length]
         length += moved
-    return -(length // 2) * step_mv, source[:length]
+    return -(length // 2) * step_mv, sums[:length] * 0.5 ** len(shifts)
 
 
 def _support(start_mv, probability, step_mv):

@@ -257,14 +257,20 @@ async def offset_follows_mix(dut, record):
     function = reference.mix_offsets
     harness = Harness(dut, lane(TRAIN_SEED), hooks=[OffsetFunction(function)])
     first = {}
+    calibrated = False
 
+    # the codes of the first word after the first calibration, seen on codes alone so that
+    # the words can be played in batches
     def trained(h):
-        if not first and h.words > 16 and h.codes["cal_en"] == 0:
+        nonlocal calibrated
+        if h.codes["cal_en"]:
+            calibrated = True
+        elif calibrated and not first:
             first.update(h.codes)
         return h.flags["train_done"]
 
     await harness.reset()
-    done = await harness.run_until(trained, TRAIN_LIMIT)
+    done = await harness.run_until(trained, TRAIN_LIMIT, batched=True)
     check(record, done, f"no train_done in {TRAIN_LIMIT} words")
     codes = harness.codes
     offsets = function(codes)

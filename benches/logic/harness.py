@@ -89,6 +89,7 @@ class Harness:
         self.codes = dict(RESET_CODES)
         self.flags = dict.fromkeys(FLAG_PORTS, 0)
         self.status = None
+        self.raw_outputs = None
 
     def read_port(self, name):
         value = getattr(self.dut, name).value
@@ -103,9 +104,12 @@ class Harness:
 
     def read_outputs(self):
         """Codes and flags in one read of lane_out; an unknown bit is named by its port."""
-        value = self.dut.lane_out.value
-        if not value.is_resolvable:
-            text = str(value)[::-1]
+        # The raw text skips cocotb's LogicArray, which costs more than the rest of a word.
+        text = self.dut.lane_out._handle.get_signal_val_binstr()
+        try:
+            raw = int(text, 2)
+        except ValueError:
+            text = text[::-1]
             position = 0
             unknown = []
             for _, port, bits, _ in LANE_OUT:
@@ -113,10 +117,12 @@ class Harness:
                 if any(bit not in "01" for bit in field):
                     unknown.append(f"{port} = {field}")
                 position += bits
-            raise UnknownOutput(f"{', '.join(unknown)} at word {self.words}")
-        fields = unpack_lane_out(value.to_unsigned())
-        self.codes = {name: fields[name] for name in RESET_CODES}
-        self.flags = {name: fields[name] for name in FLAG_PORTS}
+            raise UnknownOutput(f"{', '.join(unknown)} at word {self.words}") from None
+        if raw != self.raw_outputs:
+            fields = unpack_lane_out(raw)
+            self.codes = {name: fields[name] for name in RESET_CODES}
+            self.flags = {name: fields[name] for name in FLAG_PORTS}
+            self.raw_outputs = raw
 
     async def falling_edge(self):
         global _edge_pending
@@ -146,6 +152,7 @@ class Harness:
         dut.rst_n.value = 1
         self.words = 0
         self.codes = dict(RESET_CODES)
+        self.raw_outputs = None
 
     async def next_word(self):
         """Codes and flags at the falling edge, and the model's word for them."""

@@ -17,6 +17,9 @@ def i_samples(data):
 class Hook:
     """Passes the word through unchanged and moves no offset."""
 
+    # offsets that follow the codes alone, so a batch at fixed codes keeps them
+    steady = True
+
     def advance(self, codes):
         pass
 
@@ -55,6 +58,8 @@ class Chatter(Hook):
     `period` words after it, so back-to-back 64-sample counts at one trim land
     on opposite sides of 32 whenever the trim is within the chatter.
     """
+
+    steady = False
 
     def __init__(self, slicer, amplitude_mv, period=8):
         self.slicer = slicer
@@ -174,7 +179,10 @@ class HookedLane:
 
     def ahead(self, codes, count):
         """The next count words at fixed codes, and the state before each word and after the last."""
-        if self.lane.offset_fn is not None:
+        offsets = None
+        if self.lane.offset_fn is not None and all(hook.steady for hook in self.hooks):
+            offsets = self.offsets(codes)
+        elif self.lane.offset_fn is not None:
             words, states = [], [self.state()]
             for _ in range(count):
                 words.append(self.word(codes))
@@ -182,7 +190,7 @@ class HookedLane:
             return words, states
 
         # offsets that do not move leave the lane's words free of the hooks' state
-        lane_words, lane_states = self.lane.ahead(codes, count)
+        lane_words, lane_states = self.lane.ahead(codes, count, offsets)
         words, states = [], [(lane_states[0], [dict(vars(hook)) for hook in self.hooks])]
         for (data, err), lane_state in zip(lane_words, lane_states[1:]):
             for hook in self.hooks:

@@ -6,7 +6,7 @@ import cocotb
 
 from benches.logic import reference
 from benches.logic.harness import Harness
-from benches.logic.hooks import MarginGlitch, StuckSlicer
+from benches.logic.hooks import Chatter, MarginGlitch, OffsetFunction, StuckSlicer
 
 
 class Record:
@@ -35,7 +35,11 @@ async def one_run(dut, batched, hooks):
 @cocotb.test()
 async def batch_against_words(dut):
     outcome = {}
-    for name, hooks in (("plain", list), ("hooked", lambda: [StuckSlicer("e", 1, during="data"), MarginGlitch()])):
+    variants = (("plain", list),
+                ("hooked", lambda: [StuckSlicer("e", 1, during="data"), MarginGlitch()]),
+                ("steady_offsets", lambda: [OffsetFunction(reference.mix_offsets)]),
+                ("moving_offsets", lambda: [Chatter("q", 3.0)]))
+    for name, hooks in variants:
         batched = await one_run(dut, True, hooks)
         single = await one_run(dut, False, hooks)
         outcome[name] = {"words": len(single[0]), "same_rows": batched[0] == single[0],
