@@ -44,9 +44,13 @@ def pattern_bits(pattern):
 
 def periodic_sum(cursors, symbols, count_pre):
     """sum over k of cursor[k] * symbol[n - k] for every n of a periodic pattern."""
-    result = numpy.zeros(len(symbols))
+    length = len(symbols)
+    doubled = numpy.concatenate([symbols, symbols])
+    result = numpy.zeros(length)
     for index, value in enumerate(cursors):
-        result += value * numpy.roll(symbols, index - count_pre)
+        # numpy.roll(symbols, index - count_pre), read from the doubled pattern
+        shift = (index - count_pre) % length
+        result += value * doubled[length - shift:2 * length - shift]
     return result
 
 
@@ -309,23 +313,25 @@ class LaneSim:
         share = self.tap_share
         weights = tap_mv * numpy.array([1.0, 2 * share - 1, 1 - 2 * share, -1.0])
         thresholds = numpy.where(_THRESHOLD_SLICER, threshold_q, threshold_i)
-        flags = ((voltage[:, :, None] - weights) > thresholds[:, None]).tolist()
-        error_flags = ((voltage[:, 0::2, None] - weights) > threshold_e).tolist()
+        flags = (voltage[:, :, None] - weights) > thresholds[:, None]
+        error_flags = (voltage[:, 0::2, None] - weights) > threshold_e
 
+        # each sample's four flags as one nibble, and a pair's nibbles as one key of the pair table
+        nibbles = numpy.packbits(flags, axis=-1, bitorder="little")[..., 0].astype(int)
+        error_nibbles = numpy.packbits(error_flags, axis=-1, bitorder="little")[..., 0].astype(int)
+        keys = (nibbles[:, 0::2] << 8 | nibbles[:, 1::2] << 4 | error_nibbles).tolist()
+
+        table = _pair_table()
         states = [self.state()]
         words = []
         history = self.history
-        for word_flags, word_errors in zip(flags, error_flags):
-            first, second, last = history >> 2 & 1, history >> 1 & 1, history & 1
+        for word_keys in keys:
             data = errors = 0
-            for index in range(WORD_BITS):
-                combo = (0 if last else 2) + (0 if first else 1)
-                if index % 2 == 0 and word_errors[index // 2][combo]:
-                    errors |= 1 << (index // 2)
-                bit = word_flags[index][combo]
-                data |= bit << index
-                first, second, last = second, last, bit
-            history = last | second << 1 | first << 2
+            for pair, key in enumerate(word_keys):
+                outcome = table[history << 12 | key]
+                data |= (outcome & 3) << 2 * pair
+                errors |= (outcome >> 2 & 1) << pair
+                history = outcome >> 3
             words.append((data, errors))
             self.history = history
             self.previous = bool(history & 1)
@@ -333,6 +339,31 @@ class LaneSim:
             self._noise_row += 1
             states.append(self.state())
         return words, states
+
+
+_pair_outcomes = []
+
+
+def _pair_table():
+    """Decisions on an I and a Q sample for every history and every set of comparisons.
+
+    The key is the history (as LaneSim keeps it) << 12, then the I, Q and E
+    samples' four comparisons as nibbles, bit c for decide_timed's tap term c.
+    The entry holds the I and Q decisions in bits 0 and 1, slicer E's
+    decision in bit 2 and the new history from bit 3.
+    """
+    if not _pair_outcomes:
+        for key in range(1 << 15):
+            history, flags_i, flags_q, flags_e = key >> 12, key >> 8 & 15, key >> 4 & 15, key & 15
+            combo = (0 if history & 1 else 2) + (0 if history >> 2 & 1 else 1)
+            error = flags_e >> combo & 1
+            bit_i = flags_i >> combo & 1
+            history = (history << 1 | bit_i) & 7
+            combo = (0 if history & 1 else 2) + (0 if history >> 2 & 1 else 1)
+            bit_q = flags_q >> combo & 1
+            history = (history << 1 | bit_q) & 7
+            _pair_outcomes.append(bit_i | bit_q << 1 | error << 2 | history << 3)
+    return _pair_outcomes
 
 
 # speed
