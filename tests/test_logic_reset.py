@@ -29,8 +29,22 @@ def test_register_without_reset_is_seen(tmp_path):
     assert figures["unknown_outputs"] > 0
 
 
-def test_training_run_reaches_the_end(tmp_path):
-    figures = logic_reset.run_training(ROOT / "rtl", tmp_path / "work")
+# One run of the command, as signoff runs it at a corner, serves the three tests below.
+@pytest.fixture(scope="module")
+def command_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("signoff_dir")
+    environment = {"PATH": "/usr/local/bin:/usr/bin:/bin", "SIGNOFF_DIR": str(folder),
+                   "SIGNOFF_CORNER": "ss_hot", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "105"}
+    ran = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "benches.logic_reset",
+                          "--cycles", "64"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return ran, folder
+
+
+def test_training_run_reaches_the_end(command_run):
+    ran, folder = command_run
+    assert ran.returncode == 0
+    figures = logic_reset.parse_figures((folder / "training" / "reset_tb.log").read_text(),
+                                        logic_reset.TRAINING_FIGURES)
     assert figures["unknown_outputs"] == 0 and figures["training_failed"] == 0
     # 32 codes of at least 64 + 1024 words, the last adaptation of 2048 and two calibrations
     assert 32 * 1088 + 2048 + 2 * 126 < figures["training_words"] < logic_reset.TRAINING_LIMIT
@@ -42,10 +56,8 @@ def test_training_run_short_of_the_end_fails(tmp_path):
         logic_reset.run_training(ROOT / "rtl", tmp_path / "work", limit=20000)
 
 
-def test_command_prints_figures(tmp_path):
-    ran = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "benches.logic_reset",
-                          "--work", str(tmp_path), "--cycles", "64"],
-                         cwd=ROOT, capture_output=True, text=True)
+def test_command_prints_figures(command_run):
+    ran, _ = command_run
     assert ran.returncode == 0
     lines = ran.stdout.splitlines()
     assert lines[0] == "unknown_outputs = 0"
@@ -54,15 +66,11 @@ def test_command_prints_figures(tmp_path):
     assert len(lines) == 3
 
 
-def test_corner_is_ignored(tmp_path):
-    environment = {"PATH": "/usr/local/bin:/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path),
-                   "SIGNOFF_CORNER": "ss_hot", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "105"}
-    ran = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "benches.logic_reset",
-                          "--cycles", "64"], cwd=ROOT, env=environment, capture_output=True,
-                         text=True)
+def test_corner_is_ignored(command_run):
+    ran, folder = command_run
     assert ran.returncode == 0
     assert "unknown_outputs = 0" in ran.stdout
-    assert (tmp_path / "reset_tb.log").is_file()
+    assert (folder / "reset_tb.log").is_file()
 
 
 def test_missing_module_fails(tmp_path):
