@@ -289,10 +289,14 @@ class LaneSim:
         offsets = self.offsets_mv if offsets is None else self._check_offsets(offsets)
         noise = self.noise_rms_mv if self.noise_rms_mv is not None else params.noise_mv(pole, mix)
 
-        rows = numpy.empty((count, WORD_BITS))
-        for index in range(count):
-            rows[index] = self._standard_noise()
-        self._noise_row -= count
+        block, row = divmod(self._noise_row, NOISE_BLOCK)
+        if row + count <= NOISE_BLOCK and block in self._noise_blocks:
+            rows = self._noise_blocks[block][row:row + count]
+        else:
+            rows = numpy.empty((count, WORD_BITS))
+            for index in range(count):
+                rows[index] = self._standard_noise()
+            self._noise_row -= count
         voltage = noise * rows
         tap_mv = 0.0
         if not codes["cal_en"]:
