@@ -137,6 +137,15 @@ def eye_from_cursors(phase_s, main_mv, isi_mv, noise_rms_mv, ui_s, *, rj_rms_s=R
     the same mixture of distributions. height=False leaves the height out
     (NaN) where only the width and centre are wanted.
     """
+    result, measure_height = _eye(phase_s, main_mv, isi_mv, noise_rms_mv, ui_s, rj_rms_s=rj_rms_s, dj_pp_s=dj_pp_s,
+                                  ber=ber, voltage_step_mv=voltage_step_mv, skew_s=skew_s, base=base)
+    if height:
+        result.height_mv = measure_height()
+    return result
+
+
+def _eye(phase_s, main_mv, isi_mv, noise_rms_mv, ui_s, *, rj_rms_s, dj_pp_s, ber, voltage_step_mv, skew_s, base):
+    """eye_from_cursors() without its height, and a function that measures the height."""
     phase_s = numpy.asarray(phase_s, dtype=float)
     main_mv = numpy.asarray(main_mv, dtype=float)
     isi_mv = numpy.asarray(isi_mv, dtype=float)
@@ -195,10 +204,6 @@ def eye_from_cursors(phase_s, main_mv, isi_mv, noise_rms_mv, ui_s, *, rj_rms_s=R
 
     # height at the centre from the jittered mixture
     where = inner[centre_index]
-    if not height:
-        return EyeResult(width_ui=float(width), height_mv=float("nan"), centre_s=float(centre), phase_s=phases,
-                         ber=bathtub, ber_target=ber, skew_s=skew_s, rj_rms_s=rj_rms_s, dj_pp_s=dj_pp_s,
-                         noise_rms_mv=float(noise_rms_mv), main_mv=float(main_mv[where]))
     members = [(weight, main_mv[where + offset], distributions[where + offset])
                for offset, weight in zip(offsets, weights)]
 
@@ -206,21 +211,23 @@ def eye_from_cursors(phase_s, main_mv, isi_mv, noise_rms_mv, ui_s, *, rj_rms_s=R
         return sum(weight * _below(level - main, values, probability, noise_rms_mv)
                    for weight, main, (values, probability) in members)
 
-    span = max(abs(main) + numpy.max(numpy.abs(values)) + 10 * noise_rms_mv + voltage_step_mv
-               for _, main, (values, _) in members)
-    low, high = -span, span
-    for _ in range(40):
-        middle = 0.5 * (low + high)
-        if below(middle) < ber:
-            low = middle
-        else:
-            high = middle
-    contour = 0.5 * (low + high)
-    height = 2 * contour
+    def measure_height():
+        span = max(abs(main) + numpy.max(numpy.abs(values)) + 10 * noise_rms_mv + voltage_step_mv
+                   for _, main, (values, _) in members)
+        low, high = -span, span
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if below(middle) < ber:
+                low = middle
+            else:
+                high = middle
+        contour = 0.5 * (low + high)
+        return float(2 * contour)
 
-    return EyeResult(width_ui=float(width), height_mv=float(height), centre_s=float(centre), phase_s=phases,
-                     ber=bathtub, ber_target=ber, skew_s=skew_s, rj_rms_s=rj_rms_s, dj_pp_s=dj_pp_s,
-                     noise_rms_mv=float(noise_rms_mv), main_mv=float(main_mv[where]))
+    result = EyeResult(width_ui=float(width), height_mv=float("nan"), centre_s=float(centre), phase_s=phases,
+                       ber=bathtub, ber_target=ber, skew_s=skew_s, rj_rms_s=rj_rms_s, dj_pp_s=dj_pp_s,
+                       noise_rms_mv=float(noise_rms_mv), main_mv=float(main_mv[where]))
+    return result, measure_height
 
 
 # from the model
@@ -283,8 +290,11 @@ def tap_shares(params, phases, reference_s):
 
 
 def _eyes(params, pole, mix, tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber, reference_s=None, settled=None,
-          height=True):
+          height=True, later=None):
     """Eyes at several aggressor skews, sharing the victim's own ISI distributions.
+
+    Without height, a list given as later collects each eye's function that
+    measures its height.
 
     The victim's first post-cursor carries the tap's share on bit n - 1 and
     its third post-cursor the rest, which still follows bit n - 3 until the
@@ -314,8 +324,13 @@ def _eyes(params, pole, mix, tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber
             aggressor = unskewed
         else:
             aggressor = cursor_table(params, pole, mix, skew, margin_s=margin, settled=settled)[4]
-        result = eye_from_cursors(phases, main, aggressor, noise_rms_mv, params.ui_s, rj_rms_s=rj_rms_s,
-                                  dj_pp_s=dj_pp_s, ber=ber, skew_s=skew, base=base, height=height)
+        result, measure_height = _eye(phases, main, aggressor, noise_rms_mv, params.ui_s, rj_rms_s=rj_rms_s,
+                                      dj_pp_s=dj_pp_s, ber=ber, voltage_step_mv=VOLTAGE_STEP_MV, skew_s=skew,
+                                      base=base)
+        if height:
+            result.height_mv = measure_height()
+        elif later is not None:
+            later.append(measure_height)
         result.residual_h1_mv = float(numpy.interp(result.centre_s, phases, residual))
         results.append(result)
     return results
@@ -419,14 +434,15 @@ def worst_skew(params, codes, steps=16, *, rj_rms_s=RJ_RMS_S, dj_pp_s=DJ_PP_S, b
 
     def evaluate(reference):
         # heights only for the narrowest eyes, where they can break a tie
+        heights = []
         results = _eyes(params, codes["pole"], codes["mix"], tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber,
-                        reference, settled, height=False)
+                        reference, settled, height=False, later=heights)
         narrowest = min(result.width_ui for result in results)
         tied = [index for index, result in enumerate(results) if result.width_ui == narrowest]
-        results = _eyes(params, codes["pole"], codes["mix"], tap_mv, [skews[index] for index in tied], noise_rms_mv,
-                        rj_rms_s, dj_pp_s, ber, reference, settled)
-        worst = pick_worst(results)
-        chosen["skew"] = skews[tied[worst]]
+        for index in tied:
+            results[index].height_mv = heights[index]()
+        worst = tied[pick_worst([results[index] for index in tied])]
+        chosen["skew"] = skews[worst]
         return results[worst]
 
     result = centred_eyes(evaluate)
