@@ -134,9 +134,9 @@ A bit error in a clean stream counts three times, at the bit and at the two late
 | random | random data, err and register writes | 512 words |
 | training | random data with no register writes, and err that follows slicer I's decisions while the margin is within ±19 and is random beyond | to train_done and 256 words past it, at most 80,000 words |
 
-The training run goes through both calibrations, all 32 scan codes, the last adaptation and the LMS loop after it. It fails unless training ends without cal_fail or scan_fail. The test prints the total of unknown output bits (it must be 0), the words checked and the words the training took. In `signoff sim signoff/rx_lane.toml logic_reset` (RTL, Icarus 13.0, 2026-12-21) it printed `unknown_outputs = 0`, `cycles_checked = 51137` and `training_words = 50368`, in 8.7 s of wall time and 8.8 s of CPU time. With the override register left without reset (tests/faults/reset_override_unreset.patch, applied to a copy) the random run reports unknown outputs. An unreset flop read only through an `if`, such as trained, gives no unknown output in either run, which is why the reset check above exists.
+The training run goes through both calibrations, all 32 scan codes, the last adaptation and the LMS loop after it. It fails unless training ends without cal_fail or scan_fail. The test prints the total of unknown output bits (it must be 0), the words checked and the words the training took. In `signoff sim signoff/rx_lane.toml logic_reset` at 7367409 (RTL, Icarus 13.0, 2026-12-21) it printed `unknown_outputs = 0`, `cycles_checked = 51137` and `training_words = 50368`, in 3.5 s of wall time and 3.7 s of CPU time, the same figures as at 43f39e7, which took 8.8 s of CPU time (section Simulation speed). With the override register left without reset (tests/faults/reset_override_unreset.patch, applied to a copy) the random run reports unknown outputs. An unreset flop read only through an `if`, such as trained, gives no unknown output in either run, which is why the reset check above exists.
 
-The directed tests run the RTL in Icarus with pytest. `tests/test_rtl_prbs.py`, `tests/test_rtl_regs.py`, `tests/test_rtl_lms.py` and `tests/test_rtl_scan.py` test one module or the register bus each, in 4 s or less a test. `tests/test_rtl_training.py` runs rx_ctrl through whole trainings in a behavioural lane written in SystemVerilog, and its five long cases take 6 to 13 s each (pytest, 2026-12-21). `tests/test_reset_check.py` tests the reset check on small modules and runs `make rtl` on a copy of the RTL with and without the planted patch.
+The directed tests run the RTL in Icarus with pytest. `tests/test_rtl_prbs.py`, `tests/test_rtl_regs.py`, `tests/test_rtl_lms.py` and `tests/test_rtl_scan.py` test one module or the register bus each, in 4 s or less a test. `tests/test_rtl_training.py` runs rx_ctrl through whole trainings in a behavioural lane written in SystemVerilog, and its five long cases take 4 to 7 s each (pytest at 7367409 on the shared machine, 2026-12-21). `tests/test_reset_check.py` tests the reset check on small modules and runs `make rtl` on a copy of the RTL with and without the planted patch.
 
 ## Bench cases
 
@@ -156,4 +156,55 @@ logic_bench (`.venv/bin/python -m benches.logic_bench`) runs rx_ctrl in Icarus u
 | offset_follows_mix | offsets that move with the mix code | a code other than the reset code, every residual within one LSB, and the first trims would not have passed |
 | glitch_after_margin_change | every E sample a miss in the word after a margin change | the same code, scan_margin, words, tap and margin as without glitches |
 
-On tests/cases/params_tt.json all 13 cases passed (`signoff sim signoff/rx_lane.toml logic_bench`, RTL in Icarus around the model, 2026-12-21), in 101.2 s of wall time and 101.3 s of CPU time. Training picked pole 0, mix 4 with a scan_margin of 112, second by the noiseless model's margin (103 LSB against 111 at pole 0, mix 3). The tap settled at 15 against a first post-cursor of 14.59 tap LSB, and with slicer E stuck the scan ended in scan_fail after 76,042 words.
+On tests/cases/params_tt.json all 13 cases passed (`signoff sim signoff/rx_lane.toml logic_bench` at 7367409, RTL in Icarus around the model, 2026-12-21), in 39.9 s of wall time and 39.1 s of CPU time (101.3 s of CPU time at 43f39e7, with the same results). Training picked pole 0, mix 4 with a scan_margin of 112, second by the noiseless model's margin (103 LSB against 111 at pole 0, mix 3). The tap settled at 15 against a first post-cursor of 14.59 tap LSB, and with slicer E stuck the scan ended in scan_fail after 76,042 words.
+
+## Simulation speed
+
+The controller runs in Icarus in four places: benches/train.py (the lane and model benches train on it, ten runs in CI and four more under the model fault), logic_bench, logic_reset and the unit tests. A training on tests/cases/params_tt.json took about 16 CPU s at 43f39e7. By cProfile and perf, about 4.7 s of it went into the 32 eye-centre phases of the scan codes (`stateye.centre_phase`, about 0.15 s a code), about 2 s into Icarus on the RTL, about 1.5 s into the imports of numpy, scipy and scikit-rf inside vvp and 1.2 s into the model's words. Most of the rest was cocotb waking Python at every falling edge of word_clk and building a LogicArray from lane_out.
+
+### Words in batches
+
+rx_ctrl_bench.sv holds a batch player. At the first word of a run of steady codes the harness works the word out as before, then hands the player up to 16 further words, worked out ahead at those codes (`Harness.play`). The player puts one word on data and err at each falling edge for as long as lane_out (every code and flag) stays as it was when the batch was loaded, and toggles `batch_end` at the first falling edge that plays none. The harness then sets the model back to the state after the last word played, writes the trace rows of the words played and goes on from the falling edge that ended the batch. A margin step takes 10 words, so most batches play 9.
+
+Over a batch every code and flag holds, so the trace and a condition on codes and flags see exactly what they would see word by word. `run_until(..., batched=True)` is only for such conditions. The cases that count words or poll the status register (calibration and the PRBS7 cases up to their first calibration) run word by word as before. A wait for the end of a batch has a time-out of the batch length plus two word clocks, so a batch that never starts ends the case with an error (doc/failures/logic-bench-batch-load-toggle.md).
+
+`LaneSim.ahead(codes, count)` returns the words of count calls of `word()` and the lane's state before each of them. It forms the voltages of all the words in one array and then decides an I and Q pair by one look-up in a table of every history and every set of comparisons, so that a word costs about 4 µs after a fixed 36 µs a batch. The noise is kept by block, so a lane set back by `set_state()` reads the same noise rows again. A hook whose offsets follow the codes alone (OffsetFunction) keeps its offsets over a batch, and one whose offsets move from word to word (Chatter) has its words worked out one at a time. A guess that followed the last batch's length worked out 3.7 words for every word played and saved nothing (doc/failures/logic-bench-batch-guess.md).
+
+### Model
+
+Every change keeps the model's arithmetic, the same IEEE operations in the same order, so every voltage, table and phase is the same to the last bit.
+
+| Change | Where |
+|---|---|
+| the eye-centre search and the cursors of a code share one pair of pulse responses, and `_eyes` shares the settled pulses over all its skews and its first cursor table at skew 0 | `LaneSim._table`, `stateye.settled_pulses`, `_eyes` |
+| `centre_phase` leaves out the eye height, which only the eye at the trained code needs | `eye_from_cursors(height=False)` |
+| `worst_skew` takes heights only for the narrowest eyes, where they break a tie | `stateye.worst_skew` |
+| `isi_distribution` adds the distribution to itself in place and halves once at the end; a power of two commutes with rounding, so every bin is the one of halving at each step | `stateye.isi_distribution` |
+| `periodic_sum` reads a doubled pattern instead of rolling it | `bitsim.periodic_sum` |
+
+`tests/test_model_stateye.py` compares `isi_distribution` with the plain form bit for bit on 300 random cases, with and without a base, and `tests/test_model_bitsim.py` compares `ahead()` with `word()` over 120 random runs of codes and kept words, across noise blocks. `tests/test_logic_batch.py` trains rx_ctrl batched and word by word in one simulation, plain, with a stuck slicer E and the glitch hook, with offsets that follow the codes and with a chattering slicer, and asks for the same codes and flags on every word.
+
+### Results
+
+Training, `.venv/bin/python -m benches.train --params P --out C --trace T --seed 1`, at 43f39e7 (before) and 7367409 (after), the two run side by side on 2026-12-21 on the shared machine (a load of about 8 on its 8 cores), RTL in Icarus around the model. The parameter files came from `python -m benches.characterise --out P --corner CORNER` on the schematic leaves at 43f39e7, and tt_case is tests/cases/params_tt.json. CPU is user and system time of the whole command.
+
+| Parameters | CPU s before | CPU s after | after / before | codes and trace |
+|---|---|---|---|---|
+| tt_case | 16.6 | 8.7 | 0.53 | the same, byte for byte |
+| tt | 16.1 | 9.4 | 0.59 | the same |
+| ss_hot | 14.9 | 8.5 | 0.57 | the same |
+| ss_cold | 18.4 | 10.3 | 0.56 | the same |
+| ff_cold | 15.6 | 9.6 | 0.62 | the same |
+| tt under fault_circuit_model | 9.8 | 6.0 | 0.61 | the same |
+
+The last row trains on a characterisation at tt of the leaves with tests/faults/fault_circuit_model.patch applied to a copy (`make netlists`, then benches.characterise at 43f39e7), where training ends after 39,065 words at pole 0, mix 2 with a scan_margin of 7.
+
+We have not run CI with these changes. Its 45 to 60 CPU s a training came from eight jobs on eight cores, so only the ratios above carry over. About 4 s of the 9 s left are fixed costs: the imports inside vvp, Icarus on the RTL and the cocotb build.
+
+The model bench's own part, `stateye.worst_skew` at the trained codes and the printed eye (`print_eye`), took 1.81, 2.45, 2.60 and 2.43 CPU s at tt, ss_hot, ss_cold and ff_cold at 43f39e7, and 0.89, 1.06, 1.33 and 1.19 s at c7df92d, and 3.05 s against 2.43 s at tt under the model fault, with the same printed lines at every corner (run side by side on 2026-12-21, on the parameter files and trained codes above). It now shares the pulse responses over its 16 skews and the rounds of its centre search, and measures eye heights only where they can decide the worst skew. The bench runs characterisation and training as their own processes and reads their files, so nothing there is worked out twice.
+
+logic_bench, `.venv/bin/python -m benches.logic_bench`, at 43f39e7 and 7367409 side by side on 2026-12-21: 62.9 CPU s before and 32.0 s after (69.0 and 37.8 s of wall time). The 13 cases passed in both and printed the same lines, word counts, trims, residuals and scan margins included.
+
+logic_reset, `.venv/bin/python -m benches.logic_reset`, at 43f39e7 and e90f67c side by side on 2026-12-21: 4.8 CPU s before and 2.6 s after, with the same `unknown_outputs = 0`, `cycles_checked = 51137` and `training_words = 50368`. reset_tb.sv now runs its bit loop over the outputs only when their reduction XOR is unknown, and reads the I samples as one concatenation. With tests/faults/reset_override_unreset.patch applied to a copy, both count 132 unknown output bits over the 512 random words.
+
+The unit tests, `.venv/bin/python -m pytest -q tests -p no:cacheprovider`, took 106.0 CPU s at 43f39e7 (1058 tests, 107.8 s of wall time) and 89.1 s at 7367409 (1065 tests, 91.0 s), run side by side on 2026-12-21. The seven new tests take about 5 s, most of it the batched training of `tests/test_logic_batch.py`. The lane testbench of `tests/test_rtl_training.py` works out its levels once instead of on every word and gives the same result lines in all nine cases (38.9 CPU s of Icarus at 43f39e7, 27.7 s at e90f67c). The training, figure and corner checks of `tests/test_logic_reset.py` share one run of the command at a corner.
