@@ -9,7 +9,7 @@ from benches.logic.hooks import HookedLane
 
 WORD_CLOCK_PS = 1280
 BATCH_WORDS = 64                    # rx_ctrl_bench.sv's BATCH_WORDS
-BATCH_GUESS = 16                    # words worked out ahead; the margin steps take 10
+BATCH_GUESS = 17                    # words worked out ahead; the margin steps take 10
 RESET_CODES = {"pole": 0, "mix": 4, "tap": 0, "trim_i": 0, "trim_q": 0, "trim_e": 0,
                "margin": 0, "cal_en": 0}
 FLAG_PORTS = ["train_done", "cal_fail", "scan_fail", "prbs_lock"]
@@ -23,8 +23,9 @@ LANE_OUT = [("prbs_lock", "prbs_lock", 1, False), ("scan_fail", "scan_fail", 1, 
             ("mix", "ctle_mix", 3, False), ("pole", "ctle_pole", 2, False)]
 
 # The model's short-lived lists would run the cycle collector every few words, and a run
-# makes few cycles, so it runs far less often.
+# makes few cycles, so it runs far less often and leaves the imported modules alone.
 gc.set_threshold(100_000, 50, 100)
+gc.freeze()
 
 # register map
 CONTROL, STATUS, CTLE, TAP, TRIM_I, TRIM_Q, TRIM_E, MARGIN = range(8)
@@ -192,36 +193,49 @@ class Harness:
     async def run_until(self, condition, limit, poll_status=False, batched=False):
         """Words until condition(self) holds; False when the limit is reached first.
 
-        batched plays the words that follow each word in batches worked out
-        ahead, which holds only for a condition on codes and flags alone.
+        batched plays the words in batches worked out ahead, which holds only
+        for a condition on codes and flags alone.
         """
         start = self.words
         while self.words - start < limit:
+            if batched:
+                if await self.play(condition, limit - (self.words - start)):
+                    return True
+                continue
             if poll_status:
                 await self.step(STATUS)
             else:
                 await self.quiet_step()
             if condition(self):
                 return True
-            if batched and self.words - start < limit:
-                await self.play(limit - (self.words - start))
         return False
 
-    async def play(self, limit):
-        """Words from a batch at the present codes until lane_out moves; the falling edge that ends it is left pending.
+    async def play(self, condition, limit):
+        """Words from a batch at the present codes until lane_out moves or the batch runs out.
 
-        Codes and flags stay as they are over every word played, so the trace
-        and a condition on them see exactly what word-by-word steps would.
+        The first word goes out at once and the rest one a falling edge, so
+        codes and flags hold over every word played, and the trace and a
+        condition on them see exactly what word-by-word steps would. The
+        falling edge that ends the batch is left pending. Returns whether the
+        condition held after the first word, which then plays alone.
         """
         global _edge_pending, _loads
         dut = self.dut
-        count = min(BATCH_GUESS, limit)
+        await self.falling_edge()
+        self.read_outputs()
+        if self.trace is not None:
+            self.trace(self)
+        self.words += 1
+        reached = condition(self)
+        count = 1 if reached else min(BATCH_GUESS, limit)
+
         words, states = self.lane.ahead(self.codes, count)
         packed = 0
         for index, (data, err) in enumerate(words):
             packed |= (err << 16 | data) << (24 * index)
         dut.batch.value = packed
         dut.batch_count.value = count
+        dut.reg_write.value = 0
         _loads += 1
         dut.batch_load.value = _loads & 1
         await with_timeout(ValueChange(dut.batch_end), (count + 2) * WORD_CLOCK_PS, "ps")
@@ -229,11 +243,11 @@ class Harness:
 
         used = int(dut.batch_used.value)
         self.lane.set_state(states[used])
-        for _ in range(used):
+        for _ in range(used - 1):
             if self.trace is not None:
                 self.trace(self)
             self.words += 1
-        return used
+        return reached
 
     async def read(self, address):
         return await self.step(address)

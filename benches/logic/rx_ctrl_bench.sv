@@ -1,7 +1,8 @@
 // rx_ctrl with its lane codes and flags gathered into one vector, so the bench reads one signal a word.
-// The bench may also load a batch of words worked out ahead for the codes in use. They are played
-// one a falling edge for as long as lane_out stays as it was at the load, and batch_end toggles at
-// the first falling edge that plays none, so the bench is woken only when the codes or flags move.
+// The bench may also load, at a falling edge, a batch of words worked out ahead for the codes in use.
+// The first goes out at once and the rest one a falling edge for as long as lane_out stays as it was
+// at the load. batch_end toggles at the first falling edge that plays none, so the bench is woken
+// only when the codes or flags move.
 module rx_ctrl_bench #(
   parameter int BATCH_WORDS = 64
 ) (
@@ -49,7 +50,9 @@ module rx_ctrl_bench #(
   always @(batch_load) begin
     armed      = 1'b1;
     loaded_out = lane_out;
-    batch_used = 8'd0;
+    {played_err, played_data} = batch[23:0];
+    playing    = 1'b1;
+    batch_used = 8'd1;
   end
 
   always @(negedge word_clk) begin
