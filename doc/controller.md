@@ -164,9 +164,9 @@ The controller runs in Icarus in four places: benches/train.py (the lane and mod
 
 ### Words in batches
 
-rx_ctrl_bench.sv holds a batch player. At the first word of a run of steady codes the harness works the word out as before, then hands the player up to 16 further words, worked out ahead at those codes (`Harness.play`). The player puts one word on data and err at each falling edge for as long as lane_out (every code and flag) stays as it was when the batch was loaded, and toggles `batch_end` at the first falling edge that plays none. The harness then sets the model back to the state after the last word played, writes the trace rows of the words played and goes on from the falling edge that ended the batch. A margin step takes 10 words, so most batches play 9.
+rx_ctrl_bench.sv holds a batch player. At a falling edge the harness reads lane_out and loads the player with up to 17 words worked out ahead at those codes (`Harness.play`). The player puts the first on data and err at once and then one a falling edge for as long as lane_out (every code and flag) stays as it was at the load, and toggles `batch_end` at the first falling edge that plays none. The harness then sets the model back to the state after the last word played, writes the trace rows of the words played and goes on from the falling edge that ended the batch, where it loads the next batch. A margin step takes 10 words, so most batches play 10.
 
-Over a batch every code and flag holds, so the trace and a condition on codes and flags see exactly what they would see word by word. `run_until(..., batched=True)` is only for such conditions. The cases that count words or poll the status register (calibration and the PRBS7 cases up to their first calibration) run word by word as before. A wait for the end of a batch has a time-out of the batch length plus two word clocks, so a batch that never starts ends the case with an error (doc/failures/logic-bench-batch-load-toggle.md).
+Over a batch every code and flag holds, so the trace and a condition on codes and flags see exactly what they would see word by word. The condition is taken after the first word, and a batch whose first word meets it plays that word alone. `run_until(..., batched=True)` is only for such conditions. The cases that count words or poll the status register (calibration and the PRBS7 cases up to their first calibration) run word by word as before. A wait for the end of a batch has a time-out of the batch length plus two word clocks, so a batch that never starts ends the case with an error (doc/failures/logic-bench-batch-load-toggle.md).
 
 `LaneSim.ahead(codes, count)` returns the words of count calls of `word()` and the lane's state before each of them. It forms the voltages of all the words in one array and then decides an I and Q pair by one look-up in a table of every history and every set of comparisons, so that a word costs about 4 µs after a fixed 36 µs a batch. The noise is kept by block, so a lane set back by `set_state()` reads the same noise rows again. A hook whose offsets follow the codes alone (OffsetFunction) keeps its offsets over a batch, and one whose offsets move from word to word (Chatter) has its words worked out one at a time. A guess that followed the last batch's length worked out 3.7 words for every word played and saved nothing (doc/failures/logic-bench-batch-guess.md).
 

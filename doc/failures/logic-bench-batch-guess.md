@@ -8,4 +8,4 @@ cProfile of the run showed 226,592 words worked out for 60,855 words played. Run
 
 ## Fix
 
-The guess is now a fixed 16 words, just over the 10 of a margin step, and `LaneSim.ahead()` works out the voltages of the whole batch in one go and decides each I and Q pair by one table look-up, about 4 µs a word after a fixed 36 µs a batch. Training on the same file then took 8.7 CPU s against 16.6 s for the word-by-word bench, run side by side (doc/controller.md, Simulation speed).
+The guess is now a fixed 17 words, the word at the load and 16 more, just over the 10 of a margin step, and `LaneSim.ahead()` works out the voltages of the whole batch in one go and decides each I and Q pair by one table look-up, about 4 µs a word after a fixed 36 µs a batch. Training on the same file then took 8.7 CPU s against 16.6 s for the word-by-word bench, run side by side (doc/controller.md, Simulation speed).
