@@ -134,9 +134,9 @@ A bit error in a clean stream counts three times, at the bit and at the two late
 | random | random data, err and register writes | 512 words |
 | training | random data with no register writes, and err that follows slicer I's decisions while the margin is within ±19 and is random beyond | to train_done and 256 words past it, at most 80,000 words |
 
-The training run goes through both calibrations, all 32 scan codes, the last adaptation and the LMS loop after it. It fails unless training ends without cal_fail or scan_fail. The test prints the total of unknown output bits (it must be 0), the words checked and the words the training took. In `signoff sim signoff/rx_lane.toml logic_reset` at 7367409 (RTL, Icarus 13.0, 2026-12-21) it printed `unknown_outputs = 0`, `cycles_checked = 51137` and `training_words = 50368`, in 3.5 s of wall time and 3.7 s of CPU time, the same figures as at 43f39e7, which took 8.8 s of CPU time (section Simulation speed). With the override register left without reset (tests/faults/reset_override_unreset.patch, applied to a copy) the random run reports unknown outputs. An unreset flop read only through an `if`, such as trained, gives no unknown output in either run, which is why the reset check above exists.
+The training run goes through both calibrations, all 32 scan codes, the last adaptation and the LMS loop after it. It fails unless training ends without cal_fail or scan_fail. The test prints the total of unknown output bits (it must be 0), the words checked and the words the training took. In `signoff sim signoff/rx_lane.toml logic_reset` at f94e234 (RTL, Icarus 13.0, 2026-12-21) it printed `unknown_outputs = 0`, `cycles_checked = 51137` and `training_words = 50368`, in 3.1 s of wall time and 3.5 s of CPU time, the same figures as at 43f39e7, which took 8.8 s of CPU time (section Simulation speed). With the override register left without reset (tests/faults/reset_override_unreset.patch, applied to a copy) the random run reports unknown outputs. An unreset flop read only through an `if`, such as trained, gives no unknown output in either run, which is why the reset check above exists.
 
-The directed tests run the RTL in Icarus with pytest. `tests/test_rtl_prbs.py`, `tests/test_rtl_regs.py`, `tests/test_rtl_lms.py` and `tests/test_rtl_scan.py` test one module or the register bus each, in 4 s or less a test. `tests/test_rtl_training.py` runs rx_ctrl through whole trainings in a behavioural lane written in SystemVerilog, and its five long cases take 4 to 7 s each (pytest at 7367409 on the shared machine, 2026-12-21). `tests/test_reset_check.py` tests the reset check on small modules and runs `make rtl` on a copy of the RTL with and without the planted patch.
+The directed tests run the RTL in Icarus with pytest. `tests/test_rtl_prbs.py`, `tests/test_rtl_regs.py`, `tests/test_rtl_lms.py` and `tests/test_rtl_scan.py` test one module or the register bus each, in 4 s or less a test. `tests/test_rtl_training.py` runs rx_ctrl through whole trainings in a behavioural lane written in SystemVerilog, and its five long cases take 4 to 7 s each (pytest at f94e234 on the shared machine, 2026-12-21). `tests/test_reset_check.py` tests the reset check on small modules and runs `make rtl` on a copy of the RTL with and without the planted patch.
 
 ## Bench cases
 
@@ -156,7 +156,7 @@ logic_bench (`.venv/bin/python -m benches.logic_bench`) runs rx_ctrl in Icarus u
 | offset_follows_mix | offsets that move with the mix code | a code other than the reset code, every residual within one LSB, and the first trims would not have passed |
 | glitch_after_margin_change | every E sample a miss in the word after a margin change | the same code, scan_margin, words, tap and margin as without glitches |
 
-On tests/cases/params_tt.json all 13 cases passed (`signoff sim signoff/rx_lane.toml logic_bench` at 7367409, RTL in Icarus around the model, 2026-12-21), in 39.9 s of wall time and 39.1 s of CPU time (101.3 s of CPU time at 43f39e7, with the same results). Training picked pole 0, mix 4 with a scan_margin of 112, second by the noiseless model's margin (103 LSB against 111 at pole 0, mix 3). The tap settled at 15 against a first post-cursor of 14.59 tap LSB, and with slicer E stuck the scan ended in scan_fail after 76,042 words.
+On tests/cases/params_tt.json all 13 cases passed (`signoff sim signoff/rx_lane.toml logic_bench` at f94e234, RTL in Icarus around the model, 2026-12-21), in 32.8 s of wall time and 32.9 s of CPU time (101.3 s of CPU time at 43f39e7, with the same results). Training picked pole 0, mix 4 with a scan_margin of 112, second by the noiseless model's margin (103 LSB against 111 at pole 0, mix 3). The tap settled at 15 against a first post-cursor of 14.59 tap LSB, and with slicer E stuck the scan ended in scan_fail after 76,042 words.
 
 ## Simulation speed
 
@@ -186,16 +186,18 @@ Every change keeps the model's arithmetic, the same IEEE operations in the same 
 
 ### Results
 
-Training, `.venv/bin/python -m benches.train --params P --out C --trace T --seed 1`, at 43f39e7 (before) and 7367409 (after), the two run side by side on 2026-12-21 on the shared machine (a load of about 8 on its 8 cores), RTL in Icarus around the model. The parameter files came from `python -m benches.characterise --out P --corner CORNER` on the schematic leaves at 43f39e7, and tt_case is tests/cases/params_tt.json. CPU is user and system time of the whole command.
+Training, `.venv/bin/python -m benches.train --params P --out C --trace T --seed 1`, at 43f39e7 (before) and 74db150 (after), the two run side by side on 2026-12-21 on the shared machine (a load of about 8 on its 8 cores), RTL in Icarus around the model. The parameter files came from `python -m benches.characterise --out P --corner CORNER` on the schematic leaves at 43f39e7, and tt_case is tests/cases/params_tt.json. CPU is user and system time of the whole command.
 
 | Parameters | CPU s before | CPU s after | after / before | codes and trace |
 |---|---|---|---|---|
-| tt_case | 16.6 | 8.7 | 0.53 | the same, byte for byte |
-| tt | 16.1 | 9.4 | 0.59 | the same |
-| ss_hot | 14.9 | 8.5 | 0.57 | the same |
-| ss_cold | 18.4 | 10.3 | 0.56 | the same |
-| ff_cold | 15.6 | 9.6 | 0.62 | the same |
-| tt under fault_circuit_model | 9.8 | 6.0 | 0.61 | the same |
+| tt_case | 16.9 | 9.0 | 0.53 | the same, byte for byte |
+| tt | 15.7 | 8.8 | 0.56 | the same |
+| ss_hot | 15.0 | 8.6 | 0.58 | the same |
+| ss_cold | 18.4 | 9.8 | 0.53 | the same |
+| ff_cold | 16.3 | 8.4 | 0.51 | the same |
+| tt under fault_circuit_model | 10.7 | 6.2 | 0.57 | the same |
+
+A second pass of the same runs, made just before, gave ratios of 0.51 to 0.64, with the same codes and traces. An earlier commit, 7367409, gave 0.53 to 0.62.
 
 The last row trains on a characterisation at tt of the leaves with tests/faults/fault_circuit_model.patch applied to a copy (`make netlists`, then benches.characterise at 43f39e7), where training ends after 39,065 words at pole 0, mix 2 with a scan_margin of 7.
 
@@ -203,8 +205,8 @@ We have not run CI with these changes. Its 45 to 60 CPU s a training came from e
 
 The model bench's own part, `stateye.worst_skew` at the trained codes and the printed eye (`print_eye`), took 1.81, 2.45, 2.60 and 2.43 CPU s at tt, ss_hot, ss_cold and ff_cold at 43f39e7, and 0.89, 1.06, 1.33 and 1.19 s at c7df92d, and 3.05 s against 2.43 s at tt under the model fault, with the same printed lines at every corner (run side by side on 2026-12-21, on the parameter files and trained codes above). It now shares the pulse responses over its 16 skews and the rounds of its centre search, and measures eye heights only where they can decide the worst skew. The bench runs characterisation and training as their own processes and reads their files, so nothing there is worked out twice.
 
-logic_bench, `.venv/bin/python -m benches.logic_bench`, at 43f39e7 and 7367409 side by side on 2026-12-21: 62.9 CPU s before and 32.0 s after (69.0 and 37.8 s of wall time). The 13 cases passed in both and printed the same lines, word counts, trims, residuals and scan margins included.
+logic_bench, `.venv/bin/python -m benches.logic_bench`, at 43f39e7 and f94e234 side by side on 2026-12-21: 71.3 CPU s before and 34.3 s after (70.6 and 34.4 s of wall time). The 13 cases passed in both and printed the same lines, word counts, trims, residuals and scan margins included.
 
 logic_reset, `.venv/bin/python -m benches.logic_reset`, at 43f39e7 and e90f67c side by side on 2026-12-21: 4.8 CPU s before and 2.6 s after, with the same `unknown_outputs = 0`, `cycles_checked = 51137` and `training_words = 50368`. reset_tb.sv now runs its bit loop over the outputs only when their reduction XOR is unknown, and reads the I samples as one concatenation. With tests/faults/reset_override_unreset.patch applied to a copy, both count 132 unknown output bits over the 512 random words.
 
-The unit tests, `.venv/bin/python -m pytest -q tests -p no:cacheprovider`, took 106.0 CPU s at 43f39e7 (1058 tests, 107.8 s of wall time) and 89.1 s at 7367409 (1065 tests, 91.0 s), run side by side on 2026-12-21. The seven new tests take about 5 s, most of it the batched training of `tests/test_logic_batch.py`. The lane testbench of `tests/test_rtl_training.py` works out its levels once instead of on every word and gives the same result lines in all nine cases (38.9 CPU s of Icarus at 43f39e7, 27.7 s at e90f67c). The training, figure and corner checks of `tests/test_logic_reset.py` share one run of the command at a corner.
+The unit tests, `.venv/bin/python -m pytest -q tests -p no:cacheprovider`, took 121.4 CPU s at 43f39e7 (1058 tests, 122.5 s of wall time) and 103.2 s at f94e234 (1065 tests, 104.2 s), run side by side on 2026-12-21 (106.0 and 89.1 s in an earlier pair at 7367409). The seven new tests take about 5 s, most of it the batched training of `tests/test_logic_batch.py`. The lane testbench of `tests/test_rtl_training.py` works out its levels once instead of on every word and gives the same result lines in all nine cases (38.9 CPU s of Icarus at 43f39e7, 27.7 s at e90f67c). The training, figure and corner checks of `tests/test_logic_reset.py` share one run of the command at a corner.
