@@ -164,6 +164,7 @@ class LaneSim:
         self._tables = {}
         self._random = numpy.random.default_rng(seed)
         self._noise_blocks = {}
+        self._noise_drawn = 0
         self._noise_row = 0
         self._checked = None
 
@@ -217,7 +218,10 @@ class LaneSim:
         # Blocks are kept by number, so a lane set back by set_state() reads the same rows again.
         block, row = divmod(self._noise_row, NOISE_BLOCK)
         if block not in self._noise_blocks:
+            if block < self._noise_drawn:
+                raise RuntimeError(f"noise block {block} was dropped; a lane goes back at most one block")
             self._noise_blocks[block] = self._random.standard_normal((NOISE_BLOCK, WORD_BITS))
+            self._noise_drawn += 1
             self._noise_blocks.pop(block - 2, None)
         self._noise_row += 1
         return self._noise_blocks[block][row]

@@ -336,3 +336,13 @@ def test_a_lane_set_back_gives_the_same_words(characterised):
     again, _ = lane.ahead(codes, 18)
     assert again == first[12:]
     assert len(set(first)) > 20
+
+
+def test_a_lane_set_back_past_its_kept_noise_fails(characterised, monkeypatch):
+    monkeypatch.setattr(bitsim, "NOISE_BLOCK", 8)
+    lane = bitsim.LaneSim(characterised, seed=2)
+    codes = lane_codes(mix=3, tap=15, margin=60)
+    _, states = lane.ahead(codes, 30)
+    lane.set_state(states[0])
+    with pytest.raises(RuntimeError, match="dropped"):
+        lane.word(codes)

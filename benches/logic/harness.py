@@ -227,7 +227,7 @@ class Harness:
             self.trace(self)
         self.words += 1
         reached = condition(self)
-        count = 1 if reached else min(BATCH_GUESS, limit)
+        count = 1 if reached else min(BATCH_GUESS, BATCH_WORDS, limit)
 
         words, states = self.lane.ahead(self.codes, count)
         packed = 0
