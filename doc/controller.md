@@ -186,18 +186,18 @@ Every change keeps the model's arithmetic, the same IEEE operations in the same 
 
 ### Results
 
-Training, `.venv/bin/python -m benches.train --params P --out C --trace T --seed 1`, at 43f39e7 (before) and 74db150 (after), the two run side by side on 2026-12-21 on the shared machine (a load of about 8 on its 8 cores), RTL in Icarus around the model. The parameter files came from `python -m benches.characterise --out P --corner CORNER` on the schematic leaves at 43f39e7, and tt_case is tests/cases/params_tt.json. CPU is user and system time of the whole command.
+Training, `.venv/bin/python -m benches.train --params P --out C --trace T --seed 1`, at 43f39e7 (before) and 210b2b9 (after), the two run side by side on 2026-12-21 on the shared machine (a load of about 8 on its 8 cores), RTL in Icarus around the model. The parameter files came from `python -m benches.characterise --out P --corner CORNER` on the schematic leaves at 43f39e7, and tt_case is tests/cases/params_tt.json. CPU is user and system time of the whole command.
 
 | Parameters | CPU s before | CPU s after | after / before | codes and trace |
 |---|---|---|---|---|
-| tt_case | 16.9 | 9.0 | 0.53 | the same, byte for byte |
-| tt | 15.7 | 8.8 | 0.56 | the same |
-| ss_hot | 15.0 | 8.6 | 0.58 | the same |
-| ss_cold | 18.4 | 9.8 | 0.53 | the same |
-| ff_cold | 16.3 | 8.4 | 0.51 | the same |
-| tt under fault_circuit_model | 10.7 | 6.2 | 0.57 | the same |
+| tt_case | 16.0 | 8.5 | 0.53 | the same, byte for byte |
+| tt | 15.5 | 8.7 | 0.56 | the same |
+| ss_hot | 14.4 | 7.9 | 0.55 | the same |
+| ss_cold | 17.1 | 9.4 | 0.55 | the same |
+| ff_cold | 15.7 | 8.9 | 0.57 | the same |
+| tt under fault_circuit_model | 10.7 | 6.1 | 0.57 | the same |
 
-A second pass of the same runs, made just before, gave ratios of 0.51 to 0.64, with the same codes and traces. An earlier commit, 7367409, gave 0.53 to 0.62.
+Two earlier passes of the same runs, at 74db150 and 7367409, gave ratios of 0.51 to 0.64, with the same codes and traces.
 
 The last row trains on a characterisation at tt of the leaves with tests/faults/fault_circuit_model.patch applied to a copy (`make netlists`, then benches.characterise at 43f39e7), where training ends after 39,065 words at pole 0, mix 2 with a scan_margin of 7.
 
@@ -205,7 +205,7 @@ We have not run CI with these changes. Its 45 to 60 CPU s a training came from e
 
 The model bench's own part, `stateye.worst_skew` at the trained codes and the printed eye (`print_eye`), took 1.81, 2.45, 2.60 and 2.43 CPU s at tt, ss_hot, ss_cold and ff_cold at 43f39e7, and 0.89, 1.06, 1.33 and 1.19 s at c7df92d, and 3.05 s against 2.43 s at tt under the model fault, with the same printed lines at every corner (run side by side on 2026-12-21, on the parameter files and trained codes above). It now shares the pulse responses over its 16 skews and the rounds of its centre search, and measures eye heights only where they can decide the worst skew. The bench runs characterisation and training as their own processes and reads their files, so nothing there is worked out twice.
 
-logic_bench, `.venv/bin/python -m benches.logic_bench`, at 43f39e7 and f94e234 side by side on 2026-12-21: 71.3 CPU s before and 34.3 s after (70.6 and 34.4 s of wall time). The 13 cases passed in both and printed the same lines, word counts, trims, residuals and scan margins included.
+logic_bench, `.venv/bin/python -m benches.logic_bench`, at 43f39e7 and 210b2b9 side by side on 2026-12-21: 62.1 CPU s before and 29.5 s after (61.7 and 29.5 s of wall time), and 71.3 against 34.3 s in an earlier pair at f94e234. The 13 cases passed in both and printed the same lines, word counts, trims, residuals and scan margins included.
 
 logic_reset, `.venv/bin/python -m benches.logic_reset`, at 43f39e7 and e90f67c side by side on 2026-12-21: 4.8 CPU s before and 2.6 s after, with the same `unknown_outputs = 0`, `cycles_checked = 51137` and `training_words = 50368`. reset_tb.sv now runs its bit loop over the outputs only when their reduction XOR is unknown, and reads the I samples as one concatenation. With tests/faults/reset_override_unreset.patch applied to a copy, both count 132 unknown output bits over the 512 random words.
 
