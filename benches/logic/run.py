@@ -55,6 +55,10 @@ def simulate(test_module, build_dir, settings, testcase=None):
     # OpenBLAS's idle threads spin for CPU while the simulator runs, and the model's
     # products are too short to be split over threads anyway
     environment.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+    # cocotb has pytest rewrite the asserts of every module imported after it starts, numpy,
+    # scipy and scikit-rf included, which took 1.7 CPU s a run; the test module is enough
+    environment.setdefault("COCOTB_REWRITE_ASSERTION_FILES", test_module.rsplit(".", 1)[-1] + ".py")
     runner = get_runner("icarus")
     try:
         runner.build(sources=rtl_sources() + [BENCH_TOP], hdl_toplevel=BENCH_TOP.stem, build_dir=build_dir,
