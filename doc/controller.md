@@ -156,11 +156,11 @@ logic_bench (`.venv/bin/python -m benches.logic_bench`) runs rx_ctrl in Icarus u
 | offset_follows_mix | offsets that move with the mix code | a code other than the reset code, every residual within one LSB, and the first trims would not have passed |
 | glitch_after_margin_change | every E sample a miss in the word after a margin change | the same code, scan_margin, words, tap and margin as without glitches |
 
-On tests/cases/params_tt.json all 13 cases passed (`signoff sim signoff/rx_lane.toml logic_bench` at f94e234, RTL in Icarus around the model, 2026-12-21), in 32.8 s of wall time and 32.9 s of CPU time (101.3 s of CPU time at 43f39e7, with the same results). Training picked pole 0, mix 4 with a scan_margin of 112, second by the noiseless model's margin (103 LSB against 111 at pole 0, mix 3). The tap settled at 15 against a first post-cursor of 14.59 tap LSB, and with slicer E stuck the scan ended in scan_fail after 76,042 words.
+On tests/cases/params_tt.json all 13 cases passed (`signoff sim signoff/rx_lane.toml logic_bench` at aa91019, RTL in Icarus around the model, 2026-12-22), in 30.1 s of wall time and 30.2 s of CPU time (101.3 s of CPU time at 43f39e7, with the same results). Training picked pole 0, mix 4 with a scan_margin of 112, second by the noiseless model's margin (103 LSB against 111 at pole 0, mix 3). The tap settled at 15 against a first post-cursor of 14.59 tap LSB, and with slicer E stuck the scan ended in scan_fail after 76,042 words.
 
 ## Simulation speed
 
-The controller runs in Icarus in four places: benches/train.py (the lane and model benches train on it, ten runs in CI and four more under the model fault), logic_bench, logic_reset and the unit tests. A training on tests/cases/params_tt.json took about 16 CPU s at 43f39e7. By cProfile and perf, about 4.7 s of it went into the 32 eye-centre phases of the scan codes (`stateye.centre_phase`, about 0.15 s a code), about 2 s into Icarus on the RTL, about 1.5 s into the imports of numpy, scipy and scikit-rf inside vvp and 1.2 s into the model's words. Most of the rest was cocotb waking Python at every falling edge of word_clk and building a LogicArray from lane_out.
+The controller runs in Icarus in four places: benches/train.py (the lane and model benches train on it, ten runs in CI and four more under the model fault), logic_bench, logic_reset and the unit tests. A training on tests/cases/params_tt.json took about 16 CPU s at 43f39e7. By cProfile and perf, about 4.7 s of it went into the 32 eye-centre phases of the scan codes (`stateye.centre_phase`, about 0.15 s a code), about 2.5 s into starting the simulation, about 2 s into Icarus on the RTL and 1.2 s into the model's words. Most of the rest was cocotb waking Python at every falling edge of word_clk and building a LogicArray from lane_out.
 
 ### Words in batches
 
@@ -169,6 +169,10 @@ rx_ctrl_bench.sv holds a batch player. At a falling edge the harness reads lane_
 Over a batch every code and flag holds, so the trace and a condition on codes and flags see exactly what they would see word by word. The condition is taken after the first word, and a batch whose first word meets it plays that word alone. `run_until(..., batched=True)` is only for such conditions. The cases that count words or poll the status register (calibration and the PRBS7 cases up to their first calibration) run word by word as before. A wait for the end of a batch has a time-out of the batch length plus two word clocks, so a batch that never starts ends the case with an error (doc/failures/logic-bench-batch-load-toggle.md).
 
 `LaneSim.ahead(codes, count)` returns the words of count calls of `word()` and the lane's state before each of them. It forms the voltages of all the words in one array and then decides an I and Q pair by one look-up in a table of every history and every set of comparisons, so that a word costs about 4 µs after a fixed 36 µs a batch. The noise is kept by block, so a lane set back by `set_state()` reads the same noise rows again. A hook whose offsets follow the codes alone (OffsetFunction) keeps its offsets over a batch, and one whose offsets move from word to word (Chatter) has its words worked out one at a time. A guess that followed the last batch's length worked out 3.7 words for every word played and saved nothing (doc/failures/logic-bench-batch-guess.md).
+
+### Start of a run
+
+cocotb has pytest rewrite the asserts of every module imported after it starts (`COCOTB_REWRITE_ASSERTION_FILES`, `*.py` by default), so numpy, scipy and scikit-rf were rewritten inside vvp on every run. `benches/logic/run.py` now sets the pattern to the test module's own file. A training stopped after one word took 2.5 CPU s before and 1.3 s after, and the test module keeps pytest's assert messages. The simulation also runs with `OPENBLAS_NUM_THREADS=1`, because OpenBLAS's idle threads spun for CPU beside it, and the harness raises the cycle collector's thresholds and freezes the imported modules.
 
 ### Model
 
@@ -186,27 +190,27 @@ Every change keeps the model's arithmetic, the same IEEE operations in the same 
 
 ### Results
 
-Training, `.venv/bin/python -m benches.train --params P --out C --trace T --seed 1`, at 43f39e7 (before) and 210b2b9 (after), the two run side by side on 2026-12-21 on the shared machine (a load of about 8 on its 8 cores), RTL in Icarus around the model. The parameter files came from `python -m benches.characterise --out P --corner CORNER` on the schematic leaves at 43f39e7, and tt_case is tests/cases/params_tt.json. CPU is user and system time of the whole command.
+Training, `.venv/bin/python -m benches.train --params P --out C --trace T --seed 1`, at 43f39e7 (before) and aa91019 (after), the two run side by side on 2026-12-21 on the shared machine (a load of about 8 on its 8 cores), RTL in Icarus around the model. The parameter files came from `python -m benches.characterise --out P --corner CORNER` on the schematic leaves at 43f39e7, and tt_case is tests/cases/params_tt.json. CPU is user and system time of the whole command.
 
 | Parameters | CPU s before | CPU s after | after / before | codes and trace |
 |---|---|---|---|---|
-| tt_case | 16.0 | 8.5 | 0.53 | the same, byte for byte |
-| tt | 15.5 | 8.7 | 0.56 | the same |
-| ss_hot | 14.4 | 7.9 | 0.55 | the same |
-| ss_cold | 17.1 | 9.4 | 0.55 | the same |
-| ff_cold | 15.7 | 8.9 | 0.57 | the same |
-| tt under fault_circuit_model | 10.7 | 6.1 | 0.57 | the same |
+| tt_case | 18.9 | 7.4 | 0.39 | the same, byte for byte |
+| tt | 17.1 | 7.8 | 0.45 | the same |
+| ss_hot | 14.6 | 6.7 | 0.45 | the same |
+| ss_cold | 18.5 | 8.7 | 0.47 | the same |
+| ff_cold | 16.3 | 7.5 | 0.46 | the same |
+| tt under fault_circuit_model | 10.5 | 4.5 | 0.42 | the same |
 
-Two earlier passes of the same runs, at 74db150 and 7367409, gave ratios of 0.51 to 0.64, with the same codes and traces.
+Earlier passes of the same runs, at 210b2b9, 74db150 and 7367409 before the start of a run was cut, gave ratios of 0.51 to 0.64, with the same codes and traces.
 
 The last row trains on a characterisation at tt of the leaves with tests/faults/fault_circuit_model.patch applied to a copy (`make netlists`, then benches.characterise at 43f39e7), where training ends after 39,065 words at pole 0, mix 2 with a scan_margin of 7.
 
-We have not run CI with these changes. Its 45 to 60 CPU s a training came from eight jobs on eight cores, so only the ratios above carry over. About 4 s of the 9 s left are fixed costs: the imports inside vvp, Icarus on the RTL and the cocotb build.
+We have not run CI with these changes. Its 45 to 60 CPU s a training came from eight jobs on eight cores, so only the ratios above carry over. Of the 7 to 9 s left, about 2 s are Icarus on the RTL, about 2 s the eye-centre phases and about 1.3 s the start of the run.
 
 The model bench's own part, `stateye.worst_skew` at the trained codes and the printed eye (`print_eye`), took 1.81, 2.45, 2.60 and 2.43 CPU s at tt, ss_hot, ss_cold and ff_cold at 43f39e7, and 0.89, 1.06, 1.33 and 1.19 s at c7df92d, and 3.05 s against 2.43 s at tt under the model fault, with the same printed lines at every corner (run side by side on 2026-12-21, on the parameter files and trained codes above). It now shares the pulse responses over its 16 skews and the rounds of its centre search, and measures eye heights only where they can decide the worst skew. The bench runs characterisation and training as their own processes and reads their files, so nothing there is worked out twice.
 
-logic_bench, `.venv/bin/python -m benches.logic_bench`, at 43f39e7 and 210b2b9 side by side on 2026-12-21: 62.1 CPU s before and 29.5 s after (61.7 and 29.5 s of wall time), and 71.3 against 34.3 s in an earlier pair at f94e234. The 13 cases passed in both and printed the same lines, word counts, trims, residuals and scan margins included.
+logic_bench, `.venv/bin/python -m benches.logic_bench`, at 43f39e7 and aa91019 side by side on 2026-12-22: 69.3 CPU s before and 31.2 s after (68.8 and 31.2 s of wall time), and 62.1 against 29.5 s in an earlier pair at 210b2b9. The 13 cases passed in both and printed the same lines, word counts, trims, residuals and scan margins included.
 
 logic_reset, `.venv/bin/python -m benches.logic_reset`, at 43f39e7 and e90f67c side by side on 2026-12-21: 4.8 CPU s before and 2.6 s after, with the same `unknown_outputs = 0`, `cycles_checked = 51137` and `training_words = 50368`. reset_tb.sv now runs its bit loop over the outputs only when their reduction XOR is unknown, and reads the I samples as one concatenation. With tests/faults/reset_override_unreset.patch applied to a copy, both count 132 unknown output bits over the 512 random words.
 
-The unit tests, `.venv/bin/python -m pytest -q tests -p no:cacheprovider`, took 121.4 CPU s at 43f39e7 (1058 tests, 122.5 s of wall time) and 103.2 s at f94e234 (1065 tests, 104.2 s), run side by side on 2026-12-21 (106.0 and 89.1 s in an earlier pair at 7367409). The seven new tests take about 5 s, most of it the batched training of `tests/test_logic_batch.py`. The lane testbench of `tests/test_rtl_training.py` works out its levels once instead of on every word and gives the same result lines in all nine cases (38.9 CPU s of Icarus at 43f39e7, 27.7 s at e90f67c). The training, figure and corner checks of `tests/test_logic_reset.py` share one run of the command at a corner.
+The unit tests, `.venv/bin/python -m pytest -q tests -p no:cacheprovider`, took 104.4 CPU s at 43f39e7 (1058 tests, 105.4 s of wall time) and 86.6 s at aa91019 (1066 tests, 87.5 s), run side by side on 2026-12-22 (121.4 and 103.2 s in an earlier pair at f94e234, 106.0 and 89.1 s at 7367409). The eight new tests take about 4 s, most of it the batched training of `tests/test_logic_batch.py`. The lane testbench of `tests/test_rtl_training.py` works out its levels once instead of on every word and gives the same result lines in all nine cases (38.9 CPU s of Icarus at 43f39e7, 27.7 s at e90f67c). The training, figure and corner checks of `tests/test_logic_reset.py` share one run of the command at a corner.
