@@ -160,7 +160,7 @@ On tests/cases/params_tt.json all 13 cases passed (`signoff sim signoff/rx_lane.
 
 ## Simulation speed
 
-The controller runs in Icarus in four places: benches/train.py (the lane and model benches train on it, ten runs in CI and four more under the model fault), logic_bench, logic_reset and the unit tests. A training on tests/cases/params_tt.json took about 16 CPU s at 43f39e7. By cProfile and perf, about 4.7 s of it went into the 32 eye-centre phases of the scan codes (`stateye.centre_phase`, about 0.15 s a code), about 2.5 s into starting the simulation, about 2 s into Icarus on the RTL and 1.2 s into the model's words. Most of the rest was cocotb waking Python at every falling edge of word_clk and building a LogicArray from lane_out.
+The controller runs in Icarus in four places: benches/train.py (the lane and model benches train on it, ten runs in CI and four more under the model fault), logic_bench, logic_reset and the unit tests. A training on tests/cases/params_tt.json took about 16 CPU s at 43f39e7. By cProfile and perf, about 4.7 s of it went into the 32 eye-centre phases of the scan codes (`stateye.centre_phase`, about 0.15 s a code), about 3 s into starting the simulation, about 2 s into Icarus on the RTL and 1.2 s into the model's words. Most of the rest was cocotb waking Python at every falling edge of word_clk and building a LogicArray from lane_out.
 
 ### Words in batches
 
@@ -172,7 +172,7 @@ Over a batch every code and flag holds, so the trace and a condition on codes an
 
 ### Start of a run
 
-cocotb has pytest rewrite the asserts of every module imported after it starts (`COCOTB_REWRITE_ASSERTION_FILES`, `*.py` by default), so numpy, scipy and scikit-rf were rewritten inside vvp on every run. `benches/logic/run.py` now sets the pattern to the test module's own file. A training stopped after one word took 2.5 CPU s before and 1.3 s after, and the test module keeps pytest's assert messages. The simulation also runs with `OPENBLAS_NUM_THREADS=1`, because OpenBLAS's idle threads spun for CPU beside it, and the harness raises the cycle collector's thresholds and freezes the imported modules.
+cocotb has pytest rewrite the asserts of every module imported after it starts (`COCOTB_REWRITE_ASSERTION_FILES`, `*.py` by default), so numpy, scipy and scikit-rf were rewritten inside vvp on every run. `benches/logic/run.py` now sets the pattern to the test module's own file. A training stopped after one word (`--word-limit 1`) took 3.3 CPU s at 43f39e7 and 1.2 s at aa91019, run side by side, and the test module keeps pytest's assert messages. The simulation also runs with `OPENBLAS_NUM_THREADS=1`, because OpenBLAS's idle threads spun for CPU beside it, and the harness raises the cycle collector's thresholds and freezes the imported modules.
 
 ### Model
 
