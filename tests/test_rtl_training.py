@@ -20,7 +20,11 @@ module lane_tb;
   // lane voltages in units of 10 uV
   int     main_level [32];
   int     post_level [32];
-  int     noise_table [8192];
+  int     noise_table [8192 + 16];
+  logic [15:0] prbs_table [127];
+  logic   prbs_sequence [127];
+  int     prbs_position;
+  logic [16:0] sent_bits;
   real    offset_i, offset_q, offset_e, offset_mix_mv, noise_mv;
   integer chatter, stuck_i, stuck_e, seed, words, glitch;
   int     noise_index;
@@ -58,30 +62,27 @@ module lane_tb;
     stuck_e_now = stuck_e != 0 && live;
     // a false miss on the word after a margin step
     glitch_now = glitch != 0 && margin != margin_before;
+    // bit 0 is the last bit sent before this word, bit n + 1 the bit of sample n
+    sent_bits = {prbs_table[prbs_position], last_sent};
     for (int k = 0; k < 8; k++) begin
       // I sample and slicer E
-      sent = prbs[6] ^ prbs[5];
-      prbs = {prbs[5:0], sent};
-      noise_index = (noise_index + 1) & 8191;
-      v = noise_table[noise_index] + (sent ? main : -main) + (last_sent ? post : -post)
-        - (last_decided ? tap : -tap);
+      v = noise_table[noise_index + 2 * k + 1] + (sent_bits[2 * k + 1] ? main : -main)
+        + (sent_bits[2 * k] ? post : -post) - (last_decided ? tap : -tap);
       decided = chatter_now ? k % 2 == 0 : stuck_now ? stuck_i == 2 : v > threshold_i;
       data[2 * k] = decided;
       err[k] = (stuck_e_now ? stuck_e == 2 : v > threshold_e) && !(glitch_now && decided);
-      last_sent = sent;
       last_decided = decided;
 
       // Q sample
-      sent = prbs[6] ^ prbs[5];
-      prbs = {prbs[5:0], sent};
-      noise_index = (noise_index + 1) & 8191;
-      v = noise_table[noise_index] + (sent ? main : -main) + (last_sent ? post : -post)
-        - (last_decided ? tap : -tap);
+      v = noise_table[noise_index + 2 * k + 2] + (sent_bits[2 * k + 2] ? main : -main)
+        + (sent_bits[2 * k + 1] ? post : -post) - (last_decided ? tap : -tap);
       decided = v > threshold_q;
       data[2 * k + 1] = decided;
-      last_sent = sent;
       last_decided = decided;
     end
+    last_sent = sent_bits[16];
+    prbs_position = (prbs_position + 16) % 127;
+    noise_index = (noise_index + 16) & 8191;
     margin_before = margin;
   end
 
@@ -110,6 +111,9 @@ module lane_tb;
     // SETUP
     for (int n = 0; n < 8192; n++)
       noise_table[n] = int'(noise_mv * 100.0 * $dist_normal(seed, 0, 1000) / 1000.0);
+    // the table runs on by one word, so a word reads its 16 samples without wrapping
+    for (int n = 0; n < 16; n++)
+      noise_table[8192 + n] = noise_table[n];
     tap_lsb = level(TAP_MV);
     trim_lsb = level(TRIM_MV);
     margin_lsb = level(MARGIN_MV);
@@ -119,7 +123,19 @@ module lane_tb;
     level_mix = level(offset_mix_mv);
     band = level(2.0);
     noise_index = 0;
+    // PRBS7 from 7'h7F, one period of 16-bit words from each starting bit
     prbs = 7'h7F;
+    for (int n = 0; n < 127; n++) begin
+      sent = prbs[6] ^ prbs[5];
+      prbs = {prbs[5:0], sent};
+      prbs_sequence[n] = sent;
+    end
+    for (int n = 0; n < 127; n++) begin
+      for (int m = 0; m < 16; m++)
+        sent_bits[m] = prbs_sequence[(n + m) % 127];
+      prbs_table[n] = sent_bits[15:0];
+    end
+    prbs_position = 0;
     last_sent = 1'b0;
     last_decided = 1'b0;
     margin_before = 8'd0;
