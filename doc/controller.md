@@ -213,4 +213,4 @@ logic_bench, `.venv/bin/python -m benches.logic_bench`, at 43f39e7 and aa91019 s
 
 logic_reset, `.venv/bin/python -m benches.logic_reset`, at 43f39e7 and e90f67c side by side on 2026-12-21: 4.8 CPU s before and 2.6 s after, with the same `unknown_outputs = 0`, `cycles_checked = 51137` and `training_words = 50368`. reset_tb.sv now runs its bit loop over the outputs only when their reduction XOR is unknown, and reads the I samples as one concatenation. With tests/faults/reset_override_unreset.patch applied to a copy, both count 132 unknown output bits over the 512 random words.
 
-The unit tests, `.venv/bin/python -m pytest -q tests -p no:cacheprovider`, took 104.4 CPU s at 43f39e7 (1058 tests, 105.4 s of wall time) and 86.6 s at aa91019 (1066 tests, 87.5 s), run side by side on 2026-12-22 (121.4 and 103.2 s in an earlier pair at f94e234, 106.0 and 89.1 s at 7367409). The eight new tests take about 4 s, most of it the batched training of `tests/test_logic_batch.py`. The lane testbench of `tests/test_rtl_training.py` works out its levels once instead of on every word and takes its PRBS7 bits and noise a word at a time from tables, and it gives the same result lines in all eight cases (31.6 CPU s of Icarus at 43f39e7 and 25.3 s with this testbench, run side by side on 2026-12-22). The training, figure and corner checks of `tests/test_logic_reset.py` share one run of the command at a corner.
+The unit tests, `.venv/bin/python -m pytest -q tests -p no:cacheprovider`, took 97.4 CPU s at 43f39e7 (1058 tests, 98.4 s of wall time) and 78.6 s at 27b2ef9 (1066 tests, 79.4 s), run side by side on 2026-12-22. Earlier pairs gave 104.4 against 86.6 s at aa91019, 121.4 against 103.2 s at f94e234 and 106.0 against 89.1 s at 7367409. The eight new tests take about 3 s, most of it the batched training of `tests/test_logic_batch.py`. The lane testbench of `tests/test_rtl_training.py` works out its levels once instead of on every word and takes its PRBS7 bits and noise a word at a time from tables, and it gives the same result lines in all eight cases (31.6 CPU s of Icarus at 43f39e7 and 25.3 s with this testbench, run side by side on 2026-12-22). The training, figure and corner checks of `tests/test_logic_reset.py` share one run of the command at a corner.
