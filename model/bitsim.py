@@ -276,7 +276,7 @@ class LaneSim:
         bit by bit. offsets stand for offset_fn where the caller knows that
         it gives the same at these codes on every word.
         """
-        if (self.offset_fn is not None and offsets is None) or self.tap_share == 1.0:
+        if self.offset_fn is not None and offsets is None:
             states = [self.state()]
             words = []
             for _ in range(count):
@@ -317,7 +317,8 @@ class LaneSim:
         threshold_q = offsets["q"] + codes["trim_q"] * trims["q"]
         threshold_e = offsets["e"] + codes["trim_e"] * trims["e"] + codes["margin"] * params.margin_mv_per_lsb
 
-        # as decide_timed, over every word at once up to the decisions
+        # as decide_timed, over every word at once up to the decisions; with the tap settled
+        # (share 1) the terms are those of decide(), and the decisions the same
         share = self.tap_share
         weights = tap_mv * numpy.array([1.0, 2 * share - 1, 1 - 2 * share, -1.0])
         thresholds = numpy.where(_THRESHOLD_SLICER, threshold_q, threshold_i)
