@@ -201,7 +201,7 @@ Training, `.venv/bin/python -m benches.train --params P --out C --trace T --seed
 | ff_cold | 16.3 | 7.5 | 0.46 | the same |
 | tt under fault_circuit_model | 10.5 | 4.5 | 0.42 | the same |
 
-Earlier passes of the same runs, at 210b2b9, 74db150 and 7367409 before the start of a run was cut, gave ratios of 0.51 to 0.64, with the same codes and traces.
+A last pass at 767cc70 gave ratios of 0.44 to 0.49 (7.4 against 16.7 CPU s at tt_case). Earlier passes at 210b2b9, 74db150 and 7367409, before the start of a run was cut, gave 0.51 to 0.64. Every pass gave the same codes and traces.
 
 The last row trains on a characterisation at tt of the leaves with tests/faults/fault_circuit_model.patch applied to a copy (`make netlists`, then benches.characterise at 43f39e7), where training ends after 39,065 words at pole 0, mix 2 with a scan_margin of 7.
 
