@@ -44,9 +44,13 @@ def pattern_bits(pattern):
 
 def periodic_sum(cursors, symbols, count_pre):
     """sum over k of cursor[k] * symbol[n - k] for every n of a periodic pattern."""
-    result = numpy.zeros(len(symbols))
+    length = len(symbols)
+    doubled = numpy.concatenate([symbols, symbols])
+    result = numpy.zeros(length)
     for index, value in enumerate(cursors):
-        result += value * numpy.roll(symbols, index - count_pre)
+        # numpy.roll(symbols, index - count_pre), read from the doubled pattern
+        shift = (index - count_pre) % length
+        result += value * doubled[length - shift:2 * length - shift]
     return result
 
 
@@ -159,8 +163,9 @@ class LaneSim:
         self.phases = {}
         self._tables = {}
         self._random = numpy.random.default_rng(seed)
-        self._noise = numpy.empty((0, WORD_BITS))
-        self._noise_index = 0
+        self._noise_blocks = {}
+        self._noise_drawn = 0
+        self._noise_row = 0
         self._checked = None
 
     @staticmethod
@@ -171,23 +176,27 @@ class LaneSim:
 
     # per code
 
-    def phase(self, pole, mix):
+    def phase(self, pole, mix, responses=None):
         if self.phase_s is not None:
             return self.phase_s
         if (pole, mix) not in self.phases:
-            self.phases[(pole, mix)] = stateye.centre_phase(self.params, pole, mix, self.skew_s)
+            self.phases[(pole, mix)] = stateye.centre_phase(self.params, pole, mix, self.skew_s, responses)
         return self.phases[(pole, mix)]
 
     def _table(self, pole, mix):
         """Linear part of every sample (mV) over the patterns' common period, each part wrapped by a word."""
         key = (pole, mix)
         if key not in self._tables:
-            phase = self.phase(pole, mix)
-            victim = pulse.cursors(self.params, pole, mix, phase, COUNT_PRE, SPAN - 1 - COUNT_PRE) * 1e3
+            # one pair of pulse responses serves both the eye centre and the cursors
+            responses = stateye.pulses(self.params, pole, mix)
+            time, victim_pulse, aggressor_pulse = responses
+            phase = self.phase(pole, mix, responses)
+            ui = self.params.ui_s
+            victim = pulse.sample(time, victim_pulse, ui, phase, COUNT_PRE, SPAN - 1 - COUNT_PRE) * 1e3
             parts = [periodic_sum(victim, 2.0 * self.victim - 1.0, COUNT_PRE)]
             if self.aggressor is not None:
-                aggressor = pulse.cursors(self.params, pole, mix, phase, COUNT_PRE + 1, SPAN - 2 - COUNT_PRE,
-                                          aggressor=True, skew_s=self.skew_s) * 1e3
+                aggressor = pulse.sample(time, aggressor_pulse, ui, phase - self.skew_s, COUNT_PRE + 1,
+                                         SPAN - 2 - COUNT_PRE) * 1e3
                 parts.append(periodic_sum(aggressor, 2.0 * self.aggressor - 1.0, COUNT_PRE + 1))
             period = int(numpy.lcm.reduce([len(part) for part in parts]))
             if period <= MAX_TABLE:
@@ -206,12 +215,24 @@ class LaneSim:
         return result
 
     def _standard_noise(self):
-        if self._noise_index >= len(self._noise):
-            self._noise = self._random.standard_normal((NOISE_BLOCK, WORD_BITS))
-            self._noise_index = 0
-        row = self._noise[self._noise_index]
-        self._noise_index += 1
-        return row
+        # Blocks are kept by number, so a lane set back by set_state() reads the same rows again.
+        block, row = divmod(self._noise_row, NOISE_BLOCK)
+        if block not in self._noise_blocks:
+            if block < self._noise_drawn:
+                raise RuntimeError(f"noise block {block} was dropped; a lane goes back at most one block")
+            self._noise_blocks[block] = self._random.standard_normal((NOISE_BLOCK, WORD_BITS))
+            self._noise_drawn += 1
+            self._noise_blocks.pop(block - 2, None)
+        self._noise_row += 1
+        return self._noise_blocks[block][row]
+
+    # state, for words worked out ahead
+
+    def state(self):
+        return self.position, self.previous, self.history, self._noise_row
+
+    def set_state(self, state):
+        self.position, self.previous, self.history, self._noise_row = state
 
     # one word
 
@@ -246,6 +267,112 @@ class LaneSim:
             self.previous = bool(self.history & 1)
         self.position += WORD_BITS
         return data, errors
+
+    def ahead(self, codes, count, offsets=None):
+        """count words at fixed codes, and the state before each word and after the last.
+
+        The words are exactly those of count calls of word(). The voltages of
+        all of them are worked out in one go, and only the DFE's decisions run
+        bit by bit. offsets stand for offset_fn where the caller knows that
+        it gives the same at these codes on every word.
+        """
+        if self.offset_fn is not None and offsets is None:
+            states = [self.state()]
+            words = []
+            for _ in range(count):
+                words.append(self.word(codes))
+                states.append(self.state())
+            return words, states
+
+        values = tuple(codes.get(name) for name in RANGES)
+        if values != self._checked:
+            check_codes(codes)
+            self._checked = values
+        params = self.params
+        pole, mix = codes["pole"], codes["mix"]
+        offsets = self.offsets_mv if offsets is None else self._check_offsets(offsets)
+        noise = self.noise_rms_mv if self.noise_rms_mv is not None else params.noise_mv(pole, mix)
+
+        block, row = divmod(self._noise_row, NOISE_BLOCK)
+        if row + count <= NOISE_BLOCK and block in self._noise_blocks:
+            rows = self._noise_blocks[block][row:row + count]
+        else:
+            rows = numpy.empty((count, WORD_BITS))
+            for index in range(count):
+                rows[index] = self._standard_noise()
+            self._noise_row -= count
+        voltage = noise * rows
+        tap_mv = 0.0
+        if not codes["cal_en"]:
+            positions = self.position + WORD_BITS * numpy.arange(count)
+            linear = None
+            for length, table in self._table(pole, mix):
+                part = table[(positions % length)[:, None] + numpy.arange(WORD_BITS)]
+                linear = part if linear is None else linear + part
+            voltage = voltage + linear
+            tap_mv = codes["tap"] * params.tap_mv_per_lsb
+
+        trims = params.trim_mv_per_lsb
+        threshold_i = offsets["i"] + codes["trim_i"] * trims["i"]
+        threshold_q = offsets["q"] + codes["trim_q"] * trims["q"]
+        threshold_e = offsets["e"] + codes["trim_e"] * trims["e"] + codes["margin"] * params.margin_mv_per_lsb
+
+        # as decide_timed, over every word at once up to the decisions; with the tap settled
+        # (share 1) the terms are those of decide(), and the decisions the same
+        share = self.tap_share
+        weights = tap_mv * numpy.array([1.0, 2 * share - 1, 1 - 2 * share, -1.0])
+        thresholds = numpy.where(_THRESHOLD_SLICER, threshold_q, threshold_i)
+        flags = (voltage[:, :, None] - weights) > thresholds[:, None]
+        error_flags = (voltage[:, 0::2, None] - weights) > threshold_e
+
+        # each sample's four flags as one nibble, and a pair's nibbles as one key of the pair table
+        nibbles = numpy.packbits(flags, axis=-1, bitorder="little")[..., 0].astype(int)
+        error_nibbles = numpy.packbits(error_flags, axis=-1, bitorder="little")[..., 0].astype(int)
+        keys = (nibbles[:, 0::2] << 8 | nibbles[:, 1::2] << 4 | error_nibbles).tolist()
+
+        table = _pair_table()
+        states = [self.state()]
+        words = []
+        history = self.history
+        for word_keys in keys:
+            data = errors = 0
+            for pair, key in enumerate(word_keys):
+                outcome = table[history << 12 | key]
+                data |= (outcome & 3) << 2 * pair
+                errors |= (outcome >> 2 & 1) << pair
+                history = outcome >> 3
+            words.append((data, errors))
+            self.history = history
+            self.previous = bool(history & 1)
+            self.position += WORD_BITS
+            self._noise_row += 1
+            states.append(self.state())
+        return words, states
+
+
+_pair_outcomes = []
+
+
+def _pair_table():
+    """Decisions on an I and a Q sample for every history and every set of comparisons.
+
+    The key is the history (as LaneSim keeps it) << 12, then the I, Q and E
+    samples' four comparisons as nibbles, bit c for decide_timed's tap term c.
+    The entry holds the I and Q decisions in bits 0 and 1, slicer E's
+    decision in bit 2 and the new history from bit 3.
+    """
+    if not _pair_outcomes:
+        for key in range(1 << 15):
+            history, flags_i, flags_q, flags_e = key >> 12, key >> 8 & 15, key >> 4 & 15, key & 15
+            combo = (0 if history & 1 else 2) + (0 if history >> 2 & 1 else 1)
+            error = flags_e >> combo & 1
+            bit_i = flags_i >> combo & 1
+            history = (history << 1 | bit_i) & 7
+            combo = (0 if history & 1 else 2) + (0 if history >> 2 & 1 else 1)
+            bit_q = flags_q >> combo & 1
+            history = (history << 1 | bit_q) & 7
+            _pair_outcomes.append(bit_i | bit_q << 1 | error << 2 | history << 3)
+    return _pair_outcomes
 
 
 # speed

@@ -17,6 +17,9 @@ def i_samples(data):
 class Hook:
     """Passes the word through unchanged and moves no offset."""
 
+    # offsets that follow the codes alone, so a batch at fixed codes keeps them
+    steady = True
+
     def advance(self, codes):
         pass
 
@@ -55,6 +58,8 @@ class Chatter(Hook):
     `period` words after it, so back-to-back 64-sample counts at one trim land
     on opposite sides of 32 whenever the trim is within the chatter.
     """
+
+    steady = False
 
     def __init__(self, slicer, amplitude_mv, period=8):
         self.slicer = slicer
@@ -162,3 +167,36 @@ class HookedLane:
         for hook in self.hooks:
             data, err = hook.apply(codes, data, err)
         return data & WORD_MASK, err & ERR_MASK
+
+    def state(self):
+        return self.lane.state(), [dict(vars(hook)) for hook in self.hooks]
+
+    def set_state(self, state):
+        lane, hooks = state
+        self.lane.set_state(lane)
+        for hook, saved in zip(self.hooks, hooks):
+            vars(hook).update(saved)
+
+    def ahead(self, codes, count):
+        """The next count words at fixed codes, and the state before each word and after the last."""
+        offsets = None
+        if self.lane.offset_fn is not None and all(hook.steady for hook in self.hooks):
+            offsets = self.offsets(codes)
+        elif self.lane.offset_fn is not None:
+            words, states = [], [self.state()]
+            for _ in range(count):
+                words.append(self.word(codes))
+                states.append(self.state())
+            return words, states
+
+        # offsets that do not move leave the lane's words free of the hooks' state
+        lane_words, lane_states = self.lane.ahead(codes, count, offsets)
+        words, states = [], [(lane_states[0], [dict(vars(hook)) for hook in self.hooks])]
+        for (data, err), lane_state in zip(lane_words, lane_states[1:]):
+            for hook in self.hooks:
+                hook.advance(codes)
+            for hook in self.hooks:
+                data, err = hook.apply(codes, data, err)
+            words.append((data & WORD_MASK, err & ERR_MASK))
+            states.append((lane_state, [dict(vars(hook)) for hook in self.hooks]))
+        return words, states
