@@ -1,6 +1,6 @@
 # controller closed-loop bench and training on the lane model (cocotb on Icarus)
 
-LOGIC_SOURCES := $(wildcard rtl/*.sv) $(wildcard benches/logic/*.py) benches/logic_bench.py benches/train.py \
+LOGIC_SOURCES := $(wildcard rtl/*.sv) $(wildcard benches/logic/*.py) $(wildcard benches/logic/*.sv) benches/logic_bench.py benches/train.py \
   model/bitsim.py model/params.py model/pulse.py model/stateye.py
 
 .PHONY: logic-bench train logic-test params-tt
