@@ -236,11 +236,22 @@ class LaneSim:
 
     # one word
 
-    def word(self, codes):
+    def _check_once(self, codes):
         values = tuple(codes.get(name) for name in RANGES)
         if values != self._checked:
             check_codes(codes)
             self._checked = values
+
+    def _thresholds(self, codes, offsets):
+        """Thresholds of slicers I, Q and E in mV at these codes."""
+        params = self.params
+        trims = params.trim_mv_per_lsb
+        return (offsets["i"] + codes["trim_i"] * trims["i"],
+                offsets["q"] + codes["trim_q"] * trims["q"],
+                offsets["e"] + codes["trim_e"] * trims["e"] + codes["margin"] * params.margin_mv_per_lsb)
+
+    def word(self, codes):
+        self._check_once(codes)
         params = self.params
         pole, mix = codes["pole"], codes["mix"]
         offsets = self._check_offsets(self.offset_fn(codes)) if self.offset_fn else self.offsets_mv
@@ -252,10 +263,7 @@ class LaneSim:
             voltage = voltage + self._linear(pole, mix)
             tap_mv = codes["tap"] * params.tap_mv_per_lsb
 
-        trims = params.trim_mv_per_lsb
-        threshold_i = offsets["i"] + codes["trim_i"] * trims["i"]
-        threshold_q = offsets["q"] + codes["trim_q"] * trims["q"]
-        threshold_e = offsets["e"] + codes["trim_e"] * trims["e"] + codes["margin"] * params.margin_mv_per_lsb
+        threshold_i, threshold_q, threshold_e = self._thresholds(codes, offsets)
         if self.tap_share == 1.0:
             data, errors, self.previous = decide(voltage, tap_mv, threshold_i, threshold_q, threshold_e,
                                                  self.previous)
@@ -284,10 +292,7 @@ class LaneSim:
                 states.append(self.state())
             return words, states
 
-        values = tuple(codes.get(name) for name in RANGES)
-        if values != self._checked:
-            check_codes(codes)
-            self._checked = values
+        self._check_once(codes)
         params = self.params
         pole, mix = codes["pole"], codes["mix"]
         offsets = self.offsets_mv if offsets is None else self._check_offsets(offsets)
@@ -312,10 +317,7 @@ class LaneSim:
             voltage = voltage + linear
             tap_mv = codes["tap"] * params.tap_mv_per_lsb
 
-        trims = params.trim_mv_per_lsb
-        threshold_i = offsets["i"] + codes["trim_i"] * trims["i"]
-        threshold_q = offsets["q"] + codes["trim_q"] * trims["q"]
-        threshold_e = offsets["e"] + codes["trim_e"] * trims["e"] + codes["margin"] * params.margin_mv_per_lsb
+        threshold_i, threshold_q, threshold_e = self._thresholds(codes, offsets)
 
         # as decide_timed, over every word at once up to the decisions; with the tap settled
         # (share 1) the terms are those of decide(), and the decisions the same
