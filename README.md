@@ -16,20 +16,20 @@ It is a pre-layout design on the kit's predictive models: leaves are xschem sche
 
 ## Results
 
-The figures below are from the CI run of 9b840f8 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`, the same checks that `make test` runs). Its spec check ended OPEN with 28 of 32 items passed, 2067 s. The four that failed are the rows of the timing-margin scan (pi_step, pi_monotonic, pi_inl and timing_agreement), which is not built yet and stands on signoff/pending. Every other locked row was met, and so were the project's own rows. Its faults check caught all four faults that CI plants (4 of 4 items passed, 698 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0, 2840 s of wall time and 16,051 CPU s for the whole of `.ci/run`, against its 30-minute aim). Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet. Every device carries junction geometry. The lane bench characterises, trains and runs each corner, 208 UI a corner with 144 bits compared at each. Its transient is solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, each step shown against 1 ps on the same lane (doc/lane_step.md). doc/datasheet.md has every corner, the doubled wire load, the model's assumptions, the block benches, the controller and the crossed corners from the same run. doc/rows.md has every locked row and every row of the project's own at every corner, from the same run.
+The figures below are from the CI run of 76a0689 on 2026-12-22 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/rx_lane.toml`, the same checks that `make test` runs). Its spec check ended OPEN with 28 of 32 items passed, 991 s. The four that failed are the rows of the timing-margin scan (pi_step, pi_monotonic, pi_inl and timing_agreement), which is not built yet and stands on signoff/pending. Every other locked row was met, and so were the project's own rows. Its faults check caught all four faults that CI plants (4 of 4 items passed, 226 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0). The whole of `.ci/run` took 1247 s of wall time on eight cores and printed `ci: CPU 5391 s`, against a 30-minute aim and a budget of 10,000 CPU s. Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet. Every device carries junction geometry. The lane bench characterises, trains and runs each corner, 208 UI a corner with 144 bits compared at each. Its transient is solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, with breakpoint-free B sources for the transmitters and clocks at every case but tt, each step and source form shown against 1 ps or the PWL sources on the same lane (doc/lane_step.md). doc/datasheet.md has every corner, the doubled wire load, the model's assumptions, the block benches, the controller, the crossed corners and each bench's CPU time from the same run. doc/rows.md has every locked row and every row of the project's own at every corner, from the same run.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
 | PRBS7 bit errors at tt / at every corner | 0 | 0 of 144 / 0, 0, 0 and 0 of 144 at tt, ss_hot, ss_cold and ff_cold | schematic, lane |
 | bits compared | ≥ 127 | 144 at each of tt, ss_hot, ss_cold and ff_cold | schematic, lane |
-| eye height at the DFE summer output, worse of I and Q | ≥ 40 mV at ss_hot and ss_cold | 144.4 mV (ss_hot), 208.0 mV (ss_cold), 189.5 mV (tt) | schematic, lane |
-| eye height with every wire load doubled (stretch) | ≥ 40 mV at ss_hot and ss_cold | 134.1 mV (ss_hot), 206.4 mV (ss_cold), 0 and 0 bit errors in 144 | schematic, lane |
-| model against transistors on eye height | ≤ 20 % | 9.9 % (tt), 7.7 % (ss_hot), 13.4 % (ss_cold), 5.9 % (ff_cold) | model and schematic, lane |
+| eye height at the DFE summer output, worse of I and Q | ≥ 40 mV at ss_hot and ss_cold | 143.0 mV (ss_hot), 207.2 mV (ss_cold), 189.5 mV (tt) | schematic, lane |
+| eye height with every wire load doubled (stretch) | ≥ 40 mV at ss_hot and ss_cold | 135.0 mV (ss_hot), 206.8 mV (ss_cold), 0 and 0 bit errors in 144 | schematic, lane |
+| model against transistors on eye height | ≤ 20 % | 9.9 % (tt), 8.8 % (ss_hot), 13.8 % (ss_cold), 7.8 % (ff_cold) | model and schematic, lane |
 | eye width at 1e-12 (0.5 ps rms RJ, 4 ps pp DJ, `.noise` at the corner, DFE tap in time) | ≥ 0.35 UI | 0.635 (tt), 0.601 (ss_hot), 0.652 (ss_cold), 0.605 (ff_cold) UI | model, model bench |
 | energy at tt | ≤ 1.0 pJ/bit | 0.201 pJ/bit | schematic, lane |
 | err[7:0] against slicer E's expected decisions (project's own row err_check) | 0 errors | 0 at every corner and both wire loads, 58 to 69 samples compared at each | schematic, lane |
-| slicer clock rise, 10–90 %, slower of I and IB (project's own row slicer_clock_rise) | ≤ 15 ps | 10.4 (tt), 14.0 (ss_hot), 11.4 (ss_cold), 8.4 (ff_cold) ps; 14.4 and 11.5 ps at ss_hot and ss_cold with doubled wires | schematic, lane |
-| CTLE input common-mode error at the first compared bit (project's own row ctle_input_cm) | within ±10 mV | −2.5 (tt), −2.8 (ss_hot), −2.4 (ss_cold), −2.2 (ff_cold) mV | schematic, lane |
+| slicer clock rise, 10–90 %, slower of I and IB (project's own row slicer_clock_rise) | ≤ 15 ps | 10.4 (tt), 14.1 (ss_hot), 11.6 (ss_cold), 8.4 (ff_cold) ps; 14.4 and 11.8 ps at ss_hot and ss_cold with doubled wires | schematic, lane |
+| CTLE input common-mode error at the first compared bit (project's own row ctle_input_cm) | within ±10 mV | −2.5 (tt), −2.8 (ss_hot), −2.4 (ss_cold), −2.3 (ff_cold) mV | schematic, lane |
 | margin headroom beyond the adapted code, in codes of the model (project's own row) | ≥ 15 % | 42.5 % (tt), 55.1 % (ss_hot), 29.1 % (ss_cold), 47.2 % (ff_cold); slicer E's threshold at the adapted code is lower than the model's data level, and the DAC's range in millivolts is short of 1.2 times that level at tt, ss_cold and ff_cold (signoff/pending, margin_range) | schematic and model, lane |
 | CTLE boost, largest over the 32 codes (stretch ≥ 11 dB) | ≥ 8 dB | 17.03 (tt), 17.75 (ss_hot), 16.75 (ss_cold), 16.57 (ff_cold) dB; 16.42 to 17.64 dB with doubled wires | schematic, ctle_ac |
 | DFE loop settling | ≤ 80 ps | 31.5 (tt), 42.5 (ss_hot), 39.8 (ss_cold), 24.2 (ff_cold) ps; 25.3 to 45.6 ps with doubled wires | schematic, dfe_settle |
@@ -38,11 +38,12 @@ The figures below are from the CI run of 9b840f8 on 2026-12-21 (`.ci/run` on a c
 | margin DAC largest step / largest step error | ≤ 5 mV / ≤ 2 mV | 3.50 / 1.89 mV, worst over the corners | schematic, margin_dac |
 | controller bench: failures / cases | 0 / ≥ 6 | 0 / 13 | RTL in Icarus around the model on the characterised tt parameters (tests/cases/params_tt.json), logic_bench |
 | unknown outputs after reset | 0 | 0 in 51,137 cycles, 512 of random inputs and one whole training of 50,368 words | RTL in Icarus, logic_reset |
-| controller setup / hold slack at the slow corner, 5 % derate | ≥ 0 ns | 0.034 / 0.036 ns | routed layout, stock flow, logic_flow |
-| controller setup / hold slack at the fast corner, 5 % derate | ≥ 0 ns | 0.281 / 0.018 ns | routed layout, stock flow, logic_flow |
+| controller setup / hold slack at the slow corner, 5 % derate | ≥ 0 ns | 0.035 / 0.024 ns | routed layout, stock flow, logic_flow |
+| controller setup / hold slack at the fast corner, 5 % derate | ≥ 0 ns | 0.281 / 0.019 ns | routed layout, stock flow, logic_flow |
 | controller route violations / derate applied | 0 / ≥ 5 % | 0 / 5 % | routed layout, stock flow, logic_flow |
 | word clock period read back from the flow's final SDC (project's own row flow_period) | 1.28 ns | 1.2800 ns | routed layout, stock flow, logic_flow |
-| controller area and cells | | 967 µm² core, 473 µm² of cells, 4021 cells, 372 flops | routed layout, stock flow, logic_flow |
+| controller area and cells | | 967 µm² core, 472 µm² of cells, 4017 cells, 372 flops | routed layout, stock flow, logic_flow |
+| CPU of the whole of `.ci/run` | ≤ 10,000 CPU s | 5391 CPU s, 1247 s of wall time on eight cores | `.ci/run`'s own count |
 | channel Sdd21 / far-end crosstalk at 6.25 GHz | −14 ± 0.3 dB / −28 ± 0.5 dB | −14.00 dB / −28.00 dB | model, `python -m model.channel --figures`, 2026-12-20 |
 | long run at tt, 1104 UI (outside CI) | | 0 errors in 1040 bits, eye 202.5 mV, before junction geometry and the changes of 2026-12-21 | schematic, `make lane-long`'s bench and options, 2026-12-20 (doc/lane_long.md) |
 
@@ -63,7 +64,7 @@ make test    # builds, then runs the unit tests beside signoff run on signoff/rx
 
 Longer runs and the pictures are make targets outside CI: `make lane-long` (the lane at tt over 1104 UI, about two hours of one core), `make flow` and `make layout-plot` (the controller through the stock flow, and its picture), `make plots` (eyes, bathtub, training trace and margin scan from the last sign-off run), `make rows-table` (doc/rows.md), `make crossed-corners` and `make lane-step`.
 
-`make test` is what `.ci/run` calls; it also lints and synthesises the controller (`make rtl`). The project needs these tools on the machine: ngspice 45 with OSDI and its shared library, xschem, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), KLayout, Python 3.11, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command that judges the figures against the locked limits in `signoff/rx_lane.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on `signoff/pending`, which CI prints.
+`make test` is what `.ci/run` calls; it also lints and synthesises the controller (`make rtl`). `.ci/run` ends by printing the CPU time of everything it ran (`ci: CPU ... s`). The project needs these tools on the machine: ngspice 45 with OSDI and its shared library, xschem, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), KLayout, Python 3.11, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command that judges the figures against the locked limits in `signoff/rx_lane.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on `signoff/pending`, which CI prints.
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # esker-scan receive lane: datasheet
 
-Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of 9b840f8 on 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/rx_lane.toml`). In that run every lane ran 208 UI, solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, and dfe_settle ran at a 2 ps step. Its spec check ended OPEN with 28 of 32 items passed, 2067 s. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires and the project's own rows (margin_headroom, err_check, slicer_clock_rise, ctle_input_cm and flow_period). Its faults check caught all four faults that CI plants (4 of 4 items passed, 698 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0, 2840 s of wall time and 16,051 CPU s for the whole of `.ci/run`, against its 30-minute aim). Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet.
+Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of 76a0689 on 2026-12-22 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/rx_lane.toml`). In that run every lane ran 208 UI, solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, with the transmitters and clocks as B sources without breakpoints at every case but tt (doc/lane_step.md), and dfe_settle ran at a 2 ps step. Its spec check ended OPEN with 28 of 32 items passed, 991 s. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires and the project's own rows (margin_headroom, err_check, slicer_clock_rise, ctle_input_cm and flow_period). Its faults check caught all four faults that CI plants (4 of 4 items passed, 226 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0). The whole of `.ci/run` took 1247 s of wall time on eight cores and printed `ci: CPU 5391 s (user 5288 s, sys 103 s)`, against the 30-minute aim and the budget of 10,000 CPU s (CI time, below). Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet.
 
 Every device carries junction geometry, from the kit's design rule manual (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4: fin pitch 27 nm, gate pitch 54 nm and gate width 20 nm, so 34 nm of source and drain between gates): asej = adej = nfin · 27 nm · 34 nm and psej = pdej = 2 (nfin · 27 nm + 34 nm), written once in the device symbols. The kit's model cards leave the junction section empty, so BSIM-CMG's default junction coefficients apply. The release run of 2026-12-20 (doc/release.md) was on the design before junction geometry and before the circuit changes of 2026-12-21 (the SR latch, clk_div8's load path, the 8-bit margin DAC and the lane's start), and none of its figures is quoted here as current.
 
@@ -23,14 +23,14 @@ The controller rx_ctrl trains the lane on the statistical model at each corner: 
 
 | Corner | pole | mix | tap | trim I / Q / E | margin | margin headroom (%) | scan margin (LSB) | words to train_done | characterisation / training CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3 | 17 | 0 / 0 / 0 | 73 | 42.5 | 109 | 60855 | 155 / 49 |
-| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55103 | 149 / 44 |
-| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67049 | 165 / 53 |
-| ff_cold | 0 | 3 | 18 | 0 / 0 / 0 | 67 | 47.2 | 106 | 59371 | 186 / 49 |
-| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55163 | 158 / 50 |
-| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67130 | 185 / 60 |
+| tt | 0 | 3 | 17 | 0 / 0 / 0 | 73 | 42.5 | 109 | 60855 | 70 / 7.8 |
+| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55103 | 65 / 8.0 |
+| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67049 | 72 / 8.6 |
+| ff_cold | 0 | 3 | 18 | 0 / 0 / 0 | 67 | 47.2 | 106 | 59371 | 80 / 7.4 |
+| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55163 | 58 / 7.1 |
+| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67130 | 67 / 9.0 |
 
-The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level on the 8-bit code, ±127 at 1.13 mV a code on average at tt (margin_dac, below). The margin headroom is the share of the range left beyond the adapted code, 100 (1 − |margin| / 127). The margin adapted to codes 57 to 90 at the four corners, which leaves 29 to 55 % of the code range beyond it. The model takes the margin DAC as linear at its step near ±16 codes, while the DAC's steps shrink towards its end codes, so these codes stand for higher levels in the model than slicer E reaches at them (Margin DAC, below). The CPU times are from a run in which every bench shared eight cores, with the unit tests running beside the sign-off.
+The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level on the 8-bit code, ±127 at 1.13 mV a code on average at tt (margin_dac, below). The margin headroom is the share of the range left beyond the adapted code, 100 (1 − |margin| / 127). The margin adapted to codes 57 to 90 at the four corners, which leaves 29 to 55 % of the code range beyond it. The model takes the margin DAC as linear at its step near ±16 codes, while the DAC's steps shrink towards its end codes, so these codes stand for higher levels in the model than slicer E reaches at them (Margin DAC, below). The CPU times are from a run in which every bench shared eight cores, with the unit tests running beside the sign-off. Training takes under a tenth of what it did in the CI run of 9b840f8 (44 to 60 CPU s), because the bench now hands rx_ctrl batches of words worked out ahead and wakes Python only when a code or flag moves (doc/controller.md, Simulation speed).
 
 ![Training trace at tt](training_tt.png)
 
@@ -42,29 +42,30 @@ The margin scan of the same training (model and RTL): the vertical margin that m
 
 ## Lane at the four corners (schematic)
 
-Run: the lane bench (`benches/lane.py`) of the CI run. Its transient is solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, each step shown against 1 ps by `make lane-step` on 2026-12-21 (doc/lane_step.md). Against 1 ps the 3 ps step read the eye 0.9 to 3.6 mV lower and the clock's rise 0.3 to 0.4 ps slower, so both figures err towards their limits. Each run is 208 UI: 8 UI of zero differential, then PRBS7 (800 mVppd, 20 ps edges) through the channel below, with a PRBS9 aggressor at the model's worst skew. The transient starts from the deck solved at 35 °C (doc/failures/lane-ss-cold-operating-point.md). Every node is held at that initial condition while ngspice solves the devices' internal nodes, and is let go at the first step. The lane no longer starts with `uic`, which left those internal nodes at 0 V and the CTLE input's common mode about 14 mV low (doc/failures/ctle_input-cm-error-junctions.md). The lane runs on the codes above and is clocked so that the slicer clocks cross at the model's eye centre. 144 bits are compared at each corner (nine 16-bit words, more than one PRBS7 period). A run this short proves no low error rate, and ngspice's devices carry no noise in a transient.
+Run: the lane bench (`benches/lane.py`) of the CI run. Its transient is solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, each step shown against 1 ps by `make lane-step` on 2026-12-21 (doc/lane_step.md). At every case but tt the transmitters and clocks are B sources, `pwl(time, ...)` through the same corners, which set no breakpoints, so the transient takes the 5556 time points that the 3 ps step sets instead of about 8000. They were shown against the PWL V sources and against 1 ps on 2026-12-21 and 2026-12-22 (doc/lane_step.md, samples within 1.7 mV of 1 ps where compared, every data bit equal). Against 1 ps the coarse steps read the eye up to 3.6 mV lower and the clock's rise 0.2 to 0.6 ps slower, so both figures err towards their limits. Each run is 208 UI: 8 UI of zero differential, then PRBS7 (800 mVppd, 20 ps edges) through the channel below, with a PRBS9 aggressor at the model's worst skew. The transient starts from the deck solved at 35 °C (doc/failures/lane-ss-cold-operating-point.md). Every node is held at that initial condition while ngspice solves the devices' internal nodes, and is let go at the first step. The lane no longer starts with `uic`, which left those internal nodes at 0 V and the CTLE input's common mode about 14 mV low (doc/failures/ctle_input-cm-error-junctions.md). The lane runs on the codes above and is clocked so that the slicer clocks cross at the model's eye centre. 144 bits are compared at each corner (nine 16-bit words, more than one PRBS7 period). A run this short proves no low error rate, and ngspice's devices carry no noise in a transient.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | bit errors / bits compared | 0 errors, ≥ 127 bits | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 |
-| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 189.5 | 144.4 | 208.0 | 184.1 |
-| eye height I / Q (mV) | | 195.2 / 189.5 | 158.9 / 144.4 | 216.2 / 208.0 | 184.1 / 191.4 |
-| worst opening from the crossing to 10 ps after it (mV) | | 155.8 | 112.8 | 169.3 | 147.0 |
-| model eye height on the same bits and crossings (mV) | | 208.2 | 155.6 | 235.7 | 195.0 |
-| model error against the transistors | ≤ 20 % | 9.9 % | 7.7 % | 13.4 % | 5.9 % |
-| model waveform alignment (ps) | within 2 ps | −0.24 | −0.05 | 0.0005 | 0.24 |
-| err[7:0] errors / samples compared above and below slicer E's threshold | errors 0 (row err_check, the project's own) | 0 / 30 + 35 | 0 / 25 + 36 | 0 / 34 + 35 | 0 / 33 + 35 |
+| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 189.5 | 143.0 | 207.2 | 180.7 |
+| eye height I / Q (mV) | | 195.2 / 189.5 | 158.0 / 143.0 | 215.3 / 207.2 | 180.7 / 187.7 |
+| worst opening from the crossing to 10 ps after it (mV) | | 155.8 | 112.2 | 168.3 | 146.9 |
+| model eye height on the same bits and crossings (mV) | | 208.2 | 155.6 | 235.8 | 194.9 |
+| model error against the transistors | ≤ 20 % | 9.9 % | 8.8 % | 13.8 % | 7.8 % |
+| model waveform alignment (ps) | within 2 ps | −0.24 | −0.23 | −0.23 | 0.008 |
+| err[7:0] errors / samples compared above and below slicer E's threshold | errors 0 (row err_check, the project's own) | 0 / 30 + 35 | 0 / 25 + 37 | 0 / 34 + 35 | 0 / 32 + 36 |
 | slicer E threshold at its trained codes (mV) | | 103.7 | 91.1 | 108.4 | 97.1 |
 | margin headroom (%) | ≥ 15 (row margin_headroom, the project's own) | 42.5 | 55.1 | 29.1 | 47.2 |
-| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at every corner (row slicer_clock_rise, the project's own) | 10.4 | 14.0 | 11.4 | 8.4 |
+| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at every corner (row slicer_clock_rise, the project's own) | 10.4 | 14.1 | 11.6 | 8.4 |
 | clock path delay, ckp to ck_i (ps) | | 26.1 | 33.0 | 30.8 | 21.6 |
 | energy, vdd and iref over whole words (pJ/bit) | ≤ 1.0 at tt | 0.201 | 0.172 | 0.174 | 0.227 |
-| CTLE input common-mode error at the first compared bit (mV) | within ±10 (row ctle_input_cm, the project's own) | −2.5 | −2.8 | −2.4 | −2.2 |
-| CTLE input baseline, R3 (mV) | under 1 (design review R3; printed, no row) | 0.69 | 0.69 | 0.67 | 0.72 |
-| CTLE input offset fitted without the pattern's ISI (mV) | | 0.42 | 0.40 | 0.39 | 0.48 |
-| largest differential input of a CML pair (mV) | | 126.3 | 126.6 | 126.3 | 117.4 |
+| CTLE input common-mode error at the first compared bit (mV) | within ±10 (row ctle_input_cm, the project's own) | −2.5 | −2.8 | −2.4 | −2.3 |
+| CTLE input baseline, R3 (mV) | under 1 (design review R3; printed, no row) | 0.72 | 0.71 | 0.68 | 0.75 |
+| CTLE input offset fitted without the pattern's ISI (mV) | | 0.45 | 0.42 | 0.40 | 0.50 |
+| largest differential input of a CML pair (mV) | | 126.2 | 126.6 | 126.3 | 117.2 |
 | aggressor skew, the model's worst (ps) | | 0 | 0 | 0 | 0 |
-| lane CPU s (ngspice) | | 637 | 687 | 631 | 838 |
+| source form / time points of the transient | | PWL V, 7969 | B, 5556 | B, 5556 | B, 8329 |
+| lane CPU s (ngspice) | | 286 | 229 | 218 | 310 |
 
 The model eye height in this table is noise-free, read on the lane's own bits at the transistor lane's clock crossings, so that it compares with the transistors'. The model's waveform carries the DFE tap in time (doc/model.md), and it samples where the tap has settled. Samples within 10 mV of slicer E's threshold are not compared. Slicer E sits at the threshold of the adapted margin code, which is below the model's data level (Margin DAC, below), so about a third to a half of the compared samples lie above it. err[7:0] matched slicer E's expected decisions at every corner and at ss_hot and ss_cold with doubled wires (err_errors 0). The CTLE input's baseline is the coupling network's wander on the pattern's running disparity. Its bias resistors are 800 kΩ, so the coupling corner sits at 0.7 to 1.1 MHz (doc/failures/ctle_input-baseline-wander.md).
 
@@ -82,18 +83,18 @@ On ASAP7 nothing analog is drawn, so every wire capacitance doubled (`wire_scale
 |---|---|---|---|---|
 | bits simulated in the lane (compared) | not run | 208 (144) | 208 (144) | not run |
 | bit errors | | 0 | 0 | |
-| eye height, worse of I and Q (mV) | | 134.1 (−10.3) | 206.4 (−1.6) | |
-| worst opening over 10 ps (mV) | | 103.9 (−9.0) | 168.4 (−0.9) | |
-| model error | | 14.0 % | 13.4 % | |
+| eye height, worse of I and Q (mV) | | 135.0 (−8.0) | 206.8 (−0.4) | |
+| worst opening over 10 ps (mV) | | 103.8 (−8.3) | 167.9 (−0.4) | |
+| model error | | 13.3 % | 13.2 % | |
 | err[7:0] errors / compared | | 0 / 58 | 0 / 69 | |
 | margin headroom (%) | | 55.1 | 29.1 | |
 | energy (pJ/bit) | | 0.177 | 0.178 | |
-| slicer clock rise (ps) | | 14.4 | 11.5 | |
+| slicer clock rise (ps) | | 14.4 | 11.8 | |
 | largest boost, ctle_ac (dB) | 16.94 (−0.08) | 17.64 (−0.12) | 16.66 (−0.09) | 16.42 (−0.15) |
 | boost at the scan's code, ctle_ac (dB) | | 3.51 (−0.12) | 4.56 (−0.08) | |
 | DFE settling, dfe_settle (ps) | 33.2 (+1.8) | 45.6 (+3.1) | 42.5 (+2.7) | 25.3 (+1.1) |
 
-Doubling the wires costs 0.08 to 0.15 dB of boost, 1 to 3 ps of DFE settling and 10.3 mV of eye at ss_hot (9.0 mV over the aperture), where the tap trained one code higher with doubled wires (14 against 13), against 1.6 mV at ss_cold (0.9 mV over the aperture). With junction geometry the deserialiser delivered no word at the slow corners with doubled wires until clk_div8's decode and load flops were resized for their half-cycle paths (doc/failures/deser-wire2x-junctions.md, doc/clocks_and_deserialiser.md).
+Doubling the wires costs 0.08 to 0.15 dB of boost, 1 to 3 ps of DFE settling and 8.0 mV of eye at ss_hot (8.3 mV over the aperture), where the tap trained one code higher with doubled wires (14 against 13), against 0.4 mV at ss_cold (0.4 mV over the aperture). With junction geometry the deserialiser delivered no word at the slow corners with doubled wires until clk_div8's decode and load flops were resized for their half-cycle paths (doc/failures/deser-wire2x-junctions.md, doc/clocks_and_deserialiser.md).
 
 ## CTLE (ctle_ac, schematic)
 
@@ -172,7 +173,7 @@ The statistical eye is taken at the trained codes, with the DFE tap's own wavefo
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot 2× wires | ss_cold 2× wires |
 |---|---|---|---|---|---|---|---|
 | eye width at 1e-12 (UI) | ≥ 0.35 | 0.635 | 0.601 | 0.652 | 0.605 | 0.596 | 0.652 |
-| eye height at the centre at 1e-12 (mV) | | 151.9 | 111.5 | 178.6 | 138.9 | 106.9 | 177.1 |
+| eye height at the centre at 1e-12 (mV) | | 152.0 | 111.4 | 178.6 | 138.9 | 106.9 | 177.1 |
 | noise at the summer output (mV rms) | | 2.88 | 2.71 | 2.99 | 2.79 | 2.70 | 2.97 |
 | noise referred to the pads at pole 0 mix 4 (mV rms) | | 4.50 | 6.35 | 4.36 | 3.84 | 6.44 | 4.41 |
 | codes (pole, mix, tap, margin) | | 0, 3, 17, 73 | 0, 3, 13, 57 | 1, 4, 15, 90 | 0, 3, 18, 67 | 0, 3, 14, 57 | 1, 4, 15, 90 |
@@ -191,11 +192,11 @@ The model's front end is the `.ac` response from the pads to the DFE summer outp
 | boost and DC gain at pole 0 mix 4 (dB) | 5.4 / −5.8 | 5.7 / −9.0 | 5.0 / −4.2 | 5.2 / −5.0 |
 | 800/400 mVppd pulse ratio at pole 0 mix 4, the largest boost, the least boost | 1.89, 1.94, 1.85 | 1.92, 1.96, 1.92 | 1.86, 1.92, 1.82 | 1.87, 1.91, 1.81 |
 | tap step (mV/LSB) | 3.40 | 3.55 | 3.67 | 3.01 |
-| tap waveform: 90 % of the step from the deciding clock crossing (ps) | 27.6 | 36.7 | 34.6 | 21.7 |
+| tap waveform: 90 % of the step from the deciding clock crossing (ps) | 27.5 | 36.7 | 34.6 | 21.7 |
 | tap waveform at one UI (share of the settled step) | 1.008 | 1.003 | 1.007 | 1.006 |
 | trim step I / E (mV/LSB) | 2.74 / 2.62 | 2.68 / 2.68 | 2.37 / 2.32 | 2.93 / 2.71 |
 | margin step at ±16 codes (mV/LSB) | 1.87 | 1.90 | 1.64 | 1.94 |
-| characterisation / training / whole bench CPU s | 139 / 53 / 199 | 131 / 47 / 189 | 157 / 51 / 219 | 192 / 53 / 257 |
+| characterisation / training / whole bench CPU s | 69 / 8.0 / 79 | 67 / 7.1 / 77 | 65 / 8.8 / 77 | 74 / 8.0 / 85 |
 
 `bitsim`, the word-by-word model that the controller trains on, ran at 381,000 to 437,000 bits/s in four runs of `make bitsim-benchmark` on 2026-12-20 (20,000 words each, on a loaded machine). That was before it took the tap's waveform in time, and it was not run again.
 
@@ -226,29 +227,29 @@ doc/clocks_and_deserialiser.md has the clock buffer and deserialiser figures at 
 
 ## Controller (RTL and routed layout)
 
-rx_ctrl (doc/controller.md) registers the lane's word and err bits before any logic uses them and runs every loop on word_clk. Its margin code is 8 bits of sign and magnitude: dfe_lms stops at ±127, margin_scan steps to ±127 and keeps the vertical margin as 0 to 254, and register 7 holds the whole byte (doc/failures/rx_ctrl-margin-end-code.md). The bench logic_bench closes its loops in cocotb on Icarus around the model built from a characterisation at tt (tests/cases/params_tt.json, regenerated by `make params-tt`), and logic_reset drives random inputs through reset in Icarus, then runs one whole training without register writes, and looks for unknown outputs. `make rtl` fails on any flop without an asynchronous reset, checked on the netlist after proc and after synthesis. The flow figures are from the bench logic_flow, which runs `flow/run.sh`, the stock OpenROAD flow on asap7, and reads the flow's own reports on the routed layout with OpenRCX parasitics and the kit's NLDM Liberty (doc/flow.md). All from the CI run.
+rx_ctrl (doc/controller.md) registers the lane's word and err bits before any logic uses them and runs every loop on word_clk. Its margin code is 8 bits of sign and magnitude: dfe_lms stops at ±127, margin_scan steps to ±127 and keeps the vertical margin as 0 to 254, and register 7 holds the whole byte (doc/failures/rx_ctrl-margin-end-code.md). The bench logic_bench closes its loops in cocotb on Icarus around the model built from a characterisation at tt (tests/cases/params_tt.json, regenerated by `make params-tt`), and logic_reset drives random inputs through reset in Icarus, then runs one whole training without register writes, and looks for unknown outputs. `make rtl` fails on any flop without an asynchronous reset, checked on the netlist after proc and after synthesis. The flow figures are from the bench logic_flow, which runs `flow/run.sh`, the stock OpenROAD flow on asap7 on one thread, and reads the flow's own reports on the routed layout with OpenRCX parasitics and the kit's NLDM Liberty (doc/flow.md). The bench first runs the flow to the floorplan and stops there if setup already fails with ideal clocks and no wires, which the clean controller does not (74 ps of slack at the slow corner there). Detailed placement keeps one free site beside every cell, which cut the router's pin access from about 90 to 23 CPU s for 2 % more wire. All from the CI run.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
 | controller bench: failing cases / cases | 0 / ≥ 6 | 0 / 13 | RTL in Icarus around the model |
 | unknown outputs after reset | 0 | 0 in 51,137 cycles (512 of random inputs, then one whole training of 50,368 words) | RTL in Icarus |
 | word clock period read back from the final SDC | 1.28 ns (row flow_period, the project's own) | 1.2800 ns | routed layout |
-| setup slack, slow corner (SS, 0.63 V, 100 °C), 5 % derate | ≥ 0 | 0.034 ns | routed layout |
-| hold slack, slow corner | ≥ 0 | 0.036 ns | routed layout |
+| setup slack, slow corner (SS, 0.63 V, 100 °C), 5 % derate | ≥ 0 | 0.035 ns | routed layout |
+| hold slack, slow corner | ≥ 0 | 0.024 ns | routed layout |
 | setup slack, fast corner (FF, 0.77 V, 25 °C), 5 % derate | ≥ 0 | 0.281 ns | routed layout |
-| hold slack, fast corner | ≥ 0 | 0.018 ns | routed layout |
+| hold slack, fast corner | ≥ 0 | 0.019 ns | routed layout |
 | violations after detailed routing (final DRC report's markers) | 0 | 0 | routed layout |
 | max slew / max capacitance violations | | 0 / 0 | routed layout |
 | max fanout / antenna violations (neither the Liberty nor the SDC sets a max fanout, and the tech LEF has no antenna rules) | | 0 / 0 | routed layout |
 | Liberty files read, slow / fast corner | | 5 / 5 (the kit's RVT NLDM SS and FF files) | routed layout |
 | derate applied, early and late | ≥ 5 % | 5 % | routed layout |
-| core area / cell area | | 967 µm² / 473 µm² | routed layout |
-| cells without fill / flops | | 4021 / 372 | routed layout |
+| core area / cell area | | 967 µm² / 472 µm² | routed layout |
+| cells without fill / flops | | 4017 / 372 | routed layout |
 | word clock | | 781.25 MHz (1280 ps) | |
 
 ![Routed controller](controller_layout.png)
 
-The picture is the routed controller of the CI run of 32ff5f4 (6_final.gds), drawn with the platform's layer properties by `benches/plot_layout.py` (the target `make layout-plot`, pointed at that run's GDS). Setup at the slow corner closes with 34 ps in the run above (doc/flow.md has the paths).
+The picture is the routed controller that the bench logic_flow made at 2dd4690 (`signoff sim signoff/rx_lane.toml logic_flow --corner tt`, 2026-12-21, with the placement padding above, the same flow settings as the CI run), drawn with the platform's layer properties by `benches/plot_layout.py` (doc/flow.md). Setup at the slow corner closes with 35 ps in the CI run (doc/flow.md has the paths).
 
 ## Long transistor run (schematic, outside CI)
 
@@ -256,7 +257,7 @@ The picture is the routed controller of the CI run of 32ff5f4 (6_final.gds), dra
 
 ## Faults
 
-Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows. In the CI run named above the faults check caught all four that CI plants (4 of 4 items passed, 698 s). fault_logic failed 2 of logic_bench's cases. fault_circuit_model gave an eye width of 0 UI at tt, ss_hot and ff_cold and 0.422 UI at ss_cold, where the weakened summer keeps the most gain, so the row fails at three corners. fault_circuit cut the largest boost to 6.64 dB at tt, 8.14 dB at ss_hot, 6.95 dB at ss_cold and 5.62 dB at ff_cold, so ctle_ac fails the row at three corners. fault_layout left 749 route violations. fault_margin_dac is planted only by `signoff run --release`, because its faulted search takes up to 28 minutes at ss_hot (doc/margin_dac.md, Fault), so the CI run did not run it.
+Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows. In the CI run named above the faults check caught all four that CI plants (4 of 4 items passed, 226 s). fault_logic failed 2 of logic_bench's cases. fault_circuit_model gave an eye width of 0 UI at tt, ss_hot and ff_cold and 0.422 UI at ss_cold, where the weakened summer keeps the most gain, so the row fails at three corners. fault_circuit cut the largest boost to 6.64 dB at tt, 8.14 dB at ss_hot, 6.95 dB at ss_cold and 5.62 dB at ff_cold, so ctle_ac fails the row at three corners. fault_layout gave a setup slack of −0.3535 ns at the slow corner after the floorplan, where the bench stopped the flow, in 31 CPU s of flow. fault_margin_dac is planted only by `signoff run --release`, because its faulted search takes up to 28 minutes at ss_hot (doc/margin_dac.md, Fault), so the CI run did not run it.
 
 | Fault | Slip | Row it fails |
 |---|---|---|
@@ -264,7 +265,26 @@ Each fault is a patch that signoff applies to a copy of the project, which must 
 | fault_circuit_model | the DFE summer's degeneration entered as 20k instead of 20 Ω | eye_width (model) |
 | fault_circuit | the CTLE's series capacitors C1 and C2 in ctle_hpf entered as 2 fF instead of 20 fF | ctle_boost |
 | fault_margin_dac (release only) | margin_dac's bit-5 unit on the xn side entered as 23 fins instead of 32 | margin_step_error |
-| fault_layout | the flow's detailed router stopped after its first iteration (`DETAILED_ROUTE_END_ITERATION = 0` in flow/config.mk) | flow_route |
+| fault_layout | the empty `ADDER_MAP_FILE` assignment of flow/config.mk removed as a leftover, so synthesis maps the adders onto ripple chains of the kit's adder cells | flow_setup_slow |
+
+## CI time
+
+The CI run of 76a0689 took 1247 s of wall time on eight cores and 5391 CPU s in all, as `.ci/run` printed it from the shell's own count of everything it ran (user 5288 s, sys 103 s). The budget is 10,000 CPU s, so that CI also fits a machine of two cores inside its 120 minutes, where signoff runs two jobs at a time. The table gives each bench's CPU a run in that CI run. Where the bench prints its own CPU (the lane, model, slicer_mc, margin_dac and logic benches), the figure is the bench's. The flow's figure is the sum of the CPU lines of the flow's own stage logs. For ctle_ac, dfe_settle and logic_reset, which print none, it is the wall time of the run, one single-threaded process, so it is an upper bound. Every bench shared the eight cores with seven others, and such a run charges a bench more CPU than the same bench alone.
+
+| Bench | runs | CPU s a run | budget a run | wall in the spec check (s) |
+|---|---|---|---|---|
+| lane: characterisation and training / slicer E's threshold / transistor lane | 6 | 66 to 88 / 3.2 to 4.6 / 198 to 310, 268 to 402 in all | 620 | 250 to 423 |
+| model: characterisation, training and model | 4 | 77 to 85 | 150 | 52 to 59 |
+| margin_dac | 4 | 238, 306, 260 and 250 at ff_cold, ss_hot, ss_cold and tt | 300 | 261 to 332 |
+| slicer_mc | 4 | 124 to 153 | 200 | 130 to 161 |
+| dfe_settle | 8 | at most 53 (28 to 30 with doubled wires) | 70 | 28 to 53 |
+| ctle_ac | 8 | at most 7 | 15 | 4 to 7 |
+| logic_bench / logic_reset | 1 | 33 / at most 2 | 200 | 37 / 2 |
+| logic_flow | 1 | 550 | 900 | 578 |
+| faults (four model runs under fault_circuit_model, 94 to 100 each; fault_logic 27; fault_layout 31 of flow; fault_circuit, four ctle_ac runs) | 1 | about 450 | 1,000 | 226 for the check |
+| unit tests beside the sign-off | 1 | 113 s of wall (pytest's count) | 300 with the set-up | |
+
+margin_dac at ss_hot ran 6 s over its line of the budget, with the whole run at 54 % of it. The bench's CPU is in loading the transistors (doc/margin_dac.md, CPU), and no search or step change that kept every threshold within 0.1 mV saved more than a tenth of it. The spec check ended with logic_flow (413 to 991 s), which the locked row order starts after the block benches, and the doubled-wire lanes ran from 416 to 696 s. The machine's load shifts these figures a good deal. The CI run of 9b840f8 charged 16,051 CPU s, and its lanes 621 to 838 CPU s of ngspice each, while the same lane decks (PWL V sources) took 245 to 334 CPU s on 2026-12-21 and 2026-12-22 beside other runs on this machine (doc/lane_step.md), so part of the fall from that run to this one is the load, not the benches.
 
 ## Open items and what is not characterised
 
