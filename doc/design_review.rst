@@ -250,8 +250,8 @@ Review of the signed-off lane
    * - V8
      - medium
      - The flow bench never reads back the clock period or the Liberty files of each corner, and the layout fault only changes a constant that the bench echoes.
-     - logic_flow reads the clock period back from the flow's final SDC (``period_ns``) and names the Liberty files that each corner read, and counts slew, capacitance, fanout and antenna violations and the final DRC report's route markers. fault_layout stops the detailed router after its first iteration, which leaves 956 route violations (doc/failures/flow-layout-fault.md).
-     - Row ``flow_period`` of the project's configuration holds period_ns at 1.28 ns (met, 1.2800, CI run of 32ff5f4 on 2026-12-21); fault_layout fails ``flow_route`` with a value (956 on a copy, 465 s of flow). ``tests/test_logic_flow.py`` covers the parsers. The fanout and antenna counts are against no limit, because neither the Liberty nor the SDC sets a max fanout and the tech LEF has no antenna rules (printed, no row).
+     - logic_flow reads the clock period back from the flow's final SDC (``period_ns``) and names the Liberty files that each corner read, and counts slew, capacitance, fanout and antenna violations and the final DRC report's route markers. fault_layout removes the empty ``ADDER_MAP_FILE`` assignment of flow/config.mk, so synthesis maps the adders onto ripple chains of the kit's adder cells, and setup fails at the slow corner (doc/failures/flow-layout-fault-cost.md). The bench runs the flow to the floorplan first and stops there when setup already fails with ideal clocks and no wires, so the fault needs only the stages it breaks (doc/flow.md). The detailed router held to its first iteration, the fault before it, left 749 route violations in CI but ran the flow up to the router (doc/failures/flow-layout-fault.md).
+     - Row ``flow_period`` of the project's configuration holds period_ns at 1.28 ns (met, 1.2800, CI run of 76a0689 on 2026-12-22); fault_layout fails ``flow_setup_slow`` with a value (−0.3535 ns at the slow corner after the floorplan, 31 CPU s of flow in the same CI run). ``tests/test_logic_flow.py`` covers the parsers. The fanout and antenna counts are against no limit, because neither the Liberty nor the SDC sets a max fanout and the tech LEF has no antenna rules (printed, no row).
    * - V9
      - medium
      - Honesty slips in files, reasons and pending rows, and the controller's bench runs on synthetic parameters.
@@ -261,7 +261,7 @@ Review of the signed-off lane
      - low-medium
      - The 2 ps step of the ss corners was shown before the last circuit changes; CI took 41.5 minutes against its 30-minute aim; characterisation lives in model/ and imports benches/.
      - The step is shown again after every change to the lane's circuits. Characterisation is ``benches/characterise.py`` and model/ holds only the equations; the lane, slicer_mc and margin_dac read their corner inputs through one reader (``benches/corner_inputs.py``).
-     - ``make -j6 lane-step`` of 2026-12-21 showed 3 ps against 1 ps on the 208 UI lane at tt, ss_hot, ss_cold and both doubled-wire cases (1.21 to 2.08 mV, no bit different). ff_cold moved by 4.2 mV at 3 ps, so it keeps the 2 ps that ``make -j2 lane-step`` showed earlier that day at 0.78 mV (doc/lane_step.md). ``tests/test_layout.py`` fails on any import of benches/ under model/, and ``tests/test_corner_inputs.py`` covers the reader (covered). To cut CI's time the lane runs 208 UI with 144 bits compared, solved with KLU, at 3 ps where shown. dfe_settle runs at 2 ps (doc/dfe_settle.md). slicer_mc finds the same thresholds in fewer transients (doc/slicer_mc.md), and characterisation gives the same parameters for about half the CPU time (doc/model.md). The circuit fault that CI plants is now fault_circuit, a slip in the CTLE that ctle_ac catches, and the margin DAC's bit-5 slip is fault_margin_dac, which runs only in ``signoff run --release``. ``make test`` runs the unit tests beside the sign-off. The CI run of 9b840f8 on 2026-12-21 took 2840 s (47.3 minutes) of wall time and 16,051 CPU s for the whole of ``.ci/run``, so the 30-minute aim is still missed (open). Its critical path was the two doubled-wire lanes, which the locked row order starts after every block bench (1105 to 1971 s), and the controller's flow (1103 to 2067 s), then the faults (698 s, fault_circuit_model's four model runs two at a time).
+     - ``make -j6 lane-step`` of 2026-12-21 showed 3 ps against 1 ps on the 208 UI lane at tt, ss_hot, ss_cold and both doubled-wire cases (1.21 to 2.08 mV, no bit different). ff_cold moved by 4.2 mV at 3 ps, so it keeps the 2 ps that ``make -j2 lane-step`` showed earlier that day at 0.78 mV. The transmitters and clocks are B sources without breakpoints at every case but tt, shown against the PWL sources and against 1 ps where the step comparison allows it, which now also compares err bits outside the guard band (doc/lane_step.md). ``tests/test_layout.py`` fails on any import of benches/ under model/, and ``tests/test_corner_inputs.py`` covers the reader (covered). The CI run of 76a0689 on 2026-12-22 took 1247 s (20.8 minutes) of wall time on eight cores and 5391 CPU s for the whole of ``.ci/run``, which prints its own CPU time, against the 30-minute aim and the plan's budget of 10,000 CPU s, which the review of the lane with junction capacitance asked for as W7 (covered; each bench's CPU is in doc/datasheet.md, CI time). Besides the B sources, training hands the controller batches of words worked out ahead (doc/controller.md), the flow runs on one thread with one free site beside each cell in detailed placement (doc/flow.md), the layout fault stops after the floorplan (V8), and dfe_settle, slicer_mc and characterisation take the same figures in fewer time points (doc/dfe_settle.md, doc/slicer_mc.md, doc/model.md). The spec check now ends with logic_flow (413 to 991 s), and the faults took 226 s.
    * - V11
      - low
      - No document said what the model's eye height is.
