@@ -261,7 +261,7 @@ Review of the signed-off lane
      - low-medium
      - The 2 ps step of the ss corners was shown before the last circuit changes; CI took 41.5 minutes against its 30-minute aim; characterisation lives in model/ and imports benches/.
      - The step is shown again after every change to the lane's circuits. Characterisation is ``benches/characterise.py`` and model/ holds only the equations; the lane, slicer_mc and margin_dac read their corner inputs through one reader (``benches/corner_inputs.py``).
-     - ``make -j6 lane-step`` of 2026-12-21 showed 3 ps against 1 ps on the 208 UI lane at tt, ss_hot, ss_cold and both doubled-wire cases (1.21 to 2.08 mV, no bit different). ff_cold moved by 4.2 mV at 3 ps, so it keeps the 2 ps that ``make -j2 lane-step`` showed earlier that day at 0.78 mV. The transmitters and clocks are B sources without breakpoints at every case but tt, shown against the PWL sources and against 1 ps where the step comparison allows it, which now also compares err bits outside the guard band (doc/lane_step.md). ``tests/test_layout.py`` fails on any import of benches/ under model/, and ``tests/test_corner_inputs.py`` covers the reader (covered). The CI run of 76a0689 on 2026-12-22 took 1247 s (20.8 minutes) of wall time on eight cores and 5391 CPU s for the whole of ``.ci/run``, which prints its own CPU time, against the 30-minute aim and the plan's budget of 10,000 CPU s, which the review of the lane with junction capacitance asked for as W7 (covered; each bench's CPU is in doc/datasheet.md, CI time). Besides the B sources, training hands the controller batches of words worked out ahead (doc/controller.md), the flow runs on one thread with one free site beside each cell in detailed placement (doc/flow.md), the layout fault stops after the floorplan (V8), and dfe_settle, slicer_mc and characterisation take the same figures in fewer time points (doc/dfe_settle.md, doc/slicer_mc.md, doc/model.md). The spec check now ends with logic_flow (413 to 991 s), and the faults took 226 s.
+     - ``make -j6 lane-step`` of 2026-12-21 showed 3 ps against 1 ps on the 208 UI lane at tt, ss_hot, ss_cold and both doubled-wire cases (1.21 to 2.08 mV, no bit different). ff_cold moved by 4.2 mV at 3 ps, so it keeps the 2 ps that ``make -j2 lane-step`` showed earlier that day at 0.78 mV. The transmitters and clocks are B sources without breakpoints at every case but tt, shown against the PWL sources and against 1 ps where the step comparison allows it, which now also compares err bits outside the guard band (doc/lane_step.md). ``tests/test_layout.py`` fails on any import of benches/ under model/, and ``tests/test_corner_inputs.py`` covers the reader (covered). The CI run of 76a0689 on 2026-12-22 took 1247 s (20.8 minutes) of wall time on eight cores and 5391 CPU s for the whole of ``.ci/run``, which prints its own CPU time, against the 30-minute aim and the plan's budget of 10,000 CPU s, which the review of the lane with junction capacitance asked for as W7, and the same checks restricted to two cores (``taskset -c 0,1``, clean clone of 235d581) took 44.6 minutes and 5278 CPU s (covered; each bench's CPU is in doc/datasheet.md, CI time). Besides the B sources, training hands the controller batches of words worked out ahead (doc/controller.md), the flow runs on one thread with one free site beside each cell in detailed placement (doc/flow.md), the layout fault stops after the floorplan (V8), and dfe_settle, slicer_mc and characterisation take the same figures in fewer time points (doc/dfe_settle.md, doc/slicer_mc.md, doc/model.md). The spec check now ends with logic_flow (413 to 991 s), and the faults took 226 s.
    * - V11
      - low
      - No document said what the model's eye height is.

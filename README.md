@@ -43,7 +43,7 @@ The figures below are from the CI run of 76a0689 on 2026-12-22 (`.ci/run` on a c
 | controller route violations / derate applied | 0 / ≥ 5 % | 0 / 5 % | routed layout, stock flow, logic_flow |
 | word clock period read back from the flow's final SDC (project's own row flow_period) | 1.28 ns | 1.2800 ns | routed layout, stock flow, logic_flow |
 | controller area and cells | | 967 µm² core, 472 µm² of cells, 4017 cells, 372 flops | routed layout, stock flow, logic_flow |
-| CPU of the whole of `.ci/run` | ≤ 10,000 CPU s | 5391 CPU s, 1247 s of wall time on eight cores | `.ci/run`'s own count |
+| CPU of the whole of `.ci/run` | ≤ 10,000 CPU s | 5391 CPU s, 1247 s of wall time on eight cores; 5278 CPU s and 2673 s on two cores (`taskset -c 0,1`, clean clone of 235d581) | `.ci/run`'s own count |
 | channel Sdd21 / far-end crosstalk at 6.25 GHz | −14 ± 0.3 dB / −28 ± 0.5 dB | −14.00 dB / −28.00 dB | model, `python -m model.channel --figures`, 2026-12-20 |
 | long run at tt, 1104 UI (outside CI) | | 0 errors in 1040 bits, eye 202.5 mV, before junction geometry and the changes of 2026-12-21 | schematic, `make lane-long`'s bench and options, 2026-12-20 (doc/lane_long.md) |
 

@@ -284,6 +284,8 @@ The CI run of 76a0689 took 1247 s of wall time on eight cores and 5391 CPU s in 
 | faults (four model runs under fault_circuit_model, 94 to 100 each; fault_logic 27; fault_layout 31 of flow; fault_circuit, four ctle_ac runs) | 1 | about 450 | 1,000 | 226 for the check |
 | unit tests beside the sign-off | 1 | 113 s of wall (pytest's count) | 300 with the set-up | |
 
+The same checks restricted to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of 235d581, whose benches are those of 76a0689, 2026-12-22, signoff running two jobs at a time) took 2673 s (44.6 minutes) of wall time and printed `ci: CPU 5278 s`, with the same verdict and 4 of 4 faults caught, so CI lands on the smallest machine with most of its 120 minutes to spare.
+
 margin_dac at ss_hot ran 6 s over its line of the budget, with the whole run at 54 % of it. The bench's CPU is in loading the transistors (doc/margin_dac.md, CPU), and no search or step change that kept every threshold within 0.1 mV saved more than a tenth of it. The spec check ended with logic_flow (413 to 991 s), which the locked row order starts after the block benches, and the doubled-wire lanes ran from 416 to 696 s. The machine's load shifts these figures a good deal. The CI run of 9b840f8 charged 16,051 CPU s, and its lanes 621 to 838 CPU s of ngspice each, while the same lane decks (PWL V sources) took 245 to 334 CPU s on 2026-12-21 and 2026-12-22 beside other runs on this machine (doc/lane_step.md), so part of the fall from that run to this one is the load, not the benches.
 
 ## Open items and what is not characterised
