@@ -1026,8 +1026,7 @@ def smooth_pwl(name, plus, minus, points, quantity="v"):
     of a B source carries on along its last segment, so a flat one is added far past the run.
     """
     points = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
-    body = ", ".join(f"{time:.6e}, {value:.6g}" for time, value in points)
-    return lane.wrap(f"{name} {plus} {minus} {quantity} = pwl(time, {body})")
+    return lane.wrap(lane.behavioural_pwl_line(name, plus, minus, points, quantity))
 
 
 def tap_wave_deck(corner, code=TAP_WAVE_CODE, level=TAP_WAVE_LEVEL, name="tap_wave"):

@@ -121,10 +121,14 @@ def pwl_line(name, plus, minus, points):
     return f"{name} {plus} {minus} pwl({body})"
 
 
-def behavioural_pwl_line(name, plus, minus, points):
-    """The same waveform as pwl_line from a B source, which sets no breakpoint at its corners."""
-    body = ", ".join(f"{t:.6e}, {v:.5f}" for t, v in points)
-    return f"{name} {plus} {minus} v = pwl(time, {body})"
+def behavioural_pwl_line(name, plus, minus, points, quantity="v"):
+    """The same waveform as pwl_line from a B source, which sets no breakpoint at its corners.
+
+    Past its last point the B source carries on along the last segment, so the points must
+    reach past the end of the run.
+    """
+    body = ", ".join(f"{t:.6e}, {v:.6g}" for t, v in points)
+    return f"{name} {plus} {minus} {quantity} = pwl(time, {body})"
 
 
 def wrap(line, width=100):
