@@ -289,12 +289,11 @@ def tap_shares(params, phases, reference_s):
     return params.tap_wave.at(numpy.asarray(phases) - reference_s + params.ui_s)
 
 
-def _eyes(params, pole, mix, tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber, reference_s=None, settled=None,
-          height=True, later=None):
+def _eyes(params, pole, mix, tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber, reference_s=None, settled=None):
     """Eyes at several aggressor skews, sharing the victim's own ISI distributions.
 
-    Without height, a list given as later collects each eye's function that
-    measures its height.
+    Each comes without its height, beside the function that measures it, since
+    the height costs more than the width and not every caller wants it.
 
     The victim's first post-cursor carries the tap's share on bit n - 1 and
     its third post-cursor the rest, which still follows bit n - 3 until the
@@ -327,12 +326,8 @@ def _eyes(params, pole, mix, tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber
         result, measure_height = _eye(phases, main, aggressor, noise_rms_mv, params.ui_s, rj_rms_s=rj_rms_s,
                                       dj_pp_s=dj_pp_s, ber=ber, voltage_step_mv=VOLTAGE_STEP_MV, skew_s=skew,
                                       base=base)
-        if height:
-            result.height_mv = measure_height()
-        elif later is not None:
-            later.append(measure_height)
         result.residual_h1_mv = float(numpy.interp(result.centre_s, phases, residual))
-        results.append(result)
+        results.append((result, measure_height))
     return results
 
 
@@ -400,8 +395,10 @@ def eye(params, codes, skew_s, *, rj_rms_s=RJ_RMS_S, dj_pp_s=DJ_PP_S, ber=BER, n
     settled = settled_pulses(params, codes["pole"], codes["mix"])
 
     def evaluate(reference):
-        return _eyes(params, codes["pole"], codes["mix"], tap_mv, [skew_s], noise_rms_mv, rj_rms_s, dj_pp_s, ber,
-                     reference, settled)[0]
+        result, measure_height = _eyes(params, codes["pole"], codes["mix"], tap_mv, [skew_s], noise_rms_mv,
+                                       rj_rms_s, dj_pp_s, ber, reference, settled)[0]
+        result.height_mv = measure_height()
+        return result
 
     if reference_s is not None or not centred:
         return evaluate(reference_s)
@@ -414,8 +411,8 @@ def centre_phase(params, pole, mix, skew_s=0.0, responses=None):
     responses takes pulses() of the same code when the caller has them already.
     """
     settled = settled_pulses(params, pole, mix, responses)
-    return _eyes(params, pole, mix, None, [skew_s], None, RJ_RMS_S, DJ_PP_S, BER, settled=settled,
-                 height=False)[0].centre_s
+    result, _ = _eyes(params, pole, mix, None, [skew_s], None, RJ_RMS_S, DJ_PP_S, BER, settled=settled)[0]
+    return result.centre_s
 
 
 def pick_worst(results):
@@ -433,17 +430,18 @@ def worst_skew(params, codes, steps=16, *, rj_rms_s=RJ_RMS_S, dj_pp_s=DJ_PP_S, b
     chosen = {}
 
     def evaluate(reference):
+        eyes = _eyes(params, codes["pole"], codes["mix"], tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber,
+                     reference, settled)
+
         # heights only for the narrowest eyes, where they can break a tie
-        heights = []
-        results = _eyes(params, codes["pole"], codes["mix"], tap_mv, skews, noise_rms_mv, rj_rms_s, dj_pp_s, ber,
-                        reference, settled, height=False, later=heights)
-        narrowest = min(result.width_ui for result in results)
-        tied = [index for index, result in enumerate(results) if result.width_ui == narrowest]
+        narrowest = min(result.width_ui for result, _ in eyes)
+        tied = [index for index, (result, _) in enumerate(eyes) if result.width_ui == narrowest]
         for index in tied:
-            results[index].height_mv = heights[index]()
-        worst = tied[pick_worst([results[index] for index in tied])]
+            result, measure_height = eyes[index]
+            result.height_mv = measure_height()
+        worst = tied[pick_worst([eyes[index][0] for index in tied])]
         chosen["skew"] = skews[worst]
-        return results[worst]
+        return eyes[worst][0]
 
     result = centred_eyes(evaluate)
     return chosen["skew"], result
