@@ -236,7 +236,7 @@ Review of the signed-off lane
      - medium
      - A dead slicer E, or an eye closed at every code, ends training as a success.
      - margin_scan takes a code as valid only if margin 0 passes on both sides (upper edge at least +1, lower edge at most −1), so a stuck slicer E or an eye closed at every code ends in scan_fail (doc/failures/rx_ctrl-stuck-slicer-e-picks-a-code.md).
-     - logic_bench case ``slicer_e_stuck`` asserts scan_fail and the reset codes; the unit test that asserted success is inverted (``test_stuck_error_slicer_fails_scan``), with a stuck-at-0 case beside it (covered, doc/controller.md).
+     - logic_bench case ``slicer_e_stuck`` asserts scan_fail and the reset codes; the unit test that asserted success is inverted (``test_stuck_error_slicer_fails_scan``), with a stuck-at-0 case beside it (covered, doc/controller.md). The lane and model benches' cal_fail and scan_fail are rows of the project's own, at most 0 at every corner (lane_cal_fail, lane_scan_fail, model_cal_fail, model_scan_fail, met with 0 in the CI run of 7140e06), so a training that ends in failure also fails sign-off instead of running on the codes the controller holds.
    * - V6
      - medium
      - A calibration time-out strands the other slicers' trims in mid-search.

@@ -25,6 +25,10 @@ SOURCES = {
 FIGURE_SOURCES = {
     "lane.model_error_pct": "model against schematic",
     "lane.margin_headroom_pct": "code trained on the model",
+    "lane.cal_fail": "RTL trained on the model",
+    "lane.scan_fail": "RTL trained on the model",
+    "model.cal_fail": "RTL trained on the model",
+    "model.scan_fail": "RTL trained on the model",
 }
 
 

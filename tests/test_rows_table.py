@@ -103,3 +103,9 @@ def test_missing_or_empty_input_fails(tmp_path):
         rows_table.read_values(write(tmp_path, "row,where,value\n"))
     with pytest.raises(ValueError, match="unknown figure|no source"):
         rows_table.source_of("nokit.figure")
+
+
+def test_training_flags_come_from_the_rtl_on_the_model():
+    assert rows_table.source_of("lane.cal_fail") == "RTL trained on the model"
+    assert rows_table.source_of("model.scan_fail") == "RTL trained on the model"
+    assert rows_table.source_of("lane.bit_errors") == "schematic"

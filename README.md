@@ -27,6 +27,7 @@ The figures below are from the CI run of 76a0689 on 2026-12-22 (`.ci/run` on a c
 | model against transistors on eye height | ≤ 20 % | 9.9 % (tt), 8.8 % (ss_hot), 13.8 % (ss_cold), 7.8 % (ff_cold) | model and schematic, lane |
 | eye width at 1e-12 (0.5 ps rms RJ, 4 ps pp DJ, `.noise` at the corner, DFE tap in time) | ≥ 0.35 UI | 0.635 (tt), 0.601 (ss_hot), 0.652 (ss_cold), 0.605 (ff_cold) UI | model, model bench |
 | energy at tt | ≤ 1.0 pJ/bit | 0.201 pJ/bit | schematic, lane |
+| training flags cal_fail and scan_fail of the lane and model benches (project's own rows lane_cal_fail, lane_scan_fail, model_cal_fail, model_scan_fail) | 0 | 0 at every corner, in the CI run of 7140e06 on 2026-12-22 | RTL in Icarus trained on the model, lane and model benches |
 | err[7:0] against slicer E's expected decisions (project's own row err_check) | 0 errors | 0 at every corner and both wire loads, 58 to 69 samples compared at each | schematic, lane |
 | slicer clock rise, 10–90 %, slower of I and IB (project's own row slicer_clock_rise) | ≤ 15 ps | 10.4 (tt), 14.1 (ss_hot), 11.6 (ss_cold), 8.4 (ff_cold) ps; 14.4 and 11.8 ps at ss_hot and ss_cold with doubled wires | schematic, lane |
 | CTLE input common-mode error at the first compared bit (project's own row ctle_input_cm) | within ±10 mV | −2.5 (tt), −2.8 (ss_hot), −2.4 (ss_cold), −2.3 (ff_cold) mV | schematic, lane |

@@ -1,6 +1,6 @@
 # esker-scan receive lane: datasheet
 
-Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of 76a0689 on 2026-12-22 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/rx_lane.toml`). In that run every lane ran 208 UI, solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, with the transmitters and clocks as B sources without breakpoints at every case but tt (doc/lane_step.md), and dfe_settle ran at a 2 ps step. Its spec check ended OPEN with 28 of 32 items passed, 991 s. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires and the project's own rows (margin_headroom, err_check, slicer_clock_rise, ctle_input_cm and flow_period). Its faults check caught all four faults that CI plants (4 of 4 items passed, 226 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0). The whole of `.ci/run` took 1247 s of wall time on eight cores and printed `ci: CPU 5391 s (user 5288 s, sys 103 s)`, against the 30-minute aim and the budget of 10,000 CPU s (CI time, below). Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet.
+Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of 76a0689 on 2026-12-22 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/rx_lane.toml`). In that run every lane ran 208 UI, solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, with the transmitters and clocks as B sources without breakpoints at every case but tt (doc/lane_step.md), and dfe_settle ran at a 2 ps step. Its spec check ended OPEN with 28 of 32 items passed, 991 s. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires and the project's own rows (margin_headroom, err_check, slicer_clock_rise, ctle_input_cm and flow_period). The CI run of 7140e06 on 2026-12-22, the same benches with four more rows of the project's own (lane_cal_fail, lane_scan_fail, model_cal_fail and model_scan_fail, each at most 0 at every corner, so that a training that ends in failure fails sign-off), met all four at every corner with 0 and ended with 32 of 36 spec items passed, the same four open, 4 of 4 faults caught, exit 0, in 1256 s and 5185 CPU s. Its faults check caught all four faults that CI plants (4 of 4 items passed, 226 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0). The whole of `.ci/run` took 1247 s of wall time on eight cores and printed `ci: CPU 5391 s (user 5288 s, sys 103 s)`, against the 30-minute aim and the budget of 10,000 CPU s (CI time, below). Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet.
 
 Every device carries junction geometry, from the kit's design rule manual (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4: fin pitch 27 nm, gate pitch 54 nm and gate width 20 nm, so 34 nm of source and drain between gates): asej = adej = nfin · 27 nm · 34 nm and psej = pdej = 2 (nfin · 27 nm + 34 nm), written once in the device symbols. The kit's model cards leave the junction section empty, so BSIM-CMG's default junction coefficients apply. The release run of 2026-12-20 (doc/release.md) was on the design before junction geometry and before the circuit changes of 2026-12-21 (the SR latch, clk_div8's load path, the 8-bit margin DAC and the lane's start), and none of its figures is quoted here as current.
 
