@@ -286,7 +286,9 @@ The CI run of 76a0689 took 1247 s of wall time on eight cores and 5391 CPU s in 
 
 The same checks restricted to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of 235d581, whose benches are those of 76a0689, 2026-12-22, signoff running two jobs at a time) took 2673 s (44.6 minutes) of wall time and printed `ci: CPU 5278 s`, with the same verdict and 4 of 4 faults caught, so CI lands on the smallest machine with most of its 120 minutes to spare.
 
-margin_dac at ss_hot ran 6 s over its line of the budget, with the whole run at 54 % of it. The bench's CPU is in loading the transistors (doc/margin_dac.md, CPU), and no search or step change that kept every threshold within 0.1 mV saved more than a tenth of it. The spec check ended with logic_flow (413 to 991 s), which the locked row order starts after the block benches, and the doubled-wire lanes ran from 416 to 696 s. The machine's load shifts these figures a good deal. The CI run of 9b840f8 charged 16,051 CPU s, and its lanes 621 to 838 CPU s of ngspice each, while the same lane decks (PWL V sources) took 245 to 334 CPU s on 2026-12-21 and 2026-12-22 beside other runs on this machine (doc/lane_step.md), so part of the fall from that run to this one is the load, not the benches.
+Two later clean-clone runs of `.ci/run` on eight cores on 2026-12-22, with the same benches and four more rows read from the same runs, printed `ci: CPU 5185 s` (7140e06, 1256 s of wall time) and `ci: CPU 6225 s` (ee3f905, 1409 s). The work is the same in all of them, and in the last every bench took about a fifth more CPU (margin_dac 302 to 386 CPU s a run, the lanes' ngspice 238 to 346), so the machine's load moves the whole by about a fifth from run to run.
+
+margin_dac at ss_hot ran 6 s over its line of the budget in the run of 76a0689, with the whole run at 54 % of it, and 86 s over it in the run of ee3f905. The bench's CPU is in loading the transistors (doc/margin_dac.md, CPU), and no search or step change that kept every threshold within 0.1 mV saved more than a tenth of it. The spec check ended with logic_flow (413 to 991 s), which the locked row order starts after the block benches, and the doubled-wire lanes ran from 416 to 696 s. The machine's load shifts these figures a good deal. The CI run of 9b840f8 charged 16,051 CPU s, and its lanes 621 to 838 CPU s of ngspice each, while the same lane decks (PWL V sources) took 245 to 334 CPU s on 2026-12-21 and 2026-12-22 beside other runs on this machine (doc/lane_step.md), so part of the fall from that run to this one is the load, not the benches.
 
 ## Open items and what is not characterised
 
