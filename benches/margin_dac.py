@@ -1,5 +1,6 @@
 """Slicer E threshold at every margin code, and the range and step figures of margin_dac."""
 import argparse
+import math
 import pathlib
 import re
 import resource
@@ -8,6 +9,7 @@ import sys
 import tempfile
 
 from benches import corner_inputs as corner_source
+from benches import margin_summer
 from benches.blocks.slicer_threshold import code_bits, write_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -49,6 +51,11 @@ COARSE_TRIES = 10
 BRACKET_STEPS = 24
 CYCLES_PER_CODE = ((PRIME_CYCLES * PRIME_TRIES + 1) * (1 + REFINE_TRIES) + 4 * COARSE_TRIES
                    + (PRIME_CYCLES * PRIME_TRIES + 1) * BRACKET_STEPS)
+
+# Corners whose top codes are measured again on the I summer (benches/margin_summer.py). At
+# ss_hot slicer E's threshold depends on its history at the top codes, and the search below,
+# on an ideal source with its quick roots, did not see it.
+SUMMER_CORNERS = ("ss_hot",)
 
 COUNT_LINES = {"transient_points": re.compile(r"^Transient timepoints\s*=\s*(\d+)\s*$", re.M),
                "newton_iterations": re.compile(r"^Transient iterations\s*=\s*(\d+)\s*$", re.M)}
@@ -463,6 +470,8 @@ def parse_log(text, codes):
             value = float(match.group(2))
         except ValueError:
             raise BenchError(f"unparsed threshold: {line}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"threshold not finite: {line}")
         if code in found:
             raise BenchError(f"code {code} found twice")
         found[code] = 1e3 * value
@@ -513,12 +522,26 @@ def figures(thresholds):
 
 
 def corner_inputs(corner, run_dir):
-    """Header, cells, vdd, run folder and .spiceinit lines: signoff's, else the project's build."""
+    """Corner name, header, cells, vdd, run folder and .spiceinit lines: signoff's, else the project's build."""
     try:
         found = corner_source.read(corner, run_dir, "margin_dac")
     except corner_source.CornerError as error:
         raise BenchError(str(error)) from None
-    return found.header, found.cells, found.vdd, found.run_dir, found.spiceinit
+    return found.name, found.header, found.cells, found.vdd, found.run_dir, found.spiceinit
+
+
+def merge(results, summer):
+    """Sweep figures with the summer runs' top codes: the larger step and departure count."""
+    merged = dict(results)
+    merged["sweep_step_max_mv"] = results["step_max_mv"]
+    merged["sweep_step_error_mv"] = results["step_error_mv"]
+    merged.update(summer)
+    for figure in ("step_max", "step_error"):
+        if summer[f"top_{figure}_mv"] > results[f"{figure}_mv"]:
+            merged[f"{figure}_mv"] = summer[f"top_{figure}_mv"]
+            merged[f"{figure}_from_code"] = summer[f"top_{figure}_from_code"]
+            merged[f"{figure}_to_code"] = summer[f"top_{figure}_from_code"] + 1
+    return merged
 
 
 def run_search(header, cells, vdd, folder, spiceinit, codes=ORDER, bracket=False):
@@ -545,23 +568,43 @@ def main(argv=None):
     parser.add_argument("--run-dir", help="run folder (default $SIGNOFF_DIR or build/runs/margin_dac-CORNER)")
     parser.add_argument("--bracket", action="store_true",
                         help="close every code on decisions, as a reference for the quick search (slow)")
+    parser.add_argument("--summer", choices=["corner", "always", "never"], default="corner",
+                        help="top codes on the I summer: at the corners of SUMMER_CORNERS, at any corner, or not")
     args = parser.parse_args(argv)
+    summer_runs = {}
     try:
-        header, cells, vdd, folder, spiceinit = corner_inputs(args.corner, args.run_dir)
+        name, header, cells, vdd, folder, spiceinit = corner_inputs(args.corner, args.run_dir)
+        summer = args.summer == "always" or (args.summer == "corner" and name in SUMMER_CORNERS)
+        if summer:
+            summer_runs = {run: margin_summer.start(run, codes, vdd, header, cells, folder / f"summer_{run}", spiceinit)
+                           for run, codes in margin_summer.RUNS.items()}
         thresholds, cpu, counts = run_search(header, cells, vdd, folder, spiceinit, bracket=args.bracket)
         results = figures(thresholds)
-    except BenchError as error:
+        if summer:
+            started = resource.getrusage(resource.RUSAGE_CHILDREN)
+            tops = {run: margin_summer.finish(run, margin_summer.RUNS[run], *summer_runs[run]) for run in summer_runs}
+            used = resource.getrusage(resource.RUSAGE_CHILDREN)
+            summer_cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
+            results = merge(results, margin_summer.figures(tops, results["step_mean_mv"]))
+    except (BenchError, margin_summer.SummerError) as error:
+        for process, _ in summer_runs.values():
+            process.kill()
         print(f"margin_dac: {error}", file=sys.stderr)
         return 1
 
     (folder / "thresholds.txt").write_text(
         "".join(f"threshold_{label(code)}_mv = {thresholds[code]:.4f}\n" for code in CODES))
+    if summer:
+        (folder / "summer_thresholds.txt").write_text("".join(
+            f"summer_{run}_{label(code)}_mv = {found[code]:.4f}\n" for run, found in tops.items() for code in sorted(found)))
     for name, value in results.items():
         print(f"{name} = {value}" if name.endswith("_code") else f"{name} = {value:.3f}")
     print(f"codes_measured = {len(thresholds)}")
     for name, value in counts.items():
         print(f"{name} = {value}")
     print(f"cpu_s = {cpu:.1f}")
+    if summer:
+        print(f"summer_cpu_s = {summer_cpu:.1f}")
     return 0
 
 

@@ -160,10 +160,51 @@ def test_signoff_inputs_come_from_the_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "0.665")
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
     monkeypatch.setenv("PDK_ROOT", "/nokit")
-    found_header, found_cells, vdd, folder, spiceinit = margin_dac.corner_inputs(None, None)
+    name, found_header, found_cells, vdd, folder, spiceinit = margin_dac.corner_inputs(None, None)
+    assert name == "ss_cold"
     assert (found_header, found_cells, folder) == (header, cells, tmp_path / "run")
     assert vdd == pytest.approx(0.665)
     assert "set num_threads=1" in spiceinit and "/nokit/asap7/models/osdi/bsimcmg.osdi" in spiceinit
+
+
+def sweep_figures(step_max, step_error):
+    return {"step_max_mv": step_max, "step_error_mv": step_error, "step_mean_mv": 2.5, "step_max_from_code": 63,
+            "step_error_from_code": -90}
+
+
+def summer_figures(step_max, step_error):
+    return {"top_step_max_mv": step_max, "top_step_error_mv": step_error, "top_step_max_from_code": 119,
+            "top_step_error_from_code": 121, "top_run_spread_mv": 0.4}
+
+
+@pytest.mark.parametrize("sweep, summer, step_max, step_error", [
+    ((4.0, 1.5), (3.0, 0.5), 4.0, 1.5),
+    ((3.0, 0.5), (4.0, 1.5), 4.0, 1.5),
+    ((4.0, 0.5), (3.0, 1.5), 4.0, 1.5),
+    ((3.0, 1.5), (4.0, 0.5), 4.0, 1.5),
+])
+def test_merge_keeps_the_larger_step(sweep, summer, step_max, step_error):
+    merged = margin_dac.merge(sweep_figures(*sweep), summer_figures(*summer))
+    assert merged["step_max_mv"] == pytest.approx(step_max)
+    assert merged["step_error_mv"] == pytest.approx(step_error)
+    assert merged["sweep_step_max_mv"] == pytest.approx(sweep[0])
+    assert merged["sweep_step_error_mv"] == pytest.approx(sweep[1])
+    assert merged["top_step_max_mv"] == pytest.approx(summer[0])
+    assert merged["top_run_spread_mv"] == pytest.approx(0.4)
+    assert merged["step_mean_mv"] == pytest.approx(2.5)
+    # the code pair follows the part that gave the figure
+    sweep_codes = sweep_figures(*sweep)
+    assert merged["step_max_from_code"] == (119 if summer[0] > sweep[0] else sweep_codes["step_max_from_code"])
+    assert merged["step_error_from_code"] == (121 if summer[1] > sweep[1] else sweep_codes["step_error_from_code"])
+    if summer[1] > sweep[1]:
+        assert merged["step_error_to_code"] == 122
+
+
+def test_merge_leaves_its_inputs():
+    sweep = sweep_figures(3.0, 0.5)
+    summer = summer_figures(4.0, 1.5)
+    margin_dac.merge(sweep, summer)
+    assert sweep == sweep_figures(3.0, 0.5) and summer == summer_figures(4.0, 1.5)
 
 
 def test_one_transient_over_every_code():
