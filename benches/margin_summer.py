@@ -22,10 +22,9 @@ MAX_STEP_PS = 2
 RUNS = {"up": list(range(112, 128)), "down": list(range(127, 111, -1)),
         "neg_up": list(range(-112, -128, -1)), "neg_down": list(range(-127, -111))}
 
-# The operating point is taken at code 0, whose sign selects the positive side. A run that
-# starts on a negative code waits longer, because that side's gate line charges from zero.
+# The operating point is taken at each run's first code. Started from code 0, the run from
+# -112 read its first six codes 2.5 to 3 mV off for about 15 ns after its change of sign.
 WARMUP_CYCLES = 10
-WARMUP_CYCLES_NEGATIVE = 40
 PRIME_MV = 20.0
 PRIME_CYCLES = 2
 PRIME_TRIES = 4
@@ -89,7 +88,7 @@ def code_lines(run, code, vdd, first, direction):
     lines = [f"* {run} code {code}"]
     lines += [f"alter vmg{k} = {bit * vdd:.4f}" for k, bit in enumerate(code_bits(code, MAGNITUDE_BITS))]
     if first:
-        lines += [cycle("0") * (WARMUP_CYCLES if code >= 0 else WARMUP_CYCLES_NEGATIVE),
+        lines += [cycle("0") * WARMUP_CYCLES,
                   f"let trial = {code * FIRST_GUESS_MV_PER_CODE * 1e-3:.4e}",
                   f"let stride = {FIRST_STRIDE_MV * 1e-3:.4e}"]
     else:
@@ -143,7 +142,7 @@ end""")
 
 def control(run, codes, vdd):
     """The .control section of one run: every code in order in one transient."""
-    cycles = WARMUP_CYCLES_NEGATIVE + len(codes) * MAX_DECISIONS * (PRIME_CYCLES * PRIME_TRIES + 1)
+    cycles = WARMUP_CYCLES + len(codes) * MAX_DECISIONS * (PRIME_CYCLES * PRIME_TRIES + 1)
     stop_time = FIRST_CHANGE + PERIOD * (cycles + 2)
     parts = [".control",
              "save v(de) v(deb) v(sum_p) v(sum_n) v(ck_i)",
@@ -161,8 +160,14 @@ def control(run, codes, vdd):
 
 
 def deck(run, codes, vdd, header, cells):
+    """The summer deck with its code sources at the run's first code, and the run's .control."""
     body = DECK.read_text()
     body = body[:body.rindex(".end")]
+    for bit, level in enumerate(code_bits(codes[0], MAGNITUDE_BITS)):
+        source = f"vmg{bit} mg{bit} 0 0\n"
+        if source not in body:
+            raise SummerError(f"{DECK.name} no longer has the source vmg{bit} at 0")
+        body = body.replace(source, f"vmg{bit} mg{bit} 0 {level * vdd:.4f}\n")
     title, rest = body.split("\n", 1)
     return f"{title}\n.include {header}\n.include {cells}\n{rest}" + control(run, codes, vdd)
 

@@ -205,10 +205,12 @@ def test_threshold_not_finite_fails(value):
         parse_log(text, "up", UP)
 
 
-def test_negative_runs_wait_for_their_gate_line():
-    deck = margin_summer.deck("neg_up", margin_summer.RUNS["neg_up"], 0.7, HEADER, CELLS)
-    first = code_block(deck, "neg_up", -112)
-    assert first.count("let level = 0\n") == margin_summer.WARMUP_CYCLES_NEGATIVE
-    deck = margin_summer.deck("up", UP, 0.7, HEADER, CELLS)
-    assert code_block(deck, "up", 112).count("let level = 0\n") == margin_summer.WARMUP_CYCLES
-    assert margin_summer.WARMUP_CYCLES_NEGATIVE > margin_summer.WARMUP_CYCLES
+@pytest.mark.parametrize("run", margin_summer.RUNS)
+def test_operating_point_at_the_first_code(run):
+    codes = margin_summer.RUNS[run]
+    deck = margin_summer.deck(run, codes, 0.7, HEADER, CELLS)
+    body = deck[:deck.index(".control")]
+    for bit, level in enumerate(margin_summer.code_bits(codes[0], margin_summer.MAGNITUDE_BITS)):
+        assert f"vmg{bit} mg{bit} 0 {level * 0.7:.4f}\n" in body
+    assert "vmg7 mg7 0 0.7000\n" in body if codes[0] < 0 else "vmg7 mg7 0 0.0000\n" in body
+    assert code_block(deck, run, codes[0]).count("let level = 0\n") == margin_summer.WARMUP_CYCLES
