@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who read only the requirements and the plan. They worked concrete cases through it by reading and calculation, with no simulation, and reported the faults below, each with its failing case. The plan was fixed as stated and no requirement was eased. A second reading of the plan added the cases S1 to S4. The first transistor lane was then read with its runs (L1 to L9), and the plan for training and corners once more (P1 to P5). The signed-off lane was read once more with its runs (V1 to V11). The status column says what covers each case today: a test or run that exists and passes, one that runs and is still missed, or a part that is not built yet.
+The plan was reviewed before design work by reviewers who read only the requirements and the plan. They worked concrete cases through it by reading and calculation, with no simulation, and reported the faults below, each with its failing case. The plan was fixed as stated and no requirement was eased. A second reading of the plan added the cases S1 to S4. The first transistor lane was then read with its runs (L1 to L9), and the plan for training and corners once more (P1 to P5). The signed-off lane was read once more with its runs (V1 to V11), and the lane with junction capacitance after that (W5 is listed here so far). The status column says what covers each case today: a test or run that exists and passes, one that runs and is still missed, or a part that is not built yet.
 
 Review of the plan
 ------------------
@@ -221,7 +221,7 @@ Review of the signed-off lane
      - medium-high
      - The adapted margin sat on the 7-bit DAC's end code 63 at tt and ss_cold, so the data level, the tap's gradient and the vertical margins were clipped there.
      - margin_dac is 8-bit sign and magnitude (±127 codes), and so are rx_ctrl's margin register, the lane's pins m0 to m7 and the model (doc/margin_dac.md).
-     - Bench margin_dac over all 255 codes; the lane prints ``code_margin`` and ``margin_headroom_pct``, held by the row ``margin_headroom`` (at least 15 %) of the project's configuration. In the CI run of 32ff5f4 on 2026-12-21 the step rows hold at every code and corner (step error at most 1.89 mV), and the headroom row is met on the model's adapted codes (29.1 to 55.1 %). The DAC's range (134 to 187 mV on the smaller side over the corners) is still below 1.2 times the data level at tt, ss_cold and ff_cold, and the model takes the margin step fitted at 16 codes as constant while the DAC compresses, so the model's headroom overstates the transistors' (open, ``margin_range`` on signoff/pending with three attempts).
+     - Bench margin_dac over all 255 codes; the lane prints ``code_margin`` and ``margin_headroom_pct``, held by the row ``margin_headroom`` (at least 15 %) of the project's configuration. The step rows are held by margin_dac as W5 below describes, and in the CI run of 32ff5f4 on 2026-12-21 the headroom row is met on the model's adapted codes (29.1 to 55.1 %). The DAC's range (134 to 187 mV on the smaller side over the corners) is still below 1.2 times the data level at tt, ss_cold and ff_cold, and the model takes the margin step fitted at 16 codes as constant while the DAC compresses, so the model's headroom overstates the transistors' (open, ``margin_range`` on signoff/pending with three attempts).
    * - V3
      - medium
      - The model took the DFE tap as constant over the UI, while the half-rate direct-feedback tap arrives 30 to 50 ps after the other slicer's clock.
@@ -267,3 +267,21 @@ Review of the signed-off lane
      - No document said what the model's eye height is.
      - The datasheet and doc/model.md say it: the full height at 1e-12 on each rail with no one-half weighting, read at the centre of the jittered eye, negative when the eye is closed.
      - Read at this landing (doc/datasheet.md, doc/model.md).
+
+Review of the lane with junction capacitance
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - W5
+     - medium
+     - Step error at ss_hot passed inside the bench's scatter, and slicer E latched at the top codes.
+     - 10-fin degeneration (doc/failures/margin_dac-ss-hot-latched-top-codes.md).
+     - margin_dac bisects the top codes again on the I summer at ss_hot, twice each (covered).

@@ -290,19 +290,20 @@ C {lab_pin.sym} 4120 -220 0 0 {name=l171 lab=n6_1,n6_2,deg_n}
 C {lab_pin.sym} 4120 -250 0 0 {name=l172 lab=vss}
 T {as N35} 4130 -210 0 0 0.15 0.15 {}
 T {degeneration} 4400 -450 0 0 0.2 0.2 {}
-C {nfet.sym} 4400 -300 0 0 {name=N43 model=nmos_lvt l=20n nfin=14}
+C {nfet.sym} 4400 -300 0 0 {name=N43 model=nmos_lvt l=20n nfin=10}
 C {lab_pin.sym} 4420 -330 0 0 {name=l173 lab=deg_p}
 C {lab_pin.sym} 4420 -270 0 0 {name=l174 lab=vss}
 C {lab_pin.sym} 4380 -300 0 0 {name=l301 lab=vdd}
 C {lab_pin.sym} 4420 -300 0 0 {name=l302 lab=vss}
-C {nfet.sym} 4700 -300 0 0 {name=N44 model=nmos_lvt l=20n nfin=14}
+C {nfet.sym} 4700 -300 0 0 {name=N44 model=nmos_lvt l=20n nfin=10}
 C {lab_pin.sym} 4720 -330 0 0 {name=l175 lab=deg_n}
 C {lab_pin.sym} 4720 -270 0 0 {name=l176 lab=vss}
 C {lab_pin.sym} 4680 -300 0 0 {name=l303 lab=vdd}
 C {lab_pin.sym} 4720 -300 0 0 {name=l304 lab=vss}
-T {Units return through a 14-fin NMOS in triode a side, so each further unit adds a little less current, against the
+T {Units return through a 10-fin NMOS in triode a side, so each further unit adds a little less current, against the
 slicer's own expansion at large thresholds. It weakens hot, where that expansion is strongest: a 170 ohm resistor
-held tt and ff_cold but let the steps grow to 12 mV at ss_hot.} 4400 -220 0 0 0.15 0.15 {}
+held tt and ff_cold but let the steps grow to 12 mV at ss_hot. With 14 fins slicer E latched at the top ss_hot codes:
+above about 200 mV its outputs no longer reset evenly and a 1 held it at 1 for inputs 40 mV below its threshold.} 4400 -220 0 0 0.15 0.15 {}
 T {Every switched node carries the same wire load whatever its bit, and each bit switched on lost about 0.4 mV
 (ff_cold). Bit k's node is padded with (2^k - 1) x 0.2 fF, so that loss grows with the weight as the current does.} 4400 -160 0 0 0.15 0.15 {}
 C {capa.sym} 4400 -20 0 0 {name=C21 value="\{0.20f*cap_scale\}" m=1}
