@@ -53,7 +53,7 @@ C {lab_pin.sym} 820 -830 0 0 {name=l17 lab=bias}
 C {lab_pin.sym} 780 -800 0 0 {name=l18 lab=ref}
 C {lab_pin.sym} 820 -770 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 820 -800 0 0 {name=l20 lab=vdd}
-T {4:1 of N3, 24 uA, so the gate lines recover within a cycle} 830 -760 0 0 0.15 0.15 {}
+T {4:1 of N3, 24 uA, so the gate lines recover within a cycle from a kick or a code change of the same sign} 830 -760 0 0 0.15 0.15 {}
 C {nfet.sym} 800 -650 0 0 {name=N6[2:0] model=nmos_lvt l=20n nfin=15}
 C {lab_pin.sym} 820 -680 0 0 {name=l21 lab=bias,bias_1,bias_2}
 C {lab_pin.sym} 780 -650 0 0 {name=l22 lab=bias}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1380 -650 0 0 {name=l38 lab=m7}
 C {lab_pin.sym} 1420 -620 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1420 -650 0 0 {name=l40 lab=vss}
 T {as N8} 1430 -610 0 0 0.15 0.15 {}
-T {80 fF for four times the trim's units; with N5 at 24 uA the line settles well within a cycle} 1660 -870 0 0 0.15 0.15 {}
+T {80 fF for four times the trim's units; with N5 at 24 uA the line settles well within a cycle, except after a change of sign, when it charges from zero} 1660 -870 0 0 0.15 0.15 {}
 C {capa.sym} 1700 -750 0 0 {name=C1 value="\{80f*cap_scale\}" m=1}
 C {lab_pin.sym} 1700 -780 0 0 {name=l41 lab=bias_p}
 C {lab_pin.sym} 1700 -720 0 0 {name=l42 lab=vss}

@@ -85,6 +85,8 @@ After cal_fail the scan is skipped and training ends with train_done and cal_fai
 
 The controller takes the word sampled at a rising edge to have been formed with the codes it drove after the previous edge. A word that follows any change of a lane code (pole, mix, tap, trims, margin or cal_en, including a change by override) is therefore the one in which the DACs may still be switching, and no count or adaptation uses it. rx_ctrl flags it by comparing the codes with those of the previous word.
 
+The words kept out cover a code change that keeps the sign. When the margin or a trim changes sign, the newly selected side of its DAC starts from a gate line at zero and settles over several more words, so the first words that are counted see the DAC short of its new code. The controller's own sequences are not misled by this. A calibration step is decided only by two agreeing counts of eight words, and each scan code starts with 64 words of wait, so a DAC that is still settling can delay a decision but not change it. A host that writes a margin or trim override of the other sign and counts the words that follow must wait those words out itself.
+
 The input register adds a word between sampling and use. The word the blocks see in a cycle was sampled under the codes of the cycle before, so it counts only when the codes were steady then and are still the same now. For a code change at edge n this keeps out two words, the one in flight from before the change (its counts would go to the new code) and the one sampled while the codes switched. Note that a plain one-word delay of the flag would miss the first of them, and at the start of a calibration it would count a word of live data as a calibration sample. The PRBS checker is the only consumer that still sees these words. Its enable follows cal_en one word late, so that it lines up with the registered word.
 
 ## Loop latency

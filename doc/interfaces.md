@@ -41,7 +41,7 @@ Codes are static CMOS levels (0 or vdd), bit 0 the least significant. Trim, tap 
 
 | Code | Meaning |
 |---|---|
-| ctle_pole[1:0] | 0 to 3 select the high-pass pole near 1.5, 2.5, 4 and 6 GHz |
+| ctle_pole[1:0] | 0 to 3 raise the high-pass pole, 0 the lowest and 3 the highest |
 | ctle_mix[2:0] | k turns on k high-pass unit pairs and 8 − k buffer unit pairs |
 | dfe_tap[5:0] | sign 0, magnitude m: the summer output moves by −m LSB when the other phase decided 1 and by +m LSB when it decided 0 (cancels a positive first post-cursor) |
 | trim_*[5:0] | sign 0, magnitude m: the slicer's threshold rises by m LSB (q = 1 needs inp − inn above it) |

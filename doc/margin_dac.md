@@ -20,7 +20,7 @@ Three things differ from the 7-bit DAC besides the seventh magnitude bit. Each i
 
 - The units of each side return to vss through a 10-fin NMOS in triode (gate at vdd). The side's current raises the units' common source, so each further unit adds a little less current. This works against the slicer's own expansion at large thresholds, where the input pair runs out of transconductance and each further microamp needs more input (`doc/failures/margin_dac-expansion-at-large-thresholds.md`). The transistor's resistance rises with temperature, so it compresses most at ss_hot, where that expansion is strongest. A 170 Ω resistor in its place let the steps grow to 12 mV at ss_hot (`doc/failures/margin_dac-ss-hot-expansion.md`). With 14 fins slicer E latched at the top codes of ss_hot. Above about 200 mV at the summer output its outputs no longer reset evenly, because the DAC holds xn about 100 mV below vdd through the reset, and after a 1 it went on deciding 1 for inputs 40 mV below its threshold (`doc/failures/margin_dac-ss-hot-latched-top-codes.md`). With 10 fins the top code at ss_hot stays near 180 mV.
 - The top node of bit k's stack carries an added (2^k − 1) × 0.2 fF. Every switched node has the same wire load whatever its weight, and the charge it takes and returns each cycle costs a fixed amount of threshold for each bit switched on. With the padding that cost grows with the weight, like the current (`doc/failures/margin_dac-switched-node-loss.md`).
-- The diode stack runs at 24 uA and the pass switches have 4 fins, so the gate line recovers within a cycle from the kick of the cascode swing and from a code change (`doc/failures/margin_dac-slow-gate-line.md`).
+- The diode stack runs at 24 uA and the pass switches have 4 fins, so the gate line recovers within a cycle from the kick of the cascode swing and from a code change that keeps the sign (`doc/failures/margin_dac-slow-gate-line.md`). A change of sign is slower. The newly selected side's gate line charges from zero through its 4-fin pass switch, and the new code's current takes several words to settle. In a summer run at ss_hot that went from code 0 to −112 and waited 40 cycles, the first six codes still read 2.5 to 2.9 mV off the same run started from an operating point at −112, over about 15 ns (margin_dac bench with 10-fin degeneration, schematic, 2026-12-22, before the runs took their operating point at their first code). The sweep waits 40 cycles after its change of sign, where the codes are small, and the summer runs start from an operating point at their first code.
 
 Each side also carries a bleed of about 20 uA from vbn at every code (12 fins three high). It keeps the cascode's gate-source voltage nearly still over the first units, which otherwise made the first step half as large again as the steps near code 8 and broke the step error row at ff_cold (`doc/failures/margin_dac-first-step.md`). The reference, the diode stack and the bleeds cost about 70 uA in each margin DAC (slicer E and the dummy on the Q summer), against about 19 uA before the 8-bit change.
 
