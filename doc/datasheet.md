@@ -1,6 +1,6 @@
 # esker-scan receive lane: datasheet
 
-Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of 76a0689 on 2026-12-22 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/rx_lane.toml`). In that run every lane ran 208 UI, solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, with the transmitters and clocks as B sources without breakpoints at every case but tt (doc/lane_step.md), and dfe_settle ran at a 2 ps step. Its spec check ended OPEN with 28 of 32 items passed, 991 s. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires and the project's own rows (margin_headroom, err_check, slicer_clock_rise, ctle_input_cm and flow_period). The CI run of 7140e06 on 2026-12-22, the same benches with four more rows of the project's own (lane_cal_fail, lane_scan_fail, model_cal_fail and model_scan_fail, each at most 0 at every corner, so that a training that ends in failure fails sign-off), met all four at every corner with 0 and ended with 32 of 36 spec items passed, the same four open, 4 of 4 faults caught, exit 0, in 1256 s and 5185 CPU s. Its faults check caught all four faults that CI plants (4 of 4 items passed, 226 s), and its last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0). The whole of `.ci/run` took 1247 s of wall time on eight cores and printed `ci: CPU 5391 s (user 5288 s, sys 103 s)`, against the 30-minute aim and the budget of 10,000 CPU s (CI time, below). Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet.
+Pre-layout, first-cut transistor design on ASAP7 nmos_lvt and pmos_lvt. Every figure below comes from a schematic simulation (the leaves' xschem netlists and the hand-written levels above, with estimated wire loads and no extracted layout), from the controller's RTL or its routed layout, or from a model (the project's channel, or the statistical model built from the schematic's block simulations), as marked. Unless a section says otherwise, the figures come from the CI run of 0582585 on 2026-12-22 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/rx_lane.toml`). In that run every lane ran 208 UI, solved with KLU at a 3 ps maximum step at tt, ss_hot, ss_cold and both doubled-wire cases and at 2 ps at ff_cold, with the transmitters and clocks as B sources without breakpoints at every case but tt (doc/lane_step.md), and dfe_settle ran at a 2 ps step. Its spec check ended OPEN with 32 of 36 items passed, 1085 s. The four that failed are pi_step, pi_monotonic, pi_inl and timing_agreement, the rows of the timing-margin scan, which is not built yet and stands on signoff/pending. Every other locked row was met at every corner that the lock asks for, and so were the stretch rows with doubled wires and the project's own rows (margin_headroom, err_check, slicer_clock_rise, ctle_input_cm and flow_period, and the training-flag rows lane_cal_fail, lane_scan_fail, model_cal_fail and model_scan_fail, each at most 0 at every corner so that a training that ends in failure fails sign-off). Its faults check caught all four faults that CI plants (4 of 4 items passed, 259 s). A fifth, fault_margin_dac, is planted only at a release. The run's last line was `SIGNOFF OPEN rx_lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0), and beside it 1171 unit tests passed in 114.61 s. The whole of `.ci/run` took 1372 s (22 min 52 s) of wall time on eight cores and printed `ci: CPU 5906 s (user 5799 s, sys 108 s)`, against the 30-minute aim and the budget of 10,000 CPU s (CI time, below). Only SIGNOFF PASS is signed off; the run is OPEN because the timing-scan rows are not built yet.
 
 Every device carries junction geometry, from the kit's design rule manual (ASAP7 PDK Design Rule Manual, sections 3.3 and 3.4: fin pitch 27 nm, gate pitch 54 nm and gate width 20 nm, so 34 nm of source and drain between gates): asej = adej = nfin · 27 nm · 34 nm and psej = pdej = 2 (nfin · 27 nm + 34 nm), written once in the device symbols. The kit's model cards leave the junction section empty, so BSIM-CMG's default junction coefficients apply. The release run of 2026-12-20 (doc/release.md) was on the design before junction geometry and before the circuit changes of 2026-12-21 (the SR latch, clk_div8's load path, the 8-bit margin DAC and the lane's start), and none of its figures is quoted here as current.
 
@@ -23,14 +23,14 @@ The controller rx_ctrl trains the lane on the statistical model at each corner: 
 
 | Corner | pole | mix | tap | trim I / Q / E | margin | margin headroom (%) | scan margin (LSB) | words to train_done | characterisation / training CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3 | 17 | 0 / 0 / 0 | 73 | 42.5 | 109 | 60855 | 70 / 7.8 |
-| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55103 | 65 / 8.0 |
-| ss_cold | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67049 | 72 / 8.6 |
-| ff_cold | 0 | 3 | 18 | 0 / 0 / 0 | 67 | 47.2 | 106 | 59371 | 80 / 7.4 |
-| ss_hot, doubled wires | 0 | 3 | 14 | 0 / 0 / 0 | 57 | 55.1 | 83 | 55163 | 58 / 7.1 |
-| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 90 | 29.1 | 134 | 67130 | 67 / 9.0 |
+| tt | 0 | 3 | 17 | 0 / 0 / 0 | 76 | 40.2 | 117 | 62075 | 63 / 8.9 |
+| ss_hot | 0 | 3 | 13 | 0 / 0 / 0 | 59 | 53.5 | 86 | 55652 | 59 / 7.3 |
+| ss_cold | 2 | 4 | 13 | 0 / 0 / 0 | 88 | 30.7 | 136 | 67721 | 74 / 8.7 |
+| ff_cold | 0 | 4 | 15 | 0 / 0 / 0 | 67 | 47.2 | 109 | 60437 | 76 / 7.5 |
+| ss_hot, doubled wires | 0 | 3 | 13 | 0 / 0 / 0 | 59 | 53.5 | 89 | 55666 | 55 / 7.2 |
+| ss_cold, doubled wires | 1 | 4 | 15 | 0 / 0 / 0 | 94 | 26.0 | 151 | 67862 | 70 / 8.0 |
 
-The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level on the 8-bit code, ±127 at 1.13 mV a code on average at tt (margin_dac, below). The margin headroom is the share of the range left beyond the adapted code, 100 (1 − |margin| / 127). The margin adapted to codes 57 to 90 at the four corners, which leaves 29 to 55 % of the code range beyond it. The model takes the margin DAC as linear at its step near ±16 codes, while the DAC's steps shrink towards its end codes, so these codes stand for higher levels in the model than slicer E reaches at them (Margin DAC, below). The CPU times are from a run in which every bench shared eight cores, with the unit tests running beside the sign-off. Training takes under a tenth of what it did in the CI run of 9b840f8 (44 to 60 CPU s), because the bench now hands rx_ctrl batches of words worked out ahead and wakes Python only when a code or flag moves (doc/controller.md, Simulation speed).
+The trims are 0 because neither the model nor the transistor lane carries mismatch. slicer_mc, below, trims 40 mismatched slicers by the controller's own search. The margin is the adapted data level on the 8-bit code, ±127 at 0.91 mV a code on average at tt (margin_dac, below). The margin headroom is the share of the range left beyond the adapted code, 100 (1 − |margin| / 127). The margin adapted to codes 59 to 88 at the four corners, which leaves 31 to 54 % of the code range beyond it, and to 94 at ss_cold with doubled wires, which leaves 26 %. The model takes the margin DAC as linear at its step near ±16 codes, while the DAC's steps shrink towards its end codes, so these codes stand for higher levels in the model than slicer E reaches at them (Margin DAC, below). The CPU times are from a run in which every bench shared eight cores, with the unit tests running beside the sign-off. Training takes under a fifth of what it did in the CI run of 9b840f8 (44 to 60 CPU s), because the bench now hands rx_ctrl batches of words worked out ahead and wakes Python only when a code or flag moves (doc/controller.md, Simulation speed).
 
 ![Training trace at tt](training_tt.png)
 
@@ -38,7 +38,7 @@ The trace above is the tt training of the CI run (model and RTL, drawn by `bench
 
 ![Margin scan at tt](margin_scan_tt.png)
 
-The margin scan of the same training (model and RTL): the vertical margin that margin_scan found at each of the 32 codes, upper minus lower edge, drawn by `benches/plot_margin_scan.py` from the training trace. No code timed out, and the scan picked pole 0 mix 3 at 109 LSB, about 203 mV at the model's 1.87 mV a step.
+The margin scan of the same training (model and RTL): the vertical margin that margin_scan found at each of the 32 codes, upper minus lower edge, drawn by `benches/plot_margin_scan.py` from the training trace. No code timed out, and the scan picked pole 0 mix 3 at 117 LSB, about 208 mV at the model's 1.78 mV a step.
 
 ## Lane at the four corners (schematic)
 
@@ -47,27 +47,27 @@ Run: the lane bench (`benches/lane.py`) of the CI run. Its transient is solved w
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | bit errors / bits compared | 0 errors, ≥ 127 bits | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 |
-| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 189.5 | 143.0 | 207.2 | 180.7 |
-| eye height I / Q (mV) | | 195.2 / 189.5 | 158.0 / 143.0 | 215.3 / 207.2 | 180.7 / 187.7 |
-| worst opening from the crossing to 10 ps after it (mV) | | 155.8 | 112.2 | 168.3 | 146.9 |
-| model eye height on the same bits and crossings (mV) | | 208.2 | 155.6 | 235.8 | 194.9 |
-| model error against the transistors | ≤ 20 % | 9.9 % | 8.8 % | 13.8 % | 7.8 % |
-| model waveform alignment (ps) | within 2 ps | −0.24 | −0.23 | −0.23 | 0.008 |
-| err[7:0] errors / samples compared above and below slicer E's threshold | errors 0 (row err_check, the project's own) | 0 / 30 + 35 | 0 / 25 + 37 | 0 / 34 + 35 | 0 / 32 + 36 |
-| slicer E threshold at its trained codes (mV) | | 103.7 | 91.1 | 108.4 | 97.1 |
-| margin headroom (%) | ≥ 15 (row margin_headroom, the project's own) | 42.5 | 55.1 | 29.1 | 47.2 |
-| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at every corner (row slicer_clock_rise, the project's own) | 10.4 | 14.1 | 11.6 | 8.4 |
+| eye height at the DFE summer output at the clock crossing, worse of I and Q (mV) | ≥ 40 at ss_hot and ss_cold | 189.4 | 143.0 | 191.0 | 170.2 |
+| eye height I / Q (mV) | | 195.2 / 189.4 | 158.0 / 143.0 | 191.0 / 205.1 | 172.4 / 170.2 |
+| worst opening from the crossing to 10 ps after it (mV) | | 155.7 | 112.2 | 153.8 | 129.6 |
+| model eye height on the same bits and crossings (mV) | | 208.2 | 155.6 | 203.3 | 199.8 |
+| model error against the transistors | ≤ 20 % | 9.9 % | 8.8 % | 6.4 % | 17.4 % |
+| model waveform alignment (ps) | within 2 ps | −0.24 | −0.23 | −0.23 | 0.012 |
+| err[7:0] errors / samples compared above and below slicer E's threshold | errors 0 (row err_check, the project's own) | 0 / 35 + 35 | 0 / 31 + 35 | 0 / 36 + 35 | 0 / 36 + 35 |
+| slicer E threshold at its trained codes (mV) | | 91.5 | 82.8 | 90.2 | 83.8 |
+| margin headroom (%) | ≥ 15 (row margin_headroom, the project's own) | 40.2 | 53.5 | 30.7 | 47.2 |
+| slicer clock rise, 10–90 %, slower of I and IB (ps) | ≤ 15 at every corner (row slicer_clock_rise, the project's own) | 10.4 | 14.1 | 11.5 | 8.4 |
 | clock path delay, ckp to ck_i (ps) | | 26.1 | 33.0 | 30.8 | 21.6 |
-| energy, vdd and iref over whole words (pJ/bit) | ≤ 1.0 at tt | 0.201 | 0.172 | 0.174 | 0.227 |
-| CTLE input common-mode error at the first compared bit (mV) | within ±10 (row ctle_input_cm, the project's own) | −2.5 | −2.8 | −2.4 | −2.3 |
-| CTLE input baseline, R3 (mV) | under 1 (design review R3; printed, no row) | 0.72 | 0.71 | 0.68 | 0.75 |
-| CTLE input offset fitted without the pattern's ISI (mV) | | 0.45 | 0.42 | 0.40 | 0.50 |
-| largest differential input of a CML pair (mV) | | 126.2 | 126.6 | 126.3 | 117.2 |
-| aggressor skew, the model's worst (ps) | | 0 | 0 | 0 | 0 |
+| energy, vdd and iref over whole words (pJ/bit) | ≤ 1.0 at tt | 0.201 | 0.172 | 0.172 | 0.226 |
+| CTLE input common-mode error at the first compared bit (mV) | within ±10 (row ctle_input_cm, the project's own) | −2.5 | −2.8 | −2.4 | −0.9 |
+| CTLE input baseline, R3 (mV) | under 1 (design review R3; printed, no row) | 0.71 | 0.69 | 0.73 | 0.77 |
+| CTLE input offset fitted without the pattern's ISI (mV) | | 0.44 | 0.40 | 0.45 | 0.52 |
+| largest differential input of a CML pair (mV) | | 126.2 | 126.6 | 126.2 | 109.7 |
+| aggressor skew, the model's worst (ps) | | 0 | 0 | 0 | 75 |
 | source form / time points of the transient | | PWL V, 7969 | B, 5556 | B, 5556 | B, 8329 |
-| lane CPU s (ngspice) | | 286 | 229 | 218 | 310 |
+| lane CPU s (ngspice) | | 259 | 204 | 208 | 284 |
 
-The model eye height in this table is noise-free, read on the lane's own bits at the transistor lane's clock crossings, so that it compares with the transistors'. The model's waveform carries the DFE tap in time (doc/model.md), and it samples where the tap has settled. Samples within 10 mV of slicer E's threshold are not compared. Slicer E sits at the threshold of the adapted margin code, which is below the model's data level (Margin DAC, below), so about a third to a half of the compared samples lie above it. err[7:0] matched slicer E's expected decisions at every corner and at ss_hot and ss_cold with doubled wires (err_errors 0). The CTLE input's baseline is the coupling network's wander on the pattern's running disparity. Its bias resistors are 800 kΩ, so the coupling corner sits at 0.7 to 1.1 MHz (doc/failures/ctle_input-baseline-wander.md).
+The model eye height in this table is noise-free, read on the lane's own bits at the transistor lane's clock crossings, so that it compares with the transistors'. The model's waveform carries the DFE tap in time (doc/model.md), and it samples where the tap has settled. Samples within 10 mV of slicer E's threshold are not compared. Slicer E sits at the threshold of the adapted margin code, which is below the model's data level (Margin DAC, below), so about half of the compared samples lie above it. err[7:0] matched slicer E's expected decisions at every corner and at ss_hot and ss_cold with doubled wires (err_errors 0). The CTLE input's baseline is the coupling network's wander on the pattern's running disparity. Its bias resistors are 800 kΩ, so the coupling corner sits at 0.7 to 1.1 MHz (doc/failures/ctle_input-baseline-wander.md).
 
 ![tt eye at the DFE summer outputs](eye_tt.png)
 
@@ -83,18 +83,18 @@ On ASAP7 nothing analog is drawn, so every wire capacitance doubled (`wire_scale
 |---|---|---|---|---|
 | bits simulated in the lane (compared) | not run | 208 (144) | 208 (144) | not run |
 | bit errors | | 0 | 0 | |
-| eye height, worse of I and Q (mV) | | 135.0 (−8.0) | 206.8 (−0.4) | |
-| worst opening over 10 ps (mV) | | 103.8 (−8.3) | 167.9 (−0.4) | |
-| model error | | 13.3 % | 13.2 % | |
-| err[7:0] errors / compared | | 0 / 58 | 0 / 69 | |
-| margin headroom (%) | | 55.1 | 29.1 | |
-| energy (pJ/bit) | | 0.177 | 0.178 | |
+| eye height, worse of I and Q (mV) | | 142.1 (−0.9) | 206.8 (+15.8) | |
+| worst opening over 10 ps (mV) | | 111.8 (−0.4) | 167.9 (+14.0) | |
+| model error | | 8.3 % | 13.2 % | |
+| err[7:0] errors / compared | | 0 / 65 | 0 / 72 | |
+| margin headroom (%) | | 53.5 | 26.0 | |
+| energy (pJ/bit) | | 0.176 | 0.178 | |
 | slicer clock rise (ps) | | 14.4 | 11.8 | |
 | largest boost, ctle_ac (dB) | 16.94 (−0.08) | 17.64 (−0.12) | 16.66 (−0.09) | 16.42 (−0.15) |
-| boost at the scan's code, ctle_ac (dB) | | 3.51 (−0.12) | 4.56 (−0.08) | |
+| boost at the scan's code, ctle_ac (dB) | | 3.51 (−0.12) | 4.56 at pole 1 mix 4 (4.14 at pole 2 mix 4) | |
 | DFE settling, dfe_settle (ps) | 33.2 (+1.8) | 45.6 (+3.1) | 42.5 (+2.7) | 25.3 (+1.1) |
 
-Doubling the wires costs 0.08 to 0.15 dB of boost, 1 to 3 ps of DFE settling and 8.0 mV of eye at ss_hot (8.3 mV over the aperture), where the tap trained one code higher with doubled wires (14 against 13), against 0.4 mV at ss_cold (0.4 mV over the aperture). With junction geometry the deserialiser delivered no word at the slow corners with doubled wires until clk_div8's decode and load flops were resized for their half-cycle paths (doc/failures/deser-wire2x-junctions.md, doc/clocks_and_deserialiser.md).
+Doubling the wires costs 0.08 to 0.15 dB of boost, 1 to 3 ps of DFE settling and 0.9 mV of eye at ss_hot (0.4 mV over the aperture), where training picked the same codes with both wire loads. At ss_cold it picked other codes with doubled wires (pole 1 mix 4 tap 15 margin 94, against pole 2 mix 4 tap 13 margin 88), and there the eye is 15.8 mV larger with doubled wires (14.0 mV over the aperture). With junction geometry the deserialiser delivered no word at the slow corners with doubled wires until clk_div8's decode and load flops were resized for their half-cycle paths (doc/failures/deser-wire2x-junctions.md, doc/clocks_and_deserialiser.md).
 
 ## CTLE (ctle_ac, schematic)
 
@@ -105,21 +105,21 @@ Bench ctle_ac (`benches/blocks/ctle_ac.sp`) runs `.ac` from the pads' differenti
 | largest boost (dB) | ≥ 8, stretch ≥ 11 | 17.03 | 17.75 | 16.75 | 16.57 |
 | its code (pole, mix) | | 1, 7 | 2, 7 | 1, 7 | 0, 7 |
 | its DC gain / gain at 6.25 GHz (dB) | | −23.3 / −6.3 | −25.8 / −8.1 | −22.1 / −5.3 | −22.2 / −5.7 |
-| scan's code (pole, mix) | | 0, 3 | 0, 3 | 1, 4 | 0, 3 |
-| boost at the scan's code (dB) | | 3.42 | 3.63 | 4.64 | 3.36 |
-| DC gain / gain at 6.25 GHz at the scan's code (dB) | | −9.5 / −6.0 | −11.6 / −7.9 | −10.5 / −5.9 | −8.9 / −5.5 |
-| boost at the scan's code, pads to I summer (dB, model bench) | | 3.37 | 3.48 | 4.59 | 3.33 |
+| scan's code (pole, mix) | | 0, 3 | 0, 3 | 2, 4 | 0, 4 |
+| boost at the scan's code (dB) | | 3.42 | 3.63 | 4.14 | 5.28 |
+| DC gain / gain at 6.25 GHz at the scan's code (dB) | | −9.5 / −6.0 | −11.6 / −7.9 | −10.5 / −6.4 | −10.9 / −5.6 |
+| boost at the scan's code, pads to I summer (dB, model bench) | | 3.37 | 3.48 | 4.10 | 5.25 |
 | input divider at 100 MHz (dB) / coupling corner (MHz) | | −9.28 / 0.86 | −9.23 / 0.69 | −9.23 / 0.68 | −9.35 / 1.11 |
 
 Each high-pass unit of the summer carries 1.5 times a buffer unit's current, so the gain at 6.25 GHz rises with the mix code (at ss_hot from −8.3 dB at mix 0 to −7.2 dB at mix 7, pole 0) rather than staying put while the DC gain falls (doc/failures/ctle_summer-boost-from-dc-cut.md).
 
 ## DFE loop (dfe_settle, schematic)
 
-Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) runs at a 2 ps maximum step and holds the whole dfe level with the slicers clocked through clk_buf and each tap driven by the other phase's SR latch. One slicer decides on 10 mV after about 150 mV of the opposite sign. The figure runs from its clock's 50 % crossing to the last entry of the other summer's output into ±10 % of the tap step, the worst of I to Q, Q to I and both polarities, at tap code 18. The lane trained codes 13 to 18 over the corners and wire loads in the CI run (18 at ff_cold, 17 at tt, 15 at ss_cold, 13 and 14 at ss_hot), so 18 is the largest trained there. The SR latch behind each slicer is driven from both StrongARM outputs at once, so both of its outputs move one gate after the StrongARM decides. With junction geometry the cross-coupled NAND latch it replaced took 45.2 ps from clock to SR output at ss_hot, over the 40 ps budget (doc/failures/sa_slicer-sr-latch-junctions.md). Doubled wires are in brackets.
+Bench dfe_settle (`benches/blocks/dfe_settle.sp`, doc/dfe_settle.md) runs at a 2 ps maximum step and holds the whole dfe level with the slicers clocked through clk_buf and each tap driven by the other phase's SR latch. One slicer decides on 10 mV after about 150 mV of the opposite sign. The figure runs from its clock's 50 % crossing to the last entry of the other summer's output into ±10 % of the tap step, the worst of I to Q, Q to I and both polarities, at tap code 18. The lane trained codes 13 to 17 over the corners and wire loads in the CI run (17 at tt, 15 at ff_cold and at ss_cold with doubled wires, 13 at ss_hot with either wire load and at ss_cold), so 18 lies above every code trained there. The SR latch behind each slicer is driven from both StrongARM outputs at once, so both of its outputs move one gate after the StrongARM decides. With junction geometry the cross-coupled NAND latch it replaced took 45.2 ps from clock to SR output at ss_hot, over the 40 ps budget (doc/failures/sa_slicer-sr-latch-junctions.md). Doubled wires are in brackets.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| settling (ps) | ≤ 80 | 31.5 (33.2) | 42.5 (45.6) | 39.8 (42.5) | 24.2 (25.3) |
+| settling (ps) | ≤ 80 | 31.5 (33.2) | 42.5 (45.6) | 39.7 (42.5) | 24.2 (25.3) |
 | at full-scale tap, code 31 (ps) | | 32.3 (34.2) | 43.8 (46.9) | 41.6 (44.6) | 24.8 (26.1) |
 | slicer clock to SR output at 10 mV (ps) | 40 (budget) | 25.9 (27.7) | 36.1 (39.2) | 33.6 (36.3) | 19.7 (20.7) |
 | tap step at code 18 (mV) | | 123.8 | 134.0 | 135.8 | 109.5 |
@@ -141,26 +141,28 @@ At tt, ss_hot and ff_cold the worst seed stays at code 0, because its offset is 
 
 ## Margin DAC (margin_dac, schematic)
 
-margin_dac moves slicer E's threshold by the 8-bit sign-and-magnitude code, −127 to 127 (margin[7] is the sign, high for a lower threshold). Each side of the slicer has its own cascode and seven binary-weighted bit cells of 1.6 µA units at tt, both sides switched by the same magnitude bits, so xp and xn carry the same devices at every code and the sign only chooses which side's units are biased. The unit comes from a local reference that follows the NMOS strength. The units return to vss through a 14-fin NMOS in triode, which compresses the large codes against the slicer's own expansion at large thresholds, and a bleed of about 20 µA on each side keeps the first steps in line with the rest. doc/margin_dac.md has the circuit and the reason for each choice.
+margin_dac moves slicer E's threshold by the 8-bit sign-and-magnitude code, −127 to 127 (margin[7] is the sign, high for a lower threshold). Each side of the slicer has its own cascode and seven binary-weighted bit cells of 1.6 µA units at tt, both sides switched by the same magnitude bits, so xp and xn carry the same devices at every code and the sign only chooses which side's units are biased. The unit comes from a local reference that follows the NMOS strength. The units return to vss through a 10-fin NMOS in triode, which compresses the large codes against the slicer's own expansion at large thresholds, and a bleed of about 20 µA on each side keeps the first steps in line with the rest. With 14 fins slicer E latched at the top codes of ss_hot (doc/failures/margin_dac-ss-hot-latched-top-codes.md). doc/margin_dac.md has the circuit and the reason for each choice.
 
-Bench margin_dac (`benches/margin_dac.py`) finds slicer E's threshold at all 255 codes in one transient, with the trim at 0 and no mismatch.
+Bench margin_dac (`benches/margin_dac.py`) finds slicer E's threshold at all 255 codes in one transient, with the trim at 0 and no mismatch. At ss_hot it also bisects slicer E's threshold at the top codes of both signs on the I DFE summer (112 to 127 and −112 to −127, twice each from different start codes), and the two step rows take the larger of the sweep's figure and the summer runs' (doc/margin_dac.md, Sign-off bench).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| threshold at 127 over code 0 (mV) | ≥ 80 | 144.9 | 222.8 | 139.0 | 135.0 |
-| threshold at code 0 over −127 (mV) | ≥ 80 | 142.5 | 187.4 | 133.9 | 135.4 |
-| largest step (mV) | ≤ 5 | 2.11 | 3.50 | 1.88 | 2.26 |
-| largest departure from the mean step (mV) | ≤ 2 | 0.98 | 1.89 | 0.81 | 1.43 |
-| mean step (mV/LSB) | | 1.13 | 1.61 | 1.07 | 1.06 |
-| smallest step (mV) | | 0.59 | 0.63 | 0.63 | −0.37 |
-| adapted margin code in the lane (training on the model) | | 73 | 57 | 90 | 67 |
-| slicer E's threshold at that code in the lane (mV) | | 103.7 | 91.1 | 108.4 | 97.1 |
-| model's margin step at ±16 codes (mV/LSB) | | 1.87 | 1.90 | 1.64 | 1.94 |
-| model's data level, code times that step (mV) | | 136 | 109 | 148 | 130 |
+| threshold at 127 over code 0 (mV) | ≥ 80 | 116.2 | 173.3 | 111.9 | 107.3 |
+| threshold at code 0 over −127 (mV) | ≥ 80 | 114.2 | 147.8 | 106.4 | 107.7 |
+| largest step (mV) | ≤ 5 | 2.11 | 2.81 | 1.76 | 2.25 |
+| largest departure from the mean step (mV) | ≤ 2 | 1.20 | 1.55 | 1.05 | 1.46 |
+| mean step (mV/LSB) | | 0.91 | 1.26 | 0.86 | 0.85 |
+| smallest step (mV) | | 0.35 | −0.22 | −0.19 | −0.61 |
+| largest step / largest departure at the top codes on the I summer (mV) | | not run | 2.48 / 1.22 | not run | not run |
+| largest difference between two summer runs at one code (mV) | | not run | 4.56 | not run | not run |
+| adapted margin code in the lane (training on the model) | | 76 | 59 | 88 | 67 |
+| slicer E's threshold at that code in the lane (mV) | | 91.5 | 82.8 | 90.2 | 83.8 |
+| model's margin step at ±16 codes (mV/LSB) | | 1.78 | 1.81 | 1.56 | 1.83 |
+| model's data level, code times that step (mV) | | 135 | 107 | 137 | 123 |
 
-Every step row holds at the four corners. The narrowest margin is the step error at ss_hot, 1.89 mV from −118 to −117 against the row's 2 mV, where the slicer expands near the end codes. At tt and ff_cold the largest step is the first, 0 to 1. One step at ff_cold runs backwards (−0.37 mV from −108 to −107), and it sets the step error there (doc/margin_dac.md). The unit is set by ss_hot, where slicer E's threshold moves most per microamp and grows fastest at large thresholds. A larger unit, which would widen the range at the other corners, broke the step rows there (doc/failures/margin_dac-switch-headroom.md), and the unit's reference hardly falls with temperature (doc/failures/margin_dac-reference-temperature.md).
+Every step row holds at the four corners, in the sweep and in the summer runs at ss_hot. The narrowest margin is the step error at ss_hot, 1.55 mV from −127 to −126 in the sweep against the row's 2 mV, where the slicer expands near the end codes, and 1.22 mV from 126 to 127 in the summer runs. At tt, ss_cold and ff_cold the largest step is the first, 0 to 1. A few steps run backwards at ss_hot, ss_cold and ff_cold. The largest is at ff_cold (−0.61 mV from −105 to −104), and it sets the step error there (doc/margin_dac.md). The two summer runs of one sign at ss_hot part by 4.56 mV at most, at code 127. With 14-fin degeneration, when slicer E latched at the top codes, the same runs were 13.9 mV apart (doc/margin_dac.md, Results). The unit is set by ss_hot, where slicer E's threshold moves most per microamp and grows fastest at large thresholds. A larger unit, which would widen the range at the other corners, broke the step rows there (doc/failures/margin_dac-switch-headroom.md), and the unit's reference hardly falls with temperature (doc/failures/margin_dac-reference-temperature.md).
 
-The range falls short of the data level that the LMS loop parks slicer E on. The model takes the DAC as linear at its step near ±16 codes (the last row but one, from characterisation in the lane bench), while the DAC's steps shrink towards the end codes, so the model's data level is the adapted code times that step (the last row). Against 1.2 times that level the range is short at tt, ss_cold and ff_cold (142.5, 133.9 and 135.0 mV on the smaller side, against 163, 177 and 156 mV). In the transistor lane slicer E sits at the threshold of the adapted code (the row above the step), which is lower than the model's data level, and the lane's err comparison is made against that threshold. The project's own row margin_headroom, at least 15 % of the code range left beyond the adapted code, is met (29 to 55 % in this run), but the adapted code is the model's, so it overstates the transistors' headroom. The shortfall stands on signoff/pending as the project's own item margin_range, with three attempts on the unit. A unit current that falls about a third more than the NMOS strength from ss_cold to ss_hot is still open.
+The range falls short of the data level that the LMS loop parks slicer E on. The model takes the DAC as linear at its step near ±16 codes (the last row but one, from characterisation in the lane bench), while the DAC's steps shrink towards the end codes, so the model's data level is the adapted code times that step (the last row). Against 1.2 times that level the range is short at tt, ss_cold and ff_cold (114.2, 106.4 and 107.3 mV on the smaller side, against 162, 165 and 147 mV). In the transistor lane slicer E sits at the threshold of the adapted code (the row above the step), which is lower than the model's data level, and the lane's err comparison is made against that threshold. The project's own row margin_headroom, at least 15 % of the code range left beyond the adapted code, is met (31 to 54 % in this run), but the adapted code is the model's, so it overstates the transistors' headroom. The shortfall stands on signoff/pending as the project's own item margin_range, with three attempts on the unit. A unit current that falls about a third more than the NMOS strength from ss_cold to ss_hot is still open.
 
 ## Crossed corners (schematic, outside sign-off)
 
@@ -172,11 +174,11 @@ The statistical eye is taken at the trained codes, with the DFE tap's own wavefo
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot 2× wires | ss_cold 2× wires |
 |---|---|---|---|---|---|---|---|
-| eye width at 1e-12 (UI) | ≥ 0.35 | 0.635 | 0.601 | 0.652 | 0.605 | 0.596 | 0.652 |
-| eye height at the centre at 1e-12 (mV) | | 152.0 | 111.4 | 178.6 | 138.9 | 106.9 | 177.1 |
-| noise at the summer output (mV rms) | | 2.88 | 2.71 | 2.99 | 2.79 | 2.70 | 2.97 |
+| eye width at 1e-12 (UI) | ≥ 0.35 | 0.635 | 0.601 | 0.556 | 0.628 | 0.598 | 0.652 |
+| eye height at the centre at 1e-12 (mV) | | 152.0 | 111.4 | 139.2 | 150.3 | 109.9 | 177.1 |
+| noise at the summer output (mV rms) | | 2.88 | 2.71 | 2.96 | 2.74 | 2.70 | 2.97 |
 | noise referred to the pads at pole 0 mix 4 (mV rms) | | 4.50 | 6.35 | 4.36 | 3.84 | 6.44 | 4.41 |
-| codes (pole, mix, tap, margin) | | 0, 3, 17, 73 | 0, 3, 13, 57 | 1, 4, 15, 90 | 0, 3, 18, 67 | 0, 3, 14, 57 | 1, 4, 15, 90 |
+| codes (pole, mix, tap, margin) | | 0, 3, 17, 76 | 0, 3, 13, 59 | 2, 4, 13, 88 | 0, 4, 15, 67 | 0, 3, 13, 59 | 1, 4, 15, 94 |
 
 ![Bathtub at tt](bathtub_tt.png)
 
@@ -195,8 +197,8 @@ The model's front end is the `.ac` response from the pads to the DFE summer outp
 | tap waveform: 90 % of the step from the deciding clock crossing (ps) | 27.5 | 36.7 | 34.6 | 21.7 |
 | tap waveform at one UI (share of the settled step) | 1.008 | 1.003 | 1.007 | 1.006 |
 | trim step I / E (mV/LSB) | 2.74 / 2.62 | 2.68 / 2.68 | 2.37 / 2.32 | 2.93 / 2.71 |
-| margin step at ±16 codes (mV/LSB) | 1.87 | 1.90 | 1.64 | 1.94 |
-| characterisation / training / whole bench CPU s | 69 / 8.0 / 79 | 67 / 7.1 / 77 | 65 / 8.8 / 77 | 74 / 8.0 / 85 |
+| margin step at ±16 codes (mV/LSB) | 1.78 | 1.81 | 1.56 | 1.83 |
+| characterisation / training / whole bench CPU s | 61 / 7.3 / 70 | 55 / 6.5 / 64 | 69 / 9.0 / 81 | 71 / 7.4 / 81 |
 
 `bitsim`, the word-by-word model that the controller trains on, ran at 381,000 to 437,000 bits/s in four runs of `make bitsim-benchmark` on 2026-12-20 (20,000 words each, on a loaded machine). That was before it took the tap's waveform in time, and it was not run again.
 
@@ -257,7 +259,7 @@ The picture is the routed controller that the bench logic_flow made at 2dd4690 (
 
 ## Faults
 
-Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows. In the CI run named above the faults check caught all four that CI plants (4 of 4 items passed, 226 s). fault_logic failed 2 of logic_bench's cases. fault_circuit_model gave an eye width of 0 UI at tt, ss_hot and ff_cold and 0.422 UI at ss_cold, where the weakened summer keeps the most gain, so the row fails at three corners. fault_circuit cut the largest boost to 6.64 dB at tt, 8.14 dB at ss_hot, 6.95 dB at ss_cold and 5.62 dB at ff_cold, so ctle_ac fails the row at three corners. fault_layout gave a setup slack of −0.3535 ns at the slow corner after the floorplan, where the bench stopped the flow, in 31 CPU s of flow. fault_margin_dac is planted only by `signoff run --release`, because its faulted search takes up to 28 minutes at ss_hot (doc/margin_dac.md, Fault), so the CI run did not run it.
+Each fault is a patch that signoff applies to a copy of the project, which must then fail its row. In a whole run the faults follow the rows. In the CI run named above the faults check caught all four that CI plants (4 of 4 items passed, 259 s). fault_logic failed 2 of logic_bench's cases. fault_circuit_model gave an eye width of 0 UI at tt, ss_hot and ff_cold and 0.270 UI at ss_cold, where the weakened summer keeps the most gain, so the row fails at all four corners. fault_circuit cut the largest boost to 6.64 dB at tt, 8.14 dB at ss_hot, 6.95 dB at ss_cold and 5.62 dB at ff_cold, so ctle_ac fails the row at three corners. fault_layout gave a setup slack of −0.3535 ns at the slow corner after the floorplan, where the bench stopped the flow, in 36 CPU s of flow. fault_margin_dac is planted only by `signoff run --release`, because its faulted search takes up to 28 minutes at ss_hot (doc/margin_dac.md, Fault), so the CI run did not run it.
 
 | Fault | Slip | Row it fails |
 |---|---|---|
@@ -269,26 +271,26 @@ Each fault is a patch that signoff applies to a copy of the project, which must 
 
 ## CI time
 
-The CI run of 76a0689 took 1247 s of wall time on eight cores and 5391 CPU s in all, as `.ci/run` printed it from the shell's own count of everything it ran (user 5288 s, sys 103 s). The budget is 10,000 CPU s, so that CI also fits a machine of two cores inside its 120 minutes, where signoff runs two jobs at a time. The table gives each bench's CPU a run in that CI run. Where the bench prints its own CPU (the lane, model, slicer_mc, margin_dac and logic benches), the figure is the bench's. The flow's figure is the sum of the CPU lines of the flow's own stage logs. For ctle_ac, dfe_settle and logic_reset, which print none, it is the wall time of the run, one single-threaded process, so it is an upper bound. Every bench shared the eight cores with seven others, and such a run charges a bench more CPU than the same bench alone.
+The CI run of 0582585 took 1372 s of wall time on eight cores and 5906 CPU s in all, as `.ci/run` printed it from the shell's own count of everything it ran (user 5799 s, sys 108 s). The budget is 10,000 CPU s, so that CI also fits a machine of two cores inside its 120 minutes, where signoff runs two jobs at a time. The table gives each bench's CPU a run in that CI run. Where the bench prints its own CPU (the lane, model, slicer_mc, margin_dac and logic benches), the figure is the bench's. The flow's figure is the sum of the CPU lines of the flow's own stage logs. For ctle_ac, dfe_settle and logic_reset, which print none, it is the wall time of the run, one single-threaded process, so it is an upper bound. The wall times are read from the times of each run's command and log files in the run folder. Every bench shared the eight cores with seven others, and such a run charges a bench more CPU than the same bench alone.
 
 | Bench | runs | CPU s a run | budget a run | wall in the spec check (s) |
 |---|---|---|---|---|
-| lane: characterisation and training / slicer E's threshold / transistor lane | 6 | 66 to 88 / 3.2 to 4.6 / 198 to 310, 268 to 402 in all | 620 | 250 to 423 |
-| model: characterisation, training and model | 4 | 77 to 85 | 150 | 52 to 59 |
-| margin_dac | 4 | 238, 306, 260 and 250 at ff_cold, ss_hot, ss_cold and tt | 300 | 261 to 332 |
-| slicer_mc | 4 | 124 to 153 | 200 | 130 to 161 |
-| dfe_settle | 8 | at most 53 (28 to 30 with doubled wires) | 70 | 28 to 53 |
+| lane: characterisation and training / slicer E's threshold / transistor lane | 6 | 64 to 84 / 3.2 to 4.4 / 204 to 284, 274 to 372 in all | 620 | 270 to 468 |
+| model: characterisation, training and model | 4 | 64 to 81 | 150 | 58 to 68 |
+| margin_dac: sweep / summer runs | 4 / 1 | sweep 229, 272, 229 and 284 at ff_cold, ss_hot, ss_cold and tt; summer runs 615 at ss_hot | 300 for the sweep | 310 to 376 |
+| slicer_mc | 4 | 118 to 143 | 200 | 126 to 158 |
+| dfe_settle | 8 | at most 47 (27 to 29 with doubled wires) | 70 | 27 to 47 |
 | ctle_ac | 8 | at most 7 | 15 | 4 to 7 |
-| logic_bench / logic_reset | 1 | 33 / at most 2 | 200 | 37 / 2 |
-| logic_flow | 1 | 550 | 900 | 578 |
-| faults (four model runs under fault_circuit_model, 94 to 100 each; fault_logic 27; fault_layout 31 of flow; fault_circuit, four ctle_ac runs) | 1 | about 450 | 1,000 | 226 for the check |
-| unit tests beside the sign-off | 1 | 113 s of wall (pytest's count) | 300 with the set-up | |
+| logic_bench / logic_reset | 1 | 31 / at most 2 | 200 | 41 / 2 |
+| logic_flow | 1 | 585 | 900 | 616 |
+| faults (four model runs under fault_circuit_model, 99 to 123 each; fault_logic 31; fault_layout 36 of flow; fault_circuit, four ctle_ac runs) | 1 | about 540 | 1,000 | 259 for the check |
+| unit tests beside the sign-off | 1 | 115 s of wall (pytest's count) | 300 with the set-up | |
 
-The same checks restricted to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of 235d581, whose benches are those of 76a0689, 2026-12-22, signoff running two jobs at a time) took 2673 s (44.6 minutes) of wall time and printed `ci: CPU 5278 s`, with the same verdict and 4 of 4 faults caught, so CI lands on the smallest machine with most of its 120 minutes to spare.
+The same checks restricted to two cores (`taskset -c 0,1 bash .ci/run` on a clean clone of 235d581, whose benches are those of 76a0689, 2026-12-22, signoff running two jobs at a time) took 2673 s (44.6 minutes) of wall time and printed `ci: CPU 5278 s`, with the same verdict and 4 of 4 faults caught, so CI lands on the smallest machine with most of its 120 minutes to spare. It was not repeated with the margin DAC's summer runs, which added 615 CPU s at ss_hot in the run of 0582585.
 
-Two later clean-clone runs of `.ci/run` on eight cores on 2026-12-22, with the same benches and four more rows read from the same runs, printed `ci: CPU 5185 s` (7140e06, 1256 s of wall time) and `ci: CPU 6225 s` (ee3f905, 1409 s). The work is the same in all of them, and in the last every bench took about a fifth more CPU (margin_dac 302 to 386 CPU s a run, the lanes' ngspice 238 to 346), so the machine's load moves the whole by about a fifth from run to run.
+Two clean-clone runs of `.ci/run` on eight cores on 2026-12-22 between 76a0689 and 0582585, with the benches of 76a0689 and four more rows read from the same runs, printed `ci: CPU 5185 s` (7140e06, 1256 s of wall time) and `ci: CPU 6225 s` (ee3f905, 1409 s). Those two and 76a0689 did the same work, and in ee3f905 every bench took about a fifth more CPU (margin_dac 302 to 386 CPU s a run, the lanes' ngspice 238 to 346), so the machine's load moves the whole by about a fifth from run to run. The run of 0582585 adds the summer runs of margin_dac at ss_hot to that work.
 
-margin_dac at ss_hot ran 6 s over its line of the budget in the run of 76a0689, with the whole run at 54 % of it, and 86 s over it in the run of ee3f905. The bench's CPU is in loading the transistors (doc/margin_dac.md, CPU), and no search or step change that kept every threshold within 0.1 mV saved more than a tenth of it. The spec check ended with logic_flow (413 to 991 s), which the locked row order starts after the block benches, and the doubled-wire lanes ran from 416 to 696 s. The machine's load shifts these figures a good deal. The CI run of 9b840f8 charged 16,051 CPU s, and its lanes 621 to 838 CPU s of ngspice each, while the same lane decks (PWL V sources) took 245 to 334 CPU s on 2026-12-21 and 2026-12-22 beside other runs on this machine (doc/lane_step.md), so part of the fall from that run to this one is the load, not the benches.
+In the run of 0582585 the margin_dac sweep stayed inside its line of the budget at every corner (229 to 284 CPU s), but at ss_hot the summer runs added 615 CPU s to the sweep's 272, so the bench charged 887 CPU s there, about three times that line. The whole run took 59 % of the budget. margin_dac at ss_hot had run 6 s over its line in the run of 76a0689 and 86 s over it in the run of ee3f905. The bench's CPU is in loading the transistors (doc/margin_dac.md, CPU), and no search or step change that kept every threshold within 0.1 mV saved more than a tenth of it. The spec check ended with logic_flow (469 to 1085 s), which the locked row order starts after the block benches, and the doubled-wire lanes ran from 469 to 750 s. The machine's load shifts these figures a good deal. The CI run of 9b840f8 charged 16,051 CPU s, and its lanes 621 to 838 CPU s of ngspice each, while the same lane decks (PWL V sources) took 245 to 334 CPU s on 2026-12-21 and 2026-12-22 beside other runs on this machine (doc/lane_step.md), so part of the fall from that run to this one is the load, not the benches.
 
 ## Open items and what is not characterised
 

@@ -43,7 +43,7 @@ It also prints the mean and smallest step, the code pair of the largest step and
 .venv/bin/python -m benches.margin_dac --corner tt          # build/runs/margin_dac-tt
 .venv/bin/python -m benches.margin_dac --corner tt --bracket  # every code closed on decisions (slow)
 make margin_dac_bench                                       # tt, ss_hot, ss_cold, ff_cold
-make margin_dac_test                                        # tests/test_margin_dac.py
+make margin_dac_test                                        # tests/test_margin_dac.py, tests/test_margin_summer.py
 ```
 
 Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR instead. Any corner with a header in build/corners can be given outside it.
@@ -119,16 +119,16 @@ The two runs of one sign on the summer agree within 0.24 mV at tt, ss_cold and f
 
 The slicer is not symmetric at ss_hot. The same code pulls 173 mV of threshold from xn and 148 mV from xp, and code 0 already sits at 3.5 mV.
 
-The range falls short of what we aimed for, at every corner except ss_hot. With the data levels measured in lane runs (slicer E's threshold at the adapted code) it reaches:
+The range falls short of what we aimed for, at every corner except ss_hot. Against the model's data level in the CI run of 0582585 (the adapted code times the margin step that characterisation fits at ±16 codes, doc/datasheet.md, Margin DAC) it reaches:
 
-| Corner | Data level | 1.2 × data level | Range (smaller side) | Code for the data level |
+| Corner | Model's data level | 1.2 × data level | Range (smaller side) | Code whose threshold reaches the data level |
 |---|---|---|---|---|
-| tt | about 145 | 174 | 114.2 | beyond 127 |
-| ss_hot | 112.7 | 135 | 147.8 | about 84 |
-| ss_cold | about 165 | 198 | 106.4 | beyond 127 |
-| ff_cold | 139.4 | 167 | 107.3 | beyond 127 |
+| tt | 135 | 162 | 114.2 | beyond 127 |
+| ss_hot | 107 | 128 | 147.8 | 79 |
+| ss_cold | 137 | 165 | 106.4 | beyond 127 |
+| ff_cold | 123 | 148 | 107.3 | beyond 127 |
 
-So the LMS loop would clip slicer E at tt, ss_cold and ff_cold on the transistors, and only ss_hot keeps the 15 % headroom. The 10-fin degeneration took about 28 mV of range off the smaller side at tt, ss_cold and ff_cold, against 14-fin degeneration, to keep slicer E from latching at ss_hot. A larger unit raises every corner together, and ss_hot cannot take it (`doc/failures/margin_dac-switch-headroom.md`). Getting the range the lane wants needs a unit that falls from ss_cold to ss_hot by about a third more than the NMOS strength does (`doc/failures/margin_dac-reference-temperature.md`), or a threshold that does not depend on the slicer's transconductance, which is open.
+So an LMS loop on the transistors would clip slicer E at tt, ss_cold and ff_cold, and only ss_hot keeps the 15 % headroom. The 10-fin degeneration took about 28 mV of range off the smaller side at tt, ss_cold and ff_cold, against 14-fin degeneration, to keep slicer E from latching at ss_hot. A larger unit raises every corner together, and ss_hot cannot take it (`doc/failures/margin_dac-switch-headroom.md`). Getting the range the lane wants needs a unit that falls from ss_cold to ss_hot by about a third more than the NMOS strength does (`doc/failures/margin_dac-reference-temperature.md`), or a threshold that does not depend on the slicer's transconductance, which is open.
 
 The doubled-wire corners were not run, since no margin row asks for them.
 
