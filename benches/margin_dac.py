@@ -59,10 +59,6 @@ SUMMER_CORNERS = ("ss_hot",)
 
 COUNT_LINES = {"transient_points": re.compile(r"^Transient timepoints\s*=\s*(\d+)\s*$", re.M),
                "newton_iterations": re.compile(r"^Transient iterations\s*=\s*(\d+)\s*$", re.M)}
-LOG_PROBLEM = re.compile(r"^\s*error\b|fatal|timestep too small|aborted|no such vector|syntax error|failed",
-                         re.I | re.M)
-STOP_MET = re.compile(r"condition met: stop", re.I)
-STOP_NOTE = re.compile(r"^\s*(tran )?simulation interrupted\s*$", re.I | re.M)
 THRESHOLD_LINE = re.compile(r"^margin_threshold\s+(-?\d+)\s+(\S+)\s*$")
 UNRESOLVED_LINE = re.compile(r"^margin_unresolved\s+(-?\d+)\s*$")
 DONE_LINE = "margin_search_done"
@@ -447,12 +443,10 @@ def search_deck(codes, vdd, header, cells, bracket=False):
 
 def parse_log(text, codes):
     """Thresholds in mV by code from the search log; any problem line, gap or garble fails."""
-    problems = [line for line in text.splitlines() if LOG_PROBLEM.search(line)]
-    if problems:
-        raise BenchError(f"ngspice reported: {problems[0].strip()}")
     # each stop of the search prints one interruption; any other is a failed run
-    if len(STOP_NOTE.findall(text)) != len(STOP_MET.findall(text)) or "interrupted" in STOP_NOTE.sub("", text):
-        raise BenchError("the transient was interrupted other than at the search's stops")
+    problem = margin_summer.log_problem(text)
+    if problem:
+        raise BenchError(problem)
     if DONE_LINE not in text:
         raise BenchError("the search did not reach its end")
     found = {}

@@ -46,6 +46,17 @@ class SummerError(Exception):
     pass
 
 
+def log_problem(text):
+    """What is wrong with a stopped-and-resumed ngspice log, or None: an error line, or an
+    interruption other than the search's own stops."""
+    problems = [line for line in text.splitlines() if LOG_PROBLEM.search(line)]
+    if problems:
+        return f"ngspice reported: {problems[0].strip()}"
+    if len(STOP_NOTE.findall(text)) != len(STOP_MET.findall(text)) or "interrupted" in STOP_NOTE.sub("", text):
+        return "the transient was interrupted other than at the search's stops"
+    return None
+
+
 def cycle(level, sample=False):
     """Control lines for one clock cycle at a CTLE-side level (a nutmeg expression, volts). With
     SAMPLE, the summer's differential output at slicer E's clock crossing goes into `sample`."""
@@ -174,11 +185,9 @@ def deck(run, codes, vdd, header, cells):
 
 def parse_log(text, run, codes):
     """Summer-output thresholds in mV by code; any problem line, gap or garble fails."""
-    problems = [line for line in text.splitlines() if LOG_PROBLEM.search(line)]
-    if problems:
-        raise SummerError(f"ngspice reported in run {run}: {problems[0].strip()}")
-    if len(STOP_NOTE.findall(text)) != len(STOP_MET.findall(text)) or "interrupted" in STOP_NOTE.sub("", text):
-        raise SummerError(f"run {run} was interrupted other than at the search's stops")
+    problem = log_problem(text)
+    if problem:
+        raise SummerError(f"run {run}: {problem}")
     if DONE_LINE not in text:
         raise SummerError(f"run {run} did not reach its end")
     for line in text.splitlines():
