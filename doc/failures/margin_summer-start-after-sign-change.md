@@ -4,7 +4,7 @@ The summer runs first took their operating point at code 0 and waited a number o
 
 ## Cause
 
-Code 0 selects the positive side, so at −112 the negative side's gate line charged from zero through its 4-fin pass switch (doc/margin_dac.md, Circuit), with 112 units waiting on it. Forty cycles, 6.4 ns, were not enough.
+Code 0 selects the positive side, so at −112 the negative side's gate line charged from zero through its 4-fin pass switch (doc/margin_dac.md, Circuit). Forty cycles, 6.4 ns, were not enough for the first codes of that run. The run from −127 spent about fifty more cycles on its first code, whose bracket starts wide, before it reached the next one, which may be why it did not show the same offset. We did not look further.
 
 ## Fix
 
