@@ -4,7 +4,7 @@ With the 14-fin degeneration, slicer E's threshold at the top codes of ss_hot de
 
 ## Cause
 
-Slicer E latched. At code 124 we held the input at fixed levels in turn (CTLE-side differential, summer gain about 1.5). After cycles at 80 mV, a test at 160 mV decided 0. After one cycle at 200 mV, which decided 1, the slicer went on deciding 1 at 140 mV and at 120 mV, where from a 0 it decides 0 up to 158 mV. Its output nodes no longer reset evenly. Five picoseconds before the clock crossing outp and outn sat at 655 and 675 mV after a 0, and at 671 and 663 mV after a 1. During reset the DAC's current holds xn about 100 mV below vdd (560 mV against 615 mV on xp), so the latch NMOS on that side conducts through the reset and, with the cross-coupled PMOS, carries the last decision into the next evaluation.
+Slicer E latched. At code 124 we held the input at fixed levels in turn (CTLE-side differential, summer gain about 1.5), with a control section of our own on the same deck at ss_hot (schematic, 2026-12-22; its script stayed under build/ and is not in the repository). After cycles at 80 mV, a test at 160 mV decided 0. After one cycle at 200 mV, which decided 1, the slicer went on deciding 1 at 140 mV and at 120 mV, where from a 0 it decides 0 up to 158 mV. Its output nodes no longer reset evenly. Five picoseconds before the clock crossing outp and outn sat at 655 and 675 mV after a 0, and at 671 and 663 mV after a 1. During reset the DAC's current holds xn about 100 mV below vdd (560 mV against 615 mV on xp), so the latch NMOS on that side conducts through the reset and, with the cross-coupled PMOS, carries the last decision into the next evaluation.
 
 The search made it look like a knee. Its primes go deeper while the slicer still decides 1, and a deep prime leaves the slicer in the state that decides 0, so the bisection moved between two thresholds about 14 mV apart (at the summer output) as its primes changed depth. The sign-off search on the ideal-source deck did not see this, because its quick roots come from one cycle near an extrapolated guess.
 
